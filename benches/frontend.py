@@ -1,0 +1,175 @@
+# Front-end bench
+import math
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from swetra import measure as waveform  # noqa: E402
+from swetra import spice  # noqa: E402
+
+AC_DECK = ROOT / "benches/frontend_ac.sp"
+DC_DECK = ROOT / "benches/frontend_dc.sp"
+CODES = range(8)
+
+# Transmitter levels at a matched pad, taken with no channel loss
+OUTER_MV = 225.0
+INNER_MV = 75.0
+
+
+def read_columns(path, count, complex_values=False):
+    """Read a wrdata file of count vectors as (scale, [vector, ...])."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path.name} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise spice.SimulationError(f"{path.name} is garbled: {error}") from error
+    width = 3 if complex_values else 2
+    if data.shape[0] < 2 or data.shape[1] != count * width:
+        raise spice.SimulationError(f"{path.name} holds {data.shape}, expected {count} vectors")
+    if not np.all(np.isfinite(data)):
+        raise spice.SimulationError(f"{path.name} holds non-finite values")
+    scale = data[:, 0]
+    vectors = []
+    for index in range(count):
+        block = data[:, index * width:(index + 1) * width]
+        if not np.array_equal(block[:, 0], scale):
+            raise spice.SimulationError(f"{path.name} has mismatched scales")
+        vectors.append(block[:, 1] + 1j * block[:, 2] if complex_values else block[:, 1])
+    return scale, vectors
+
+
+def time_constant(freq, impedance):
+    """Single-pole time constant from the -3 dB point of an impedance sweep."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.abs(np.asarray(impedance))
+    if freq.size < 2 or magnitude.size != freq.size or not np.all(np.diff(freq) > 0):
+        raise ValueError("impedance sweep is malformed")
+    if magnitude[0] <= 0:
+        raise ValueError("impedance is zero at the first frequency")
+    ratio = magnitude / magnitude[0]
+    below = np.flatnonzero(ratio < 1 / math.sqrt(2))
+    if below.size == 0:
+        raise ValueError("impedance never falls 3 dB inside the sweep")
+    index = below[0]
+    if index == 0:
+        raise ValueError("impedance is already 3 dB down at the first frequency")
+
+    # Interpolate the corner on a log-frequency axis
+    level = 20 * math.log10(1 / math.sqrt(2))
+    upper, lower = 20 * np.log10(ratio[index - 1]), 20 * np.log10(ratio[index])
+    fraction = (upper - level) / (upper - lower)
+    log_corner = math.log10(freq[index - 1]) + fraction * (math.log10(freq[index]) - math.log10(freq[index - 1]))
+    return 1 / (2 * math.pi * 10 ** log_corner)
+
+
+def at_input(vin, values, target):
+    """Interpolate a DC transfer column at a differential input in volts."""
+    vin = np.asarray(vin, dtype=float)
+    order = np.argsort(vin)
+    if not vin[order][0] <= target <= vin[order][-1]:
+        raise ValueError(f"input {target:g} V is outside the sweep")
+    return float(np.interp(target, vin[order], np.asarray(values, dtype=float)[order]))
+
+
+def worst_residual(vin, vout, level):
+    """Largest |vout| at +level and -level of a differential input."""
+    return max(abs(at_input(vin, vout, sign * level)) for sign in (1, -1))
+
+
+def lowest_at_levels(vin, columns, level):
+    """Smallest value of any column at +level and -level of a differential input."""
+    return min(at_input(vin, column, sign * level) for column in columns for sign in (1, -1))
+
+
+def compression_pct(vin, vout, gain, level):
+    """Worst shortfall of |vout| against a linear gain at +level and -level."""
+    if gain <= 0 or level <= 0:
+        raise ValueError("gain and level must be positive")
+    return 100 * max(1 - abs(at_input(vin, vout, sign * level)) / (gain * level) for sign in (1, -1))
+
+
+def run_deck(deck, header, cells, folder, outputs):
+    # Remove old data first, so a run that writes nothing cannot pass on stale files
+    for name in outputs:
+        (Path(folder) / name).unlink(missing_ok=True)
+    path = spice.assemble(deck, Path(folder) / deck.name, [header, cells])
+    return spice.figures(spice.run(path, folder))
+
+
+def measure(header, cells, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    results = {}
+
+    # AC runs, every code
+    print("frontend: AC sweep of pad_term and CTLE at codes 0 to 7", flush=True)
+    ac_outputs = [f"gain_code{code:03b}" for code in CODES] + ["zin", "zout"]
+    values = run_deck(AC_DECK, header, cells, folder, ac_outputs)
+    results["ctle_outcm_mv"], results["ctle_power_uw"] = spice.need(
+        values, "ctle_outcm_mv", "ctle_power_uw")
+    for code in CODES:
+        freq, (gain,) = read_columns(folder / f"gain_code{code:03b}", 1, complex_values=True)
+        dc_db = 20 * math.log10(abs(gain[0]))
+        peaking = waveform.peaking_db(freq, gain)
+        results[f"ctle_peaking_code{code}_db"] = peaking
+        results[f"ctle_gain_8g_code{code}_db"] = dc_db + peaking
+        if code == 0:
+            results["ctle_dc_gain_code0_db"] = dc_db
+        if code == 7:
+            results["ctle_dc_gain_db"] = dc_db
+            results["ctle_peaking_db"] = peaking
+
+    # Pad and output impedance
+    freq, (zin,) = read_columns(folder / "zin", 1, complex_values=True)
+    results["return_loss_db"] = waveform.return_loss_db(freq, zin).db
+    freq, (zout,) = read_columns(folder / "zout", 1, complex_values=True)
+    results["ctle_tau_ps"] = 1e12 * time_constant(freq, zout)
+
+    # DC transfer with cal released
+    print("frontend: DC transfer, cal residual and outer-level steps at code 7", flush=True)
+    run_deck(DC_DECK, header, cells, folder, ["transfer_run", "transfer_cal", "step"])
+    outer, inner = OUTER_MV / 1e3, INNER_MV / 1e3
+    _, (vin, vout, tailp, tailn) = read_columns(folder / "transfer_run", 4)
+    results["ctle_tail_vds_dc_mv"] = 1e3 * lowest_at_levels(vin, (tailp, tailn), outer)
+    results["ctle_compression_pct"] = compression_pct(
+        vin, vout, 10 ** (results["ctle_dc_gain_db"] / 20), outer)
+
+    # Residual with cal asserted
+    _, (vin, vout, _, _) = read_columns(folder / "transfer_cal", 4)
+    results["cal_residual_mv"] = 1e3 * worst_residual(vin, vout, inner)
+
+    # Tail headroom through outer-level steps
+    _, (vin, vout, tailp, tailn) = read_columns(folder / "step", 4)
+    if vin.max() < 0.9 * outer or vin.min() > -0.9 * outer:
+        raise spice.SimulationError("outer-level steps did not reach both signs")
+    results["ctle_tail_vds_mv"] = 1e3 * min(tailp.min(), tailn.min())
+    return results
+
+
+def main():
+    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    wire = float(sys.argv[2]) if len(sys.argv) > 2 else None
+    folder = Path(f"/tmp/swetra_frontend_{corner}" + (f"_wire{wire:g}" if wire else ""))
+    folder.mkdir(parents=True, exist_ok=True)
+    header, cells = spice.development_header(corner, folder, wire)
+    try:
+        results = measure(header, cells, folder)
+    except (spice.SimulationError, ValueError) as error:
+        print(f"FAILED: {error}")
+        sys.exit(1)
+    for name, value in results.items():
+        print(f"{name} = {value:.4g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"frontend: ngspice used {usage.ru_utime + usage.ru_stime:.1f} s of CPU", flush=True)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,87 @@
+Swetra transistor lane
+* Code word from register bits
+.subckt code_word b0 b1 b2 b3 b4 b5 b6 b7 vss params: code=0
+Vb0 b0 vss {vdd*(code - 2*floor(code/2))}
+Vb1 b1 vss {vdd*(floor(code/2) - 2*floor(code/4))}
+Vb2 b2 vss {vdd*(floor(code/4) - 2*floor(code/8))}
+Vb3 b3 vss {vdd*(floor(code/8) - 2*floor(code/16))}
+Vb4 b4 vss {vdd*(floor(code/16) - 2*floor(code/32))}
+Vb5 b5 vss {vdd*(floor(code/32) - 2*floor(code/64))}
+Vb6 b6 vss {vdd*(floor(code/64) - 2*floor(code/128))}
+Vb7 b7 vss {vdd*floor(code/128)}
+.ends code_word
+
+* Supplies by block
+Vctle vdd_ctle 0 {vdd}
+Vbank vdd_bank 0 {vdd}
+Vlatch vdd_latch 0 {vdd}
+Vdemux vdd_demux 0 {vdd}
+Vclk vdd_clk 0 {vdd}
+
+* Transmitter behind 50 ohm and 150 fF per side
+Rtxp txp_src txp 50
+Rtxn txn_src txn 50
+Ctxp txp 0 150f
+Ctxn txn 0 150f
+xchannel txp txn padp padn channel
+
+* Bench phases through 100 ohm
+Vph0 ph0_src 0 PULSE(0 {vdd} 0 10p 10p 115p 250p)
+Vph1 ph1_src 0 PULSE(0 {vdd} 62.5p 10p 10p 115p 250p)
+Vph2 ph2_src 0 PULSE(0 {vdd} 125p 10p 10p 115p 250p)
+Vph3 ph3_src 0 PULSE({vdd} 0 62.5p 10p 10p 115p 250p)
+Rph0 ph0_src ck0 100
+Rph1 ph1_src ck1 100
+Rph2 ph2_src ck2 100
+Rph3 ph3_src ck3 100
+
+* Register settings
+Vctle0 ctle0 0 {vdd*(ctle_code - 2*floor(ctle_code/2))}
+Vctle1 ctle1 0 {vdd*(floor(ctle_code/2) - 2*floor(ctle_code/4))}
+Vctle2 ctle2 0 {vdd*floor(ctle_code/4)}
+Vcal cal 0 0
+xw0lo b0lo0 b0lo1 b0lo2 b0lo3 b0lo4 b0lo5 b0lo6 b0lo7 0 code_word code={trim_lo0}
+xw0mid b0mid0 b0mid1 b0mid2 b0mid3 b0mid4 b0mid5 b0mid6 b0mid7 0 code_word code={trim_mid0}
+xw0hi b0hi0 b0hi1 b0hi2 b0hi3 b0hi4 b0hi5 b0hi6 b0hi7 0 code_word code={trim_hi0}
+xw1lo b1lo0 b1lo1 b1lo2 b1lo3 b1lo4 b1lo5 b1lo6 b1lo7 0 code_word code={trim_lo1}
+xw1mid b1mid0 b1mid1 b1mid2 b1mid3 b1mid4 b1mid5 b1mid6 b1mid7 0 code_word code={trim_mid1}
+xw1hi b1hi0 b1hi1 b1hi2 b1hi3 b1hi4 b1hi5 b1hi6 b1hi7 0 code_word code={trim_hi1}
+xw2lo b2lo0 b2lo1 b2lo2 b2lo3 b2lo4 b2lo5 b2lo6 b2lo7 0 code_word code={trim_lo2}
+xw2mid b2mid0 b2mid1 b2mid2 b2mid3 b2mid4 b2mid5 b2mid6 b2mid7 0 code_word code={trim_mid2}
+xw2hi b2hi0 b2hi1 b2hi2 b2hi3 b2hi4 b2hi5 b2hi6 b2hi7 0 code_word code={trim_hi2}
+xw3lo b3lo0 b3lo1 b3lo2 b3lo3 b3lo4 b3lo5 b3lo6 b3lo7 0 code_word code={trim_lo3}
+xw3mid b3mid0 b3mid1 b3mid2 b3mid3 b3mid4 b3mid5 b3mid6 b3mid7 0 code_word code={trim_mid3}
+xw3hi b3hi0 b3hi1 b3hi2 b3hi3 b3hi4 b3hi5 b3hi6 b3hi7 0 code_word code={trim_hi3}
+
+* Receiver slice
+xafe padp padn ck0 ck1 ck2 ck3 ctle0 ctle1 ctle2 cal
++ b0lo0 b0lo1 b0lo2 b0lo3 b0lo4 b0lo5 b0lo6 b0lo7
++ b0mid0 b0mid1 b0mid2 b0mid3 b0mid4 b0mid5 b0mid6 b0mid7
++ b0hi0 b0hi1 b0hi2 b0hi3 b0hi4 b0hi5 b0hi6 b0hi7
++ b1lo0 b1lo1 b1lo2 b1lo3 b1lo4 b1lo5 b1lo6 b1lo7
++ b1mid0 b1mid1 b1mid2 b1mid3 b1mid4 b1mid5 b1mid6 b1mid7
++ b1hi0 b1hi1 b1hi2 b1hi3 b1hi4 b1hi5 b1hi6 b1hi7
++ b2lo0 b2lo1 b2lo2 b2lo3 b2lo4 b2lo5 b2lo6 b2lo7
++ b2mid0 b2mid1 b2mid2 b2mid3 b2mid4 b2mid5 b2mid6 b2mid7
++ b2hi0 b2hi1 b2hi2 b2hi3 b2hi4 b2hi5 b2hi6 b2hi7
++ b3lo0 b3lo1 b3lo2 b3lo3 b3lo4 b3lo5 b3lo6 b3lo7
++ b3mid0 b3mid1 b3mid2 b3mid3 b3mid4 b3mid5 b3mid6 b3mid7
++ b3hi0 b3hi1 b3hi2 b3hi3 b3hi4 b3hi5 b3hi6 b3hi7
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 clk2g
++ vdd_ctle vdd_bank vdd_latch vdd_demux vdd_clk 0 rx_afe
+
+.tran 0.5p {tstop} 0 1p
+
+.control
+save v(padp) v(padn) v(xafe.cp) v(xafe.cn) v(xafe.ph0) v(xafe.ph1) v(xafe.ph2) v(xafe.ph3)
++ v(clk2g) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ i(vctle) i(vbank) i(vlatch) i(vdemux) i(vclk)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata lane.dat v(padp) v(padn) v(xafe.cp) v(xafe.cn) v(xafe.ph0) v(xafe.ph1) v(xafe.ph2) v(xafe.ph3)
++ v(clk2g) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ i(vctle) i(vbank) i(vlatch) i(vdemux) i(vclk)
+echo deck_finished
+.endc
+.end

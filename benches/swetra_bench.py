@@ -1,0 +1,323 @@
+#!/usr/bin/env python3
+# Swetra sign-off benches
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+from swetra import measure, prbs, spice  # noqa: E402
+import clocking  # noqa: E402
+import frontend  # noqa: E402
+import slicer  # noqa: E402
+
+UI = 62.5e-12
+PERIOD = 4 * UI
+BIT_RATE = 2 / UI
+SYMBOLS = 160
+TAIL_SYMBOLS = 40
+COMMON_MODE = 0.55
+LEVEL_STEP = 0.075
+EDGE = 10e-12
+LEAD = 0.4e-9
+SKIP = 32
+TRANSISTOR_BLOCKS = ["pad_term", "ctle", "slicer", "trim_dac", "sr_latch", "therm_dec",
+                     "demux2", "clk_buf"]
+FULL_POSITIVE = 255
+FULL_NEGATIVE = 127
+BANK_SUPPLIES = ["vctle", "vbank", "vlatch", "vdemux", "vclk"]
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def report(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit("missing " + ", ".join(missing) + ": run through signoff")
+    header, cells, folder = (Path(os.environ[name]) for name in names)
+    for path in (header, cells):
+        if not path.is_file():
+            raise SystemExit(f"{path} does not exist")
+    return header, cells, folder
+
+
+def run_deck(name, folder, includes, params=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = spice.assemble(ROOT / "benches" / f"{name}.sp", folder / f"{name}.sp",
+                          includes, params)
+    return spice.run(deck, folder)
+
+
+def read_columns(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names) or names[0] != "time":
+        raise spice.SimulationError(f"{path} holds no usable data")
+
+    # drop the repeated time points that ngspice writes at breakpoints
+    keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
+    return {name: data[keep, column] for column, name in enumerate(names)}
+
+
+# Block benches
+
+def channel_loss(header, cells, folder):
+    log = run_deck("channel_loss", folder / "channel", [header, cells, ROOT / "channel/channel.sp"])
+    (loss,) = spice.need(spice.figures(log), "channel_loss_db")
+    return {"channel_loss_db": loss}
+
+
+def blocks(header, cells, folder):
+    values = {}
+    say("channel loss")
+    values.update(channel_loss(header, cells, folder))
+    say("pad termination and CTLE")
+    values.update(frontend.measure(header, cells, folder / "frontend"))
+    say("slicer, trim and latch")
+    values.update(slicer.measure(header, cells, folder / "slicer"))
+    say("clock buffers, decoder and demux")
+    values.update(clocking.measure(header, cells, folder / "clocking"))
+    return values
+
+
+# Transmitter
+
+def sent_symbols():
+    return prbs.gray_symbols(prbs.prbs7(2 * (SYMBOLS + TAIL_SYMBOLS)))
+
+
+def write_transmitter(path, levels, start):
+    """PWL pair for the far end: 0.45 Vppd into a matched load, 10 ps edges."""
+    times = [0.0]
+    values = [0.0]
+    for index, level in enumerate(levels):
+        edge = start + index * UI
+        if level != values[-1]:
+            times += [edge, edge + EDGE]
+            values += [values[-1], float(level)]
+    times.append(start + len(levels) * UI + EDGE)
+    values.append(values[-1])
+
+    def source(name, sign):
+        points = " ".join(f"{time:.4e} {COMMON_MODE + sign * LEVEL_STEP * value:.5f}"
+                          for time, value in zip(times, values))
+        wrapped = []
+        words = points.split()
+        for first in range(0, len(words), 12):
+            wrapped.append("+ " + " ".join(words[first:first + 12]))
+        return f"{name} {name[1:]}_src 0 PWL(\n" + "\n".join(wrapped) + "\n+ )"
+
+    Path(path).write_text("* Far-end transmitter\n" + source("Vtxp", 1) + "\n"
+                          + source("Vtxn", -1) + "\n")
+    return Path(path)
+
+
+# Code search on the front end
+
+def pulse_response(header, cells, folder, code):
+    """Front end response to one outer-level symbol, differential at the slicer input."""
+    run_folder = folder / f"pulse{code}"
+    start = 0.2e-9
+    run_folder.mkdir(parents=True, exist_ok=True)
+    tx = write_transmitter(run_folder / "tx_source.sp", [3, 0], start)
+    run_deck("lane_pulse", run_folder, [header, cells, ROOT / "channel/channel.sp", tx],
+             {"ctle_code": code, "tstop": "1.6n"})
+    data = read_columns(run_folder / "pulse.dat")
+    volts = data["v(cp)"] - data["v(cn)"]
+    baseline = np.interp(start, data["time"], volts)
+    return data["time"] - start, volts - baseline
+
+
+def superpose(time, response, levels):
+    """Waveform for a symbol stream from an outer-level pulse response (linear front end)."""
+    grid = np.arange(0, (len(levels) + 24) * UI, 0.25e-12)
+    wave = np.zeros_like(grid)
+    for index, level in enumerate(levels):
+        wave += level / 3.0 * np.interp(grid - index * UI, time, response, left=0.0, right=0.0)
+    return grid, wave
+
+
+def search_ctle(header, cells, folder, levels):
+    best = None
+    for code in range(8):
+        time, response = pulse_response(header, cells, folder, code)
+        grid, wave = superpose(time, response, levels)
+        result = measure.eye(grid, wave, UI, levels, 0.0, skip=SKIP)
+        say(f"  code {code}: pulse peak {1e3 * response.max():.1f} mV, "
+            f"worst eye {1e3 * result.worst_height:.1f} mV")
+        if best is None or result.worst_height > best[1].worst_height:
+            best = (code, result, grid, wave)
+    return best
+
+
+def level_thresholds(grid, wave, levels, centre):
+    """Midpoints between the medians of adjacent levels at the eye centre."""
+    samples = np.interp(centre + np.arange(len(levels)) * UI, grid, wave)
+    medians = {level: np.median(samples[SKIP:][levels[SKIP:] == level])
+               for level in (-3, -1, 1, 3)}
+    return [(medians[-3] + medians[-1]) / 2, (medians[-1] + medians[1]) / 2,
+            (medians[1] + medians[3]) / 2]
+
+
+# Lane
+
+def received_symbols(data):
+    clock = data["v(clk2g)"]
+    time = data["time"]
+    half = 0.5 * clock.max()
+    edges = []
+    above = clock > half
+    for index in np.nonzero(~above[:-1] & above[1:])[0]:
+        fraction = (half - clock[index]) / (clock[index + 1] - clock[index])
+        edges.append(time[index] + fraction * (time[index + 1] - time[index]))
+    if len(edges) < 4:
+        raise spice.SimulationError("clk2g did not toggle")
+    levels = []
+    for edge in edges:
+        bits = [np.interp(edge, time, data[f"v(dout{bit})"]) > half for bit in range(16)]
+        pairs = [(int(bits[2 * j]), int(bits[2 * j + 1])) for j in range(8)]
+        levels += list(prbs.gray_symbols(np.array(pairs).ravel()))
+    return np.array(levels), np.array(edges)
+
+
+def bank_map(header, cells, folder):
+    """Force each bank to its own level and check where it lands on dout."""
+    run_folder = folder / "bank_map"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    tx = write_transmitter(run_folder / "tx_source.sp", [0], 0.1e-9)
+    forced = {0: -3, 1: -1, 2: 1, 3: 3}
+    params = {"tstop": "2.6n", "ctle_code": 0}
+    for bank, level in forced.items():
+        decisions = {"lo": level > -2, "mid": level > 0, "hi": level > 2}
+        for name, above in decisions.items():
+            params[f"trim_{name}{bank}"] = FULL_NEGATIVE if above else FULL_POSITIVE
+    run_deck("lane", run_folder, [header, cells, ROOT / "circuits/slicer_bank.sp",
+                                  ROOT / "circuits/rx_afe.sp", ROOT / "channel/channel.sp", tx],
+             params)
+    received, _ = received_symbols(read_columns(run_folder / "lane.dat"))
+    expected = np.array([forced[symbol % 4] for symbol in range(len(received))])
+    settled = slice(len(received) - 16, len(received))
+    wrong = prbs.symbol_bits(received[settled]) != prbs.symbol_bits(expected[settled])
+    return {"bank_map_errors": int(np.count_nonzero(wrong))}
+
+
+def lane(header, cells, folder):
+    values = blocks(header, cells, folder)
+    say("bank to dout mapping with forced decisions")
+    values.update(bank_map(header, cells, folder))
+    levels = sent_symbols()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+
+    # CTLE code and outer thresholds from the transistor front end
+    say("CTLE code search on the transistor front end (search stands in for the logic)")
+    code, eye_estimate, grid, wave = search_ctle(header, cells, folder / "search", levels)
+    centre = eye_estimate.centre_time_offset
+    thresholds = level_thresholds(grid, wave, levels, centre)
+    say(f"  code {code}, eye centre {1e12 * centre:.1f} ps after the symbol starts, "
+        f"thresholds {', '.join(f'{1e3 * value:.1f}' for value in thresholds)} mV")
+    transfer = slicer.trim_transfer(header, cells, folder / "transfer")
+    trims = [slicer.code_for_threshold(transfer, 1e3 * value) for value in thresholds]
+    say(f"  trim codes lower {trims[0]}, centre {trims[1]}, upper {trims[2]} "
+        "(search on the transistor slicer, not yet the logic)")
+
+    # Align the eye centre with the opening of bank 0's window
+    window_open = UI + EDGE / 2 + 1e-12 * values["clk_insertion_ps"]
+    start = window_open - centre
+    while start < LEAD:
+        start += PERIOD
+    transmitted = levels[:SYMBOLS + TAIL_SYMBOLS]
+    tstop = start + (SYMBOLS + TAIL_SYMBOLS) * UI
+
+    # Whole transistor deck
+    run_folder = folder / "lane"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    tx = write_transmitter(run_folder / "tx_source.sp", transmitted, start)
+    params = {"tstop": f"{tstop:.4e}", "ctle_code": code}
+    for bank in range(4):
+        for name, trim in zip(("lo", "mid", "hi"), trims):
+            params[f"trim_{name}{bank}"] = trim
+    say(f"transistor lane: {len(transmitted)} symbols, {1e9 * tstop:.2f} ns")
+    say("simulated as transistor netlists: " + ", ".join(TRANSISTOR_BLOCKS))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    run_deck("lane", run_folder, [header, cells, ROOT / "circuits/slicer_bank.sp",
+                                  ROOT / "circuits/rx_afe.sp", ROOT / "channel/channel.sp", tx],
+             params)
+    values["lane_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    data = read_columns(run_folder / "lane.dat")
+
+    # Bits against those sent
+    received, edges = received_symbols(data)
+    result = prbs.compare_symbols(levels[:SYMBOLS], received, max_latency=len(received) - SYMBOLS)
+    values["prbs_errors"] = result.errors
+    values["prbs_symbols"] = result.symbols_compared
+    values["prbs_bits"] = result.bits_compared
+    values["prbs_latency_symbols"] = result.latency
+
+    # Eye at the slicer input
+    volts = data["v(xafe.cp)"] - data["v(xafe.cn)"]
+    eye = measure.eye(data["time"], volts, UI, transmitted, start, skip=SKIP)
+    values["eye_height_mv"] = 1e3 * eye.worst_height
+    values["eye_width_ps"] = 1e12 * eye.worst_width
+    for index, name in enumerate(("lower", "centre", "upper")):
+        values[f"eye_{name}_height_mv"] = 1e3 * eye.heights[index]
+        values[f"eye_{name}_width_ps"] = 1e12 * eye.widths[index]
+
+    # Sampling instant against the eye centre
+    phase1 = data["v(xafe.ph1)"]
+    opening = measure.crossing_time(data["time"], phase1, 0.5 * phase1.max(), True, start)
+    centre_time = start + eye.centre_time_offset
+    offset = (opening - centre_time + UI / 2) % UI - UI / 2
+    values["sample_offset_ps"] = 1e12 * offset
+
+    # Energy over the compared symbols
+    t_start = start + SKIP * UI
+    t_stop = start + SYMBOLS * UI
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+    rspread = float(os.environ.get("SIGNOFF_RSPREAD", "1"))
+    split = {}
+    for supply, block in zip(BANK_SUPPLIES, ("ctle", "slicers", "latches", "demux", "clocks")):
+        split[block] = measure.energy_per_bit(data["time"], -data[f"i({supply})"],
+                                              vdd, BIT_RATE, t_start, t_stop)
+    pad = data["v(padp)"] - data["v(padn)"]
+    split["termination"] = measure.energy_per_bit(data["time"], pad ** 2 / (100 * rspread),
+                                                  1.0, BIT_RATE, t_start, t_stop)
+    values["energy_pj_per_bit"] = 1e12 * sum(split.values())
+    for block, energy in split.items():
+        values[f"energy_{block}_pj_per_bit"] = 1e12 * energy
+    values["lane_ctle_code"] = code
+    for name, trim in zip(("lower", "centre", "upper"), trims):
+        values[f"lane_trim_{name}"] = trim
+    say(f"lane at {corner}: {result.errors} errors in {result.bits_compared} bits")
+    return values
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "lane"):
+        raise SystemExit("usage: swetra_bench.py blocks|lane")
+    header, cells, folder = environment()
+    values = blocks(header, cells, folder) if sys.argv[1] == "blocks" else lane(header, cells, folder)
+    values["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    report(values)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.SimulationError as error:
+        print(f"simulation failed: {error}", flush=True)
+        sys.exit(1)

@@ -1,0 +1,25 @@
+* Slicer bank
+.subckt slicer_bank inp inn cka ckb
++ lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
++ mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7
++ hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7
++ msb lsb vdd_bank vdd_latch vss
+
+* lower threshold
+xslo inp inn cka ckb lop lon vdd_bank vss slicer
+xtlo lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 cka ckb lop lon vdd_bank vss trim_dac
+xllo lon lop t0 vdd_latch vss sr_latch
+
+* centre threshold
+xsmid inp inn cka ckb midp midn vdd_bank vss slicer
+xtmid mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7 cka ckb midp midn vdd_bank vss trim_dac
+xlmid midn midp t1 vdd_latch vss sr_latch
+
+* upper threshold
+xshi inp inn cka ckb hip hin vdd_bank vss slicer
+xthi hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 cka ckb hip hin vdd_bank vss trim_dac
+xlhi hin hip t2 vdd_latch vss sr_latch
+
+* Gray decode
+xdec t0 t1 t2 msb lsb vdd_latch vss therm_dec
+.ends slicer_bank

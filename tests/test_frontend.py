@@ -1,0 +1,89 @@
+# Front-end bench tests
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import frontend  # noqa: E402
+from swetra.spice import SimulationError  # noqa: E402
+
+FREQ = np.logspace(6, 11, 201)
+
+
+def single_pole(resistance, tau):
+    return resistance / (1 + 2j * math.pi * FREQ * tau)
+
+
+def test_time_constant_known_pole():
+    assert frontend.time_constant(FREQ, single_pole(500.0, 5e-12)) == pytest.approx(5e-12, rel=0.01)
+    assert frontend.time_constant(FREQ, single_pole(500.0, 2.5e-12)) == pytest.approx(2.5e-12, rel=0.01)
+
+
+def test_time_constant_rejects_bad_sweeps():
+    with pytest.raises(ValueError):
+        frontend.time_constant(FREQ, single_pole(500.0, 1e-15))
+    with pytest.raises(ValueError):
+        frontend.time_constant(FREQ[::-1], single_pole(500.0, 5e-12))
+    with pytest.raises(ValueError):
+        frontend.time_constant(FREQ, np.zeros(FREQ.size))
+
+
+def test_residual_takes_the_worse_sign_in_both_orders():
+    vin = np.linspace(-0.1, 0.1, 201)
+    rising = 0.02 * vin + 0.0005
+    falling = -0.02 * vin + 0.0005
+    assert frontend.worst_residual(vin, rising, 0.075) == pytest.approx(0.002)
+    assert frontend.worst_residual(vin, falling, 0.075) == pytest.approx(0.002)
+    assert frontend.worst_residual(vin[::-1], rising[::-1], 0.075) == pytest.approx(0.002)
+    with pytest.raises(ValueError):
+        frontend.worst_residual(vin, rising, 0.2)
+
+
+def test_lowest_level_covers_both_tails_and_signs():
+    vin = np.linspace(-0.3, 0.3, 61)
+    tail_high = 0.25 + 0.2 * vin
+    tail_low = 0.25 - 0.4 * vin
+    assert frontend.lowest_at_levels(vin, (tail_high, tail_low), 0.2) == pytest.approx(0.17)
+    assert frontend.lowest_at_levels(vin, (tail_low, tail_high), 0.2) == pytest.approx(0.17)
+
+
+def test_compression_of_a_soft_limiter():
+    vin = np.linspace(-0.3, 0.3, 601)
+    vout = 0.1 * np.tanh(vin / 0.2)
+    expected = 100 * (1 - 0.1 * math.tanh(1.0) / (0.5 * 0.2))
+    assert frontend.compression_pct(vin, vout, 0.5, 0.2) == pytest.approx(expected, rel=1e-3)
+    assert frontend.compression_pct(vin, 0.5 * vin, 0.5, 0.2) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        frontend.compression_pct(vin, vout, -0.5, 0.2)
+
+
+def test_read_columns_parses_complex_and_real(tmp_path):
+    path = tmp_path / "gain"
+    path.write_text("1e6 0.5 -0.1\n2e6 0.4 -0.2\n")
+    freq, (gain,) = frontend.read_columns(path, 1, complex_values=True)
+    assert freq.tolist() == [1e6, 2e6]
+    assert gain[1] == pytest.approx(0.4 - 0.2j)
+    path.write_text("0 1 0 2\n1 3 1 4\n")
+    _, (first, second) = frontend.read_columns(path, 2)
+    assert first.tolist() == [1, 3] and second.tolist() == [2, 4]
+
+
+def test_read_columns_rejects_missing_and_garbled(tmp_path):
+    with pytest.raises(SimulationError):
+        frontend.read_columns(tmp_path / "absent", 1)
+    path = tmp_path / "garbled"
+    path.write_text("1e6 0.5 oops\n2e6 0.4 -0.2\n")
+    with pytest.raises(SimulationError):
+        frontend.read_columns(path, 1, complex_values=True)
+    path.write_text("1e6 0.5 -0.1\n2e6 0.4 -0.2\n")
+    with pytest.raises(SimulationError):
+        frontend.read_columns(path, 2, complex_values=True)
+    path.write_text("0 1 5 2\n1 3 1 4\n")
+    with pytest.raises(SimulationError):
+        frontend.read_columns(path, 2)
