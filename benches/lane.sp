@@ -70,7 +70,9 @@ xafe padp padn ck0 ck1 ck2 ck3 ctle0 ctle1 ctle2 cal
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 clk2g
 + vdd_ctle vdd_bank vdd_latch vdd_demux vdd_clk 0 rx_afe
 
-.tran 0.5p {tstop} 0 1p
+* Power up from zero: the operating point of the latches, flops and divider does not
+* converge, so the transient starts with uic and the transmitter idles until it settles.
+.tran 0.5p {tstop} 0 1p uic
 
 .control
 save v(padp) v(padn) v(xafe.cp) v(xafe.cn) v(xafe.ph0) v(xafe.ph1) v(xafe.ph2) v(xafe.ph3)

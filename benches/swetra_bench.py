@@ -24,7 +24,7 @@ TAIL_SYMBOLS = 40
 COMMON_MODE = 0.55
 LEVEL_STEP = 0.075
 EDGE = 10e-12
-LEAD = 0.4e-9
+LEAD = 0.6e-9
 SKIP = 32
 TRANSISTOR_BLOCKS = ["pad_term", "ctle", "slicer", "trim_dac", "sr_latch", "therm_dec",
                      "demux2", "clk_buf"]

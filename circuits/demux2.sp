@@ -83,8 +83,8 @@ Nnlaunch launch launch_n vss vss nmos_lvt l=20n nfin=4
 * sample every bank at the rise of its own phase
 * The first latch of bank k is open while ck(k+2) is high and its half-rate
 * enable is set, so it closes at the rise of ck(k), the centre of the bank's
-* valid data. Bank 3 takes its enable from half0 because half0 changes at the
-* same edge as the one that ends its valid data.
+* valid data. Every enable changes at the rise of ck(k+1) while its latch is
+* shut, so bank 3 takes the divider output itself, inverted.
 Npf0a f0_p1 d0 vdd vdd pmos_lvt l=20n nfin=1              $ first period of bank 0
 Npf0b f0_p2 half1_n f0_p1 vdd pmos_lvt l=20n nfin=1
 Npf0c first0_n ck0 f0_p2 vdd pmos_lvt l=20n nfin=1

@@ -12,8 +12,8 @@ Nlatpp outp outn vdd vdd pmos_slvt l=20n nfin=16  $ holds the high output above 
 Nlatpn outn outp vdd vdd pmos_slvt l=20n nfin=16  $ matched to Nlatpp
 
 * series tail, evaluates while both clocks are high
-Ntaila tail cka mid vss nmos_slvt l=20n nfin=10  $ limits the tail current, so the high output recovers
-Ntailb mid ckb vss vss nmos_slvt l=20n nfin=10  $ same as Ntaila
+Ntaila tail cka mid vss nmos_slvt l=20n nfin=20  $ sets the tail current, with a linear input range for the trim
+Ntailb mid ckb vss vss nmos_slvt l=20n nfin=20  $ same as Ntaila
 
 * precharge on either clock low
 Nprepa outp cka vdd vdd pmos_slvt l=20n nfin=3  $ restores the outputs within the 62 ps precharge

@@ -2,9 +2,8 @@
 .subckt trim_dac code0 code1 code2 code3 code4 code5 code6 code7 cka ckb outp outn vdd vss
 
 * bias reference, the only static current
-Rref vdd bias {44k*rspread}  $ about 10 uA into Nref at tt
-Nref bias bias vss vss nmos_slvt l=20n nfin=4  $ four units, so one fin mirrors a quarter of the reference
-Cref bias vss {20f*cspread}  $ holds the bias against the drain kick at each window edge
+Rref vdd bias {90k*rspread}  $ about 5 uA, sets the 2.5 mV step at tt
+Nref bias bias vss vss nmos_slvt l=20n nfin=4  $ four units
 
 * inverted sign and clock
 Nsigninvn signb code7 vss vss nmos_slvt l=20n nfin=1  $ static
@@ -13,52 +12,86 @@ Nckbinvn ckbb ckb vss vss nmos_slvt l=20n nfin=1  $ reset only, not timing criti
 Nckbinvp ckbb ckb vdd vdd pmos_slvt l=20n nfin=1  $ reset only, not timing critical
 
 * sign selects which side's sources get the bias
-Nbiasp bias code7 biasp vss nmos_slvt l=20n nfin=2  $ static pass, low resistance against the gate load
+Nbiasp bias code7 biasp vss nmos_slvt l=20n nfin=4  $ static pass
+Cbiasp biasp vss {20f*cspread}  $ absorbs the drain kick at each window edge
 Noffp biasp signb vss vss nmos_slvt l=20n nfin=1  $ holds the unused side off
-Nbiasn bias signb biasn vss nmos_slvt l=20n nfin=2  $ static pass, low resistance against the gate load
+Nbiasn bias signb biasn vss nmos_slvt l=20n nfin=4  $ static pass
+Cbiasn biasn vss {20f*cspread}  $ same as Cbiasp
 Noffn biasn code7 vss vss nmos_slvt l=20n nfin=1  $ holds the unused side off
 
+* magnitude bits select the source gates
+* Each bit switches the gate of its source, not its drain, because a switched
+* drain node shares its wire charge with the output and spoils the carries.
+Nbitinv0n bitb0 code0 vss vss nmos_slvt l=20n nfin=1  $ static
+Nbitinv0p bitb0 code0 vdd vdd pmos_slvt l=20n nfin=1  $ static
+Nonp0 biasp code0 gatep0 vss nmos_slvt l=20n nfin=1  $ scaled with the weight, so every gate recovers from the drain kick alike
+Noffp0 gatep0 bitb0 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+Nonn0 biasn code0 gaten0 vss nmos_slvt l=20n nfin=1  $ scaled with the weight, so every gate recovers from the drain kick alike
+Noffn0 gaten0 bitb0 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+Nbitinv1n bitb1 code1 vss vss nmos_slvt l=20n nfin=1  $ static
+Nbitinv1p bitb1 code1 vdd vdd pmos_slvt l=20n nfin=1  $ static
+Nonp1 biasp code1 gatep1 vss nmos_slvt l=20n nfin=1  $ scaled with the weight, so every gate recovers from the drain kick alike
+Noffp1 gatep1 bitb1 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+Nonn1 biasn code1 gaten1 vss nmos_slvt l=20n nfin=1  $ scaled with the weight, so every gate recovers from the drain kick alike
+Noffn1 gaten1 bitb1 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+Nbitinv2n bitb2 code2 vss vss nmos_slvt l=20n nfin=1  $ static
+Nbitinv2p bitb2 code2 vdd vdd pmos_slvt l=20n nfin=1  $ static
+Nonp2 biasp code2 gatep2 vss nmos_slvt l=20n nfin=2  $ scaled with the weight, so every gate recovers from the drain kick alike
+Noffp2 gatep2 bitb2 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+Nonn2 biasn code2 gaten2 vss nmos_slvt l=20n nfin=2  $ scaled with the weight, so every gate recovers from the drain kick alike
+Noffn2 gaten2 bitb2 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+Nbitinv3n bitb3 code3 vss vss nmos_slvt l=20n nfin=1  $ static
+Nbitinv3p bitb3 code3 vdd vdd pmos_slvt l=20n nfin=1  $ static
+Nonp3 biasp code3 gatep3 vss nmos_slvt l=20n nfin=4  $ scaled with the weight, so every gate recovers from the drain kick alike
+Noffp3 gatep3 bitb3 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+Nonn3 biasn code3 gaten3 vss nmos_slvt l=20n nfin=4  $ scaled with the weight, so every gate recovers from the drain kick alike
+Noffn3 gaten3 bitb3 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+Nbitinv4n bitb4 code4 vss vss nmos_slvt l=20n nfin=1  $ static
+Nbitinv4p bitb4 code4 vdd vdd pmos_slvt l=20n nfin=1  $ static
+Nonp4 biasp code4 gatep4 vss nmos_slvt l=20n nfin=8  $ scaled with the weight, so every gate recovers from the drain kick alike
+Noffp4 gatep4 bitb4 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+Nonn4 biasn code4 gaten4 vss nmos_slvt l=20n nfin=8  $ scaled with the weight, so every gate recovers from the drain kick alike
+Noffn4 gaten4 bitb4 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+Nbitinv5n bitb5 code5 vss vss nmos_slvt l=20n nfin=1  $ static
+Nbitinv5p bitb5 code5 vdd vdd pmos_slvt l=20n nfin=1  $ static
+Nonp5 biasp code5 gatep5 vss nmos_slvt l=20n nfin=16  $ scaled with the weight, so every gate recovers from the drain kick alike
+Noffp5 gatep5 bitb5 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+Nonn5 biasn code5 gaten5 vss nmos_slvt l=20n nfin=16  $ scaled with the weight, so every gate recovers from the drain kick alike
+Noffn5 gaten5 bitb5 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+Nbitinv6n bitb6 code6 vss vss nmos_slvt l=20n nfin=1  $ static
+Nbitinv6p bitb6 code6 vdd vdd pmos_slvt l=20n nfin=1  $ static
+Nonp6 biasp code6 gatep6 vss nmos_slvt l=20n nfin=32  $ scaled with the weight, so every gate recovers from the drain kick alike
+Noffp6 gatep6 bitb6 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+Nonn6 biasn code6 gaten6 vss nmos_slvt l=20n nfin=32  $ scaled with the weight, so every gate recovers from the drain kick alike
+Noffn6 gaten6 bitb6 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+
 * outp side, gated by both clocks
-Nckpa outp cka ckp vss nmos_slvt l=20n nfin=6  $ full-scale current with a small drop
-Nckpb ckp ckb sump vss nmos_slvt l=20n nfin=6  $ same as Nckpa
+Nckpa outp cka ckp vss nmos_slvt l=20n nfin=14  $ its drop compresses the full-scale current to match the slicer
+Nckpb ckp ckb sump vss nmos_slvt l=20n nfin=14  $ same as Nckpa
 Nrstp sump ckbb vss vss nmos_slvt l=20n nfin=1  $ clears the sum node every precharge, so no decision history is kept
 
-* binary weighted outp branches
-Nswp0 sump code0 brp0 vss nmos_slvt l=20n nfin=1  $ passes the branch current
-Nsrcp0 brp0 biasp vss vss nmos_slvt l=20n nfin=1  $ weight 1
-Nswp1 sump code1 brp1 vss nmos_slvt l=20n nfin=1  $ passes the branch current
-Nsrcp1 brp1 biasp vss vss nmos_slvt l=20n nfin=2  $ weight 2
-Nswp2 sump code2 brp2 vss nmos_slvt l=20n nfin=1  $ passes the branch current
-Nsrcp2 brp2 biasp vss vss nmos_slvt l=20n nfin=4  $ weight 4
-Nswp3 sump code3 brp3 vss nmos_slvt l=20n nfin=1  $ passes the branch current
-Nsrcp3 brp3 biasp vss vss nmos_slvt l=20n nfin=8  $ weight 8
-Nswp4 sump code4 brp4 vss nmos_slvt l=20n nfin=1  $ passes the branch current
-Nsrcp4 brp4 biasp vss vss nmos_slvt l=20n nfin=16  $ weight 16
-Nswp5 sump code5 brp5 vss nmos_slvt l=20n nfin=2  $ larger for the branch current
-Nsrcp5 brp5 biasp vss vss nmos_slvt l=20n nfin=32  $ weight 32
-Nswp6 sump code6 brp6 vss nmos_slvt l=20n nfin=4  $ larger for the branch current
-Nsrcp6 brp6 biasp vss vss nmos_slvt l=20n nfin=64  $ weight 64
+* binary weighted outp sources
+Nsrcp0 sump gatep0 vss vss nmos_slvt l=20n nfin=1  $ weight 1
+Nsrcp1 sump gatep1 vss vss nmos_slvt l=20n nfin=2  $ weight 2
+Nsrcp2 sump gatep2 vss vss nmos_slvt l=20n nfin=4  $ weight 4
+Nsrcp3 sump gatep3 vss vss nmos_slvt l=20n nfin=8  $ weight 8
+Nsrcp4 sump gatep4 vss vss nmos_slvt l=20n nfin=16  $ weight 16
+Nsrcp5 sump gatep5 vss vss nmos_slvt l=20n nfin=32  $ weight 32
+Nsrcp6 sump gatep6 vss vss nmos_slvt l=20n nfin=64  $ weight 64
 
 * outn side, gated by both clocks
-Nckna outn cka ckn vss nmos_slvt l=20n nfin=6  $ full-scale current with a small drop
-Ncknb ckn ckb sumn vss nmos_slvt l=20n nfin=6  $ same as Nckna
+Nckna outn cka ckn vss nmos_slvt l=20n nfin=14  $ its drop compresses the full-scale current to match the slicer
+Ncknb ckn ckb sumn vss nmos_slvt l=20n nfin=14  $ same as Nckna
 Nrstn sumn ckbb vss vss nmos_slvt l=20n nfin=1  $ clears the sum node every precharge, so no decision history is kept
 
-* binary weighted outn branches
-Nswn0 sumn code0 brn0 vss nmos_slvt l=20n nfin=1  $ passes the branch current
-Nsrcn0 brn0 biasn vss vss nmos_slvt l=20n nfin=1  $ weight 1
-Nswn1 sumn code1 brn1 vss nmos_slvt l=20n nfin=1  $ passes the branch current
-Nsrcn1 brn1 biasn vss vss nmos_slvt l=20n nfin=2  $ weight 2
-Nswn2 sumn code2 brn2 vss nmos_slvt l=20n nfin=1  $ passes the branch current
-Nsrcn2 brn2 biasn vss vss nmos_slvt l=20n nfin=4  $ weight 4
-Nswn3 sumn code3 brn3 vss nmos_slvt l=20n nfin=1  $ passes the branch current
-Nsrcn3 brn3 biasn vss vss nmos_slvt l=20n nfin=8  $ weight 8
-Nswn4 sumn code4 brn4 vss nmos_slvt l=20n nfin=1  $ passes the branch current
-Nsrcn4 brn4 biasn vss vss nmos_slvt l=20n nfin=16  $ weight 16
-Nswn5 sumn code5 brn5 vss nmos_slvt l=20n nfin=2  $ larger for the branch current
-Nsrcn5 brn5 biasn vss vss nmos_slvt l=20n nfin=32  $ weight 32
-Nswn6 sumn code6 brn6 vss nmos_slvt l=20n nfin=4  $ larger for the branch current
-Nsrcn6 brn6 biasn vss vss nmos_slvt l=20n nfin=64  $ weight 64
+* binary weighted outn sources
+Nsrcn0 sumn gaten0 vss vss nmos_slvt l=20n nfin=1  $ weight 1
+Nsrcn1 sumn gaten1 vss vss nmos_slvt l=20n nfin=2  $ weight 2
+Nsrcn2 sumn gaten2 vss vss nmos_slvt l=20n nfin=4  $ weight 4
+Nsrcn3 sumn gaten3 vss vss nmos_slvt l=20n nfin=8  $ weight 8
+Nsrcn4 sumn gaten4 vss vss nmos_slvt l=20n nfin=16  $ weight 16
+Nsrcn5 sumn gaten5 vss vss nmos_slvt l=20n nfin=32  $ weight 32
+Nsrcn6 sumn gaten6 vss vss nmos_slvt l=20n nfin=64  $ weight 64
 
 * wire load
 Cw_bias bias vss {0.15f*wire}
@@ -66,22 +99,29 @@ Cw_signb signb vss {0.15f*wire}
 Cw_ckbb ckbb vss {0.15f*wire}
 Cw_biasp biasp vss {0.15f*wire}
 Cw_biasn biasn vss {0.15f*wire}
+Cw_bitb0 bitb0 vss {0.15f*wire}
+Cw_bitb1 bitb1 vss {0.15f*wire}
+Cw_bitb2 bitb2 vss {0.15f*wire}
+Cw_bitb3 bitb3 vss {0.15f*wire}
+Cw_bitb4 bitb4 vss {0.15f*wire}
+Cw_bitb5 bitb5 vss {0.15f*wire}
+Cw_bitb6 bitb6 vss {0.15f*wire}
 Cw_ckp ckp vss {0.15f*wire}
 Cw_sump sump vss {0.15f*wire}
-Cw_brp0 brp0 vss {0.15f*wire}
-Cw_brp1 brp1 vss {0.15f*wire}
-Cw_brp2 brp2 vss {0.15f*wire}
-Cw_brp3 brp3 vss {0.15f*wire}
-Cw_brp4 brp4 vss {0.15f*wire}
-Cw_brp5 brp5 vss {0.15f*wire}
-Cw_brp6 brp6 vss {0.15f*wire}
+Cw_gatep0 gatep0 vss {0.15f*wire}
+Cw_gatep1 gatep1 vss {0.15f*wire}
+Cw_gatep2 gatep2 vss {0.15f*wire}
+Cw_gatep3 gatep3 vss {0.15f*wire}
+Cw_gatep4 gatep4 vss {0.15f*wire}
+Cw_gatep5 gatep5 vss {0.15f*wire}
+Cw_gatep6 gatep6 vss {0.15f*wire}
 Cw_ckn ckn vss {0.15f*wire}
 Cw_sumn sumn vss {0.15f*wire}
-Cw_brn0 brn0 vss {0.15f*wire}
-Cw_brn1 brn1 vss {0.15f*wire}
-Cw_brn2 brn2 vss {0.15f*wire}
-Cw_brn3 brn3 vss {0.15f*wire}
-Cw_brn4 brn4 vss {0.15f*wire}
-Cw_brn5 brn5 vss {0.15f*wire}
-Cw_brn6 brn6 vss {0.15f*wire}
+Cw_gaten0 gaten0 vss {0.15f*wire}
+Cw_gaten1 gaten1 vss {0.15f*wire}
+Cw_gaten2 gaten2 vss {0.15f*wire}
+Cw_gaten3 gaten3 vss {0.15f*wire}
+Cw_gaten4 gaten4 vss {0.15f*wire}
+Cw_gaten5 gaten5 vss {0.15f*wire}
+Cw_gaten6 gaten6 vss {0.15f*wire}
 .ends trim_dac

@@ -1,0 +1,113 @@
+Slicer threshold at one trim code
+
+* supplies and static codes
+vdd vdd 0 {vdd}
+vc0 code0 0 {bit0*vdd}
+vc1 code1 0 {bit1*vdd}
+vc2 code2 0 {bit2*vdd}
+vc3 code3 0 {bit3*vdd}
+vc4 code4 0 {bit4*vdd}
+vc5 code5 0 {bit5*vdd}
+vc6 code6 0 {bit6*vdd}
+vc7 code7 0 {bit7*vdd}
+
+* clocks behind 100 ohm, cka already high, window opens on the ckb edge
+vcka cka_src 0 {vdd}
+vckb ckb_src 0 pwl(0 0 20p 0 30p {vdd})
+rcka cka_src cka 100
+rckb ckb_src ckb 100
+
+* input at the CTLE output common mode
+vip inp 0 {0.5+vid/2}
+vin inn 0 {0.5-vid/2}
+
+* slicer, trim and latch with a decoder-like load
+xslicer inp inn cka ckb outp outn vdd 0 slicer
+xtrim code0 code1 code2 code3 code4 code5 code6 code7 cka ckb outp outn vdd 0 trim_dac
+xlatch outn outp q vdd 0 sr_latch
+cq q 0 {1f*cspread}
+
+* previous decision low, so every point starts from the same latch state
+.ic v(q)=0
+.param vid=0 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0 bit6=0 bit7=0 word=0
+.csparam word=word
+
+.control
+set num_threads=1
+let runs = 0
+let word = word
+let sgn = floor(word/128)
+let mag = word - 128*sgn
+let rest = mag
+let b6 = floor(rest/64)
+let rest = rest - 64*b6
+let b5 = floor(rest/32)
+let rest = rest - 32*b5
+let b4 = floor(rest/16)
+let rest = rest - 16*b4
+let b3 = floor(rest/8)
+let rest = rest - 8*b3
+let b2 = floor(rest/4)
+let rest = rest - 4*b2
+let b1 = floor(rest/2)
+let b0 = rest - 2*b1
+alterparam bit7 = $&sgn
+alterparam bit6 = $&b6
+alterparam bit5 = $&b5
+alterparam bit4 = $&b4
+alterparam bit3 = $&b3
+alterparam bit2 = $&b2
+alterparam bit1 = $&b1
+alterparam bit0 = $&b0
+
+* wide bracket, since the corner's step is not known here
+let guess = 0
+let span = 0.7
+* bisect the input over transient runs until the bracket is 0.1 mV
+let searches = 0
+let found = 0
+while found = 0
+  let lo = guess - span
+  let hi = guess + span
+  let lo0 = lo
+  let hi0 = hi
+  while hi - lo > 1e-4
+    let mid = (lo + hi)/2
+    alterparam vid = $&mid
+    reset
+    tran 1p 65p
+    let last = length(time) - 1
+    let decision = v(outp)[last] - v(outn)[last]
+    if decision > 0
+      let hi = mid
+    else
+      let lo = mid
+    end
+    destroy all
+    let runs = runs + 1
+  end
+
+  * a bracket that never moved one edge missed the threshold, so widen it
+  let found = 1
+  if lo = lo0
+    let found = 0
+  end
+  if hi = hi0
+    let found = 0
+  end
+  if found = 0
+    let span = 0.7
+    let guess = 0
+  end
+  let searches = searches + 1
+  if searches > 2
+    echo "threshold search failed for word $&word"
+    quit 1
+  end
+end
+let thr = 1000*(lo + hi)/2
+echo "threshold_mv = $&thr"
+echo "runs = $&runs"
+echo deck_finished
+.endc
+.end
