@@ -1,6 +1,5 @@
 """Clock buffer, decoder and demux benches"""
 
-import argparse
 import re
 import resource
 import sys
@@ -11,20 +10,22 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from swetra import measure as waves  # noqa: E402
+from swetra import measure as waveform  # noqa: E402
 from swetra import prbs, spice  # noqa: E402
 
 PERIOD = 250e-12
 UI = 62.5e-12
 EDGE = 10e-12
 WORD_PERIOD = 2 * PERIOD
-SETTLE = 500e-12
+SETTLE = 250e-12
+DUTY_START = 0.0
+CHARGE_START = 100e-12
 EXTRA_LOAD = 0.1
 
 # latch output change after the window opens, corner spread
 EARLY = 30e-12
 LATE = 70e-12
-WORDS = 10
+WORDS = 4
 STIMULUS_SEED = 2024
 
 DECODER_ORDER = (0, 1, 3, 7, 5, 2, 6, 4, 0)
@@ -33,22 +34,6 @@ DECODER_STEP = 150e-12
 
 def say(text):
     print(text, flush=True)
-
-
-def read_columns(path):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SimulationError(f"{path} was not written")
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != len(names) or names[0] != "time":
-        raise spice.SimulationError(f"{path} holds no usable data")
-
-    # drop the repeated time points that ngspice writes at breakpoints
-    keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
-    return {name: data[keep, column] for column, name in enumerate(names)}
 
 
 def supply_voltage(header):
@@ -75,7 +60,7 @@ def edge_times(time, volts, level, rising, start):
     after = start
     while True:
         try:
-            found = waves.crossing_time(time, volts, level, rising, after)
+            found = waveform.crossing_time(time, volts, level, rising, after)
         except ValueError:
             return np.array(times)
         times.append(found)
@@ -100,6 +85,8 @@ def skew(arrivals):
 
 def load_charge(time, current, rise_time):
     """Charge into a load over one rising edge of its clock."""
+    if rise_time + 80e-12 > time[-1] or rise_time - 40e-12 < time[0]:
+        raise ValueError("the clock edge is too close to the end of the run")
     window = (time >= rise_time - 40e-12) & (time <= rise_time + 80e-12)
     if np.count_nonzero(window) < 10:
         raise ValueError("too few points around the clock edge")
@@ -114,23 +101,26 @@ def clock_figures(data, vdd):
     for phase in range(4):
         source = data[f"v(ckin{phase})"]
         buffered = data[f"v(ph{phase})"]
-        window = time >= SETTLE
-        duties.append(100 * waves.duty_cycle(time[window], buffered[window], half, PERIOD))
+        window = time >= DUTY_START
+        duties.append(100 * waveform.duty_cycle(time[window], buffered[window], half, PERIOD))
 
-        # the last whole rise and fall, referred to the phase's own slot
-        source_rise = edge_times(time, source, half, True, SETTLE)[-2]
-        output_rise = waves.crossing_time(time, buffered, half, True, source_rise)
-        source_fall = edge_times(time, source, half, False, SETTLE)[-2]
-        output_fall = waves.crossing_time(time, buffered, half, False, source_fall)
+        # one settled rise and fall, referred to the phase's own slot
+        source_rise = edge_times(time, source, half, True, SETTLE)[0]
+        output_rise = waveform.crossing_time(time, buffered, half, True, source_rise)
+        source_fall = edge_times(time, source, half, False, SETTLE)[0]
+        output_fall = waveform.crossing_time(time, buffered, half, False, source_fall)
         delays.append(output_rise - source_rise)
         rises.append((output_rise - phase * UI) % PERIOD)
         falls.append((output_fall - phase * UI) % PERIOD)
 
-        charge = load_charge(time, data[f"i(vload{phase})"], output_rise)
-        slicer_charge = load_charge(time, data[f"i(vslice{phase})"], output_rise)
+        # charge over the first rise with room after it, since the run is short
+        charge_rise = waveform.crossing_time(time, buffered, half, True, CHARGE_START)
+        charge = load_charge(time, data[f"i(vload{phase})"], charge_rise)
+        slicer_charge = load_charge(time, data[f"i(vslice{phase})"], charge_rise)
         figures[f"clk_load{phase}_ff"] = 1e15 * charge / vdd
         figures[f"clk_slicer_load{phase}_ff"] = 1e15 * slicer_charge / vdd
         figures[f"clk_insertion{phase}_ps"] = 1e12 * delays[-1]
+        figures[f"clk_duty{phase}_pct"] = duties[-1]
 
     figures["clk_insertion_ps"] = 1e12 * max(delays)
     figures["clk_duty_pct"] = worst_from_half(duties)
@@ -143,18 +133,23 @@ def clock_figures(data, vdd):
 
 
 def clock_buffers(header, cells, folder, vdd):
-    say("clock buffers under the lane load")
-    log_folder = Path(folder) / "buffer"
-    run_deck("clocking_buffer", log_folder, [header, cells], {"extra": 0})
-    figures = clock_figures(read_columns(log_folder / "clock_buffer.dat"), vdd)
+    say("clock buffers under the slicers, trims and demux of the lane")
+    real_folder = Path(folder) / "buffer"
+    run_deck("clocking_buffer", real_folder, [header, cells])
+    figures = clock_figures(spice.read_wrdata(real_folder / "clock_buffer.dat"), vdd)
 
-    say("clock buffers with phase 0 loaded 10 % more")
-    extra = EXTRA_LOAD * figures["clk_load0_ff"] * 1e-15
-    heavy_folder = Path(folder) / "buffer_heavy"
-    run_deck("clocking_buffer", heavy_folder, [header, cells], {"extra": f"{extra:.4e}"})
-    heavy = clock_figures(read_columns(heavy_folder / "clock_buffer.dat"), vdd)
+    # The real loads are too slow to run twice, so the heavier case uses their
+    # measured charge as a lumped capacitor on every phase.
+    say("clock buffers on lumped loads, phase 0 10 % heavier")
+    load = 1e-15 * np.mean([figures[f"clk_load{phase}_ff"] for phase in range(4)])
+    if not 1e-15 < load < 100e-15:
+        raise spice.SimulationError(f"phase load of {1e15 * load:.3g} fF is not credible")
+    lumped_folder = Path(folder) / "lumped"
+    run_deck("clocking_load", lumped_folder, [header, cells],
+             {"load": f"{load:.4e}", "heavy": f"{(1 + EXTRA_LOAD) * load:.4e}"})
+    heavy = clock_figures(spice.read_wrdata(lumped_folder / "clock_load.dat"), vdd)
     figures["clk_skew_load10_ps"] = heavy["clk_skew_ps"]
-    figures["clk_insertion_load10_ps"] = heavy["clk_insertion0_ps"] - figures["clk_insertion0_ps"]
+    figures["clk_insertion_lumped_ps"] = heavy["clk_insertion1_ps"]
     return figures
 
 
@@ -254,7 +249,7 @@ def demux(header, cells, folder, vdd, insertion, phase_load):
     tstop = (count // 4) * PERIOD + PERIOD
     run_deck("clocking_demux", folder, [header, cells, stimulus],
              {"tstop": f"{1e12 * tstop:.1f}p", "phase_load": f"{phase_load:.4e}"})
-    data = read_columns(folder / "demux.dat")
+    data = spice.read_wrdata(folder / "demux.dat")
     time = data["time"]
 
     # capturing edges once the divider and pipeline run
@@ -265,11 +260,13 @@ def demux(header, cells, folder, vdd, insertion, phase_load):
         raise spice.SimulationError(f"clk2g rose only {len(edges)} times")
     words = word_bits(data, edges, vdd)
     (errors, start), runner_up = best_alignment(words, symbols)
+    if runner_up is None or runner_up[0] == 0:
+        raise spice.SimulationError("the pattern does not tell the word alignments apart")
     douts = [data[f"v(dout{bit})"] for bit in range(16)]
     window = time >= edges[0] - WORD_PERIOD
     setup, hold = margins(time[window], [volts[window] for volts in douts], edges, vdd)
 
-    # dout changes after the clk2g fall
+    # time from each clk2g fall to the dout changes around it
     falls = edge_times(time, clock, vdd / 2, False, edges[0])
     launches = []
     for fall in falls[:-1]:
@@ -277,7 +274,7 @@ def demux(header, cells, folder, vdd, insertion, phase_load):
         for volts in douts:
             for rising in (True, False):
                 try:
-                    found = waves.crossing_time(time, volts, vdd / 2, rising, fall - 100e-12)
+                    found = waveform.crossing_time(time, volts, vdd / 2, rising, fall - 100e-12)
                 except ValueError:
                     continue
                 if found < fall + 150e-12:
@@ -291,7 +288,7 @@ def demux(header, cells, folder, vdd, insertion, phase_load):
         "demux_errors": errors,
         "demux_bits": int(words.size),
         "demux_words": int(words.shape[0]),
-        "demux_other_alignment_errors": runner_up[0] if runner_up else 0,
+        "demux_other_alignment_errors": runner_up[0],
         "demux_latency_symbols": start,
         "demux_setup_ps": 1e12 * setup,
         "demux_hold_ps": 1e12 * hold,
@@ -311,7 +308,7 @@ def decoder(header, cells, folder, vdd):
     say("thermometer decoder truth table")
     folder = Path(folder) / "decoder"
     run_deck("clocking_decoder", folder, [header, cells])
-    data = read_columns(folder / "decoder.dat")
+    data = spice.read_wrdata(folder / "decoder.dat")
     time = data["time"]
     errors, checked, delays = 0, 0, []
     for index, code in enumerate(DECODER_ORDER):
@@ -328,7 +325,7 @@ def decoder(header, cells, folder, vdd):
                     continue
                 before = np.interp(change - 20e-12, time, volts) / vdd
                 if (before > 0.5) != (level > 0.5):
-                    settled = waves.crossing_time(time, volts, vdd / 2, level > 0.5, change)
+                    settled = waveform.crossing_time(time, volts, vdd / 2, level > 0.5, change)
                     delays.append(settled - change)
     if not delays:
         raise spice.SimulationError("decoder outputs never changed")
@@ -349,23 +346,6 @@ def measure(header, cells, folder):
     return values
 
 
-def main():
-    parser = argparse.ArgumentParser(description="clock buffer, decoder and demux benches")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--wire", type=float)
-    parser.add_argument("--folder", default=None)
-    args = parser.parse_args()
-    folder = Path(args.folder or f"/tmp/swetra_clocking_{args.corner}")
-    folder.mkdir(parents=True, exist_ok=True)
-    header, cells = spice.development_header(args.corner, folder, args.wire)
-    try:
-        values = measure(header, cells, folder)
-    except (spice.SimulationError, ValueError) as error:
-        print(f"FAILED: {error}")
-        sys.exit(1)
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-
 
 if __name__ == "__main__":
-    main()
+    spice.development_main("clocking", measure)

@@ -14,7 +14,7 @@ rck1 src1 ckin1 100
 rck2 src2 ckin2 100
 rck3 src3 ckin3 100
 
-* buffers, with the whole load and the slicer share sensed apart
+* buffers, with the whole load and the slicer and trim share sensed apart
 xbuf0 ckin0 ph0 vdd 0 clk_buf
 xbuf1 ckin1 ph1 vdd 0 clk_buf
 xbuf2 ckin2 ph2 vdd 0 clk_buf
@@ -27,9 +27,6 @@ vslice0 load0 slice0 0
 vslice1 load1 slice1 0
 vslice2 load2 slice2 0
 vslice3 load3 slice3 0
-
-* extra load on phase 0 for the sensitivity run
-cextra slice0 0 {extra}
 
 * slicers and trims, bank k on phases k and k+1
 xslo0 inp inn slice0 slice1 slo0p slo0n vdd 0 slicer
@@ -67,7 +64,7 @@ xdemux 0 vdd vdd 0 0 0 vdd vdd load0 load1 load2 load3
 
 .control
 set num_threads=1
-tran 0.5p 1500p
+tran 1p 500p 0 1p
 set wr_singlescale
 set wr_vecnames
 wrdata clock_buffer.dat v(ckin0) v(ckin1) v(ckin2) v(ckin3) v(ph0) v(ph1) v(ph2) v(ph3)

@@ -16,14 +16,19 @@ xdec1 t0 t1 t2 msb1 lsb1 vdd 0 therm_dec
 xdec2 t0 t1 t2 msb2 lsb2 vdd 0 therm_dec
 xdec3 t0 t1 t2 msb3 lsb3 vdd 0 therm_dec
 
-* demux as the decoder load, clocks held
-xdemux msb0 lsb0 msb1 lsb1 msb2 lsb2 msb3 lsb3 0 0 0 vdd
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ clk2g vdd 0 demux2
+* demux input load, two sampler gate pairs and their wire
+cmsb0 msb0 0 0.4f
+clsb0 lsb0 0 0.4f
+cmsb1 msb1 0 0.4f
+clsb1 lsb1 0 0.4f
+cmsb2 msb2 0 0.4f
+clsb2 lsb2 0 0.4f
+cmsb3 msb3 0 0.4f
+clsb3 lsb3 0 0.4f
 
 .control
 set num_threads=1
-tran 0.5p 1350p
+tran 1p 1350p 0 1p
 set wr_singlescale
 set wr_vecnames
 wrdata decoder.dat v(t0) v(t1) v(t2) v(msb0) v(lsb0) v(msb1) v(lsb1) v(msb2) v(lsb2) v(msb3) v(lsb3)

@@ -54,9 +54,11 @@ cdout14 dout14 0 1f
 cdout15 dout15 0 1f
 cclk2g clk2g 0 2f
 
+.tran 1p {tstop} 0 1p
+
 .control
 set num_threads=1
-tran 0.5p {tstop}
+run
 set wr_singlescale
 set wr_vecnames
 wrdata demux.dat v(ph0) v(ph1) v(ph2) v(ph3) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(clk2g)

@@ -1,6 +1,5 @@
 # Front-end bench
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -21,29 +20,6 @@ CODES = range(8)
 OUTER_MV = 225.0
 INNER_MV = 75.0
 
-
-def read_columns(path, count, complex_values=False):
-    """Read a wrdata file of count vectors as (scale, [vector, ...])."""
-    path = Path(path)
-    if not path.exists():
-        raise spice.SimulationError(f"{path.name} was not written")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise spice.SimulationError(f"{path.name} is garbled: {error}") from error
-    width = 3 if complex_values else 2
-    if data.shape[0] < 2 or data.shape[1] != count * width:
-        raise spice.SimulationError(f"{path.name} holds {data.shape}, expected {count} vectors")
-    if not np.all(np.isfinite(data)):
-        raise spice.SimulationError(f"{path.name} holds non-finite values")
-    scale = data[:, 0]
-    vectors = []
-    for index in range(count):
-        block = data[:, index * width:(index + 1) * width]
-        if not np.array_equal(block[:, 0], scale):
-            raise spice.SimulationError(f"{path.name} has mismatched scales")
-        vectors.append(block[:, 1] + 1j * block[:, 2] if complex_values else block[:, 1])
-    return scale, vectors
 
 
 def time_constant(freq, impedance):
@@ -116,7 +92,7 @@ def measure(header, cells, folder):
     results["ctle_outcm_mv"], results["ctle_power_uw"] = spice.need(
         values, "ctle_outcm_mv", "ctle_power_uw")
     for code in CODES:
-        freq, (gain,) = read_columns(folder / f"gain_code{code:03b}", 1, complex_values=True)
+        freq, (gain,) = spice.read_vectors(folder / f"gain_code{code:03b}", 1, complex_values=True)
         dc_db = 20 * math.log10(abs(gain[0]))
         peaking = waveform.peaking_db(freq, gain)
         results[f"ctle_peaking_code{code}_db"] = peaking
@@ -128,48 +104,32 @@ def measure(header, cells, folder):
             results["ctle_peaking_db"] = peaking
 
     # Pad and output impedance
-    freq, (zin,) = read_columns(folder / "zin", 1, complex_values=True)
+    freq, (zin,) = spice.read_vectors(folder / "zin", 1, complex_values=True)
     results["return_loss_db"] = waveform.return_loss_db(freq, zin).db
-    freq, (zout,) = read_columns(folder / "zout", 1, complex_values=True)
+    freq, (zout,) = spice.read_vectors(folder / "zout", 1, complex_values=True)
     results["ctle_tau_ps"] = 1e12 * time_constant(freq, zout)
 
     # DC transfer with cal released
     print("frontend: DC transfer, cal residual and outer-level steps at code 7", flush=True)
     run_deck(DC_DECK, header, cells, folder, ["transfer_run", "transfer_cal", "step"])
     outer, inner = OUTER_MV / 1e3, INNER_MV / 1e3
-    _, (vin, vout, tailp, tailn) = read_columns(folder / "transfer_run", 4)
+    _, (vin, vout, tailp, tailn) = spice.read_vectors(folder / "transfer_run", 4)
     results["ctle_tail_vds_dc_mv"] = 1e3 * lowest_at_levels(vin, (tailp, tailn), outer)
     results["ctle_compression_pct"] = compression_pct(
         vin, vout, 10 ** (results["ctle_dc_gain_db"] / 20), outer)
 
     # Residual with cal asserted
-    _, (vin, vout, _, _) = read_columns(folder / "transfer_cal", 4)
+    _, (vin, vout, _, _) = spice.read_vectors(folder / "transfer_cal", 4)
     results["cal_residual_mv"] = 1e3 * worst_residual(vin, vout, inner)
 
     # Tail headroom through outer-level steps
-    _, (vin, vout, tailp, tailn) = read_columns(folder / "step", 4)
+    _, (vin, vout, tailp, tailn) = spice.read_vectors(folder / "step", 4)
     if vin.max() < 0.9 * outer or vin.min() > -0.9 * outer:
         raise spice.SimulationError("outer-level steps did not reach both signs")
     results["ctle_tail_vds_mv"] = 1e3 * min(tailp.min(), tailn.min())
     return results
 
 
-def main():
-    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    wire = float(sys.argv[2]) if len(sys.argv) > 2 else None
-    folder = Path(f"/tmp/swetra_frontend_{corner}" + (f"_wire{wire:g}" if wire else ""))
-    folder.mkdir(parents=True, exist_ok=True)
-    header, cells = spice.development_header(corner, folder, wire)
-    try:
-        results = measure(header, cells, folder)
-    except (spice.SimulationError, ValueError) as error:
-        print(f"FAILED: {error}")
-        sys.exit(1)
-    for name, value in results.items():
-        print(f"{name} = {value:.4g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"frontend: ngspice used {usage.ru_utime + usage.ru_stime:.1f} s of CPU", flush=True)
-
 
 if __name__ == "__main__":
-    main()
+    spice.development_main("frontend", measure)

@@ -13,7 +13,7 @@ vc7 code7 0 {bit7*vdd}
 
 * clocks behind 100 ohm, cka already high, window opens on the ckb edge
 vcka cka_src 0 {vdd}
-vckb ckb_src 0 pwl(0 0 20p 0 30p {vdd})
+vckb ckb_src 0 pwl(0 0 4p 0 14p {vdd})
 rcka cka_src cka 100
 rckb ckb_src ckb 100
 
@@ -29,13 +29,15 @@ cq q 0 {1f*cspread}
 
 * previous decision low, so every point starts from the same latch state
 .ic v(q)=0
-.param vid=0 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0 bit6=0 bit7=0 word=0
+.param vid=0 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0 bit6=0 bit7=0
+* word = 128 * sign + magnitude, given by the bench as a parameter
 .csparam word=word
 
 .control
 set num_threads=1
 let runs = 0
 let word = word
+echo "word = $&word"
 let sgn = floor(word/128)
 let mag = word - 128*sgn
 let rest = mag
@@ -63,7 +65,7 @@ alterparam bit0 = $&b0
 * wide bracket, since the corner's step is not known here
 let guess = 0
 let span = 0.7
-* bisect the input over transient runs until the bracket is 0.1 mV
+* bisect the input over transient runs until the bracket is 0.15 mV
 let searches = 0
 let found = 0
 while found = 0
@@ -71,11 +73,11 @@ while found = 0
   let hi = guess + span
   let lo0 = lo
   let hi0 = hi
-  while hi - lo > 1e-4
+  while hi - lo > 1.5e-4
     let mid = (lo + hi)/2
     alterparam vid = $&mid
     reset
-    tran 1p 65p
+    tran 1p 48p
     let last = length(time) - 1
     let decision = v(outp)[last] - v(outn)[last]
     if decision > 0

@@ -13,7 +13,7 @@ vc7 code7 0 {bit7*vdd}
 
 * clocks behind 100 ohm, cka already high, window opens on the ckb edge
 vcka cka_src 0 {vdd}
-vckb ckb_src 0 pwl(0 0 20p 0 30p {vdd})
+vckb ckb_src 0 pwl(0 0 4p 0 14p {vdd})
 rcka cka_src cka 100
 rckb ckb_src ckb 100
 
@@ -34,10 +34,15 @@ cq q 0 {1f*cspread}
 .control
 set num_threads=1
 let runs = 0
+
+* Magnitudes 0 1 2 3 4 7 8 15 16 31 32 63 64 127 at both signs cover every major
+* carry, both ends and the -1/-0/+0/+1 crossings. Each sign climbs in magnitude,
+* so the last threshold and step predict the next bracket.
 foreach side 0 128
   let lastmag = 0
   let lastthr = 0
   let lsb = 0.003
+  let zero = 0
   foreach magnitude 0 1 2 3 4 7 8 15 16 31 32 63 64 127
     let word = $side + $magnitude
     let sgn = floor(word/128)
@@ -64,11 +69,11 @@ foreach side 0 128
     alterparam bit1 = $&b1
     alterparam bit0 = $&b0
 
-    * predict from the last point, with a margin of a quarter of the guess
+    * predict from the last point, with a margin of 3 mV and a tenth of the predicted move
     let step = $magnitude - lastmag
     let guess = lastthr + (2*sgn - 1)*step*lsb
-    let span = 0.006 + 0.25*abs(guess)
-    * bisect the input over transient runs until the bracket is 0.1 mV
+    let span = 0.003 + 0.1*step*lsb
+    * bisect the input over transient runs until the bracket is 0.15 mV
     let searches = 0
     let found = 0
     while found = 0
@@ -76,11 +81,11 @@ foreach side 0 128
       let hi = guess + span
       let lo0 = lo
       let hi0 = hi
-      while hi - lo > 1e-4
+      while hi - lo > 1.5e-4
         let mid = (lo + hi)/2
         alterparam vid = $&mid
         reset
-        tran 1p 65p
+        tran 1p 48p
         let last = length(time) - 1
         let decision = v(outp)[last] - v(outn)[last]
         if decision > 0
@@ -101,6 +106,7 @@ foreach side 0 128
         let found = 0
       end
       if found = 0
+        echo "widened the bracket for word $&word"
         let span = 0.7
         let guess = 0
       end

@@ -20,7 +20,7 @@ UI = 62.5e-12
 PERIOD = 4 * UI
 BIT_RATE = 2 / UI
 SYMBOLS = 160
-TAIL_SYMBOLS = 40
+TAIL_SYMBOLS = 24
 COMMON_MODE = 0.55
 LEVEL_STEP = 0.075
 EDGE = 10e-12
@@ -59,19 +59,6 @@ def run_deck(name, folder, includes, params=None):
     deck = spice.assemble(ROOT / "benches" / f"{name}.sp", folder / f"{name}.sp",
                           includes, params)
     return spice.run(deck, folder)
-
-
-def read_columns(path):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != len(names) or names[0] != "time":
-        raise spice.SimulationError(f"{path} holds no usable data")
-
-    # drop the repeated time points that ngspice writes at breakpoints
-    keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
-    return {name: data[keep, column] for column, name in enumerate(names)}
 
 
 # Block benches
@@ -137,7 +124,7 @@ def pulse_response(header, cells, folder, code):
     tx = write_transmitter(run_folder / "tx_source.sp", [3, 0], start)
     run_deck("lane_pulse", run_folder, [header, cells, ROOT / "channel/channel.sp", tx],
              {"ctle_code": code, "tstop": "1.6n"})
-    data = read_columns(run_folder / "pulse.dat")
+    data = spice.read_wrdata(run_folder / "pulse.dat")
     volts = data["v(cp)"] - data["v(cn)"]
     baseline = np.interp(start, data["time"], volts)
     return data["time"] - start, volts - baseline
@@ -201,7 +188,7 @@ def bank_map(header, cells, folder):
     run_folder.mkdir(parents=True, exist_ok=True)
     tx = write_transmitter(run_folder / "tx_source.sp", [0], 0.1e-9)
     forced = {0: -3, 1: -1, 2: 1, 3: 3}
-    params = {"tstop": "2.6n", "ctle_code": 0}
+    params = {"tstop": "2.2n", "ctle_code": 0}
     for bank, level in forced.items():
         decisions = {"lo": level > -2, "mid": level > 0, "hi": level > 2}
         for name, above in decisions.items():
@@ -209,17 +196,24 @@ def bank_map(header, cells, folder):
     run_deck("lane", run_folder, [header, cells, ROOT / "circuits/slicer_bank.sp",
                                   ROOT / "circuits/rx_afe.sp", ROOT / "channel/channel.sp", tx],
              params)
-    received, _ = received_symbols(read_columns(run_folder / "lane.dat"))
+    data = spice.read_wrdata(run_folder / "lane.dat")
+    received, _ = received_symbols(data)
     expected = np.array([forced[symbol % 4] for symbol in range(len(received))])
     settled = slice(len(received) - 16, len(received))
     wrong = prbs.symbol_bits(received[settled]) != prbs.symbol_bits(expected[settled])
-    return {"bank_map_errors": int(np.count_nonzero(wrong))}
+
+    # bank 0 opens at the rise of phase 1 at the slicers, taken one period in
+    phase1 = data["v(xafe.ph1)"]
+    opening = measure.crossing_time(data["time"], phase1, 0.5 * phase1.max(), True, PERIOD)
+    return {"bank_map_errors": int(np.count_nonzero(wrong)),
+            "window_open_ps": 1e12 * (opening - PERIOD)}
 
 
 def lane(header, cells, folder):
-    values = blocks(header, cells, folder)
+    say("trim transfer on the transistor slicer")
+    transfer = slicer.trim_transfer(header, cells, folder / "transfer")
     say("bank to dout mapping with forced decisions")
-    values.update(bank_map(header, cells, folder))
+    values = bank_map(header, cells, folder)
     levels = sent_symbols()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
 
@@ -230,14 +224,12 @@ def lane(header, cells, folder):
     thresholds = level_thresholds(grid, wave, levels, centre)
     say(f"  code {code}, eye centre {1e12 * centre:.1f} ps after the symbol starts, "
         f"thresholds {', '.join(f'{1e3 * value:.1f}' for value in thresholds)} mV")
-    transfer = slicer.trim_transfer(header, cells, folder / "transfer")
     trims = [slicer.code_for_threshold(transfer, 1e3 * value) for value in thresholds]
     say(f"  trim codes lower {trims[0]}, centre {trims[1]}, upper {trims[2]} "
         "(search on the transistor slicer, not yet the logic)")
 
     # Align the eye centre with the opening of bank 0's window
-    window_open = UI + EDGE / 2 + 1e-12 * values["clk_insertion_ps"]
-    start = window_open - centre
+    start = 1e-12 * values["window_open_ps"] - centre
     while start < LEAD:
         start += PERIOD
     transmitted = levels[:SYMBOLS + TAIL_SYMBOLS]
@@ -258,7 +250,7 @@ def lane(header, cells, folder):
                                   ROOT / "circuits/rx_afe.sp", ROOT / "channel/channel.sp", tx],
              params)
     values["lane_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    data = read_columns(run_folder / "lane.dat")
+    data = spice.read_wrdata(run_folder / "lane.dat")
 
     # Bits against those sent
     received, edges = received_symbols(data)

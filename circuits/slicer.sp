@@ -2,7 +2,7 @@
 .subckt slicer inp inn cka ckb outp outn vdd vss
 
 * input pair, drains on the outputs
-Ninp outn inp tail vss nmos_slvt l=20n nfin=10  $ 1 mS gm for the noise budget
+Ninp outn inp tail vss nmos_slvt l=20n nfin=10  $ 0.6 to 0.8 mS at the start of evaluation, for the noise budget
 Ninn outp inn tail vss nmos_slvt l=20n nfin=10  $ matched to Ninp
 
 * cross-coupled inverters

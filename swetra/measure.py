@@ -31,7 +31,7 @@ class Eye:
 
 # check inputs
 
-def _vector(name, values, dtype=float):
+def as_vector(name, values, dtype=float):
     if values is None:
         raise ValueError(f"{name} is missing")
     try:
@@ -70,7 +70,7 @@ def _count(name, value):
 
 
 def _increasing(name, values, minimum_points=2):
-    array = _vector(name, values)
+    array = as_vector(name, values)
     if array.size < minimum_points:
         raise ValueError(f"{name} needs at least {minimum_points} points, got {array.size}")
     if not np.all(np.diff(array) > 0):
@@ -80,14 +80,14 @@ def _increasing(name, values, minimum_points=2):
 
 def _waveform(time, values, name, dtype=float, axis="time"):
     time = _increasing(axis, time)
-    values = _vector(name, values, dtype)
+    values = as_vector(name, values, dtype)
     if values.shape != time.shape:
         raise ValueError(f"{name} has {values.size} points but {axis} has {time.size}")
     return time, values
 
 
 def _pam4(name, values):
-    array = _vector(name, values)
+    array = as_vector(name, values)
     if not np.all(np.isin(array, PAM4_LEVELS)):
         raise ValueError(f"{name} holds values that are not PAM4 levels (-3, -1, +1, +3)")
     return array.astype(np.int64)

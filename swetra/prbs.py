@@ -4,6 +4,8 @@ from collections import namedtuple
 
 import numpy as np
 
+from .measure import as_vector
+
 PRBS7_PERIOD = 127
 
 GRAY_LEVELS = {(0, 0): -3, (0, 1): -1, (1, 1): 1, (1, 0): 3}
@@ -22,31 +24,15 @@ def _count(name, value, minimum):
     return int(value)
 
 
-def _numeric_vector(name, values):
-    if values is None:
-        raise ValueError(f"{name} is missing")
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name} is not numeric") from error
-    if array.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
-    if array.size == 0:
-        raise ValueError(f"{name} is empty")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds NaN or infinite values")
-    return array
-
-
 def _bits(name, values):
-    array = _numeric_vector(name, values)
+    array = as_vector(name, values)
     if not np.all((array == 0) | (array == 1)):
         raise ValueError(f"{name} holds values other than 0 and 1")
     return array.astype(np.uint8)
 
 
 def _levels(name, values):
-    array = _numeric_vector(name, values)
+    array = as_vector(name, values)
     if not np.all(np.isin(array, list(LEVEL_BITS))):
         raise ValueError(f"{name} holds values that are not PAM4 levels (-3, -1, +1, +3)")
     return array.astype(np.int64)

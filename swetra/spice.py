@@ -2,11 +2,14 @@
 
 import argparse
 import os
+import resource
 import re
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
@@ -27,6 +30,7 @@ def assemble(deck, out_path, includes=(), params=None):
         raise SimulationError(f"{deck} is empty")
     inserted = [f".include {Path(path).resolve()}" for path in includes]
     inserted += [f".param {name}={value}" for name, value in (params or {}).items()]
+    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     Path(out_path).write_text("\n".join([lines[0], *inserted, *lines[1:]]) + "\n")
     return Path(out_path)
 
@@ -68,6 +72,46 @@ def figures(log):
     return values
 
 
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names) or names[0] != "time":
+        raise SimulationError(f"{path} holds no usable data")
+
+    # drop the repeated time points that ngspice writes at breakpoints
+    keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
+    return {name: data[keep, column] for column, name in enumerate(names)}
+
+
+def read_vectors(path, count, complex_values=False):
+    """Read a wrdata file of count vectors as (scale, [vector, ...])."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path.name} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path.name} is garbled: {error}") from error
+    width = 3 if complex_values else 2
+    if data.shape[0] < 2 or data.shape[1] != count * width:
+        raise SimulationError(f"{path.name} holds {data.shape}, expected {count} vectors")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path.name} holds non-finite values")
+    scale = data[:, 0]
+    vectors = []
+    for index in range(count):
+        block = data[:, index * width:(index + 1) * width]
+        if not np.array_equal(block[:, 0], scale):
+            raise SimulationError(f"{path.name} has mismatched scales")
+        vectors.append(block[:, 1] + 1j * block[:, 2] if complex_values else block[:, 1])
+    return scale, vectors
+
+
 def need(values, *names):
     missing = [name for name in names if name not in values]
     if missing:
@@ -98,6 +142,28 @@ def development_header(corner_name, folder, wire=None):
              for cell in LEAF_CELLS if (ROOT / "circuits" / f"{cell}.sp").exists()]
     cells.write_text("\n".join(texts))
     return header, cells
+
+
+def development_main(name, measure):
+    """Run one bench module's measure() at a corner outside sign-off and print its figures."""
+    parser = argparse.ArgumentParser(description=f"{name} benches at one corner")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--wire", type=float)
+    parser.add_argument("--folder", default=None)
+    args = parser.parse_args()
+    suffix = f"_wire{args.wire:g}" if args.wire else ""
+    folder = Path(args.folder or f"/tmp/swetra_{name}_{args.corner}{suffix}")
+    folder.mkdir(parents=True, exist_ok=True)
+    header, cells = development_header(args.corner, folder, args.wire)
+    try:
+        values = measure(header, cells, folder)
+    except (SimulationError, ValueError) as error:
+        print(f"FAILED: {error}")
+        sys.exit(1)
+    for figure, value in values.items():
+        print(f"{figure} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{name}: ngspice used {usage.ru_utime + usage.ru_stime:.1f} s of CPU", flush=True)
 
 
 def main():

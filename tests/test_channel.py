@@ -22,6 +22,11 @@ PULSE_START = 20e-12
 UI = 62.5e-12
 EDGE = 10e-12
 COMPARED = 2e-9
+TERMINATED = """Rsourcep sourcep inp 50
+Rsourcen sourcen inn 50
+Xchannel inp inn outp outn channel
+Rloadp outp 0 50
+Rloadn outn 0 50"""
 
 
 def ngspice(deck, folder):
@@ -128,11 +133,7 @@ def test_ac_loss_matches_generator(tmp_path, ladder):
 .include {NETLIST}
 Vinp sourcep 0 dc 0 ac 1
 Vinn sourcen 0 dc 0 ac 1 180
-Rsourcep sourcep inp 50
-Rsourcen sourcen inn 50
-Xchannel inp inn outp outn channel
-Rloadp outp 0 50
-Rloadn outn 0 50
+{TERMINATED}
 .control
 set num_threads=1
 ac lin 16 1e9 16e9
@@ -169,11 +170,7 @@ def test_pulse_matches_fft(tmp_path, ladder):
 .include {NETLIST}
 Vinp sourcep 0 pulse(0 0.5 {PULSE_START} {EDGE} {EDGE} {flat} 1)
 Vinn sourcen 0 pulse(0 -0.5 {PULSE_START} {EDGE} {EDGE} {flat} 1)
-Rsourcep sourcep inp 50
-Rsourcen sourcen inn 50
-Xchannel inp inn outp outn channel
-Rloadp outp 0 50
-Rloadn outn 0 50
+{TERMINATED}
 .control
 set num_threads=1
 tran 0.25p {COMPARED} 0 0.25p

@@ -11,7 +11,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import frontend  # noqa: E402
-from swetra.spice import SimulationError  # noqa: E402
 
 FREQ = np.logspace(6, 11, 201)
 
@@ -61,29 +60,3 @@ def test_compression_of_a_soft_limiter():
     assert frontend.compression_pct(vin, 0.5 * vin, 0.5, 0.2) == pytest.approx(0.0, abs=1e-9)
     with pytest.raises(ValueError):
         frontend.compression_pct(vin, vout, -0.5, 0.2)
-
-
-def test_read_columns_parses_complex_and_real(tmp_path):
-    path = tmp_path / "gain"
-    path.write_text("1e6 0.5 -0.1\n2e6 0.4 -0.2\n")
-    freq, (gain,) = frontend.read_columns(path, 1, complex_values=True)
-    assert freq.tolist() == [1e6, 2e6]
-    assert gain[1] == pytest.approx(0.4 - 0.2j)
-    path.write_text("0 1 0 2\n1 3 1 4\n")
-    _, (first, second) = frontend.read_columns(path, 2)
-    assert first.tolist() == [1, 3] and second.tolist() == [2, 4]
-
-
-def test_read_columns_rejects_missing_and_garbled(tmp_path):
-    with pytest.raises(SimulationError):
-        frontend.read_columns(tmp_path / "absent", 1)
-    path = tmp_path / "garbled"
-    path.write_text("1e6 0.5 oops\n2e6 0.4 -0.2\n")
-    with pytest.raises(SimulationError):
-        frontend.read_columns(path, 1, complex_values=True)
-    path.write_text("1e6 0.5 -0.1\n2e6 0.4 -0.2\n")
-    with pytest.raises(SimulationError):
-        frontend.read_columns(path, 2, complex_values=True)
-    path.write_text("0 1 5 2\n1 3 1 4\n")
-    with pytest.raises(SimulationError):
-        frontend.read_columns(path, 2)

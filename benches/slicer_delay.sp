@@ -1,0 +1,82 @@
+Slicer delay against the sense-amplifier delay equation
+* supplies and trim at code 0
+vdd vdd 0 {vdd}
+vcode code 0 0
+
+* transient copy, window opens on the ckb edge
+vcka cka_src 0 {vdd}
+vckb ckb_src 0 pwl(0 0 20p 0 30p {vdd})
+rcka cka_src cka 100
+rckb ckb_src ckb 100
+vip inp 0 {0.5+vid/2}
+vin inn 0 {0.5-vid/2}
+xslicer inp inn cka ckb outp outn vdd 0 slicer
+xtrim code code code code code code code code cka ckb outp outn vdd 0 trim_dac
+xlatch outn outp q vdd 0 sr_latch
+cq q 0 {1f*cspread}
+.ic v(q)=0
+
+* operating-point copy, both clocks high and both outputs forced together
+vforcep fop 0 dc {vforce} ac 1
+vforcen fon 0 dc {vforce} ac 1
+vcm cm 0 0.5
+xforced cm cm vdd vdd fop fon vdd 0 slicer
+xforcedtrim code code code code code code code code vdd vdd fop fon vdd 0 trim_dac
+xforcedlatch fon fop fq vdd 0 sr_latch
+cfq fq 0 {1f*cspread}
+.param vid=5m vforce=0.7
+
+.control
+set num_threads=1
+
+* start of evaluation, outputs at the supply
+op
+let value = v(vdd)
+set supply = $&value
+let value = -i(vforcep)*1e6
+set arm_ua = $&value
+let value = abs(@n.xforced.nlatpp[vth])
+set vthp = $&value
+let value = @n.xforced.ninp[gm]*1e6
+set gm_in_us = $&value
+alterparam vforce = $supply
+reset
+ac lin 1 1e9 1e9
+let value = abs(imag(i(vforcep)))/(2*pi*1e9)*1e15
+set c_ff = $&value
+
+* start of regeneration, outputs one PMOS threshold down
+let value = $supply - $vthp
+set vregen = $&value
+alterparam vforce = $vregen
+reset
+op
+let value = (@n.xforced.nlatp[gm] + abs(@n.xforced.nlatpp[gm]))*1e6
+set gm_regen_us = $&value
+ac lin 1 1e9 1e9
+let value = abs(imag(i(vforcep)))/(2*pi*1e9)*1e15
+set c_regen_ff = $&value
+echo "supply = $supply"
+echo "arm_ua = $arm_ua"
+echo "vthp = $vthp"
+echo "gm_in_us = $gm_in_us"
+echo "c_ff = $c_ff"
+echo "gm_regen_us = $gm_regen_us"
+echo "c_regen_ff = $c_regen_ff"
+
+* simulated delay, window start to outn at half the supply
+let half = $supply/2
+set half = $&half
+foreach input 5m 50m
+  alterparam vid = $input
+  reset
+  tran 0.5p 100p
+  meas tran open when v(ckb)=$half rise=1
+  meas tran cross when v(outn)=$half fall=1
+  let delay = (cross - open)*1e12
+  echo "delay_$input = $&delay"
+  destroy all
+end
+echo deck_finished
+.endc
+.end
