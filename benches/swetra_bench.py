@@ -109,9 +109,17 @@ def write_transmitter(path, levels, start):
             wrapped.append("+ " + " ".join(words[first:first + 12]))
         return f"{name} {name[1:]}_src 0 PWL(\n" + "\n".join(wrapped) + "\n+ )"
 
-    Path(path).write_text("* Far-end transmitter\n" + source("Vtxp", 1) + "\n"
-                          + source("Vtxn", -1) + "\n")
+    Path(path).write_text(f"* Far-end transmitter, first symbol at {start:.6e} s\n"
+                          + source("Vtxp", 1) + "\n" + source("Vtxn", -1) + "\n")
     return Path(path)
+
+
+def tx_start(path):
+    """Time of the first symbol written by write_transmitter."""
+    words = Path(path).read_text().split("\n", 1)[0].split()
+    if words[-1] != "s" or "at" not in words:
+        raise ValueError(f"{path} does not state its first symbol")
+    return float(words[-2])
 
 
 # Code search on the front end
@@ -188,7 +196,7 @@ def bank_map(header, cells, folder):
     run_folder.mkdir(parents=True, exist_ok=True)
     tx = write_transmitter(run_folder / "tx_source.sp", [0], 0.1e-9)
     forced = {0: -3, 1: -1, 2: 1, 3: 3}
-    params = {"tstop": "2.2n", "ctle_code": 0}
+    params = {"tstop": "1.7n", "ctle_code": 0}
     for bank, level in forced.items():
         decisions = {"lo": level > -2, "mid": level > 0, "hi": level > 2}
         for name, above in decisions.items():
