@@ -196,7 +196,7 @@ def bank_map(header, cells, folder):
     run_folder.mkdir(parents=True, exist_ok=True)
     tx = write_transmitter(run_folder / "tx_source.sp", [0], 0.1e-9)
     forced = {0: -3, 1: -1, 2: 1, 3: 3}
-    params = {"tstop": "1.7n", "ctle_code": 0}
+    params = {"tstop": "2.2n", "ctle_code": 0}
     for bank, level in forced.items():
         decisions = {"lo": level > -2, "mid": level > 0, "hi": level > 2}
         for name, above in decisions.items():

@@ -47,6 +47,73 @@ Pad capacitance short
    The clamp pair adds only 0.35 fF, so a 138 fF ideal capacitor left the pad at 138.5 fF
    instead of 150 fF. The capacitor is now 149.5 fF.
 
+Slicer and trim
+---------------
+
+High output drooped
+   The output that should stay high fell to 0.30 V during evaluation, because the 10-fin
+   input pair overpowered a 6-fin cross-coupled PMOS. The PMOS was raised to 16 fins and
+   the tail resized, and the high output now dips to about 0.40 V at ss_hot.
+
+Latch hysteresis
+   The slicer threshold moved by ±4 mV with the previous state of the SR latch, because
+   the channel charge of the stacked NAND input device depended on q. The input devices
+   were moved to the bottom of the stacks, which leaves 0.04 mV.
+
+Trim current starved
+   The full-scale trim current collapsed behind 6-fin clock switches. They are 14 fins now.
+
+Trim carries
+   The 7 to 8 step was non-monotonic because 1-fin code switches starved bits 3 and 4, and
+   the 63 to 64 step was 8 to 12 mV because each switched drain node shared its wire charge
+   with the slicer output. Moving the switch below the source left floating nodes and a
+   ±132 mV offset at code 0. Each bit now switches the gate of its source through a pass
+   device scaled with the weight, and the bias lines are decoupled.
+
+Threshold expansion at full scale
+   Code 127 moved the threshold beyond 600 mV, because the input pair compresses at large
+   inputs while the trim current does not. The tail was raised to 20 fins, and the drop of
+   the 14-fin clock switches now compresses the full-scale current, so code 127 sits near
+   300 mV.
+
+Kick on the next bank (open)
+   Neutralising capacitors equal to the input devices' Cgd leave 10 to 14 mV of kick in the
+   first 20 ps of the next bank's window, against a budget of 3 mV. Most of the kick is the
+   channel charge of the input device whose output went low, released when the output
+   precharges, which a capacitor sized to Cgd does not cancel. Larger capacitors and dummy
+   devices of up to 30 fins reduced it to 4.6 mV at most while adding 1.2 fF per side of
+   CTLE load. The row ``kick`` stays on ``signoff/pending``.
+
+Clocking and demux
+------------------
+
+Clock duty under the real load
+   clk_buf was first sized for 0.5 fF per clock input and gave 51.3 % duty under the real
+   load of about 14 fF, which is mostly NMOS tail gates and loads the falling edge more. A
+   6-fin input stage and a 24-fin PMOS with a 36-fin NMOS output give 49.9 to 50.0 %.
+
+Demux operating point
+   The operating point of demux2 failed through gmin, source stepping and the transient
+   operating point, ending in NaN, because the held nodes of the C2MOS latches had no DC
+   path. Each held node carries 50 MΩ and each stack node 1 GΩ, scaled by rspread, which
+   droops a held node by less than 15 mV in 375 ps.
+
+Half-rate chain at wire=2
+   With doubled wire loads the half-rate enable stuck and clk2g stopped, because each
+   retimer's two buffer inverters took longer than the 62.5 ps between phases. Each
+   retimer now reads the held node of the flop before it.
+
+Benches
+-------
+
+Parameters in ``.control``
+   ``tran {tstop}`` inside ``.control`` does not evaluate parameters. The decks put
+   ``.tran`` in the netlist and call ``run``.
+
+Kit device names
+   PMOS lines named ``P...`` were rejected, because the PDK's OSDI devices must start
+   with N.
+
 Lane
 ----
 
@@ -55,3 +122,9 @@ Operating point of the whole slice
    latches, flops and divider are bistable with both inputs inactive. The lane now starts
    with ``uic`` from zero and idles the transmitter for 0.6 ns while the bias and the
    center tap settle.
+
+Bank map cut short
+   With the forced-level run stopped at 1.7 ns, the second-last ``clk2g`` cycle still held
+   decisions from power-up at ss_cold, and ``bank_map_errors`` read 1 (2 at wire 2) although
+   the last cycle mapped every bank correctly. The run now lasts 2.2 ns, so the two cycles
+   compared come after the demux pipeline has filled at every corner.

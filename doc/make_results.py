@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+# Results tables from a sign-off run
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from swetra import spice  # noqa: E402
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+LANE = [
+    ("prbs_errors", "bit errors", "{:.0f}"),
+    ("prbs_bits", "bits compared", "{:.0f}"),
+    ("prbs_symbols", "symbols compared", "{:.0f}"),
+    ("bank_map_errors", "dout bits off their bank", "{:.0f}"),
+    ("eye_height_mv", "worst eye height (mV)", "{:.1f}"),
+    ("eye_width_ps", "worst eye width (ps)", "{:.1f}"),
+    ("eye_lower_height_mv", "lower eye height (mV)", "{:.1f}"),
+    ("eye_centre_height_mv", "centre eye height (mV)", "{:.1f}"),
+    ("eye_upper_height_mv", "upper eye height (mV)", "{:.1f}"),
+    ("sample_offset_ps", "sampling instant after eye centre (ps)", "{:+.1f}"),
+    ("energy_pj_per_bit", "energy (pJ/bit)", "{:.4f}"),
+    ("energy_termination_pj_per_bit", "termination (pJ/bit)", "{:.4f}"),
+    ("energy_ctle_pj_per_bit", "CTLE (pJ/bit)", "{:.4f}"),
+    ("energy_slicers_pj_per_bit", "slicers and trims (pJ/bit)", "{:.4f}"),
+    ("energy_latches_pj_per_bit", "latches and decoders (pJ/bit)", "{:.4f}"),
+    ("energy_demux_pj_per_bit", "demux (pJ/bit)", "{:.4f}"),
+    ("energy_clocks_pj_per_bit", "clock buffers (pJ/bit)", "{:.4f}"),
+    ("lane_ctle_code", "CTLE code from the search", "{:.0f}"),
+    ("lane_trim_lower", "lower trim word", "{:.0f}"),
+    ("lane_trim_centre", "centre trim word", "{:.0f}"),
+    ("lane_trim_upper", "upper trim word", "{:.0f}"),
+    ("lane_cpu_s", "CPU of the lane deck (s)", "{:.0f}"),
+    ("cpu_s", "CPU of the whole bench (s)", "{:.0f}"),
+]
+BLOCKS = [
+    ("channel_loss_db", "channel loss at 8 GHz (dB)", "{:.2f}"),
+    ("return_loss_db", "return loss to 8 GHz (dB)", "{:.2f}"),
+    ("ctle_peaking_db", "CTLE peaking, code 7 (dB)", "{:.2f}"),
+    ("ctle_dc_gain_db", "CTLE DC gain (dB)", "{:.2f}"),
+    ("ctle_tail_vds_mv", "CTLE tail VDS, lowest excursion (mV)", "{:.0f}"),
+    ("ctle_tau_ps", "CTLE output time constant (ps)", "{:.2f}"),
+    ("ctle_compression_pct", "CTLE compression, outer level (%)", "{:.1f}"),
+    ("cal_residual_mv", "cal residual, inner level (mV)", "{:.2f}"),
+    ("ctle_power_uw", "CTLE power (uW)", "{:.0f}"),
+    ("trim_span_mv", "trim span (mV)", "{:.1f}"),
+    ("trim_step_mv", "largest trim step (mV)", "{:.2f}"),
+    ("trim_lsb_mv", "mean trim step (mV)", "{:.2f}"),
+    ("race_ps", "window race to a held latch (ps)", "{:.1f}"),
+    ("kick_mv", "kick on the next bank (mV)", "{:.1f}"),
+    ("c_vthp_over_i_ps", "C|Vthp|/I (ps)", "{:.2f}"),
+    ("tsa_sim_ps", "sense delay, simulated, 5 mV (ps)", "{:.1f}"),
+    ("tsa_equation_ps", "sense delay, equation, 5 mV (ps)", "{:.1f}"),
+    ("tsa_error_pct", "equation against simulation (%)", "{:+.0f}"),
+    ("noise_estimate_mv", "input noise estimate (mV rms)", "{:.2f}"),
+    ("latch_min_pulse_ps", "shortest held set pulse (ps)", "{:.1f}"),
+    ("clk_insertion_ps", "clk_buf insertion delay (ps)", "{:.1f}"),
+    ("clk_duty_pct", "clk_buf duty (%)", "{:.2f}"),
+    ("clk_skew_ps", "skew between phases (ps)", "{:.2f}"),
+    ("demux_setup_ps", "dout setup to clk2g (ps)", "{:.0f}"),
+    ("demux_hold_ps", "dout hold from clk2g (ps)", "{:.0f}"),
+    ("demux_errors", "demux bit errors", "{:.0f}"),
+    ("therm_errors", "decoder errors", "{:.0f}"),
+    ("cpu_s", "CPU of the whole bench (s)", "{:.0f}"),
+]
+
+
+def runs(spec_folder, bench):
+    """Figures of every run of one bench, keyed by its folder (corner and wire)."""
+    found = {}
+    for log in sorted((spec_folder / bench).glob("*/command.log")):
+        found[log.parent.name] = spice.figures(log.read_text())
+    if not found:
+        raise SystemExit(f"no runs of {bench} under {spec_folder}")
+    return found
+
+
+def table(title, rows, figures, columns):
+    heads = [name.replace("_wire_2", ", wire 2") for name in columns]
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", "",
+             "   * - Figure"] + [f"     - {head}" for head in heads]
+    for key, label, style in rows:
+        if not any(key in figures.get(column, {}) for column in columns):
+            continue
+        lines.append(f"   * - {label}")
+        for column in columns:
+            value = figures.get(column, {}).get(key)
+            lines.append("     - " + ("not run" if value is None else style.format(value)))
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="results tables of a sign-off run")
+    parser.add_argument("--run", default=str(ROOT / "build/signoff/swetra/spec"))
+    parser.add_argument("--output", default=str(ROOT / "doc/results.rst"))
+    args = parser.parse_args()
+
+    spec_folder = Path(args.run)
+    lane = runs(spec_folder, "lane")
+    blocks = runs(spec_folder, "blocks")
+    columns = [corner for corner in CORNERS] + [f"{corner}_wire_2" for corner in CORNERS]
+    text = (".. Generated by doc/make_results.py from the bench logs of "
+            "'signoff run signoff/swetra.toml'; do not edit.\n\n"
+            "Every figure below is from ngspice on the schematic netlists (no layout is "
+            "extracted). Wire 2 marks the runs with doubled wire loads.\n\n"
+            + table("Transistor lane, bench lane", LANE, lane, columns) + "\n"
+            + table("Blocks, bench blocks", BLOCKS, blocks, columns))
+    Path(args.output).write_text(text)
+    print(f"wrote {args.output} from {len(lane)} lane and {len(blocks)} blocks runs")
+
+
+if __name__ == "__main__":
+    main()
