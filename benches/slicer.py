@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from swetra import measure as waveform  # noqa: E402
 from swetra import spice  # noqa: E402
 
 TRIM_DECK = ROOT / "benches/slicer_trim.sp"
@@ -100,14 +101,27 @@ def kick_figures(time_on, diff_on, time_off, diff_off, opens, closes):
     }
 
 
-def crossing(time, volts, level, rising):
-    sign = np.sign(np.asarray(volts) - level)
-    index = np.flatnonzero((sign[:-1] < 0) & (sign[1:] >= 0) if rising
-                           else (sign[:-1] >= 0) & (sign[1:] < 0))
-    if index.size == 0:
-        raise ValueError("signal never crosses the level")
-    i = index[0]
-    return time[i] + (level - volts[i]) * (time[i + 1] - time[i]) / (volts[i + 1] - volts[i])
+def precharge_margin(time, outp, outn, supply, closes, opens):
+    """Time in ps from both outputs last rising above 95 % of the supply to the next opening."""
+    if not opens > closes:
+        raise ValueError("next window opens before this one closes")
+    time = np.asarray(time)
+    lowest = np.minimum(np.asarray(outp), np.asarray(outn))
+    level = 0.95 * supply
+    span = (time >= closes) & (time <= opens)
+    if span.sum() < 10:
+        raise ValueError("too few points between the window's close and the next opening")
+    below = np.flatnonzero(span & (lowest < level))
+    if below.size == 0:
+        raise ValueError("neither output was low after the window closed")
+
+    # Outputs still low at the next opening have no margin at all
+    last = below[-1]
+    if time[last] >= time[span][-1]:
+        return -math.inf
+    recovered = time[last] + (level - lowest[last]) * (time[last + 1] - time[last]) / (
+        lowest[last + 1] - lowest[last])
+    return 1e12 * (opens - recovered)
 
 
 def delay_equation(values, input_v):
@@ -163,7 +177,7 @@ def measure(header, cells, folder):
 
     # Race to a held latch output
     print("slicer: race from the window start to a held latch output, 58 ps window", flush=True)
-    values = run_deck(RACE_DECK, header, cells, folder)
+    values = run_deck(RACE_DECK, header, cells, folder, outputs=("race_outputs.dat",))
     race, window, first, held = spice.need(values, "race_ps", "window_ps", "first_q", "held_min")
     if not 57.0 <= window <= 59.0:
         raise spice.SimulationError(f"race window is {window:.1f} ps, not 58 ps")
@@ -171,14 +185,21 @@ def measure(header, cells, folder):
     results["race_ps"] = race if first < 0.1 and held > 0.9 else math.inf
     results["race_window_ps"] = window
 
+    # Precharge after the first window, before the second opens
+    time, (outp, outn, cka, ckb) = spice.read_vectors(folder / "race_outputs.dat", 4)
+    supply = spice.need(values, "supply")[0]
+    closes = waveform.crossing_time(time, cka, supply / 2, rising=False)
+    opens = waveform.crossing_time(time, ckb, supply / 2, rising=True, after=closes)
+    results["precharge_margin_ps"] = precharge_margin(time, outp, outn, supply, closes, opens)
+
     # Kick of bank 0 onto bank 1
     print("slicer: kick of one bank on the next, twelve slicers on the CTLE", flush=True)
     values = run_deck(KICK_DECK, header, cells, folder, outputs=("kick_on.dat", "kick_off.dat"))
     supply = spice.need(values, "supply")[0]
     time_on, (cp_on, cn_on, phase1, phase2, _) = spice.read_vectors(folder / "kick_on.dat", 5)
     time_off, (cp_off, cn_off, _, _, _) = spice.read_vectors(folder / "kick_off.dat", 5)
-    opens = crossing(time_on, phase2, supply / 2, rising=True)
-    closes = crossing(time_on[time_on > opens], phase1[time_on > opens], supply / 2, rising=False)
+    opens = waveform.crossing_time(time_on, phase2, supply / 2, rising=True)
+    closes = waveform.crossing_time(time_on, phase1, supply / 2, rising=False, after=opens)
     results.update(kick_figures(time_on, cp_on - cn_on, time_off, cp_off - cn_off, opens, closes))
 
     # Delay equation against simulation

@@ -40,6 +40,9 @@ echo "window_ps = $&window_ps"
 echo "first_q = $&first_q"
 echo "race_ps = $&race_ps"
 echo "held_min = $&held_min"
+
+* outputs and clocks for the precharge margin
+wrdata race_outputs.dat v(outp) v(outn) v(cka) v(ckb)
 echo deck_finished
 .endc
 .end

@@ -77,12 +77,32 @@ Threshold expansion at full scale
    300 mV.
 
 Kick on the next bank (open)
-   Neutralising capacitors equal to the input devices' Cgd leave 10 to 14 mV of kick in the
-   first 20 ps of the next bank's window, against a budget of 3 mV. Most of the kick is the
-   channel charge of the input device whose output went low, released when the output
-   precharges, which a capacitor sized to Cgd does not cancel. Larger capacitors and dummy
-   devices of up to 30 fins reduced it to 4.6 mV at most while adding 1.2 fF per side of
-   CTLE load. The row ``kick`` stays on ``signoff/pending``.
+   The kick that bank k+1 integrates in the first 20 ps of its window is 11.8 to 15.5 mV
+   over the corners, against a budget of 3 mV. Three attempts are recorded. Each was run
+   with the real CTLE and twelve slicers, and none was adopted.
+
+   1. Neutralisation. Capacitors from each output to the opposite input sized to the
+      input devices' Cgd (0.12 fF) are in the design. Raising them to 0.2 to 0.5 fF, or
+      replacing them by dummy devices of 3 to 30 fins, brought the kick down to 4.6 mV at
+      best, while adding up to 1.2 fF per side of CTLE load. Most of the kick is the
+      channel charge of the input device whose output went low, which a capacitor does
+      not cancel.
+   2. Delayed precharge. Gating the precharge devices by a locally delayed copy of
+      ``cka`` moves the precharge 15 to 30 ps into the next bank's window, after it has
+      decided. It only halved the kick (6.4 to 7.5 mV), because half of it is released
+      when the tail turns off and the low output floats up about 0.2 V. It also let a
+      5 mV decision flip at ss_hot when a -150 mV symbol followed 30 ps into the window,
+      because the frozen, partly reversed outputs held the latch's reset input low.
+   3. Delayed tail and precharge. Gating the tail by the delayed clock too brought the
+      kick to 0.95 to 1.58 mV at every corner, but the slicer then keeps evaluating for 20
+      to 35 ps after its window, and at ss_hot a 5 mV decision was flipped by the
+      following symbol at every reversal time tried.
+
+   The lane carries the kick in its transistor simulation, and its worst eye is 59 to
+   70 mV over the corners against the 30 mV limit, so the kick is inside the measured
+   eye. The row ``kick`` stays on ``signoff/pending`` with its figure. The same stress
+   case (5 mV decision, -150 mV symbol 30 ps into the window) drives q of the unchanged
+   slicer down to 0.88 of vdd at ss_hot, a thin hold margin that no bench covers yet.
 
 Clocking and demux
 ------------------

@@ -96,15 +96,6 @@ def test_kick_figures_known_answer():
         slicer.kick_figures(time, base, time, base, 160e-12, 100e-12)
 
 
-def test_crossing_edges():
-    time = np.linspace(0, 10e-12, 11)
-    ramp = np.linspace(0, 1, 11)
-    assert slicer.crossing(time, ramp, 0.5, rising=True) == pytest.approx(5e-12)
-    assert slicer.crossing(time, 1 - ramp, 0.25, rising=False) == pytest.approx(7.5e-12)
-    with pytest.raises(ValueError):
-        slicer.crossing(time, ramp, 0.5, rising=False)
-
-
 def test_delay_equation_known_answer():
     values = {"c_ff": 2.0, "vthp": 0.2, "arm_ua": 100.0, "c_regen_ff": 4.0,
               "gm_regen_us": 400.0, "gm_in_us": 500.0, "supply": 0.7}
@@ -113,3 +104,45 @@ def test_delay_equation_known_answer():
     assert tau_ps == pytest.approx(10.0)
     assert total_ps == pytest.approx(4.0 + 10.0 * math.log(0.35 / 0.005))
     assert slicer.delay_equation(values, 50e-3)[2] < total_ps
+
+
+def precharge_waves(time, low_until_ps, which="outp"):
+    """One output low from 0 until low_until_ps, then back at 0.7 V; the other stays high."""
+    low = np.where(time < low_until_ps * 1e-12, 0.05, 0.7)
+    high = np.full_like(time, 0.7)
+    return (low, high) if which == "outp" else (high, low)
+
+
+def test_precharge_margin_known_answer():
+    time = np.arange(0, 300e-12, 0.5e-12)
+    outp, outn = precharge_waves(time, 150.0)
+    margin = slicer.precharge_margin(time, outp, outn, 0.7, 100e-12, 250e-12)
+    assert margin == pytest.approx(100.0, abs=0.5)
+
+
+def test_precharge_margin_picks_the_later_output_in_both_orders():
+    time = np.arange(0, 300e-12, 0.5e-12)
+    early = np.where(time < 120e-12, 0.05, 0.7)
+    late = np.where(time < 180e-12, 0.05, 0.7)
+    assert slicer.precharge_margin(time, early, late, 0.7, 100e-12, 250e-12) == pytest.approx(
+        70.0, abs=0.5)
+    assert slicer.precharge_margin(time, late, early, 0.7, 100e-12, 250e-12) == pytest.approx(
+        70.0, abs=0.5)
+
+
+def test_precharge_margin_fails_an_output_still_low():
+    time = np.arange(0, 300e-12, 0.5e-12)
+    outp, outn = precharge_waves(time, 280.0, which="outn")
+    assert slicer.precharge_margin(time, outp, outn, 0.7, 100e-12, 250e-12) == -math.inf
+
+
+def test_precharge_margin_rejects_missing_or_garbled_input():
+    time = np.arange(0, 300e-12, 0.5e-12)
+    high = np.full_like(time, 0.7)
+    with pytest.raises(ValueError):
+        slicer.precharge_margin(time, high, high, 0.7, 100e-12, 250e-12)
+    outp, outn = precharge_waves(time, 150.0)
+    with pytest.raises(ValueError):
+        slicer.precharge_margin(time, outp, outn, 0.7, 250e-12, 100e-12)
+    with pytest.raises(ValueError):
+        slicer.precharge_margin(time[:5], outp[:5], outn[:5], 0.7, 0.0, 2e-12)
