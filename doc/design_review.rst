@@ -23,7 +23,9 @@ that now covers it. A finding whose part is not built yet names its row in
      - Neutralising capacitors from each slicer output to the opposite input, CTLE output
        time constant of 6 ps or less, kick budget of 3 mV.
      - ``blocks``: ``kick_mv`` with the twelve-slicer load on the CTLE, ``ctle_tau_ps``.
-       The model's one-UI kick term is not built (``model_agreement`` pending).
+       The kick is still 11.8 to 15.5 mV after three recorded attempts, so the row
+       ``kick`` is pending. The lane's own eye includes it. The model's one-UI kick term is
+       not built (``model_agreement`` pending).
    * - R2
      - Duty and skew shrink the window to 54.5 ps while slicer and latch need 65 ps, so the
        latch keeps the previous symbol.
