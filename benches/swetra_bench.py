@@ -26,8 +26,7 @@ LEVEL_STEP = 0.075
 EDGE = 10e-12
 LEAD = 0.6e-9
 SKIP = 32
-TRANSISTOR_BLOCKS = ["pad_term", "ctle", "slicer", "trim_dac", "sr_latch", "therm_dec",
-                     "demux2", "clk_buf"]
+BEHAVIOURAL = ("a", "b", "e", "f", "g", "h", "s", "w")
 FULL_POSITIVE = 255
 FULL_NEGATIVE = 127
 BANK_SUPPLIES = ["vctle", "vbank", "vlatch", "vdemux", "vclk"]
@@ -52,6 +51,45 @@ def environment():
         if not path.is_file():
             raise SystemExit(f"{path} does not exist")
     return header, cells, folder
+
+
+def transistor_census(cells):
+    """Transistors in each block of a cells file, local cells expanded.
+
+    A behavioural element anywhere, or a block without transistors, fails.
+    """
+    direct = {}
+    children = {}
+    block = None
+    for line in Path(cells).read_text().splitlines():
+        words = [word for word in line.split() if "=" not in word and word != "params:"]
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            block = words[1]
+            direct[block] = 0
+            children[block] = []
+        elif keyword == ".ends":
+            block = None
+        elif block and keyword[0] == "n":
+            direct[block] += 1
+        elif block and keyword[0] == "x":
+            children[block].append(words[-1])
+        elif block and keyword[0] in BEHAVIOURAL:
+            raise spice.SimulationError(f"{block} holds a behavioural element: {line.strip()}")
+
+    def total(name):
+        if name not in direct:
+            raise spice.SimulationError(f"subcircuit {name} is not in {cells}")
+        return direct[name] + sum(total(child) for child in children[name])
+
+    used = {child for names in children.values() for child in names}
+    counts = {name: total(name) for name in direct if name not in used}
+    empty = [name for name, count in counts.items() if count == 0]
+    if not counts or empty:
+        raise spice.SimulationError("no transistors in " + (", ".join(empty) or str(cells)))
+    return counts
 
 
 def run_deck(name, folder, includes, params=None):
@@ -252,7 +290,9 @@ def lane(header, cells, folder):
         for name, trim in zip(("lo", "mid", "hi"), trims):
             params[f"trim_{name}{bank}"] = trim
     say(f"transistor lane: {len(transmitted)} symbols, {1e9 * tstop:.2f} ns")
-    say("simulated as transistor netlists: " + ", ".join(TRANSISTOR_BLOCKS))
+    census = transistor_census(cells)
+    say("simulated as transistor netlists: " + ", ".join(
+        f"{block} ({count} transistors)" for block, count in census.items()))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     run_deck("lane", run_folder, [header, cells, ROOT / "circuits/slicer_bank.sp",
                                   ROOT / "circuits/rx_afe.sp", ROOT / "channel/channel.sp", tx],

@@ -100,3 +100,36 @@ def test_thresholds_at_level_midpoints():
     assert thresholds == pytest.approx([-0.095, 0.01, 0.095])
     flipped = bench.level_thresholds(grid, -wave, levels, 0.5 * bench.UI)
     assert flipped[0] > flipped[2]
+
+
+def test_census_counts_transistors_per_block(tmp_path):
+    print("the census counts transistors in each block and its local cells")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("""* cells
+.subckt stage in out vdd vss fins=1
+Np out in vdd vdd pmos_lvt l=20n nfin={fins}
+Nn out in vss vss nmos_lvt l=20n nfin={fins}
+.ends stage
+.subckt inverter_pair a y vdd vss
+x1 a m vdd vss stage fins=2
+x2 m y vdd vss stage
+Nkeep y m vss vss nmos_lvt l=20n nfin=1
+.ends inverter_pair
+.subckt term p n
+Rp p n 100
+N1 p n p p nmos_rvt l=20n nfin=1
+.ends term
+""")
+    assert bench.transistor_census(cells) == {"inverter_pair": 5, "term": 1}
+
+
+def test_census_rejects_behavioural_or_empty_blocks(tmp_path):
+    print("a behavioural source or a block without transistors fails")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt amp in out vss\nEgain out vss in vss 4\nN1 out in vss vss "
+                     "nmos_lvt l=20n nfin=1\n.ends amp\n")
+    with pytest.raises(spice.SimulationError):
+        bench.transistor_census(cells)
+    cells.write_text(".subckt load a\nCa a 0 1f\n.ends load\n")
+    with pytest.raises(spice.SimulationError):
+        bench.transistor_census(cells)
