@@ -7,7 +7,7 @@ CONFIG := signoff/swetra.toml
 CORNER ?= tt
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup channel blocks lane test signoff clean
+.PHONY: setup channel blocks lane test signoff results clean
 
 setup: $(VENV)/.installed
 
@@ -33,6 +33,13 @@ test: setup
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# Tables and plots of the datasheet from the last sign-off run
+RUN := build/signoff/swetra/spec
+results: setup
+	$(PYTHON) doc/make_results.py --run $(RUN)
+	$(PYTHON) benches/plot_lane.py $(RUN)/lane/ss_hot/lane doc/img/lane_eye_ss_hot.png --title "Slicer input, transistor lane at ss_hot (schematic), CI sign-off run"
+	$(PYTHON) benches/plot_trim.py $(RUN) doc/img/trim_transfer.png
 
 clean:
 	rm -rf build

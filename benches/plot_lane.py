@@ -13,8 +13,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from swetra import spice  # noqa: E402
-from swetra_bench import SKIP, UI, tx_start  # noqa: E402
+from swetra import measure, spice  # noqa: E402
+from swetra_bench import SKIP, UI, sent_symbols, tx_start  # noqa: E402
 
 
 def main():
@@ -31,9 +31,15 @@ def main():
     volts = 1e3 * (data["v(xafe.cp)"] - data["v(xafe.cn)"])
     time = data["time"]
 
+    # Centre the worst eye in each UI
+    levels = sent_symbols()
+    count = int((time[-1] - start) / UI)
+    eye = measure.eye(time, volts / 1e3, UI, levels[:count], start, skip=SKIP)
+    origin = start + eye.centre_time_offset - 0.5 * UI
+
     # Fold two UI per trace after the first 32 symbols
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
-    phase = (time - start) / UI
+    phase = (time - origin) / UI
     first = SKIP
     last = int(phase.max()) - 2
     for symbol in range(first, last):
@@ -41,7 +47,8 @@ def main():
         axes.plot(phase[window] - symbol, volts[window], color="tab:blue", alpha=0.15, lw=0.7)
     axes.set_xlabel("time (UI of 62.5 ps)")
     axes.set_ylabel("slicer input (mV, differential)")
-    axes.set_title(args.title + " (plotted by benches/plot_lane.py)", fontsize=9)
+    axes.set_title(args.title, fontsize=9)
+    figure.text(0.99, 0.01, "plotted by benches/plot_lane.py", fontsize=6, ha="right")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(args.output)

@@ -90,21 +90,86 @@ opening of bank 0's window (phase 1 at the slicers) against the centre of that e
 
 .. include:: results.rst
 
+.. figure:: img/lane_eye_ss_hot.png
+
+   Slicer-input eye of the transistor lane at ss_hot, symbols 32 to 180, from the CI
+   sign-off run (schematic).
+
+.. figure:: img/trim_transfer.png
+
+   Slicer threshold against trim code on the transistor slicer at every corner, from the
+   ``blocks`` bench of the CI sign-off run (schematic). The codes measured are every major
+   carry of the binary magnitude, both ends and both sign crossings.
+
+.. figure:: img/channel_loss.png
+
+   Differential insertion and return loss of the channel model, from its generator.
+
+Sense-amplifier delay
+---------------------
+
+The delay equation of the reference (T_SA = C·|Vthp|/I + τ·ln(ΔV/ΔV0), "Transceiver for
+Differential Wave Pipe-Lined Serial Interconnect with Surfing", section III.B) predicts
+22 to 37 ps for a 5 mV input, while the slicer resolves it in 6 to 8 ps
+(``tsa_error_pct`` of +176 to +437 %). In this slicer the losing output reaches the latch
+threshold on the common-mode fall of both outputs, within about 8 ps, before regeneration
+has built much of a difference, whereas the equation assumes regeneration must build half
+the supply. The first term alone, C·|Vthp|/I, is 1.3 to 1.9 ps, well inside its 10 ps
+budget.
+
 Doubled wire loads
 ------------------
 
 Every local net carries 0.15 fF of estimated wire load, and the columns marked wire 2 are
-the same runs with twice that load. Compare each figure with its own corner's column to
-see how it moves.
+the same runs with twice that load. The margins move as follows in the CI sign-off run
+(schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin
+     - Wire 1
+     - Wire 2
+   * - worst eye height over the corners
+     - 59.4 to 70.2 mV
+     - 59.1 to 70.2 mV
+   * - worst eye width over the corners
+     - 46.5 to 50.5 ps
+     - 46.6 to 50.5 ps
+   * - window race at ss_hot (budget 45 ps)
+     - 32.0 ps
+     - 35.6 ps
+   * - largest trim step at ss_hot (limit 4 mV)
+     - 3.33 mV
+     - 3.80 mV
+   * - precharge margin before the next window, tt
+     - 173 ps
+     - 57 ps
+   * - dout setup to ``clk2g``, worst corner (budget 100 ps)
+     - 238.9 ps
+     - 234.1 ps
+   * - energy at tt
+     - 0.044 pJ/bit
+     - 0.045 pJ/bit
+
+The trim step and the precharge margin move most. The precharge margin falls because the
+outputs dip at the rise of ``cka`` as they share charge with the trim DAC's clocked nodes,
+and they recover well before the next window opens.
 
 Open items
 ----------
 
 The figures below are not met, or not yet built, and stand on ``signoff/pending``:
 
-* The kick of one bank on the next exceeds its 3 mV budget (row ``kick``).
+* The kick of one bank on the next is 11.8 to 15.5 mV against its 3 mV budget (row
+  ``kick``). The three attempts to reduce it are in ``doc/failures.rst``. The lane's eye
+  includes the kick.
 * The residual offset after trim needs the offset bench with the fixed-seed mismatch and
   the logic, neither built yet.
 * The model agreement, cold training, wake and voltage margin at 1e-12 need the
   IBIS-AMI model and the logic.
-* The input-noise figure is an estimate from the operating point, not a noise run.
+* The input-referred noise is an estimate from the operating point, not a noise run. It is
+  1.55 mV rms at tt and 1.86 mV rms at ss_hot, over the 1.5 mV budget, because the input
+  integrates for only C·|Vthp|/I + τ, about 8 ps.
+* The CTLE compresses the outer level by 9.9 % at ss_hot, about 12 mV against the 8 mV of
+  the eye budget. The lane's eye of 62.3 mV at ss_hot includes it.

@@ -29,7 +29,37 @@ search on the transistor blocks of the same corner, as the lane's output states.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `.ci/run` on a clean clone, which ran
+`signoff run signoff/swetra.toml` (benches `blocks` and `lane`), and from ngspice on the
+schematic netlists. No figure comes from a model or an extracted layout yet. The range
+covers the four corners (tt, ss_hot, ss_cold, ff_cold); the full tables by corner, with
+the doubled-wire-load runs, are in `doc/results.rst`.
+
+| Row | Limit | Result over the corners | Bench |
+|---|---|---|---|
+| PRBS7 Gray PAM4 through the channel, bit errors | 0, at tt and every corner | 0 errors in 320 bits (160 symbols) at every corner | lane |
+| Worst eye height at the slicer input | ≥ 30 mV at the slow corners | 62.3 mV at ss_hot, 70.2 mV at ss_cold (59.4 to 70.2 mV over all) | lane |
+| Worst eye width at the slicer input | ≥ 18.75 ps at the slow corners | 46.5 ps at ss_hot, 47.6 ps at ss_cold | lane |
+| Energy (termination to clock buffers) | ≤ 0.6 pJ/bit at tt | 0.044 pJ/bit at tt (0.033 to 0.059 over the corners) | lane |
+| Differential return loss, DC to 8 GHz | ≥ 10 dB | 12.3 to 15.4 dB | blocks |
+| CTLE peaking at 8 GHz, code 7 | ≥ 5.5 dB at the slow corners | 7.8 dB at ss_hot, 8.6 dB at ss_cold | blocks |
+| Channel loss at 8 GHz | 7.0 to 7.2 dB | 7.10 dB | blocks |
+| Trim span, smaller side | ≥ 120 mV | 269 to 314 mV | blocks |
+| Largest trim step | ≤ 4 mV | 2.4 to 3.3 mV | blocks |
+| Bank-to-dout mapping, forced levels | 0 bits off | 0 at every corner | lane |
+| CTLE output with `cal` on, inner-level input | ≤ 2 mV | 1.41 to 1.81 mV | blocks |
+| Window race to a held latch, 58 ps window | ≤ 45 ps at ss_hot | 32.0 ps | blocks |
+| Kick on the next bank | ≤ 3 mV | 11.8 to 15.5 mV, not met (`signoff/pending`) | blocks |
+| Residual offset after trim | ≤ 10 mV | not built (offset bench) | — |
+| Model agreement, training, wake, margin at 1e-12 | see the specification | not built (model and logic) | — |
+| Lane CPU at one corner (budget, not a row of the specification) | ≤ 540 s | 327 to 346 s | lane |
+
+The whole CI run took 592 s on 8 cores. The lane's CTLE code and trim words come from a
+search on the transistor blocks of the same corner until the training logic exists. The
+last line of that run was `SIGNOFF OPEN`: every failure is on `signoff/pending`, so the
+slice is not signed off.
+
+![Slicer-input eye of the transistor lane at ss_hot](doc/img/lane_eye_ss_hot.png)
 
 ## Quick start
 
@@ -48,7 +78,8 @@ Run the tests:
     make test
 
 `make lane CORNER=ss_hot` runs another corner, `make blocks` runs the block benches alone,
-and `make signoff` runs `signoff run signoff/swetra.toml` at every corner. CI runs
+`make signoff` runs `signoff run signoff/swetra.toml` at every corner, and `make results`
+rewrites `doc/results.rst` and the plots from the last sign-off run. CI runs
 `.ci/run`, which installs the Python packages in `.venv`, runs `make test`, then
 `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
