@@ -33,7 +33,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone, which ran
 `signoff run signoff/swetra.toml` (benches `blocks` and `lane`), and from ngspice on the
 schematic netlists. No figure comes from a model or an extracted layout yet. The range
 covers the four corners (tt, ss_hot, ss_cold, ff_cold); the full tables by corner, with
-the doubled-wire-load runs, are in `doc/results.rst`.
+the doubled-wire-load runs, are in `doc/results.rst`. Rows marked as design-review
+budgets are the project's own rows in `signoff/swetra.toml`; every other limit is the
+specification's.
 
 | Row | Limit | Result over the corners | Bench |
 |---|---|---|---|
@@ -46,10 +48,10 @@ the doubled-wire-load runs, are in `doc/results.rst`.
 | Channel loss at 8 GHz | 7.0 to 7.2 dB | 7.10 dB | blocks |
 | Trim span, smaller side | ≥ 120 mV | 269 to 314 mV | blocks |
 | Largest trim step | ≤ 4 mV | 2.4 to 3.3 mV | blocks |
-| Bank-to-dout mapping, forced levels | 0 bits off | 0 at every corner | lane |
-| CTLE output with `cal` on, inner-level input | ≤ 2 mV | 1.41 to 1.81 mV | blocks |
-| Window race to a held latch, 58 ps window | ≤ 45 ps at ss_hot | 32.0 ps | blocks |
-| Kick on the next bank | ≤ 3 mV | 11.8 to 15.5 mV, not met (`signoff/pending`) | blocks |
+| Bank-to-dout mapping, forced levels (design-review budget) | 0 bits off | 0 at every corner | lane |
+| CTLE output with `cal` on, inner-level input (design-review budget) | ≤ 2 mV | 1.41 to 1.81 mV | blocks |
+| Window race to a held latch, 58 ps window (design-review budget) | ≤ 45 ps at ss_hot | 32.0 ps | blocks |
+| Kick on the next bank (design-review budget) | ≤ 3 mV | 11.8 to 15.5 mV, not met (`signoff/pending`) | blocks |
 | Residual offset after trim | ≤ 10 mV | not built (offset bench) | — |
 | Model agreement, training, wake, margin at 1e-12 | see the specification | not built (model and logic) | — |
 | Lane CPU at one corner (budget, not a row of the specification) | ≤ 540 s | 327 to 346 s | lane |
