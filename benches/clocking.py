@@ -44,14 +44,6 @@ def supply_voltage(header):
     return float(match.group(1))
 
 
-def run_deck(name, folder, includes, params=None):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = spice.assemble(ROOT / "benches" / f"{name}.sp", folder / f"{name}.sp",
-                          includes, params)
-    return spice.run(deck, folder)
-
-
 # Clock buffer figures
 
 def edge_times(time, volts, level, rising, start):
@@ -135,7 +127,7 @@ def clock_figures(data, vdd):
 def clock_buffers(header, cells, folder, vdd):
     say("clock buffers under the slicers, trims and demux of the lane")
     real_folder = Path(folder) / "buffer"
-    run_deck("clocking_buffer", real_folder, [header, cells])
+    spice.run_bench(ROOT / "benches" / "clocking_buffer.sp", real_folder, [header, cells])
     figures = clock_figures(spice.read_wrdata(real_folder / "clock_buffer.dat"), vdd)
 
     # The real loads are too slow to run twice, so the heavier case uses their
@@ -145,7 +137,7 @@ def clock_buffers(header, cells, folder, vdd):
     if not 1e-15 < load < 100e-15:
         raise spice.SimulationError(f"phase load of {1e15 * load:.3g} fF is not credible")
     lumped_folder = Path(folder) / "lumped"
-    run_deck("clocking_load", lumped_folder, [header, cells],
+    spice.run_bench(ROOT / "benches" / "clocking_load.sp", lumped_folder, [header, cells],
              {"load": f"{load:.4e}", "heavy": f"{(1 + EXTRA_LOAD) * load:.4e}"})
     heavy = clock_figures(spice.read_wrdata(lumped_folder / "clock_load.dat"), vdd)
     figures["clk_skew_load10_ps"] = heavy["clk_skew_ps"]
@@ -247,7 +239,7 @@ def demux(header, cells, folder, vdd, insertion, phase_load):
     stimulus = folder / "stimulus.sp"
     write_stimulus(stimulus, symbols, offsets, insertion)
     tstop = (count // 4) * PERIOD + PERIOD
-    run_deck("clocking_demux", folder, [header, cells, stimulus],
+    spice.run_bench(ROOT / "benches" / "clocking_demux.sp", folder, [header, cells, stimulus],
              {"tstop": f"{1e12 * tstop:.1f}p", "phase_load": f"{phase_load:.4e}"})
     data = spice.read_wrdata(folder / "demux.dat")
     time = data["time"]
@@ -307,7 +299,7 @@ def decoder_expected(code):
 def decoder(header, cells, folder, vdd):
     say("thermometer decoder truth table")
     folder = Path(folder) / "decoder"
-    run_deck("clocking_decoder", folder, [header, cells])
+    spice.run_bench(ROOT / "benches" / "clocking_decoder.sp", folder, [header, cells])
     data = spice.read_wrdata(folder / "decoder.dat")
     time = data["time"]
     errors, checked, delays = 0, 0, []

@@ -72,14 +72,6 @@ def compression_pct(vin, vout, gain, level):
     return 100 * max(1 - abs(at_input(vin, vout, sign * level)) / (gain * level) for sign in (1, -1))
 
 
-def run_deck(deck, header, cells, folder, outputs):
-    # Remove old data first, so a run that writes nothing cannot pass on stale files
-    for name in outputs:
-        (Path(folder) / name).unlink(missing_ok=True)
-    path = spice.assemble(deck, Path(folder) / deck.name, [header, cells])
-    return spice.figures(spice.run(path, folder))
-
-
 def measure(header, cells, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -88,7 +80,7 @@ def measure(header, cells, folder):
     # AC runs, every code
     print("frontend: AC sweep of pad_term and CTLE at codes 0 to 7", flush=True)
     ac_outputs = [f"gain_code{code:03b}" for code in CODES] + ["zin", "zout"]
-    values = run_deck(AC_DECK, header, cells, folder, ac_outputs)
+    values = spice.figures(spice.run_bench(AC_DECK, folder, [header, cells], outputs=ac_outputs))
     results["ctle_outcm_mv"], results["ctle_power_uw"] = spice.need(
         values, "ctle_outcm_mv", "ctle_power_uw")
     for code in CODES:
@@ -111,7 +103,8 @@ def measure(header, cells, folder):
 
     # DC transfer with cal released
     print("frontend: DC transfer, cal residual and outer-level steps at code 7", flush=True)
-    run_deck(DC_DECK, header, cells, folder, ["transfer_run", "transfer_cal", "step"])
+    spice.run_bench(DC_DECK, folder, [header, cells],
+                    outputs=["transfer_run", "transfer_cal", "step"])
     outer, inner = OUTER_MV / 1e3, INNER_MV / 1e3
     _, (vin, vout, tailp, tailn) = spice.read_vectors(folder / "transfer_run", 4)
     results["ctle_tail_vds_dc_mv"] = 1e3 * lowest_at_levels(vin, (tailp, tailn), outer)

@@ -142,10 +142,7 @@ def header_temperature(header):
 
 
 def run_deck(deck, header, cells, folder, params=None, outputs=()):
-    for name in outputs:
-        (Path(folder) / name).unlink(missing_ok=True)
-    path = spice.assemble(deck, Path(folder) / deck.name, [header, cells], params)
-    return spice.figures(spice.run(path, folder))
+    return spice.figures(spice.run_bench(deck, folder, [header, cells], params, outputs))
 
 
 def threshold_mv(header, cells, folder, code):

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from swetra import measure, prbs, spice  # noqa: E402
@@ -92,17 +93,16 @@ def transistor_census(cells):
     return counts
 
 
-def run_deck(name, folder, includes, params=None):
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = spice.assemble(ROOT / "benches" / f"{name}.sp", folder / f"{name}.sp",
-                          includes, params)
-    return spice.run(deck, folder)
+def lane_includes(header, cells, transmitter):
+    return [header, cells, ROOT / "circuits/slicer_bank.sp", ROOT / "circuits/rx_afe.sp",
+            ROOT / "channel/channel.sp", transmitter]
 
 
 # Block benches
 
 def channel_loss(header, cells, folder):
-    log = run_deck("channel_loss", folder / "channel", [header, cells, ROOT / "channel/channel.sp"])
+    log = spice.run_bench(BENCHES / "channel_loss.sp", folder / "channel",
+                          [header, cells, ROOT / "channel/channel.sp"])
     (loss,) = spice.need(spice.figures(log), "channel_loss_db")
     return {"channel_loss_db": loss}
 
@@ -168,8 +168,9 @@ def pulse_response(header, cells, folder, code):
     start = 0.2e-9
     run_folder.mkdir(parents=True, exist_ok=True)
     tx = write_transmitter(run_folder / "tx_source.sp", [3, 0], start)
-    run_deck("lane_pulse", run_folder, [header, cells, ROOT / "channel/channel.sp", tx],
-             {"ctle_code": code, "tstop": "1.6n"})
+    spice.run_bench(BENCHES / "lane_pulse.sp", run_folder,
+                    [header, cells, ROOT / "channel/channel.sp", tx],
+                    {"ctle_code": code, "tstop": "1.6n"}, outputs=("pulse.dat",))
     data = spice.read_wrdata(run_folder / "pulse.dat")
     volts = data["v(cp)"] - data["v(cn)"]
     baseline = np.interp(start, data["time"], volts)
@@ -239,9 +240,8 @@ def bank_map(header, cells, folder):
         decisions = {"lo": level > -2, "mid": level > 0, "hi": level > 2}
         for name, above in decisions.items():
             params[f"trim_{name}{bank}"] = FULL_NEGATIVE if above else FULL_POSITIVE
-    run_deck("lane", run_folder, [header, cells, ROOT / "circuits/slicer_bank.sp",
-                                  ROOT / "circuits/rx_afe.sp", ROOT / "channel/channel.sp", tx],
-             params)
+    spice.run_bench(BENCHES / "lane.sp", run_folder, lane_includes(header, cells, tx), params,
+                    outputs=("lane.dat",))
     data = spice.read_wrdata(run_folder / "lane.dat")
     received, _ = received_symbols(data)
     expected = np.array([forced[symbol % 4] for symbol in range(len(received))])
@@ -294,9 +294,8 @@ def lane(header, cells, folder):
     say("simulated as transistor netlists: " + ", ".join(
         f"{block} ({count} transistors)" for block, count in census.items()))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run_deck("lane", run_folder, [header, cells, ROOT / "circuits/slicer_bank.sp",
-                                  ROOT / "circuits/rx_afe.sp", ROOT / "channel/channel.sp", tx],
-             params)
+    spice.run_bench(BENCHES / "lane.sp", run_folder, lane_includes(header, cells, tx), params,
+                    outputs=("lane.dat",))
     values["lane_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     data = spice.read_wrdata(run_folder / "lane.dat")
 

@@ -62,6 +62,16 @@ def run(deck_path, folder, limit_seconds=1800):
     return log
 
 
+def run_bench(deck, folder, includes, params=None, outputs=()):
+    """Assemble a bench deck into its own folder and run it, removing stale outputs first."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+    path = assemble(deck, folder / Path(deck).name, includes, params)
+    return run(path, folder)
+
+
 def figures(log):
     """Read every 'name = number' line of a log; a repeated name keeps its last value."""
     values = {}
