@@ -61,18 +61,22 @@ def transistor_census(cells):
     """
     direct = {}
     children = {}
-    block = None
+    open_blocks = []
     for line in Path(cells).read_text().splitlines():
-        words = [word for word in line.split() if "=" not in word and word != "params:"]
+        code = line.split("$", 1)[0]
+        words = [word for word in code.split() if "=" not in word and word != "params:"]
         if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
+
+        # local cells may be nested inside their block or written out flat
+        block = open_blocks[-1] if open_blocks else None
         if keyword == ".subckt":
-            block = words[1]
-            direct[block] = 0
-            children[block] = []
+            open_blocks.append(words[1])
+            direct[words[1]] = 0
+            children[words[1]] = []
         elif keyword == ".ends":
-            block = None
+            open_blocks.pop()
         elif block and keyword[0] == "n":
             direct[block] += 1
         elif block and keyword[0] == "x":

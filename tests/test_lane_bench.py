@@ -123,6 +123,23 @@ N1 p n p p nmos_rvt l=20n nfin=1
     assert bench.transistor_census(cells) == {"inverter_pair": 5, "term": 1}
 
 
+def test_census_reads_nested_local_cells(tmp_path):
+    print("a local cell nested inside its block counts the same as a flat one")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("""* nested
+.subckt buffer a y vdd vss
+.subckt stage in out vdd vss
+Np out in vdd vdd pmos_lvt l=20n nfin=2
+Nn out in vss vss nmos_lvt l=20n nfin=2
+.ends stage
+x1 a m vdd vss stage  $ first of two stages
+x2 m y vdd vss stage
+Nkeep y m vss vss nmos_lvt l=20n nfin=1
+.ends buffer
+""")
+    assert bench.transistor_census(cells) == {"buffer": 5}
+
+
 def test_census_rejects_behavioural_or_empty_blocks(tmp_path):
     print("a behavioural source or a block without transistors fails")
     cells = tmp_path / "cells.spice"
