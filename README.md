@@ -54,9 +54,9 @@ specification's.
 | Kick on the next bank (design-review budget) | ≤ 3 mV | 11.8 to 15.5 mV, not met (`signoff/pending`) | blocks |
 | Residual offset after trim | ≤ 10 mV | not built (offset bench) | — |
 | Model agreement, training, wake, margin at 1e-12 | see the specification | not built (model and logic) | — |
-| Lane CPU at one corner (budget, not a row of the specification) | ≤ 540 s | 359 to 386 s | lane |
+| Lane CPU at one corner (budget, not a row of the specification) | ≤ 540 s | 343 to 357 s | lane |
 
-The whole CI run took 633 s on 8 cores. The lane's CTLE code and trim words come from a
+The whole CI run took 638 s on 8 cores. The lane's CTLE code and trim words come from a
 search on the transistor blocks of the same corner until the training logic exists. The
 last line of that run was `SIGNOFF OPEN`: every failure is on `signoff/pending`, so the
 slice is not signed off.
