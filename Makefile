@@ -97,3 +97,30 @@ logic-lint:
 	mkdir -p $(LOGIC_BUILD)
 	verilator --lint-only -Wall --top-module rx_logic $(LOGIC_RTL)
 	yosys -q -p "read_slang $(LOGIC_RTL); synth -top rx_logic; tee -o $(LOGIC_BUILD)/synth_stat.txt stat"
+
+# Crossed corners: the blocks bench once at each crossing of process, supply,
+# temperature and passive spread that the locked corners leave out
+CROSSED := build/crossed
+CROSSED_RUNS := ss_cold_high_vdd ss_hot_high_vdd ff_hot_low_vdd \
+	ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc ff_hot_high_rc
+CROSSED_ss_cold_high_vdd := --corner ss_cold --at vdd=0.735
+CROSSED_ss_hot_high_vdd := --corner ss_hot --at vdd=0.735
+CROSSED_ff_hot_low_vdd := --corner ff_cold --at temp=100 --at vdd=0.665
+CROSSED_ss_cold_low_rc := --corner ss_cold --at rspread=0.85 --at cspread=0.85
+CROSSED_ss_hot_low_rc := --corner ss_hot --at rspread=0.85 --at cspread=0.85
+CROSSED_ff_cold_high_rc := --corner ff_cold --at rspread=1.15 --at cspread=1.15
+CROSSED_ff_hot_high_rc := --corner ff_cold --at temp=100 --at rspread=1.15 --at cspread=1.15
+CROSSED_TARGETS := $(addprefix crossed-,$(CROSSED_RUNS))
+
+.PHONY: crossed $(CROSSED_TARGETS)
+
+crossed: $(CROSSED_TARGETS)
+	$(PYTHON) benches/crossed_table.py --output doc/crossed_corners.rst \
+		$(foreach run,$(CROSSED_RUNS),$(run)=$(CROSSED)/$(run))
+
+# Run one crossing and keep its exit status for the table. wire=1 also pins
+# the rows written at wire=2, so that signoff runs no doubled-wire twin.
+$(CROSSED_TARGETS): crossed-%: setup build
+	mkdir -p $(CROSSED)
+	signoff sim -j 1 --out $(CROSSED)/$* $(CONFIG) blocks $(CROSSED_$*) --at wire=1 \
+		> $(CROSSED)/$*.log 2>&1; echo $$? > $(CROSSED)/$*.status

@@ -65,8 +65,9 @@ xdemux 0 vdd vdd 0 0 0 vdd vdd load0 load1 load2 load3
 .control
 set num_threads=1
 
-* Start from zero, because the held nodes of demux2 have no DC path.
-tran 1p 600p 0 1p uic
+* Start from zero, because the held nodes of demux2 have no DC path. The 2 ps step
+* limit is the lane's, and moves the insertion delay by less than 0.05 ps from 1 ps.
+tran 1p 600p 0 2p uic
 set wr_singlescale
 set wr_vecnames
 wrdata clock_buffer.dat v(ckin0) v(ckin1) v(ckin2) v(ckin3) v(ph0) v(ph1) v(ph2) v(ph3)

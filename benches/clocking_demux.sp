@@ -54,8 +54,9 @@ cdout14 dout14 0 1f
 cdout15 dout15 0 1f
 cclk2g clk2g 0 2f
 
-* Start from zero, because the held nodes of demux2 have no DC path.
-.tran 1p {tstop} 0 1p uic
+* Start from zero, because the held nodes of demux2 have no DC path. The step limit
+* is the lane's 2 ps.
+.tran 1p {tstop} 0 2p uic
 
 .control
 set num_threads=1

@@ -36,6 +36,9 @@ Xs10 outp outn 0 0 s10p s10n vdd 0 slicer
 Xs11 outp outn 0 0 s11p s11n vdd 0 slicer
 Xs12 outp outn 0 0 s12p s12n vdd 0 slicer
 
+* operating points without gmin stepping, which only costs time here
+.option gminsteps=0
+
 .control
 set num_threads=1
 op

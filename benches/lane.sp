@@ -53,7 +53,7 @@ xw3lo b3lo0 b3lo1 b3lo2 b3lo3 b3lo4 b3lo5 b3lo6 b3lo7 0 code_word code={trim_lo3
 xw3mid b3mid0 b3mid1 b3mid2 b3mid3 b3mid4 b3mid5 b3mid6 b3mid7 0 code_word code={trim_mid3}
 xw3hi b3hi0 b3hi1 b3hi2 b3hi3 b3hi4 b3hi5 b3hi6 b3hi7 0 code_word code={trim_hi3}
 
-* Receiver slice
+* Receiver slice, each slicer with its own threshold mismatch
 xafe padp padn ck0 ck1 ck2 ck3 ctle0 ctle1 ctle2 cal
 + b0lo0 b0lo1 b0lo2 b0lo3 b0lo4 b0lo5 b0lo6 b0lo7
 + b0mid0 b0mid1 b0mid2 b0mid3 b0mid4 b0mid5 b0mid6 b0mid7
@@ -69,6 +69,8 @@ xafe padp padn ck0 ck1 ck2 ck3 ctle0 ctle1 ctle2 cal
 + b3hi0 b3hi1 b3hi2 b3hi3 b3hi4 b3hi5 b3hi6 b3hi7
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 clk2g
 + vdd_ctle vdd_bank vdd_latch vdd_demux vdd_clk 0 rx_afe
++ mismatch_b0lo={mismatch_b0lo} mismatch_b0mid={mismatch_b0mid} mismatch_b0hi={mismatch_b0hi} mismatch_b1lo={mismatch_b1lo} mismatch_b1mid={mismatch_b1mid} mismatch_b1hi={mismatch_b1hi}
++ mismatch_b2lo={mismatch_b2lo} mismatch_b2mid={mismatch_b2mid} mismatch_b2hi={mismatch_b2hi} mismatch_b3lo={mismatch_b3lo} mismatch_b3mid={mismatch_b3mid} mismatch_b3hi={mismatch_b3hi}
 
 * The operating point of the latches, flops and divider does not converge, so the
 * transient starts with uic. The slow nodes (channel, termination, CTLE, trim

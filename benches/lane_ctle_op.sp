@@ -12,6 +12,9 @@ Vcal cal 0 0
 xpad padp padn inp inn vdd 0 pad_term
 xctle inp inn cp cn ctle0 ctle1 ctle2 cal vdd 0 ctle
 
+* operating points without gmin stepping, which only costs time here
+.option gminsteps=0
+
 .control
 set num_threads=1
 op

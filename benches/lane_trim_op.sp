@@ -16,6 +16,9 @@ vdd vdd 0 {vdd}
 xword c0 c1 c2 c3 c4 c5 c6 c7 0 code_word code={word}
 xtrim c0 c1 c2 c3 c4 c5 c6 c7 0 0 vdd vdd vdd 0 trim_dac
 
+* operating points without gmin stepping, which only costs time here
+.option gminsteps=0
+
 .control
 set num_threads=1
 op

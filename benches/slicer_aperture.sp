@@ -21,6 +21,9 @@ cq q 0 {1f*cspread}
 .ic v(q)=0
 .param step=10m moment=1n
 
+* operating points without gmin stepping, which only costs time here
+.option gminsteps=0
+
 .control
 set num_threads=1
 op

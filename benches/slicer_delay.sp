@@ -30,6 +30,9 @@ xforcedlatch fon fop fq vdd 0 sr_latch
 cfq fq 0 {1f*cspread}
 .param vid=5m vforce=0.7
 
+* operating points without gmin stepping, which only costs time here
+.option gminsteps=0
+
 .control
 set num_threads=1
 

@@ -30,6 +30,9 @@ ctq tq 0 {1f*cspread}
 .nodeset v(tq)={vdd*held}
 .param sign=1 switch=1n held=1
 
+* operating points without gmin stepping, which only costs time here
+.option gminsteps=0
+
 .control
 set num_threads=1
 set appendwrite

@@ -81,6 +81,9 @@ cqhi3 qhi3 0 {1f*cspread}
 
 .param outer=0.3 bank0=1
 
+* operating points without gmin stepping, which only costs time here
+.option gminsteps=0
+
 .control
 set num_threads=1
 

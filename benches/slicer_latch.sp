@@ -10,6 +10,9 @@ cq q 0 {1f*cspread}
 .ic v(q)=0
 .param width=12
 
+* operating points without gmin stepping, which only costs time here
+.option gminsteps=0
+
 .control
 set num_threads=1
 let lo = 0

@@ -31,17 +31,23 @@ cq q 0 {1f*cspread}
 .ic v(q)=0
 .param vid=0 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0 bit6=0 bit7=0
 
+* Skip gmin stepping in each operating point, which costs 60 % of a run here and
+* changes no threshold; ngspice still falls back to source stepping.
+.option gminsteps=0
+
 .control
 set num_threads=1
 let runs = 0
 
 * Magnitudes 0 1 2 3 4 7 8 15 16 31 32 63 64 127 at both signs cover every major
 * carry, both ends and the -1/-0/+0/+1 crossings. Each sign climbs in magnitude,
-* so the last threshold and step predict the next bracket.
+* so the last threshold and the measured slope, with its sign, predict the next
+* bracket. A transfer that runs the wrong way then costs one widened search, not
+* one for every word.
 foreach side 0 128
   let lastmag = 0
   let lastthr = 0
-  let lsb = 0.003
+  let slope = 0.003*(2*floor($side/128) - 1)
   let zero = 0
   foreach magnitude 0 1 2 3 4 7 8 15 16 31 32 63 64 127
     let word = $side + $magnitude
@@ -71,8 +77,8 @@ foreach side 0 128
 
     * predict from the last point, with a margin of 3 mV and a tenth of the predicted move
     let step = $magnitude - lastmag
-    let guess = lastthr + (2*sgn - 1)*step*lsb
-    let span = 0.003 + 0.1*step*lsb
+    let guess = lastthr + step*slope
+    let span = 0.003 + 0.1*step*abs(slope)
     * bisect the input over transient runs until the bracket is 0.15 mV
     let searches = 0
     let found = 0
@@ -119,7 +125,7 @@ foreach side 0 128
     let thr = 1000*(lo + hi)/2
     echo "threshold_$&word = $&thr"
     if $magnitude > 0
-      let lsb = abs(thr - zero)/1000/$magnitude
+      let slope = (thr - zero)/1000/$magnitude
     else
       let zero = thr
     end

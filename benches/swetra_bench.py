@@ -13,9 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from swetra import measure, prbs, spice  # noqa: E402
+from swetra import fit, measure, prbs, spice  # noqa: E402
 import clocking  # noqa: E402
 import frontend  # noqa: E402
+import margin  # noqa: E402
+import offset  # noqa: E402
 import slicer  # noqa: E402
 import training  # noqa: E402
 from swetra import ami  # noqa: E402
@@ -23,8 +25,12 @@ from swetra import ami  # noqa: E402
 UI = 62.5e-12
 PERIOD = 4 * UI
 BIT_RATE = 2 / UI
-SYMBOLS = 160
+
+# The bits of 136 symbols are compared, one PRBS7 period and more, and the eye is taken
+# over the 128 symbols sent after the first 32, which also spans a period.
+SYMBOLS = 136
 TAIL_SYMBOLS = 24
+
 COMMON_MODE = 0.55
 LEVEL_STEP = 0.075
 EDGE = 10e-12
@@ -162,6 +168,9 @@ def model_of_corner(figures, transfer, folder):
         "pda_best_height_ps": 1e12 * eyes[code].phase - training.EDGE_PS / 2,
         "pda_centre_ps": 1e12 * eyes[code].centre - training.EDGE_PS / 2,
         "model_ctle_code": code,
+        "model_return_loss_db": fit.pad_return_loss_db(values["rterm_ohm"], values["cpad_ff"]),
+        "model_ctle_peaking_db": fit.ctle_peaking_db(
+            *(values[f"ctle_{name}_7"] for name in ("gain", "zero_ghz", "pole1_ghz", "pole2_ghz"))),
     })
     return values, checks, (model, response, step, channel_path)
 
@@ -184,7 +193,8 @@ def blocks(header, cells, folder):
     stages.done("clocking")
 
     # Model of this corner, printed for the .ami file
-    model_values, checks, (_, _, _, channel_path) = model_of_corner(values, transfer, folder)
+    model_values, checks, (model, response, step, channel_path) = model_of_corner(
+        values, transfer, folder)
     stages.done("model and its eye at every code")
     values.update(checks)
     values.update({f"ami_{name}": value for name, value in model_values.items()})
@@ -200,6 +210,11 @@ def blocks(header, cells, folder):
     for name in ("train_word_clocks", "wake_word_clocks", "train_done", "timeout",
                  "errors_after_done"):
         values[name] = trained[name]
+
+    # Statistical eye of the model at its code, an estimate
+    values.update(margin.estimate(header, cells, folder, model, response, step, model_values,
+                                  values))
+    stages.done("statistical eye")
     return values
 
 
@@ -273,14 +288,25 @@ def received_symbols(data):
     return np.array(levels), np.array(edges)
 
 
-def bank_map(header, cells, folder):
+def mismatch_params(mismatch):
+    """Deck parameters that give each slicer of the lane its threshold mismatch."""
+    missing = [name for name in training.SLICERS if name not in mismatch]
+    if missing:
+        raise ValueError("no mismatch for " + ", ".join(missing))
+    return {f"mismatch_{name}": f"{mismatch[name]:.6g}" for name in training.SLICERS}
+
+
+def bank_map(header, cells, folder, mismatch):
     """Force each bank to its own level and check where it lands on dout."""
     run_folder = folder / "bank_map"
     run_folder.mkdir(parents=True, exist_ok=True)
     tx = write_transmitter(run_folder / "tx_source.sp", [0], 0.1e-9)
     forced = {0: -3, 1: -1, 2: 1, 3: 3}
-    tstop = 2.2e-9
-    params = {"tstop": f"{tstop:.4e}", "ctle_code": 0}
+
+    # dout carries forced decisions from the third clk2g rise (0.98 ns), and the last two
+    # cycles before 1.6 ns are compared
+    tstop = 1.6e-9
+    params = {"tstop": f"{tstop:.4e}", "ctle_code": 0, **mismatch_params(mismatch)}
     trims = {}
     for bank, level in forced.items():
         decisions = {"lo": level > -2, "mid": level > 0, "hi": level > 2}
@@ -302,20 +328,22 @@ def bank_map(header, cells, folder):
     opening = measure.crossing_time(data["time"], data["v(xafe.ph1)"], half, True, PERIOD)
     return {"bank_map_errors": int(np.count_nonzero(wrong)),
             "ck1_pin_ps": 1e12 * (pin - PERIOD),
-            "window_open_ps": 1e12 * (opening - PERIOD)}
+            "window_open_ps": 1e12 * (opening - PERIOD),
+            "clk_insertion1_ps": 1e12 * (opening - pin)}
 
 
 def model_inputs(header, cells, folder):
-    """Block runs that the model of this corner takes its parameters from."""
+    """Block runs that the model of this corner takes its parameters from.
+
+    The clock buffer's insertion delay comes from the bank map, which runs the
+    buffers under their lane loads.
+    """
     figures = {}
     say("pad termination and CTLE for the model")
     figures.update(frontend.measure(header, cells, folder / "frontend"))
     say("slicer trim, aperture, kick and noise for the model")
     transfer, slicer_values = slicer.model_figures(header, cells, folder / "slicer")
     figures.update(slicer_values)
-    say("clock buffer insertion delay for the model")
-    vdd = clocking.supply_voltage(header)
-    figures.update(clocking.loaded_buffers(header, cells, folder / "clocking", vdd))
     return transfer, figures
 
 
@@ -414,25 +442,32 @@ def lane(header, cells, folder):
     stages = Stages("lane")
     transfer, figures = model_inputs(header, cells, folder)
     stages.done("block runs for the model")
+
+    # Slicer mismatch of the named seed, raw offsets on the transistors
+    mismatch, raw = offset.raw_offsets(header, cells, folder / "offset")
+    say("  raw offsets " + ", ".join(f"{name} {raw[name]:+.1f} mV" for name in training.SLICERS))
+    stages.done("raw offsets")
+
+    say("bank to dout mapping with forced decisions")
+    values = bank_map(header, cells, folder, mismatch)
+    figures["clk_insertion1_ps"] = values["clk_insertion1_ps"]
+    stages.done("bank map")
+
     model_values, checks, (model, response, step, channel_path) = model_of_corner(
         figures, transfer, folder)
     stages.done("model and its eye at every code")
-    values = dict(checks)
+    values.update(checks)
     code = model_values["ctle_code"]
 
-    # Codes from the logic trained on the model of this corner
+    # Codes from the logic trained on the model of this corner, with the raw offsets
     say("logic around the model: cold training for the lane's codes")
-    offsets = {f"offset_mv_{name}": 0.0 for name in training.SLICERS}
+    offsets = {f"offset_mv_{name}": raw[name] for name in training.SLICERS}
     trained = training.train({**model_values, **offsets}, channel_path, folder / "training")
     if trained["train_done"] != 1:
         raise spice.SimulationError("training on the model did not finish, so the lane has no codes")
     trims = {name: int(trained[f"trim_{name}"]) for name in training.SLICERS}
     say("  trim words " + ", ".join(f"{name} {word}" for name, word in trims.items()))
     stages.done("training")
-
-    say("bank to dout mapping with forced decisions")
-    values.update(bank_map(header, cells, folder))
-    stages.done("bank map")
     levels = sent_symbols()
 
     # Bank 0's window on the model's best phase, referred to ck1 at the pins
@@ -445,7 +480,7 @@ def lane(header, cells, folder):
     run_folder = folder / "lane"
     run_folder.mkdir(parents=True, exist_ok=True)
     tx = write_transmitter(run_folder / "tx_source.sp", transmitted, start)
-    params = {"tstop": f"{tstop:.4e}", "ctle_code": code}
+    params = {"tstop": f"{tstop:.4e}", "ctle_code": code, **mismatch_params(mismatch)}
     for name, word in trims.items():
         bank, level = name[1], name[2:]
         params[f"trim_{level}{bank}"] = word
@@ -515,6 +550,7 @@ def lane(header, cells, folder):
         values[f"energy_{block}_pj_per_bit"] = 1e12 * energy
     values["lane_ctle_code"] = code
     values.update({f"lane_trim_{name}": word for name, word in trims.items()})
+    values.update({f"lane_raw_offset_mv_{name}": raw[name] for name in training.SLICERS})
     say(f"lane at {corner}: {result.errors} errors in {result.bits_compared} bits")
     return values
 
@@ -539,13 +575,15 @@ def logic(folder):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "lane", "logic"):
-        raise SystemExit("usage: swetra_bench.py blocks|lane|logic")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "lane", "logic", "offset"):
+        raise SystemExit("usage: swetra_bench.py blocks|lane|logic|offset")
     header, cells, folder = environment()
     if sys.argv[1] == "blocks":
         values = blocks(header, cells, folder)
     elif sys.argv[1] == "lane":
         values = lane(header, cells, folder)
+    elif sys.argv[1] == "offset":
+        values = offset.measure(header, cells, folder)
     else:
         values = logic(folder)
 

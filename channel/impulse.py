@@ -28,6 +28,11 @@ LENGTH = 16e-9
 SETTLED = 5e-3
 QUIET = 1e-3
 
+# Above 200 GHz the transfer is below 4e-5 of its DC value. It is taken as zero there,
+# which moves no sample of the response by more than 1e-4 of its peak and leaves 40 %
+# of the frequencies to solve.
+BAND = 200e9
+
 
 def transfer(ladder, frequency, capacitance=SOURCE_CAPACITANCE):
     """Differential load voltage over the matched-load voltage of the far end.
@@ -66,7 +71,10 @@ def impulse_response(ladder=None, step=STEP, length=LENGTH, capacitance=SOURCE_C
     # The tail past the record wraps to its start, so sum(h) keeps the exact DC transfer
     # and the wrap shows up as a precursor, which is checked below.
     frequency = np.fft.rfftfreq(count, step)
-    response = np.fft.irfft(transfer(ladder, frequency, capacitance), n=count)
+    solved = frequency <= BAND
+    spectrum = np.zeros(frequency.size, dtype=complex)
+    spectrum[solved] = transfer(ladder, frequency[solved], capacitance)
+    response = np.fft.irfft(spectrum, n=count)
 
     # Check the settling and the precursor
     total = response.sum()

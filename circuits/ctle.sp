@@ -15,18 +15,18 @@ Rdegen sp sn {1330*rspread}   $ sets the DC gain near -4 dB
 * capacitor bank
 * Each bit floats between the sources, so one switch sees both plates. The 50 k
 * resistors hold the plates at vss, which gives the switch its full gate drive.
-Cb0p sp x0 {14f*cspread}   $ one unit
-Cb0n sn y0 {14f*cspread}   $ one unit
+Cb0p sp x0 {16f*cspread}   $ one unit, sized for 5.5 dB at code 7 with slow devices and -15 % passives
+Cb0n sn y0 {16f*cspread}   $ one unit
 Nsw0 x0 code0 y0 vss nmos_slvt l=20n nfin=12   $ on-resistance well below the unit reactance at 8 GHz
 Rx0 x0 vss {50k*rspread}   $ holds the floating plate at vss
 Ry0 y0 vss {50k*rspread}   $ holds the floating plate at vss
-Cb1p sp x1 {28f*cspread}   $ two units
-Cb1n sn y1 {28f*cspread}   $ two units
+Cb1p sp x1 {32f*cspread}   $ two units
+Cb1n sn y1 {32f*cspread}   $ two units
 Nsw1 x1 code1 y1 vss nmos_slvt l=20n nfin=24   $ scaled with its bit
 Rx1 x1 vss {50k*rspread}   $ holds the floating plate at vss
 Ry1 y1 vss {50k*rspread}   $ holds the floating plate at vss
-Cb2p sp x2 {56f*cspread}   $ four units
-Cb2n sn y2 {56f*cspread}   $ four units
+Cb2p sp x2 {64f*cspread}   $ four units
+Cb2n sn y2 {64f*cspread}   $ four units
 Nsw2 x2 code2 y2 vss nmos_slvt l=20n nfin=48   $ scaled with its bit
 Rx2 x2 vss {50k*rspread}   $ holds the floating plate at vss
 Ry2 y2 vss {50k*rspread}   $ holds the floating plate at vss

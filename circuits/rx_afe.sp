@@ -14,6 +14,7 @@
 + b3hi0 b3hi1 b3hi2 b3hi3 b3hi4 b3hi5 b3hi6 b3hi7
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 clk2g
 + vdd_ctle vdd_bank vdd_latch vdd_demux vdd_clk vss
++ params: mismatch_b0lo=0 mismatch_b0mid=0 mismatch_b0hi=0 mismatch_b1lo=0 mismatch_b1mid=0 mismatch_b1hi=0 mismatch_b2lo=0 mismatch_b2mid=0 mismatch_b2hi=0 mismatch_b3lo=0 mismatch_b3mid=0 mismatch_b3hi=0
 
 * pads and CTLE
 xpad padp padn inp inn vdd_ctle vss pad_term
@@ -31,21 +32,25 @@ xbank0 cp cn ph0 ph1
 + b0mid0 b0mid1 b0mid2 b0mid3 b0mid4 b0mid5 b0mid6 b0mid7
 + b0hi0 b0hi1 b0hi2 b0hi3 b0hi4 b0hi5 b0hi6 b0hi7
 + msb0 lsb0 vdd_bank vdd_latch vss slicer_bank
++ mismatch_lo={mismatch_b0lo} mismatch_mid={mismatch_b0mid} mismatch_hi={mismatch_b0hi}
 xbank1 cp cn ph1 ph2
 + b1lo0 b1lo1 b1lo2 b1lo3 b1lo4 b1lo5 b1lo6 b1lo7
 + b1mid0 b1mid1 b1mid2 b1mid3 b1mid4 b1mid5 b1mid6 b1mid7
 + b1hi0 b1hi1 b1hi2 b1hi3 b1hi4 b1hi5 b1hi6 b1hi7
 + msb1 lsb1 vdd_bank vdd_latch vss slicer_bank
++ mismatch_lo={mismatch_b1lo} mismatch_mid={mismatch_b1mid} mismatch_hi={mismatch_b1hi}
 xbank2 cp cn ph2 ph3
 + b2lo0 b2lo1 b2lo2 b2lo3 b2lo4 b2lo5 b2lo6 b2lo7
 + b2mid0 b2mid1 b2mid2 b2mid3 b2mid4 b2mid5 b2mid6 b2mid7
 + b2hi0 b2hi1 b2hi2 b2hi3 b2hi4 b2hi5 b2hi6 b2hi7
 + msb2 lsb2 vdd_bank vdd_latch vss slicer_bank
++ mismatch_lo={mismatch_b2lo} mismatch_mid={mismatch_b2mid} mismatch_hi={mismatch_b2hi}
 xbank3 cp cn ph3 ph0
 + b3lo0 b3lo1 b3lo2 b3lo3 b3lo4 b3lo5 b3lo6 b3lo7
 + b3mid0 b3mid1 b3mid2 b3mid3 b3mid4 b3mid5 b3mid6 b3mid7
 + b3hi0 b3hi1 b3hi2 b3hi3 b3hi4 b3hi5 b3hi6 b3hi7
 + msb3 lsb3 vdd_bank vdd_latch vss slicer_bank
++ mismatch_lo={mismatch_b3lo} mismatch_mid={mismatch_b3mid} mismatch_hi={mismatch_b3hi}
 
 * retiming to clk2g
 xdemux msb0 lsb0 msb1 lsb1 msb2 lsb2 msb3 lsb3 ph0 ph1 ph2 ph3

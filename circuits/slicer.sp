@@ -1,8 +1,8 @@
 * Slicer
-.subckt slicer inp inn cka ckb outp outn vdd vss
+.subckt slicer inp inn cka ckb outp outn vdd vss params: mismatch=0
 
 * input pair on its own tail, drains reach the outputs through the cut switches
-Ninp dn inp tin vss nmos_slvt l=20n nfin=10  $ 0.6 to 0.8 mS at the start of evaluation, for the noise budget
+Ninp dn inp tin vss nmos_slvt l=20n nfin=10 delvtrand={mismatch}  $ 0.6 to 0.8 mS at the start of evaluation, for the noise budget
 Ninn dp inn tin vss nmos_slvt l=20n nfin=10  $ matched to Ninp
 
 * cut switches and input tail, open from 9 to 12 ps after the window opens until ckb falls

@@ -2,7 +2,7 @@
 .subckt trim_dac code0 code1 code2 code3 code4 code5 code6 code7 cka ckb outp outn vdd vss
 
 * bias reference, the only static current
-Rref vdd bias {180k*rspread}  $ about 2.5 uA, sets a 2.2 mV step at tt
+Rref vdd bias {220k*rspread}  $ about 2.3 uA, keeps the heaviest carry under 4 mV at 100 C with -15 % passives
 Nref bias bias vss vss nmos_slvt l=20n nfin=4  $ four units
 
 * inverted sign, inverted clock and cut

@@ -355,3 +355,96 @@ Unknown outputs after reset
    The reset test first asserted rst_n from time 0, so no falling edge reached the
    clk_word flops, whose divided clock is held still in reset, and 9 outputs read x. The
    test now asserts reset from high with both clocks running.
+
+Crossed corners
+---------------
+
+The blocks bench was run once at each crossing of process, supply, temperature and
+passive spread that the locked corners leave out (``make crossed``, results in
+``doc/crossed_corners.rst``).
+
+Trim carry at 100 °C
+   With slow devices and -15 % passives at 100 °C the 63 to 64 carry of the trim stepped
+   4.30 mV, and with fast devices at 0.665 V and 100 °C 4.24 mV, against the
+   specification's 4 mV. The heavier bits give more than their weight only when hot, and
+   the static gate voltages are equal within 0.1 mV, so the error arises inside the
+   evaluation window. The mechanism was not isolated. A 205 kΩ reference gave 3.95 and
+   3.96 mV and 230 kΩ 3.77 and 3.83 mV, so part of the carry error does not scale with
+   the step. The reference is now 220 kΩ (3.87 and 3.82 mV at the two crossings), which
+   leaves a span of 235 mV or more at the locked corners.
+
+Peaking with -15 % passives
+   With slow devices at 100 °C and passives at 0.85, the degeneration RC falls to 0.72 of
+   nominal and the code-7 zero moves from 2.0 to 3.6 GHz, so the peaking at 8 GHz was
+   5.36 dB against 5.5 dB. The unit capacitor of the CTLE's bank went from 14 fF to 16 fF,
+   which gives 5.85 dB there and raises the peaking at the locked corners by 0.3 to
+   0.7 dB. The model now picks code 4 at ss_hot instead of 5.
+
+Cal residual with -15 % passives
+   With slow devices and passives at 0.85 the cal residual is 2.03 mV at 0 °C and
+   2.25 mV at 100 °C against the 2 mV budget, because the smaller degeneration and bias
+   resistors drive more differential current into the cal short, whose resistance is
+   highest at ss. A 320-fin PMOS short gives 1.83 mV there but slows the CTLE output by
+   0.4 ps at every corner (5.87 ps at ss_hot with wire 2, budget 6 ps), so it was not
+   adopted. The two cases stand on ``signoff/pending``, and the model and the offset bench
+   carry the cal leakage of each corner.
+
+Offsets and margin
+------------------
+
+Redirect in a control-language comparison
+   ``let low_moved = lo > low`` in the offset threshold deck wrote ``lo`` to a file named
+   ``low`` and left ``low_moved`` undefined, because ngspice reads ``>`` and ``<`` in a
+   ``let`` as redirections. The deck compares with ``gt`` and ``lt``.
+
+Trim brackets missing the end words
+   The offset bench predicts each trim threshold from the last one and the mean step. At
+   ss_hot the full-scale words sat 26 mV beyond the prediction, and with the doubled wire
+   load the 63 to 64 carry stepped 3.6 mV against 2.0 mV predicted, so those brackets
+   kept an edge and each search widened to ±350 mV (12 runs). A missed bracket now widens
+   four times around its centre first.
+
+Lockstep bisection dearer than one slicer at a time
+   Thirteen slicers bisected together in one deck took 35 s of CPU for ten steps, against
+   16 s for the same steps one slicer per deck, so the offset bench bisects one slicer at
+   a time.
+
+KLU in the noise runs
+   ngspice 45 stops at a ``.noise`` line under KLU. The two noise decks set
+   ``.option sparse``, and the bench refuses a log that does not name Sparse 1.3.
+
+Slicer operating point with both clocks high
+   With both clocks high at DC the inverter chain opens the cut switches, which leaves the
+   input pair off the outputs, and clocks tied straight to the supply gave a singular
+   matrix. The noise deck holds the cut node at the supply and drives the clocks from
+   their own source.
+
+Slicer noise over its budget
+   Through the integration window (twice the aperture centre) the slicer's own noise is
+   2.2 to 2.9 mV rms, against the 1.5 mV budget, and with the CTLE's 1.2 mV the total is
+   2.5 to 3.2 mV rms, which takes 35 to 45 mV (twice 7.03 sigma) from each eye at 1e-12.
+   It is not repaired. A larger input pair, with more gm for its capacitance, is the
+   obvious route, traded against the CTLE's load and the kick.
+
+Sampling phase in the dip of the statistical eye
+   At 1e-12 the statistical eye of the model has two humps, and the phase that the bench
+   takes from the peak-distortion eye centre falls in the dip between them, where the
+   margin was -0.9 mV at tt and -5.1 mV at ss_hot, about 15 ps later than the best phase.
+   It is not changed, because the lane's eye rows are taken at the same phase. Taking the
+   phase from the statistical eye is the candidate.
+
+CPU of the sign-off runs
+------------------------
+
+Gmin stepping in every operating point
+   Each operating point of the slicer, trim and front-end decks went through dynamic gmin
+   stepping, because a BSIM-CMG internal node is singular until gmin is added. In the
+   trim bisection that was about 60 % of each 0.3 s run. With ``.option gminsteps=0``
+   ngspice goes straight to source stepping, and every threshold of the trim deck came
+   out the same at tt and within one 0.1 mV bisection step at ss_hot, for half the CPU.
+
+Trim search widened at every word
+   With the trim's sign swapped (the planted fault), every prediction pointed the wrong
+   way and each of the 28 searches widened to ±0.7 V, 542 runs against 178. The
+   prediction now follows the measured slope with its sign, so only the first word of
+   each sign widens (206 runs).

@@ -160,6 +160,30 @@ def fit_pad(freq, impedance):
     return PadFit(float(result.x[0]), float(result.x[1]), error)
 
 
+# figures of the fitted model
+
+def pad_return_loss_db(rterm_ohm, cpad_ff, band=PAD_BAND, reference_ohm=100.0, points=801):
+    """Worst differential return loss of the fitted pad (R parallel C) from DC to band."""
+    for name, value in (("rterm_ohm", rterm_ohm), ("cpad_ff", cpad_ff), ("band", band),
+                        ("reference_ohm", reference_ohm)):
+        if not np.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} must be positive, got {value!r}")
+    omega = 2 * np.pi * np.linspace(0.0, band, points)
+    impedance = 1 / (1 / rterm_ohm + 1j * omega * cpad_ff * 1e-15)
+    reflection = np.abs((impedance - reference_ohm) / (impedance + reference_ohm))
+    return float(-20 * np.log10(np.max(reflection)))
+
+
+def ctle_peaking_db(gain, zero_ghz, pole1_ghz, pole2_ghz, at_ghz=8.0):
+    """Gain of the fitted CTLE at at_ghz over its DC gain."""
+    for name, value in (("gain", gain), ("zero_ghz", zero_ghz), ("pole1_ghz", pole1_ghz),
+                        ("pole2_ghz", pole2_ghz), ("at_ghz", at_ghz)):
+        if not np.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} must be positive, got {value!r}")
+    response = ctle_response([0.0, at_ghz * GHZ], gain, zero_ghz, pole1_ghz, pole2_ghz)
+    return float(20 * np.log10(abs(response[1]) / abs(response[0])))
+
+
 # fit the compression
 
 def fit_compression(vin, vout, span=DC_SPAN):

@@ -207,3 +207,31 @@ def test_compression_takes_a_shorter_sweep_that_reaches_the_outer_level():
     assert result.vsat_mv == pytest.approx(300, rel=0.01)
     with pytest.raises(ValueError, match="does not reach"):
         fit.fit_compression(vin * 0.8, 0.3 * np.tanh(0.63 * vin * 0.8 / 0.3))
+
+
+def test_pad_return_loss_of_a_matched_resistor_is_set_by_the_capacitor():
+    # 100 ohm with 100 fF at 8 GHz: Z = 100 / (1 + j 0.503), gamma = |j 0.503| / |2 + j 0.503|
+    x = 2 * math.pi * 8e9 * 100 * 100e-15
+    expected = -20 * math.log10(x / math.hypot(2, x))
+    assert fit.pad_return_loss_db(100, 100) == pytest.approx(expected, abs=0.01)
+    assert fit.pad_return_loss_db(100, 50) > fit.pad_return_loss_db(100, 100) + 5
+
+
+def test_pad_return_loss_of_a_mismatched_resistor():
+    # 50 ohm against 100 ohm: gamma = 1/3 at DC, the worst point when C is tiny
+    assert fit.pad_return_loss_db(50, 1e-6) == pytest.approx(20 * math.log10(3), abs=0.01)
+    with pytest.raises(ValueError):
+        fit.pad_return_loss_db(100, -1)
+    with pytest.raises(ValueError):
+        fit.pad_return_loss_db(float("nan"), 10)
+
+
+def test_ctle_peaking_of_one_zero_and_one_pole():
+    # zero at 1 GHz, pole at 4 GHz, second pole far away: |H(8G)|/|H(0)| = sqrt(65) / sqrt(5)
+    expected = 20 * math.log10(math.sqrt(65) / math.sqrt(5))
+    assert fit.ctle_peaking_db(0.5, 1.0, 4.0, 1e6) == pytest.approx(expected, abs=0.01)
+    # the DC gain cancels, and a zero above the pole gives a loss
+    assert fit.ctle_peaking_db(2.0, 1.0, 4.0, 1e6) == pytest.approx(expected, abs=0.01)
+    assert fit.ctle_peaking_db(1.0, 4.0, 1.0, 1e6) == pytest.approx(-expected, abs=0.01)
+    with pytest.raises(ValueError):
+        fit.ctle_peaking_db(1.0, 0.0, 4.0, 10.0)

@@ -39,8 +39,13 @@ constexpr std::uint32_t kTimeoutBit = 1u << 5;
 constexpr std::uint32_t kClockLostBit = 1u << 6;
 constexpr std::uint32_t kBusyBit = 1u << 7;
 
+// Steps of rx_train as it drives step
+constexpr int kCalStep = 1;
+constexpr int kLockStep = 2;
+
 // Time-outs of rx_train, summed over its four steps
-constexpr long kTrainingTimeout = 8192 + 2048 + 16384 + 8192;
+constexpr long kCalTimeout = 8192;
+constexpr long kTrainingTimeout = kCalTimeout + 2048 + 16384 + 8192;
 constexpr long kWakeTimeout = 2048 + 8192;
 constexpr long kMarginWords = 4096;
 constexpr long kIdleWords = 2000;
@@ -536,6 +541,40 @@ int train_mode(const Setup& setup, const std::string& trace) {
     return 0;
 }
 
+// Offset calibration alone, with the codes that it leaves
+int calibrate_mode(const Setup& setup) {
+    Bench bench(setup.parameters, setup.channel, setup.step_s);
+
+    // Zero the outer threshold, which calibration adds only after its last vote, so the
+    // codes on the trim bus as the step ends are the calibrated ones
+    bench.write(kOuter, 0);
+    bench.write(kCtleCode, int(setup.parameters.get("ctle_code")));
+    if (!bench.settle_writes()) throw std::runtime_error("register writes never reached the word clock");
+    if (bench.read(kOuter) != 0) throw std::runtime_error("outer threshold reads back nonzero");
+
+    // Train until the calibration step ends, to lock or to its time-out
+    long start = bench.word_clocks();
+    bench.write(kCommand, kTrain);
+    bool started = false;
+    bench.run_words(kCalTimeout + kMarginWords, [&] {
+        started = started || bench.top().step == kCalStep;
+        return started && bench.top().step != kCalStep;
+    });
+    bool ended = started && bench.top().step == kLockStep;
+    auto words = bench.trims();
+    if (ended) figure("cal_word_clocks", bench.word_clocks() - start);
+    else std::printf("cal_word_clocks = inf\n");
+    figure("cal_done", ended);
+    for (int s = 0; s < swetra::kSlicers; ++s) figure("cal_trim_" + slicer_name(s), words[s]);
+
+    bench.run_reference_cycles(32);
+    std::uint32_t status = bench.read(kStatus);
+    std::uint32_t range = bench.read(kRangeFlags);
+    figure("timeout", (status & kTimeoutBit) != 0);
+    for (int s = 0; s < swetra::kSlicers; ++s) figure("range_" + slicer_name(s), (range >> s) & 1);
+    return 0;
+}
+
 Options parse(int argc, char** argv) {
     Options options;
     for (int i = 1; i < argc; ++i) {
@@ -550,8 +589,8 @@ Options parse(int argc, char** argv) {
     }
     if (options.params.empty() || options.channel.empty())
         throw std::invalid_argument("--params and --channel are both needed");
-    if (options.mode != "cases" && options.mode != "train")
-        throw std::invalid_argument("--mode must be cases or train");
+    if (options.mode != "cases" && options.mode != "train" && options.mode != "calibrate")
+        throw std::invalid_argument("--mode must be cases, train or calibrate");
     if (!options.trace.empty() && options.mode != "train")
         throw std::invalid_argument("--trace goes with --mode train");
     return options;
@@ -572,6 +611,7 @@ int main(int argc, char** argv) {
             Cases(setup).run();
             return 0;
         }
+        if (options.mode == "calibrate") return calibrate_mode(setup);
         return train_mode(setup, options.trace);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic_bench: %s\n", error.what());

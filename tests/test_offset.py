@@ -1,0 +1,172 @@
+# Offset bench tests
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import offset  # noqa: E402
+import training  # noqa: E402
+from swetra import spice  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+
+
+def calibration_log(**changes):
+    figures = {"cal_done": 1, "timeout": 0, "cal_word_clocks": 881}
+    for index, name in enumerate(training.SLICERS):
+        figures[f"cal_trim_{name}"] = 128 + index
+        figures[f"range_{name}"] = 0
+    figures.update(changes)
+    return figures
+
+
+def test_mismatch_is_the_named_seed_at_the_stated_sigma():
+    print("delvtrand of the twelve slicers from the named seed")
+    mismatch = offset.mismatch_volts()
+    assert list(mismatch) == training.SLICERS
+    draws = np.random.default_rng(training.MISMATCH_SEED).standard_normal(12)
+    assert np.allclose(list(mismatch.values()), 11e-3 * draws)
+    assert mismatch == offset.mismatch_volts()
+    assert offset.mismatch_volts(seed=training.MISMATCH_SEED + 1) != mismatch
+
+
+def test_word_bits_known_answers():
+    print("code pins of trim words")
+    assert offset.word_bits(128) == {**{f"bit{bit}": 0 for bit in range(7)}, "bit7": 1}
+    assert offset.word_bits(5) == {"bit0": 1, "bit1": 0, "bit2": 1, **{f"bit{bit}": 0
+                                                                      for bit in range(3, 8)}}
+    assert offset.word_bits(255) == {f"bit{bit}": 1 for bit in range(8)}
+    for garbled in (-1, 256, 3.5, True):
+        with pytest.raises(ValueError):
+            offset.word_bits(garbled)
+
+
+def test_transfer_at_interpolates_on_the_signed_axis():
+    print("nominal threshold between measured words")
+    transfer = {127: -256.0, 0: -2.0, 128: 0.0, 132: 8.0, 255: 254.0}
+    assert offset.transfer_at(transfer, 130) == pytest.approx(4.0)
+    assert offset.transfer_at(transfer, 132) == pytest.approx(8.0)
+    # word 2 is position -3, between -1 (word 0) and -128 (word 127)
+    assert offset.transfer_at(transfer, 2) == pytest.approx(-2.0 - 2 * 254 / 127)
+    with pytest.raises(ValueError):
+        offset.transfer_at({128: 0.0, 132: 8.0}, 140)
+    with pytest.raises(ValueError):
+        offset.transfer_at({128: 0.0, 132: float("nan")}, 130)
+
+
+def test_brackets_widen_up_to_the_trim_reach():
+    print("a search widens four times, then across the whole reach")
+    assert offset.brackets(2.0, 4.0) == [(-2.0, 6.0), (-14.0, 18.0), (-350.0, 350.0)]
+    assert offset.brackets(0.0, 60.0) == [(-60.0, 60.0), (-240.0, 240.0), (-350.0, 350.0)]
+    assert offset.brackets(-280.0, 100.0) == [(-380.0, -180.0), (-350.0, 350.0)]
+    assert offset.brackets(0.0, 350.0) == [(-350.0, 350.0)]
+    for garbled in ((0.0, 0.0), (0.0, -1.0), (float("nan"), 4.0)):
+        with pytest.raises(ValueError):
+            offset.brackets(*garbled)
+
+
+def test_trim_bracket_follows_the_sign_and_the_step():
+    print("trim brackets predicted from the last word")
+    centre, span = offset.trim_bracket(10.0, 2.0, 3, 1)
+    assert centre == pytest.approx(16.0)
+    assert span == pytest.approx(offset.TRIM_MARGIN_MV + 0.6)
+    centre, span = offset.trim_bracket(-10.0, 2.0, 3, 0)
+    assert centre == pytest.approx(-16.0)
+    assert offset.trim_bracket(0.5, 2.0, 0, 1) == (pytest.approx(0.5), offset.TRIM_MARGIN_MV)
+    for garbled in ((0.0, 0.0, 1, 1), (0.0, 2.0, -1, 1), (0.0, 2.0, 1, 2)):
+        with pytest.raises(ValueError):
+            offset.trim_bracket(*garbled)
+
+
+def test_bracket_result_reports_only_a_threshold_inside_a_moved_bracket():
+    print("a bracket that kept an edge reports nothing")
+    figures = {"threshold_mv": -3.4, "low_moved": 1.0, "high_moved": 1.0}
+    assert offset.bracket_result(figures, -60, 60) == pytest.approx(-3.4)
+    assert offset.bracket_result({**figures, "low_moved": 0.0}, -60, 60) is None
+    assert offset.bracket_result({**figures, "high_moved": 0.0}, -60, 60) is None
+
+
+def test_bracket_result_refuses_garbled_figures():
+    print("missing, out-of-bracket or odd figures fail")
+    figures = {"threshold_mv": -3.4, "low_moved": 1.0, "high_moved": 1.0}
+    with pytest.raises(spice.SimulationError):
+        offset.bracket_result({"threshold_mv": -3.4, "low_moved": 1.0}, -60, 60)
+    with pytest.raises(spice.SimulationError):
+        offset.bracket_result({**figures, "threshold_mv": 75.0}, -60, 60)
+    with pytest.raises(spice.SimulationError):
+        offset.bracket_result({**figures, "low_moved": 0.5}, -60, 60)
+    with pytest.raises(spice.SimulationError):
+        offset.bracket_result({**figures, "threshold_mv": float("nan")}, -60, 60)
+
+
+def test_bracket_result_from_a_deck_log():
+    print("figures of a stored threshold log")
+    log = (CASES / "offset_threshold.log").read_text()
+    assert offset.bracket_result(spice.figures(log), -60, 60) == pytest.approx(-3.39844)
+    with pytest.raises(spice.SimulationError):
+        offset.bracket_result(spice.figures(log.replace("high_moved", "high moved")), -60, 60)
+
+
+def test_offset_slope_known_answers():
+    print("slope of raw offset against delvtrand")
+    mismatch = [0.0, 3.0, -5.0, 8.0, -12.0]
+    assert offset.offset_slope(mismatch, [-1.0 * x for x in mismatch]) == pytest.approx(-1.0)
+    assert offset.offset_slope(mismatch, [0.5 * x + 0.2 for x in mismatch]) == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        offset.offset_slope([0.0, 1.0], [0.0, -1.0])
+    with pytest.raises(ValueError):
+        offset.offset_slope([0.0, 1.0, 2.0], [0.0, -1.0])
+    with pytest.raises(ValueError):
+        offset.offset_slope([1.0, 1.0, 1.0], [0.0, -1.0, 2.0])
+    with pytest.raises(ValueError):
+        offset.offset_slope([0.0, 1.0, 2.0], [0.0, float("nan"), 2.0])
+
+
+def test_worst_picks_the_largest_magnitude_in_either_order():
+    print("worst offset of either sign, in both orders")
+    assert offset.worst({"b0lo": 3.0, "b0mid": -7.5}) == ("b0mid", 7.5)
+    assert offset.worst({"b0mid": -7.5, "b0lo": 3.0}) == ("b0mid", 7.5)
+    assert offset.worst({"b0lo": 9.0, "b0mid": -7.5}) == ("b0lo", 9.0)
+    assert offset.worst({"b0mid": -7.5, "b0lo": 9.0}) == ("b0lo", 9.0)
+    with pytest.raises(ValueError):
+        offset.worst({})
+    with pytest.raises(ValueError):
+        offset.worst({"b0lo": float("nan"), "b0mid": 1.0})
+
+
+def test_calibration_words_known_answer():
+    print("calibrated words of the twelve slicers")
+    words = offset.calibration_words(calibration_log())
+    assert list(words) == training.SLICERS
+    assert words["b0lo"] == 128 and words["b3hi"] == 139
+
+
+def test_calibration_words_refuse_a_failed_or_garbled_step():
+    print("an unfinished, flagged or garbled calibration fails")
+    for changes in ({"cal_done": 0}, {"timeout": 1}, {"range_b2mid": 1},
+                    {"cal_trim_b1hi": 256}, {"cal_trim_b1hi": 12.5}):
+        with pytest.raises(spice.SimulationError):
+            offset.calibration_words(calibration_log(**changes))
+    figures = calibration_log()
+    del figures["cal_trim_b3lo"]
+    with pytest.raises(spice.SimulationError):
+        offset.calibration_words(figures)
+
+
+def test_model_values_carry_the_corner_and_the_offsets_with_their_sign():
+    print("model parameters of the calibration run")
+    transfer = {127: -280.0, 0: -0.1, 128: 0.0, 255: 281.0}
+    raw = {name: float(index) - 6.0 for index, name in enumerate(training.SLICERS)}
+    values = offset.model_values(transfer, 1.5, raw,
+                                 {"kick_signed_mv": -0.3, "noise_estimate_mv": 2.5})
+    assert values["cal_gain"] == pytest.approx(1.5 / 75.0)
+    assert values["trim_mv_w255"] == 281.0
+    assert "trim_mv_w64" not in values
+    assert values["offset_mv_b0lo"] == -6.0 and values["offset_mv_b3hi"] == 5.0
+    assert values["kick_mv"] == -0.3 and values["noise_mv"] == 2.5
+    assert not any(name.startswith("trim_b") for name in values)
