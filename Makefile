@@ -7,7 +7,7 @@ CONFIG := signoff/swetra.toml
 CORNER ?= tt
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup build channel blocks lane logic-bench test signoff results clean
+.PHONY: setup build channel blocks lane offset logic-bench test signoff results clean
 
 setup: $(VENV)/.installed
 
@@ -31,6 +31,10 @@ blocks: setup build
 lane: setup build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
+# Offset bench with the fixed-seed mismatch at one corner
+offset: setup build
+	signoff sim $(CONFIG) offset --corner $(CORNER)
+
 # Logic bench around the model, with the Icarus reset test
 logic-bench: setup build
 	signoff sim $(CONFIG) logic
@@ -48,6 +52,8 @@ results: setup
 	$(PYTHON) benches/plot_lane.py $(RUN)/lane/ss_hot/lane doc/img/lane_eye_ss_hot.png --title "Slicer input, transistor lane at ss_hot (schematic), CI sign-off run"
 	$(PYTHON) benches/plot_trim.py $(RUN) doc/img/trim_transfer.png
 	$(PYTHON) benches/plot_training.py $(RUN)/blocks/tt/training/trace.csv doc/img/training_trace_tt.png --title "Cold training and wake at tt, logic around the model, offsets from seed 20261, CI sign-off run"
+	$(PYTHON) benches/plot_bathtub.py $(RUN)/blocks/ss_hot/margin/bathtub.csv doc/img/bathtub_ss_hot.png --run "CI sign-off run"
+	$(PYTHON) benches/plot_offset.py $(RUN)/offset/ss_hot/command.log doc/img/offset_ss_hot.png --title "Slicer offsets at ss_hot, fixed-seed mismatch, transistors (schematic), CI sign-off run"
 	$(PYTHON) model/make_ami.py --log $(RUN)/blocks/tt/command.log
 
 clean:

@@ -14,7 +14,16 @@ from swetra import spice  # noqa: E402
 
 AC_DECK = ROOT / "benches/frontend_ac.sp"
 DC_DECK = ROOT / "benches/frontend_dc.sp"
+SAMPLING_DECK = ROOT / "benches/frontend_sampling.sp"
 CODES = range(8)
+
+# Sampling gain: the second clock period is measured, and the undisturbed output is
+# averaged over a span that ends just before each window opens
+PERIOD = 250e-12
+BEFORE_SPAN = (8e-12, 2e-12)
+
+# The gain moves by about 1 % from code 0 to code 7, so the middle code stands for all
+SAMPLING_CODE = 4
 
 # Transmitter levels at a matched pad, taken with no channel loss
 OUTER_MV = 225.0
@@ -70,6 +79,49 @@ def compression_pct(vin, vout, gain, level):
     if gain <= 0 or level <= 0:
         raise ValueError("gain and level must be positive")
     return 100 * max(1 - abs(at_input(vin, vout, sign * level)) / (gain * level) for sign in (1, -1))
+
+
+def sampling_gains(time, diff, phases, aperture, start=PERIOD):
+    """Slicer-input difference at each bank's sampling instant over its value just before.
+
+    Bank k opens on the rise of phase k+1. With a constant input, the ratio is the gain
+    that the evaluating slicers' own charge leaves at the instant they sample.
+    """
+    time = waveform.as_vector("time", time)
+    diff = waveform.as_vector("diff", diff)
+    if diff.size != time.size or len(phases) != 4:
+        raise ValueError("sampling run needs one difference and four phases on one time axis")
+    if not (math.isfinite(aperture) and 0 < aperture < PERIOD / 4):
+        raise ValueError(f"aperture of {aperture:g} s is outside the window")
+    gains = []
+    for bank in range(4):
+        phase = waveform.as_vector(f"phase {bank + 1}", phases[(bank + 1) % 4])
+        if phase.size != time.size:
+            raise ValueError("phases and time differ in length")
+        opening = waveform.crossing_time(time, phase, 0.5 * phase.max(), True, start)
+        if opening + aperture > time[-1]:
+            raise ValueError(f"bank {bank} samples after the run ends")
+        span = (time >= opening - BEFORE_SPAN[0]) & (time <= opening - BEFORE_SPAN[1])
+        if span.sum() < 3:
+            raise ValueError(f"too few points before bank {bank} opens")
+        before = float(np.mean(diff[span]))
+        if abs(before) < 1e-3:
+            raise ValueError(f"slicer input of {1e3 * before:.2f} mV before bank {bank} opens "
+                             "is too small to take a gain from")
+        gains.append(float(np.interp(opening + aperture, time, diff)) / before)
+    return gains
+
+
+def sampling(header, cells, folder, aperture_ps, code=SAMPLING_CODE):
+    """Gain of the slicer input at the sampling instant, twelve clocked slicers on the CTLE."""
+    print(f"frontend: sampling gain under twelve clocked slicers at code {code}", flush=True)
+    folder = Path(folder)
+    spice.run_bench(SAMPLING_DECK, folder, [header, cells],
+                    {"level": 2 * INNER_MV / 1e3, "code": code}, outputs=("sampling.dat",))
+    time, (outp, outn, *phases) = spice.read_vectors(folder / "sampling.dat", 8)
+    gains = sampling_gains(time, outp - outn, phases[:4], 1e-12 * aperture_ps)
+    return {"sample_gain": float(np.mean(gains)), "sample_gain_min": min(gains),
+            "sample_gain_max": max(gains)}
 
 
 def peak_output(vout):

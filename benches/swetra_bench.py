@@ -188,6 +188,8 @@ def blocks(header, cells, folder):
                                              opposite_mv=values["ctle_peak_out_mv"])
     values.update(slicer_values)
     stages.done("slicer")
+    values.update(frontend.sampling(header, cells, folder / "sampling", values["aperture_ps"]))
+    stages.done("sampling gain")
     say("clock buffers, decoder and demux")
     values.update(clocking.measure(header, cells, folder / "clocking"))
     stages.done("clocking")
@@ -344,6 +346,7 @@ def model_inputs(header, cells, folder):
     say("slicer trim, aperture, kick and noise for the model")
     transfer, slicer_values = slicer.model_figures(header, cells, folder / "slicer")
     figures.update(slicer_values)
+    figures.update(frontend.sampling(header, cells, folder / "sampling", figures["aperture_ps"]))
     return transfer, figures
 
 

@@ -51,6 +51,7 @@ def model_values(figures, transfer, frontend_folder):
         "noise_mv": figures["noise_estimate_mv"],
         "clk_insertion_ps": figures["clk_insertion1_ps"],
         "aperture_ps": figures["aperture_ps"],
+        "sample_gain": figures["sample_gain"],
     })
     for word, threshold in transfer.items():
         values[f"trim_mv_w{word}"] = float(threshold)

@@ -147,7 +147,8 @@ long AMI_GetWave(double* wave, long wave_size, double* clock_times, char** AMI_p
                                       : (when - (now - session.step_s)) / session.step_s;
                 double sampled = session.previous_mv + fraction * (mv - session.previous_mv);
                 int bank = static_cast<int>(session.next_sample % swetra::kBanks);
-                session.slicers.decide(bank, sampled);
+                session.slicers.decide(bank, session.cal ? sampled
+                                                         : session.slicers.sampled_mv(sampled));
                 session.output_kick_mv = session.slicers.next_kick_mv();
 
                 // IBIS clock times lead the sampling instant by half a UI

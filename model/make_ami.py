@@ -53,6 +53,8 @@ def figures():
     table["kick_mv"] = ("Kick on the next bank when all three slicers of a bank decide 1, mV. "
                         "It scales as (ones - 1.5) / 1.5 and lasts one UI.")
     table["noise_mv"] = "Input-referred noise of each slicer decision, mV rms."
+    table["sample_gain"] = ("Share of the waveform that a slicer sees at its sampling instant, "
+                            "after the evaluating bank's own charge; data path only.")
     table["clk_insertion_ps"] = "Insertion delay of clk_buf, ps."
     table["aperture_ps"] = "Sampling instant of the slicer after its window opens, ps."
     table["ck_phase_ps"] = ("Rise of ck1 at the rx_afe pins in the transmitter time base, ps. "

@@ -119,7 +119,7 @@ const std::set<std::string>& known_names() {
         std::set<std::string> all = {
             "ui_ps", "edge_ps", "rterm_ohm", "cpad_ff", "ctle_vsat_mv", "cal_gain", "kick_mv",
             "noise_mv", "seed", "clk_insertion_ps", "aperture_ps", "ck_phase_ps", "ctle_code",
-            "cal"};
+            "cal", "sample_gain"};
         for (int code = 0; code < kCodes; ++code)
             for (const char* stem : {"ctle_gain_", "ctle_zero_ghz_", "ctle_pole1_ghz_",
                                      "ctle_pole2_ghz_"})
@@ -457,6 +457,7 @@ double Compression::operator()(double mv) const {
 Slicers::Slicers(const Parameters& parameters)
     : kick_mv_(parameters.get("kick_mv")),
       noise_mv_(non_negative(parameters, "noise_mv")),
+      sample_gain_(parameters.has("sample_gain") ? positive(parameters, "sample_gain") : 1.0),
       random_(static_cast<std::uint64_t>(
           whole(parameters.get("seed", 0.0), "seed", 0, 9007199254740992.0))) {
     // measured trim words on the signed axis
@@ -497,6 +498,11 @@ void Slicers::set_trims(const std::array<int, kSlicers>& trim) {
                           + std::to_string(slicer) + " is outside 0..255");
     trim_ = trim;
 }
+
+// The evaluating bank draws charge from the CTLE output as its window opens, so the
+// data input at the sampling instant is this share of the waveform. With cal asserted
+// the shorted outputs leave no dip, and the input is taken as it is.
+double Slicers::sampled_mv(double waveform_mv) const { return sample_gain_ * waveform_mv; }
 
 double Slicers::threshold_mv(int slicer) const {
     return transfer_mv_[trim_[slicer]] + offset_mv_[slicer];
@@ -694,7 +700,7 @@ std::uint16_t Lane::cycle(const std::array<int, kSymbolsPerCycle>& symbols,
             linear += taps[tap] * state.history[symbol & mask];
         state.samples[index] = linear;
 
-        double input = controls.cal ? linear : state.compression(linear);
+        double input = controls.cal ? linear : state.slicers.sampled_mv(state.compression(linear));
         Slicers::Decision decision = state.slicers.decide(index % kBanks, input);
         dout |= static_cast<std::uint16_t>(decision.msb()) << (2 * index);
         dout |= static_cast<std::uint16_t>(decision.lsb()) << (2 * index + 1);

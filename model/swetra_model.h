@@ -124,6 +124,7 @@ public:
 
     void set_trims(const std::array<int, kSlicers>& trim);
     Decision decide(int bank, double slicer_input_mv);
+    double sampled_mv(double waveform_mv) const;
     double threshold_mv(int slicer) const;
     double next_kick_mv() const { return next_kick_mv_; }
 
@@ -135,6 +136,7 @@ private:
     std::array<int, kSlicers> trim_{};
     double kick_mv_;
     double noise_mv_;
+    double sample_gain_;
     double next_kick_mv_ = 0.0;
     std::mt19937_64 random_;
 };

@@ -89,3 +89,53 @@ def test_peak_output_rejects_a_garbled_run():
         frontend.peak_output([])
     with pytest.raises(ValueError):
         frontend.peak_output([0.1, math.nan, -0.2])
+
+
+def sampling_run(depths, centre_ps=5.0):
+    """Constant 40 mV with a dip of each given depth (mV) centre_ps after each bank opens."""
+    time = np.arange(0.0, 560e-12, 0.5e-12)
+    phases = []
+    for phase in range(4):
+        rise = (62.5 * phase + 15.0) * 1e-12
+        cycle = (time - rise) % 250e-12
+        phases.append(np.where(cycle < 125e-12, 0.7, 0.0) if phase != 3
+                      else np.where((time - 15e-12) % 250e-12 < 62.5e-12, 0.7,
+                                    np.where(cycle < 125e-12, 0.7, 0.0)))
+    diff = np.full(time.size, 0.040)
+    for bank, depth in enumerate(depths):
+        opening = (62.5 * ((bank + 1) % 4) + 15.0) * 1e-12
+        for period in range(3):
+            middle = opening + period * 250e-12 + centre_ps * 1e-12
+            diff -= 1e-3 * depth * np.exp(-0.5 * ((time - middle) / 2e-12) ** 2)
+    return time, diff, phases
+
+
+def test_sampling_gain_of_a_known_dip():
+    time, diff, phases = sampling_run([4.0, 4.0, 4.0, 4.0])
+    gains = frontend.sampling_gains(time, diff, phases, 5e-12)
+    assert gains == pytest.approx([0.9] * 4, abs=2e-3)
+
+    # one ps off the dip's centre reads less of it
+    assert all(gain > 0.9 for gain in frontend.sampling_gains(time, diff, phases, 7e-12))
+
+
+def test_sampling_gain_keeps_each_bank_on_its_own_window():
+    time, diff, phases = sampling_run([2.0, 4.0, 8.0, 16.0])
+    gains = frontend.sampling_gains(time, diff, phases, 5e-12)
+    assert gains == pytest.approx([0.95, 0.9, 0.8, 0.6], abs=0.01)
+    reverse = frontend.sampling_gains(*sampling_run([16.0, 8.0, 4.0, 2.0]), 5e-12)
+    assert reverse == pytest.approx([0.6, 0.8, 0.9, 0.95], abs=0.01)
+
+
+def test_sampling_gain_refuses_bad_runs():
+    time, diff, phases = sampling_run([4.0] * 4)
+    with pytest.raises(ValueError):
+        frontend.sampling_gains(time, diff, phases[:3], 5e-12)
+    with pytest.raises(ValueError):
+        frontend.sampling_gains(time, 0 * diff, phases, 5e-12)
+    with pytest.raises(ValueError):
+        frontend.sampling_gains(time, diff[:-5], phases, 5e-12)
+    with pytest.raises(ValueError):
+        frontend.sampling_gains(time, diff, phases, 100e-12)
+    with pytest.raises(ValueError):
+        frontend.sampling_gains(time[:200], diff[:200], [p[:200] for p in phases], 5e-12)

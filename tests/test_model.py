@@ -336,7 +336,7 @@ def test_lane_threshold_interpolates_on_the_signed_axis(model, tmp_path):
         trims = [0] * 12
         for bank, word in words.items():
             expected = np.interp(slicer.signed_position(word), axis, thresholds)
-            sample = vsat * math.tanh(settled[bank] / vsat)
+            sample = base["sample_gain"] * vsat * math.tanh(settled[bank] / vsat)
             values[f"offset_mv_b{bank}mid"] = sample - expected + margin
             trims[3 * bank + 1] = word
         parameters, channel = write_lane_inputs(tmp_path, values)
@@ -346,6 +346,43 @@ def test_lane_threshold_interpolates_on_the_signed_axis(model, tmp_path):
             print(f"  bank {bank} word {words[bank]}, threshold {margin:+.1f} mV from the "
                   f"sample: centre decides {msb}")
             assert msb == (0 if margin > 0 else 1)
+
+
+def test_lane_sample_gain_scales_the_data_sample_only(model, tmp_path):
+    print("the sampling gain scales the compressed data sample, not the cal path")
+    base = figures()
+    levels = [1] * 8 * 6
+    trims = [0] * 12
+    parameters, channel = write_lane_inputs(tmp_path, base)
+    _, _, samples = run_lane(parameters, channel, controls_line(trims) + cycle_lines(levels))
+    vsat = base["ctle_vsat_mv"]
+    sample = vsat * math.tanh(samples[-1][0] / vsat)
+    zero = transfer(base)[0]
+
+    # threshold at three quarters of the sample: a gain of 1 decides 1, a gain of 0.5 decides 0
+    for gain, expected in ((1.0, 1), (0.5, 0), (0.8, 1), (0.7, 0)):
+        values = dict(base, sample_gain=gain, offset_mv_b0mid=0.75 * sample - zero)
+        parameters, channel = write_lane_inputs(tmp_path, values)
+        _, words, _ = run_lane(parameters, channel, controls_line(trims) + cycle_lines(levels))
+        print(f"  sample_gain {gain}: bank 0 centre decides {words[-1] & 1}")
+        assert words[-1] & 1 == expected
+
+    # with cal asserted the linear cal sample is compared as it is
+    _, _, cal_samples = run_lane(*write_lane_inputs(tmp_path, base),
+                                 controls_line(trims, cal=1) + cycle_lines(levels))
+    cal_sample = cal_samples[-1][0]
+    for gain in (1.0, 0.5):
+        values = dict(base, sample_gain=gain, offset_mv_b0mid=0.75 * cal_sample - zero)
+        parameters, channel = write_lane_inputs(tmp_path, values)
+        _, words, _ = run_lane(parameters, channel, controls_line(trims, cal=1)
+                               + cycle_lines(levels))
+        assert words[-1] & 1 == 1
+
+    # a gain that is not positive fails
+    for gain in (0.0, -0.5):
+        parameters, channel = write_lane_inputs(tmp_path, dict(base, sample_gain=gain))
+        run_lane(parameters, channel, controls_line(trims) + cycle_lines(levels),
+                 expect_failure=True)
 
 
 def test_lane_noise_is_seeded_and_sized(model, tmp_path):
