@@ -27,8 +27,9 @@ class PeakDistortion:
 
 # check inputs
 
-def _number(name, value, allow_zero=False):
-    if isinstance(value, bool):
+def checked_number(name, value, allow_zero=False):
+    """A finite number, positive unless allow_zero, or ValueError."""
+    if value is None or isinstance(value, (bool, np.bool_)):
         raise ValueError(f"{name} must be a number, got {value!r}")
     try:
         number = float(value)
@@ -40,13 +41,14 @@ def _number(name, value, allow_zero=False):
     return number
 
 
-def _pulse(pulse, step, ui):
+def checked_pulse(pulse, step, ui, least_ui=2):
+    """A pulse of at least least_ui UI that has settled at both ends, or ValueError."""
     pulse = as_vector("pulse", pulse)
     if ui < 4 * step:
         raise ValueError(f"ui {ui:g} s holds fewer than 4 steps of {step:g} s")
     per_ui = int(math.ceil(ui / step))
-    if pulse.size < 2 * per_ui:
-        raise ValueError(f"pulse holds {pulse.size} samples, less than two UI")
+    if pulse.size < least_ui * per_ui:
+        raise ValueError(f"pulse holds {pulse.size} samples, less than {least_ui} UI")
     peak = np.abs(pulse).max()
     if peak == 0:
         raise ValueError("pulse is zero everywhere")
@@ -98,12 +100,12 @@ def analyse(pulse, step, ui, vsat=None, kick=0.0):
 
     Phases are times from the first sample of the pulse.
     """
-    step = _number("step", step)
-    ui = _number("ui", ui)
-    pulse = _pulse(pulse, step, ui)
+    step = checked_number("step", step)
+    ui = checked_number("ui", ui)
+    pulse = checked_pulse(pulse, step, ui)
     if vsat is not None:
-        vsat = _number("vsat", vsat)
-    kick = _number("kick", kick, allow_zero=True)
+        vsat = checked_number("vsat", vsat)
+    kick = checked_number("kick", kick, allow_zero=True)
 
     def compress(volts):
         return volts if vsat is None else vsat * np.tanh(volts / vsat)

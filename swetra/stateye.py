@@ -29,7 +29,8 @@ import numpy as np
 from scipy.signal import fftconvolve
 from scipy.special import ndtr
 
-from swetra.measure import EYE_LEVELS, PAM4_LEVELS, as_vector
+from swetra import pda
+from swetra.measure import EYE_LEVELS, PAM4_LEVELS
 
 TARGET = 1e-12
 PHASES_PER_UI = 256
@@ -37,7 +38,6 @@ RESOLUTION = 5e-5
 SPAN_UI = 1.5
 NOISE_SIGMAS = 9.0
 JITTER_SIGMAS = 8.0
-SETTLED = 0.01
 MIX_COLUMNS = 512
 
 # A cursor below this many grid steps goes into a Gaussian of its own variance
@@ -62,33 +62,11 @@ class StatisticalEye:
 # check inputs
 
 def _number(name, value, positive=False):
-    if value is None or isinstance(value, (bool, np.bool_)):
-        raise ValueError(f"{name} must be a number, got {value!r}")
-    try:
-        number = float(value)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name} must be a number, got {value!r}") from error
-    if not math.isfinite(number) or number < 0 or (positive and number == 0):
-        raise ValueError(f"{name} must be finite and {'positive' if positive else 'non-negative'}, "
-                         f"got {value!r}")
-    return number
+    return pda.checked_number(name, value, allow_zero=not positive)
 
 
 def _pulse(pulse, step, ui):
-    pulse = as_vector("pulse", pulse)
-    if ui < 4 * step:
-        raise ValueError(f"ui {ui:g} s holds fewer than 4 steps of {step:g} s")
-    per_ui = int(math.ceil(ui / step))
-    if pulse.size < 3 * per_ui:
-        raise ValueError(f"pulse holds {pulse.size} samples, less than three UI")
-    peak = np.abs(pulse).max()
-    if peak == 0:
-        raise ValueError("pulse is zero everywhere")
-
-    # Cursors past either end count as zero, so both ends must have settled
-    for name, part in (("first", pulse[:per_ui]), ("last", pulse[-per_ui:])):
-        if np.abs(part).max() > SETTLED * peak:
-            raise ValueError(f"pulse has not settled in its {name} UI")
+    pulse = pda.checked_pulse(pulse, step, ui, least_ui=3)
     if pulse.max() <= 0:
         raise ValueError("pulse has no positive main lobe")
     return pulse
