@@ -49,7 +49,7 @@ signoff: setup build
 RUN := build/signoff/swetra/spec
 results: setup
 	$(PYTHON) doc/make_results.py --run $(RUN)
-	$(PYTHON) benches/plot_lane.py $(RUN)/lane/ss_hot/lane doc/img/lane_eye_ss_hot.png --title "Slicer input, transistor lane at ss_hot (schematic), CI sign-off run"
+	$(PYTHON) benches/plot_lane.py $(RUN)/lane/ff_cold/lane doc/img/lane_eye_ff_cold.png --title "Slicer input, transistor lane at ff_cold (smallest eye), schematic, CI sign-off run"
 	$(PYTHON) benches/plot_trim.py $(RUN) doc/img/trim_transfer.png
 	$(PYTHON) benches/plot_training.py $(RUN)/blocks/tt/training/trace.csv doc/img/training_trace_tt.png --title "Cold training and wake at tt, logic around the model, offsets from seed 20261, CI sign-off run"
 	$(PYTHON) benches/plot_bathtub.py $(RUN)/blocks/ss_hot/margin/bathtub.csv doc/img/bathtub_ss_hot.png --run "CI sign-off run"
@@ -108,14 +108,17 @@ logic-lint:
 # temperature and passive spread that the locked corners leave out
 CROSSED := build/crossed
 CROSSED_RUNS := ss_cold_high_vdd ss_hot_high_vdd ff_hot_low_vdd \
-	ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc ff_hot_high_rc
-CROSSED_ss_cold_high_vdd := --corner ss_cold --at vdd=0.735
-CROSSED_ss_hot_high_vdd := --corner ss_hot --at vdd=0.735
-CROSSED_ff_hot_low_vdd := --corner ff_cold --at temp=100 --at vdd=0.665
-CROSSED_ss_cold_low_rc := --corner ss_cold --at rspread=0.85 --at cspread=0.85
-CROSSED_ss_hot_low_rc := --corner ss_hot --at rspread=0.85 --at cspread=0.85
-CROSSED_ff_cold_high_rc := --corner ff_cold --at rspread=1.15 --at cspread=1.15
-CROSSED_ff_hot_high_rc := --corner ff_cold --at temp=100 --at rspread=1.15 --at cspread=1.15
+	ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc ff_hot_high_rc ff_hot_low_vdd_high_rc
+# Every crossing names all four settings, so that the rows written at a crossing add no
+# point of their own to these runs.
+CROSSED_ss_cold_high_vdd := --corner ss_cold --at temp=0 --at vdd=0.735 --at rspread=1.15 --at cspread=1.15
+CROSSED_ss_hot_high_vdd := --corner ss_hot --at temp=100 --at vdd=0.735 --at rspread=1.15 --at cspread=1.15
+CROSSED_ff_hot_low_vdd := --corner ff_cold --at temp=100 --at vdd=0.665 --at rspread=0.85 --at cspread=0.85
+CROSSED_ss_cold_low_rc := --corner ss_cold --at temp=0 --at vdd=0.665 --at rspread=0.85 --at cspread=0.85
+CROSSED_ss_hot_low_rc := --corner ss_hot --at temp=100 --at vdd=0.665 --at rspread=0.85 --at cspread=0.85
+CROSSED_ff_cold_high_rc := --corner ff_cold --at temp=0 --at vdd=0.735 --at rspread=1.15 --at cspread=1.15
+CROSSED_ff_hot_high_rc := --corner ff_cold --at temp=100 --at vdd=0.735 --at rspread=1.15 --at cspread=1.15
+CROSSED_ff_hot_low_vdd_high_rc := --corner ff_cold --at temp=100 --at vdd=0.665 --at rspread=1.15 --at cspread=1.15
 CROSSED_TARGETS := $(addprefix crossed-,$(CROSSED_RUNS))
 
 .PHONY: crossed $(CROSSED_TARGETS)

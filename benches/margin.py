@@ -122,7 +122,10 @@ def estimate(header, cells, folder, model, response, step, model_values, figures
     slicer = slicer_noise(header, cells, folder, 1e-3 * figures["ctle_outcm_mv"], window)
     say(f"  pad termination and CTLE .noise at code {code} with twelve slicers")
     ctle = ctle_noise(header, cells, folder, code, window)
-    noise = math.hypot(slicer, ctle)
+
+    # The slicer compares sample_gain times the CTLE output, its noise included
+    gain = model_values["sample_gain"]
+    noise = math.hypot(slicer, gain * ctle)
 
     # Offset left after calibration and the kick, both worst case
     offset = 1e-3 * (figures["trim_step_mv"] / 2 + figures["cal_residual_mv"])
@@ -133,7 +136,7 @@ def estimate(header, cells, folder, model, response, step, model_values, figures
     pulse = training.slicer_pulse(model, response, step, model_values, code)
     eye = stateye.analyse(pulse, step, 1e-12 * training.UI_PS, noise_rms=noise,
                           rj_rms=1e-12 * RJ_RMS_PS, dj_pp=1e-12 * DJ_PP_PS, offset=offset,
-                          kick=kick, vsat=1e-3 * model_values["ctle_vsat_mv"])
+                          kick=kick, vsat=1e-3 * model_values["ctle_vsat_mv"], gain=gain)
     corner = Path(header).read_text().split("\n", 1)[0].lstrip("* ").strip()
     path = write_bathtub(folder / "bathtub.csv", eye, corner)
 

@@ -9,8 +9,8 @@ training, wake and peak-distortion figures come from the IBIS-AMI model of each 
 with the logic around it. Every table names the bench that made its figures and says
 which of the two it is. No block is drawn, so no figure comes from an extracted layout.
 The CI sign-off run named in the tables and figures is ``.ci/run`` on a clean clone of
-commit 0f3310c on 2026-12-20, on an 8-core AMD EPYC machine, whose last line was
-``SIGNOFF OPEN``.
+commit e503374 on 2026-12-20, on an 8-core AMD EPYC machine with four sign-off runs at a
+time, whose last line was ``SIGNOFF OPEN``.
 
 Operation
 ---------
@@ -49,31 +49,44 @@ Pins
 
    * - Pin
      - Direction
+     - Voltage
      - Function
    * - ``padp``, ``padn``
      - input
-     - differential line input, DC coupled, 0.55 V common mode from the far end
+     - 0.43 to 0.67 V (0.55 V common mode, at most 0.45 Vppd differential)
+     - differential line input, DC coupled, common mode from the far end
    * - ``ck0`` to ``ck3``
      - input
+     - 0 to the supply, 10 ps edges through 100 Ω
      - 4 GHz phases, 50 % duty, rising at 0, 62.5, 125 and 187.5 ps
    * - ``ctle0`` to ``ctle2``
      - input
+     - 0 or the supply, static
      - CTLE peaking code, 7 is the most peaking
    * - ``cal``
      - input
+     - 0 or the supply, static during a decision
      - shorts the CTLE outputs for offset calibration
    * - ``b<k><lo|mid|hi><i>``
      - input
+     - 0 or the supply, static during a decision
      - trim word of each slicer, bit 7 sign (1 raises the threshold), bits 6 to 0 magnitude
    * - ``dout0`` to ``dout15``
      - output
+     - 0 to ``vdd_demux``
      - symbol j of a ``clk2g`` cycle on ``dout(2j)`` (msb) and ``dout(2j+1)`` (lsb)
    * - ``clk2g``
      - output
+     - 0 to ``vdd_demux``
      - 2 GHz word clock, phase 0 divided by two
    * - ``vdd_ctle``, ``vdd_bank``, ``vdd_latch``, ``vdd_demux``, ``vdd_clk``, ``vss``
      - supply
+     - 0.665 to 0.735 V against ``vss``
      - separate supplies so that the energy can be split by block
+
+``rx_afe`` also takes the parameters ``mismatch_b<k><lo|mid|hi>``, the threshold shift in
+volts of each slicer's input device (0 by default). The benches set them to the
+fixed-seed mismatch described under Slicer offset.
 
 Bit order
 ---------
@@ -260,6 +273,11 @@ ck1 + clk_buf delay + aperture + m·UI by bank m mod 4. Each slicer decides agai
 trim transfer of its word (interpolated on the signed axis between the 28 measured words)
 plus its offset, with Gaussian noise of ``noise_mv`` from a fixed seed, and the kick of
 the previous bank, ``kick_mv``·(ones - 1.5)/1.5, is added for one UI after each decision.
+The data sample that a slicer compares is ``sample_gain`` times the waveform. As a bank's
+window opens, its input pairs draw charge from the CTLE outputs through their 500 Ω loads,
+and the slicer input dips by 4 to 9 % for some 10 ps, just when the bank samples. The
+waveform that AMI_GetWave returns is the CTLE output without the dip. With ``cal``
+asserted the shorted outputs show no dip, and the gain is not applied.
 
 .. list-table:: Model parameters and where each corner's value comes from
    :header-rows: 1
@@ -285,7 +303,12 @@ the previous bank, ``kick_mv``·(ones - 1.5)/1.5, is added for one UI after each
    * - ``noise_mv``
      - ``noise_estimate_mv`` of the delay bench, an estimate from the operating point
    * - ``clk_insertion_ps``
-     - clk_buf delay of phase 1 under its real load
+     - clk_buf delay of phase 1 under its real load (the lane bench takes it from its own
+       bank map, which runs the buffers in the whole lane)
+   * - ``sample_gain``
+     - slicer input at the aperture instant over its value just before the window opens,
+       with a constant inner-level input at the pads and twelve slicers clocked on the
+       CTLE at code 4, mean of the four banks (within 1 % of codes 0 and 7)
    * - ``ck_phase_ps``, ``ctle_code``
      - chosen on the model, as below
 
@@ -310,25 +333,30 @@ and codes, and the worst-eye height of its slicer-input waveform over the same s
 Results
 -------
 
-The lane carries 160 symbols (320 bits) of PRBS7 in Gray-coded PAM4 through the channel
-model, the pads and every transistor block, and compares the bits on ``dout`` with those
-sent after a search of the latency only. A run of this length proves no low error rate,
-and ngspice's devices are noiseless in a transient run. The CTLE code and the twelve trim
-words are those that the logic found on the model of the same corner, trained with no
-slicer offset, since the lane's slicers carry no mismatch yet. The bench phases are
-placed so that bank 0 samples at the model's eye centre, and ``sample_offset_ps`` gives the
-lane's own sampling instant (the window opening at the slicers plus the aperture) against
-the centre of its measured eye.
+The lane carries 160 symbols of PRBS7 in Gray-coded PAM4 through the channel model, the
+pads and every transistor block, and compares the bits of the first 136 symbols (272 bits,
+more than one PRBS7 period) on ``dout`` with those sent after a search of the latency only.
+A run of this length proves no low error rate, and ngspice's devices are noiseless in a
+transient run. Each of the lane's twelve slicers carries the threshold mismatch of the
+named seed (see Slicer offset below). The lane bench measures the raw offset of each of
+its own slicers, the logic trains on the model of the same corner carrying those offsets,
+and the lane runs on the CTLE code and the twelve trim words that came out. The bench
+phases are placed so that bank 0 samples at the model's eye centre, and
+``sample_offset_ps`` gives the lane's own sampling instant (the window opening at the
+slicers plus the aperture) against the centre of its measured eye.
 
 The eye height and width are measured on the differential slicer-input waveform, over the
-symbols after the first 32, as the worst of the three eyes.
+128 symbols after the first 32, as the worst of the three eyes.
 
 .. include:: results.rst
 
-.. figure:: img/lane_eye_ss_hot.png
+.. figure:: img/lane_eye_ff_cold.png
 
-   Slicer-input eye of the transistor lane at ss_hot, symbols 32 to 180, from the CI
-   sign-off run (schematic).
+   Slicer-input eye of the transistor lane at ff_cold, the corner with the smallest eye
+   (61.2 mV), symbols 32 to 156, from the CI sign-off run (schematic). The notch about
+   0.45 UI into each symbol, and the overshoot after it, come from the charge that a bank
+   draws from the CTLE outputs as its window opens. The sample is taken in the notch,
+   and the model carries it as ``sample_gain``.
 
 .. figure:: img/trim_transfer.png
 
@@ -429,52 +457,203 @@ Hold against the following symbol
 ---------------------------------
 
 A 5 mV decision of either sign must hold when the largest output that the CTLE delivers
-at code 7 (its outer-level step with the overshoot, 293 to 333 mV over the corners, with
+at code 7 (its outer-level step with the overshoot, 298 to 344 mV over the corners, with
 no channel in front of it) follows 10, 20, 30, 40 or 50 ps into the window. No decision
 flips at any corner, with wire 1 or wire 2 (``hold_flips``, ``blocks`` bench of the CI
 sign-off run, schematic), and q of a held 1 stays above 0.98 of the supply with wire 1
 (0.93 at ss_hot with wire 2). Both outputs dip below the input threshold of the latch's
 inverters for a few picoseconds at the start of every evaluation, before the loser falls
-(``hold_margin_mv`` of -82 to -91 mV), and the NOR latch settles to the input that stays
+(``hold_margin_mv`` of -73 to -91 mV), and the NOR latch settles to the input that stays
 high.
+
+Slicer offset
+-------------
+
+Each slicer's threshold mismatch is a threshold shift (``delvtrand``) on one input
+device, Ninp. The twelve shifts are normal draws of 11 mV sigma from the named seed
+20261, in the order b0lo, b0mid, b0hi to b3hi, and the threshold moves by -1.00 mV per mV
+of shift at every corner (``offset_per_vt``), so the stated sigma gives 11.0 mV of
+threshold. The ``offset`` bench measures each slicer's raw offset on the transistors (its
+threshold at the zero-magnitude word less that of a slicer without mismatch, bisected to
+0.25 mV). The logic then runs its calibration around the model of the same corner,
+which carries those raw offsets, the corner's trim transfer and its cal leakage
+(``cal_residual_mv``), and the bench sets each transistor slicer to the word that the
+logic found and measures its threshold again. The model's CTLE, pad and phase parameters
+take the defaults of the ``.ami`` file in this bench, because calibration does not use
+them.
+
+.. list-table:: Slicer offset after calibration by the logic (``offset`` bench of the CI sign-off run, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Conditions
+     - Min
+     - Typ (tt)
+     - Max
+     - Limit
+   * - raw offset, worst of twelve (mV)
+     - trim at +0, wire 1
+     - 20.2
+     - 20.4
+     - 20.4
+     - reported
+   * - residual after calibration, worst of twelve (mV)
+     - trim at the logic's word, wire 1
+     - 1.85
+     - 1.85
+     - 2.19
+     - at most 10
+   * - residual after calibration, worst of twelve (mV)
+     - wire 2
+     - 1.75
+     - 2.31
+     - 2.31
+     - at most 10 (stretch)
+   * - residual at the same words on the model (mV)
+     - wire 1 and 2
+     - 1.78
+     - 1.78
+     - 2.31
+     - none
+   * - threshold shift per mV of ``delvtrand``
+     - fit through the twelve slicers and zero
+     - -1.002
+     - -1.002
+     - -0.999
+     - none
+
+The figures of each slicer at each corner are in the results tables.
+
+.. figure:: img/offset_ss_hot.png
+
+   Raw offset and residual after calibration of the twelve slicers at ss_hot, from the
+   ``offset`` bench of the CI sign-off run (schematic).
+
+Voltage margin at 1e-12
+-----------------------
+
+The margin at 1e-12 is an estimate from the model, since a lane of a few hundred bits
+proves no low error rate. The ``blocks`` bench builds a statistical eye from the model's
+slicer-input pulse at its CTLE code: the cursors of every PAM4 level give the distribution
+of the intersymbol interference at each phase, and the noise and jitter below are added.
+The margin is the distance from each slicer threshold (midway between the medians of the
+two levels beside it, where the adaptation places it) to the nearer 1e-12 contour, less
+the residual offset and the kick, worst of the three eyes, at the best phase. The
+statistical eye takes these terms:
+
+.. list-table:: Terms of the statistical eye
+   :header-rows: 1
+
+   * - Term
+     - Value
+     - Source
+   * - slicer input-referred noise
+     - 2.0 to 2.9 mV rms
+     - ``.noise`` of one slicer at the start of evaluation (Sparse solver, KLU off),
+       through a box window of twice the aperture
+   * - CTLE output noise
+     - 1.1 to 1.2 mV rms
+     - ``.noise`` of the pad termination and CTLE at the model's code with twelve slicers,
+       through the same window
+   * - random jitter of the bench phases
+     - 0.5 ps rms
+     - stated assumption
+   * - deterministic jitter of the bench phases
+     - 3 ps peak-to-peak, dual-Dirac
+     - stated assumption
+   * - residual offset
+     - 2.5 to 3.4 mV
+     - half the largest trim step plus ``cal_residual_mv`` of the same run, a bound for the
+       calibrated slicer
+   * - kick
+     - 0.13 to 0.23 mV
+     - ``kick_mv`` of the same run
+
+The estimate is +1.2 mV at tt, +0.3 mV at ss_hot, +5.4 mV at ss_cold and +4.2 mV at
+ff_cold (``margin_1e12_mv``, model, CI sign-off run), met at every corner but thin at
+ss_hot, where the noise is largest (3.2 mV rms in all). Twice 7.03 sigma of that noise
+takes about 45 mV of each eye. The best phase of the statistical eye lies about 15 ps
+before the phase that the bench takes from the peak-distortion eye, and at the bench's
+phase the estimate is -2.7 mV at tt and -3.1 mV at ss_hot (``margin_trained_phase_mv``).
+The model's decisions carry the noise of the delay bench's estimate (2.4 to 3.4 mV rms),
+not these figures.
+
+.. figure:: img/bathtub_ss_hot.png
+
+   Opening of each eye at 1e-12 against the sampling phase at ss_hot, model, estimate,
+   ``blocks`` bench of the CI sign-off run.
+
+Crossed corners
+---------------
+
+The locked corners pair slow devices with the low supply and +15 % passives, and fast
+devices with the high supply, -15 % passives and 0 °C. ``make crossed`` runs the
+``blocks`` bench once at each crossing that the specification's ranges also allow: slow
+devices at 0 °C and at 100 °C with the high supply, fast devices at 100 °C with the low
+supply, and passives at the opposite end from the devices (slow with -15 %, fast with
++15 %). The whole table is generated into ``doc/crossed_corners.rst``, with each figure
+and the status of its row as that run's own sign-off table gives it (schematic; training,
+wake and the margin from the model).
+
+The first runs missed three rows, and two of them were mended:
+
+.. list-table:: Crossings that missed a row
+   :header-rows: 1
+
+   * - Crossing
+     - Row
+     - First run
+     - Now
+     - What was done
+   * - ss, 0.665 V, 100 °C, passives 0.85
+     - trim step (at most 4 mV)
+     - 4.30 mV
+     - 3.87 mV, met
+     - trim reference 180 kΩ to 220 kΩ
+   * - ff, 0.665 V, 100 °C, passives 0.85
+     - trim step (at most 4 mV)
+     - 4.24 mV
+     - 3.82 mV, met
+     - same
+   * - ss, 0.665 V, 100 °C, passives 0.85
+     - CTLE peaking at code 7 (at least 5.5 dB)
+     - 5.36 dB
+     - 5.85 dB, met
+     - CTLE capacitor unit 14 fF to 16 fF
+   * - ss, 0.665 V, 0 °C and 100 °C, passives 0.85
+     - cal residual (at most 2 mV, design-review budget)
+     - 2.03 and 2.25 mV
+     - same, on ``signoff/pending``
+     - not mended, because a larger cal short slows the CTLE output at every corner
+   * - ff, 0.665 V, 100 °C and ss, 0.665 V, 100 °C, passives 0.85
+     - margin at 1e-12 (stretch, model)
+     - -4.2 and -3.6 mV
+     - same, on ``signoff/pending``
+     - not mended, see the slicer noise under Open items
+
+Every other figure holds at every crossing: no deck fails, no search loses its bracket,
+no decision flips in the hold bench, and the demux and decoder make no error. The trim
+span falls to 179 mV with fast devices and +15 % passives at 0 °C, above the
+specification's 120 mV but below the ±215 mV of the plan, and training still completes
+there. The crossings run with the wire load at 1 and without the transistor lane.
 
 Doubled wire loads
 ------------------
 
-Every local net carries 0.15 fF of estimated wire load, and the columns marked wire 2 are
-the same runs with twice that load. The margins move as follows in the CI sign-off run
-(schematic):
+Every local net carries 0.15 fF of estimated wire load, and the wire 2 runs of every bench
+double it. This table, generated from the CI sign-off run, gives each margin at wire 1
+and wire 2 at each corner, from the schematic and from the model of the same corner where
+the model carries the figure. The model has no energy, race or hold, so those rows have a
+schematic figure only, and the model agreement compares the two.
 
-.. list-table::
-   :header-rows: 1
+.. include:: wire_table.rst
 
-   * - Margin
-     - Wire 1
-     - Wire 2
-   * - worst eye height over the corners
-     - 61.8 to 70.4 mV
-     - 60.5 to 70.5 mV
-   * - worst eye width over the corners
-     - 47.1 to 49.8 ps
-     - 47.3 to 49.8 ps
-   * - window race at ss_hot (budget 45 ps)
-     - 33.3 ps
-     - 38.6 ps
-   * - largest trim step at ss_hot (limit 4 mV)
-     - 3.46 mV
-     - 3.77 mV
-   * - precharge margin before the next window, tt
-     - 173 ps
-     - 171 ps
-   * - dout setup to ``clk2g``, worst corner (budget 100 ps)
-     - 239.0 ps
-     - 234.3 ps
-   * - energy at tt
-     - 0.040 pJ/bit
-     - 0.042 pJ/bit
-
-The window race and the trim step move most, by 5.3 ps and 0.31 mV at ss_hot, and both
-stay inside their budgets.
+The window race moves most, by 3 to 5.3 ps (33.3 to 38.6 ps at ss_hot against its 45 ps
+budget). The lowest held q at ss_hot falls from 0.98 to 0.93 of the supply, the energy
+rises by about 5 %, and the residual offset moves by up to 0.46 mV either way, which is
+the trim step's resolution. The eyes, the return loss and the peaking move by less than
+0.3 mV, 0.1 ps and 0.01 dB, in the schematic and in the model alike, and every wire-2
+stretch row is met.
 
 Open items
 ----------
@@ -482,23 +661,20 @@ Open items
 These figures are not met, or not yet built. The rows among them stand on
 ``signoff/pending``.
 
-* The residual offset after trim needs the offset bench with the fixed-seed mismatch on
-  the transistor slicers (row ``offset_residual``), and the lane's slicers carry no
-  mismatch yet. The logic's calibration of seeded offsets is exercised on the model only.
 * The logic has not been through the OpenROAD flow (the ``flow`` rows), so there is no
   layout fault either.
-* The voltage margin at 1e-12 is not estimated yet.
-* The input-referred noise is an estimate from the operating point, not a noise run. It
-  is 2.4 to 3.4 mV rms over the corners, over the 1.5 mV budget, because the estimate
-  integrates for only C·\|Vthp\|/I + τ, 2.4 to 3.2 ps. The model's decisions carry this
-  figure as their noise.
+* The slicer's own noise through its integration window is 2.0 to 2.9 mV rms,
+  over the 1.5 mV budget of the plan, and it leaves the estimated margin at 1e-12 at +0.3 mV at ss_hot and below zero at two
+  crossed corners.
+  A larger input pair is the route to it, traded against the CTLE's load and the kick.
+* The phase that the bench takes from the peak-distortion eye falls in a dip of the
+  statistical eye at 1e-12, about 15 ps later than its best phase. The lane's rows are
+  taken at the same phase, so it is kept.
+* The cal residual is 2.03 and 2.25 mV at the slow crossings with -15 % passives.
 * The CTLE compresses the outer level by 9.9 % at ss_hot, about 12 mV against the 8 mV of
   the eye budget. The lane's eye includes it, and the model carries it as V_sat.
-* The mean trim step is 2.1 to 2.4 mV, below the 2.5 mV nominal of the plan, since the
-  reference resistor was doubled for the repaired slicer. The span is still 267 mV or more.
-* The lane bench takes 730 to 797 CPU seconds a corner against its 540 s (the stretch row
-  ``lane_cpu``), of which the transistor deck is 480 to 523 s, and the CPU of all the
-  sign-off runs of CI, planted faults included, is 11,000 s (183 minutes) against the
-  150-minute budget. The twelve trim DACs are 900 of the lane's 1720 transistors and
-  demux2 304, and a trim DAC with fewer devices, switched at the sources, failed (see
-  the design failures).
+* The lane bench takes 549 to 569 CPU seconds a corner with wire 1 and 476 to 496 s with
+  wire 2, against its 540 s (the stretch row ``lane_cpu``), of which the transistor deck
+  is 302 to 400 s. All of CI's sign-off runs, the planted faults included, took 7470 CPU
+  seconds (124 minutes) against the 150-minute budget, and 2286 s of wall time on eight
+  cores with four runs at a time.

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed by reading and hand calculation before any circuit was drawn, and a
 second reading of the plan added two more cases (B1 and B2 below). Every finding was fixed
 in the plan. The first transistor lane was then read block by block and run through CI
-on a clean clone, which added L1 to L5. The table gives the failing case, its severity,
+on a clean clone, which added L1 to L5, and the lane with the slicer mismatch added L6.
+The crossed corners (X1 to X3) were run once outside CI with ``make crossed``. The table
+gives the failing case, its severity,
 the fix and the bench figure or test that now covers it. A finding whose part is not
 built yet, or whose figure is still missed, names its row in ``signoff/pending``.
 
@@ -98,10 +100,10 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
      - The lane's CPU budget was short.
      - minor
      - 9 CPU minutes a corner.
-     - ``lane``: ``lane_cpu_s`` and ``cpu_s`` at every corner (stretch row ``lane_cpu``).
-       Not met: 730 to 797 s a corner in the CI sign-off run of commit 0f3310c, after the
-       2 ps step and the settled start took the deck from about 760 s to 480 to 523 s, and
-       183 CPU minutes for all of CI's sign-off runs against 150.
+     - ``lane``: ``lane_cpu_s`` and ``cpu_s`` at every corner (stretch row ``lane_cpu``),
+       and the sum of every sign-off run in the CI log. In the CI sign-off run of commit
+       e503374 the lane took 549 to 569 s a corner (476 to 496 s with wire 2), over its
+       540 s, and all of CI's sign-off runs 124 CPU minutes against 150.
    * - B1
      - The symbol-to-bank mapping was not stated. Its two readings differ by one bank, the
        lane passes either way and training would trim one bank while watching another.
@@ -115,8 +117,8 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
      - major
      - A budget of 2 mV for the residual inner level with ``cal`` on, at every corner.
      - ``blocks``: ``cal_residual_mv`` with an inner-level input, which the model carries
-       as ``cal_gain`` during calibration (``tests/test_model.py``). The offset bench is
-       not built (``offset_residual`` pending).
+       as ``cal_gain`` during calibration (``tests/test_model.py``), and ``offset``:
+       ``residual_mv`` after the logic's calibration on the model carrying that leakage.
    * - L1
      - The delay bench timed the common-mode fall of both outputs, 6 to 8 ps, so the
        equation was compared with another event (+176 to +437 %).
@@ -137,8 +139,12 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
      - The lane's slicers carry no mismatch, so its eye says nothing about a slicer 20 mV
        off.
      - major
-     - Offset bench with the named seed's mismatch, and the lane carrying it.
-     - Not built: ``offset_residual`` pending.
+     - Offset bench with the named seed's mismatch (11 mV sigma of ``delvtrand`` on Ninp,
+       seed 20261), and the lane carrying the same mismatch on the logic's codes.
+     - ``offset``: ``raw_mv``, ``residual_mv`` and the twelve of each at every corner and
+       wire load; ``lane``: ``prbs_errors`` with the mismatch at every corner (CI sign-off
+       run of commit e503374: raw offsets up to 20.4 mV, residuals 1.75 to 2.31 mV, no
+       PRBS error at any corner or wire load).
    * - L4
      - The kick is 11.8 to 15.5 mV against its 3 mV budget after three attempts.
      - major
@@ -151,3 +157,32 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
      - The resistors are removed and the benches that hold demux2 start from ``uic``.
      - ``blocks``: ``demux_errors``, ``demux_setup_ps``, ``demux_hold_ps`` at every corner
        and wire load, and ``lane``: ``bank_map_errors``.
+   * - L6
+     - Run with the mismatch, the lane at ff_cold with wire 2 read two outer symbols one
+       level inward. The model's levels at the sampling instant were 10 to 13 % above the
+       lane's, because each bank's input pairs draw charge from the CTLE outputs as its
+       window opens and the slicer input dips by 4 to 9 % just when it samples. The
+       outer thresholds trained on the model sat 8 mV above the lane's eye centre.
+     - major
+     - The model carries the dip as ``sample_gain``, measured under twelve clocked slicers
+       at each corner.
+     - ``blocks`` and ``lane``: ``sample_gain``; ``lane``: ``prbs_errors`` at ff_cold with
+       wire 2, no error in the CI sign-off run of commit e503374; ``tests/test_model.py``.
+   * - X1
+     - Crossed corners: the trim's heaviest carry stepped 4.30 and 4.24 mV at 100 °C with
+       -15 % passives and with fast devices at the low supply.
+     - major
+     - Trim reference 220 kΩ (3.87 and 3.82 mV).
+     - ``make crossed`` (``doc/crossed_corners.rst``), ``blocks``: ``trim_step_mv``.
+   * - X2
+     - Crossed corners: code-7 peaking 5.36 dB with slow devices, 100 °C and -15 %
+       passives.
+     - major
+     - CTLE capacitor unit 16 fF (5.85 dB).
+     - ``make crossed``, ``blocks``: ``ctle_peaking_db``.
+   * - X3
+     - Crossed corners: cal residual 2.03 and 2.25 mV with slow devices and -15 % passives.
+     - minor
+     - None: a larger cal short slows the CTLE output at every corner. Listed on
+       ``signoff/pending``.
+     - ``make crossed``.

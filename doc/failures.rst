@@ -245,8 +245,10 @@ Operating point of the whole slice
 Bank map cut short
    With the forced-level run stopped at 1.7 ns, the second-last ``clk2g`` cycle still held
    decisions from power-up at ss_cold, and ``bank_map_errors`` read 1 (2 at wire 2) although
-   the last cycle mapped every bank correctly. The run now lasts 2.2 ns, so the two cycles
-   compared come after the demux pipeline has filled at every corner.
+   the last cycle mapped every bank correctly. The run was lengthened to 2.2 ns. Since the
+   front end starts at its operating point (see below), ``dout`` holds the forced
+   decisions from the third ``clk2g`` rise (0.98 ns) at every corner and wire load, and
+   the run lasts 1.6 ns again, with its last two cycles compared.
 
 Trim references unsettled at the first symbols
    With the repaired slicer the trim reference runs at 2.5 µA and charges its bias lines
@@ -327,6 +329,20 @@ Subnormal taps in the lane model
    tail of each pulse response decays into subnormal numbers (387 of 810 taps at code
    6), which multiply about a hundred times slower. Taps below 1e-12 of the largest are
    now zeroed and the trailing ones dropped, and the bench takes 9 s.
+
+Model levels above the lane's at the sampling instant
+   With the named seed's mismatch on the lane's slicers, the lane at ff_cold with wire 2
+   read two outer symbols one level inward (symbols 10 and 65 of 136). The thresholds
+   were placed as trained, within 0.5 mV, but the model's levels at the sampling instants
+   were 10 to 13 % above the lane's, so the outer thresholds sat 8 to 10 mV above the
+   centre of the lane's outer eyes and 8.5 mV from the lowest +3 sample. A constant input
+   showed why: as each bank's window opens, its input pairs draw charge from the CTLE
+   outputs through the 500 Ω loads, and the slicer input dips by about 9 % for some
+   10 ps, just at the aperture. The front-end AC fit, taken with the slicers in
+   precharge, cannot see it. The model now scales its data samples by ``sample_gain``,
+   the input at the aperture over its value before the window, measured under twelve
+   clocked slicers at each corner (0.91 to 0.96), and the outer thresholds trained
+   on it sit within 3 mV of the lane's eye centre at ff_cold.
 
 Logic
 -----

@@ -25,7 +25,8 @@ MODEL_DESCRIPTION = (
     "offset, kick and noise. AMI_Init returns the linear impulse response of the termination "
     "and CTLE (or of the cal leakage when cal is 1), without compression. AMI_GetWave takes "
     "the pad-level waveform and returns the slicer-input waveform in volts with the kick term, "
-    "and gives clock times half a UI before each sampling instant."
+    "and gives clock times half a UI before each sampling instant. The slicers decide on the "
+    "waveform times sample_gain, the dip that the evaluating bank leaves at its sampling instant."
 )
 
 

@@ -63,6 +63,17 @@ def test_two_cursors_by_hand():
     assert eye.openings[:, best_index(eye)] == pytest.approx([2 * expected] * 3, abs=6e-5)
 
 
+def test_gain_scales_the_levels_before_the_noise():
+    print("checking that a sampling gain of 0.5 halves the levels but not the noise")
+    eye = stateye.analyse(steps(0.04), STEP, UI, noise_rms=1e-3, gain=0.5)
+    expected = 0.02 - Q * 1e-3
+    print(f"  margin {1e3 * eye.margin:.4f} mV, expected {1e3 * expected:.4f} mV")
+    assert eye.margin == pytest.approx(expected, abs=3e-5)
+    assert eye.thresholds[:, best_index(eye)] == pytest.approx([-0.04, 0.0, 0.04], abs=1e-12)
+    with pytest.raises(ValueError):
+        stateye.analyse(steps(0.04), STEP, UI, noise_rms=1e-3, gain=0.0)
+
+
 def test_doubled_noise_takes_q_sigmas_more():
     print("checking that doubling the noise from 1 to 2 mV takes 7.03 mV from the margin")
     single = stateye.analyse(steps(0.04), STEP, UI, noise_rms=1e-3)

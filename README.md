@@ -31,50 +31,58 @@ without a separate sample-and-hold or track-and-hold stage.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 0f3310c on
-2026-12-20 (8-core AMD EPYC), which ran `signoff run signoff/swetra.toml` with the benches
-`blocks`, `lane` and `logic` and the three planted faults. Figures marked (model) come from
-the IBIS-AMI model of each corner with the logic around it; every other figure is ngspice
-on the schematic netlists. No figure comes from an extracted layout. The range covers the
-four corners (tt, ss_hot, ss_cold, ff_cold); the tables by corner, with the doubled-wire
-runs, are in `doc/results.rst`. Rows marked as design-review budgets are the project's
-own rows in `signoff/swetra.toml`; every other limit is the specification's.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit e503374 on
+2026-12-20 (8-core AMD EPYC, four sign-off runs at a time), which ran
+`signoff run signoff/swetra.toml` with the benches `blocks`, `lane`, `offset` and `logic`
+and the three planted faults. Figures marked (model) come from the IBIS-AMI model of each
+corner with the logic around it; every other figure is ngspice on the schematic netlists.
+No figure comes from an extracted layout. The range covers the four corners (tt, ss_hot,
+ss_cold, ff_cold); the tables by corner, with the doubled-wire runs, are in
+`doc/results.rst` and `doc/wire_table.rst`. Rows marked as design-review budgets are the
+project's own rows in `signoff/swetra.toml`; every other limit is the specification's.
+The lane's twelve slicers carry the threshold mismatch of a named seed (11 mV sigma).
 
 | Row | Limit | Result over the corners | Bench |
 |---|---|---|---|
-| PRBS7 Gray PAM4 through the channel, bit errors, on the codes that the logic trained on the model | 0, at tt and every corner | 0 errors in 320 bits (160 symbols) at every corner, and with doubled wire loads | lane |
-| Worst eye height at the slicer input | ≥ 30 mV at the slow corners | 62.7 mV at ss_hot, 70.4 mV at ss_cold (61.8 to 70.4 mV over all) | lane |
-| Worst eye width at the slicer input | ≥ 18.75 ps at the slow corners | 47.1 ps at ss_hot, 48.2 ps at ss_cold | lane |
-| Energy (termination to clock buffers) | ≤ 0.6 pJ/bit at tt | 0.040 pJ/bit at tt (0.031 to 0.052 over the corners) | lane |
-| Model against the transistor lane, worst-eye height over the lane's symbols | ≤ 20 % | 0.2 to 8.7 % (model 56.4 to 67.3 mV) | lane |
+| PRBS7 Gray PAM4 through the channel, bit errors, with the slicer mismatch, on the codes that the logic trained on the model | 0, at tt and every corner | 0 errors in 272 bits (136 symbols) at every corner, and with doubled wire loads | lane |
+| Worst eye height at the slicer input | ≥ 30 mV at the slow corners | 62.5 mV at ss_hot, 71.0 mV at ss_cold (61.2 to 71.0 mV over all) | lane |
+| Worst eye width at the slicer input | ≥ 18.75 ps at the slow corners | 47.0 ps at ss_hot, 48.4 ps at ss_cold | lane |
+| Residual slicer offset after trim, worst of twelve, fixed-seed mismatch | ≤ 10 mV | 1.85 to 2.19 mV (1.75 to 2.31 mV with doubled wire loads) | offset |
+| Raw slicer offset before trim, worst of twelve (stretch row) | reported | 20.2 to 20.4 mV | offset |
+| Energy (termination to clock buffers) | ≤ 0.6 pJ/bit at tt | 0.040 pJ/bit at tt (0.031 to 0.051 over the corners) | lane |
+| Model against the transistor lane, worst-eye height over the lane's symbols | ≤ 20 % | 1.7 to 3.5 % (model 61.3 to 68.6 mV) | lane |
 | Cold training to error-free (model) | ≤ 50,000 word clocks | 2172 at every corner | blocks |
 | Wake with retained codes (model, stretch row) | ≤ 2000 word clocks | 274 at every corner | blocks |
+| Voltage margin at 1e-12 (model, estimate, stretch row) | ≥ 0 mV | +0.3 mV at ss_hot to +5.4 mV at ss_cold | blocks |
 | Logic bench around the model: failed cases, cases | 0 failures, ≥ 4 cases | 0 of 9 | logic |
 | Unknown outputs after reset (Icarus) | 0 | 0 | logic |
 | Differential return loss, DC to 8 GHz | ≥ 10 dB | 12.3 to 15.4 dB | blocks |
-| CTLE peaking at 8 GHz, code 7 | ≥ 5.5 dB at the slow corners | 7.8 dB at ss_hot, 8.6 dB at ss_cold | blocks |
+| CTLE peaking at 8 GHz, code 7 | ≥ 5.5 dB at the slow corners | 8.2 dB at ss_hot, 9.0 dB at ss_cold | blocks |
 | Channel loss at 8 GHz | 7.0 to 7.2 dB | 7.10 dB | blocks |
-| Trim span, smaller side | ≥ 120 mV | 267 to 308 mV | blocks |
-| Largest trim step | ≤ 4 mV | 2.3 to 3.5 mV | blocks |
+| Trim span, smaller side | ≥ 120 mV | 221 to 254 mV | blocks |
+| Largest trim step | ≤ 4 mV | 2.0 to 3.3 mV | blocks |
 | Sense-amplifier equation against simulation (stretch row, no limit) | printed | -51 to -49 % | blocks |
 | Bank-to-dout mapping, forced levels (design-review budget) | 0 bits off | 0 at every corner | lane |
 | CTLE output with `cal` on, inner-level input (design-review budget) | ≤ 2 mV | 1.41 to 1.81 mV | blocks |
 | Window race to a held latch, 58 ps window (design-review budget) | ≤ 45 ps at ss_hot | 33.3 ps | blocks |
-| Kick on the next bank (design-review budget) | ≤ 3 mV | 0.17 to 0.25 mV | blocks |
+| Kick on the next bank (design-review budget) | ≤ 3 mV | 0.13 to 0.23 mV | blocks |
 | Decisions flipped by the largest opposite CTLE output (design-review budget) | 0 | 0 at every corner | blocks |
-| Residual offset after trim | ≤ 10 mV | not built (offset bench, `signoff/pending`) | — |
-| Voltage margin at 1e-12 (stretch row) | see the specification | not built (`signoff/pending`) | — |
 | OpenROAD flow of the logic | see the specification | not built (`signoff/pending`) | — |
-| Lane CPU at one corner (budget, stretch row) | ≤ 540 s | 730 to 797 s, not met | lane |
+| Lane CPU at one corner (budget, stretch row) | ≤ 540 s | 549 to 569 s with wire 1, 476 to 496 s with wire 2, not met | lane |
 
 The last line of that run was `SIGNOFF OPEN`: every failure is on `signoff/pending`, so the
 slice is not signed off. The three planted faults (trim sign lines swapped, trim reference
 resistor a decade high, the sign-sign step of the adaptation reversed) were each caught by
-their row. The run took 2022 s of wall time, and its sign-off runs, planted faults
-included, used 11,000 CPU seconds (183 minutes), over the 150-minute budget: the lane
-bench takes 730 to 797 s a corner, of which the transistor deck is 480 to 523 s.
+their row. The run took 2286 s of wall time, and its sign-off runs, planted faults
+included, used 7470 CPU seconds (124 minutes), within the 150-minute budget.
 
-![Slicer-input eye of the transistor lane at ss_hot](doc/img/lane_eye_ss_hot.png)
+The blocks bench was also run once outside CI at the crossed corners that the
+specification's ranges allow (`make crossed`, `doc/crossed_corners.rst`). The trim step
+and the code-7 peaking missed there and were mended, and those cases are now rows of
+`signoff/swetra.toml`. The cal residual (2.03 and 2.25 mV with slow devices and -15 %
+passives) and the margin at 1e-12 at two crossings stay on `signoff/pending`.
+
+![Slicer-input eye of the transistor lane at ff_cold, the corner with the smallest eye](doc/img/lane_eye_ff_cold.png)
 
 ## Logic
 
@@ -110,7 +118,7 @@ word clocks, and ends in done or failed:
 
 With no fault, cold training takes a fixed 2172 word clocks (4.3 µs) and wake, which
 keeps every code and repeats lock and verify, 274 (model, every corner, CI run of
-0f3310c). A slicer out of range makes
+e503374). A slicer out of range makes
 calibration run to its time-out, sets the time-out flag and that slicer's flag, and done
 never comes.
 
@@ -124,10 +132,12 @@ termination and pad load, H = 2·Zin/(Zin + 100 Ω), and the CTLE at its code,
 A·(1 + s/ωz)/((1 + s/ωp1)(1 + s/ωp2)), to the channel's impulse response. AMI_GetWave
 adds the compression V_sat·tanh(v/V_sat) and samples with four banks of three slicers at
 ck1 + clk_buf delay + aperture + m·UI; each threshold is the trim transfer of the corner
-at the slicer's word plus its offset, with the kick of the previous bank for one UI. The
+at the slicer's word plus its offset, with the kick of the previous bank for one UI, and
+each data sample is scaled by the dip that the evaluating bank's own charge leaves at its
+sampling instant (`sample_gain`). The
 poles, zero and gain are fitted to the transistor AC response of the same corner, the
-compression to its DC sweep, and the trim transfer, aperture, kick, noise estimate and
-clk_buf delay come from the same corner's block runs. `model/make_ami.py` writes the
+compression to its DC sweep, and the trim transfer, aperture, kick, noise estimate,
+sampling gain and clk_buf delay come from the same corner's block runs. `model/make_ami.py` writes the
 `.ami` file with the tt values of a sign-off run as defaults. The datasheet's Receiver
 model section lists every parameter and its source.
 
@@ -150,13 +160,17 @@ Run the tests:
     make test
 
 `make lane CORNER=ss_hot` runs another corner, `make blocks` runs the block benches,
-the model and training on it, `make logic-bench` runs the logic bench and the reset test,
+the model and training on it, `make offset` runs the offset bench with the fixed-seed
+mismatch, `make logic-bench` runs the logic bench and the reset test, `make crossed`
+runs the blocks bench at the crossed corners outside CI and writes
+`doc/crossed_corners.rst`,
 `make signoff` runs `signoff run signoff/swetra.toml` at every corner, and
 `make results RUN=<spec folder>` rewrites `doc/results.rst`, the plots and
 `model/swetra_rx.ami` from a sign-off run. CI runs `.ci/run`, which installs what the
 project uses, builds the model and the logic from source, runs `make test`, then
-`signoff run` on every configuration in `signoff/`, prints the CPU of every bench run and
-their sum, and prints `signoff/pending`.
+`signoff run` on every configuration in `signoff/` with at most four runs at a time,
+prints the CPU of every bench run, their sum and the wall time, and prints
+`signoff/pending`.
 
 ## Repository
 
@@ -164,8 +178,8 @@ their sum, and prints `signoff/pending`.
 |---|---|
 | `circuits/` | one subcircuit a block: `pad_term`, `ctle`, `slicer`, `trim_dac`, `sr_latch`, `therm_dec`, `demux2`, `clk_buf`, and the upper levels `slicer_bank` and `rx_afe` |
 | `channel/` | generator of the coupled RLGC channel, the generated `channel.sp`, its pulse check and its impulse response for the model |
-| `benches/` | ngspice decks, `swetra_bench.py` (the sign-off commands `blocks`, `lane` and `logic`), the training driver and the Verilator bench of the logic in `benches/logic/` |
-| `swetra/` | PRBS, eye, energy, return-loss and peaking measurements, the model fits, the peak-distortion analysis, the AMI wrapper and the ngspice runner |
+| `benches/` | ngspice decks, `swetra_bench.py` (the sign-off commands `blocks`, `lane`, `offset` and `logic`), the offset, margin and crossed-corner scripts, the training driver and the Verilator bench of the logic in `benches/logic/` |
+| `swetra/` | PRBS, eye, energy, return-loss and peaking measurements, the model fits, the peak-distortion analysis, the statistical eye, the AMI wrapper and the ngspice runner |
 | `rtl/` | SystemVerilog of the logic, one module a file |
 | `model/` | the C++ IBIS-AMI model, its `.ibs` and `.ami` files, and the script that writes the `.ami` file |
 | `signoff/` | `swetra.toml`, the copy of the locked limits, and `pending` |
