@@ -591,11 +591,14 @@ devices with the high supply, -15 % passives and 0 °C. ``make crossed`` runs th
 ``blocks`` bench once at each crossing that the specification's ranges also allow: slow
 devices at 0 °C and at 100 °C with the high supply, fast devices at 100 °C with the low
 supply, and passives at the opposite end from the devices (slow with -15 %, fast with
-+15 %). The whole table is generated into ``doc/crossed_corners.rst``, with each figure
-and the status of its row as that run's own sign-off table gives it (schematic; training,
-wake and the margin from the model).
++15 %), eight crossings in all, the last of them fast devices at 100 °C with the low
+supply and +15 % passives. The whole table is generated into ``doc/crossed_corners.rst``,
+with each figure and the status of its row as that run's own sign-off table gives it
+(schematic; training, wake and the margin from the model).
 
-The first runs missed three rows, and two of them were mended:
+The crossings missed the rows below. The trim step and the peaking were mended in the
+design, and the mended cases are kept as rows of ``signoff/swetra.toml`` (``trim_step_slow_low_rc``, ``ctle_peaking_slow_low_rc``
+and ``trim_step_fast_hot_low_vdd``), which CI runs at those two crossings.
 
 .. list-table:: Crossings that missed a row
    :header-rows: 1
@@ -625,17 +628,26 @@ The first runs missed three rows, and two of them were mended:
      - 2.03 and 2.25 mV
      - same, on ``signoff/pending``
      - not mended, because a larger cal short slows the CTLE output at every corner
-   * - ff, 0.665 V, 100 °C and ss, 0.665 V, 100 °C, passives 0.85
+   * - ff, 100 °C: 0.735 V with passives 1.15, 0.665 V with 0.85; ss, 0.665 V, 100 °C,
+       passives 0.85
      - margin at 1e-12 (stretch, model)
-     - -4.2 and -3.6 mV
+     - -1.9, -6.5 and -4.8 mV, with the sampling gain in the statistical eye
      - same, on ``signoff/pending``
      - not mended, see the slicer noise under Open items
+   * - ff, 0.665 V, 100 °C, passives 1.15
+     - every row of the bench
+     - the bench stops at the model: the tanh fit of the CTLE's DC transfer is 2.92 mV off,
+       over its 2 % of the output
+     - on ``signoff/pending``
+     - not mended; the model's compression needs another form there
 
-Every other figure holds at every crossing: no deck fails, no search loses its bracket,
+At every other crossing every figure holds: no deck fails, no search loses its bracket,
 no decision flips in the hold bench, and the demux and decoder make no error. The trim
 span falls to 179 mV with fast devices and +15 % passives at 0 °C, above the
 specification's 120 mV but below the ±215 mV of the plan, and training still completes
-there. The crossings run with the wire load at 1 and without the transistor lane.
+there. The slicer input's dip at the sampling instant reaches 16 % (``sample_gain`` 0.84)
+with fast devices at 100 °C. The crossings run with the wire load at 1 and without the
+transistor lane.
 
 Doubled wire loads
 ------------------

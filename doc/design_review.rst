@@ -5,7 +5,7 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
 second reading of the plan added two more cases (B1 and B2 below). Every finding was fixed
 in the plan. The first transistor lane was then read block by block and run through CI
 on a clean clone, which added L1 to L5, and the lane with the slicer mismatch added L6.
-The crossed corners (X1 to X3) were run once outside CI with ``make crossed``. The table
+The crossed corners (X1 to X5) were run once outside CI with ``make crossed``. The table
 gives the failing case, its severity,
 the fix and the bench figure or test that now covers it. A finding whose part is not
 built yet, or whose figure is still missed, names its row in ``signoff/pending``.
@@ -186,3 +186,17 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
      - None: a larger cal short slows the CTLE output at every corner. Listed on
        ``signoff/pending``.
      - ``make crossed``.
+   * - X4
+     - Crossed corners: with fast devices at 100 °C, the low supply and +15 % passives, the
+       blocks bench stops at the model, because the tanh fit of the CTLE's DC transfer is
+       2.92 mV off, over its 2 % of the output.
+     - minor
+     - None yet: the model's compression needs another form there. Listed on
+       ``signoff/pending``.
+     - ``make crossed``.
+   * - X5
+     - Crossed corners: the estimated margin at 1e-12 is -1.9 to -6.5 mV at three crossings
+       at 100 °C, with the slicer noise over its budget and a sampling dip of up to 16 %.
+     - minor (stretch row)
+     - None yet. Listed on ``signoff/pending``.
+     - ``make crossed``, ``blocks``: ``margin_1e12_mv``.
