@@ -9,7 +9,7 @@ training, wake and peak-distortion figures come from the IBIS-AMI model of each 
 with the logic around it. Every table names the bench that made its figures and says
 which of the two it is. No block is drawn, so no figure comes from an extracted layout.
 The CI sign-off run named in the tables and figures is ``.ci/run`` on a clean clone of
-commit e503374 on 2026-12-20, on an 8-core AMD EPYC machine with four sign-off runs at a
+commit ecaa98d on 2026-12-20, on an 8-core AMD EPYC machine with four sign-off runs at a
 time, whose last line was ``SIGNOFF OPEN``.
 
 Operation
@@ -371,7 +371,7 @@ The eye height and width are measured on the differential slicer-input waveform,
 Sense-amplifier delay
 ---------------------
 
-The sizing equation of the reference (T_SA = C·|Vthp|/I + τ·ln(ΔV/ΔV0), "Transceiver for
+The sizing equation of the reference (T_SA = C·\|Vthp\|/I + τ·ln(ΔV/ΔV0), "Transceiver for
 Differential Wave Pipe-Lined Serial Interconnect with Surfing", section III.B) is checked
 against the slicer with its trim at code 0 and its latch. The simulated delay runs from
 the window opening (the later clock at half the supply) to the output difference reaching
@@ -536,9 +536,10 @@ The margin at 1e-12 is an estimate from the model, since a lane of a few hundred
 proves no low error rate. The ``blocks`` bench builds a statistical eye from the model's
 slicer-input pulse at its CTLE code: the cursors of every PAM4 level give the distribution
 of the intersymbol interference at each phase, and the noise and jitter below are added.
-The margin is the distance from each slicer threshold (midway between the medians of the
-two levels beside it, where the adaptation places it) to the nearer 1e-12 contour, less
-the residual offset and the kick, worst of the three eyes, at the best phase. The
+Each level is compressed as in the model and scaled by ``sample_gain``, as the slicer
+sees it. The margin is the distance from each slicer threshold (midway between the medians
+of the two levels beside it, where the adaptation places it) to the nearer 1e-12 contour,
+less the residual offset and the kick, worst of the three eyes, at the best phase. The
 statistical eye takes these terms:
 
 .. list-table:: Terms of the statistical eye
@@ -548,13 +549,13 @@ statistical eye takes these terms:
      - Value
      - Source
    * - slicer input-referred noise
-     - 2.0 to 2.9 mV rms
+     - 1.9 to 2.9 mV rms
      - ``.noise`` of one slicer at the start of evaluation (Sparse solver, KLU off),
        through a box window of twice the aperture
    * - CTLE output noise
-     - 1.1 to 1.2 mV rms
+     - 1.0 to 1.2 mV rms
      - ``.noise`` of the pad termination and CTLE at the model's code with twelve slicers,
-       through the same window
+       through the same window, and scaled by ``sample_gain`` at the slicer
    * - random jitter of the bench phases
      - 0.5 ps rms
      - stated assumption
@@ -562,19 +563,20 @@ statistical eye takes these terms:
      - 3 ps peak-to-peak, dual-Dirac
      - stated assumption
    * - residual offset
-     - 2.5 to 3.4 mV
+     - 2.5 to 3.5 mV
      - half the largest trim step plus ``cal_residual_mv`` of the same run, a bound for the
        calibrated slicer
    * - kick
      - 0.13 to 0.23 mV
      - ``kick_mv`` of the same run
 
-The estimate is +1.2 mV at tt, +0.3 mV at ss_hot, +5.4 mV at ss_cold and +4.2 mV at
-ff_cold (``margin_1e12_mv``, model, CI sign-off run), met at every corner but thin at
-ss_hot, where the noise is largest (3.2 mV rms in all). Twice 7.03 sigma of that noise
-takes about 45 mV of each eye. The best phase of the statistical eye lies about 15 ps
-before the phase that the bench takes from the peak-distortion eye, and at the bench's
-phase the estimate is -2.7 mV at tt and -3.1 mV at ss_hot (``margin_trained_phase_mv``).
+The estimate is +0.04 mV at tt, -1.4 mV at ss_hot, +4.6 mV at ss_cold and +2.7 mV at
+ff_cold (``margin_1e12_mv``, model, CI sign-off run), so the stretch row is missed at
+ss_hot (-0.8 mV with wire 2), where the noise is largest (3.1 mV rms in all). Twice 7.03
+sigma of that noise takes about 44 mV of each eye. The best phase of the statistical eye
+lies about 15 ps before the phase that the bench takes from the peak-distortion eye, and
+at the bench's phase the estimate is -3.7 mV at tt and -4.6 mV at ss_hot
+(``margin_trained_phase_mv``).
 The model's decisions carry the noise of the delay bench's estimate (2.4 to 3.4 mV rms),
 not these figures.
 
@@ -675,9 +677,9 @@ These figures are not met, or not yet built. The rows among them stand on
 
 * The logic has not been through the OpenROAD flow (the ``flow`` rows), so there is no
   layout fault either.
-* The slicer's own noise through its integration window is 2.0 to 2.9 mV rms,
-  over the 1.5 mV budget of the plan, and it leaves the estimated margin at 1e-12 at +0.3 mV at ss_hot and below zero at two
-  crossed corners.
+* The slicer's own noise through its integration window is 1.9 to 2.9 mV rms,
+  over the 1.5 mV budget of the plan, and it leaves the estimated margin at 1e-12 at -1.4 mV at ss_hot (a stretch row, on
+  ``signoff/pending``) and below zero at three crossed corners.
   A larger input pair is the route to it, traded against the CTLE's load and the kick.
 * The phase that the bench takes from the peak-distortion eye falls in a dip of the
   statistical eye at 1e-12, about 15 ps later than its best phase. The lane's rows are
@@ -685,8 +687,10 @@ These figures are not met, or not yet built. The rows among them stand on
 * The cal residual is 2.03 and 2.25 mV at the slow crossings with -15 % passives.
 * The CTLE compresses the outer level by 9.9 % at ss_hot, about 12 mV against the 8 mV of
   the eye budget. The lane's eye includes it, and the model carries it as V_sat.
-* The lane bench takes 549 to 569 CPU seconds a corner with wire 1 and 476 to 496 s with
-  wire 2, against its 540 s (the stretch row ``lane_cpu``), of which the transistor deck
-  is 302 to 400 s. All of CI's sign-off runs, the planted faults included, took 7470 CPU
-  seconds (124 minutes) against the 150-minute budget, and 2286 s of wall time on eight
-  cores with four runs at a time.
+* The lane bench takes 591 to 705 CPU seconds a corner against its 540 s (the stretch row
+  ``lane_cpu``), of which the transistor deck is 420 to 504 s. All of CI's sign-off runs,
+  the planted faults included, took 8963 CPU seconds (149 minutes) against the 150-minute
+  budget, with 2707 s of wall time on eight cores with four runs at a time. The run of
+  commit e503374, without the two crossed-corner points, took 7470 s (124 minutes), and
+  its lane decks 302 to 400 s, so the same work varies by some 15 % with the load on the
+  machine.

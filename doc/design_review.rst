@@ -102,8 +102,8 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
      - 9 CPU minutes a corner.
      - ``lane``: ``lane_cpu_s`` and ``cpu_s`` at every corner (stretch row ``lane_cpu``),
        and the sum of every sign-off run in the CI log. In the CI sign-off run of commit
-       e503374 the lane took 549 to 569 s a corner (476 to 496 s with wire 2), over its
-       540 s, and all of CI's sign-off runs 124 CPU minutes against 150.
+       ecaa98d the lane took 591 to 705 s a corner, over its 540 s, and all of CI's
+       sign-off runs 149 CPU minutes against 150 (124 minutes in the run of e503374).
    * - B1
      - The symbol-to-bank mapping was not stated. Its two readings differ by one bank, the
        lane passes either way and training would trim one bank while watching another.
@@ -143,7 +143,7 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        seed 20261), and the lane carrying the same mismatch on the logic's codes.
      - ``offset``: ``raw_mv``, ``residual_mv`` and the twelve of each at every corner and
        wire load; ``lane``: ``prbs_errors`` with the mismatch at every corner (CI sign-off
-       run of commit e503374: raw offsets up to 20.4 mV, residuals 1.75 to 2.31 mV, no
+       run of commit ecaa98d: raw offsets up to 20.4 mV, residuals 1.75 to 2.31 mV, no
        PRBS error at any corner or wire load).
    * - L4
      - The kick is 11.8 to 15.5 mV against its 3 mV budget after three attempts.
@@ -167,7 +167,7 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
      - The model carries the dip as ``sample_gain``, measured under twelve clocked slicers
        at each corner.
      - ``blocks`` and ``lane``: ``sample_gain``; ``lane``: ``prbs_errors`` at ff_cold with
-       wire 2, no error in the CI sign-off run of commit e503374; ``tests/test_model.py``.
+       wire 2, no error in the CI sign-off run of commit ecaa98d; ``tests/test_model.py``.
    * - X1
      - Crossed corners: the trim's heaviest carry stepped 4.30 and 4.24 mV at 100 °C with
        -15 % passives and with fast devices at the low supply.

@@ -444,8 +444,9 @@ Slicer noise over its budget
 
 Sampling phase in the dip of the statistical eye
    At 1e-12 the statistical eye of the model has two humps, and the phase that the bench
-   takes from the peak-distortion eye centre falls in the dip between them, where the
-   margin was -0.9 mV at tt and -5.1 mV at ss_hot, about 15 ps later than the best phase.
+   takes from the peak-distortion eye centre falls in the dip between them, about 15 ps
+   later than the best phase, where the margin is -3.7 mV at tt and -4.6 mV at ss_hot
+   (CI sign-off run of commit ecaa98d) against +0.04 and -1.4 mV at the best phase.
    It is not changed, because the lane's eye rows are taken at the same phase. Taking the
    phase from the statistical eye is the candidate.
 

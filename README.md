@@ -31,7 +31,7 @@ without a separate sample-and-hold or track-and-hold stage.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit e503374 on
+Every figure below comes from one run of `.ci/run` on a clean clone of commit ecaa98d on
 2026-12-20 (8-core AMD EPYC, four sign-off runs at a time), which ran
 `signoff run signoff/swetra.toml` with the benches `blocks`, `lane`, `offset` and `logic`
 and the three planted faults. Figures marked (model) come from the IBIS-AMI model of each
@@ -53,7 +53,7 @@ The lane's twelve slicers carry the threshold mismatch of a named seed (11 mV si
 | Model against the transistor lane, worst-eye height over the lane's symbols | ≤ 20 % | 1.7 to 3.5 % (model 61.3 to 68.6 mV) | lane |
 | Cold training to error-free (model) | ≤ 50,000 word clocks | 2172 at every corner | blocks |
 | Wake with retained codes (model, stretch row) | ≤ 2000 word clocks | 274 at every corner | blocks |
-| Voltage margin at 1e-12 (model, estimate, stretch row) | ≥ 0 mV | +0.3 mV at ss_hot to +5.4 mV at ss_cold | blocks |
+| Voltage margin at 1e-12 (model, estimate, stretch row) | ≥ 0 mV | -1.4 mV at ss_hot (not met) to +4.6 mV at ss_cold | blocks |
 | Logic bench around the model: failed cases, cases | 0 failures, ≥ 4 cases | 0 of 9 | logic |
 | Unknown outputs after reset (Icarus) | 0 | 0 | logic |
 | Differential return loss, DC to 8 GHz | ≥ 10 dB | 12.3 to 15.4 dB | blocks |
@@ -68,19 +68,23 @@ The lane's twelve slicers carry the threshold mismatch of a named seed (11 mV si
 | Kick on the next bank (design-review budget) | ≤ 3 mV | 0.13 to 0.23 mV | blocks |
 | Decisions flipped by the largest opposite CTLE output (design-review budget) | 0 | 0 at every corner | blocks |
 | OpenROAD flow of the logic | see the specification | not built (`signoff/pending`) | — |
-| Lane CPU at one corner (budget, stretch row) | ≤ 540 s | 549 to 569 s with wire 1, 476 to 496 s with wire 2, not met | lane |
+| Lane CPU at one corner (budget, stretch row) | ≤ 540 s | 591 to 705 s, not met | lane |
 
 The last line of that run was `SIGNOFF OPEN`: every failure is on `signoff/pending`, so the
 slice is not signed off. The three planted faults (trim sign lines swapped, trim reference
 resistor a decade high, the sign-sign step of the adaptation reversed) were each caught by
-their row. The run took 2286 s of wall time, and its sign-off runs, planted faults
-included, used 7470 CPU seconds (124 minutes), within the 150-minute budget.
+their row. The run took 2707 s of wall time, and its sign-off runs, planted faults
+included, used 8963 CPU seconds (149 minutes), just within the 150-minute budget. The
+run before it (commit e503374, without the two crossed-corner points) used 7470 s; the
+same work varies by some 15 % with the load on the machine.
 
-The blocks bench was also run once outside CI at the crossed corners that the
+The blocks bench was also run once outside CI at the eight crossed corners that the
 specification's ranges allow (`make crossed`, `doc/crossed_corners.rst`). The trim step
 and the code-7 peaking missed there and were mended, and those cases are now rows of
 `signoff/swetra.toml`. The cal residual (2.03 and 2.25 mV with slow devices and -15 %
-passives) and the margin at 1e-12 at two crossings stay on `signoff/pending`.
+passives), the margin at 1e-12 at three crossings at 100 °C, and the model's compression
+fit with fast devices at 100 °C, the low supply and +15 % passives, where the bench stops,
+stay on `signoff/pending`.
 
 ![Slicer-input eye of the transistor lane at ff_cold, the corner with the smallest eye](doc/img/lane_eye_ff_cold.png)
 
@@ -118,7 +122,7 @@ word clocks, and ends in done or failed:
 
 With no fault, cold training takes a fixed 2172 word clocks (4.3 µs) and wake, which
 keeps every code and repeats lock and verify, 274 (model, every corner, CI run of
-e503374). A slicer out of range makes
+ecaa98d). A slicer out of range makes
 calibration run to its time-out, sets the time-out flag and that slicer's flag, and done
 never comes.
 
