@@ -688,7 +688,8 @@ These figures are not met, or not yet built. The rows among them stand on
 * The CTLE compresses the outer level by 9.9 % at ss_hot, about 12 mV against the 8 mV of
   the eye budget. The lane's eye includes it, and the model carries it as V_sat.
 * The lane bench takes 591 to 705 CPU seconds a corner against its 540 s (the stretch row
-  ``lane_cpu``), of which the transistor deck is 420 to 504 s. All of CI's sign-off runs,
+  ``lane_cpu``, on ``signoff/pending`` after three recorded attempts), of which the
+  transistor deck is 420 to 504 s. All of CI's sign-off runs,
   the planted faults included, took 8963 CPU seconds (149 minutes) against the 150-minute
   budget, with 2707 s of wall time on eight cores with four runs at a time. The run of
   commit e503374, without the two crossed-corner points, took 7470 s (124 minutes), and

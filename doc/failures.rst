@@ -465,3 +465,24 @@ Trim search widened at every word
    way and each of the 28 searches widened to ±0.7 V, 542 runs against 178. The
    prediction now follows the measured slope with its sign, so only the first word of
    each sign widens (206 runs).
+
+Lane CPU against its 540 s
+   The lane bench must stay within 540 CPU seconds a corner. Three attempts are recorded.
+
+   1. A 2 ps step limit instead of 1.5 ps, with the channel, front end and trims started
+      at their operating point, took the deck from 724 to 812 s to 480 to 523 s, and the
+      bench to 730 to 797 s (CI run of commit 0f3310c).
+   2. A trim DAC with its sources switched at their source terminals (75 to 47
+      transistors) read code 0 at -100 mV and was reverted (see the entry on the trim
+      above).
+   3. Operating points without gmin stepping, the clk_buf delay of the lane's model taken
+      from its bank map, a 1.6 ns bank map and 136 compared symbols (the eye over 128)
+      brought the bench to 549 to 569 s a corner (CI run of commit e503374), and 591 to
+      705 s in the run of commit ecaa98d, where the same decks took some 15 % more CPU
+      under the machine's load.
+
+   The transistor deck alone is 300 to 500 s of it, and its cost is the device count
+   times about four Newton iterations a time point. The twelve trim DACs are 900 of the
+   1720 transistors, 44 of each DAC's 75 holding static code logic, so the next lever is
+   a DAC that takes its code in both polarities from the logic's flops. The row stays on
+   ``signoff/pending`` with its best figure.
