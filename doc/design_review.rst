@@ -82,8 +82,8 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        slicer's own flag.
      - ``logic``: cases ``range_b1hi_positive``, ``range_b1hi_negative``,
        ``range_b2lo_positive`` and ``range_b2lo_negative`` check that exactly the seeded
-       slicer is flagged, the time-out flag is set and done never comes. The offset bench
-       on the transistors is not built (``offset_residual`` pending).
+       slicer is flagged, the time-out flag is set and done never comes. ``offset``:
+       every transistor slicer of the named seed calibrates within range.
    * - R10
      - Wake reloaded default outer codes.
      - minor
