@@ -1,6 +1,5 @@
 # Slicer offset bench
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -45,12 +44,6 @@ DEFAULTED = ("rterm_ohm", "cpad_ff", "clk_insertion_ps", "aperture_ps", "ck_phas
 
 def say(text):
     print(text, flush=True)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def mismatch_volts(seed=training.MISMATCH_SEED, sigma_mv=MISMATCH_SIGMA_MV):
@@ -255,21 +248,11 @@ def calibrate(values, channel_path, folder):
     return words
 
 
-class Stages:
-    def __init__(self):
-        self.last = cpu_seconds()
-
-    def done(self, stage):
-        now = cpu_seconds()
-        say(f"offset: {stage} used {now - self.last:.1f} s of CPU")
-        self.last = now
-
-
 def measure(header, cells, folder):
     """Raw offsets and residuals after calibration of twelve mismatched transistor slicers."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    stages = Stages()
+    stages = spice.Stages("offset")
     values = {}
 
     # Measure the nominal trim transfer, kick and noise for the model

@@ -55,26 +55,6 @@ def say(text):
     print(text, flush=True)
 
 
-def cpu_seconds():
-    """CPU of this process and every simulation it has waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-class Stages:
-    """Prints the CPU that each stage of a bench used."""
-
-    def __init__(self, bench):
-        self.bench = bench
-        self.last = cpu_seconds()
-
-    def done(self, stage):
-        now = cpu_seconds()
-        say(f"{self.bench}: {stage} used {now - self.last:.1f} s of CPU")
-        self.last = now
-
-
 def report(values):
     for name, value in values.items():
         print(f"{name} = {value:.6g}", flush=True)
@@ -177,7 +157,7 @@ def model_of_corner(figures, transfer, folder):
 
 def blocks(header, cells, folder):
     values = {}
-    stages = Stages("blocks")
+    stages = spice.Stages("blocks")
     say("channel loss")
     values.update(channel_loss(header, cells, folder))
     say("pad termination and CTLE")
@@ -442,7 +422,7 @@ def model_eye(model, values, response, step, levels, start, stop):
 
 def lane(header, cells, folder):
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    stages = Stages("lane")
+    stages = spice.Stages("lane")
     transfer, figures = model_inputs(header, cells, folder)
     stages.done("block runs for the model")
 
@@ -590,7 +570,7 @@ def main():
     else:
         values = logic(folder)
 
-    values["cpu_s"] = cpu_seconds()
+    values["cpu_s"] = spice.cpu_seconds()
     report(values)
 
 

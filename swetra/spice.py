@@ -154,6 +154,26 @@ def development_header(corner_name, folder, wire=None):
     return header, cells
 
 
+def cpu_seconds():
+    """CPU of this process and every simulation it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+class Stages:
+    """Prints the CPU that each stage of a bench used."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.last = cpu_seconds()
+
+    def done(self, stage):
+        now = cpu_seconds()
+        print(f"{self.bench}: {stage} used {now - self.last:.1f} s of CPU", flush=True)
+        self.last = now
+
+
 def development_main(name, measure):
     """Run one bench module's measure() at a corner outside sign-off and print its figures."""
     parser = argparse.ArgumentParser(description=f"{name} benches at one corner")
