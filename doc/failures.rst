@@ -405,6 +405,15 @@ Cal residual with -15 % passives
    adopted. The two cases stand on ``signoff/pending``, and the model and the offset bench
    carry the cal leakage of each corner.
 
+Compression fit at a fast, hot crossing
+   With fast devices at 100 °C, 0.665 V and +15 % passives, the blocks bench stopped at
+   the model, because the tanh fit of the CTLE's DC transfer at code 7 was 2.92 mV off,
+   over its limit of 2 % of the output. The block benches before the model had run. No
+   fix was made: the model's compression needs another form there, and the case stands
+   on ``signoff/pending``. The crossing was first met by accident, when rows written at
+   one crossing combined with the settings of another, and every crossing of
+   ``make crossed`` now names all four settings.
+
 Offsets and margin
 ------------------
 
