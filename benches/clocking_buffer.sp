@@ -30,32 +30,32 @@ vslice3 load3 slice3 0
 
 * slicers and trims, bank k on phases k and k+1
 xslo0 inp inn slice0 slice1 slo0p slo0n vdd 0 slicer
-xtlo0 0 0 0 0 0 0 0 0 slice0 slice1 slo0p slo0n vdd 0 trim_dac
+xtlo0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd slice0 slice1 slo0p slo0n vdd 0 trim_dac
 xsmid0 inp inn slice0 slice1 smid0p smid0n vdd 0 slicer
-xtmid0 0 0 0 0 0 0 0 0 slice0 slice1 smid0p smid0n vdd 0 trim_dac
+xtmid0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd slice0 slice1 smid0p smid0n vdd 0 trim_dac
 xshi0 inp inn slice0 slice1 shi0p shi0n vdd 0 slicer
-xthi0 0 0 0 0 0 0 0 0 slice0 slice1 shi0p shi0n vdd 0 trim_dac
+xthi0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd slice0 slice1 shi0p shi0n vdd 0 trim_dac
 
 xslo1 inp inn slice1 slice2 slo1p slo1n vdd 0 slicer
-xtlo1 0 0 0 0 0 0 0 0 slice1 slice2 slo1p slo1n vdd 0 trim_dac
+xtlo1 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd slice1 slice2 slo1p slo1n vdd 0 trim_dac
 xsmid1 inp inn slice1 slice2 smid1p smid1n vdd 0 slicer
-xtmid1 0 0 0 0 0 0 0 0 slice1 slice2 smid1p smid1n vdd 0 trim_dac
+xtmid1 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd slice1 slice2 smid1p smid1n vdd 0 trim_dac
 xshi1 inp inn slice1 slice2 shi1p shi1n vdd 0 slicer
-xthi1 0 0 0 0 0 0 0 0 slice1 slice2 shi1p shi1n vdd 0 trim_dac
+xthi1 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd slice1 slice2 shi1p shi1n vdd 0 trim_dac
 
 xslo2 inp inn slice2 slice3 slo2p slo2n vdd 0 slicer
-xtlo2 0 0 0 0 0 0 0 0 slice2 slice3 slo2p slo2n vdd 0 trim_dac
+xtlo2 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd slice2 slice3 slo2p slo2n vdd 0 trim_dac
 xsmid2 inp inn slice2 slice3 smid2p smid2n vdd 0 slicer
-xtmid2 0 0 0 0 0 0 0 0 slice2 slice3 smid2p smid2n vdd 0 trim_dac
+xtmid2 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd slice2 slice3 smid2p smid2n vdd 0 trim_dac
 xshi2 inp inn slice2 slice3 shi2p shi2n vdd 0 slicer
-xthi2 0 0 0 0 0 0 0 0 slice2 slice3 shi2p shi2n vdd 0 trim_dac
+xthi2 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd slice2 slice3 shi2p shi2n vdd 0 trim_dac
 
 xslo3 inp inn slice3 slice0 slo3p slo3n vdd 0 slicer
-xtlo3 0 0 0 0 0 0 0 0 slice3 slice0 slo3p slo3n vdd 0 trim_dac
+xtlo3 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd slice3 slice0 slo3p slo3n vdd 0 trim_dac
 xsmid3 inp inn slice3 slice0 smid3p smid3n vdd 0 slicer
-xtmid3 0 0 0 0 0 0 0 0 slice3 slice0 smid3p smid3n vdd 0 trim_dac
+xtmid3 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd slice3 slice0 smid3p smid3n vdd 0 trim_dac
 xshi3 inp inn slice3 slice0 shi3p shi3n vdd 0 slicer
-xthi3 0 0 0 0 0 0 0 0 slice3 slice0 shi3p shi3n vdd 0 trim_dac
+xthi3 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd slice3 slice0 shi3p shi3n vdd 0 trim_dac
 
 * demux on every phase, data held
 xdemux 0 vdd vdd 0 0 0 vdd vdd load0 load1 load2 load3

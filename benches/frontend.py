@@ -130,7 +130,8 @@ def peak_output(vout):
     return float(np.max(np.abs(vout)))
 
 
-def measure(header, cells, folder):
+def measure(header, cells, folder, steps=True):
+    """Front-end figures; without steps, only the AC and DC runs that the model is fitted to."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     results = {}
@@ -160,8 +161,11 @@ def measure(header, cells, folder):
     results["ctle_tau_ps"] = 1e12 * time_constant(freq, zout)
 
     # DC transfer with cal released
-    print("frontend: DC transfer, cal residual and outer-level steps at code 7", flush=True)
-    spice.run_bench(DC_DECK, folder, [header, cells],
+    if steps:
+        print("frontend: DC transfer, cal residual and outer-level steps at code 7", flush=True)
+    else:
+        print("frontend: DC transfer and cal residual at code 7", flush=True)
+    spice.run_bench(DC_DECK, folder, [header, cells], {"steps": int(steps)},
                     outputs=["transfer_run", "transfer_cal", "step"])
     outer, inner = OUTER_MV / 1e3, INNER_MV / 1e3
     _, (vin, vout, tailp, tailn) = spice.read_vectors(folder / "transfer_run", 4)
@@ -172,6 +176,9 @@ def measure(header, cells, folder):
     # Residual with cal asserted
     _, (vin, vout, _, _) = spice.read_vectors(folder / "transfer_cal", 4)
     results["cal_residual_mv"] = 1e3 * worst_residual(vin, vout, inner)
+
+    if not steps:
+        return results
 
     # Tail headroom through outer-level steps
     _, (vin, vout, tailp, tailn) = spice.read_vectors(folder / "step", 4)

@@ -36,6 +36,9 @@ Xs12 outp outn 0 0 s12p s12n vdd 0 slicer
 * operating points without gmin stepping, which only costs time here
 .option gminsteps=0
 
+* steps=0 leaves out the outer-level steps, which the model does not use
+.csparam steps=steps
+
 .control
 set num_threads=1
 op
@@ -57,11 +60,13 @@ let vout = v(outp)-v(outn)
 wrdata transfer_cal vin vout v(xctle.sp) v(xctle.sn)
 
 * outer-level steps of both signs
-alter @vcal[dc] = 0
-tran 0.5p 1.05n
-let vin = v(inp)-v(inn)
-let vout = v(outp)-v(outn)
-wrdata step vin vout v(xctle.sp) v(xctle.sn)
+if steps > 0
+  alter @vcal[dc] = 0
+  tran 0.5p 1.05n
+  let vin = v(inp)-v(inn)
+  let vout = v(outp)-v(outn)
+  wrdata step vin vout v(xctle.sp) v(xctle.sn)
+end
 echo deck_finished
 .endc
 .end

@@ -264,7 +264,7 @@ def measure(header, cells, folder):
     stages.done("trim transfer")
     say("offset: kick of one bank on the next and the noise estimate, for the model")
     slicer_figures = {**slicer.kick(header, cells, folder / "kick"),
-                      **slicer.delay(header, cells, folder / "delay")}
+                      **slicer.noise(header, cells, folder / "delay")}
     values["kick_signed_mv"] = slicer_figures["kick_signed_mv"]
     values["noise_estimate_mv"] = slicer_figures["noise_estimate_mv"]
     stages.done("kick and noise")

@@ -385,12 +385,26 @@ def kick(header, cells, folder):
     return kick_figures(time_on, cp_on - cn_on, time_off, cp_off - cn_off, opens, closes)
 
 
-def delay(header, cells, folder):
-    """Every term of the delay equation, the simulated delays and the noise estimate."""
-    values = run_deck(DELAY_DECK, header, cells, folder,
+def delay_terms(header, cells, folder, transients):
+    """Operating-point terms of the delay equation, with the delay runs when transients is set."""
+    values = run_deck(DELAY_DECK, header, cells, folder, {"transients": int(transients)},
                       outputs=("delay_5m.dat", "delay_50m.dat"))
     names = ("supply", "arm_ua", "vthp", "gm_in_us", "c_ff", "gm_regen_us", "c_regen_ff")
-    values = dict(zip(names, spice.need(values, *names)))
+    return dict(zip(names, spice.need(values, *names)))
+
+
+def noise_estimate_mv(header, values):
+    """Input-referred noise in mV over the small-input integration of the delay equation."""
+    small = delay_equation(values, 5e-3)
+    kelvin = header_temperature(header) + 273.15
+    integration = (small["integrate_ps"] + small["tau_ps"]) * 1e-12
+    gm = values["gm_in_us"] * 1e-6
+    return 1e3 * math.sqrt(4 * BOLTZMANN * kelvin * NOISE_GAMMA / (gm * integration))
+
+
+def delay(header, cells, folder):
+    """Every term of the delay equation, the simulated delays and the noise estimate."""
+    values = delay_terms(header, cells, folder, transients=True)
     small = delay_equation(values, 5e-3)
     large = delay_equation(values, 50e-3)
     simulated = {}
@@ -417,14 +431,14 @@ def delay(header, cells, folder):
     results["tsa_error_pct"] = 100 * (small["total_ps"] - simulated["5m"][0]) / simulated["5m"][0]
     results["tsa_error_50mv_pct"] = (100 * (large["total_ps"] - simulated["50m"][0])
                                      / simulated["50m"][0])
-
-    # Input-referred noise estimate from the operating point
-    kelvin = header_temperature(header) + 273.15
-    integration = (small["integrate_ps"] + small["tau_ps"]) * 1e-12
-    gm = values["gm_in_us"] * 1e-6
-    results["noise_estimate_mv"] = 1e3 * math.sqrt(
-        4 * BOLTZMANN * kelvin * NOISE_GAMMA / (gm * integration))
+    results["noise_estimate_mv"] = noise_estimate_mv(header, values)
     return results
+
+
+def noise(header, cells, folder):
+    """Noise estimate alone, from the delay deck without its transients."""
+    values = delay_terms(header, cells, folder, transients=False)
+    return {"noise_estimate_mv": noise_estimate_mv(header, values)}
 
 
 def latch(header, cells, folder):
@@ -476,7 +490,7 @@ def model_figures(header, cells, folder):
          functools.partial(trim, transfer=transfer)),
         ("aperture", "aperture centre, step time bisected to 0.25 ps", aperture),
         ("kick", "kick of one bank on the next, twelve slicers on the CTLE", kick),
-        ("delay", "sense-amplifier delay and noise estimate", delay),
+        ("noise", "sense-amplifier noise estimate from the operating point", noise),
     ])
     return transfer, results
 

@@ -2,6 +2,7 @@ Slicer aperture centre from a step across the window
 * supplies and trim at code 0
 vdd vdd 0 {vdd}
 vcode code 0 0
+vcodeb codeb 0 {vdd}
 
 * clocks behind 100 ohm with 10 ps edges, window 62.5 ps between the ckb rise and the cka fall
 vcka cka_src 0 pulse(0 {vdd} -42.5p 10p 10p 115p 250p)
@@ -15,7 +16,7 @@ vin inn 0 pwl(0 {0.5+step/2} {moment-2.5p} {0.5+step/2} {moment+2.5p} {0.5-step/
 
 * slicer, trim and latch with a decoder-like load
 xslicer inp inn cka ckb outp outn vdd 0 slicer
-xtrim code code code code code code code code cka ckb outp outn vdd 0 trim_dac
+xtrim code code code code code code code code codeb codeb codeb codeb codeb codeb codeb codeb cka ckb outp outn vdd 0 trim_dac
 xlatch outn outp q vdd 0 sr_latch
 cq q 0 {1f*cspread}
 .ic v(q)=0

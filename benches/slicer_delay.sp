@@ -2,6 +2,7 @@ Slicer delay against the sense-amplifier delay equation
 * supplies and trim at code 0
 vdd vdd 0 {vdd}
 vcode code 0 0
+vcodeb codeb 0 {vdd}
 
 * transient copy, window opens on the ckb edge
 vcka cka_src 0 {vdd}
@@ -11,7 +12,7 @@ rckb ckb_src ckb 100
 vip inp 0 {0.5+vid/2}
 vin inn 0 {0.5-vid/2}
 xslicer inp inn cka ckb outp outn vdd 0 slicer
-xtrim code code code code code code code code cka ckb outp outn vdd 0 trim_dac
+xtrim code code code code code code code code codeb codeb codeb codeb codeb codeb codeb codeb cka ckb outp outn vdd 0 trim_dac
 xlatch outn outp q vdd 0 sr_latch
 cq q 0 {1f*cspread}
 .ic v(q)=0
@@ -25,13 +26,16 @@ xforced cm cm vdd vdd fop fon vdd 0 slicer
 * The operating point with both clocks high is the state after the cut, so the cut
 * node is held closed for the start of evaluation and released for regeneration.
 vcut xforced.cut 0 dc {vdd}
-xforcedtrim code code code code code code code code vdd vdd fop fon vdd 0 trim_dac
+xforcedtrim code code code code code code code code codeb codeb codeb codeb codeb codeb codeb codeb vdd vdd fop fon vdd 0 trim_dac
 xforcedlatch fon fop fq vdd 0 sr_latch
 cfq fq 0 {1f*cspread}
 .param vid=5m vforce=0.7
 
 * operating points without gmin stepping, which only costs time here
 .option gminsteps=0
+
+* transients=0 stops after the equation's terms, which are all that the noise estimate uses
+.csparam transients=transients
 
 .control
 set num_threads=1
@@ -73,16 +77,18 @@ echo "gm_regen_us = $gm_regen_us"
 echo "c_regen_ff = $c_regen_ff"
 
 * window, outputs and latch at both inputs, timed by the bench
-alterparam vid = 5m
-reset
-tran 0.5p 100p
-wrdata delay_5m.dat v(ckb) v(outp) v(outn) v(q)
-destroy all
-alterparam vid = 50m
-reset
-tran 0.5p 100p
-wrdata delay_50m.dat v(ckb) v(outp) v(outn) v(q)
-destroy all
+if transients > 0
+  alterparam vid = 5m
+  reset
+  tran 0.5p 100p
+  wrdata delay_5m.dat v(ckb) v(outp) v(outn) v(q)
+  destroy all
+  alterparam vid = 50m
+  reset
+  tran 0.5p 100p
+  wrdata delay_50m.dat v(ckb) v(outp) v(outn) v(q)
+  destroy all
+end
 echo deck_finished
 .endc
 .end

@@ -2,6 +2,7 @@ Kick of one bank onto the next bank's window
 * supplies
 vdd vdd 0 {vdd}
 vcode code 0 0
+vcodeb codeb 0 {vdd}
 vctlehi ctlehi 0 {vdd}
 
 * outer symbol into the CTLE at code 7, 0.55 V common mode, about 150 mV at the slicers
@@ -34,15 +35,15 @@ xownbuf1 own1_in own1 vdd 0 clk_buf
 
 * bank 0, three slicers with their trims at code 0
 xslo0 cp cn own0 own1 lo0p lo0n vdd 0 slicer
-xtlo0 code code code code code code code code own0 own1 lo0p lo0n vdd 0 trim_dac
+xtlo0 code code code code code code code code codeb codeb codeb codeb codeb codeb codeb codeb own0 own1 lo0p lo0n vdd 0 trim_dac
 xllo0 lo0n lo0p qlo0 vdd 0 sr_latch
 cqlo0 qlo0 0 {1f*cspread}
 xsmid0 cp cn own0 own1 mid0p mid0n vdd 0 slicer
-xtmid0 code code code code code code code code own0 own1 mid0p mid0n vdd 0 trim_dac
+xtmid0 code code code code code code code code codeb codeb codeb codeb codeb codeb codeb codeb own0 own1 mid0p mid0n vdd 0 trim_dac
 xlmid0 mid0n mid0p qmid0 vdd 0 sr_latch
 cqmid0 qmid0 0 {1f*cspread}
 xshi0 cp cn own0 own1 hi0p hi0n vdd 0 slicer
-xthi0 code code code code code code code code own0 own1 hi0p hi0n vdd 0 trim_dac
+xthi0 code code code code code code code code codeb codeb codeb codeb codeb codeb codeb codeb own0 own1 hi0p hi0n vdd 0 trim_dac
 xlhi0 hi0n hi0p qhi0 vdd 0 sr_latch
 cqhi0 qhi0 0 {1f*cspread}
 

@@ -2,6 +2,7 @@ Slicer input-referred noise at the start of evaluation
 * supplies and trim at code 0
 vdd vdd 0 {vdd}
 vcode code 0 0
+vcodeb codeb 0 {vdd}
 
 * inputs balanced at the CTLE output common mode
 vcm cm 0 {common_mode}
@@ -14,7 +15,7 @@ einn inn cm inp cm -1
 vck ck 0 {vdd}
 xslicer inp inn ck ck outp outn vdd 0 slicer
 vcut xslicer.cut 0 dc {vdd}
-xtrim code code code code code code code code ck ck outp outn vdd 0 trim_dac
+xtrim code code code code code code code code codeb codeb codeb codeb codeb codeb codeb codeb ck ck outp outn vdd 0 trim_dac
 xlatch outn outp q vdd 0 sr_latch
 cq q 0 {1f*cspread}
 vholdp outp 0 dc {vdd}

@@ -2,6 +2,7 @@ Slicer and latch race with the shortest window
 * supplies and trim at code 0
 vdd vdd 0 {vdd}
 vcode code 0 0
+vcodeb codeb 0 {vdd}
 
 * clocks behind 100 ohm with 10 ps edges, window 58 ps between the ckb rise and the cka fall
 vcka cka_src 0 pulse(0 {vdd} -5p 10p 10p {window_ps*1p - 10p + 64.75p} 250p)
@@ -15,7 +16,7 @@ vin inn 0 pwl(0 {0.5+vid/2} 180p {0.5+vid/2} 190p {0.5-vid/2})
 
 * slicer, trim and latch with a decoder-like load
 xslicer inp inn cka ckb outp outn vdd 0 slicer
-xtrim code code code code code code code code cka ckb outp outn vdd 0 trim_dac
+xtrim code code code code code code code code codeb codeb codeb codeb codeb codeb codeb codeb cka ckb outp outn vdd 0 trim_dac
 xlatch outn outp q vdd 0 sr_latch
 cq q 0 {1f*cspread}
 .param vid=5m window_ps=58

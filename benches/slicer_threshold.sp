@@ -10,6 +10,14 @@ vc4 code4 0 {bit4*vdd}
 vc5 code5 0 {bit5*vdd}
 vc6 code6 0 {bit6*vdd}
 vc7 code7 0 {bit7*vdd}
+vcb0 codeb0 0 {(1 - bit0)*vdd}
+vcb1 codeb1 0 {(1 - bit1)*vdd}
+vcb2 codeb2 0 {(1 - bit2)*vdd}
+vcb3 codeb3 0 {(1 - bit3)*vdd}
+vcb4 codeb4 0 {(1 - bit4)*vdd}
+vcb5 codeb5 0 {(1 - bit5)*vdd}
+vcb6 codeb6 0 {(1 - bit6)*vdd}
+vcb7 codeb7 0 {(1 - bit7)*vdd}
 
 * clocks behind 100 ohm, cka already high, window opens on the ckb edge
 vcka cka_src 0 {vdd}
@@ -23,7 +31,7 @@ vin inn 0 {0.5-vid/2}
 
 * slicer, trim and latch with a decoder-like load
 xslicer inp inn cka ckb outp outn vdd 0 slicer
-xtrim code0 code1 code2 code3 code4 code5 code6 code7 cka ckb outp outn vdd 0 trim_dac
+xtrim code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 cka ckb outp outn vdd 0 trim_dac
 xlatch outn outp q vdd 0 sr_latch
 cq q 0 {1f*cspread}
 

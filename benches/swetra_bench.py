@@ -40,8 +40,8 @@ BEHAVIOURAL = ("a", "b", "e", "f", "g", "h", "s", "w")
 FULL_POSITIVE = 255
 FULL_NEGATIVE = 127
 BANK_SUPPLIES = ["vctle", "vbank", "vlatch", "vdemux", "vclk"]
-TRIM_NODES = (["bias", "biasp", "biasn", "signb"] + [f"bitb{bit}" for bit in range(7)]
-              + [f"gatep{bit}" for bit in range(7)] + [f"gaten{bit}" for bit in range(7)])
+TRIM_NODES = (["bias", "biasp", "biasn"] + [f"gatep{bit}" for bit in range(7)]
+              + [f"gaten{bit}" for bit in range(7)])
 # Front-end nodes of the operating-point deck (its names) and where each sits in the lane
 FRONT_END_NODES = {
     **{node: f"xafe.xctle.{node}"
@@ -322,7 +322,7 @@ def model_inputs(header, cells, folder):
     """
     figures = {}
     say("pad termination and CTLE for the model")
-    figures.update(frontend.measure(header, cells, folder / "frontend"))
+    figures.update(frontend.measure(header, cells, folder / "frontend", steps=False))
     say("slicer trim, aperture, kick and noise for the model")
     transfer, slicer_values = slicer.model_figures(header, cells, folder / "slicer")
     figures.update(slicer_values)

@@ -1,13 +1,13 @@
 * Threshold trim DAC
-.subckt trim_dac code0 code1 code2 code3 code4 code5 code6 code7 cka ckb outp outn vdd vss
+* codeb0 to codeb7 are the complements of code0 to code7, taken from the inverted
+* outputs of the trim register's flops
+.subckt trim_dac code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 cka ckb outp outn vdd vss
 
 * bias reference, the only static current
 Rref vdd bias {220k*rspread}  $ about 2.3 uA, keeps the heaviest carry under 4 mV at 100 C with -15 % passives
 Nref bias bias vss vss nmos_slvt l=20n nfin=4  $ four units
 
-* inverted sign, inverted clock and cut
-Nsigninvn signb code7 vss vss nmos_slvt l=20n nfin=1  $ static
-Nsigninvp signb code7 vdd vdd pmos_slvt l=20n nfin=1  $ static
+* inverted clock and cut
 Nckbinvn ckbb ckb vss vss nmos_slvt l=20n nfin=4  $ first of three, sized as the slicer's cut chain
 Nckbinvp ckbb ckb vdd vdd pmos_slvt l=20n nfin=4  $ same as Nckbinvn
 Nckbdn ckbd ckbb vss vss nmos_slvt l=20n nfin=4  $ same as Nckbinvn
@@ -18,56 +18,42 @@ Ncutp cut ckbd vdd vdd pmos_slvt l=20n nfin=10  $ same as Ncutn
 * sign selects which side's sources get the bias
 Nbiasp bias code7 biasp vss nmos_slvt l=20n nfin=4  $ static pass
 Cbiasp biasp vss {20f*cspread}  $ absorbs the drain kick at each window edge
-Noffp biasp signb vss vss nmos_slvt l=20n nfin=1  $ holds the unused side off
-Nbiasn bias signb biasn vss nmos_slvt l=20n nfin=4  $ static pass
+Noffp biasp codeb7 vss vss nmos_slvt l=20n nfin=1  $ holds the unused side off
+Nbiasn bias codeb7 biasn vss nmos_slvt l=20n nfin=4  $ static pass
 Cbiasn biasn vss {20f*cspread}  $ same as Cbiasp
 Noffn biasn code7 vss vss nmos_slvt l=20n nfin=1  $ holds the unused side off
 
 * magnitude bits select the source gates
 * Each bit switches the gate of its source, not its drain, because a switched
 * drain node shares its wire charge with the output and spoils the carries.
-Nbitinv0n bitb0 code0 vss vss nmos_slvt l=20n nfin=1  $ static
-Nbitinv0p bitb0 code0 vdd vdd pmos_slvt l=20n nfin=1  $ static
 Nonp0 biasp code0 gatep0 vss nmos_slvt l=20n nfin=1  $ scaled with the weight, so every gate recovers from the drain kick alike
-Noffp0 gatep0 bitb0 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+Noffp0 gatep0 codeb0 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
 Nonn0 biasn code0 gaten0 vss nmos_slvt l=20n nfin=1  $ scaled with the weight, so every gate recovers from the drain kick alike
-Noffn0 gaten0 bitb0 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
-Nbitinv1n bitb1 code1 vss vss nmos_slvt l=20n nfin=1  $ static
-Nbitinv1p bitb1 code1 vdd vdd pmos_slvt l=20n nfin=1  $ static
+Noffn0 gaten0 codeb0 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
 Nonp1 biasp code1 gatep1 vss nmos_slvt l=20n nfin=1  $ scaled with the weight, so every gate recovers from the drain kick alike
-Noffp1 gatep1 bitb1 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+Noffp1 gatep1 codeb1 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
 Nonn1 biasn code1 gaten1 vss nmos_slvt l=20n nfin=1  $ scaled with the weight, so every gate recovers from the drain kick alike
-Noffn1 gaten1 bitb1 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
-Nbitinv2n bitb2 code2 vss vss nmos_slvt l=20n nfin=1  $ static
-Nbitinv2p bitb2 code2 vdd vdd pmos_slvt l=20n nfin=1  $ static
+Noffn1 gaten1 codeb1 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
 Nonp2 biasp code2 gatep2 vss nmos_slvt l=20n nfin=2  $ scaled with the weight, so every gate recovers from the drain kick alike
-Noffp2 gatep2 bitb2 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+Noffp2 gatep2 codeb2 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
 Nonn2 biasn code2 gaten2 vss nmos_slvt l=20n nfin=2  $ scaled with the weight, so every gate recovers from the drain kick alike
-Noffn2 gaten2 bitb2 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
-Nbitinv3n bitb3 code3 vss vss nmos_slvt l=20n nfin=1  $ static
-Nbitinv3p bitb3 code3 vdd vdd pmos_slvt l=20n nfin=1  $ static
+Noffn2 gaten2 codeb2 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
 Nonp3 biasp code3 gatep3 vss nmos_slvt l=20n nfin=4  $ scaled with the weight, so every gate recovers from the drain kick alike
-Noffp3 gatep3 bitb3 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+Noffp3 gatep3 codeb3 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
 Nonn3 biasn code3 gaten3 vss nmos_slvt l=20n nfin=4  $ scaled with the weight, so every gate recovers from the drain kick alike
-Noffn3 gaten3 bitb3 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
-Nbitinv4n bitb4 code4 vss vss nmos_slvt l=20n nfin=1  $ static
-Nbitinv4p bitb4 code4 vdd vdd pmos_slvt l=20n nfin=1  $ static
+Noffn3 gaten3 codeb3 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
 Nonp4 biasp code4 gatep4 vss nmos_slvt l=20n nfin=8  $ scaled with the weight, so every gate recovers from the drain kick alike
-Noffp4 gatep4 bitb4 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+Noffp4 gatep4 codeb4 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
 Nonn4 biasn code4 gaten4 vss nmos_slvt l=20n nfin=8  $ scaled with the weight, so every gate recovers from the drain kick alike
-Noffn4 gaten4 bitb4 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
-Nbitinv5n bitb5 code5 vss vss nmos_slvt l=20n nfin=1  $ static
-Nbitinv5p bitb5 code5 vdd vdd pmos_slvt l=20n nfin=1  $ static
+Noffn4 gaten4 codeb4 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
 Nonp5 biasp code5 gatep5 vss nmos_slvt l=20n nfin=16  $ scaled with the weight, so every gate recovers from the drain kick alike
-Noffp5 gatep5 bitb5 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+Noffp5 gatep5 codeb5 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
 Nonn5 biasn code5 gaten5 vss nmos_slvt l=20n nfin=16  $ scaled with the weight, so every gate recovers from the drain kick alike
-Noffn5 gaten5 bitb5 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
-Nbitinv6n bitb6 code6 vss vss nmos_slvt l=20n nfin=1  $ static
-Nbitinv6p bitb6 code6 vdd vdd pmos_slvt l=20n nfin=1  $ static
+Noffn5 gaten5 codeb5 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
 Nonp6 biasp code6 gatep6 vss nmos_slvt l=20n nfin=32  $ scaled with the weight, so every gate recovers from the drain kick alike
-Noffp6 gatep6 bitb6 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+Noffp6 gatep6 codeb6 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
 Nonn6 biasn code6 gaten6 vss nmos_slvt l=20n nfin=32  $ scaled with the weight, so every gate recovers from the drain kick alike
-Noffn6 gaten6 bitb6 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
+Noffn6 gaten6 codeb6 vss vss nmos_slvt l=20n nfin=1  $ static pull-down
 
 * outp side, from the window's start to the slicer's cut
 * The trim must stop with the slicer's input pair, or it keeps steering the latch
@@ -120,19 +106,11 @@ Cdecn6 gaten6 vss {3.2f*cspread}
 
 * wire load
 Cw_bias bias vss {0.15f*wire}
-Cw_signb signb vss {0.15f*wire}
 Cw_ckbb ckbb vss {0.15f*wire}
 Cw_ckbd ckbd vss {0.15f*wire}
 Cw_cut cut vss {0.15f*wire}
 Cw_biasp biasp vss {0.15f*wire}
 Cw_biasn biasn vss {0.15f*wire}
-Cw_bitb0 bitb0 vss {0.15f*wire}
-Cw_bitb1 bitb1 vss {0.15f*wire}
-Cw_bitb2 bitb2 vss {0.15f*wire}
-Cw_bitb3 bitb3 vss {0.15f*wire}
-Cw_bitb4 bitb4 vss {0.15f*wire}
-Cw_bitb5 bitb5 vss {0.15f*wire}
-Cw_bitb6 bitb6 vss {0.15f*wire}
 Cw_ckp ckp vss {0.15f*wire}
 Cw_sump sump vss {0.15f*wire}
 Cw_gatep0 gatep0 vss {0.15f*wire}

@@ -188,3 +188,35 @@ def test_channel_without_inner_nodes_fails(tmp_path):
         bench.channel_nodes(path)
     with pytest.raises(FileNotFoundError):
         bench.channel_nodes(tmp_path / "missing.sp")
+
+
+def code_word_sources(deck):
+    """Source name and value expression of each line of a deck's code_word subcircuit."""
+    lines = Path(deck).read_text().splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith(".subckt code_word"))
+    last = next(index for index, line in enumerate(lines) if line.startswith(".ends code_word"))
+    sources = {}
+    for line in lines[first + 1:last]:
+        name, _, _, value = line.split(maxsplit=3)
+        sources[name] = value.strip("{}")
+    return sources
+
+
+@pytest.mark.parametrize("deck", ["lane.sp", "lane_trim_op.sp"])
+def test_code_word_drives_each_bit_and_its_complement(deck):
+    print(f"code_word of {deck}: bit k of the word on b<k> and its complement on bb<k>")
+    sources = code_word_sources(ROOT / "benches" / deck)
+    assert sorted(sources) == sorted([f"Vb{bit}" for bit in range(8)]
+                                     + [f"Vbb{bit}" for bit in range(8)])
+    for code in range(256):
+        for bit in range(8):
+            level = (code >> bit) & 1
+            scope = {"vdd": VDD, "code": code, "floor": np.floor}
+            assert eval(sources[f"Vb{bit}"], scope) == pytest.approx(VDD * level)
+            assert eval(sources[f"Vbb{bit}"], scope) == pytest.approx(VDD * (1 - level))
+
+
+def test_code_word_is_the_same_in_both_decks():
+    print("the lane and its trim operating point share one code_word")
+    assert (code_word_sources(ROOT / "benches/lane.sp")
+            == code_word_sources(ROOT / "benches/lane_trim_op.sp"))

@@ -8,9 +8,10 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import slicer  # noqa: E402
+from swetra import spice  # noqa: E402
 
 
 def linear_transfer(lsb_mv, offset_mv=0.0, magnitudes=slicer.MAGNITUDES):
@@ -142,6 +143,33 @@ def test_delay_equation_rejects_missing_terms():
     del values["vthp"]
     with pytest.raises(ValueError):
         slicer.delay_equation(values, 5e-3)
+
+
+def test_noise_estimate_known_answer(tmp_path):
+    print("noise estimate over the small-input integration, at the header's temperature")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=0.7\n")
+    values = {"c_ff": 2.0, "vthp": 0.2, "arm_ua": 100.0, "c_regen_ff": 4.0,
+              "gm_regen_us": 400.0, "gm_in_us": 500.0, "supply": 0.7}
+    kelvin = 300.15
+    expected = 1e3 * math.sqrt(4 * slicer.BOLTZMANN * kelvin / (500e-6 * 14e-12))
+    assert slicer.noise_estimate_mv(header, values) == pytest.approx(expected)
+    assert slicer.noise_estimate_mv(header, {**values, "gm_in_us": 2000.0}) == pytest.approx(
+        expected / 2)
+
+
+def test_noise_estimate_needs_its_terms_and_temperature(tmp_path):
+    print("noise estimate without a term or without .temp")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    values = {"c_ff": 2.0, "vthp": 0.2, "arm_ua": 100.0, "c_regen_ff": 4.0,
+              "gm_regen_us": 400.0, "gm_in_us": 500.0, "supply": 0.7}
+    with pytest.raises(spice.SimulationError):
+        slicer.noise_estimate_mv(header, values)
+    header.write_text("* tt\n.temp 27\n")
+    del values["gm_in_us"]
+    with pytest.raises(ValueError):
+        slicer.noise_estimate_mv(header, values)
 
 
 def test_equation_swing_is_half_the_supply():

@@ -16,6 +16,7 @@ module reset_test;
     wire        cal;
     wire [2:0]  ctle_code;
     wire [95:0] trim;
+    wire [95:0] trim_n;
     wire        clk_word;
     wire [63:0] word;
     wire        done;
@@ -34,14 +35,15 @@ module reset_test;
     // Drive dout after the falling edge, as the slice does
     always @(negedge clk2g) dout <= 16'($random);
 
-    logic [11:0] unknown = 12'd0;
+    logic [12:0] unknown = 13'd0;
 
     // Mark every output that holds an unknown bit now
     task automatic sample(input string moment);
-        logic [11:0] now;
+        logic [12:0] now;
         now = {$isunknown(reg_rdata), $isunknown(cal), $isunknown(ctle_code), $isunknown(trim),
-               $isunknown(clk_word), $isunknown(word), $isunknown(done), $isunknown(timeout),
-               $isunknown(locked), $isunknown(clock_lost), $isunknown(step), $isunknown(word_errors)};
+               $isunknown(trim_n), $isunknown(clk_word), $isunknown(word), $isunknown(done),
+               $isunknown(timeout), $isunknown(locked), $isunknown(clock_lost), $isunknown(step),
+               $isunknown(word_errors)};
         $display("reset_test: %0d outputs unknown %s", $countones(now), moment);
         unknown = unknown | now;
     endtask
