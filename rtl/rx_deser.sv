@@ -9,6 +9,7 @@ module rx_deser (
 );
 
     logic [1:0]  phase;
+    logic        divided_n;
     logic [15:0] capture;
     logic [47:0] gathered;
 
@@ -18,7 +19,15 @@ module rx_deser (
         else        phase <= phase + 2'd1;
     end
 
-    assign clk_word = phase[1];
+    // Retime the divided clock in a flop of its own, so that its net carries no
+    // data. The flop holds the clock inverted, so that its inverting output
+    // drives the clock tree with no gate in between.
+    always_ff @(posedge clk2g or negedge rst_n) begin
+        if (!rst_n) divided_n <= 1'b1;
+        else        divided_n <= ~phase[1];
+    end
+
+    assign clk_word = ~divided_n;
 
     // Capture and gather transfers, earliest lowest
     always_ff @(posedge clk2g or negedge rst_n) begin
@@ -35,7 +44,7 @@ module rx_deser (
     // 1 ns on each side of that edge and the crossing needs no synchroniser.
     always_ff @(posedge clk2g or negedge rst_n) begin
         if (!rst_n)              word <= 64'd0;
-        else if (phase == 2'd3)  word <= {capture, gathered};
+        else if (phase == 2'd0)  word <= {capture, gathered};
     end
 
 endmodule

@@ -14,6 +14,7 @@ module rx_logic (
     output logic        cal,
     output logic [2:0]  ctle_code,
     output logic [95:0] trim,
+    output logic [95:0] trim_n,
 
     output logic        clk_word,
     output logic [63:0] word,
@@ -64,6 +65,9 @@ module rx_logic (
         .outer(outer), .step(step), .done(done), .timeout(timeout), .timeout_step(timeout_step),
         .range_flags(range_flags), .end_flags(end_flags)
     );
+
+    // The trim DACs take each code bit in both polarities
+    assign trim_n = ~trim;
 
     rx_regs regs (
         .clk_ref(clk_ref), .rst_ref_n(rst_ref_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata),

@@ -19,11 +19,16 @@ module rx_prbs #(
     output logic [31:0] msb_error_count
 );
 
+    // Count in a tree of nibbles, pairs and halves, to keep the adders shallow
     function automatic logic [5:0] ones(input logic [31:0] bits);
-        logic [5:0] total;
-        total = 6'd0;
-        for (int i = 0; i < 32; i++) total = total + {5'd0, bits[i]};
-        return total;
+        logic [7:0][2:0] nibble;
+        logic [3:0][3:0] pair;
+        logic [1:0][4:0] half;
+        for (int i = 0; i < 8; i++)
+            nibble[i] = 3'(bits[4 * i]) + 3'(bits[4 * i + 1]) + 3'(bits[4 * i + 2]) + 3'(bits[4 * i + 3]);
+        for (int i = 0; i < 4; i++) pair[i] = 4'(nibble[2 * i]) + 4'(nibble[2 * i + 1]);
+        for (int i = 0; i < 2; i++) half[i] = 5'(pair[2 * i]) + 5'(pair[2 * i + 1]);
+        return 6'(half[0]) + 6'(half[1]);
     endfunction
 
     function automatic logic [31:0] saturating_add(input logic [31:0] count, input logic [6:0] amount);
@@ -46,6 +51,8 @@ module rx_prbs #(
     logic                  clean;
     logic [COUNT_BITS-1:0] good_words;
     logic                  bad_word;
+    logic [5:0]            msb_word_errors;
+    logic                  counted;
 
     // Register the deserialiser's word
     always_ff @(posedge clk or negedge rst_n) begin
@@ -78,7 +85,7 @@ module rx_prbs #(
 
     assign msb_errors = ones(expected ^ msb);
     assign lsb_errors = ones(expected_lsb ^ lsb);
-    assign clean = (msb_errors == 6'd0) && (msb != 32'd0);
+    assign clean = (expected == msb) && (msb != 32'd0);
 
     // Track lock
     always_ff @(posedge clk or negedge rst_n) begin
@@ -120,16 +127,21 @@ module rx_prbs #(
             reference_lsb <= 32'd0;
             checked       <= 1'b0;
             word_errors   <= 7'd0;
+            msb_word_errors <= 6'd0;
+            counted       <= 1'b0;
         end else begin
             word          <= sample;
             reference_msb <= expected;
             reference_lsb <= expected_lsb;
             checked       <= locked && !resync;
             word_errors   <= locked ? {1'b0, msb_errors} + {1'b0, lsb_errors} : 7'd0;
+            msb_word_errors <= msb_errors;
+            counted       <= locked && !resync && !clear_counts;
         end
     end
 
-    // Count errors while locked
+    // Count errors while locked, from the registered errors of each word, so
+    // that the wide counters need not wait for the error count of a word
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             error_count     <= 32'd0;
@@ -137,9 +149,9 @@ module rx_prbs #(
         end else if (resync || clear_counts) begin
             error_count     <= 32'd0;
             msb_error_count <= 32'd0;
-        end else if (locked) begin
-            error_count     <= saturating_add(error_count, {1'b0, msb_errors} + {1'b0, lsb_errors});
-            msb_error_count <= saturating_add(msb_error_count, {1'b0, msb_errors});
+        end else if (counted) begin
+            error_count     <= saturating_add(error_count, word_errors);
+            msb_error_count <= saturating_add(msb_error_count, {1'b0, msb_word_errors});
         end
     end
 

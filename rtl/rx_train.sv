@@ -68,6 +68,7 @@ module rx_train #(
     localparam logic [4:0] LAST_SEARCH = 5'd17;
     localparam logic [15:0] LAST_SETTLE = 16'(SETTLE_WORDS - 1);
     localparam logic [15:0] LAST_VOTE = 16'(SETTLE_WORDS + VOTE_WORDS - 1);
+    localparam logic [15:0] DECIDE = 16'(SETTLE_WORDS + VOTE_WORDS);
     localparam int TALLY_BITS = $clog2(8 * VOTE_WORDS + 1);
     localparam logic [TALLY_BITS-1:0] MAJORITY = TALLY_BITS'(4 * VOTE_WORDS);
     localparam logic [15:0] LAST_DWELL = 16'(DWELL_WORDS - 1);
@@ -142,16 +143,21 @@ module rx_train #(
     logic        cal_phase;
     logic        cal_finished;
     logic        adapt_phase;
+    logic        closing;
     logic        waking;
+    logic        weighed;
 
     logic [3:0][3:0]  msb_ones;
     logic [3:0][3:0]  lsb_ones;
+    logic [11:0][3:0] ones;
     logic [11:0][3:0] observed;
     logic [11:0]      active;
     logic [11:0]      vote;
     logic [11:0][7:0] search_low;
     logic [11:0][7:0] search_high;
     logic [11:0][7:0] searched;
+    logic [3:0][4:0]  upper_weight;
+    logic [3:0][4:0]  lower_weight;
     logic [3:0][4:0]  upper_balance;
     logic [3:0][4:0]  lower_balance;
     logic [3:0][7:0]  upper_moved;
@@ -176,9 +182,9 @@ module rx_train #(
     // Watch centre slicers on msb and outer slicers on lsb
     always_comb begin
         for (int s = 0; s < 12; s++) begin
-            observed[s] = (s % 3 == 1) ? msb_ones[s / 3] : lsb_ones[s / 3];
+            ones[s] = (s % 3 == 1) ? msb_ones[s / 3] : lsb_ones[s / 3];
             active[s] = cal_phase ? (s % 3 != 0) : (s % 3 != 2);
-            vote[s] = (tally[s] + TALLY_BITS'(observed[s])) > MAJORITY;
+            vote[s] = tally[s] > MAJORITY;
         end
     end
 
@@ -208,20 +214,38 @@ module rx_train #(
     // Weigh samples of the tracked level against each outer threshold
     always_comb begin
         for (int b = 0; b < 4; b++) begin
-            upper_balance[b] = 5'd0;
-            lower_balance[b] = 5'd0;
+            upper_weight[b] = 5'd0;
+            lower_weight[b] = 5'd0;
             for (int n = 0; n < 8; n++) begin
                 if (reference_lsb[4 * n + b] == adapt_phase) begin
                     // Upper slicer on +3 or +1, where the lower one reads 1, so t2 = not lsb
                     if (reference_msb[4 * n + b])
-                        upper_balance[b] = word[2 * (4 * n + b) + 1] ? upper_balance[b] - 5'd1
-                                                                     : upper_balance[b] + 5'd1;
+                        upper_weight[b] = word[2 * (4 * n + b) + 1] ? upper_weight[b] - 5'd1
+                                                                    : upper_weight[b] + 5'd1;
                     // Lower slicer on -3 or -1, where the upper one reads 0, so t0 = lsb
                     else
-                        lower_balance[b] = word[2 * (4 * n + b) + 1] ? lower_balance[b] + 5'd1
-                                                                     : lower_balance[b] - 5'd1;
+                        lower_weight[b] = word[2 * (4 * n + b) + 1] ? lower_weight[b] + 5'd1
+                                                                    : lower_weight[b] - 5'd1;
                 end
             end
+        end
+    end
+
+    // Register the counts of each word before the steps use them, so that
+    // counting and stepping each get a whole word clock. The word that
+    // arrives while a dwell closes is left out, because it was weighed
+    // against the phase that is ending.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            observed      <= '0;
+            upper_balance <= '0;
+            lower_balance <= '0;
+            weighed       <= 1'b0;
+        end else begin
+            observed      <= ones;
+            upper_balance <= upper_weight;
+            lower_balance <= lower_weight;
+            weighed       <= checked && !closing;
         end
     end
 
@@ -252,6 +276,7 @@ module rx_train #(
             cal_phase     <= 1'b0;
             cal_finished  <= 1'b0;
             adapt_phase   <= 1'b0;
+            closing       <= 1'b0;
             waking        <= 1'b0;
             vote_negative <= 12'd0;
             tally         <= '0;
@@ -282,12 +307,13 @@ module rx_train #(
             case (step)
                 CAL: if (!cal_finished) begin
                     phase_count <= phase_count + 16'd1;
-                    if (phase_count > LAST_SETTLE) begin
+                    if (phase_count > LAST_SETTLE && phase_count <= LAST_VOTE) begin
                         for (int s = 0; s < 12; s++)
                             if (active[s]) tally[s] <= tally[s] + TALLY_BITS'(observed[s]);
                     end
 
-                    if (phase_count == LAST_VOTE) begin
+                    // Decide a word after the last vote, from the whole tally
+                    if (phase_count == DECIDE) begin
                         phase_count <= 16'd0;
                         tally       <= '0;
                         search      <= search + 5'd1;
@@ -345,11 +371,34 @@ module rx_train #(
                     step_count  <= 16'd0;
                     phase_count <= 16'd0;
                     adapt_phase <= 1'b0;
+                    closing     <= 1'b0;
                     upper_sum   <= '0;
                     lower_sum   <= '0;
                 end
 
-                ADAPT: if (checked) begin
+                // Hold the outer medians, then set each slicer midway. This
+                // takes a cycle of its own after each dwell, so that the
+                // averages start from registered sums.
+                ADAPT: if (closing) begin
+                    closing     <= 1'b0;
+                    phase_count <= 16'd0;
+                    upper_sum   <= '0;
+                    lower_sum   <= '0;
+                    if (!adapt_phase) begin
+                        adapt_phase <= 1'b1;
+                        for (int b = 0; b < 4; b++) begin
+                            upper_median[b] <= average(upper_sum[b]);
+                            lower_median[b] <= average(lower_sum[b]);
+                        end
+                    end else begin
+                        step       <= VERIFY;
+                        step_count <= 16'd0;
+                        for (int b = 0; b < 4; b++) begin
+                            position[3 * b]     <= midpoint(lower_median[b], average(lower_sum[b]));
+                            position[3 * b + 2] <= midpoint(upper_median[b], average(upper_sum[b]));
+                        end
+                    end
+                end else if (weighed) begin
                     phase_count <= phase_count + 16'd1;
                     for (int b = 0; b < 4; b++) begin
                         position[3 * b]     <= lower_moved[b];
@@ -363,27 +412,7 @@ module rx_train #(
                         upper_sum <= upper_total;
                         lower_sum <= lower_total;
                     end
-
-                    // Hold the outer medians, then set each slicer midway
-                    if (phase_count == LAST_DWELL) begin
-                        phase_count <= 16'd0;
-                        upper_sum   <= '0;
-                        lower_sum   <= '0;
-                        if (!adapt_phase) begin
-                            adapt_phase <= 1'b1;
-                            for (int b = 0; b < 4; b++) begin
-                                upper_median[b] <= average(upper_total[b]);
-                                lower_median[b] <= average(lower_total[b]);
-                            end
-                        end else begin
-                            step       <= VERIFY;
-                            step_count <= 16'd0;
-                            for (int b = 0; b < 4; b++) begin
-                                position[3 * b]     <= midpoint(lower_median[b], average(lower_total[b]));
-                                position[3 * b + 2] <= midpoint(upper_median[b], average(upper_total[b]));
-                            end
-                        end
-                    end
+                    if (phase_count == LAST_DWELL) closing <= 1'b1;
                 end
 
                 VERIFY: begin
