@@ -7,7 +7,7 @@ CONFIG := signoff/swetra.toml
 CORNER ?= tt
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup build channel blocks lane offset logic-bench test signoff results clean
+.PHONY: setup build channel blocks lane offset logic-bench flow test signoff results clean
 
 setup: $(VENV)/.installed
 
@@ -39,6 +39,10 @@ offset: setup build
 logic-bench: setup build
 	signoff sim $(CONFIG) logic
 
+# rx_logic through OpenROAD-flow-scripts, routed and timed at slow and fast
+flow: setup
+	signoff sim $(CONFIG) flow
+
 test: setup build
 	$(PYTHON) -m pytest -q tests
 
@@ -54,6 +58,7 @@ results: setup
 	$(PYTHON) benches/plot_training.py $(RUN)/blocks/tt/training/trace.csv doc/img/training_trace_tt.png --title "Cold training and wake at tt, logic around the model, offsets from seed 20261, CI sign-off run"
 	$(PYTHON) benches/plot_bathtub.py $(RUN)/blocks/ss_hot/margin/bathtub.csv doc/img/bathtub_ss_hot.png --run "CI sign-off run"
 	$(PYTHON) benches/plot_offset.py $(RUN)/offset/ss_hot/command.log doc/img/offset_ss_hot.png --title "Slicer offsets at ss_hot, fixed-seed mismatch, transistors (schematic), CI sign-off run"
+	$(PYTHON) flow/plot_routed.py $(RUN)/flow/tt/orfs/reports/asap7/rx_logic/base/final_routing.webp.png doc/img/rx_logic_routed.png --title "rx_logic routed by OpenROAD-flow-scripts on asap7, CI sign-off run"
 	$(PYTHON) model/make_ami.py --log $(RUN)/blocks/tt/command.log
 
 clean:

@@ -71,6 +71,10 @@ Pins
      - input
      - 0 or the supply, static during a decision
      - trim word of each slicer, bit 7 sign (1 raises the threshold), bits 6 to 0 magnitude
+   * - ``b<k><lo|mid|hi>b<i>``
+     - input
+     - 0 or the supply, static during a decision
+     - complement of each trim bit, from ``trim_n`` of the logic
    * - ``dout0`` to ``dout15``
      - output
      - 0 to ``vdd_demux``
@@ -120,16 +124,18 @@ clocks by handshakes, so the registers stay readable with a lost phase 0.
      - word clock and bits of the slice, ``dout`` launched after the falling edge
    * - ``clk_ref``, ``rst_n``
      - input
-     - register clock (any rate from 8 MHz to 8 GHz) and active-low reset
+     - register clock, at most 1 GHz (the rate that the flow times), and active-low reset.
+       ``clock_lost`` works for any ``clk_ref`` from 8 MHz up
    * - ``reg_addr[4:0]``, ``reg_wdata[7:0]``, ``reg_write``
      - input
      - register port on ``clk_ref``
    * - ``reg_rdata[31:0]``
      - output
      - read data, one ``clk_ref`` cycle after the address
-   * - ``cal``, ``ctle_code[2:0]``, ``trim[95:0]``
+   * - ``cal``, ``ctle_code[2:0]``, ``trim[95:0]``, ``trim_n[95:0]``
      - output
-     - settings of the slice, trim word of slicer 3·bank + level in bits 8i+7 to 8i
+     - settings of the slice, trim word of slicer 3·bank + level in bits 8i+7 to 8i, and
+       its complement for the trim DACs
    * - ``clk_word``, ``word[63:0]``
      - output
      - 500 MHz word clock and the received word
@@ -252,6 +258,63 @@ schedule (model, ``blocks`` bench of the CI sign-off run).
    command. After 1024 error-free words the far end stops sending for 2000 word clocks,
    which gives the single burst of errors as the line goes idle, and wake after it keeps
    every code and is done 274 word clocks after its command.
+
+Layout of the logic
+-------------------
+
+``rx_logic`` goes through the kit's stock OpenROAD-flow-scripts for the asap7 platform, from
+synthesis to the routed and filled block, by the ``flow`` bench (``flow/flow.py`` with
+``flow/config.mk`` and ``flow/rx_logic.sdc``). Synthesis maps onto the slow Liberty, and
+timing repair sees the slow and the fast Liberty at once (``CORNERS = slow fast``), with a
+10 ps margin on setup and hold. After routing, the bench reads the final database, its
+extracted parasitics and its constraints into one OpenSTA session with both corners and
+prints the worst setup and hold slack of each. It stops before placement when the
+constraints hold no derate or leave a register without a clock, because the routed slacks
+would then mean nothing. No GDS, database or report is kept in the project.
+
+.. list-table:: Constraints of rx_logic
+   :header-rows: 1
+
+   * - Item
+     - Constraint
+     - Reason
+   * - ``clk2g``
+     - 500 ps
+     - 2 GHz from the demux
+   * - ``clk_word``
+     - ``clk2g`` divided by four, on the divider flop's QN
+     - the flop holds the clock inverted, so its QN drives the tree directly
+   * - ``clk_ref``
+     - 1000 ps
+     - the fastest register clock that the block is timed for
+   * - on-chip variation
+     - derate 0.95 early and 1.05 late, cells and nets
+     - the specification's 5 %
+   * - ``dout[15:0]``
+     - 400 ps (setup), 100 ps (hold) after ``clk2g``
+     - the demux's 100 ps budget on each side
+   * - register port
+     - 200 ps in and out of ``clk_ref``
+     - a fifth of the period outside
+   * - word and status outputs
+     - 400 ps of ``clk_word`` outside
+     - a fifth of the period outside
+   * - ``cal``, ``ctle_code``, ``trim``, ``trim_n``
+     - 1000 ps of ``clk_word`` outside
+     - the analog settles over many word clocks before the training reads its effect
+   * - ``clk2g`` to ``clk_word``
+     - setup over two ``clk2g`` cycles, hold against the next load
+     - the word is loaded two ``clk2g`` cycles before ``clk_word`` rises and held for four
+   * - ``clk_ref`` and the word side
+     - at most 1000 ps, no hold check
+     - handshakes. Each field is held from its request toggle until the acknowledge has
+       crossed back through two flops
+   * - ``rst_n``
+     - false path
+     - asserted at once and released in each domain by its own two-flop synchroniser
+
+The ``clk_word`` output is the forwarded word clock, and it is the one endpoint that the
+constraints leave open.
 
 Receiver model
 --------------

@@ -5,6 +5,8 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
 second reading of the plan added two more cases (B1 and B2 below). Every finding was fixed
 in the plan. The first transistor lane was then read block by block and run through CI
 on a clean clone, which added L1 to L5, and the lane with the slicer mismatch added L6.
+The logic's first runs through the flow added F1 to F3, and the trim DAC that takes its
+code in both polarities was read against the lane's CPU budget (D1).
 The crossed corners (X1 to X5) were run once outside CI with ``make crossed``. The table
 gives the failing case, its severity,
 the fix and the bench figure or test that now covers it. A finding whose part is not
@@ -168,6 +170,39 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        at each corner.
      - ``blocks`` and ``lane``: ``sample_gain``; ``lane``: ``prbs_errors`` at ff_cold with
        wire 2, no error in the CI sign-off run of commit ecaa98d; ``tests/test_model.py``.
+   * - F1
+     - The word clock came out of the divider through an inverter that also fed the
+       divider's next state. Timing repair cloned that inverter, the generated clock
+       followed one clone, and 1284 registers were left without a clock. With a divider
+       flop of its own behind an inverter, the tree builder stopped (signal 11) or cloned
+       the inverter beside every leaf, and the flow's port buffer on ``clk_word`` made it
+       skip the clock.
+     - blocker
+     - A divider flop that holds the clock inverted, so its QN drives the tree with no gate
+       between, the clock created on that QN, and port buffers on the inputs only.
+     - ``flow``: the flow script stops when a register has no clock; the four slack rows.
+   * - F2
+     - At the slow corner, the training sequencer's vote-to-midpoint and
+       balance-to-average paths and the checker's 32-bit rippling counters took up to
+       3.3 ns against the 2 ns word clock.
+     - blocker
+     - Word counts registered before the steps, the vote a word after the tally, a closing
+       cycle per dwell, error counts from the registered word errors, adders left to ABC.
+       Training takes 2211 word clocks instead of 2172 (model, tt).
+     - ``flow``: ``setup_slack_slow_ps``; ``logic``: every case; ``blocks``: ``training``.
+   * - F3
+     - The flow of rx_logic (13,000 cells, 1,900 flops) takes far more CPU than its
+       10-minute budget in the plan, most of it in pin access and detailed routing.
+     - major
+     - None within the plan's budget; see Layout of the logic in the datasheet.
+     - CPU of the flow bench, printed in the CI log.
+   * - D1
+     - The lane's CPU stayed over its 540 s budget, and 44 of each trim DAC's 75
+       transistors held static code logic.
+     - minor
+     - The DAC takes each code bit in both polarities from the logic (``trim_n``), 59
+       transistors a DAC.
+     - ``lane``: ``lane_cpu_s``; ``blocks``: ``trim_span_mv``, ``trim_step_mv``; ``offset``.
    * - X1
      - Crossed corners: the trim's heaviest carry stepped 4.30 and 4.24 mV at 100 °C with
        -15 % passives and with fast devices at the low supply.

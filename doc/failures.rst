@@ -372,6 +372,35 @@ Unknown outputs after reset
    clk_word flops, whose divided clock is held still in reset, and 9 outputs read x. The
    test now asserts reset from high with both clocks running.
 
+Layout of the logic
+-------------------
+
+Word clock named on a cloned gate
+   The divider's output fed the clk_word tree and the divider's own next state through one
+   inverter, and the generated clock was created on that inverter. Timing repair cloned
+   the inverter to split its load, the clock followed one clone, and 1284 registers were
+   left without a clock. clk_word now comes from a divider flop of its own, so its net
+   carries no data.
+
+Tree builder on the divided clock
+   With the clock created on the inverter after the new divider flop, the tree builder
+   stopped with signal 11 while it characterised buffers. Created on the flop's QN with
+   ``-invert``, it ran but cloned the inverter beside every leaf. The flop now holds the
+   clock inverted, so its QN drives the tree with no gate between, and the clock is
+   created on that QN. The flow's port buffer on the clk_word output then made the tree
+   builder skip the clock as already buffered, so the flow buffers the inputs only.
+
+Training and checker paths over the word clock
+   At the slow corner the first placement met 3.3 ns against the 2 ns word clock. The
+   calibration vote added the last word to the tally and fed two midpoints in the same
+   cycle, the adaptation ran the word's balance through the step, the sum, the average and
+   the midpoint, and the checker's 32-bit error counters rippled through the kit's half
+   adders. The word counts are now registered before the steps use them, the vote is taken
+   a word after the last tallied word, each dwell closes in a cycle of its own, the
+   checker counts from its registered word errors with a tree of adders, and the adders
+   are left to ABC instead of the kit's adder cells. Synthesis then met every word-clock
+   path with 349 ps to spare at the slow corner before placement.
+
 Crossed corners
 ---------------
 

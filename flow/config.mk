@@ -1,0 +1,33 @@
+# rx_logic on the asap7 platform
+export PLATFORM         = asap7
+export DESIGN_NAME      = rx_logic
+export DESIGN_NICKNAME  = rx_logic
+
+export SWETRA_FLOW      := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+export VERILOG_FILES    = $(sort $(wildcard $(SWETRA_FLOW)../rtl/*.sv))
+export SDC_FILE         = $(SWETRA_FLOW)rx_logic.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Synthesis maps onto the slow Liberty, and repair sees both corners
+export CORNER           = WC
+export CORNERS          = slow fast
+export SLOW_LIB_FILES   = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
+
+# Leave the adders to ABC as prefix trees. Mapped onto the kit's full and half
+# adder cells they ripple, and the 32-bit error counters miss the word clock.
+export ADDER_MAP_FILE   =
+
+# Floorplan
+export CORE_UTILIZATION = 35
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN      = 2
+export PLACE_DENSITY    = 0.45
+
+# Buffer the inputs only. A buffer on the clk_word output makes the tree
+# builder take that clock as already buffered and skip it.
+export BUFFER_PORTS_ARGS = -inputs
+
+# Repair both checks with a margin, so that routing parasitics keep them met
+export SETUP_SLACK_MARGIN = 10
+export HOLD_SLACK_MARGIN  = 10
