@@ -401,6 +401,33 @@ Training and checker paths over the word clock
    are left to ABC instead of the kit's adder cells. Synthesis then met every word-clock
    path with 349 ps to spare at the slow corner before placement.
 
+Hold against the word clock's latency
+   The word clock reaches its registers some 300 ps after ``clk2g`` reaches the
+   deserialiser, through the divider flop and a tree of 96 buffers over 1,365 registers.
+   Timed with no exception, the 64 word bits from ``clk2g`` to ``clk_word`` needed that much
+   hold delay inside a 500 ps setup window, repair gave up with 917 hold buffers in, and
+   the routed block missed hold by 202 ps at the fast corner. The constraints now state
+   the deserialiser's real timing (loaded two ``clk2g`` cycles before the edge and held for
+   four) as a multicycle path, and repair inserts 137 hold buffers.
+
+CPU of the flow
+   The flow of rx_logic takes about 65 CPU minutes, far over the 10 minutes that the plan
+   gave it. These runs were made outside CI.
+
+   1. Four threads, 50 % utilisation and 0.60 placement density, on the first netlist:
+      54 CPU minutes, of which the detailed router took 2,525 s and global routing with
+      its pin access 455 s.
+   2. One thread: the router's first pass alone took 993 s against 773 s on four threads,
+      and pin access 326 s, once before global routing and again in the detailed router.
+   3. 35 % utilisation and 0.45 density: the router's first pass took 1,034 to 1,094 s
+      and left 3,156 violations against 3,602, so the spread saved nothing.
+
+   The cost is pin access, twice, and the router's first two passes over some 15,000
+   instances. Only a smaller netlist can bring it down: ``rx_train`` is 9,500 of the
+   14,350 cells after synthesis, with the search, adaptation and code multiplexers of
+   each of the twelve slicers in parallel. The flow keeps four threads, which cost the
+   same CPU in a quarter of the wall time.
+
 Crossed corners
 ---------------
 
@@ -520,7 +547,12 @@ Lane CPU against its 540 s
       under the machine's load.
 
    The transistor deck alone is 300 to 500 s of it, and its cost is the device count
-   times about four Newton iterations a time point. The twelve trim DACs are 900 of the
-   1720 transistors, 44 of each DAC's 75 holding static code logic, so the next lever is
-   a DAC that takes its code in both polarities from the logic's flops. The row stays on
-   ``signoff/pending`` with its best figure.
+   times about four Newton iterations a time point. The twelve trim DACs were 900 of the
+   1720 transistors, 44 of each DAC's 75 holding static code logic.
+
+   4. The DAC now takes each code bit in both polarities from the logic (``trim_n``), 59
+      transistors a DAC and 1528 in the lane, and the lane bench leaves out the block
+      runs that the model does not use. In a paired run of both decks the lane deck took
+      12.8 % less CPU, and the lane bench at tt took 456 s outside CI, with trained words
+      and lane and offset figures unchanged. A few trim thresholds moved by one bisection
+      step (0.1 mV), so the largest trim step at tt reads 2.14 mV instead of 2.04 mV.

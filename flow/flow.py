@@ -44,13 +44,13 @@ def flow_variable(make, name):
     raise SystemExit(f"the flow does not set {name}")
 
 
-def timing(log, work, libraries, odb, sdc, spef=None):
-    """Runs the timing report on one netlist and returns its output."""
+def timing(log, work, libraries, corner, odb, sdc, spef=None):
+    """Runs the timing report of one corner on one netlist and returns its output."""
     for path in (odb, sdc, spef):
         if path is not None and not Path(path).is_file():
             raise SystemExit(f"the flow wrote no {path}")
-    env = dict(os.environ, **libraries, TIMED_ODB=str(odb), TIMED_SDC=str(sdc),
-               HELD_SDC=str(work / "held.sdc"))
+    env = dict(os.environ, TIMED_CORNER=corner, TIMED_LIB_FILES=libraries[corner],
+               TIMED_ODB=str(odb), TIMED_SDC=str(sdc), HELD_SDC=str(work / f"held_{corner}.sdc"))
     if spef is not None:
         env["TIMED_SPEF"] = str(spef)
     run(["openroad", "-no_init", "-threads", str(THREADS), "-exit", str(FLOW / "report.tcl")],
@@ -78,13 +78,13 @@ def main():
     logs = work / "logs" / PLATFORM / DESIGN / "base"
     results = work / "results" / PLATFORM / DESIGN / "base"
 
-    libraries = {name: " ".join(flow_variable(make, name))
-                 for name in ("SLOW_LIB_FILES", "FAST_LIB_FILES")}
+    libraries = {corner: " ".join(flow_variable(make, f"{corner.upper()}_LIB_FILES"))
+                 for corner in layout.CORNERS}
 
     # Synthesis, and the constraints on its netlist
     say(f"{DESIGN}: synthesis at the slow corner")
     run(make + [str(results / "1_synth.odb")], work / "synth.log")
-    text = timing(work / "synth_timing.log", work, libraries,
+    text = timing(work / "synth_timing.log", work, libraries, "slow",
                   results / "1_synth.odb", results / "1_synth.sdc")
     derate = layout.derate_pct(layout.held_derates(text))
     unclocked = "unclocked register" in layout.constraint_check(text)
@@ -102,15 +102,22 @@ def main():
     say(f"{DESIGN}: placement, clock tree and routing")
     run(make + [str(logs / "6_report.log"), str(results / "6_final.sdc")], work / "flow.log")
 
-    # Timing of the routed block at each corner
-    say(f"{DESIGN}: timing of the routed block at the slow and fast corners")
-    text = timing(work / "timing.log", work, libraries, results / "6_final.odb",
-                  results / "6_final.sdc", results / "6_final.spef")
-    slacks, derate = layout.read_report(text)
-    say("constraint check of the routed block:")
-    say(layout.constraint_check(text).strip() or "  clean")
-    if "unclocked register" in layout.constraint_check(text):
-        raise SystemExit("registers without a clock: the slacks would leave them out")
+    # Timing of the routed block, one corner a session
+    slacks = {}
+    derates = []
+    for corner in layout.CORNERS:
+        say(f"{DESIGN}: timing of the routed block at the {corner} corner")
+        text = timing(work / f"timing_{corner}.log", work, libraries, corner,
+                      results / "6_final.odb", results / "6_final.sdc", results / "6_final.spef")
+        corner_slacks, corner_derate = layout.read_report(text, corner)
+        slacks.update({(check, corner): slack for check, slack in corner_slacks.items()})
+        derates.append(corner_derate)
+        check = layout.constraint_check(text)
+        say(f"constraint check at the {corner} corner:")
+        say(check.strip() or "  clean")
+        if "unclocked register" in check:
+            raise SystemExit("registers without a clock: the slacks would leave them out")
+    derate = min(derates)
 
     # Routing
     violations = layout.route_violations((logs / "5_2_route.log").read_text())

@@ -1,9 +1,11 @@
-# Timing of rx_logic at each corner
+# Timing of rx_logic at one corner
 read_db $::env(TIMED_ODB)
 
-define_corners slow fast
-foreach lib $::env(SLOW_LIB_FILES) { read_liberty -corner slow $lib }
-foreach lib $::env(FAST_LIB_FILES) { read_liberty -corner fast $lib }
+# One corner a session, because with both loaded a divided clock takes the slow
+# corner's latency up to its divider at the fast corner too
+set corner $::env(TIMED_CORNER)
+define_corners $corner
+foreach lib $::env(TIMED_LIB_FILES) { read_liberty -corner $corner $lib }
 
 read_sdc $::env(TIMED_SDC)
 if {[info exists ::env(TIMED_SPEF)]} {
@@ -20,12 +22,10 @@ foreach line [split [read $held] "\n"] {
 }
 close $held
 
-# Worst slack of each check at each corner
-foreach corner {slow fast} {
-    foreach {check kind} {setup max hold min} {
-        set slack [sta::worst_slack -corner $corner -$kind]
-        puts [format "slack %s %s %.2f" $check $corner $slack]
-    }
+# Worst slack of each check
+foreach {check kind} {setup max hold min} {
+    set slack [sta::worst_slack -corner $corner -$kind]
+    puts [format "slack %s %s %.2f" $check $corner $slack]
 }
 
 # Endpoints and paths that no constraint reaches

@@ -69,9 +69,11 @@ def constraint_check(text):
     return "\n".join(_section(text, "section constraints", "section end"))
 
 
-def read_report(text):
-    """Slack of each check at each corner (ps) and the derate (%) from the
-    report session's output. Every section and every slack must be there."""
+def read_report(text, corner):
+    """Slack of each check (ps) and the derate (%) from the report session of one
+    corner. Every section and both slacks of that corner must be there."""
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}")
     if not text or not text.strip():
         raise ValueError("timing report is empty")
     lines = text.splitlines()
@@ -82,15 +84,16 @@ def read_report(text):
     for line in lines:
         match = _SLACK.match(line)
         if match:
-            check, corner, value = match.groups()
+            check, named, value = match.groups()
+            if named != corner:
+                raise ValueError(f"slack of the {named} corner in the {corner} report: {line!r}")
             try:
-                slacks[(check, corner)] = float(value)
+                slacks[check] = float(value)
             except ValueError as error:
                 raise ValueError(f"unparsed slack line: {line!r}") from error
         elif line.startswith("slack "):
             raise ValueError(f"unparsed slack line: {line!r}")
-    missing = [f"{check} {corner}" for corner in CORNERS for check in CHECKS
-               if (check, corner) not in slacks]
+    missing = [f"{check} {corner}" for check in CHECKS if check not in slacks]
     if missing:
         raise ValueError("timing report has no slack for " + ", ".join(missing))
     return slacks, derate_pct(held_derates(text))

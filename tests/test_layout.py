@@ -17,10 +17,17 @@ ROUTE = (CASES / "flow_route.log").read_text()
 
 def test_report_known_answer():
     print("slacks and derate of a hand-written timing report")
-    slacks, derate = layout.read_report(TIMING)
-    assert slacks == {("setup", "slow"): 41.27, ("hold", "slow"): 12.03,
-                      ("setup", "fast"): 233.90, ("hold", "fast"): 3.51}
+    slacks, derate = layout.read_report(TIMING, "slow")
+    assert slacks == {"setup": 41.27, "hold": 12.03}
     assert derate == pytest.approx(5.0)
+
+
+def test_report_of_the_other_corner_fails():
+    print("a slow report read as the fast one")
+    with pytest.raises(ValueError, match="slow corner"):
+        layout.read_report(TIMING, "fast")
+    with pytest.raises(ValueError):
+        layout.read_report(TIMING, "typical")
 
 
 def test_derate_takes_the_smaller_side_in_both_orders():
@@ -63,21 +70,21 @@ def test_report_with_a_section_or_slack_missing_fails():
     print("missing sections and slacks")
     for section in layout.SECTIONS:
         with pytest.raises(ValueError, match="section"):
-            layout.read_report(TIMING.replace(section + "\n", ""))
-    with pytest.raises(ValueError, match="hold fast"):
-        layout.read_report(TIMING.replace("slack hold fast 3.51\n", ""))
+            layout.read_report(TIMING.replace(section + "\n", ""), "slow")
+    with pytest.raises(ValueError, match="hold slow"):
+        layout.read_report(TIMING.replace("slack hold slow 12.03\n", ""), "slow")
     with pytest.raises(ValueError):
-        layout.read_report(TIMING.replace("slack hold fast 3.51", "slack hold fast INF?"))
+        layout.read_report(TIMING.replace("slack hold slow 12.03", "slack hold slow INF?"), "slow")
     with pytest.raises(ValueError):
-        layout.read_report(TIMING.replace("slack hold fast 3.51", "slack hold fastest 3.51"))
+        layout.read_report(TIMING.replace("slack hold slow 12.03", "slack hold slowest 12.03"), "slow")
     with pytest.raises(ValueError):
-        layout.read_report("")
+        layout.read_report("", "slow")
 
 
 def test_negative_slack_is_kept_with_its_sign():
     print("a negative slack stays negative")
-    slacks, _ = layout.read_report(TIMING.replace("slack hold fast 3.51", "slack hold fast -7.25"))
-    assert slacks[("hold", "fast")] == -7.25
+    slacks, _ = layout.read_report(TIMING.replace("slack hold slow 12.03", "slack hold slow -7.25"), "slow")
+    assert slacks["hold"] == -7.25
 
 
 def test_route_violations_take_the_last_count():
