@@ -7,10 +7,11 @@ pre-layout design on the ASAP7 predictive PDK at 0.7 V ± 5 % from 0 to 100 °C.
 figures in this datasheet come from ngspice simulations of the schematic netlists, and the
 training, wake and peak-distortion figures come from the IBIS-AMI model of each corner
 with the logic around it. Every table names the bench that made its figures and says
-which of the two it is. No block is drawn, so no figure comes from an extracted layout.
-The CI sign-off run named in the tables and figures is ``.ci/run`` on a clean clone of
-commit ecaa98d on 2026-12-20, on an 8-core AMD EPYC machine with four sign-off runs at a
-time, whose last line was ``SIGNOFF OPEN``.
+which of the two it is. No analog block is drawn, so no figure of the slice comes from an
+extracted layout. The logic's timing comes from its routed layout with the parasitics
+that the flow extracted. The CI sign-off run named in the tables and figures is
+``.ci/run`` on a clean clone of commit 1b168d2 on 2026-12-20, on an 8-core AMD EPYC
+machine with four sign-off runs at a time, whose last line was ``SIGNOFF PASS``.
 
 Operation
 ---------
@@ -245,8 +246,8 @@ own time-out in word clocks, and ends in done or failed.
 The time-outs total 34,816 word clocks, under the 50,000 of cold training. When any
 slicer is out of range, calibration runs to its time-out, sets the time-out flag and
 that slicer's own flag, and training never reports done. The wake command keeps every
-code and repeats only lock and verify. Training with no fault takes a fixed 2172 word
-clocks (4.3 µs) at every corner, because every step except lock and verify runs its full
+code and repeats only lock and verify. Training with no fault takes a fixed 2211 word
+clocks (4.4 µs) at every corner, because every step except lock and verify runs its full
 schedule (model, ``blocks`` bench of the CI sign-off run).
 
 .. figure:: img/training_trace_tt.png
@@ -254,10 +255,10 @@ schedule (model, ``blocks`` bench of the CI sign-off run).
    Cold training, idle and wake of the logic around the model at tt, with the twelve
    slicer offsets of 11 mV sigma drawn from seed 20261, from the ``blocks`` bench of the
    CI sign-off run (model). The positions are the signed trim codes, and the errors are
-   the bit errors of each word. Training is done at word clock 2319, 2172 after the
+   the bit errors of each word. Training is done at word clock 2358, 2211 after the
    command. After 1024 error-free words the far end stops sending for 2000 word clocks,
    which gives the single burst of errors as the line goes idle, and wake after it keeps
-   every code and is done 274 word clocks after its command.
+   every code and is done 278 word clocks after its command.
 
 Layout of the logic
 -------------------
@@ -315,6 +316,51 @@ would then mean nothing. No GDS, database or report is kept in the project.
 
 The ``clk_word`` output is the forwarded word clock, and it is the one endpoint that the
 constraints leave open.
+
+.. list-table:: Routed rx_logic (``flow`` bench of the CI sign-off run, OpenSTA on the routed block with the flow's extracted parasitics)
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner (SS Liberty)
+     - Fast corner (FF Liberty)
+     - Limit
+   * - worst setup slack, 5 % derate (ps)
+     - 79.6
+     - 96.9
+     - at least 0
+   * - worst hold slack, 5 % derate (ps)
+     - 23.8
+     - 18.0
+     - at least 0
+   * - detailed-routing violations
+     - 0
+     - 0
+     - 0
+   * - flops, other cells (fill, tap and tie aside)
+     - 1898, 11,264
+     -
+     - none
+   * - cell area, core
+     - 2018 µm² in 5295 µm² (38 %)
+     -
+     - none
+   * - CPU and wall time of the bench
+     - 3709 s, 20 minutes on four threads
+     -
+     - 10 minutes of CPU in the plan, not met
+
+The flow's CPU is far over its budget, and it takes the CI sign-off runs to 170 CPU
+minutes against their 150. Most of it is the router's pin access, which runs twice, and
+its first two passes over some 15,000 instances. A sparser placement and a single thread
+saved nothing (see the design failures). ``rx_train`` is 9,500 of the 14,350 cells after
+synthesis, because the search, the adaptation and the code multiplexers of the twelve
+slicers run in parallel, so a training sequencer that shares one arithmetic path among
+the slicers is the way to a smaller and cheaper block.
+
+.. figure:: img/rx_logic_routed.png
+
+   rx_logic routed by OpenROAD-flow-scripts on asap7, from the ``flow`` bench of the CI
+   sign-off run (routed layout).
 
 Receiver model
 --------------
@@ -562,21 +608,21 @@ them.
      - reported
    * - residual after calibration, worst of twelve (mV)
      - trim at the logic's word, wire 1
+     - 1.79
      - 1.85
-     - 1.85
-     - 2.19
+     - 2.81
      - at most 10
    * - residual after calibration, worst of twelve (mV)
      - wire 2
+     - 1.66
+     - 1.66
      - 1.75
-     - 2.31
-     - 2.31
      - at most 10 (stretch)
    * - residual at the same words on the model (mV)
      - wire 1 and 2
-     - 1.78
-     - 1.78
-     - 2.31
+     - 1.73
+     - 1.73
+     - 3.16
      - none
    * - threshold shift per mV of ``delvtrand``
      - fit through the twelve slicers and zero
@@ -633,9 +679,9 @@ statistical eye takes these terms:
      - 0.13 to 0.23 mV
      - ``kick_mv`` of the same run
 
-The estimate is +0.04 mV at tt, -1.4 mV at ss_hot, +4.6 mV at ss_cold and +2.7 mV at
+The estimate is -0.01 mV at tt, -1.4 mV at ss_hot, +4.6 mV at ss_cold and +2.7 mV at
 ff_cold (``margin_1e12_mv``, model, CI sign-off run), so the stretch row is missed at
-ss_hot (-0.8 mV with wire 2), where the noise is largest (3.1 mV rms in all). Twice 7.03
+ss_hot (-0.8 mV with wire 2) and, by a hundredth of a millivolt, at tt, where the noise is largest (3.1 mV rms in all). Twice 7.03
 sigma of that noise takes about 44 mV of each eye. The best phase of the statistical eye
 lies about 15 ps before the phase that the bench takes from the peak-distortion eye, and
 at the bench's phase the estimate is -3.7 mV at tt and -4.6 mV at ss_hot
@@ -738,11 +784,10 @@ Open items
 These figures are not met, or not yet built. The rows among them stand on
 ``signoff/pending``.
 
-* The logic has not been through the OpenROAD flow (the ``flow`` rows), so there is no
-  layout fault either.
 * The slicer's own noise through its integration window is 1.9 to 2.9 mV rms,
-  over the 1.5 mV budget of the plan, and it leaves the estimated margin at 1e-12 at -1.4 mV at ss_hot (a stretch row, on
-  ``signoff/pending``) and below zero at three crossed corners.
+  over the 1.5 mV budget of the plan, and it leaves the estimated margin at 1e-12 at
+  -1.4 mV at ss_hot and -0.01 mV at tt (a stretch row, on ``signoff/pending``) and below
+  zero at three crossed corners.
   A larger input pair is the route to it, traded against the CTLE's load and the kick.
 * The phase that the bench takes from the peak-distortion eye falls in a dip of the
   statistical eye at 1e-12, about 15 ps later than its best phase. The lane's rows are
@@ -750,11 +795,9 @@ These figures are not met, or not yet built. The rows among them stand on
 * The cal residual is 2.03 and 2.25 mV at the slow crossings with -15 % passives.
 * The CTLE compresses the outer level by 9.9 % at ss_hot, about 12 mV against the 8 mV of
   the eye budget. The lane's eye includes it, and the model carries it as V_sat.
-* The lane bench takes 591 to 705 CPU seconds a corner against its 540 s (the stretch row
-  ``lane_cpu``, on ``signoff/pending`` after three recorded attempts), of which the
-  transistor deck is 420 to 504 s. All of CI's sign-off runs,
-  the planted faults included, took 8963 CPU seconds (149 minutes) against the 150-minute
-  budget, with 2707 s of wall time on eight cores with four runs at a time. The run of
-  commit e503374, without the two crossed-corner points, took 7470 s (124 minutes), and
-  its lane decks 302 to 400 s, so the same work varies by some 15 % with the load on the
-  machine.
+* All of CI's sign-off runs, the planted faults included, took 10,220 CPU seconds
+  (170 minutes) against the 150-minute budget, with 2518 s of wall time on eight cores
+  with four runs at a time. The flow bench is 3709 s of it (see Layout of the logic).
+  On two cores the runs need at least 85 minutes of wall time, inside CI's 120 minutes.
+  The lane bench took 484 to 518 CPU seconds a corner (390 to 442 s with doubled wire
+  loads), within its 540 s, after the trim DAC took its code in both polarities.

@@ -104,8 +104,9 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
      - 9 CPU minutes a corner.
      - ``lane``: ``lane_cpu_s`` and ``cpu_s`` at every corner (stretch row ``lane_cpu``),
        and the sum of every sign-off run in the CI log. In the CI sign-off run of commit
-       ecaa98d the lane took 591 to 705 s a corner, over its 540 s, and all of CI's
-       sign-off runs 149 CPU minutes against 150 (124 minutes in the run of e503374).
+       1b168d2 the lane took 484 to 518 s a corner, within its 540 s (591 to 705 s in the
+       run of ecaa98d, before D1), and all of CI's sign-off runs 170 CPU minutes against
+       150, of which the flow bench is 62 (F3).
    * - B1
      - The symbol-to-bank mapping was not stated. Its two readings differ by one bank, the
        lane passes either way and training would trim one bank while watching another.
@@ -145,7 +146,7 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        seed 20261), and the lane carrying the same mismatch on the logic's codes.
      - ``offset``: ``raw_mv``, ``residual_mv`` and the twelve of each at every corner and
        wire load; ``lane``: ``prbs_errors`` with the mismatch at every corner (CI sign-off
-       run of commit ecaa98d: raw offsets up to 20.4 mV, residuals 1.75 to 2.31 mV, no
+       run of commit 1b168d2: raw offsets up to 20.4 mV, residuals 1.66 to 2.81 mV, no
        PRBS error at any corner or wire load).
    * - L4
      - The kick is 11.8 to 15.5 mV against its 3 mV budget after three attempts.
@@ -169,7 +170,7 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
      - The model carries the dip as ``sample_gain``, measured under twelve clocked slicers
        at each corner.
      - ``blocks`` and ``lane``: ``sample_gain``; ``lane``: ``prbs_errors`` at ff_cold with
-       wire 2, no error in the CI sign-off run of commit ecaa98d; ``tests/test_model.py``.
+       wire 2, no error in the CI sign-off runs of commits ecaa98d and 1b168d2; ``tests/test_model.py``.
    * - F1
      - The word clock came out of the divider through an inverter that also fed the
        divider's next state. Timing repair cloned that inverter, the generated clock
@@ -180,7 +181,9 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
      - blocker
      - A divider flop that holds the clock inverted, so its QN drives the tree with no gate
        between, the clock created on that QN, and port buffers on the inputs only.
-     - ``flow``: the flow script stops when a register has no clock; the four slack rows.
+     - ``flow``: the flow script stops when a register has no clock; the four slack rows
+       (79.6 and 96.9 ps setup, 23.8 and 18.0 ps hold at the slow and fast corners in the
+       CI sign-off run of commit 1b168d2).
    * - F2
      - At the slow corner, the training sequencer's vote-to-midpoint and
        balance-to-average paths and the checker's 32-bit rippling counters took up to
@@ -191,11 +194,15 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        Training takes 2211 word clocks instead of 2172 (model, tt).
      - ``flow``: ``setup_slack_slow_ps``; ``logic``: every case; ``blocks``: ``training``.
    * - F3
-     - The flow of rx_logic (13,000 cells, 1,900 flops) takes far more CPU than its
-       10-minute budget in the plan, most of it in pin access and detailed routing.
+     - The flow of rx_logic (1,898 flops and 11,264 other cells after routing) takes 62 CPU
+       minutes against the 10 of the plan, most of it in the router's pin access and its
+       first two passes, and CI's sign-off runs then take 170 CPU minutes against 150.
      - major
-     - None within the plan's budget; see Layout of the logic in the datasheet.
-     - CPU of the flow bench, printed in the CI log.
+     - None yet. A sparser placement and a single thread saved nothing. A training
+       sequencer that shares one arithmetic path among the twelve slicers would shrink
+       ``rx_train``, 9,500 of the 14,350 cells after synthesis.
+     - ``cpu_s`` of the ``flow`` bench and the sum of every sign-off run in the CI log
+       (CI sign-off run of commit 1b168d2: 3709 s and 10,220 s).
    * - D1
      - The lane's CPU stayed over its 540 s budget, and 44 of each trim DAC's 75
        transistors held static code logic.

@@ -532,7 +532,7 @@ Trim search widened at every word
    each sign widens (206 runs).
 
 Lane CPU against its 540 s
-   The lane bench must stay within 540 CPU seconds a corner. Three attempts are recorded.
+   The lane bench must stay within 540 CPU seconds a corner. Four attempts are recorded.
 
    1. A 2 ps step limit instead of 1.5 ps, with the channel, front end and trims started
       at their operating point, took the deck from 724 to 812 s to 480 to 523 s, and the
@@ -555,4 +555,8 @@ Lane CPU against its 540 s
       runs that the model does not use. In a paired run of both decks the lane deck took
       12.8 % less CPU, and the lane bench at tt took 456 s outside CI, with trained words
       and lane and offset figures unchanged. A few trim thresholds moved by one bisection
-      step (0.1 mV), so the largest trim step at tt reads 2.14 mV instead of 2.04 mV.
+      step (0.1 mV), so the largest trim step at tt reads 2.14 mV instead of 2.04 mV, and
+      the model's margin at 1e-12 at tt, which takes half that step, went from +0.04 to
+      -0.01 mV. In the CI sign-off run of commit 1b168d2 the lane bench took 484 to 518 s
+      a corner (390 to 442 s with doubled wire loads), within the 540 s, and ``lane_cpu``
+      left ``signoff/pending``.

@@ -17,7 +17,7 @@ in `circuits/`.
                                 └─► bank 3 (φ3·φ0)                                                        ┘
  ck0..ck3 (4 GHz, 50 %) ─► clk_buf ×4 ─► banks, demux2
 
- dout, clk2g ─► rx_logic: rx_deser ─► word[63:0] (500 MHz) ─► rx_prbs, rx_train ─► cal, ctle_code, trim[95:0]
+ dout, clk2g ─► rx_logic: rx_deser ─► word[63:0] (500 MHz) ─► rx_prbs, rx_train ─► cal, ctle_code, trim[95:0], trim_n[95:0]
                 clk_ref ─► rx_regs (registers, clock_lost)
 ```
 
@@ -31,12 +31,13 @@ without a separate sample-and-hold or track-and-hold stage.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit ecaa98d on
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 1b168d2 on
 2026-12-20 (8-core AMD EPYC, four sign-off runs at a time), which ran
-`signoff run signoff/swetra.toml` with the benches `blocks`, `lane`, `offset` and `logic`
-and the three planted faults. Figures marked (model) come from the IBIS-AMI model of each
+`signoff run signoff/swetra.toml` with the benches `blocks`, `lane`, `offset`, `logic` and
+`flow` and the four planted faults. Figures marked (model) come from the IBIS-AMI model of each
 corner with the logic around it; every other figure is ngspice on the schematic netlists.
-No figure comes from an extracted layout. The range covers the four corners (tt, ss_hot,
+The `flow` rows come from OpenSTA on the routed logic with the parasitics that the
+flow extracted; no figure of the analog slice comes from an extracted layout. The range covers the four corners (tt, ss_hot,
 ss_cold, ff_cold); the tables by corner, with the doubled-wire runs, are in
 `doc/results.rst` and `doc/wire_table.rst`. Rows marked as design-review budgets are the
 project's own rows in `signoff/swetra.toml`; every other limit is the specification's.
@@ -47,13 +48,13 @@ The lane's twelve slicers carry the threshold mismatch of a named seed (11 mV si
 | PRBS7 Gray PAM4 through the channel, bit errors, with the slicer mismatch, on the codes that the logic trained on the model | 0, at tt and every corner | 0 errors in 272 bits (136 symbols) at every corner, and with doubled wire loads | lane |
 | Worst eye height at the slicer input | ≥ 30 mV at the slow corners | 62.5 mV at ss_hot, 71.0 mV at ss_cold (61.2 to 71.0 mV over all) | lane |
 | Worst eye width at the slicer input | ≥ 18.75 ps at the slow corners | 47.0 ps at ss_hot, 48.4 ps at ss_cold | lane |
-| Residual slicer offset after trim, worst of twelve, fixed-seed mismatch | ≤ 10 mV | 1.85 to 2.19 mV (1.75 to 2.31 mV with doubled wire loads) | offset |
+| Residual slicer offset after trim, worst of twelve, fixed-seed mismatch | ≤ 10 mV | 1.79 to 2.81 mV (1.66 to 1.75 mV with doubled wire loads) | offset |
 | Raw slicer offset before trim, worst of twelve (stretch row) | reported | 20.2 to 20.4 mV | offset |
 | Energy (termination to clock buffers) | ≤ 0.6 pJ/bit at tt | 0.040 pJ/bit at tt (0.031 to 0.051 over the corners) | lane |
 | Model against the transistor lane, worst-eye height over the lane's symbols | ≤ 20 % | 1.7 to 3.5 % (model 61.3 to 68.6 mV) | lane |
-| Cold training to error-free (model) | ≤ 50,000 word clocks | 2172 at every corner | blocks |
-| Wake with retained codes (model, stretch row) | ≤ 2000 word clocks | 274 at every corner | blocks |
-| Voltage margin at 1e-12 (model, estimate, stretch row) | ≥ 0 mV | -1.4 mV at ss_hot (not met) to +4.6 mV at ss_cold | blocks |
+| Cold training to error-free (model) | ≤ 50,000 word clocks | 2211 at every corner | blocks |
+| Wake with retained codes (model, stretch row) | ≤ 2000 word clocks | 278 at every corner | blocks |
+| Voltage margin at 1e-12 (model, estimate, stretch row) | ≥ 0 mV | -1.4 mV at ss_hot and -0.01 mV at tt (not met), +2.7 mV at ff_cold, +4.6 mV at ss_cold | blocks |
 | Logic bench around the model: failed cases, cases | 0 failures, ≥ 4 cases | 0 of 9 | logic |
 | Unknown outputs after reset (Icarus) | 0 | 0 | logic |
 | Differential return loss, DC to 8 GHz | ≥ 10 dB | 12.3 to 15.4 dB | blocks |
@@ -67,16 +68,26 @@ The lane's twelve slicers carry the threshold mismatch of a named seed (11 mV si
 | Window race to a held latch, 58 ps window (design-review budget) | ≤ 45 ps at ss_hot | 33.3 ps | blocks |
 | Kick on the next bank (design-review budget) | ≤ 3 mV | 0.13 to 0.23 mV | blocks |
 | Decisions flipped by the largest opposite CTLE output (design-review budget) | 0 | 0 at every corner | blocks |
-| OpenROAD flow of the logic | see the specification | not built (`signoff/pending`) | — |
-| Lane CPU at one corner (budget, stretch row) | ≤ 540 s | 591 to 705 s, not met | lane |
+| Routed logic, worst setup slack at the slow and fast corners, 5 % derate | ≥ 0 ps | 79.6 ps (slow), 96.9 ps (fast) | flow |
+| Routed logic, worst hold slack at the slow and fast corners, 5 % derate | ≥ 0 ps | 23.8 ps (slow), 18.0 ps (fast) | flow |
+| On-chip variation derate of the flow's timing, early and late | ≥ 5 % | 5 % | flow |
+| Detailed-routing violations | 0 | 0 | flow |
+| Lane CPU at one corner (budget, stretch row) | ≤ 540 s | 484 to 518 s (390 to 442 s with doubled wire loads) | lane |
 
-The last line of that run was `SIGNOFF OPEN`: every failure is on `signoff/pending`, so the
-slice is not signed off. The three planted faults (trim sign lines swapped, trim reference
-resistor a decade high, the sign-sign step of the adaptation reversed) were each caught by
-their row. The run took 2707 s of wall time, and its sign-off runs, planted faults
-included, used 8963 CPU seconds (149 minutes), just within the 150-minute budget. The
-run before it (commit e503374, without the two crossed-corner points) used 7470 s; the
-same work varies by some 15 % with the load on the machine.
+The last line of that run was `SIGNOFF PASS`: all 32 rows of the specification and of the
+design review were met, and the four planted faults (trim sign lines swapped, trim
+reference resistor a decade high, the sign-sign step of the adaptation reversed, and the
+flow's derates left out) were each caught by their row. The stretch row of the margin at
+1e-12 is printed as missed at ss_hot and tt and stays on `signoff/pending`, with the
+crossed-corner items below.
+
+The run took 2518 s of wall time. Its sign-off runs, planted faults included, used
+10,220 CPU seconds (170 minutes), over the 150-minute budget: the flow bench alone took
+3709 s (62 minutes) against the 10 minutes that the plan gave it, most of it in the
+detailed router, and everything else took 6511 s (109 minutes). On two cores the
+sign-off runs need at least 85 minutes of wall time, inside CI's 120 minutes; the
+budget itself is not met. The datasheet's Layout of the logic section and
+`doc/failures.rst` give the analysis.
 
 The blocks bench was also run once outside CI at the eight crossed corners that the
 specification's ranges allow (`make crossed`, `doc/crossed_corners.rst`). The trim step
@@ -95,7 +106,7 @@ stay on `signoff/pending`.
 PRBS7) and counts errors on the whole word, `rx_train` trains the slice, `rx_regs` holds
 the registers on `clk_ref` with an activity detector on `clk2g` (`clock_lost`), and
 `rx_logic` is the top. Verilator's lint with -Wall reports nothing, and Yosys maps it to
-12,350 generic cells (`make logic-lint`, run on 2026-12-20). The pins and the full
+12,173 generic cells (`make logic-lint`, run on 2026-12-20 on the final RTL). The pins and the full
 register map are in `doc/datasheet.rst` (sections Logic and Bit order); the registers are:
 
 | Address | Name | Access | Contents |
@@ -120,13 +131,24 @@ word clocks, and ends in done or failed:
 | adaptation | sign-sign loops move each outer threshold to the midpoint of the medians of the two data levels beside it; a code at either end is flagged | 16384 |
 | verify | 256 error-free words, then done | 8192 |
 
-With no fault, cold training takes a fixed 2172 word clocks (4.3 µs) and wake, which
-keeps every code and repeats lock and verify, 274 (model, every corner, CI run of
-ecaa98d). A slicer out of range makes
+With no fault, cold training takes a fixed 2211 word clocks (4.4 µs) and wake, which
+keeps every code and repeats lock and verify, 278 (model, every corner, CI run of
+1b168d2). A slicer out of range makes
 calibration run to its time-out, sets the time-out flag and that slicer's flag, and done
 never comes.
 
 ![Cold training and wake of the logic around the model at tt](doc/img/training_trace_tt.png)
+
+`flow/flow.py` takes `rx_logic` through the kit's stock OpenROAD-flow-scripts for asap7
+(the `flow` bench, `make flow`): synthesis on the slow Liberty, repair at the slow and
+fast corners together, routing, and then OpenSTA on the routed block with its extracted
+parasitics, one corner a session, with the 5 % derate of `flow/rx_logic.sdc`. In the CI run
+of 1b168d2 the routed block has 1898 flops and 11,264 other cells, fill, tap and tie cells aside, in 2018 µm² (38 %
+of a 73 µm square core), no routing violation, and positive setup and hold slack at
+both corners. The flow took 3709 CPU seconds of the run, 20 minutes of wall time on four
+threads.
+
+![rx_logic routed by OpenROAD-flow-scripts on asap7, CI run of 1b168d2](doc/img/rx_logic_routed.png)
 
 ## Model
 
@@ -149,8 +171,9 @@ model section lists every parameter and its source.
 
 The project needs these tools on the machine: `ngspice` (45, with the OSDI BSIM-CMG model
 of the PDK in `$PDK_ROOT/asap7/models/osdi`), the ASAP7 PDK under `$PDK_ROOT`, Python 3.11
-with `venv`, `g++`, `make`, Verilator and Icarus Verilog, and `signoff`, the project's
-sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
+with `venv`, `g++`, `make`, Verilator and Icarus Verilog, Yosys and OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow` when it is unset), and `signoff`,
+the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
 line of `SIGNOFF OPEN` means that every failure is on `signoff/pending`.
 
 Build the model and the logic bench, then run the typical-corner transistor lane (it
@@ -165,7 +188,8 @@ Run the tests:
 
 `make lane CORNER=ss_hot` runs another corner, `make blocks` runs the block benches,
 the model and training on it, `make offset` runs the offset bench with the fixed-seed
-mismatch, `make logic-bench` runs the logic bench and the reset test, `make crossed`
+mismatch, `make logic-bench` runs the logic bench and the reset test, `make flow` takes `rx_logic`
+through OpenROAD-flow-scripts and times the routed block, `make crossed`
 runs the blocks bench at the crossed corners outside CI and writes
 `doc/crossed_corners.rst`,
 `make signoff` runs `signoff run signoff/swetra.toml` at every corner, and
@@ -183,8 +207,9 @@ prints the CPU of every bench run, their sum and the wall time, and prints
 | `circuits/` | one subcircuit a block: `pad_term`, `ctle`, `slicer`, `trim_dac`, `sr_latch`, `therm_dec`, `demux2`, `clk_buf`, and the upper levels `slicer_bank` and `rx_afe` |
 | `channel/` | generator of the coupled RLGC channel, the generated `channel.sp`, its pulse check and its impulse response for the model |
 | `benches/` | ngspice decks, `swetra_bench.py` (the sign-off commands `blocks`, `lane`, `offset` and `logic`), the offset, margin and crossed-corner scripts, the training driver and the Verilator bench of the logic in `benches/logic/` |
-| `swetra/` | PRBS, eye, energy, return-loss and peaking measurements, the model fits, the peak-distortion analysis, the statistical eye, the AMI wrapper and the ngspice runner |
+| `swetra/` | PRBS, eye, energy, return-loss and peaking measurements, the model fits, the peak-distortion analysis, the statistical eye, the AMI wrapper, the ngspice runner and the reader of the flow's reports |
 | `rtl/` | SystemVerilog of the logic, one module a file |
+| `flow/` | the flow bench of the logic: `flow.py`, its OpenROAD-flow-scripts configuration `config.mk`, the constraints `rx_logic.sdc`, the timing report `report.tcl` and the plot of the routed block |
 | `model/` | the C++ IBIS-AMI model, its `.ibs` and `.ami` files, and the script that writes the `.ami` file |
 | `signoff/` | `swetra.toml`, the copy of the locked limits, and `pending` |
 | `doc/` | datasheet, design review, design failures, results tables and plots |
