@@ -705,7 +705,8 @@ supply, and passives at the opposite end from the devices (slow with -15 %, fast
 +15 %), eight crossings in all, the last of them fast devices at 100 °C with the low
 supply and +15 % passives. The whole table is generated into ``doc/crossed_corners.rst``,
 with each figure and the status of its row as that run's own sign-off table gives it
-(schematic; training, wake and the margin from the model).
+(schematic; training, wake and the margin from the model). It was last run on the
+circuits and logic of commit 1b168d2, outside CI.
 
 The crossings missed the rows below. The trim step and the peaking were mended in the
 design, and the mended cases are kept as rows of ``signoff/swetra.toml`` (``trim_step_slow_low_rc``, ``ctle_peaking_slow_low_rc``
@@ -722,7 +723,7 @@ and ``trim_step_fast_hot_low_vdd``), which CI runs at those two crossings.
    * - ss, 0.665 V, 100 °C, passives 0.85
      - trim step (at most 4 mV)
      - 4.30 mV
-     - 3.87 mV, met
+     - 3.88 mV, met
      - trim reference 180 kΩ to 220 kΩ
    * - ff, 0.665 V, 100 °C, passives 0.85
      - trim step (at most 4 mV)

@@ -89,8 +89,9 @@ sign-off runs need at least 85 minutes of wall time, inside CI's 120 minutes; th
 budget itself is not met. The datasheet's Layout of the logic section and
 `doc/failures.rst` give the analysis.
 
-The blocks bench was also run once outside CI at the eight crossed corners that the
-specification's ranges allow (`make crossed`, `doc/crossed_corners.rst`). The trim step
+The blocks bench was also run outside CI at the eight crossed corners that the
+specification's ranges allow (`make crossed`, `doc/crossed_corners.rst`, last run on the
+circuits and logic of commit 1b168d2). The trim step
 and the code-7 peaking missed there and were mended, and those cases are now rows of
 `signoff/swetra.toml`. The cal residual (2.03 and 2.25 mV with slow devices and -15 %
 passives), the margin at 1e-12 at three crossings at 100 °C, and the model's compression
