@@ -351,11 +351,11 @@ constraints leave open.
 
 The flow's CPU is far over its budget, and it takes the CI sign-off runs to 170 CPU
 minutes against their 150. Most of it is the router's pin access, which runs twice, and
-its first two passes over some 15,000 instances. A sparser placement and a single thread
-saved nothing (see the design failures). ``rx_train`` is 9,500 of the 14,350 cells after
-synthesis, because the search, the adaptation and the code multiplexers of the twelve
-slicers run in parallel, so a training sequencer that shares one arithmetic path among
-the slicers is the way to a smaller and cheaper block.
+its first two passes over some 15,000 instances. A sparser placement, a single thread
+and less global-routing capacity saved nothing (see the design failures). ``rx_train``
+is 9,500 of the 14,350 cells after synthesis, because the search, the adaptation and the
+code multiplexers of the twelve slicers run in parallel, so a training sequencer that
+shares one arithmetic path among the slicers is the way to a smaller and cheaper block.
 
 .. figure:: img/rx_logic_routed.png
 

@@ -198,9 +198,10 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        minutes against the 10 of the plan, most of it in the router's pin access and its
        first two passes, and CI's sign-off runs then take 170 CPU minutes against 150.
      - major
-     - None yet. A sparser placement and a single thread saved nothing. A training
-       sequencer that shares one arithmetic path among the twelve slicers would shrink
-       ``rx_train``, 9,500 of the 14,350 cells after synthesis.
+     - None yet. A sparser placement, a single thread and less global-routing capacity
+       saved nothing. A training sequencer that shares one arithmetic path among the
+       twelve slicers would shrink ``rx_train``, 9,500 of the 14,350 cells after
+       synthesis.
      - ``cpu_s`` of the ``flow`` bench and the sum of every sign-off run in the CI log
        (CI sign-off run of commit 1b168d2: 3709 s and 10,220 s).
    * - D1

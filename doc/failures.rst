@@ -421,6 +421,10 @@ CPU of the flow
       and pin access 326 s, once before global routing and again in the detailed router.
    3. 35 % utilisation and 0.45 density: the router's first pass took 1,034 to 1,094 s
       and left 3,156 violations against 3,602, so the spread saved nothing.
+   4. Global-routing capacity cut by 50 % and by 70 % on every layer instead of the
+      platform's 25 %, through a routing script of the flow's own: the router's first
+      pass took 1,212 and 1,108 s and left 3,096 and 2,554 violations against 3,310 with
+      the platform's script, so it was not kept.
 
    The cost is pin access, twice, and the router's first two passes over some 15,000
    instances. Only a smaller netlist can bring it down: ``rx_train`` is 9,500 of the
