@@ -800,5 +800,7 @@ These figures are not met, or not yet built. The rows among them stand on
   (170 minutes) against the 150-minute budget, with 2518 s of wall time on eight cores
   with four runs at a time. The flow bench is 3709 s of it (see Layout of the logic).
   On two cores the runs need at least 85 minutes of wall time, inside CI's 120 minutes.
+  A second run, of commit 2febe36, took 11,171 CPU seconds (186 minutes), the flow bench
+  4074 s of it.
   The lane bench took 484 to 518 CPU seconds a corner (390 to 442 s with doubled wire
   loads), within its 540 s, after the trim DAC took its code in both polarities.

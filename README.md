@@ -86,7 +86,11 @@ The run took 2518 s of wall time. Its sign-off runs, planted faults included, us
 3709 s (62 minutes) against the 10 minutes that the plan gave it, most of it in the
 detailed router, and everything else took 6511 s (109 minutes). On two cores the
 sign-off runs need at least 85 minutes of wall time, inside CI's 120 minutes; the
-budget itself is not met. The datasheet's Layout of the logic section and
+budget itself is not met. A second clean-clone run, of commit 2febe36 (the same design,
+with the documents, the regenerated `.ami` file and `signoff/pending` of this run), also
+ended in `SIGNOFF PASS` with the same figures, and used 11,171 CPU seconds (186
+minutes), the flow bench 4074 s and the lane 475 to 504 s a corner, in 2769 s of wall
+time; the same work varies by some 10 % with the load on the machine. The datasheet's Layout of the logic section and
 `doc/failures.rst` give the analysis.
 
 The blocks bench was also run outside CI at the eight crossed corners that the
