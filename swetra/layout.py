@@ -1,10 +1,14 @@
 # Reports of the logic's place-and-route flow
 
+import itertools
 import re
 
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 SECTIONS = ("section derates", "section constraints", "section end")
+EDGES = ("early", "late")
+KINDS = ("cell_delay", "net_delay")
+PATHS = ("data", "clock")
 
 _DERATE = re.compile(r"^set_timing_derate((?:\s+-[a-z_]+)*)\s+([-+0-9.eE]+)\s*$")
 _SLACK = re.compile(r"^slack (setup|hold) (slow|fast) (\S+)\s*$")
@@ -33,20 +37,15 @@ def derate_pct(lines):
         unknown = [option for option in options if option not in known]
         if unknown:
             raise ValueError(f"derate line with {' '.join(unknown)}: {line!r}")
-        edges = [edge for edge in ("early", "late") if f"-{edge}" in options] or ["early", "late"]
-        kinds = [kind for kind in ("cell_delay", "net_delay") if f"-{kind}" in options] or ["cell_delay", "net_delay"]
-        paths = [path for path in ("data", "clock") if f"-{path}" in options] or ["data", "clock"]
-        for edge in edges:
-            for kind in kinds:
-                for path in paths:
-                    factors[(edge, kind, path)] = factor
+        named = [[item for item in group if f"-{item}" in options] or list(group)
+                 for group in (EDGES, KINDS, PATHS)]
+        for key in itertools.product(*named):
+            factors[key] = factor
     worst = None
-    for edge in ("early", "late"):
-        for kind in ("cell_delay", "net_delay"):
-            for path in ("data", "clock"):
-                factor = factors.get((edge, kind, path), 1.0)
-                percent = (1 - factor) * 100 if edge == "early" else (factor - 1) * 100
-                worst = percent if worst is None else min(worst, percent)
+    for key in itertools.product(EDGES, KINDS, PATHS):
+        factor = factors.get(key, 1.0)
+        percent = (1 - factor) * 100 if key[0] == "early" else (factor - 1) * 100
+        worst = percent if worst is None else min(worst, percent)
     return worst
 
 

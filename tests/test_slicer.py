@@ -120,10 +120,13 @@ def test_all_high_needs_every_level():
         slicer.all_high(time, [], 80e-12, 0.7)
 
 
+DELAY_TERMS = {"c_ff": 2.0, "vthp": 0.2, "arm_ua": 100.0, "c_regen_ff": 4.0,
+               "gm_regen_us": 400.0, "gm_in_us": 500.0, "supply": 0.7}
+
+
 def test_delay_equation_known_answer():
     print("delay equation terms")
-    values = {"c_ff": 2.0, "vthp": 0.2, "arm_ua": 100.0, "c_regen_ff": 4.0,
-              "gm_regen_us": 400.0, "gm_in_us": 500.0, "supply": 0.7}
+    values = dict(DELAY_TERMS)
     terms = slicer.delay_equation(values, 5e-3)
     assert terms["integrate_ps"] == pytest.approx(4.0)
     assert terms["tau_ps"] == pytest.approx(10.0)
@@ -136,8 +139,7 @@ def test_delay_equation_known_answer():
 
 def test_delay_equation_rejects_missing_terms():
     print("delay equation with a missing or zero term")
-    values = {"c_ff": 2.0, "vthp": 0.2, "arm_ua": 100.0, "c_regen_ff": 4.0,
-              "gm_regen_us": 400.0, "gm_in_us": 500.0, "supply": 0.7}
+    values = dict(DELAY_TERMS)
     with pytest.raises(ValueError):
         slicer.delay_equation({**values, "gm_regen_us": 0.0}, 5e-3)
     del values["vthp"]
@@ -149,8 +151,7 @@ def test_noise_estimate_known_answer(tmp_path):
     print("noise estimate over the small-input integration, at the header's temperature")
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.temp 27\n.param vdd=0.7\n")
-    values = {"c_ff": 2.0, "vthp": 0.2, "arm_ua": 100.0, "c_regen_ff": 4.0,
-              "gm_regen_us": 400.0, "gm_in_us": 500.0, "supply": 0.7}
+    values = dict(DELAY_TERMS)
     kelvin = 300.15
     expected = 1e3 * math.sqrt(4 * slicer.BOLTZMANN * kelvin / (500e-6 * 14e-12))
     assert slicer.noise_estimate_mv(header, values) == pytest.approx(expected)
@@ -162,8 +163,7 @@ def test_noise_estimate_needs_its_terms_and_temperature(tmp_path):
     print("noise estimate without a term or without .temp")
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.param vdd=0.7\n")
-    values = {"c_ff": 2.0, "vthp": 0.2, "arm_ua": 100.0, "c_regen_ff": 4.0,
-              "gm_regen_us": 400.0, "gm_in_us": 500.0, "supply": 0.7}
+    values = dict(DELAY_TERMS)
     with pytest.raises(spice.SimulationError):
         slicer.noise_estimate_mv(header, values)
     header.write_text("* tt\n.temp 27\n")
