@@ -232,8 +232,9 @@ own time-out in word clocks, and ends in done or failed.
        Later votes are compared with the vote at the negative end, so a stuck partner
        only inverts the reference. A binary search over the signed code with 64
        decisions a step follows, then eight one-step tracking votes taken when every bank
-       is near its crossing. The centre slicers are searched in both halves and take the
-       midpoint, which cancels the kick of the parked neighbours.
+       is near its crossing. Every searched slicer votes at once, and one shared adder
+       then moves them one a word. The centre slicers are searched in both halves and
+       take the midpoint, which cancels the kick of the parked neighbours.
      - 8192
    * - lock
      - ``cal`` is released, each outer slicer starts at its calibrated code plus (upper)
@@ -241,10 +242,13 @@ own time-out in word clocks, and ends in done or failed.
      - 2048
    * - adaptation
      - Each outer slicer is moved by a sign-sign loop to the median of each data level
-       beside its threshold (+1 and +3 for the upper slicer, -1 and -3 for the lower), for
-       512 word clocks a level, with the code averaged over the last 256. The code is set
-       to the midpoint of the two medians, where the slicer's own offset cancels. The four
-       banks adapt in parallel. A code that reaches either end sets its END_FLAGS bit.
+       beside its threshold (+1 and +3 for the upper slicer, -1 and -3 for the lower). The
+       eight outer slicers share one loop and step in turn, one a word, with a rest word
+       after each round of eight, so each slicer takes 128 steps a level. Without the rest,
+       eight words are two symbols more than two PRBS7 periods, and a slicer's turns would
+       meet only part of the pattern. The code is set to the average over the last 64 steps
+       of both levels, the midpoint of the two medians, where the slicer's own offset
+       cancels. A code that reaches either end sets its END_FLAGS bit.
      - 16384
    * - verify
      - The whole word must be error-free for 256 words, and then done is set.
@@ -470,28 +474,31 @@ transient run. Each of the lane's twelve slicers carries the threshold mismatch 
 named seed (see Slicer offset below). The lane bench measures the raw offset of each of
 its own slicers, the logic trains on the model of the same corner carrying those offsets,
 and the lane runs on the CTLE code and the twelve trim words that came out. The bench
-phases are placed so that bank 0 samples at the model's eye centre, and
-``sample_offset_ps`` gives the lane's own sampling instant (the window opening at the
-slicers plus the aperture) against the centre of its measured eye.
+phases are placed so that bank 0 samples at the best phase of the model's statistical eye
+at 1e-12, and the lane prints its own sampling instant (the window opening at the slicers
+plus the aperture) against that phase (``sample_best_offset_ps``, within 0.3 ps) and
+against the centre of its measured waveform eye (``sample_offset_ps``, 1.6 to 12.4 ps
+before it).
 
 The eye height and width are measured on the differential slicer-input waveform, over the
 128 symbols after the first 32, as the worst of the three eyes.
 
 .. include:: results.rst
 
-.. figure:: img/lane_eye_ff_cold.png
+.. figure:: img/lane_eye_ss_cold.png
 
-   Slicer-input eye of the transistor lane at ff_cold, the corner with the smallest eye
-   (61.2 mV), symbols 32 to 156, from the CI sign-off run (schematic). The notch about
-   0.45 UI into each symbol, and the overshoot after it, come from the charge that a bank
-   draws from the CTLE outputs as its window opens. The sample is taken in the notch,
-   and the model carries it as ``sample_gain``.
+   Slicer-input eye of the transistor lane at ss_cold, the corner with the smallest eye
+   (63.2 mV), symbols 32 to 156, from the CI sign-off run (schematic). The notch in each
+   symbol, and the overshoot after it, come from the charge that a bank draws from the
+   CTLE outputs as its window opens. The sample is taken in the notch, and the model
+   carries it as ``sample_gain``.
 
 .. figure:: img/trim_transfer.png
 
    Slicer threshold against trim code on the transistor slicer at every corner, from the
    ``blocks`` bench of the CI sign-off run (schematic). The codes measured are every major
-   carry of the binary magnitude, both ends and both sign crossings.
+   carry of the binary magnitude, the carries into 80 and 96, both ends and both sign
+   crossings.
 
 .. figure:: img/channel_loss.png
 
@@ -519,81 +526,81 @@ bench of the CI sign-off run (schematic), for a 5 mV input.
      - ss_cold
      - ff_cold
    * - C, output node at the start of evaluation (fF)
-     - 1.04
-     - 0.96
-     - 0.96
+     - 1.26
+     - 1.17
      - 1.16
+     - 1.38
    * - \|Vthp\| of the cross-coupled PMOS (mV)
      - 207
      - 167
      - 213
      - 224
    * - I, current of one arm (µA)
-     - 210
-     - 157
-     - 168
-     - 269
+     - 325
+     - 245
+     - 259
+     - 416
    * - C·\|Vthp\|/I (ps)
-     - 1.03
-     - 1.02
-     - 1.21
-     - 0.96
+     - 0.80
+     - 0.80
+     - 0.95
+     - 0.74
    * - τ = C_regen/gm_regen (ps)
-     - 1.72
-     - 2.22
-     - 1.95
-     - 1.43
+     - 2.54
+     - 3.33
+     - 2.91
+     - 2.08
    * - ΔV0 = gm·Vin·\|Vthp\|/I (mV)
-     - 4.0
-     - 2.9
-     - 4.2
-     - 4.6
+     - 5.6
+     - 4.1
+     - 5.9
+     - 6.3
    * - ΔV, half the supply (mV)
      - 350
      - 333
      - 333
      - 368
    * - T_SA from the equation (ps)
-     - 8.7
-     - 11.5
-     - 9.7
-     - 7.2
+     - 11.3
+     - 15.4
+     - 12.7
+     - 9.2
    * - simulated, window to ΔV (ps)
-     - 17.2
-     - 23.5
-     - 19.8
-     - 14.1
+     - 19.4
+     - 27.1
+     - 22.0
+     - 15.6
    * - simulated, window to q of the latch (ps)
-     - 24.6
-     - 33.6
-     - 30.2
-     - 19.6
+     - 26.0
+     - 36.1
+     - 31.3
+     - 20.5
    * - ``tsa_error_pct``, equation against simulation
-     - -50 %
-     - -51 %
-     - -51 %
-     - -49 %
+     - -42 %
+     - -43 %
+     - -42 %
+     - -41 %
 
-The equation predicts about half of the simulated delay. Its regeneration term assumes
-the small-signal τ of the latch from the moment the outputs have fallen by \|Vthp\|, so
-the regeneration in this slicer starts later or from a smaller difference than the
-equation takes. The bench does not separate the two. The first term,
-C·\|Vthp\|/I, is 1.0 to 1.2 ps, well inside its 10 ps budget, and the path from the window
-opening to a held latch output (``race_ps``, 58 ps window, previous decision opposite) is
-33.3 ps at ss_hot against its 45 ps budget.
+The equation predicts a little more than half of the simulated delay. Its regeneration
+term assumes the small-signal τ of the latch from the moment the outputs have fallen by
+\|Vthp\|, so the regeneration in this slicer starts later or from a smaller difference
+than the equation takes. The bench does not separate the two. The first term,
+C·\|Vthp\|/I, is 0.7 to 1.0 ps, well inside its 10 ps budget, and the path from the
+window opening to a held latch output (``race_ps``, 58 ps window, previous decision
+opposite) is 35.6 ps at ss_hot against its 45 ps budget.
 
 Hold against the following symbol
 ---------------------------------
 
 A 5 mV decision of either sign must hold when the largest output that the CTLE delivers
-at code 7 (its outer-level step with the overshoot, 298 to 344 mV over the corners, with
+at code 7 (its outer-level step with the overshoot, 281 to 342 mV over the corners, with
 no channel in front of it) follows 10, 20, 30, 40 or 50 ps into the window. No decision
 flips at any corner, with wire 1 or wire 2 (``hold_flips``, ``blocks`` bench of the CI
-sign-off run, schematic), and q of a held 1 stays above 0.98 of the supply with wire 1
-(0.93 at ss_hot with wire 2). Both outputs dip below the input threshold of the latch's
-inverters for a few picoseconds at the start of every evaluation, before the loser falls
-(``hold_margin_mv`` of -73 to -91 mV), and the NOR latch settles to the input that stays
-high.
+sign-off run, schematic), and q of a held 1 stays above 0.97 of the supply with wire 1
+(0.91 at ss_hot with wire 2). Both outputs
+dip below the input threshold of the latch's inverters for a few picoseconds at the start
+of every evaluation, before the loser falls (``hold_margin_mv`` of -143 to -156 mV), and
+the NOR latch settles to the input that stays high.
 
 Slicer offset
 -------------
@@ -609,7 +616,11 @@ which carries those raw offsets, the corner's trim transfer and its cal leakage
 (``cal_residual_mv``), and the bench sets each transistor slicer to the word that the
 logic found and measures its threshold again. The model's CTLE, pad and phase parameters
 take the defaults of the ``.ami`` file in this bench, because calibration does not use
-them.
+them. A second case forces the largest draw of each sign to ±36 mV of ``delvtrand``
+(3.3 sigma, b0lo to +36 and b2hi to -36 mV), calibrates again on the model and measures
+again only the slicers whose word moved. Each case prints the largest difference between
+the residual on the transistors and the residual that the model predicts at the same
+words.
 
 .. list-table:: Slicer offset after calibration by the logic (``offset`` bench of the CI sign-off run, schematic)
    :header-rows: 1
@@ -622,27 +633,39 @@ them.
      - Limit
    * - raw offset, worst of twelve (mV)
      - trim at +0, wire 1
-     - 20.2
-     - 20.4
+     - 20.3
+     - 20.3
      - 20.4
      - reported
    * - residual after calibration, worst of twelve (mV)
      - trim at the logic's word, wire 1
-     - 1.79
-     - 1.85
-     - 2.81
+     - 1.80
+     - 1.80
+     - 2.37
      - at most 10
    * - residual after calibration, worst of twelve (mV)
      - wire 2
-     - 1.66
-     - 1.66
-     - 1.75
+     - 1.55
+     - 1.88
+     - 2.19
      - at most 10 (stretch)
-   * - residual at the same words on the model (mV)
+   * - residual of the forced slicers (mV)
+     - ±36 mV of ``delvtrand``, wire 1 and 2
+     - 0.24
+     - 0.29
+     - 1.86
+     - none
+   * - transistors against the model's residual, worst slicer (mV)
+     - named seed, wire 1 and 2
+     - 0.12
+     - 0.12
+     - 0.12
+     - none
+   * - the same with the forced slicers (mV)
      - wire 1 and 2
-     - 1.73
-     - 1.73
-     - 3.16
+     - 0.12
+     - 0.12
+     - 0.59
      - none
    * - threshold shift per mV of ``delvtrand``
      - fit through the twelve slicers and zero
@@ -651,6 +674,13 @@ them.
      - -0.999
      - none
 
+At ss_hot and ff_cold the worst residual belongs to an outer slicer at its calibrated
+word, which adaptation later moves to the midpoint of the medians beside it, where its own
+offset cancels. The centre slicers keep their calibrated word, and their worst residual
+(0.5 to 2.0 mV over the corners) stays within the offset term of the margin at 1e-12
+(1.8 to 2.6 mV) at every corner. The model
+follows the transistors within the bench's 0.25 mV bisection, and within 0.6 mV for a
+slicer beyond 3 sigma, against the 3.03 mV of the review's held-out case.
 The figures of each slicer at each corner are in the results tables.
 
 .. figure:: img/offset_ss_hot.png
@@ -668,8 +698,12 @@ of the intersymbol interference at each phase, and the noise and jitter below ar
 Each level is compressed as in the model and scaled by ``sample_gain``, as the slicer
 sees it. The margin is the distance from each slicer threshold (midway between the medians
 of the two levels beside it, where the adaptation places it) to the nearer 1e-12 contour,
-less the residual offset and the kick, worst of the three eyes, at the best phase. The
-statistical eye takes these terms:
+less the residual offset and the kick, worst of the three eyes. Until the logic trains the
+phase, both the ``blocks`` and the ``lane`` bench choose the CTLE code and place ck1 on
+the best phase of this eye (see Receiver model), so ``margin_1e12_mv`` is taken where the
+lane samples, and ``margin_1e12_best_mv`` beside it is the same figure. The project's row
+``margin_1e12_at_phase`` holds it to at least 10 mV at every corner. The statistical eye
+takes these terms:
 
 .. list-table:: Terms of the statistical eye
    :header-rows: 1
@@ -678,11 +712,11 @@ statistical eye takes these terms:
      - Value
      - Source
    * - slicer input-referred noise
-     - 1.9 to 2.9 mV rms
+     - 1.2 to 1.7 mV rms
      - ``.noise`` of one slicer at the start of evaluation (Sparse solver, KLU off),
        through a box window of twice the aperture
    * - CTLE output noise
-     - 1.0 to 1.2 mV rms
+     - 0.8 to 0.9 mV rms
      - ``.noise`` of the pad termination and CTLE at the model's code with twelve slicers,
        through the same window, and scaled by ``sample_gain`` at the slicer
    * - random jitter of the bench phases
@@ -692,27 +726,171 @@ statistical eye takes these terms:
      - 3 ps peak-to-peak, dual-Dirac
      - stated assumption
    * - residual offset
-     - 2.5 to 3.5 mV
+     - 1.8 to 2.6 mV
      - half the largest trim step plus ``cal_residual_mv`` of the same run, a bound for the
        calibrated slicer
    * - kick
-     - 0.13 to 0.23 mV
+     - 0.0 to 0.4 mV
      - ``kick_mv`` of the same run
 
-The estimate is -0.01 mV at tt, -1.4 mV at ss_hot, +4.6 mV at ss_cold and +2.7 mV at
-ff_cold (``margin_1e12_mv``, model, CI sign-off run), so the stretch row is missed at
-ss_hot (-0.8 mV with wire 2) and, by a hundredth of a millivolt, at tt, where the noise is largest (3.1 mV rms in all). Twice 7.03
-sigma of that noise takes about 44 mV of each eye. The best phase of the statistical eye
-lies about 15 ps before the phase that the bench takes from the peak-distortion eye, and
-at the bench's phase the estimate is -3.7 mV at tt and -4.6 mV at ss_hot
-(``margin_trained_phase_mv``).
-The model's decisions carry the noise of the delay bench's estimate (2.4 to 3.4 mV rms),
-not these figures.
+The table below sets each term, measured at every corner, against the margin budget of
+the plan's revision 3. The plan's first row is an opening of both sides of an eye; the
+bench gives the margin of one side, after the offset and the kick, so the row here is the
+margin of the same eye with the noise left out. All figures are from the ``blocks`` and
+``lane`` benches of the CI sign-off run (model, except the lane's sampling instant, which is
+schematic).
+
+.. list-table:: Margin budget at 1e-12 by corner (CI sign-off run)
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Plan
+   * - CTLE code chosen on the statistical eye
+     - 3
+     - 3
+     - 2
+     - 5
+     -
+   * - margin without noise at the lane's phase, with ISI, offset, kick and jitter (mV)
+     - 16.3
+     - 15.7
+     - 17.8
+     - 14.9
+     - an opening of at least 36 mV
+   * - slicer noise through its window (mV rms), window (ps)
+     - 1.36, 9.3
+     - 1.70, 11.3
+     - 1.32, 10.8
+     - 1.22, 7.8
+     - at most 1.5
+   * - CTLE output noise through the same window (mV rms)
+     - 0.84
+     - 0.87
+     - 0.78
+     - 0.86
+     - at most 1.0
+   * - both, at the slicer (mV rms)
+     - 1.56
+     - 1.88
+     - 1.52
+     - 1.44
+     - at most 1.8
+   * - residual offset taken (mV)
+     - 1.92
+     - 2.58
+     - 2.05
+     - 1.79
+     - at most 4
+   * - kick (mV)
+     - 0.00
+     - 0.36
+     - 0.33
+     - 0.12
+     - at most 0.3
+   * - lane's sampling instant against the best phase (ps, schematic)
+     - -0.15
+     - -0.22
+     - -0.15
+     - -0.10
+     - within 5
+   * - margin at the lane's phase (mV)
+     - +12.7
+     - +10.4
+     - +13.9
+     - +12.1
+     - at least 10
+   * - width with a positive margin (ps)
+     - 29.4
+     - 24.8
+     - 26.3
+     - 32.2
+     -
+
+The margin holds 10 mV at every corner, with 0.4 mV to spare at ss_hot. There the
+slicer's noise is 1.70 mV rms against its 1.5 mV budget and the kick 0.36 mV against
+0.3 mV, and the CTLE's lower noise and the smaller offset pay for both. The slicer's
+noise rises with its input common mode, because the cascode's source sits a gate-source
+voltage below the supply and the input pair's drain runs out of room, so the CTLE's
+output common mode is held near 0.51 to 0.54 V. The noise is highest at ss_hot, where the
+slow devices at 100 °C give the least gm for the most thermal noise. The model's own decisions carry the noise of the delay bench's estimate, not
+these figures. At the crossed corners the margin stays above zero but falls to 5.5 to
+9.8 mV at four crossings at 100 °C (see Crossed corners).
 
 .. figure:: img/bathtub_ss_hot.png
 
-   Opening of each eye at 1e-12 against the sampling phase at ss_hot, model, estimate,
-   ``blocks`` bench of the CI sign-off run.
+   Margin of each eye at 1e-12 against the sampling phase at ss_hot, the corner with the
+   smallest margin, model, estimate, ``blocks`` bench of the CI sign-off run.
+
+The lane samples within 0.3 ps of the best phase at every corner and wire load, and the
+model's margin at its measured instant is 10.0 to 14.1 mV (``margin_1e12_lane_mv``). At
+that instant the lane's own slicer-input waveform opens 59.3 to 64.7 mV
+(``eye_sampled_height_mv``), against 63.1 to 70.1 mV for the waveform eye at its best
+phase, because the charge that each bank's input pairs draw as its window opens falls
+inside the eye. The same charge swings the common mode at the slicer inputs by 67 to
+102 mV peak to peak over the compared symbols (``lane_cm_pp_mv``), and by 73 to 101 mV
+under twelve clocked slicers with a constant input (``sample_cm_pp_mv``). The offset
+calibration runs under the same swing, on the same slicers, and the residual after it
+is measured on the transistors (see Slicer offset).
+
+Energy
+------
+
+The margin of revision 3 is paid in the CTLE's current and the slicer's larger devices.
+The energy per bit over the compared symbols of the transistor lane is split by supply
+(``lane`` bench of the CI sign-off run, schematic):
+
+.. list-table:: Energy per bit by block (pJ/bit)
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - termination
+     - 0.0028
+     - 0.0028
+     - 0.0028
+     - 0.0027
+   * - CTLE
+     - 0.0243
+     - 0.0178
+     - 0.0178
+     - 0.0333
+   * - slicers and trims
+     - 0.0168
+     - 0.0148
+     - 0.0129
+     - 0.0211
+   * - latches and decoders
+     - 0.0014
+     - 0.0014
+     - 0.0010
+     - 0.0018
+   * - demux
+     - 0.0009
+     - 0.0007
+     - 0.0007
+     - 0.0010
+   * - clock buffers
+     - 0.0064
+     - 0.0052
+     - 0.0050
+     - 0.0083
+   * - total
+     - 0.053
+     - 0.043
+     - 0.040
+     - 0.068
+
+At tt the slice takes 0.053 pJ/bit against 0.040 pJ/bit before revision 3 (CI sign-off
+run of commit 1b168d2), so the margin cost 0.013 pJ/bit, well inside the 0.15 pJ/bit that
+the plan allows for it and the specification's 0.6 pJ/bit. With doubled wire loads the
+energy rises by 3.5 to 5 %.
 
 Crossed corners
 ---------------
@@ -725,12 +903,13 @@ supply, and passives at the opposite end from the devices (slow with -15 %, fast
 +15 %), eight crossings in all, the last of them fast devices at 100 °C with the low
 supply and +15 % passives. The whole table is generated into ``doc/crossed_corners.rst``,
 with each figure and the status of its row as that run's own sign-off table gives it
-(schematic; training, wake and the margin from the model). It was last run on the
-circuits and logic of commit 1b168d2, outside CI.
+(schematic; the CTLE code, training, wake and the margins from the model). It was last run
+on the circuits and logic of revision 3 (commit dac12c0's circuits, outside CI).
 
-The crossings missed the rows below. The trim step and the peaking were mended in the
-design, and the mended cases are kept as rows of ``signoff/swetra.toml`` (``trim_step_slow_low_rc``, ``ctle_peaking_slow_low_rc``
-and ``trim_step_fast_hot_low_vdd``), which CI runs at those two crossings.
+The crossings missed the rows below at some time. The trim step and the peaking were
+mended in the design, and the mended cases are kept as rows of ``signoff/swetra.toml``
+(``trim_step_slow_low_rc``, ``ctle_peaking_slow_low_rc`` and
+``trim_step_fast_hot_low_vdd``), which CI runs at those crossings.
 
 .. list-table:: Crossings that missed a row
    :header-rows: 1
@@ -743,43 +922,44 @@ and ``trim_step_fast_hot_low_vdd``), which CI runs at those two crossings.
    * - ss, 0.665 V, 100 °C, passives 0.85
      - trim step (at most 4 mV)
      - 4.30 mV
-     - 3.88 mV, met
-     - trim reference 180 kΩ to 220 kΩ
+     - 3.34 mV, met
+     - trim reference, then 200 fF bias lines (see the design failures)
    * - ff, 0.665 V, 100 °C, passives 0.85
      - trim step (at most 4 mV)
-     - 4.24 mV
-     - 3.82 mV, met
+     - 4.24 mV (5.09 mV at the carry into 96)
+     - 3.54 mV, met
      - same
    * - ss, 0.665 V, 100 °C, passives 0.85
      - CTLE peaking at code 7 (at least 5.5 dB)
      - 5.36 dB
-     - 5.85 dB, met
-     - CTLE capacitor unit 14 fF to 16 fF
+     - 5.66 dB, met
+     - larger capacitor unit, 48 fF in revision 3
    * - ss, 0.665 V, 0 °C and 100 °C, passives 0.85
      - cal residual (at most 2 mV, design-review budget)
      - 2.03 and 2.25 mV
-     - same, on ``signoff/pending``
-     - not mended, because a larger cal short slows the CTLE output at every corner
-   * - ff, 100 °C: 0.735 V with passives 1.15, 0.665 V with 0.85; ss, 0.665 V, 100 °C,
-       passives 0.85
-     - margin at 1e-12 (stretch, model)
-     - -1.9, -6.5 and -4.8 mV, with the sampling gain in the statistical eye
-     - same, on ``signoff/pending``
-     - not mended, see the slicer noise under Open items
+     - 1.16 and 1.28 mV, met
+     - the 700-fin cal short of the revision-3 CTLE
    * - ff, 0.665 V, 100 °C, passives 1.15
      - every row of the bench
-     - the bench stops at the model: the tanh fit of the CTLE's DC transfer is 2.92 mV off,
-       over its 2 % of the output
-     - on ``signoff/pending``
-     - not mended; the model's compression needs another form there
+     - the bench stopped at the model, whose tanh fit missed its 2 %
+     - runs through
+     - the soft-limiter compression with a fitted knee
+   * - ff, 100 °C: 0.665 V with passives 0.85 and 1.15, 0.735 V with 1.15; ss, 0.665 V,
+       100 °C, passives 0.85
+     - margin at 1e-12 of the plan (at least 10 mV, model)
+     - -6.5 to -1.9 mV
+     - 5.9, 5.5, 9.8 and 7.5 mV, on ``signoff/pending``
+     - the revision-3 slicer and CTLE; the stretch row (at least 0 mV) is met at every
+       crossing
 
-At every other crossing every figure holds: no deck fails, no search loses its bracket,
+At every crossing every other figure holds: no deck fails, no search loses its bracket,
 no decision flips in the hold bench, and the demux and decoder make no error. The trim
-span falls to 179 mV with fast devices and +15 % passives at 0 °C, above the
+span falls to 155 mV with fast devices and +15 % passives at 0 °C, above the
 specification's 120 mV but below the ±215 mV of the plan, and training still completes
-there. The slicer input's dip at the sampling instant reaches 16 % (``sample_gain`` 0.84)
-with fast devices at 100 °C. The crossings run with the wire load at 1 and without the
-transistor lane.
+there in 3762 word clocks. With fast devices at 100 °C the aperture is shortest and the
+slicer input's dip at the sampling instant reaches 14 % (``sample_gain`` 0.86), which
+leaves the margin under the plan's 10 mV at those crossings. The crossings run with the
+wire load at 1 and without the transistor lane.
 
 Doubled wire loads
 ------------------

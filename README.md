@@ -23,11 +23,14 @@ in `circuits/`.
 
 The slicer is the demultiplexing voltage-mode sense amplifier of "Transceiver for
 Differential Wave Pipe-Lined Serial Interconnect with Surfing" (Bhaskar and Venkataramani,
-section III.B). Its input pair drives the outputs of its cross-coupled inverters directly,
-and its two series tail devices are gated by two adjacent quarter-rate phases, so bank k
-evaluates only while phases k and k+1 are both high (a 62.5 ps window) and precharges for
-the rest of the 250 ps period. Twelve such slicers demultiplex the 16 GBd stream by four
-without a separate sample-and-hold or track-and-hold stage.
+section III.B). Its two series tail devices are gated by two adjacent quarter-rate
+phases, so bank k evaluates only while phases k and k+1 are both high (a 62.5 ps window)
+and precharges for the rest of the 250 ps period. Twelve such slicers demultiplex the
+16 GBd stream by four without a separate sample-and-hold or track-and-hold stage. Unlike
+the reference, whose input pair drives the outputs of the cross-coupled inverters
+directly, the input pair here reaches them through two switches that open, with the pair's
+tail, 9 to 12 ps into the window, because the direct version let a following symbol
+reverse a small decision and kicked the next bank by 12 to 16 mV (see the datasheet).
 
 ## Results
 
@@ -102,7 +105,7 @@ passives), the margin at 1e-12 at three crossings at 100 °C, and the model's co
 fit with fast devices at 100 °C, the low supply and +15 % passives, where the bench stops,
 stay on `signoff/pending`.
 
-![Slicer-input eye of the transistor lane at ff_cold, the corner with the smallest eye](doc/img/lane_eye_ff_cold.png)
+![Slicer-input eye of the transistor lane at ss_cold, the corner with the smallest eye](doc/img/lane_eye_ss_cold.png)
 
 ## Logic
 
