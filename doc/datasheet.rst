@@ -10,8 +10,10 @@ with the logic around it. Every table names the bench that made its figures and 
 which of the two it is. No analog block is drawn, so no figure of the slice comes from an
 extracted layout. The logic's timing comes from its routed layout with the parasitics
 that the flow extracted. The CI sign-off run named in the tables and figures is
-``.ci/run`` on a clean clone of commit 1b168d2 on 2026-12-20, on an 8-core AMD EPYC
-machine with four sign-off runs at a time, whose last line was ``SIGNOFF PASS``.
+``.ci/run`` on a clean clone of commit dac12c0 on 2026-12-21, on an 8-core Intel Xeon
+at 2.0 GHz with six sign-off runs at a time. Its sign-off passed all 33 items, and a
+restart of the machine cut the run short during the planted faults. The run that CI made
+of the same commit on landing passed whole.
 
 Operation
 ---------
@@ -257,8 +259,8 @@ own time-out in word clocks, and ends in done or failed.
 The time-outs total 34,816 word clocks, under the 50,000 of cold training. When any
 slicer is out of range, calibration runs to its time-out, sets the time-out flag and
 that slicer's own flag, and training never reports done. The wake command keeps every
-code and repeats only lock and verify. Training with no fault takes a fixed 2211 word
-clocks (4.4 µs) at every corner, because every step except lock and verify runs its full
+code and repeats only lock and verify. Training with no fault takes a fixed 3762 word
+clocks (7.5 µs) at every corner, because every step except lock and verify runs its full
 schedule (model, ``blocks`` bench of the CI sign-off run).
 
 .. figure:: img/training_trace_tt.png
@@ -266,7 +268,7 @@ schedule (model, ``blocks`` bench of the CI sign-off run).
    Cold training, idle and wake of the logic around the model at tt, with the twelve
    slicer offsets of 11 mV sigma drawn from seed 20261, from the ``blocks`` bench of the
    CI sign-off run (model). The positions are the signed trim codes, and the errors are
-   the bit errors of each word. Training is done at word clock 2358, 2211 after the
+   the bit errors of each word. Training is done at word clock 3909, 3762 after the
    command. After 1024 error-free words the far end stops sending for 2000 word clocks,
    which gives the single burst of errors as the line goes idle, and wake after it keeps
    every code and is done 278 word clocks after its command.
@@ -336,37 +338,39 @@ constraints leave open.
      - Fast corner (FF Liberty)
      - Limit
    * - worst setup slack, 5 % derate (ps)
-     - 79.6
-     - 96.9
+     - 88.7
+     - 101.5
      - at least 0
    * - worst hold slack, 5 % derate (ps)
-     - 23.8
-     - 18.0
+     - 36.4
+     - 17.9
      - at least 0
    * - detailed-routing violations
      - 0
      - 0
      - 0
    * - flops, other cells (fill, tap and tie aside)
-     - 1898, 11,264
+     - 1489, 6443
      -
      - none
    * - cell area, core
-     - 2018 µm² in 5295 µm² (38 %)
+     - 1322 µm² in 3385 µm² (39 %)
      -
      - none
    * - CPU and wall time of the bench
-     - 3709 s, 20 minutes on four threads
+     - 4130 s, about 23 minutes of wall time on four threads
      -
      - 10 minutes of CPU in the plan, not met
 
-The flow's CPU is far over its budget, and it takes the CI sign-off runs to 170 CPU
-minutes against their 150. Most of it is the router's pin access, which runs twice, and
-its first two passes over some 15,000 instances. A sparser placement, a single thread
-and less global-routing capacity saved nothing (see the design failures). ``rx_train``
-is 9,500 of the 14,350 cells after synthesis, because the search, the adaptation and the
-code multiplexers of the twelve slicers run in parallel, so a training sequencer that
-shares one arithmetic path among the slicers is the way to a smaller and cheaper block.
+The flow's CPU is far over its budget, and with the lanes it takes the CI sign-off runs
+to 198 CPU minutes against their 150. Most of it is the detailed router (2895 s), whose
+pin access runs twice over some 10,000 instances, 1,492 of them tie cells. ``rx_train``
+now shares one arithmetic path among the twelve slicers, which took the routed block from
+13,162 to 7,932 flops, logic and buffer cells, but this machine routes about 1.9 times
+slower than the one of the earlier runs, where the larger block took 3709 s, so the CPU
+did not fall. Yosys maps the whole logic to 5,923 generic cells (``make logic-lint``).
+A sparser placement, a single thread and less global-routing capacity saved nothing (see
+the design failures).
 
 .. figure:: img/rx_logic_routed.png
 
@@ -972,12 +976,12 @@ schematic figure only, and the model agreement compares the two.
 
 .. include:: wire_table.rst
 
-The window race moves most, by 3 to 5.3 ps (33.3 to 38.6 ps at ss_hot against its 45 ps
-budget). The lowest held q at ss_hot falls from 0.98 to 0.93 of the supply, the energy
-rises by about 5 %, and the residual offset moves by up to 0.46 mV either way, which is
-the trim step's resolution. The eyes, the return loss and the peaking move by less than
-0.3 mV, 0.1 ps and 0.01 dB, in the schematic and in the model alike, and every wire-2
-stretch row is met.
+The window race moves most, by 1.5 to 3.2 ps (35.6 to 38.8 ps at ss_hot against its 45 ps
+budget). The lowest held q at ss_hot falls from 0.97 to 0.91 of the supply, the energy
+rises by about 4 %, and the residual offset moves by up to 0.5 mV either way, about the
+trim step's resolution. The eyes move by up to 1.6 mV and 0.1 ps, the return loss and the
+peaking by 0.01 dB, and the margin at 1e-12 by up to 0.3 mV, and every wire-2 stretch row
+is met.
 
 Open items
 ----------
@@ -985,22 +989,17 @@ Open items
 These figures are not met, or not yet built. The rows among them stand on
 ``signoff/pending``.
 
-* The slicer's own noise through its integration window is 1.9 to 2.9 mV rms,
-  over the 1.5 mV budget of the plan, and it leaves the estimated margin at 1e-12 at
-  -1.4 mV at ss_hot and -0.01 mV at tt (a stretch row, on ``signoff/pending``) and below
-  zero at three crossed corners.
-  A larger input pair is the route to it, traded against the CTLE's load and the kick.
-* The phase that the bench takes from the peak-distortion eye falls in a dip of the
-  statistical eye at 1e-12, about 15 ps later than its best phase. The lane's rows are
-  taken at the same phase, so it is kept.
-* The cal residual is 2.03 and 2.25 mV at the slow crossings with -15 % passives.
-* The CTLE compresses the outer level by 9.9 % at ss_hot, about 12 mV against the 8 mV of
-  the eye budget. The lane's eye includes it, and the model carries it as V_sat.
-* All of CI's sign-off runs, the planted faults included, took 10,220 CPU seconds
-  (170 minutes) against the 150-minute budget, with 2518 s of wall time on eight cores
-  with four runs at a time. The flow bench is 3709 s of it (see Layout of the logic).
-  On two cores the runs need at least 85 minutes of wall time, inside CI's 120 minutes.
-  A second run, of commit 2febe36, took 11,171 CPU seconds (186 minutes), the flow bench
-  4074 s of it.
-  The lane bench took 484 to 518 CPU seconds a corner (390 to 442 s with doubled wire
-  loads), within its 540 s, after the trim DAC took its code in both polarities.
+* The estimated margin at 1e-12 at the sampling phase is 5.5 to 9.8 mV at four crossed
+  corners at 100 °C, under the 10 mV of the plan's budget, though above zero at all eight
+  (``margin_1e12_at_phase_crossed`` on ``signoff/pending``, see Crossed corners).
+* The CTLE compresses the outer level by 7.4 % at ss_hot, about 10 mV against the 8 mV of
+  the eye budget. The lane's eye includes it, and the model carries it as the soft
+  limiter.
+* The CI sign-off's bench runs took 11,896 CPU seconds (198 minutes), the planted faults
+  not counted, against the 150-minute budget, and 2088 s of wall time on eight cores with
+  six runs at a time, against the 30 minutes at which the specification aims CI. The flow
+  bench is 4130 s of it (see Layout of the logic). On two cores the runs need about 100
+  minutes of wall time, inside CI's 120 minutes.
+* The lane bench took 581 to 619 CPU seconds a corner, over its 540 s (a stretch row),
+  of which the transistor deck is 390 to 423 s and the block runs for its model 190 to
+  200 s.

@@ -109,7 +109,8 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        and the sum of every sign-off run in the CI log. In the CI sign-off run of commit
        1b168d2 the lane took 484 to 518 s a corner, within its 540 s (591 to 705 s in the
        run of ecaa98d, before D1), and all of CI's sign-off runs 170 CPU minutes against
-       150, of which the flow bench is 62 (F3).
+       150, of which the flow bench is 62 (F3). With the larger slicers of revision 3 the
+       lane took 581 to 619 s in the CI run of commit dac12c0, over its 540 s again.
    * - B1
      - The symbol-to-bank mapping was not stated. Its two readings differ by one bank, the
        lane passes either way and training would trim one bank while watching another.
@@ -238,8 +239,8 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
    * - X3
      - Crossed corners: cal residual 2.03 and 2.25 mV with slow devices and -15 % passives.
      - minor
-     - None: a larger cal short slows the CTLE output at every corner. Listed on
-       ``signoff/pending``.
+     - The resized CTLE and its 700-fin cal short (M6): 1.16 and 1.28 mV at those
+       crossings.
      - ``make crossed``.
    * - X4
      - Crossed corners: with fast devices at 100 °C, the low supply and +15 % passives, the
@@ -258,7 +259,9 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        The fourth (-5.3 mV, fast devices, 0.665 V and +15 % passives) was first measured
        once X4 was mended.
      - minor (stretch row)
-     - None yet. Listed on ``signoff/pending``.
+     - The margin budget of revision 3 (M1). The margin is now above zero at all eight
+       crossings, but 5.5 to 9.8 mV at four at 100 °C, under the 10 mV of the budget, and
+       stays on ``signoff/pending`` with three recorded attempts.
      - ``make crossed``, ``blocks``: ``margin_1e12_mv``.
    * - P4
      - The margin budget of revision 3 started from the PRBS7 eye, while a 1e-12 eye holds
@@ -281,7 +284,8 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        200 fF bias lines; the CTLE code chosen on the statistical eye. Three designs before
        it are in the design failures (Margin at 1e-12 below its goal).
      - ``blocks``: ``margin_1e12_mv`` at least 10 mV at every corner (row
-       ``margin_1e12_at_phase``), CI_RUN_M1; ``make crossed`` for the crossings.
+       ``margin_1e12_at_phase``), 10.4 mV at ss_hot and 12.1 to 13.9 mV elsewhere in the CI
+       sign-off run of commit dac12c0 (model); ``make crossed`` for the crossings.
    * - M2
      - The margin was reported at the statistical eye's best phase, while the bench placed
        the lane at the peak-distortion eye's centre, about 15 ps later, where the margin was
@@ -293,7 +297,7 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        instant, and the opening of its waveform at that instant.
      - ``blocks``: ``margin_1e12_mv``, ``margin_1e12_best_mv``; ``lane``:
        ``sample_best_offset_ps``, ``margin_1e12_lane_mv``, ``eye_sampled_height_mv``,
-       CI_RUN_M2; ``tests/test_measure.py``, ``tests/test_margin.py``.
+       CI sign-off run of commit dac12c0; ``tests/test_measure.py``, ``tests/test_margin.py``.
    * - M3
      - The datasheet called the input pair's connection to the outputs direct, while the
        slicer reaches them through switches that open after the aperture.
@@ -307,7 +311,10 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
      - major
      - One arithmetic path in ``rx_train`` shared by the twelve slicers (F3), and the flow
        bench listed first so that it starts first.
-     - The CI log's CPU sum and wall time, CI_RUN_M4.
+     - The CI log's CPU sum and wall time. In the CI run of commit dac12c0 the bench runs
+       took 198 CPU minutes (the flow 69 of them, on a machine that routes 1.9 times
+       slower) and the sign-off 35 minutes of wall time: not met (design failures, CPU and
+       wall time of revision 3).
    * - M5
      - With fast devices at 100 °C, the low supply and +15 % passives the tanh fit of the
        CTLE's compression missed its 2 % and the blocks bench stopped.

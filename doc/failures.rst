@@ -738,3 +738,26 @@ Lane CPU against its 540 s
    doubled wire loads), over the 540 s. A paired run at ss_hot, with and without the
    statistical eye at the same time, took 629 and 632 s, so the excess is the machine's
    load and not the change. The 540 s must be checked again in a CI run.
+
+CPU and wall time of revision 3
+   Revision 3 aims the CI sign-off at 150 CPU minutes, 30 minutes of wall time on eight
+   cores and 540 s a lane. In the CI run of commit dac12c0 on an 8-core Intel Xeon at
+   2.0 GHz the bench runs took 11,896 CPU seconds (198 minutes), the faults not counted,
+   the sign-off 2088 s of wall time and the lane 581 to 619 s a corner, so none of the
+   three is met.
+
+   Cause. The flow bench took 4130 s, 2895 s of it in the detailed router on four threads.
+   The shared arithmetic path of ``rx_train`` took the routed block from 13,162 to 7,932
+   cells (flops, logic and buffers), yet this machine routes about 1.9 times slower than
+   the AMD EPYC on which the flow took 3709 s before, so the flow's CPU did not fall. Of
+   the routed instances, 1,492 are tie cells, about one a flop. The flow adds them for the
+   constant pins of the kit's flops with asynchronous set and reset (read from the cell
+   counts of the routed block, not traced pin by pin). The lane's transient
+   takes 390 to 423 s with the 20-fin input pairs, and the block runs that
+   the lane repeats for its model (trim transfer 51 s, bank map 52 s, statistical eye and
+   code screen 29 s) are 190 to 200 s.
+
+   Fix. Not yet. The next levers are flops without asynchronous reset in ``rx_regs`` and
+   ``rx_prbs`` where the reset test allows, a shorter bank map, and the trim
+   transfer of the lane taken at fewer words. The flow is listed first so that it starts
+   with the first lanes, and at most six runs share the machine.

@@ -34,10 +34,10 @@ reverse a small decision and kicked the next bank by 12 to 16 mV (see the datash
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 1b168d2 on
-2026-12-20 (8-core AMD EPYC, four sign-off runs at a time), which ran
-`signoff run signoff/swetra.toml` with the benches `blocks`, `lane`, `offset`, `logic` and
-`flow` and the four planted faults. Figures marked (model) come from the IBIS-AMI model of each
+Every figure below comes from one run of `.ci/run` on a clean clone of commit dac12c0 on
+2026-12-21 (8-core Intel Xeon at 2.0 GHz, six sign-off runs at a time), which ran
+`signoff run signoff/swetra.toml` with the benches `flow`, `blocks`, `lane`, `offset` and
+`logic`. Figures marked (model) come from the IBIS-AMI model of each
 corner with the logic around it; every other figure is ngspice on the schematic netlists.
 The `flow` rows come from OpenSTA on the routed logic with the parasitics that the
 flow extracted; no figure of the analog slice comes from an extracted layout. The range covers the four corners (tt, ss_hot,
@@ -49,61 +49,63 @@ The lane's twelve slicers carry the threshold mismatch of a named seed (11 mV si
 | Row | Limit | Result over the corners | Bench |
 |---|---|---|---|
 | PRBS7 Gray PAM4 through the channel, bit errors, with the slicer mismatch, on the codes that the logic trained on the model | 0, at tt and every corner | 0 errors in 272 bits (136 symbols) at every corner, and with doubled wire loads | lane |
-| Worst eye height at the slicer input | ≥ 30 mV at the slow corners | 62.5 mV at ss_hot, 71.0 mV at ss_cold (61.2 to 71.0 mV over all) | lane |
-| Worst eye width at the slicer input | ≥ 18.75 ps at the slow corners | 47.0 ps at ss_hot, 48.4 ps at ss_cold | lane |
-| Residual slicer offset after trim, worst of twelve, fixed-seed mismatch | ≤ 10 mV | 1.79 to 2.81 mV (1.66 to 1.75 mV with doubled wire loads) | offset |
-| Raw slicer offset before trim, worst of twelve (stretch row) | reported | 20.2 to 20.4 mV | offset |
-| Energy (termination to clock buffers) | ≤ 0.6 pJ/bit at tt | 0.040 pJ/bit at tt (0.031 to 0.051 over the corners) | lane |
-| Model against the transistor lane, worst-eye height over the lane's symbols | ≤ 20 % | 1.7 to 3.5 % (model 61.3 to 68.6 mV) | lane |
-| Cold training to error-free (model) | ≤ 50,000 word clocks | 2211 at every corner | blocks |
+| Worst eye height at the slicer input | ≥ 30 mV at the slow corners | 64.6 mV at ss_hot, 63.2 mV at ss_cold (63.2 to 70.1 mV over all) | lane |
+| Worst eye width at the slicer input | ≥ 18.75 ps at the slow corners | 43.8 ps at ss_hot, 43.6 ps at ss_cold | lane |
+| Residual slicer offset after trim, worst of twelve, fixed-seed mismatch | ≤ 10 mV | 1.80 to 2.37 mV (1.55 to 2.19 mV with doubled wire loads) | offset |
+| Raw slicer offset before trim, worst of twelve (stretch row) | reported | 20.3 to 20.4 mV | offset |
+| Energy (termination to clock buffers) | ≤ 0.6 pJ/bit at tt | 0.053 pJ/bit at tt (0.040 to 0.068 over the corners) | lane |
+| Model against the transistor lane, worst-eye height over the lane's symbols | ≤ 20 % | 0.1 to 12.7 % (model 68.8 to 73.2 mV) | lane |
+| Cold training to error-free (model) | ≤ 50,000 word clocks | 3762 at every corner | blocks |
 | Wake with retained codes (model, stretch row) | ≤ 2000 word clocks | 278 at every corner | blocks |
-| Voltage margin at 1e-12 (model, estimate, stretch row) | ≥ 0 mV | -1.4 mV at ss_hot and -0.01 mV at tt (not met), +2.7 mV at ff_cold, +4.6 mV at ss_cold | blocks |
+| Voltage margin at 1e-12 (model, estimate, stretch row) | ≥ 0 mV | 10.4 mV at ss_hot to 13.9 mV at ss_cold | blocks |
+| Voltage margin at 1e-12 at the lane's sampling phase (model, estimate, design-review budget) | ≥ 10 mV | 10.4 mV at ss_hot, 12.1 to 13.9 mV elsewhere | blocks |
 | Logic bench around the model: failed cases, cases | 0 failures, ≥ 4 cases | 0 of 9 | logic |
 | Unknown outputs after reset (Icarus) | 0 | 0 | logic |
-| Differential return loss, DC to 8 GHz | ≥ 10 dB | 12.3 to 15.4 dB | blocks |
-| CTLE peaking at 8 GHz, code 7 | ≥ 5.5 dB at the slow corners | 8.2 dB at ss_hot, 9.0 dB at ss_cold | blocks |
+| Differential return loss, DC to 8 GHz | ≥ 10 dB | 12.3 to 15.3 dB | blocks |
+| CTLE peaking at 8 GHz, code 7 | ≥ 5.5 dB at the slow corners | 7.1 dB at ss_hot, 8.0 dB at ss_cold | blocks |
 | Channel loss at 8 GHz | 7.0 to 7.2 dB | 7.10 dB | blocks |
-| Trim span, smaller side | ≥ 120 mV | 221 to 254 mV | blocks |
-| Largest trim step | ≤ 4 mV | 2.0 to 3.3 mV | blocks |
-| Sense-amplifier equation against simulation (stretch row, no limit) | printed | -51 to -49 % | blocks |
+| Trim span, smaller side | ≥ 120 mV | 203 to 275 mV | blocks |
+| Largest trim step | ≤ 4 mV | 1.9 to 3.0 mV | blocks |
+| Sense-amplifier equation against simulation (stretch row, no limit) | printed | -43 to -41 % | blocks |
 | Bank-to-dout mapping, forced levels (design-review budget) | 0 bits off | 0 at every corner | lane |
-| CTLE output with `cal` on, inner-level input (design-review budget) | ≤ 2 mV | 1.41 to 1.81 mV | blocks |
-| Window race to a held latch, 58 ps window (design-review budget) | ≤ 45 ps at ss_hot | 33.3 ps | blocks |
-| Kick on the next bank (design-review budget) | ≤ 3 mV | 0.13 to 0.23 mV | blocks |
+| CTLE output with `cal` on, inner-level input (design-review budget) | ≤ 2 mV | 0.85 to 1.07 mV | blocks |
+| Window race to a held latch, 58 ps window (design-review budget) | ≤ 45 ps at ss_hot | 35.6 ps | blocks |
+| Kick on the next bank (design-review budget) | ≤ 3 mV | 0.002 to 0.36 mV | blocks |
 | Decisions flipped by the largest opposite CTLE output (design-review budget) | 0 | 0 at every corner | blocks |
-| Routed logic, worst setup slack at the slow and fast corners, 5 % derate | ≥ 0 ps | 79.6 ps (slow), 96.9 ps (fast) | flow |
-| Routed logic, worst hold slack at the slow and fast corners, 5 % derate | ≥ 0 ps | 23.8 ps (slow), 18.0 ps (fast) | flow |
+| Trim step and code-7 peaking at the crossings once mended (design-review budget) | ≤ 4 mV, ≥ 5.5 dB | 3.34 and 3.54 mV, 5.66 dB | blocks |
+| Routed logic, worst setup slack at the slow and fast corners, 5 % derate | ≥ 0 ps | 88.7 ps (slow), 101.5 ps (fast) | flow |
+| Routed logic, worst hold slack at the slow and fast corners, 5 % derate | ≥ 0 ps | 36.4 ps (slow), 17.9 ps (fast) | flow |
 | On-chip variation derate of the flow's timing, early and late | ≥ 5 % | 5 % | flow |
 | Detailed-routing violations | 0 | 0 | flow |
-| Lane CPU at one corner (budget, stretch row) | ≤ 540 s | 484 to 518 s (390 to 442 s with doubled wire loads) | lane |
+| Lane CPU at one corner (budget, stretch row) | ≤ 540 s | 581 to 619 s, not met (the transient itself 390 to 423 s) | lane |
 
-The last line of that run was `SIGNOFF PASS`: all 32 rows of the specification and of the
-design review were met, and the four planted faults (trim sign lines swapped, trim
-reference resistor a decade high, the sign-sign step of the adaptation reversed, and the
-flow's derates left out) were each caught by their row. The stretch row of the margin at
-1e-12 is printed as missed at ss_hot and tt and stays on `signoff/pending`, with the
-crossed-corner items below.
+The sign-off part of that run passed all 33 items of the specification and of the design
+review, and every figure that it printed is met except the lane's CPU, a stretch row. It
+was cut short by a restart of the machine while the four planted faults ran, so its last
+line is not on record. The run that CI made of the same commit on landing passed whole,
+planted faults included, in 3021 s of wall time. The stretch row of the margin at 1e-12
+(at least 0 mV) now holds at every corner and has left `signoff/pending`.
 
-The run took 2518 s of wall time. Its sign-off runs, planted faults included, used
-10,220 CPU seconds (170 minutes), over the 150-minute budget: the flow bench alone took
-3709 s (62 minutes) against the 10 minutes that the plan gave it, most of it in the
-detailed router, and everything else took 6511 s (109 minutes). On two cores the
-sign-off runs need at least 85 minutes of wall time, inside CI's 120 minutes; the
-budget itself is not met. A second clean-clone run, of commit 2febe36 (the same design,
-with the documents, the regenerated `.ami` file and `signoff/pending` of this run), also
-ended in `SIGNOFF PASS` with the same figures, and used 11,171 CPU seconds (186
-minutes), the flow bench 4074 s and the lane 475 to 504 s a corner, in 2769 s of wall
-time; the same work varies by some 10 % with the load on the machine. The datasheet's Layout of the logic section and
-`doc/failures.rst` give the analysis.
+The bench runs of that sign-off used 11,896 CPU seconds (198 minutes), the planted
+faults not counted, against the 150-minute budget, and the sign-off took 2088 s of wall
+time. The flow bench took 4130 s of it (14 minutes of wall time in the detailed router
+on four threads), the eight lanes 4771 s, the ten block runs 2045 s, the eight offset runs
+930 s and the logic 20 s. This machine runs the flow about 1.9 times slower than the
+AMD EPYC of earlier runs, while ngspice runs at about the same speed. The budget is not
+met, and the lane's 540 s a corner is not met either, because the block runs that it
+repeats for its model grew with the statistical eye and the trim model (190 to 200 s
+before its transient). On two cores the sign-off runs would need about 100 minutes of
+wall time, inside CI's 120 minutes. `doc/failures.rst` (CI time over its budget) gives
+the analysis and what was tried.
 
 The blocks bench was also run outside CI at the eight crossed corners that the
-specification's ranges allow (`make crossed`, `doc/crossed_corners.rst`, last run on the
-circuits and logic of commit 1b168d2). The trim step
-and the code-7 peaking missed there and were mended, and those cases are now rows of
-`signoff/swetra.toml`. The cal residual (2.03 and 2.25 mV with slow devices and -15 %
-passives), the margin at 1e-12 at three crossings at 100 °C, and the model's compression
-fit with fast devices at 100 °C, the low supply and +15 % passives, where the bench stops,
-stay on `signoff/pending`.
+specification's ranges allow (`make crossed`, `doc/crossed_corners.rst`, run on the
+circuits and logic of revision 3). The cal residual (1.16 and 1.28 mV with slow devices
+and -15 % passives), the trim step, the code-7 peaking and the model's compression fit
+hold at every crossing. The margin at 1e-12 at the sampling phase is above zero at all
+eight and 11.4 to 16.7 mV at four, but 5.5 to 9.8 mV at four crossings at 100 °C, under
+the 10 mV of the design-review budget, and stays on `signoff/pending` with three recorded
+attempts.
 
 ![Slicer-input eye of the transistor lane at ss_cold, the corner with the smallest eye](doc/img/lane_eye_ss_cold.png)
 
@@ -114,7 +116,7 @@ stay on `signoff/pending`.
 PRBS7) and counts errors on the whole word, `rx_train` trains the slice, `rx_regs` holds
 the registers on `clk_ref` with an activity detector on `clk2g` (`clock_lost`), and
 `rx_logic` is the top. Verilator's lint with -Wall reports nothing, and Yosys maps it to
-12,173 generic cells (`make logic-lint`, run on 2026-12-20 on the final RTL). The pins and the full
+5,923 generic cells (`make logic-lint`, run on 2026-12-21 on the RTL of commit dac12c0). The pins and the full
 register map are in `doc/datasheet.rst` (sections Logic and Bit order); the registers are:
 
 | Address | Name | Access | Contents |
@@ -139,9 +141,11 @@ word clocks, and ends in done or failed:
 | adaptation | sign-sign loops move each outer threshold to the midpoint of the medians of the two data levels beside it; a code at either end is flagged | 16384 |
 | verify | 256 error-free words, then done | 8192 |
 
-With no fault, cold training takes a fixed 2211 word clocks (4.4 µs) and wake, which
+With no fault, cold training takes a fixed 3762 word clocks (7.5 µs) and wake, which
 keeps every code and repeats lock and verify, 278 (model, every corner, CI run of
-1b168d2). A slicer out of range makes
+dac12c0). The calibration decides one slicer a word from eight tallies, and the
+adaptation steps the eight outer slicers in turn, so that the twelve slicers share one
+arithmetic path. A slicer out of range makes
 calibration run to its time-out, sets the time-out flag and that slicer's flag, and done
 never comes.
 
@@ -151,12 +155,12 @@ never comes.
 (the `flow` bench, `make flow`): synthesis on the slow Liberty, repair at the slow and
 fast corners together, routing, and then OpenSTA on the routed block with its extracted
 parasitics, one corner a session, with the 5 % derate of `flow/rx_logic.sdc`. In the CI run
-of 1b168d2 the routed block has 1898 flops and 11,264 other cells, fill, tap and tie cells aside, in 2018 µm² (38 %
-of a 73 µm square core), no routing violation, and positive setup and hold slack at
-both corners. The flow took 3709 CPU seconds of the run, 20 minutes of wall time on four
-threads.
+of dac12c0 the routed block has 1489 flops and 6443 other cells, fill, tap and tie cells
+aside, in 1322 µm² (39 % of a 58 µm square core), no routing violation, and positive
+setup and hold slack at both corners. The flow took 4130 CPU seconds of the run, about
+23 minutes of wall time on four threads.
 
-![rx_logic routed by OpenROAD-flow-scripts on asap7, CI run of 1b168d2](doc/img/rx_logic_routed.png)
+![rx_logic routed by OpenROAD-flow-scripts on asap7, CI run of dac12c0](doc/img/rx_logic_routed.png)
 
 ## Model
 
@@ -164,7 +168,8 @@ threads.
 `-march=native`) with `swetra_rx.ibs` and `swetra_rx.ami`. AMI_Init applies the
 termination and pad load, H = 2·Zin/(Zin + 100 Ω), and the CTLE at its code,
 A·(1 + s/ωz)/((1 + s/ωp1)(1 + s/ωp2)), to the channel's impulse response. AMI_GetWave
-adds the compression V_sat·tanh(v/V_sat) and samples with four banks of three slicers at
+adds the compression, a soft limiter v/(1 + |v/V_sat|^(2p))^(1/(2p)) with a fitted knee p,
+and samples with four banks of three slicers at
 ck1 + clk_buf delay + aperture + m·UI; each threshold is the trim transfer of the corner
 at the slicer's word plus its offset, with the kick of the previous bank for one UI, and
 each data sample is scaled by the dip that the evaluating bank's own charge leaves at its
@@ -204,7 +209,7 @@ runs the blocks bench at the crossed corners outside CI and writes
 `make results RUN=<spec folder>` rewrites `doc/results.rst`, the plots and
 `model/swetra_rx.ami` from a sign-off run. CI runs `.ci/run`, which installs what the
 project uses, builds the model and the logic from source, runs `make test`, then
-`signoff run` on every configuration in `signoff/` with at most four runs at a time,
+`signoff run` on every configuration in `signoff/` with at most six runs at a time,
 prints the CPU of every bench run, their sum and the wall time, and prints
 `signoff/pending`.
 
