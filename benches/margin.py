@@ -110,6 +110,18 @@ def margin_at(eye, instant_ps):
     return float(np.interp(phase, eye.phases, eye.margins.min(axis=0)))
 
 
+def nearest_instant(eye, instant_ps):
+    """A sampling instant moved by whole UIs to within half a UI of the eye's best phase.
+
+    Every UI of the pulse response holds the same eye, so a setting several UIs on
+    samples the same place of it.
+    """
+    if not math.isfinite(instant_ps):
+        raise ValueError(f"sampling instant {instant_ps} is not finite")
+    best = sample_ps(eye.phase)
+    return best + (instant_ps - best + training.UI_PS / 2) % training.UI_PS - training.UI_PS / 2
+
+
 def write_bathtub(path, eye, corner):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

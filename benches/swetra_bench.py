@@ -16,6 +16,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from swetra import fit, measure, prbs, spice  # noqa: E402
 import clocking  # noqa: E402
 import frontend  # noqa: E402
+import interp  # noqa: E402
 import margin  # noqa: E402
 import offset  # noqa: E402
 import slicer  # noqa: E402
@@ -24,6 +25,7 @@ from swetra import ami  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 4 * UI
+STEPS_PER_UI = 16
 BIT_RATE = 2 / UI
 
 # The bits of 136 symbols are compared, one PRBS7 period and more, and the eye is taken
@@ -148,48 +150,58 @@ def model_of_corner(figures, transfer, folder):
     return values, checks, (model, response, step, channel_path), eyes
 
 
-def place_ck1(header, cells, folder, model_run, model_values, figures, eyes, noise_free=False):
-    """CTLE code and ck1 phase on the best statistical eye of the model at 1e-12.
+def trained_margin(header, cells, folder, model_run, model_values, figures, eyes,
+                   noise_free=False):
+    """Statistical eye at 1e-12 at the CTLE code and setting that the logic trained.
 
-    The code whose eye at 1e-12 has the largest margin at its best phase is taken,
-    from a coarse eye of every code that the peak-distortion eye leaves open, and ck1
-    is placed on the best phase of the full eye at that code. Both go into
-    model_values. The margin figures at that phase and the peak-distortion figures
-    of the code are returned, with the margin of the same eye without noise when
-    noise_free is set.
+    model_values must hold the trained code, the setting and the forwarded clock's
+    skew. The margin is taken where bank 0 samples at that setting, with the eye's
+    best phase beside it, and the margin of the same eye without noise when
+    noise_free is set. The peak-distortion figures of the trained code come along.
     """
     model, response, step, _ = model_run
     folder = Path(folder) / "margin"
+    code = int(model_values["ctle_code"])
     terms = margin.eye_terms(header, cells, folder, model_values, figures)
-    open_codes = [code for code, eye in eyes.items() if eye.worst_height > 0]
-    say("coarse statistical eye of every open CTLE code, "
-        f"with the noise of code {terms['code']}")
-    screened = margin.screen_codes(model, response, step, model_values, terms,
-                                   open_codes or [terms["code"]])
-    for code, found in screened.items():
-        say(f"  code {code}: {1e3 * found:+.1f} mV")
-    code = margin.best_screened(screened)
-    if code != terms["code"]:
-        model_values["ctle_code"] = code
-        terms = margin.eye_terms(header, cells, folder, model_values, figures)
     eye, printed = margin.statistical_eye(model, response, step, model_values, terms, folder,
                                           margin.corner_name(header))
-    model_values["ck_phase_ps"] = training.ck_phase_ps(margin.sample_ps(eye.phase), model_values)
-    say(f"  code {code}, ck1 at {model_values['ck_phase_ps']:.1f} ps puts bank 0 on the best phase")
-    placed = training.sample_instant_ps(model_values)
-    figures = margin.estimate(eye, printed, placed)
+    instant = training.sample_instant_ps(model_values)
+    placed = margin.nearest_instant(eye, instant)
+    say(f"  code {code}, setting {int(model_values['pi_setting'])}: bank 0 samples "
+        f"{placed - margin.sample_ps(eye.phase):+.1f} ps from the best phase")
+    result = margin.estimate(eye, printed, placed)
+    result["trained_best_offset_ps"] = placed - margin.sample_ps(eye.phase)
+    result["trained_best_error_ps"] = abs(result["trained_best_offset_ps"])
     if noise_free:
         quiet = margin.analyse_code(model, response, step, model_values, {**terms, "noise": 0.0},
                                     code)
-        figures["margin_1e12_noise_free_mv"] = 1e3 * margin.margin_at(quiet, placed)
-    figures.update({
-        "model_ctle_code": code,
+        result["margin_1e12_noise_free_mv"] = 1e3 * margin.margin_at(quiet, placed)
+    result.update({
         "pda_eye_height_mv": 1e3 * eyes[code].worst_height,
         "pda_eye_width_ps": 1e12 * eyes[code].worst_width,
         "pda_best_height_ps": 1e12 * eyes[code].phase - training.EDGE_PS / 2,
         "pda_centre_ps": 1e12 * eyes[code].centre - training.EDGE_PS / 2,
     })
-    return eye, figures
+    return eye, result
+
+
+def trained_codes(trained):
+    """CTLE code, setting and eye-search figures of a training run on the model."""
+    if trained["train_done"] != 1 or trained["eye_timeout"] != 0:
+        raise spice.SimulationError("training on the model did not finish, so the lane has "
+                                    "no CTLE code, setting or trims")
+    code = int(trained["train_ctle_code"])
+    values = {
+        "train_ctle_code": code,
+        "train_phase": int(trained["train_phase"]),
+        "eye_run_steps": trained[f"eye_run_code{code}"],
+        "eye_run_ps": trained[f"eye_run_code{code}"] * training.UI_PS / STEPS_PER_UI,
+    }
+    for other in training.CODES:
+        values[f"eye_run_code{other}"] = trained[f"eye_run_code{other}"]
+    say(f"  eye search: code {code}, setting {values['train_phase']}, passing run "
+        f"{values['eye_run_steps']:.0f} steps ({values['eye_run_ps']:.1f} ps)")
+    return values
 
 
 def blocks(header, cells, folder):
@@ -214,23 +226,35 @@ def blocks(header, cells, folder):
     values.update(clocking.measure(header, cells, folder / "clocking"))
     stages.done("clocking")
 
-    # Model of this corner on the best phase of its statistical eye, printed for the .ami file
+    say("interpolator transfer over one quadrant for the model")
+    values.update(interp.quadrant(header, cells, folder / "interp"))
+    stages.done("interpolator quadrant")
+
+    # Model of this corner with the forwarded clock at the seeded skew
     model_values, checks, model_run, eyes = model_of_corner(values, transfer, folder)
     stages.done("model and its eye at every code")
-    _, margins = place_ck1(header, cells, folder, model_run, model_values, values, eyes,
-                           noise_free=True)
-    stages.done("statistical eye")
-    values.update(checks)
-    values.update({f"ami_{name}": value for name, value in model_values.items()})
+    skew = training.seeded_skew_ps()
+    model_values["ck_phase_ps"] = skew
     channel_path = model_run[3]
 
     # Cold training and wake on the model, with the named seed's offsets
     offsets = training.seeded_offsets()
     say(f"logic around the model: cold training and wake, offsets of "
-        f"{training.OFFSET_SIGMA_MV:g} mV sigma from seed {training.MISMATCH_SEED}")
+        f"{training.OFFSET_SIGMA_MV:g} mV sigma from seed {training.MISMATCH_SEED}, "
+        f"forwarded clock {skew:.1f} ps from seed {training.SKEW_SEED}")
     trained = training.train({**model_values, **offsets}, channel_path, folder / "training",
                              trace=folder / "training" / "trace.csv")
     stages.done("training")
+    values.update(trained_codes(trained))
+    model_values["ctle_code"] = values["train_ctle_code"]
+    model_values["pi_setting"] = values["train_phase"]
+
+    _, margins = trained_margin(header, cells, folder, model_run, model_values, values, eyes,
+                                noise_free=True)
+    stages.done("statistical eye")
+    values.update(checks)
+    values.update({f"ami_{name}": value for name, value in model_values.items()})
+    values["skew_ps"] = skew
     values["offset_seeded_max_mv"] = max(abs(value) for value in offsets.values())
     for name in ("train_word_clocks", "wake_word_clocks", "train_done", "timeout",
                  "errors_after_done"):
@@ -370,6 +394,8 @@ def model_inputs(header, cells, folder):
     gain, skew_slope = offset.trim_gain(header, cells, folder / "gain", transfer)
     figures.update(gain)
     figures.update(frontend.sampling(header, cells, folder / "sampling", figures["aperture_ps"]))
+    say("interpolator transfer over one quadrant for the model")
+    figures.update(interp.quadrant(header, cells, folder / "interp"))
     return transfer, figures, skew_slope
 
 
@@ -487,28 +513,36 @@ def lane(header, cells, folder):
 
     model_values, checks, model_run, eyes = model_of_corner(figures, transfer, folder)
     stages.done("model and its eye at every code")
-    statistical, margins = place_ck1(header, cells, folder, model_run, model_values, figures,
-                                     eyes)
-    stages.done("statistical eye")
     model, response, step, channel_path = model_run
+    skew = training.seeded_skew_ps()
+    model_values["ck_phase_ps"] = skew
     values.update(checks)
-    values.update(margins)
-    code = model_values["ctle_code"]
+    values["skew_ps"] = skew
 
-    # Codes from the logic trained on the model of this corner, with the raw offsets
-    say("logic around the model: cold training for the lane's codes")
+    # CTLE code, setting and trims from the logic trained on the model of this corner,
+    # with the raw offsets and the forwarded clock at the seeded skew
+    say(f"logic around the model: cold training for the lane's codes, forwarded clock "
+        f"{skew:.1f} ps from seed {training.SKEW_SEED}")
     offsets = {f"offset_mv_{name}": raw[name] for name in training.SLICERS}
     trained = training.train({**model_values, **offsets}, channel_path, folder / "training")
-    if trained["train_done"] != 1:
-        raise spice.SimulationError("training on the model did not finish, so the lane has no codes")
+    values.update(trained_codes(trained))
     trims = {name: int(trained[f"trim_{name}"]) for name in training.SLICERS}
     say("  trim words " + ", ".join(f"{name} {word}" for name, word in trims.items()))
     stages.done("training")
+    code = values["train_ctle_code"]
+    setting = values["train_phase"]
+    model_values["ctle_code"] = code
+    model_values["pi_setting"] = setting
+
+    statistical, margins = trained_margin(header, cells, folder, model_run, model_values,
+                                          figures, eyes)
+    stages.done("statistical eye")
+    values.update(margins)
     levels = sent_symbols()
 
-    # Bank 0's window on the statistical eye's best phase, referred to ck1 at the pins
+    # Forwarded clock at the seeded skew, referred to ck1 at the pins
     ck1_pin = 1e-12 * values["ck1_pin_ps"]
-    start = ck1_placement(ck1_pin, 1e-12 * model_values["ck_phase_ps"])
+    start = ck1_placement(ck1_pin, 1e-12 * skew)
     transmitted = levels[:SYMBOLS + TAIL_SYMBOLS]
     tstop = start + (SYMBOLS + TAIL_SYMBOLS) * UI
 
@@ -516,7 +550,8 @@ def lane(header, cells, folder):
     run_folder = folder / "lane"
     run_folder.mkdir(parents=True, exist_ok=True)
     tx = write_transmitter(run_folder / "tx_source.sp", transmitted, start)
-    params = {"tstop": f"{tstop:.4e}", "ctle_code": code, **mismatch_params(mismatch)}
+    params = {"tstop": f"{tstop:.4e}", "ctle_code": code, "pi_setting": setting,
+              **mismatch_params(mismatch)}
     for name, word in trims.items():
         bank, level = name[1], name[2:]
         params[f"trim_{level}{bank}"] = word
@@ -560,6 +595,7 @@ def lane(header, cells, folder):
     best = 1e-12 * margins["margin_phase_ps"]
     after_best = nearest(instant - start - EDGE / 2 - best)
     values["sample_best_offset_ps"] = 1e12 * after_best
+    values["sample_best_error_ps"] = abs(values["sample_best_offset_ps"])
     values["sample_instant_ps"] = 1e12 * (best + after_best)
     values["margin_1e12_lane_mv"] = 1e3 * margin.margin_at(statistical,
                                                            values["sample_instant_ps"])
@@ -585,6 +621,7 @@ def lane(header, cells, folder):
     # Model against the lane, like with like (R7)
     say("model eye over the lane's symbols at the lane's phase")
     played = {**model_values, **offsets, "noise_mv": 0.0, "ck_phase_ps": 1e12 * ck1_pin,
+              "pi_setting": setting,
               **{f"trim_{name}": word for name, word in trims.items()}}
     modelled = model_eye(model, played, response, step, transmitted, start, tstop)
     values["model_eye_height_mv"] = 1e3 * modelled.worst_height

@@ -175,3 +175,18 @@ def test_corner_name_from_the_header(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* ss_hot\n.temp 100\n")
     assert margin.corner_name(header) == "ss_hot"
+
+
+@pytest.mark.parametrize("instant, expected", [
+    (96.0, 96.0), (98.0, 98.0), (96.0 + 62.5, 96.0), (98.0 + 3 * 62.5, 98.0),
+    (90.0 - 62.5, 90.0), (96.0 + 31.0, 127.0), (96.0 + 32.0, 65.5),
+])
+def test_trained_instant_taken_to_the_best_phase(instant, expected):
+    print(f"checking that {instant} ps is taken by whole UIs to {expected} ps")
+    assert margin.nearest_instant(two_humped_eye(), instant) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("instant", [math.nan, math.inf])
+def test_garbled_trained_instant_fails(instant):
+    with pytest.raises(ValueError):
+        margin.nearest_instant(two_humped_eye(), instant)
