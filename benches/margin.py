@@ -239,5 +239,4 @@ def estimate(eye, terms, placed_ps):
         "margin_phase_ps": sample_ps(eye.phase),
         **terms,
         "margin_width_1e12_ps": 1e12 * eye.width,
-        "margin_trained_phase_mv": 1e3 * placed,
     }
