@@ -390,7 +390,12 @@ call a 2 GHz cycle. The model applies, to the channel's impulse response,
 
 With ``cal`` asserted the slicers see the pad signal times ``cal_gain`` instead, which is
 the leakage that ``cal_residual_mv`` measures. Sample m is taken at
-ck1 + clk_buf delay + aperture + m·UI by bank m mod 4. Each slicer decides against the
+ck1 + clk_buf delay + aperture + m·UI by bank m mod 4, moved by the phase interpolator. At
+setting ``pi_setting`` = 16·q + w the instant moves by q·UI + d_w - d_0, where d_w is the
+interpolator's delay at quadrant 0 and weight w, so a quadrant is exactly one UI. In the
+logic bench the setting may move by one step a 2 GHz cycle, and a step across the wrap
+from 63 to 0 moves the instant one step later, so every bank then samples four symbols on.
+Each slicer decides against the
 trim transfer of its word plus its offset, with Gaussian noise of ``noise_mv`` from a
 fixed seed, and the kick of
 the previous bank, ``kick_mv``·(ones - 1.5)/1.5, is added for one UI after each decision.
@@ -433,13 +438,18 @@ asserted the shorted outputs show no dip, and the gain is not applied.
      - ``noise_estimate_mv`` of the delay bench, an estimate from the operating point
    * - ``clk_insertion_ps``
      - clk_buf delay of phase 1 under its real load (the lane bench takes it from its own
-       bank map, which runs the buffers in the whole lane)
+       bank map, which runs the buffers in the whole lane), with the interpolator at
+       setting 0 in front of it
+   * - ``pi_delay_ps_w0`` to ``pi_delay_ps_w15``
+     - the interpolator bench's delay at quadrant 0 and each weight. The blocks bench does
+       not measure the interpolator yet, so ``model/swetra_rx.ami`` carries a nominal ramp
+       of 3.90625 ps a step from 0 ps, which is not a measurement
    * - ``sample_gain``
      - slicer input at the aperture instant over its value just before the window opens,
        with a constant inner-level input at the pads and twelve slicers clocked on the
        CTLE at code 4, mean of the four banks (within 1 % of codes 0 and 7)
-   * - ``ck_phase_ps``, ``ctle_code``
-     - chosen on the model, as below
+   * - ``ck_phase_ps``, ``ctle_code``, ``pi_setting``
+     - chosen on the model, as below (``pi_setting`` stays at 0 until the logic trains it)
 
 The blocks bench prints every parameter as ``ami_<name>``, and ``model/make_ami.py``
 writes the ``.ami`` file from the tt log of a sign-off run, with the tt values as the

@@ -23,7 +23,8 @@ struct Session {
           cal(controls.cal),
           step_s(step_s),
           ui_s(1e-12 * parameters.get("ui_ps")),
-          first_s(1e-12 * swetra::first_sample_ps(parameters)) {
+          first_s(1e-12 * (swetra::first_sample_ps(parameters)
+                           + swetra::PhaseInterpolator(parameters).shift_ps(controls.phase))) {
         slicers.set_trims(controls.trim);
 
         // Skip instants within half a UI of the start, whose clock times would be negative
@@ -112,8 +113,9 @@ long AMI_Init(double* impulse_matrix, long row_size, long aggressors, double sam
         session->message = "swetra_rx: " + std::string(controls.cal ? "cal" : "CTLE code ")
                            + (controls.cal ? "" : std::to_string(controls.ctle_code))
                            + ", DC gain " + std::to_string(filter.dc_gain())
+                           + ", interpolator setting " + std::to_string(controls.phase)
                            + ", first sampling instant "
-                           + std::to_string(swetra::first_sample_ps(parameters)) + " ps";
+                           + std::to_string(1e12 * session->first_s) + " ps";
         *AMI_parameters_out = const_cast<char*>(session->parameters_out.c_str());
         if (msg != nullptr)
             *msg = const_cast<char*>(session->message.c_str());

@@ -18,6 +18,15 @@ FIGURE = re.compile(r"^ami_([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 CODES = range(8)
 SLICERS = [(bank, level) for bank in range(4) for level in ("lo", "mid", "hi")]
 LEVEL_WORDS = {"lo": "lower", "mid": "centre", "hi": "upper"}
+WEIGHTS = range(16)
+DELAYS = [f"pi_delay_ps_w{weight}" for weight in WEIGHTS]
+UI_PS = 62.5
+
+# Until the blocks bench measures the phase interpolator, its delays are a nominal ramp
+# of one sixteenth of a UI a step from this insertion. Only their differences move the
+# sampling instant.
+NOMINAL_PI_INSERTION_PS = 0.0
+NOMINAL_PI_STEP_PS = UI_PS / len(WEIGHTS)
 
 MODEL_DESCRIPTION = (
     "Swetra 16 GBd PAM4 receiver slice at one corner: 100 ohm termination with the pad load, "
@@ -27,7 +36,8 @@ MODEL_DESCRIPTION = (
     "AMI_GetWave takes the pad-level waveform and returns the slicer-input waveform in volts "
     "with the kick term, and gives clock times half a UI before each sampling instant. The "
     "slicers decide on the waveform times sample_gain, the dip that the evaluating bank leaves "
-    "at its sampling instant."
+    "at its sampling instant. The sampling instant follows the phase interpolator's setting "
+    "pi_setting, one UI a quadrant."
 )
 
 
@@ -68,7 +78,8 @@ def figures():
     table["noise_mv"] = "Input-referred noise of each slicer decision, mV rms."
     table["sample_gain"] = ("Share of the waveform that a slicer sees at its sampling instant, "
                             "after the evaluating bank's own charge; data path only.")
-    table["clk_insertion_ps"] = "Insertion delay of clk_buf, ps."
+    table["clk_insertion_ps"] = ("Delay from the ck pin through the phase interpolator at setting "
+                                 "0 and clk_buf, ps.")
     table["aperture_ps"] = "Sampling instant of the slicer after its window opens, ps."
     table["ck_phase_ps"] = ("Rise of ck1 at the rx_afe pins in the transmitter time base, ps. "
                             "Bank 0 opens on ck1.")
@@ -80,6 +91,9 @@ def settings():
     table = {
         "ctle_code": ("Integer", (0, 7), "CTLE peaking code, 7 is the most peaking."),
         "cal": ("Integer", (0, 1), "1 asserts cal, which shorts the CTLE outputs."),
+        "pi_setting": ("Integer", (0, 63),
+                       "Phase interpolator setting, quadrant * 16 + weight. A quadrant moves the "
+                       "sampling instant by one UI."),
     }
     for bank, level in SLICERS:
         table[f"trim_b{bank}{level}"] = (
@@ -91,6 +105,25 @@ def settings():
             "Float", None, f"Threshold offset of the {LEVEL_WORDS[level]} slicer of bank {bank}, mV.")
     table["seed"] = ("Integer", None, "Seed of the slicer noise.")
     return table
+
+
+def interpolator_delays(values):
+    """Interpolator delays by name from the log, or the nominal ramp when it prints none.
+
+    Also tells whether they were measured.
+    """
+    if not any(name in values for name in DELAYS):
+        return {name: NOMINAL_PI_INSERTION_PS + weight * NOMINAL_PI_STEP_PS
+                for weight, name in zip(WEIGHTS, DELAYS)}, False
+    missing = [name for name in DELAYS if name not in values]
+    if missing:
+        raise ValueError("log lacks interpolator figures: " + ", ".join(missing))
+    delays = [values[name] for name in DELAYS]
+    if not all(later > earlier for earlier, later in zip(delays, delays[1:])):
+        raise ValueError("interpolator delays do not rise from weight 0 to 15")
+    if not delays[-1] - delays[0] < values["ui_ps"]:
+        raise ValueError("interpolator delays span a UI or more")
+    return dict(zip(DELAYS, delays)), True
 
 
 def read_log(path):
@@ -136,12 +169,13 @@ def render(values, source):
     defaulted = settings()
 
     # check the log against the parameter list
-    unknown = sorted(set(values) - set(required) - set(defaulted))
+    unknown = sorted(set(values) - set(required) - set(defaulted) - set(DELAYS))
     if unknown:
         raise ValueError("log prints unknown model figures: " + ", ".join(unknown))
     missing = [name for name in required if name not in values]
     if missing:
         raise ValueError("log lacks model figures: " + ", ".join(missing))
+    delays, measured = interpolator_delays(values)
 
     reserved = [
         leaf("AMI_Version", "Info", "String", "Version of the AMI interface.", '(Value "7.0")'),
@@ -165,10 +199,21 @@ def render(values, source):
         specific.append(leaf(name, "In", kind, description, extra))
     for name, description in required.items():
         specific.append(leaf(name, "In", "Float", description, f"(Default {number(values[name])})"))
+    for weight, (name, delay) in zip(WEIGHTS, delays.items()):
+        description = (f"Delay of the phase interpolator at quadrant 0 and weight {weight}, ps. The "
+                       "sampling instant moves by its difference from weight 0.")
+        if not measured:
+            description += " Nominal, not measured."
+        specific.append(leaf(name, "In", "Float", description, f"(Default {number(delay)})"))
     specific.append(leaf("decisions", "Out", "Integer",
                          "Slicer decisions taken so far by AMI_GetWave.", "(Format Value 0)"))
 
+    note = "" if measured else (
+        f"| pi_delay_ps_w0 to pi_delay_ps_w15 are a nominal ramp of {number(NOMINAL_PI_STEP_PS)} ps "
+        f"a step from {number(NOMINAL_PI_INSERTION_PS)} ps, not measured, because the log prints "
+        "no interpolator figures\n")
     return (f"| Generated by model/make_ami.py from {source}; do not edit\n"
+            + note +
             "(swetra_rx\n"
             f"    (Description \"{MODEL_DESCRIPTION}\")\n"
             "    (Reserved_Parameters\n" + "\n".join(reserved) + "\n    )\n"

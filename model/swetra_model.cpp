@@ -120,7 +120,9 @@ const std::set<std::string>& known_names() {
             "ui_ps", "edge_ps", "rterm_ohm", "cpad_ff", "ctle_vsat_mv", "ctle_knee", "cal_gain",
             "kick_mv", "noise_mv", "seed", "clk_insertion_ps", "aperture_ps", "ck_phase_ps",
             "ctle_code", "cal", "sample_gain", "trim_gain_low_mv", "trim_gain_low",
-            "trim_gain_high_mv", "trim_gain_high"};
+            "trim_gain_high_mv", "trim_gain_high", "pi_setting"};
+        for (int weight = 0; weight < kWeights; ++weight)
+            all.insert(code_name("pi_delay_ps_w", weight));
         for (int code = 0; code < kCodes; ++code)
             for (const char* stem : {"ctle_gain_", "ctle_zero_ghz_", "ctle_pole1_ghz_",
                                      "ctle_pole2_ghz_"})
@@ -162,6 +164,15 @@ long long whole(double value, const std::string& name, double low, double high) 
 void check_code(int code) {
     if (code < 0 || code >= kCodes)
         throw garbled("CTLE code " + std::to_string(code) + " is outside 0..7");
+}
+
+void check_setting(int setting) {
+    if (setting < 0 || setting >= kSettings)
+        throw garbled("interpolator setting " + std::to_string(setting) + " is outside 0..63");
+}
+
+long long whole_periods(long long setting) {
+    return (setting >= 0 ? setting : setting - (kSettings - 1)) / kSettings;
 }
 
 // Small dense matrices
@@ -335,6 +346,8 @@ Controls read_controls(const Parameters& parameters) {
     controls.cal = whole(parameters.get("cal", 0.0), "cal", 0, 1) == 1;
     controls.ctle_code = static_cast<int>(
         whole(parameters.get("ctle_code", 0.0), "ctle_code", 0, kCodes - 1));
+    controls.phase = static_cast<int>(
+        whole(parameters.get("pi_setting", 0.0), "pi_setting", 0, kSettings - 1));
     for (int slicer = 0; slicer < kSlicers; ++slicer) {
         std::string name = slicer_name("trim_b", slicer);
         controls.trim[slicer] = static_cast<int>(
@@ -346,6 +359,33 @@ Controls read_controls(const Parameters& parameters) {
 double first_sample_ps(const Parameters& parameters) {
     return parameters.get("ck_phase_ps") + parameters.get("clk_insertion_ps")
            + parameters.get("aperture_ps");
+}
+
+// Phase interpolator
+
+PhaseInterpolator::PhaseInterpolator(const Parameters& parameters)
+    : ui_ps_(positive(parameters, "ui_ps")) {
+    for (int weight = 0; weight < kWeights; ++weight)
+        delay_ps_[weight] = parameters.get(code_name("pi_delay_ps_w", weight));
+
+    // check that the delays rise through the quadrant and into the next one
+    for (int weight = 1; weight < kWeights; ++weight)
+        if (!(delay_ps_[weight] > delay_ps_[weight - 1]))
+            throw garbled(code_name("pi_delay_ps_w", weight) + " must exceed "
+                          + code_name("pi_delay_ps_w", weight - 1) + ", got "
+                          + std::to_string(delay_ps_[weight]) + " ps after "
+                          + std::to_string(delay_ps_[weight - 1]) + " ps");
+    double span = delay_ps_[kWeights - 1] - delay_ps_[0];
+    if (!(span < ui_ps_))
+        throw garbled("the interpolator's weights span " + std::to_string(span)
+                      + " ps, so the step into the next quadrant would not move forward");
+}
+
+double PhaseInterpolator::shift_ps(long long setting) const {
+    long long periods = whole_periods(setting);
+    long long within = setting - periods * kSettings;
+    long long quadrants = periods * kQuadrants + within / kWeights;
+    return quadrants * ui_ps_ + delay_ps_[within % kWeights] - delay_ps_[0];
 }
 
 // Front end
@@ -682,19 +722,75 @@ double Slicers::gaussian() {
 
 // Lane
 
+namespace {
+
+// Whole periods that the setting may wander from where the lane started, either way.
+// Each period forward makes every sample take a symbol four UI later, so the lane's
+// latency keeps that many periods of symbols in hand.
+constexpr int kReservePeriods = 16;
+
+}  // namespace
+
 struct Lane::State {
     explicit State(const Parameters& parameters)
-        : compression(parameters), slicers(parameters) {}
+        : compression(parameters), slicers(parameters), interpolator(parameters) {}
+
+    const std::vector<double>& taps(int set, int setting);
 
     Compression compression;
     Slicers slicers;
+    PhaseInterpolator interpolator;
+
+    // Slicer-input pulse of every code and of cal on the grid, last entry the cal path
+    std::array<std::vector<double>, kCodes + 1> pulse;
+    std::array<double, kCodes + 1> negligible{};
+    double grid_start = 0.0;
+    double step = 0.0;
+    double ui = 0.0;
+    double first_sample = 0.0;
     int first_tap = 0;
-    std::array<std::vector<double>, kCodes + 1> taps;  // last entry is the cal path
+    int last_tap = 0;
+
+    // Pulse sampled at the instants of each set and setting, filled on first use
+    std::array<std::array<std::vector<double>, kSettings>, kCodes + 1> sampled;
+    std::array<std::array<bool, kSettings>, kCodes + 1> ready{};
+
     int latency = 0;
     std::vector<int> history;
     long long calls = 0;
+    bool started = false;
+    long long setting = 0;  // counted on past a wrap
     std::array<double, kSymbolsPerCycle> samples{};
 };
+
+const std::vector<double>& Lane::State::taps(int set, int setting) {
+    std::vector<double>& taps = sampled[set][setting];
+    if (ready[set][setting])
+        return taps;
+    const std::vector<double>& wave = pulse[set];
+    const long long last = static_cast<long long>(wave.size()) - 1;
+    const double shift = 1e-12 * interpolator.shift_ps(setting);
+
+    // sample the pulse, zero before the grid and past its end
+    for (int tap = first_tap; tap <= last_tap; ++tap) {
+        double position = (first_sample + shift + tap * ui - grid_start) / step;
+        if (position > last)
+            break;
+        double value = 0.0;
+        if (position >= 0) {
+            long long index = std::min<long long>(static_cast<long long>(position), last - 1);
+            double fraction = position - index;
+            value = wave[index] + fraction * (wave[index + 1] - wave[index]);
+        }
+        taps.push_back(std::fabs(value) < negligible[set] ? 0.0 : value);
+    }
+
+    // drop the trailing zeros
+    while (!taps.empty() && taps.back() == 0.0)
+        taps.pop_back();
+    ready[set][setting] = true;
+    return taps;
+}
 
 namespace {
 
@@ -725,6 +821,7 @@ Lane::Lane(const Parameters& parameters, const std::vector<double>& channel, dou
         throw garbled("edge_ps must be shorter than the UI");
     double first_sample = 1e-12 * first_sample_ps(parameters);
     state_ = std::make_unique<State>(parameters);
+    State& state = *state_;
 
     std::vector<FrontEnd> front_ends;
     for (int code = 0; code <= kCodes; ++code)
@@ -751,66 +848,48 @@ Lane::Lane(const Parameters& parameters, const std::vector<double>& channel, dou
             pad[source + delay] += level * channel[delay];
     }
 
-    // Slicer-input pulse for every code and for cal, sampled at the instants
-    double grid_start = first_index * step_s;
-    double grid_end = (first_index + grid - 1) * step_s;
-    int lowest = static_cast<int>(std::ceil((grid_start - first_sample) / ui));
-    int highest = static_cast<int>(std::floor((grid_end - first_sample) / ui));
-    std::array<std::vector<double>, kCodes + 1> full;
+    // Slicer-input pulse for every code and for cal, and where the earliest one starts
+    long long earliest = grid;
     for (int set = 0; set <= kCodes; ++set) {
-        std::vector<double> response(grid);
-        for (long long index = 0; index < grid; ++index)
-            response[index] = front_ends[set].step(pad[index]);
-        for (int tap = lowest; tap <= highest; ++tap) {
-            double position = (first_sample + tap * ui - grid_start) / step_s;
-            long long index = std::min<long long>(static_cast<long long>(position), grid - 2);
-            double fraction = position - index;
-            full[set].push_back(response[index]
-                                + fraction * (response[index + 1] - response[index]));
-        }
-    }
-
-    // Zero the negligible taps and drop the trailing ones
-    for (auto& taps : full) {
+        std::vector<double>& response = state.pulse[set];
+        response.resize(grid);
         double largest = 0.0;
-        for (double value : taps)
-            largest = std::max(largest, std::fabs(value));
-        for (double& value : taps)
-            if (std::fabs(value) < kNegligibleTap * largest)
-                value = 0.0;
-        while (!taps.empty() && taps.back() == 0.0)
-            taps.pop_back();
+        for (long long index = 0; index < grid; ++index) {
+            response[index] = front_ends[set].step(pad[index]);
+            largest = std::max(largest, std::fabs(response[index]));
+        }
+        state.negligible[set] = kNegligibleTap * largest;
+        for (long long index = 0; index < earliest && largest > 0; ++index)
+            if (std::fabs(response[index]) >= state.negligible[set]) {
+                earliest = index;
+                break;
+            }
     }
-
-    // Drop leading taps that are zero for every set, which sets the latency
-    std::size_t leading = 0;
-    bool found = false;
-    for (const auto& taps : full) {
-        auto nonzero = std::find_if(taps.begin(), taps.end(), [](double v) { return v != 0.0; });
-        if (nonzero == taps.end())
-            continue;
-        std::size_t first = nonzero - taps.begin();
-        leading = found ? std::min(leading, first) : first;
-        found = true;
-    }
-    if (!found)
+    if (earliest == grid)
         throw garbled("pulse response is zero at every sampling instant");
-    for (int set = 0; set <= kCodes; ++set)
-        state_->taps[set].assign(full[set].begin() + std::min(leading, full[set].size()),
-                                 full[set].end());
-    state_->first_tap = lowest + static_cast<int>(leading);
 
-    // A sample m needs symbols up to m - first_tap, all supplied when its word is returned
-    state_->latency = std::max(0, (-state_->first_tap + kSymbolsPerCycle - 1) / kSymbolsPerCycle);
-    std::size_t longest = 0;
-    for (const auto& taps : state_->taps)
-        longest = std::max(longest, taps.size());
-    std::size_t span = longest + std::max(0, state_->first_tap)
-                       + kSymbolsPerCycle * (state_->latency + 2);
+    // A tap is zero unless its instant lies past the grid point before the earliest start.
+    // The interpolator's shift of under a period brings up to four taps forward, and one
+    // more is kept against rounding.
+    state.grid_start = first_index * step_s;
+    state.step = step_s;
+    state.ui = ui;
+    state.first_sample = first_sample;
+    double before = state.grid_start + (earliest - 1) * step_s;
+    state.first_tap = static_cast<int>(std::floor((before - first_sample) / ui)) - kQuadrants;
+    state.last_tap = static_cast<int>(
+        std::floor((state.grid_start + (grid - 1) * step_s - first_sample) / ui));
+
+    // A sample m needs symbols up to m - first_tap, and four more for each period that the
+    // setting runs ahead, all supplied when its word is returned
+    int ahead = kReservePeriods * kQuadrants - state.first_tap;
+    state.latency = ahead > 0 ? (ahead + kSymbolsPerCycle - 1) / kSymbolsPerCycle : 0;
+    std::size_t span = static_cast<std::size_t>(std::max(0, state.last_tap)) + 1
+                       + kReservePeriods * kQuadrants + kSymbolsPerCycle * (state.latency + 2);
     std::size_t ring = 1;
     while (ring < span)
         ring <<= 1;
-    state_->history.assign(ring, 0);
+    state.history.assign(ring, 0);
 }
 
 Lane::~Lane() = default;
@@ -822,7 +901,27 @@ std::uint16_t Lane::cycle(const std::array<int, kSymbolsPerCycle>& symbols,
         if (symbol != 0 && symbol != 1 && symbol != -1 && symbol != 3 && symbol != -3)
             throw garbled("symbol " + std::to_string(symbol) + " is not -3, -1, 0, 1 or 3");
     check_code(controls.ctle_code);
+    check_setting(controls.phase);
     state.slicers.set_trims(controls.trim);
+
+    // follow the interpolator one step at a time, counting on across the wrap
+    long long setting = controls.phase;
+    if (state.started) {
+        long long current = state.setting - whole_periods(state.setting) * kSettings;
+        long long move = (controls.phase - current + kSettings) % kSettings;
+        if (move == kSettings - 1)
+            move = -1;
+        if (move > 1)
+            throw garbled("interpolator setting jumps from " + std::to_string(current) + " to "
+                          + std::to_string(controls.phase) + ", more than one step");
+        setting = state.setting + move;
+        if (std::llabs(whole_periods(setting)) > kReservePeriods)
+            throw failure("interpolator setting has wrapped more than "
+                          + std::to_string(kReservePeriods)
+                          + " periods from where the lane started, past its reserve of symbols");
+    }
+    state.setting = setting;
+    state.started = true;
 
     // store this cycle's symbols
     const long long mask = static_cast<long long>(state.history.size()) - 1;
@@ -837,11 +936,13 @@ std::uint16_t Lane::cycle(const std::array<int, kSymbolsPerCycle>& symbols,
     }
 
     // decide the word's eight samples in time order
-    const std::vector<double>& taps = state.taps[controls.cal ? kCodes : controls.ctle_code];
+    long long periods = whole_periods(state.setting);
+    const std::vector<double>& taps = state.taps(controls.cal ? kCodes : controls.ctle_code,
+                                                 static_cast<int>(state.setting - periods * kSettings));
     std::uint16_t dout = 0;
     for (int index = 0; index < kSymbolsPerCycle; ++index) {
         long long sample = kSymbolsPerCycle * word + index;
-        long long symbol = sample - state.first_tap;
+        long long symbol = sample + kQuadrants * periods - state.first_tap;
         if (symbol > newest)
             throw std::logic_error("lane latency leaves a symbol unsupplied");
         double linear = 0.0;

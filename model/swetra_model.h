@@ -18,6 +18,11 @@ constexpr int kSymbolsPerCycle = 8;
 constexpr int kCodes = 8;
 constexpr int kTrimWords = 256;
 
+// Interpolator settings: quadrant * 16 + weight, one period of four quadrants
+constexpr int kWeights = 16;
+constexpr int kQuadrants = 4;
+constexpr int kSettings = kWeights * kQuadrants;
+
 // Far-end level +1 into a matched load
 constexpr double kLevelMv = 75.0;
 
@@ -46,10 +51,12 @@ std::vector<double> read_impulse(const std::string& path, double* step_s);
 struct Controls {
     bool cal = false;
     int ctle_code = 0;
+    int phase = 0;  // interpolator setting, quadrant * 16 + weight
     std::array<int, kSlicers> trim{};  // index 3 * bank + level; level 0 lower, 1 centre, 2 upper
 };
 
-// The slice at the bench phase, one call a 2 GHz cycle
+// The slice at the bench phase, one call a 2 GHz cycle. The lane starts at the
+// interpolator setting of its first call, and each later call may move it by one step.
 class Lane {
 public:
     Lane(const Parameters& parameters, const std::vector<double>& channel, double step_s);
@@ -77,8 +84,22 @@ void check_names(const Parameters& parameters);
 // Controls given as parameters, for AMI use
 Controls read_controls(const Parameters& parameters);
 
-// Sampling instant of sample 0 in the transmitter time base, ps
+// Sampling instant of sample 0 in the transmitter time base at setting 0, ps
 double first_sample_ps(const Parameters& parameters);
+
+// Interpolator transfer, one quadrant measured and repeated. Each quadrant moves the
+// instant by exactly one UI, so a setting counted past 63 or below 0 adds whole periods.
+class PhaseInterpolator {
+public:
+    explicit PhaseInterpolator(const Parameters& parameters);
+
+    // Move of the sampling instant from setting 0, ps
+    double shift_ps(long long setting) const;
+
+private:
+    std::array<double, kWeights> delay_ps_{};
+    double ui_ps_;
+};
 
 // Termination and pad load, then the CTLE at one code or the cal path, stepped once a sample
 class FrontEnd {

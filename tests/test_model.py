@@ -44,6 +44,7 @@ def model():
 
 def figures(**overrides):
     values = make_ami.read_log(CASE_LOG)
+    values.update(make_ami.interpolator_delays(values)[0])
     values.update(noise_mv=0.0, kick_mv=0.0)
     values.update(overrides)
     return values
@@ -274,6 +275,12 @@ def cycle_lines(levels):
                    for start in range(0, len(levels), 8))
 
 
+def walk_lines(levels, settings):
+    """One cycle line a word, each after a phase line with that word's setting."""
+    return "".join(f"phase {setting}\n" + line
+                   for setting, line in zip(settings, cycle_lines(levels).splitlines(True)))
+
+
 def transfer(values):
     return {int(name[len("trim_mv_w"):]): value for name, value in values.items()
             if name.startswith("trim_mv_w")}
@@ -302,7 +309,10 @@ def test_lane_bit_order_and_latency(model, tmp_path):
         latency, words, _ = run_lane(parameters, channel, commands)
         print(f"  ck_phase_ps {phase}: latency {latency} cycles, "
               f"sample m decides symbol m + {offset}")
-        assert latency == (0 if offset == 0 else 1)
+
+        # 64 symbols in hand for sixteen forward wraps, and the taps that lead the first
+        # sample, 5 at 0 ps and 9 at 250 ps: 69 and 73 symbols, so 9 and 10 cycles
+        assert latency == (9 if offset == 0 else 10)
         assert all(word == 0 for word in words[:latency])
 
         # word c holds samples 8 (c - latency) onwards
@@ -311,22 +321,22 @@ def test_lane_bit_order_and_latency(model, tmp_path):
         assert received[:len(sent)] == sent
     values = figures(ck_phase_ps=0.0)
     parameters, channel = write_lane_inputs(tmp_path, values)
-    _, words, _ = run_lane(parameters, channel,
-                           controls_line(data_trims(values)) + cycle_lines(levels))
+    latency, words, _ = run_lane(parameters, channel, "latency\n"
+                                 + controls_line(data_trims(values)) + cycle_lines(levels))
     expected = sum(1 << bit for bit in (3, 4, 5, 6, 8, 10, 11, 13))
-    assert words[20] == expected
+    assert words[20 + latency] == expected
 
 
 def test_lane_offset_beyond_trim_span_is_constant(model, tmp_path):
     print("an offset beyond the trim span holds its slicer's decision at both end codes")
     values = figures(offset_mv_b0mid=400.0, offset_mv_b1lo=-400.0)
     parameters, channel = write_lane_inputs(tmp_path, values)
-    levels = list(prbs.gray_symbols(prbs.prbs7(2 * 8 * 8)))
+    levels = list(prbs.gray_symbols(prbs.prbs7(2 * 8 * 20)))
     results = {}
     for end in (127, 255):
-        commands = controls_line([end] * 12, cal=1) + cycle_lines(levels)
-        _, words, _ = run_lane(parameters, channel, commands)
-        results[end] = words[2:]
+        commands = "latency\n" + controls_line([end] * 12, cal=1) + cycle_lines(levels)
+        latency, words, _ = run_lane(parameters, channel, commands)
+        results[end] = words[latency + 2:]
 
     # bank 0 centre stuck at 0, bank 1 lower stuck at 1, bank 2 free
     for end, words in results.items():
@@ -345,7 +355,7 @@ def test_lane_decides_against_the_model_transfer(model, tmp_path):
     assert not set(words.values()) & set(transfer(base))
     expected = model_thresholds(tmp_path, base, [[words.get(slot // 3, 0) for slot in range(12)]])[0]
 
-    levels = [1] * 8 * 6
+    levels = [1] * 8 * 16
     parameters, channel = write_lane_inputs(tmp_path, base)
     trims = [0] * 12
     _, _, samples = run_lane(parameters, channel, controls_line(trims) + cycle_lines(levels))
@@ -369,7 +379,7 @@ def test_lane_decides_against_the_model_transfer(model, tmp_path):
 def test_lane_sample_gain_scales_the_data_sample_only(model, tmp_path):
     print("the sampling gain scales the compressed data sample, not the cal path")
     base = figures()
-    levels = [1] * 8 * 6
+    levels = [1] * 8 * 16
     trims = [0] * 12
     parameters, channel = write_lane_inputs(tmp_path, base)
     _, _, samples = run_lane(parameters, channel, controls_line(trims) + cycle_lines(levels))
@@ -412,9 +422,9 @@ def test_lane_noise_is_seeded_and_sized(model, tmp_path):
         for bank in range(4):
             values[f"offset_mv_b{bank}mid"] = 3.0 - transfer(values)[slicer.word(1, 0)]
         parameters, channel = write_lane_inputs(tmp_path, values)
-        _, words, _ = run_lane(parameters, channel, controls_line(trims, cal=1)
-                               + cycle_lines(levels))
-        counts.append(words)
+        latency, words, _ = run_lane(parameters, channel, "latency\n"
+                                     + controls_line(trims, cal=1) + cycle_lines(levels))
+        counts.append(words[latency:])
     assert counts[0] == counts[1]
     assert counts[0] != counts[2]
     ones = np.mean([(word >> (2 * j)) & 1 for word in counts[0] for j in range(8)])
@@ -431,9 +441,9 @@ def test_lane_getwave_and_init_agree(model, tmp_path):
 
     # lane samples, one word a call
     parameters, impulse = write_lane_inputs(tmp_path, values, channel)
-    _, _, samples = run_lane(parameters, impulse, controls_line([0] * 12, code=6)
-                             + cycle_lines(levels))
-    lane = samples.ravel()
+    latency, _, samples = run_lane(parameters, impulse, "latency\n"
+                                   + controls_line([0] * 12, code=6) + cycle_lines(levels))
+    lane = samples[latency:].ravel()
 
     # the same symbols through the channel, then AMI_Init's response and AMI_GetWave
     far_end = pad_wave(levels)
@@ -450,6 +460,177 @@ def test_lane_getwave_and_init_agree(model, tmp_path):
           f"{1e3 * init_error:.2f} uV, AMI_GetWave within {1e3 * getwave_error:.2f} uV")
     assert init_error < 1e-3
     assert getwave_error < 0.01
+
+
+# Phase interpolator
+
+# Uneven steps, so that a swapped weight or a step taken twice shows
+UNEVEN_DELAYS_PS = [11.0, 14.0, 18.5, 21.0, 26.0, 29.5, 33.0, 36.0, 41.0, 44.5, 47.0, 52.0, 55.0,
+                    58.5, 62.0, 66.0]
+
+
+def uneven(**overrides):
+    values = figures(**{f"pi_delay_ps_w{weight}": delay
+                        for weight, delay in enumerate(UNEVEN_DELAYS_PS)})
+    values.update(overrides)
+    return values
+
+
+def shift_ps(setting):
+    quadrant, weight = divmod(setting, 16)
+    return 62.5 * quadrant + UNEVEN_DELAYS_PS[weight] - UNEVEN_DELAYS_PS[0]
+
+
+def first_instant(model, setting, **overrides):
+    _, times = ami.getwave(model, np.zeros(2000), STEP, uneven(pi_setting=setting, **overrides))
+    return times[0]
+
+
+def test_interpolator_moves_the_ami_instants(model):
+    print("AMI_GetWave samples at ck1 + clk_buf + aperture + the interpolator's shift")
+    base = 1e-12 * (40.0 + 25 + 15)
+    for setting in (0, 3, 21, 63):
+        instant = first_instant(model, setting)
+        print(f"  setting {setting}: first instant {1e12 * instant:.3f} ps, "
+              f"{1e12 * base + shift_ps(setting):.3f} ps expected")
+        assert instant == pytest.approx(base + 1e-12 * shift_ps(setting), abs=1e-18)
+
+    # one quadrant more is exactly one UI
+    for setting in (5, 37):
+        move = first_instant(model, setting + 16) - first_instant(model, setting)
+        assert move == pytest.approx(UI, abs=1e-18)
+
+    # one step is the step between the two weights, and the rest of the UI into a quadrant
+    for setting, step_ps in ((3, 5.0), (8, 3.5), (15, 7.5), (47, 7.5)):
+        move = first_instant(model, setting + 1) - first_instant(model, setting)
+        print(f"  setting {setting} to {setting + 1}: {1e12 * move:.3f} ps, {step_ps} ps expected")
+        assert move == pytest.approx(1e-12 * step_ps, abs=1e-18)
+
+
+def lane_samples(tmp_path, values, levels, settings):
+    """Linear samples by sample number, from the lane walked through the settings."""
+    parameters, channel = write_lane_inputs(tmp_path, values, LANE_CHANNEL)
+    latency, _, samples = run_lane(parameters, channel,
+                                   "latency\n" + walk_lines(levels, settings))
+    return samples[latency:].ravel()
+
+
+# Channel with a slow tail, so that every tap of the pulse differs
+LANE_CHANNEL = np.exp(-np.arange(400) * STEP / 30e-12)
+LANE_CHANNEL *= 0.8 / LANE_CHANNEL.sum()
+
+
+def test_interpolator_moves_the_lane_instants(model, tmp_path):
+    print("the lane at a setting samples where a lane with ck1 moved by the shift samples")
+    levels = list(prbs.gray_symbols(prbs.prbs7(2 * 8 * 30)))
+    words = len(levels) // 8
+    values = uneven(ctle_code=5)
+    at_zero = lane_samples(tmp_path, values, levels, [0] * words)
+    for setting in (1, 4, 15, 16, 29, 63):
+        moved = lane_samples(tmp_path, values, levels, [setting] * words)
+        direct = lane_samples(tmp_path, dict(values, ck_phase_ps=40.0 + shift_ps(setting)),
+                              levels, [0] * words)
+        count = min(moved.size, direct.size)
+        assert np.max(np.abs(moved[:count] - direct[:count])) < 1e-9
+    print("  settings 1, 4, 15, 16, 29 and 63 match ck1 moved by their shifts")
+
+    # a quadrant later, sample m takes what sample m + 1 took at the quadrant before
+    for setting in (0, 5, 37):
+        earlier = at_zero if setting == 0 else lane_samples(tmp_path, values, levels,
+                                                            [setting] * words)
+        later = lane_samples(tmp_path, values, levels, [setting + 16] * words)
+        count = min(later.size, earlier.size - 1)
+        assert np.max(np.abs(later[:count] - earlier[1:count + 1])) < 1e-9
+    print("  a quadrant more moves every sample by one symbol")
+
+
+def test_interpolator_wrap_moves_one_step_on(model, tmp_path):
+    print("across the wrap the lane samples one step later, four symbols on, both ways")
+    levels = list(prbs.gray_symbols(prbs.prbs7(2 * 8 * 110)))
+    words = len(levels) // 8
+    values = uneven(ctle_code=5)
+
+    # forward from 0 to 63, then on to 0 and stay there
+    walk = list(range(64)) + [0] * (words - 64)
+    walked = lane_samples(tmp_path, values, levels, walk)
+    direct = lane_samples(tmp_path, dict(values, ck_phase_ps=40.0 + 250.0), levels, [0] * words)
+    check_after_move(walked, direct, tmp_path, values, 64)
+
+    # backward from 0 to 63, then on down to 60 and stay there
+    walk = [0] * 20 + [63, 62, 61] + [60] * (words - 23)
+    walked = lane_samples(tmp_path, values, levels, walk)
+    direct = lane_samples(tmp_path, dict(values, ck_phase_ps=40.0 - 250.0), levels, [60] * words)
+    check_after_move(walked, direct, tmp_path, values, 23)
+
+
+def check_after_move(walked, direct, tmp_path, values, moved_word):
+    """Samples after the word of the last move agree with the lane set there from the start."""
+    parameters, channel = write_lane_inputs(tmp_path, values, LANE_CHANNEL)
+    latency, _, _ = run_lane(parameters, channel, "latency\n")
+    first = 8 * (moved_word - latency)
+    count = min(walked.size, direct.size)
+    difference = np.max(np.abs(walked[first:count] - direct[first:count]))
+    before = np.max(np.abs(walked[:first] - direct[:first]))
+    print(f"  {count - first} samples after the move within {difference:.1e} mV, "
+          f"{before:.1f} mV apart before it")
+    assert difference < 1e-9
+    assert before > 1.0
+
+
+def test_interpolator_jumps_fail(model, tmp_path):
+    print("a move of more than one step, or a setting outside 0..63, stops the lane")
+    values = uneven()
+    parameters, channel = write_lane_inputs(tmp_path, values)
+    levels = [1] * 8 * 3
+    for settings in ([0, 1, 0], [63, 0, 63], [0, 63, 62], [20, 20, 21]):
+        run_lane(parameters, channel, walk_lines(levels, settings))
+    for settings in ([0, 2, 3], [10, 12, 12], [0, 62, 61], [1, 63, 62], [5, 5, 40]):
+        error = run_lane(parameters, channel, walk_lines(levels, settings), expect_failure=True)
+        assert "more than one step" in error
+    print(f"  e.g. {error.strip()}")
+    for setting in (64, -1):
+        error = run_lane(parameters, channel, walk_lines(levels, [setting] * 3),
+                         expect_failure=True)
+        assert "outside 0..63" in error
+
+    # sixteen whole periods either way are held in reserve, and no more
+    for sign in (1, -1):
+        walk = [(sign * step) % 64 for step in range(64 * 16 + 1)]
+        run_lane(parameters, channel, walk_lines([0] * 8 * len(walk), walk))
+        walk = [(sign * step) % 64 for step in range(64 * 17 + 1)]
+        error = run_lane(parameters, channel, walk_lines([0] * 8 * len(walk), walk),
+                         expect_failure=True)
+        assert "16 periods" in error
+
+
+def test_garbled_or_missing_interpolator_figures_fail(model, tmp_path):
+    print("a missing, flat, falling or over-wide interpolator delay, or a bad setting, fails")
+    good = uneven()
+    cases = {}
+    for weight in (0, 9, 15):
+        values = dict(good)
+        del values[f"pi_delay_ps_w{weight}"]
+        cases[f"weight {weight} missing"] = values
+    cases["flat step"] = uneven(pi_delay_ps_w6=UNEVEN_DELAYS_PS[5])
+    cases["swapped pair"] = uneven(pi_delay_ps_w7=UNEVEN_DELAYS_PS[8],
+                                   pi_delay_ps_w8=UNEVEN_DELAYS_PS[7])
+    cases["span of one UI"] = uneven(pi_delay_ps_w15=UNEVEN_DELAYS_PS[0] + 62.5)
+    cases["weight 16"] = uneven(pi_delay_ps_w16=70.0)
+    for label, values in cases.items():
+        parameters, channel = write_lane_inputs(tmp_path, values)
+        message = run_lane(parameters, channel, "latency\n", expect_failure=True)
+        print(f"  {label}: {message.strip()}")
+        with pytest.raises(RuntimeError, match="AMI_Init failed"):
+            ami.init(model, flat_impulse(64), STEP, values)
+    for setting in (64, -1, 2.5):
+        with pytest.raises(RuntimeError, match="AMI_Init failed"):
+            ami.init(model, flat_impulse(64), STEP, uneven(pi_setting=setting))
+    text = ami.parameter_string(good)
+    assert "(pi_delay_ps_w3 21.0)" in text
+    for garbled in ("nan", "inf", "2l.0", "21.0.5"):
+        status, message = raw_init(text.replace("(pi_delay_ps_w3 21.0)",
+                                                f"(pi_delay_ps_w3 {garbled})"))
+        assert status == 0 and "not a finite number" in message
 
 
 # Bad inputs

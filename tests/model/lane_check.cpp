@@ -20,7 +20,8 @@ int main(int argc, char** argv) {
         swetra::Slicers slicers(parameters);
         swetra::Controls controls;
 
-        // Run commands: latency, controls CAL CODE TRIM0..TRIM11, cycle S0..S7, thresholds
+        // Run commands: latency, controls CAL CODE TRIM0..TRIM11, phase SETTING, cycle S0..S7,
+        // thresholds
         std::string line;
         while (std::getline(std::cin, line)) {
             std::istringstream fields(line);
@@ -38,6 +39,9 @@ int main(int argc, char** argv) {
                     fields >> trim;
                 if (!fields)
                     throw std::invalid_argument("controls line is short: " + line);
+            } else if (command == "phase") {
+                if (!(fields >> controls.phase))
+                    throw std::invalid_argument("phase line is short: " + line);
             } else if (command == "cycle") {
                 std::array<int, swetra::kSymbolsPerCycle> symbols{};
                 for (int& symbol : symbols)

@@ -165,7 +165,7 @@ threads.
 termination and pad load, H = 2·Zin/(Zin + 100 Ω), and the CTLE at its code,
 A·(1 + s/ωz)/((1 + s/ωp1)(1 + s/ωp2)), to the channel's impulse response. AMI_GetWave
 adds the compression V_sat·tanh(v/V_sat) and samples with four banks of three slicers at
-ck1 + clk_buf delay + aperture + m·UI; each threshold is the trim transfer of the corner
+ck1 + clk_buf delay + aperture + the phase interpolator's shift + m·UI; each threshold is the trim transfer of the corner
 at the slicer's word plus its offset, with the kick of the previous bank for one UI, and
 each data sample is scaled by the dip that the evaluating bank's own charge leaves at its
 sampling instant (`sample_gain`). The
