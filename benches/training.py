@@ -14,6 +14,7 @@ from channel import impulse, pulse  # noqa: E402
 from swetra import ami, fit, pda, spice  # noqa: E402
 
 UI_PS = 62.5
+PERIOD_PS = 4 * UI_PS
 EDGE_PS = 10.0
 LEVEL_V = 0.075
 CODES = range(8)
@@ -30,6 +31,15 @@ OFFSET_SIGMA_MV = 11.0
 # Model noise seed, fixed so that every run decides alike
 NOISE_SEED = 7
 
+# Skew of the forwarded clock against the data, drawn within one period. Neither the logic
+# nor the model's training is told it.
+SKEW_SEED = 20263
+
+# Interpolator: 16 weights a quadrant, 64 settings a period
+WEIGHTS = range(16)
+SETTINGS = range(64)
+PI_DELAYS = [f"pi_delay_ps_w{weight}" for weight in WEIGHTS]
+
 # Gain points of the trim with offset, as the model names them
 TRIM_GAIN = ("trim_gain_low_mv", "trim_gain_low", "trim_gain_high_mv", "trim_gain_high")
 
@@ -42,6 +52,11 @@ def seeded_offsets(seed=MISMATCH_SEED, sigma_mv=OFFSET_SIGMA_MV):
     """Twelve slicer offsets in mV, by parameter name, in bank and level order."""
     draws = np.random.default_rng(seed).normal(0.0, sigma_mv, len(SLICERS))
     return {f"offset_mv_{name}": float(value) for name, value in zip(SLICERS, draws)}
+
+
+def seeded_skew_ps(seed=SKEW_SEED):
+    """Rise of ck1 at the pins against the data, uniform over one period, ps."""
+    return float(np.random.default_rng(seed).uniform(0.0, PERIOD_PS))
 
 
 def model_values(figures, transfer, frontend_folder):
@@ -59,6 +74,7 @@ def model_values(figures, transfer, frontend_folder):
     for word, threshold in transfer.items():
         values[f"trim_mv_w{word}"] = float(threshold)
     values.update(zip(TRIM_GAIN, spice.need(figures, *TRIM_GAIN)))
+    values.update(zip(PI_DELAYS, spice.need(figures, *PI_DELAYS)))
     checks = {
         "model_ctle_fit_error_db": max(fits[f"code{code}"].error_db for code in CODES),
         "model_pad_fit_error_pct": 100 * fits["pad"].error,
@@ -117,18 +133,30 @@ def best_code(results):
     return max(results, key=lambda code: (results[code].worst_height, -code))
 
 
+def interpolator_shift_ps(values):
+    """Move of the sampling instant at values["pi_setting"] from setting 0, ps."""
+    setting = values["pi_setting"]
+    if setting not in SETTINGS:
+        raise ValueError(f"pi_setting must be an integer from 0 to 63, got {setting!r}")
+    quadrant, weight = divmod(int(setting), len(WEIGHTS))
+    delays = spice.need(values, *PI_DELAYS)
+    return quadrant * values["ui_ps"] + delays[weight] - delays[0]
+
+
 def ck_phase_ps(instant_ps, values):
     """Rise of ck1 at the pins that puts bank 0's sampling instant at instant_ps.
 
     instant_ps counts from the mid-rise of a symbol at the far end, as the model's
     pulse does.
     """
-    return instant_ps - values["clk_insertion_ps"] - values["aperture_ps"]
+    return (instant_ps - values["clk_insertion_ps"] - values["aperture_ps"]
+            - interpolator_shift_ps(values))
 
 
 def sample_instant_ps(values):
     """Bank 0's sampling instant after a symbol's mid-rise, from the rise of ck1 at the pins."""
-    return values["ck_phase_ps"] + values["clk_insertion_ps"] + values["aperture_ps"]
+    return (values["ck_phase_ps"] + values["clk_insertion_ps"] + values["aperture_ps"]
+            + interpolator_shift_ps(values))
 
 
 def write_parameters(path, values):
@@ -152,7 +180,11 @@ def run_logic_bench(arguments, folder, name):
 
 
 def train(values, channel_path, folder, trace=None):
-    """Cold training and wake of the logic around the model; figures and the twelve words."""
+    """Cold training with its eye search, then wake, of the logic around the model.
+
+    Returns the bench's figures: the twelve words, the chosen CTLE code and setting, and
+    the passing run of every code.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     params = write_parameters(folder / "train.params", values)
@@ -161,7 +193,8 @@ def train(values, channel_path, folder, trace=None):
         arguments += ["--trace", str(trace)]
     _, figures = run_logic_bench(arguments, folder, "train")
     spice.need(figures, "train_word_clocks", "wake_word_clocks", "train_done",
-               *[f"trim_{name}" for name in SLICERS])
+               *[f"trim_{name}" for name in SLICERS], "train_ctle_code", "train_phase",
+               *[f"eye_run_code{code}" for code in CODES], "eye_timeout")
     return figures
 
 
