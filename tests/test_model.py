@@ -897,6 +897,41 @@ def test_generated_ami_reads_and_drives_the_model(model, tmp_path):
                           ami.getwave(model, wave, STEP, trimmed)[0])
 
 
+def test_make_ami_takes_measured_interpolator_delays(tmp_path):
+    print("a log without interpolator delays gives the nominal ramp, a log with them its own")
+    lines = CASE_LOG.read_text().splitlines()
+    nominal = make_ami.render(make_ami.read_log(CASE_LOG), CASE_LOG.name)
+    assert nominal.splitlines()[1].startswith("| pi_delay_ps_w0 to pi_delay_ps_w15 are a nominal ramp")
+    assert "not measured" in nominal.splitlines()[1]
+    defaults = AMIParamConfigurator(nominal).input_ami_params
+    assert [defaults[f"pi_delay_ps_w{weight}"] for weight in range(16)] == pytest.approx(
+        [62.5 / 16 * weight for weight in range(16)])
+    assert defaults["pi_setting"] == 0
+
+    # measured delays, and a garbled set of them
+    measured = lines + [f"ami_pi_delay_ps_w{weight} = {delay}"
+                        for weight, delay in enumerate(UNEVEN_DELAYS_PS)]
+    path = tmp_path / "measured.log"
+    path.write_text("\n".join(measured + ["ami_pi_setting = 21"]) + "\n")
+    text = make_ami.render(make_ami.read_log(path), path.name)
+    assert "nominal ramp" not in text and "not measured" not in text
+    defaults = AMIParamConfigurator(text).input_ami_params
+    assert [defaults[f"pi_delay_ps_w{weight}"] for weight in range(16)] == UNEVEN_DELAYS_PS
+    assert defaults["pi_setting"] == 21
+    def replaced(weight, value):
+        return [line for line in measured if not line.startswith(f"ami_pi_delay_ps_w{weight} ")] \
+            + ([f"ami_pi_delay_ps_w{weight} = {value}"] if value is not None else [])
+
+    cases = {"one missing": replaced(9, None), "falling": replaced(3, 10.0),
+             "over a UI": replaced(15, 74.0)}
+    for name, case in cases.items():
+        path = tmp_path / "garbled.log"
+        path.write_text("\n".join(case) + "\n")
+        with pytest.raises(ValueError, match="interpolator"):
+            make_ami.render(make_ami.read_log(path), path.name)
+        print(f"  {name}: refused")
+
+
 def test_make_ami_refuses_bad_logs(tmp_path):
     print("a log without a figure, with a garbled or unknown figure, or missing, fails")
     lines = CASE_LOG.read_text().splitlines()
