@@ -52,8 +52,8 @@ FORCED_DELVTRAND_MV = 36.0
 # Model parameters that calibration leaves unused (the CTLE path) or that only scale and
 # shape the cal leakage of a PRBS with zero mean (termination, pad and sampling phase)
 DEFAULTED = ("rterm_ohm", "cpad_ff", "clk_insertion_ps", "aperture_ps", "ck_phase_ps",
-             "ctle_vsat_mv", "ctle_knee", "ctle_code", "ctle_gain_*", "ctle_zero_ghz_*",
-             "ctle_pole1_ghz_*", "ctle_pole2_ghz_*")
+             "pi_setting", "pi_delay_ps_w*", "ctle_vsat_mv", "ctle_knee", "ctle_code",
+             "ctle_gain_*", "ctle_zero_ghz_*", "ctle_pole1_ghz_*", "ctle_pole2_ghz_*")
 
 
 def say(text):

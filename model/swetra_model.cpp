@@ -902,7 +902,6 @@ std::uint16_t Lane::cycle(const std::array<int, kSymbolsPerCycle>& symbols,
             throw garbled("symbol " + std::to_string(symbol) + " is not -3, -1, 0, 1 or 3");
     check_code(controls.ctle_code);
     check_setting(controls.phase);
-    state.slicers.set_trims(controls.trim);
 
     // follow the interpolator one step at a time, counting on across the wrap
     long long setting = controls.phase;
@@ -920,6 +919,7 @@ std::uint16_t Lane::cycle(const std::array<int, kSymbolsPerCycle>& symbols,
                           + std::to_string(kReservePeriods)
                           + " periods from where the lane started, past its reserve of symbols");
     }
+    state.slicers.set_trims(controls.trim);
     state.setting = setting;
     state.started = true;
 
@@ -937,8 +937,9 @@ std::uint16_t Lane::cycle(const std::array<int, kSymbolsPerCycle>& symbols,
 
     // decide the word's eight samples in time order
     long long periods = whole_periods(state.setting);
-    const std::vector<double>& taps = state.taps(controls.cal ? kCodes : controls.ctle_code,
-                                                 static_cast<int>(state.setting - periods * kSettings));
+    int within = static_cast<int>(state.setting - periods * kSettings);
+    int set = controls.cal ? kCodes : controls.ctle_code;
+    const std::vector<double>& taps = state.taps(set, within);
     std::uint16_t dout = 0;
     for (int index = 0; index < kSymbolsPerCycle; ++index) {
         long long sample = kSymbolsPerCycle * word + index;

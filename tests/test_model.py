@@ -901,8 +901,9 @@ def test_make_ami_takes_measured_interpolator_delays(tmp_path):
     print("a log without interpolator delays gives the nominal ramp, a log with them its own")
     lines = CASE_LOG.read_text().splitlines()
     nominal = make_ami.render(make_ami.read_log(CASE_LOG), CASE_LOG.name)
-    assert nominal.splitlines()[1].startswith("| pi_delay_ps_w0 to pi_delay_ps_w15 are a nominal ramp")
-    assert "not measured" in nominal.splitlines()[1]
+    note = nominal.splitlines()[1]
+    assert note.startswith("| pi_delay_ps_w0 to pi_delay_ps_w15 are a nominal ramp")
+    assert "not measured" in note
     defaults = AMIParamConfigurator(nominal).input_ami_params
     assert [defaults[f"pi_delay_ps_w{weight}"] for weight in range(16)] == pytest.approx(
         [62.5 / 16 * weight for weight in range(16)])

@@ -160,7 +160,8 @@ TRAIN_LOG = """train_word_clocks = 12873
 train_done = 1
 wake_word_clocks = 301
 wake_done = 1
-""" + "".join(f"trim_{name} = {100 + index}\n" for index, name in enumerate(training.SLICERS)) + """\
+""" + "".join(f"trim_{name} = {100 + index}\n"
+          for index, name in enumerate(training.SLICERS)) + """\
 train_ctle_code = 4
 train_phase = 37
 """ + "".join(f"eye_run_code{code} = {code + 3}\n" for code in range(8)) + """\
