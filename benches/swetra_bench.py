@@ -150,46 +150,83 @@ def model_of_corner(figures, transfer, folder):
     return values, checks, (model, response, step, channel_path), eyes
 
 
-def trained_margin(header, cells, folder, model_run, model_values, figures, eyes,
-                   noise_free=False):
-    """Statistical eye at 1e-12 at the CTLE code and setting that the logic trained.
+def place_ck1(header, cells, folder, model_run, model_values, figures, eyes, noise_free=False):
+    """CTLE code and ck1 phase on the best statistical eye of the model at 1e-12.
 
-    model_values must hold the trained code, the setting and the forwarded clock's
-    skew. The margin is taken where bank 0 samples at that setting, with the eye's
-    best phase beside it, and the margin of the same eye without noise when
-    noise_free is set. The peak-distortion figures of the trained code come along.
+    The code whose eye at 1e-12 has the largest margin at its best phase is taken,
+    from a coarse eye of every code that the peak-distortion eye leaves open, and ck1
+    is placed on the best phase of the full eye at that code. Both go into
+    model_values. The margin figures at that phase and the peak-distortion figures
+    of the code are returned, with the margin of the same eye without noise when
+    noise_free is set.
     """
     model, response, step, _ = model_run
     folder = Path(folder) / "margin"
-    code = int(model_values["ctle_code"])
+    model_values["pi_setting"] = 0
     terms = margin.eye_terms(header, cells, folder, model_values, figures)
+    open_codes = [code for code, eye in eyes.items() if eye.worst_height > 0]
+    say("coarse statistical eye of every open CTLE code, "
+        f"with the noise of code {terms['code']}")
+    screened = margin.screen_codes(model, response, step, model_values, terms,
+                                   open_codes or [terms["code"]])
+    for code, found in screened.items():
+        say(f"  code {code}: {1e3 * found:+.1f} mV")
+    code = margin.best_screened(screened)
+    if code != terms["code"]:
+        model_values["ctle_code"] = code
+        terms = margin.eye_terms(header, cells, folder, model_values, figures)
     eye, printed = margin.statistical_eye(model, response, step, model_values, terms, folder,
                                           margin.corner_name(header))
-    instant = training.sample_instant_ps(model_values)
-    placed = margin.nearest_instant(eye, instant)
-    say(f"  code {code}, setting {int(model_values['pi_setting'])}: bank 0 samples "
-        f"{placed - margin.sample_ps(eye.phase):+.1f} ps from the best phase")
-    result = margin.estimate(eye, printed, placed)
-    result["trained_best_offset_ps"] = placed - margin.sample_ps(eye.phase)
-    result["trained_best_error_ps"] = abs(result["trained_best_offset_ps"])
+    model_values["ck_phase_ps"] = training.ck_phase_ps(margin.sample_ps(eye.phase), model_values)
+    say(f"  code {code}, ck1 at {model_values['ck_phase_ps']:.1f} ps puts bank 0 on the best phase")
+    placed = training.sample_instant_ps(model_values)
+    figures = margin.estimate(eye, printed, placed)
     if noise_free:
         quiet = margin.analyse_code(model, response, step, model_values, {**terms, "noise": 0.0},
                                     code)
-        result["margin_1e12_noise_free_mv"] = 1e3 * margin.margin_at(quiet, placed)
-    result.update({
+        figures["margin_1e12_noise_free_mv"] = 1e3 * margin.margin_at(quiet, placed)
+    figures.update({
+        "model_ctle_code": code,
         "pda_eye_height_mv": 1e3 * eyes[code].worst_height,
         "pda_eye_width_ps": 1e12 * eyes[code].worst_width,
         "pda_best_height_ps": 1e12 * eyes[code].phase - training.EDGE_PS / 2,
         "pda_centre_ps": 1e12 * eyes[code].centre - training.EDGE_PS / 2,
     })
-    return eye, result
+    return eye, figures
+
+
+def trained_margin(header, cells, folder, model_run, model_values, figures):
+    """Statistical eye at 1e-12 at the CTLE code and setting that the logic trained.
+
+    model_values must hold the trained code, the setting and the forwarded clock's
+    skew. The margin is taken where bank 0 samples at that setting, beside the best
+    phase of the same eye.
+    """
+    model, response, step, _ = model_run
+    folder = Path(folder) / "trained"
+    terms = margin.eye_terms(header, cells, folder, model_values, figures)
+    eye, _ = margin.statistical_eye(model, response, step, model_values, terms, folder,
+                                    margin.corner_name(header))
+    instant = margin.nearest_instant(eye, training.sample_instant_ps(model_values))
+    offset = instant - margin.sample_ps(eye.phase)
+    found = margin.margin_at(eye, instant)
+    say(f"  trained code {terms['code']}, setting {int(model_values['pi_setting'])}: bank 0 "
+        f"samples {offset:+.1f} ps from the best phase, margin {1e3 * found:.2f} mV")
+    return {
+        "margin_1e12_trained_mv": 1e3 * found,
+        "margin_1e12_trained_best_mv": 1e3 * eye.margin,
+        "trained_instant_ps": instant,
+        "trained_best_offset_ps": offset,
+        "trained_best_error_ps": abs(offset),
+        "trained_noise_mv": 1e3 * terms["noise"],
+    }
 
 
 def trained_codes(trained):
     """CTLE code, setting and eye-search figures of a training run on the model."""
     if trained["train_done"] != 1 or trained["eye_timeout"] != 0:
-        raise spice.SimulationError("training on the model did not finish, so the lane has "
-                                    "no CTLE code, setting or trims")
+        raise spice.SimulationError("training on the model did not finish, so there is no "
+                                    "trained CTLE code or setting")
     code = int(trained["train_ctle_code"])
     values = {
         "train_ctle_code": code,
@@ -230,36 +267,40 @@ def blocks(header, cells, folder):
     values.update(interp.quadrant(header, cells, folder / "interp"))
     stages.done("interpolator quadrant")
 
-    # Model of this corner with the forwarded clock at the seeded skew
+    # Model of this corner on the best phase of its statistical eye, printed for the .ami file
     model_values, checks, model_run, eyes = model_of_corner(values, transfer, folder)
     stages.done("model and its eye at every code")
-    skew = training.seeded_skew_ps()
-    model_values["ck_phase_ps"] = skew
-    channel_path = model_run[3]
-
-    # Cold training and wake on the model, with the named seed's offsets
-    offsets = training.seeded_offsets()
-    say(f"logic around the model: cold training and wake, offsets of "
-        f"{training.OFFSET_SIGMA_MV:g} mV sigma from seed {training.MISMATCH_SEED}, "
-        f"forwarded clock {skew:.1f} ps from seed {training.SKEW_SEED}")
-    trained = training.train({**model_values, **offsets}, channel_path, folder / "training",
-                             trace=folder / "training" / "trace.csv")
-    stages.done("training")
-    values.update(trained_codes(trained))
-    model_values["ctle_code"] = values["train_ctle_code"]
-    model_values["pi_setting"] = values["train_phase"]
-
-    _, margins = trained_margin(header, cells, folder, model_run, model_values, values, eyes,
-                                noise_free=True)
+    _, margins = place_ck1(header, cells, folder, model_run, model_values, values, eyes,
+                           noise_free=True)
     stages.done("statistical eye")
     values.update(checks)
     values.update({f"ami_{name}": value for name, value in model_values.items()})
+    values.update(margins)
+    channel_path = model_run[3]
+
+    # Cold training with the eye search and wake on the model, with the named seed's
+    # offsets and the forwarded clock at the named seed's skew
+    offsets = training.seeded_offsets()
+    skew = training.seeded_skew_ps()
+    searched = {**model_values, "ck_phase_ps": skew}
+    del searched["pi_setting"]
+    say(f"logic around the model: cold training and wake, offsets of "
+        f"{training.OFFSET_SIGMA_MV:g} mV sigma from seed {training.MISMATCH_SEED}, "
+        f"forwarded clock {skew:.1f} ps after a symbol from seed {training.SKEW_SEED}")
+    trained = training.train({**searched, **offsets}, channel_path, folder / "training",
+                             trace=folder / "training" / "trace.csv")
+    stages.done("training")
+    values.update(trained_codes(trained))
     values["skew_ps"] = skew
     values["offset_seeded_max_mv"] = max(abs(value) for value in offsets.values())
     for name in ("train_word_clocks", "wake_word_clocks", "train_done", "timeout",
                  "errors_after_done"):
         values[name] = trained[name]
-    values.update(margins)
+
+    # Margin where the trained setting samples, at the trained code
+    searched.update(ctle_code=values["train_ctle_code"], pi_setting=values["train_phase"])
+    values.update(trained_margin(header, cells, folder, model_run, searched, values))
+    stages.done("statistical eye at the trained code and setting")
     return values
 
 
@@ -513,36 +554,32 @@ def lane(header, cells, folder):
 
     model_values, checks, model_run, eyes = model_of_corner(figures, transfer, folder)
     stages.done("model and its eye at every code")
+    statistical, margins = place_ck1(header, cells, folder, model_run, model_values, figures,
+                                     eyes)
+    stages.done("statistical eye")
     model, response, step, channel_path = model_run
-    skew = training.seeded_skew_ps()
-    model_values["ck_phase_ps"] = skew
     values.update(checks)
-    values["skew_ps"] = skew
+    values.update(margins)
+    code = model_values["ctle_code"]
+    setting = model_values["pi_setting"]
 
-    # CTLE code, setting and trims from the logic trained on the model of this corner,
-    # with the raw offsets and the forwarded clock at the seeded skew
-    say(f"logic around the model: cold training for the lane's codes, forwarded clock "
-        f"{skew:.1f} ps from seed {training.SKEW_SEED}")
+    # Trims from the logic trained on the model of this corner, with the raw offsets, at
+    # the bench's code and setting
+    say(f"logic around the model: cold training at code {code} and setting {setting} for "
+        "the lane's trims")
     offsets = {f"offset_mv_{name}": raw[name] for name in training.SLICERS}
-    trained = training.train({**model_values, **offsets}, channel_path, folder / "training")
-    values.update(trained_codes(trained))
+    trained = training.train({**model_values, **offsets}, channel_path, folder / "training",
+                             search=False)
+    if trained["train_done"] != 1:
+        raise spice.SimulationError("training on the model did not finish, so the lane has no codes")
     trims = {name: int(trained[f"trim_{name}"]) for name in training.SLICERS}
     say("  trim words " + ", ".join(f"{name} {word}" for name, word in trims.items()))
     stages.done("training")
-    code = values["train_ctle_code"]
-    setting = values["train_phase"]
-    model_values["ctle_code"] = code
-    model_values["pi_setting"] = setting
-
-    statistical, margins = trained_margin(header, cells, folder, model_run, model_values,
-                                          figures, eyes)
-    stages.done("statistical eye")
-    values.update(margins)
     levels = sent_symbols()
 
-    # Forwarded clock at the seeded skew, referred to ck1 at the pins
+    # Bank 0's window on the statistical eye's best phase, referred to ck1 at the pins
     ck1_pin = 1e-12 * values["ck1_pin_ps"]
-    start = ck1_placement(ck1_pin, 1e-12 * skew)
+    start = ck1_placement(ck1_pin, 1e-12 * model_values["ck_phase_ps"])
     transmitted = levels[:SYMBOLS + TAIL_SYMBOLS]
     tstop = start + (SYMBOLS + TAIL_SYMBOLS) * UI
 
@@ -595,7 +632,6 @@ def lane(header, cells, folder):
     best = 1e-12 * margins["margin_phase_ps"]
     after_best = nearest(instant - start - EDGE / 2 - best)
     values["sample_best_offset_ps"] = 1e12 * after_best
-    values["sample_best_error_ps"] = abs(values["sample_best_offset_ps"])
     values["sample_instant_ps"] = 1e12 * (best + after_best)
     values["margin_1e12_lane_mv"] = 1e3 * margin.margin_at(statistical,
                                                            values["sample_instant_ps"])
