@@ -46,6 +46,7 @@ std::vector<double> read_impulse(const std::string& path, double* step_s);
 struct Controls {
     bool cal = false;
     int ctle_code = 0;
+    int phase = 0;  // interpolator setting, quadrant * 16 + weight
     std::array<int, kSlicers> trim{};  // index 3 * bank + level; level 0 lower, 1 centre, 2 upper
 };
 

@@ -13,6 +13,7 @@ module rx_logic (
 
     output logic        cal,
     output logic [2:0]  ctle_code,
+    output logic [5:0]  pi_setting,
     output logic [95:0] trim,
     output logic [95:0] trim_n,
 
@@ -39,6 +40,12 @@ module rx_logic (
     logic [6:0]  outer;
     logic [2:0]  timeout_step;
     logic [11:0] range_flags, end_flags;
+    logic        msb_clean;
+    logic [5:0]  phase_target;
+    logic        phase_arrived;
+    logic [2:0]  eye_code;
+    logic [39:0] eye_runs;
+    logic        eye_timeout;
 
     // Release reset in each domain
     rx_reset_sync reset_clk2g (.clk(clk2g), .rst_n(rst_n), .rst_sync_n(rst_clk2g_n));
@@ -53,17 +60,24 @@ module rx_logic (
         .clk(clk_word), .rst_n(rst_word_n), .word_in(gathered_word), .resync(resync),
         .clear_counts(clear_counts), .word(word), .reference_msb(reference_msb),
         .reference_lsb(reference_lsb), .checked(checked), .word_errors(word_errors),
-        .locked(locked), .error_count(error_count), .msb_error_count(msb_error_count)
+        .msb_clean(msb_clean), .locked(locked), .error_count(error_count), .msb_error_count(msb_error_count)
     );
 
     rx_train train (
         .clk(clk_word), .rst_n(rst_word_n), .command_valid(command_valid),
         .command_kind(command_kind), .command_index(command_index), .command_value(command_value),
         .word(word), .reference_msb(reference_msb), .reference_lsb(reference_lsb),
-        .checked(checked), .word_errors(word_errors), .resync(resync),
-        .clear_counts(clear_counts), .cal(cal), .ctle_code(ctle_code), .trim(trim),
-        .outer(outer), .step(step), .done(done), .timeout(timeout), .timeout_step(timeout_step),
-        .range_flags(range_flags), .end_flags(end_flags)
+        .checked(checked), .word_errors(word_errors), .msb_clean(msb_clean),
+        .phase_arrived(phase_arrived), .resync(resync), .clear_counts(clear_counts), .cal(cal),
+        .ctle_code(ctle_code), .phase_target(phase_target), .trim(trim), .outer(outer),
+        .step(step), .done(done), .timeout(timeout), .timeout_step(timeout_step),
+        .range_flags(range_flags), .end_flags(end_flags), .eye_code(eye_code),
+        .eye_runs(eye_runs), .eye_timeout(eye_timeout)
+    );
+
+    rx_phase phase (
+        .clk(clk_word), .rst_n(rst_word_n), .target(phase_target), .setting(pi_setting),
+        .arrived(phase_arrived)
     );
 
     // The trim DACs take each code bit in both polarities
@@ -76,7 +90,9 @@ module rx_logic (
         .command_kind(command_kind), .command_index(command_index), .command_value(command_value),
         .step(step), .done(done), .locked(locked), .timeout(timeout), .timeout_step(timeout_step),
         .cal(cal), .range_flags(range_flags), .end_flags(end_flags), .error_count(error_count),
-        .msb_error_count(msb_error_count), .ctle_code(ctle_code), .outer(outer), .trim(trim)
+        .msb_error_count(msb_error_count), .ctle_code(ctle_code), .outer(outer), .trim(trim),
+        .pi_setting(pi_setting), .eye_code(eye_code), .eye_runs(eye_runs),
+        .eye_timeout(eye_timeout)
     );
 
 endmodule

@@ -14,6 +14,7 @@ module rx_prbs #(
     output logic [31:0] reference_lsb,
     output logic        checked,
     output logic [6:0]  word_errors,
+    output logic        msb_clean,
     output logic        locked,
     output logic [31:0] error_count,
     output logic [31:0] msb_error_count
@@ -127,6 +128,7 @@ module rx_prbs #(
             reference_lsb <= 32'd0;
             checked       <= 1'b0;
             word_errors   <= 7'd0;
+            msb_clean     <= 1'b0;
             msb_word_errors <= 6'd0;
             counted       <= 1'b0;
         end else begin
@@ -135,6 +137,7 @@ module rx_prbs #(
             reference_lsb <= expected_lsb;
             checked       <= locked && !resync;
             word_errors   <= locked ? {1'b0, msb_errors} + {1'b0, lsb_errors} : 7'd0;
+            msb_clean     <= clean;
             msb_word_errors <= msb_errors;
             counted       <= locked && !resync && !clear_counts;
         end

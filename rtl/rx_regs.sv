@@ -30,7 +30,11 @@ module rx_regs #(
     input  logic [31:0] msb_error_count,
     input  logic [2:0]  ctle_code,
     input  logic [6:0]  outer,
-    input  logic [95:0] trim
+    input  logic [95:0] trim,
+    input  logic [5:0]  pi_setting,
+    input  logic [2:0]  eye_code,
+    input  logic [39:0] eye_runs,
+    input  logic        eye_timeout
 );
 
     // Addresses
@@ -44,20 +48,25 @@ module rx_regs #(
     localparam logic [4:0] OUTER = 5'h07;
     localparam logic [4:0] TRIM_FIRST = 5'h08;
     localparam logic [4:0] TRIM_LAST = 5'h13;
+    localparam logic [4:0] PHASE = 5'h14;
+    localparam logic [4:0] EYE = 5'h15;
+    localparam logic [4:0] EYE_RUNS_LOW = 5'h16;
+    localparam logic [4:0] EYE_RUNS_HIGH = 5'h17;
 
     // Mailbox slots in the order they are sent
     localparam int SLOT_CTLE = 12;
     localparam int SLOT_OUTER = 13;
-    localparam int SLOT_TRAIN = 14;
-    localparam int SLOT_WAKE = 15;
-    localparam int SLOT_STOP = 16;
-    localparam int SLOT_CLEAR = 17;
-    localparam int SLOTS = 18;
+    localparam int SLOT_PHASE = 14;
+    localparam int SLOT_TRAIN = 15;
+    localparam int SLOT_WAKE = 16;
+    localparam int SLOT_STOP = 17;
+    localparam int SLOT_CLEAR = 18;
+    localparam int SLOTS = 19;
 
     // Status bundle, most significant first
-    localparam int BUNDLE_BITS = 3 + 1 + 1 + 1 + 3 + 1 + 12 + 12 + 32 + 32 + 3 + 7 + 96;
+    localparam int BUNDLE_BITS = 6 + 3 + 40 + 1 + 3 + 1 + 1 + 1 + 3 + 1 + 12 + 12 + 32 + 32 + 3 + 7 + 96;
     localparam logic [95:0] RESET_TRIM = {4{8'hA4, 8'h80, 8'h23}};
-    localparam logic [BUNDLE_BITS-1:0] RESET_BUNDLE = {98'd0, 3'd0, 7'd36, RESET_TRIM};
+    localparam logic [BUNDLE_BITS-1:0] RESET_BUNDLE = {148'd0, 3'd0, 7'd36, RESET_TRIM};
 
     logic [BUNDLE_BITS-1:0] bundle;
     logic [BUNDLE_BITS-1:0] bundle_hold;
@@ -68,7 +77,7 @@ module rx_regs #(
     logic                   snapshot_ack_seen;
 
     logic [SLOTS-1:0]       pending;
-    logic [13:0][7:0]       slot_value;
+    logic [14:0][7:0]       slot_value;
     logic                   in_flight;
     logic                   mail_request;
     logic                   mail_request_seen;
@@ -90,11 +99,15 @@ module rx_regs #(
     logic [31:0] snap_error_count, snap_msb_error_count;
     logic [6:0]  snap_outer;
     logic [95:0] snap_trim;
+    logic [5:0]  snap_pi_setting;
+    logic [2:0]  snap_eye_code;
+    logic [39:0] snap_eye_runs;
+    logic        snap_eye_timeout;
     logic        busy;
 
-    assign bundle = {step, done, locked, timeout, timeout_step, cal, range_flags, end_flags,
+    assign bundle = {pi_setting, eye_code, eye_runs, eye_timeout, step, done, locked, timeout, timeout_step, cal, range_flags, end_flags,
                      error_count, msb_error_count, ctle_code, outer, trim};
-    assign {snap_step, snap_done, snap_locked, snap_timeout, snap_timeout_step, snap_cal,
+    assign {snap_pi_setting, snap_eye_code, snap_eye_runs, snap_eye_timeout, snap_step, snap_done, snap_locked, snap_timeout, snap_timeout_step, snap_cal,
             snap_range_flags, snap_end_flags, snap_error_count, snap_msb_error_count,
             snap_ctle_code, snap_outer, snap_trim} = snapshot;
 
@@ -161,6 +174,7 @@ module rx_regs #(
                 case (int'(next_slot))
                     SLOT_CTLE:  begin mail_kind <= 3'd5; mail_value <= slot_value[SLOT_CTLE]; end
                     SLOT_OUTER: begin mail_kind <= 3'd6; mail_value <= slot_value[SLOT_OUTER]; end
+                    SLOT_PHASE: begin mail_kind <= 3'd0; mail_value <= slot_value[SLOT_PHASE]; end
                     SLOT_TRAIN: mail_kind <= 3'd1;
                     SLOT_WAKE:  mail_kind <= 3'd2;
                     SLOT_STOP:  mail_kind <= 3'd3;
@@ -182,6 +196,9 @@ module rx_regs #(
                 end else if (reg_addr == OUTER) begin
                     pending[SLOT_OUTER]    <= 1'b1;
                     slot_value[SLOT_OUTER] <= reg_wdata;
+                end else if (reg_addr == PHASE) begin
+                    pending[SLOT_PHASE]    <= 1'b1;
+                    slot_value[SLOT_PHASE] <= reg_wdata;
                 end else if (reg_addr >= TRIM_FIRST && reg_addr <= TRIM_LAST) begin
                     pending[reg_addr - TRIM_FIRST]    <= 1'b1;
                     slot_value[reg_addr - TRIM_FIRST] <= reg_wdata;
@@ -260,6 +277,12 @@ module rx_regs #(
                 MSB_ERRORS:  reg_rdata <= snap_msb_error_count;
                 CTLE_CODE:   reg_rdata <= {29'd0, snap_ctle_code};
                 OUTER:       reg_rdata <= {25'd0, snap_outer};
+                PHASE:       reg_rdata <= {26'd0, snap_pi_setting};
+                EYE:         reg_rdata <= {28'd0, snap_eye_timeout, snap_eye_code};
+                EYE_RUNS_LOW:  reg_rdata <= {3'd0, snap_eye_runs[19:15], 3'd0, snap_eye_runs[14:10],
+                                             3'd0, snap_eye_runs[9:5], 3'd0, snap_eye_runs[4:0]};
+                EYE_RUNS_HIGH: reg_rdata <= {3'd0, snap_eye_runs[39:35], 3'd0, snap_eye_runs[34:30],
+                                             3'd0, snap_eye_runs[29:25], 3'd0, snap_eye_runs[24:20]};
                 default:
                     if (reg_addr >= TRIM_FIRST && reg_addr <= TRIM_LAST)
                         reg_rdata <= {24'd0, snap_trim[8 * (reg_addr - TRIM_FIRST) +: 8]};

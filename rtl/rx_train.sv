@@ -6,7 +6,9 @@ module rx_train #(
     parameter int DWELL_TURNS = 128,
     parameter int AVERAGE_TURNS = 64,
     parameter int VERIFY_WORDS = 256,
+    parameter int EYE_WORDS = 48,
     parameter int CAL_TIMEOUT = 8192,
+    parameter int EYE_TIMEOUT = 10000,
     parameter int LOCK_TIMEOUT = 2048,
     parameter int ADAPT_TIMEOUT = 16384,
     parameter int VERIFY_TIMEOUT = 8192
@@ -24,11 +26,14 @@ module rx_train #(
     input  logic [31:0] reference_lsb,
     input  logic        checked,
     input  logic [6:0]  word_errors,
+    input  logic        msb_clean,
+    input  logic        phase_arrived,
 
     output logic        resync,
     output logic        clear_counts,
     output logic        cal,
     output logic [2:0]  ctle_code,
+    output logic [5:0]  phase_target,
     output logic [95:0] trim,
     output logic [6:0]  outer,
     output logic [2:0]  step,
@@ -36,7 +41,10 @@ module rx_train #(
     output logic        timeout,
     output logic [2:0]  timeout_step,
     output logic [11:0] range_flags,
-    output logic [11:0] end_flags
+    output logic [11:0] end_flags,
+    output logic [2:0]  eye_code,
+    output logic [39:0] eye_runs,
+    output logic        eye_timeout
 );
 
     // Steps
@@ -47,8 +55,10 @@ module rx_train #(
     localparam logic [2:0] VERIFY = 3'd4;
     localparam logic [2:0] DONE = 3'd5;
     localparam logic [2:0] FAILED = 3'd6;
+    localparam logic [2:0] EYE = 3'd7;
 
     // Commands
+    localparam logic [2:0] SET_PHASE = 3'd0;
     localparam logic [2:0] TRAIN = 3'd1;
     localparam logic [2:0] WAKE = 3'd2;
     localparam logic [2:0] STOP = 3'd3;
@@ -72,6 +82,14 @@ module rx_train #(
     localparam int TALLY_BITS = $clog2(8 * VOTE_WORDS + 1);
     localparam logic [TALLY_BITS-1:0] MAJORITY = TALLY_BITS'(4 * VOTE_WORDS);
     localparam logic [15:0] LAST_VERIFY = 16'(VERIFY_WORDS - 1);
+
+    // The checker drops lock on the word after a resync and seeds itself from
+    // the next, so the first four words after a resync are not counted
+    localparam logic [15:0] FIRST_COUNTED = 16'd5;
+    localparam logic [15:0] LAST_COUNTED = 16'(5 + EYE_WORDS - 1);
+    localparam logic [15:0] SCAN_WORDS = 16'd32;
+    localparam logic [4:0]  WHOLE_UI = 5'd16;
+    localparam logic [4:0]  NARROWEST_EYE = 5'd4;
 
     // Adaptation steps the eight outer slicers in turn, one a word. It rests for
     // a word after each round, because eight words are two symbols more than two
@@ -112,6 +130,7 @@ module rx_train #(
     function automatic logic [15:0] limit(input logic [2:0] current);
         case (current)
             CAL:     return 16'(CAL_TIMEOUT - 1);
+            EYE:     return 16'(EYE_TIMEOUT - 1);
             LOCK:    return 16'(LOCK_TIMEOUT - 1);
             ADAPT:   return 16'(ADAPT_TIMEOUT - 1);
             default: return 16'(VERIFY_TIMEOUT - 1);
@@ -145,6 +164,23 @@ module rx_train #(
     logic [1:0] level;
     logic       last_pick;
     logic       last_turn;
+
+    // Eye search: passes by weight for the code under test, and its runs
+    logic [15:0] mask;
+    logic        passing;
+    logic        scanning;
+    logic        centring;
+    logic        counting;
+    logic        measured;
+    logic        scanned;
+    logic [4:0]  run;
+    logic [4:0]  stretched;
+    logic [4:0]  longest;
+    logic [3:0]  longest_end;
+    logic [4:0]  best_run;
+    logic [3:0]  best_centre;
+    logic [3:0]  centre_offset;
+    logic [5:0]  centre_setting;
 
     // Slicer on the shared path this word
     logic [1:0]          chosen_bank;
@@ -365,6 +401,69 @@ module rx_train #(
         end
     end
 
+    // Time a measurement from the resync, and step through the mask twice
+    // round, so that a run across weight 15 and weight 0 is counted whole
+    always_comb begin
+        counting  = step == EYE && !scanning && !centring && phase_count >= FIRST_COUNTED;
+        measured  = step == EYE && !scanning && !centring && phase_count == LAST_COUNTED;
+        scanned   = step == EYE && scanning && phase_count == SCAN_WORDS;
+        if (!mask[phase_count[3:0]]) stretched = 5'd0;
+        else if (run == WHOLE_UI)    stretched = run;
+        else                         stretched = run + 5'd1;
+
+        // Nearest setting with the centre's weight, in either quadrant direction
+        centre_offset  = best_centre - phase_target[3:0];
+        centre_setting = phase_target + {{2{centre_offset[3]}}, centre_offset};
+    end
+
+    // Keep the longest run of each code, and the widest eye so far. A later
+    // code must be strictly wider, so a tie keeps the lower code.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            mask        <= '0;
+            passing     <= 1'b0;
+            run         <= '0;
+            longest     <= '0;
+            longest_end <= '0;
+            best_run    <= '0;
+            best_centre <= '0;
+            eye_code    <= '0;
+            eye_runs    <= '0;
+        end else if (training) begin
+            run         <= '0;
+            longest     <= '0;
+            best_run    <= '0;
+            eye_code    <= '0;
+            eye_runs    <= '0;
+        end else begin
+            // Fail a weight on any word with an msb error
+            if (phase_count == 16'd0)       passing <= 1'b1;
+            else if (counting && !msb_clean) passing <= 1'b0;
+            if (measured) mask[phase_target[3:0]] <= passing && msb_clean;
+
+            // Scan the mask
+            if (scanning && !scanned) begin
+                run <= stretched;
+                if (stretched > longest) begin
+                    longest     <= stretched;
+                    longest_end <= phase_count[3:0];
+                end
+            end
+
+            // Close the code
+            if (scanned) begin
+                eye_runs[5 * ctle_code +: 5] <= longest;
+                if (longest > best_run) begin
+                    best_run    <= longest;
+                    eye_code    <= ctle_code;
+                    best_centre <= longest_end - longest[4:1];
+                end
+                run     <= '0;
+                longest <= '0;
+            end
+        end
+    end
+
     // Sequence the steps
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -377,6 +476,10 @@ module rx_train #(
             resync        <= 1'b0;
             clear_counts  <= 1'b0;
             ctle_code     <= 3'd0;
+            phase_target  <= 6'd0;
+            eye_timeout   <= 1'b0;
+            scanning      <= 1'b0;
+            centring      <= 1'b0;
             outer         <= NOMINAL_OUTER;
             step_count    <= 16'd0;
             phase_count   <= 16'd0;
@@ -395,11 +498,12 @@ module rx_train #(
             clear_counts <= 1'b0;
 
             // Time out any running step
-            if (step == CAL || step == LOCK || step == ADAPT || step == VERIFY) begin
+            if (step != IDLE && step != DONE && step != FAILED) begin
                 if (step_count == limit(step)) begin
                     step         <= FAILED;
                     timeout      <= 1'b1;
                     timeout_step <= step;
+                    if (step == EYE) eye_timeout <= 1'b1;
                 end
                 step_count <= step_count + 16'd1;
             end
@@ -444,13 +548,64 @@ module rx_train #(
                         end
                     end
                 end else if (range_flags == 12'd0) begin
-                    step       <= LOCK;
-                    step_count <= 16'd0;
-                    resync     <= 1'b1;
+                    step        <= EYE;
+                    step_count  <= 16'd0;
+                    phase_count <= 16'd0;
+                    search      <= 5'd0;
+                    ctle_code   <= 3'd0;
+                end
+
+                // Move to the widest eye, or stay until the time-out when no
+                // code has one wide enough
+                EYE: if (centring) begin
+                    if (best_run >= NARROWEST_EYE) begin
+                        if (phase_count == 16'd0) begin
+                            ctle_code    <= eye_code;
+                            phase_target <= centre_setting;
+                            phase_count  <= 16'd1;
+                        end else if (phase_arrived) begin
+                            step       <= LOCK;
+                            step_count <= 16'd0;
+                            resync     <= 1'b1;
+                        end
+                    end
+
+                // Step to the next weight, and to the next code after its scan
+                end else if (scanning) begin
+                    phase_count <= phase_count + 16'd1;
+                    if (scanned) begin
+                        phase_count <= 16'd0;
+                        scanning    <= 1'b0;
+                        if (ctle_code == 3'd7) begin
+                            centring <= 1'b1;
+                        end else begin
+                            ctle_code    <= ctle_code + 3'd1;
+                            phase_target <= phase_target + 6'd1;
+                        end
+                    end
+
+                // Reseed the checker once the setting has settled
+                end else if (phase_count == 16'd0) begin
+                    if (phase_arrived) begin
+                        resync      <= 1'b1;
+                        phase_count <= 16'd1;
+                    end
+                end else begin
+                    phase_count <= phase_count + 16'd1;
+                    if (measured) begin
+                        phase_count <= 16'd0;
+                        search      <= search + 5'd1;
+                        if (search == 5'd15) begin
+                            search   <= 5'd0;
+                            scanning <= 1'b1;
+                        end else begin
+                            phase_target <= phase_target + 6'd1;
+                        end
+                    end
                 end
 
                 // Ignore the first words, which may still show the old lock
-                LOCK: if (checked && step_count > 16'd3) begin
+                LOCK: if (checked && step_count > 16'd3 && phase_arrived) begin
                     step        <= waking ? VERIFY : ADAPT;
                     step_count  <= 16'd0;
                     phase_count <= 16'd0;
@@ -518,11 +673,14 @@ module rx_train #(
                         cal_finished  <= 1'b0;
                         finishing     <= 1'b0;
                         waking        <= 1'b0;
+                        scanning      <= 1'b0;
+                        centring      <= 1'b0;
                         bank          <= 2'd0;
                         pick          <= 2'd0;
                         done          <= 1'b0;
                         timeout       <= 1'b0;
                         timeout_step  <= IDLE;
+                        eye_timeout   <= 1'b0;
                         range_flags   <= 12'd0;
                         end_flags     <= 12'd0;
                     end
@@ -535,11 +693,13 @@ module rx_train #(
                         done         <= 1'b0;
                         timeout      <= 1'b0;
                         timeout_step <= IDLE;
+                        eye_timeout  <= 1'b0;
                     end
                     STOP: begin
                         step <= IDLE;
                         done <= 1'b0;
                     end
+                    SET_PHASE: phase_target <= command_value[5:0];
                     SET_CTLE:  ctle_code <= command_value[2:0];
                     SET_OUTER: outer <= command_value[6:0];
                     CLEAR:     clear_counts <= 1'b1;
