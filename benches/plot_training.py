@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 LEVELS = ("lo", "mid", "hi")
 STEPS = {0: "idle", 1: "calibration", 2: "lock", 3: "adaptation", 4: "verify", 5: "done",
-         6: "failed"}
+         6: "failed", 7: "eye search"}
 COLOURS = {"lo": "tab:blue", "mid": "tab:green", "hi": "tab:red"}
 
 

@@ -40,6 +40,12 @@ set code_outputs [get_ports {cal ctle_code[*] trim[*] trim_n[*]}]
 set_output_delay -clock clk_word -max 1000 $code_outputs
 set_output_delay -clock clk_word -min 0 $code_outputs
 
+# The interpolators apply the setting as it arrives rather than sampling it, and
+# the logic's own clocks move with it. Each bit is timed from its clk_word flop
+# like the status outputs, so that the bits of one step land close together.
+set_output_delay -clock clk_word -max 400 [get_ports {pi_setting[*]}]
+set_output_delay -clock clk_word -min 0 [get_ports {pi_setting[*]}]
+
 # The deserialiser loads its word two clk2g cycles before clk_word rises and
 # holds it for four, and these registers are the only path from clk2g to
 # clk_word. Setup is taken from the loading edge, and hold against the next load.

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <array>
+#include <climits>
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
@@ -29,6 +30,10 @@ constexpr int kMsbErrors = 0x05;
 constexpr int kCtleCode = 0x06;
 constexpr int kOuter = 0x07;
 constexpr int kTrimFirst = 0x08;
+constexpr int kPhase = 0x14;
+constexpr int kEye = 0x15;
+constexpr int kEyeRunsLow = 0x16;
+constexpr int kEyeRunsHigh = 0x17;
 
 constexpr int kTrain = 1 << 0;
 constexpr int kWake = 1 << 1;
@@ -38,19 +43,38 @@ constexpr std::uint32_t kDoneBit = 1u << 3;
 constexpr std::uint32_t kTimeoutBit = 1u << 5;
 constexpr std::uint32_t kClockLostBit = 1u << 6;
 constexpr std::uint32_t kBusyBit = 1u << 7;
+constexpr std::uint32_t kEyeTimeoutBit = 1u << 3;
 
 // Steps of rx_train as it drives step
+constexpr int kIdleStep = 0;
 constexpr int kCalStep = 1;
-constexpr int kLockStep = 2;
+constexpr int kFailedStep = 6;
+constexpr int kEyeStep = 7;
 
-// Time-outs of rx_train, summed over its four steps
+// Time-outs of rx_train, summed over its five steps
 constexpr long kCalTimeout = 8192;
-constexpr long kTrainingTimeout = kCalTimeout + 2048 + 16384 + 8192;
+constexpr long kEyeTimeout = 10000;
+constexpr long kTrainingTimeout = kCalTimeout + kEyeTimeout + 2048 + 16384 + 8192;
 constexpr long kWakeTimeout = 2048 + 8192;
 constexpr long kMarginWords = 4096;
+constexpr long kFailedWords = 1024;
 constexpr long kIdleWords = 2000;
 constexpr long kCleanWords = 1024;
 constexpr int kDefaultOuter = 36;
+
+// Budgets of cold training and of its eye search
+constexpr long kTrainingBudget = 15000;
+constexpr long kEyeBudget = 10000;
+
+// Interpolator walk of rx_phase, and the narrowest eye that the search accepts
+constexpr int kSettings = swetra::kSettings;
+constexpr int kWeights = swetra::kWeights;
+constexpr long kPhaseSettleCycles = 4 * 8;
+constexpr int kNarrowestEye = 4;
+
+// Independent scan of the model: cycles to settle and to count at each setting
+constexpr int kScanSettleCycles = 16;
+constexpr int kScanCycles = 384;
 
 // Words that rx_train lets a new code settle before it counts votes, less
 // the deserialiser and checker pipeline
@@ -98,6 +122,7 @@ public:
         for (int edge = 0; edge < 400; ++edge) advance();
         top_->rst_n = 1;
         for (int cycle = 0; cycle < 8; ++cycle) reference_fall();
+        last_setting_ = top_->pi_setting;
     }
 
     ~Bench() {
@@ -113,7 +138,7 @@ public:
         if (!trace_) throw std::runtime_error("cannot write the trace " + path);
         std::fprintf(trace_, "word_clock,step");
         for (int s = 0; s < swetra::kSlicers; ++s) std::fprintf(trace_, ",%s", slicer_name(s).c_str());
-        std::fprintf(trace_, ",errors\n");
+        std::fprintf(trace_, ",errors,phase,ctle_code,msb_errors\n");
     }
 
     // Host port on clk_ref
@@ -174,6 +199,17 @@ public:
     void inject(const std::vector<std::uint16_t>& masks) { flips_ = masks; flip_index_ = 0; }
     bool injecting() const { return flip_index_ < flips_.size(); }
 
+    // Walk of the interpolator setting, as the slice sees it each 2 GHz cycle
+    struct Step {
+        long cycle;
+        int setting;
+    };
+    void clear_walk() { walk_.clear(); }
+    const std::vector<Step>& walk() const { return walk_; }
+    long setting_jumps() const { return setting_jumps_; }
+    long shortest_step_gap() const { return shortest_gap_; }
+    long eye_words() const { return eye_words_; }
+
     long word_clocks() const { return word_clocks_; }
     int latency_cycles() const { return lane_.latency_cycles(); }
     Vrx_logic& top() { return *top_; }
@@ -229,20 +265,50 @@ private:
         swetra::Controls controls;
         controls.cal = top_->cal;
         controls.ctle_code = top_->ctle_code;
+        controls.phase = top_->pi_setting;
         for (int s = 0; s < swetra::kSlicers; ++s) controls.trim[s] = trim_word(s);
         last_controls_ = controls;
+        follow_setting(controls.phase);
 
         std::uint16_t dout = lane_.cycle(symbols, controls);
         if (flip_index_ < flips_.size()) dout ^= flips_[flip_index_++];
         top_->dout = dout;
+        count_msb_errors(dout);
+        ++cycles_;
+    }
+
+    // Record each change of the setting, with any jump of more than one step
+    void follow_setting(int setting) {
+        if (setting == last_setting_) return;
+        int move = (setting - last_setting_ + kSettings) % kSettings;
+        if (move != 1 && move != kSettings - 1) ++setting_jumps_;
+        if (last_step_cycle_ >= 0) shortest_gap_ = std::min(shortest_gap_, cycles_ - last_step_cycle_);
+        last_step_cycle_ = cycles_;
+        last_setting_ = setting;
+        walk_.push_back({cycles_, setting});
+    }
+
+    // Check the msb stream against its own PRBS7 recursion, for the trace
+    void count_msb_errors(std::uint16_t dout) {
+        for (int j = 0; j < swetra::kSymbolsPerCycle; ++j) {
+            int msb = (dout >> (2 * j)) & 1;
+            int predicted = ((msb_history_ >> 6) ^ (msb_history_ >> 5)) & 1;
+            if (msb_seen_ >= 7 && msb != predicted) ++msb_errors_;
+            msb_history_ = ((msb_history_ << 1) | msb) & 0x7F;
+            msb_seen_ = std::min(msb_seen_ + 1, 7);
+        }
     }
 
     void word_clock() {
         ++word_clocks_;
-        if (!trace_) return;
-        std::fprintf(trace_, "%ld,%d", word_clocks_, int(top_->step));
-        for (int s = 0; s < swetra::kSlicers; ++s) std::fprintf(trace_, ",%d", signed_position(trim_word(s)));
-        std::fprintf(trace_, ",%d\n", int(top_->word_errors));
+        if (top_->step == kEyeStep) ++eye_words_;
+        if (trace_) {
+            std::fprintf(trace_, "%ld,%d", word_clocks_, int(top_->step));
+            for (int s = 0; s < swetra::kSlicers; ++s) std::fprintf(trace_, ",%d", signed_position(trim_word(s)));
+            std::fprintf(trace_, ",%d,%d,%d,%ld\n", int(top_->word_errors), int(top_->pi_setting),
+                         int(top_->ctle_code), msb_errors_);
+        }
+        msb_errors_ = 0;
     }
 
     std::unique_ptr<VerilatedContext> context_;
@@ -257,6 +323,16 @@ private:
     bool sending_ = true;
     int prbs_ = 0x7F;
     long word_clocks_ = 0;
+    long cycles_ = 0;
+    long eye_words_ = 0;
+    int last_setting_ = 0;
+    long last_step_cycle_ = -1;
+    long setting_jumps_ = 0;
+    long shortest_gap_ = LONG_MAX;
+    std::vector<Step> walk_;
+    unsigned msb_history_ = 0;
+    int msb_seen_ = 0;
+    long msb_errors_ = 0;
     std::vector<std::uint16_t> flips_;
     std::size_t flip_index_ = 0;
 };
@@ -273,22 +349,26 @@ struct Training {
     long word_clocks = 0;
 };
 
-// Run until done rises, after the done of any earlier run has dropped
+// Run until done rises, after the done of any earlier run has dropped, or until the
+// sequencer gives up. A failed sequence is watched a while longer for a late done.
 Training run_to_done(Bench& bench, long start, long limit) {
     bool cleared = false;
+    bool started = false;
     bench.run_words(limit - (bench.word_clocks() - start), [&] {
+        int step = bench.top().step;
         cleared = cleared || bench.top().done == 0;
-        return cleared && bench.top().done != 0;
+        started = started || (step != kIdleStep && step != kFailedStep);
+        return (cleared && bench.top().done != 0) || (started && step == kFailedStep);
     });
+    if (bench.top().step == kFailedStep) bench.run_words(kFailedWords, [&] { return bench.top().done != 0; });
     Training result;
     result.done = cleared && bench.top().done != 0;
     result.word_clocks = bench.word_clocks() - start;
     return result;
 }
 
-Training train(Bench& bench, int ctle_code, long limit) {
-    bench.write(kCtleCode, ctle_code);
-    if (!bench.settle_writes()) return {};
+// The logic chooses its own CTLE code, so training writes none
+Training train(Bench& bench, long limit) {
     long start = bench.word_clocks();
     bench.write(kCommand, kTrain);
     return run_to_done(bench, start, limit);
@@ -316,24 +396,213 @@ double beyond_range_mv(const swetra::Parameters& parameters) {
 
 std::string offset_name(int slicer) { return "offset_mv_" + slicer_name(slicer); }
 
+// What the eye search left in the registers
+struct Outcome {
+    int ctle_code = 0;
+    int setting = 0;
+    bool eye_timeout = false;
+    std::array<int, swetra::kCodes> runs{};
+    std::array<int, swetra::kSlicers> trims{};
+};
+
+Outcome read_outcome(Bench& bench) {
+    Outcome outcome;
+    bench.run_reference_cycles(32);
+    std::uint32_t eye = bench.read(kEye);
+    outcome.ctle_code = int(eye & 7);
+    outcome.eye_timeout = (eye & kEyeTimeoutBit) != 0;
+    outcome.setting = int(bench.read(kPhase));
+    std::uint32_t low = bench.read(kEyeRunsLow);
+    std::uint32_t high = bench.read(kEyeRunsHigh);
+    for (int code = 0; code < 4; ++code) {
+        outcome.runs[code] = int((low >> (8 * code)) & 0xFF);
+        outcome.runs[code + 4] = int((high >> (8 * code)) & 0xFF);
+    }
+    outcome.trims = bench.trims();
+    return outcome;
+}
+
+int circular(int value, int size) { return ((value % size) + size) % size; }
+
+// Eye of one CTLE code by an independent scan of the model
+struct Eye {
+    std::array<bool, kWeights> pass{};
+    int run = 0;
+    double centre = 0.0;
+    bool wraps = false;
+    int disagreeing = 0;
+};
+
+// Longest circular run of passing weights, found from the start of each run
+void widest_run(Eye& eye) {
+    eye.run = 0;
+    for (int start = 0; start < kWeights; ++start) {
+        if (!eye.pass[start] || eye.pass[circular(start - 1, kWeights)]) continue;
+        int length = 0;
+        while (length < kWeights && eye.pass[circular(start + length, kWeights)]) ++length;
+        if (length > eye.run) {
+            eye.run = length;
+            eye.centre = std::fmod(start + 0.5 * (length - 1), double(kWeights));
+            eye.wraps = start + length > kWeights;
+        }
+    }
+    if (std::all_of(eye.pass.begin(), eye.pass.end(), [](bool pass) { return pass; })) {
+        eye.run = kWeights;
+        eye.centre = 0.5 * (kWeights - 1);
+        eye.wraps = true;
+    }
+}
+
+// Walk the model through every setting of every code, one step a cycle as the slice
+// allows, with the given trims, and count msb errors against the PRBS7 recursion
+std::array<Eye, swetra::kCodes> scan_model(const swetra::Parameters& parameters, const Setup& setup,
+                                           const std::array<int, swetra::kSlicers>& trims) {
+    static const int gray[4] = {-3, -1, 3, 1};
+    swetra::Lane lane(parameters, setup.channel, setup.step_s);
+    swetra::Controls controls;
+    controls.trim = trims;
+    int prbs = 0x7F;
+    auto next_bit = [&prbs] {
+        int bit = ((prbs >> 6) ^ (prbs >> 5)) & 1;
+        prbs = ((prbs << 1) | bit) & 0x7F;
+        return bit;
+    };
+
+    std::array<Eye, swetra::kCodes> eyes{};
+    unsigned history = 0;
+    for (int code = 0; code < swetra::kCodes; ++code) {
+        std::array<long, kSettings> errors{};
+        for (int setting = 0; setting < kSettings; ++setting) {
+            controls.ctle_code = code;
+            controls.phase = setting;
+            long ones = 0;
+            for (int cycle = 0; cycle < kScanSettleCycles + kScanCycles; ++cycle) {
+                std::array<int, swetra::kSymbolsPerCycle> symbols{};
+                for (int j = 0; j < swetra::kSymbolsPerCycle; ++j) {
+                    int msb = next_bit();
+                    symbols[j] = gray[2 * msb + next_bit()];
+                }
+                std::uint16_t dout = lane.cycle(symbols, controls);
+                for (int j = 0; j < swetra::kSymbolsPerCycle; ++j) {
+                    int msb = (dout >> (2 * j)) & 1;
+                    int predicted = ((history >> 6) ^ (history >> 5)) & 1;
+                    history = ((history << 1) | msb) & 0x7F;
+                    if (cycle < kScanSettleCycles) continue;
+                    ones += msb;
+                    if (msb != predicted) ++errors[setting];
+                }
+            }
+            if (ones == 0) errors[setting] = 1;
+        }
+
+        // A weight passes when it is error-free in all four quadrants
+        Eye& eye = eyes[code];
+        for (int weight = 0; weight < kWeights; ++weight) {
+            int clean = 0;
+            for (int quadrant = 0; quadrant < 4; ++quadrant) clean += errors[quadrant * kWeights + weight] == 0;
+            eye.pass[weight] = clean == 4;
+            if (clean != 0 && clean != 4) ++eye.disagreeing;
+        }
+        widest_run(eye);
+    }
+    return eyes;
+}
+
+std::string mask_text(const Eye& eye) {
+    std::string text;
+    for (bool pass : eye.pass) text += pass ? '+' : '.';
+    return text;
+}
+
+// Checks of a cold training's eye search against the independent scan
+std::string check_eye(const swetra::Parameters& parameters, const Setup& setup, const Outcome& outcome,
+                      const std::string& name, bool straddles, double* centre = nullptr) {
+    auto eyes = scan_model(parameters, setup, outcome.trims);
+    int widest = 0;
+    for (int code = 0; code < swetra::kCodes; ++code) {
+        std::printf("%s: code %d scan %s run %d centre %.1f, logic run %d\n", name.c_str(), code,
+                    mask_text(eyes[code]).c_str(), eyes[code].run, eyes[code].centre, outcome.runs[code]);
+        widest = std::max(widest, eyes[code].run);
+    }
+    const Eye& chosen = eyes[outcome.ctle_code];
+    int weight = outcome.setting % kWeights;
+    double off = std::fabs(weight - chosen.centre);
+    off = std::min(off, kWeights - off);
+    std::printf("%s: logic chose code %d setting %d (weight %d), scan centre %.1f, %.1f steps off\n",
+                name.c_str(), outcome.ctle_code, outcome.setting, weight, chosen.centre, off);
+    std::fflush(stdout);
+    if (centre && chosen.run > 0) *centre = chosen.centre;
+
+    if (outcome.eye_timeout) return "eye-search time-out flag set";
+    if (straddles && !chosen.wraps) return "the scan's eye of the chosen code does not straddle the walk's start";
+    if (chosen.run + 1 < widest)
+        return "code " + std::to_string(outcome.ctle_code) + " has a scan run of " + std::to_string(chosen.run) +
+               ", the widest is " + std::to_string(widest);
+    for (int code = 0; code < swetra::kCodes; ++code)
+        if (std::abs(outcome.runs[code] - eyes[code].run) > 2)
+            return "code " + std::to_string(code) + " run " + std::to_string(outcome.runs[code]) +
+                   " against a scan run of " + std::to_string(eyes[code].run);
+    if (!chosen.pass[weight]) return "final weight " + std::to_string(weight) + " fails in the scan";
+    if (off > 1.0) return "final weight " + std::to_string(weight) + " is more than one step from the scan's centre";
+    return "";
+}
+
+// Every change of the setting one step, at least a settle time apart
+std::string check_walk(const Bench& bench) {
+    if (bench.setting_jumps() != 0) return std::to_string(bench.setting_jumps()) + " jumps of the setting";
+    if (bench.shortest_step_gap() < kPhaseSettleCycles)
+        return "steps of the setting " + std::to_string(bench.shortest_step_gap()) + " cycles apart";
+    return "";
+}
+
+// Weights at which the skewed cases put the scan's eye centre of the default run. At
+// weight 0 the eye straddles the walk's start, which is setting 0 after reset.
+struct Skew {
+    int centre;
+    bool straddles;
+};
+const Skew kSkews[] = {{0, true}, {5, false}, {10, false}};
+
+// Slicer noise that closes every eye, far above the model's own
+constexpr double kClosingNoiseMv = 40.0;
+
 class Cases {
 public:
-    explicit Cases(const Setup& setup) : setup_(setup) {
-        ctle_code_ = int(setup.parameters.get("ctle_code"));
-    }
+    explicit Cases(const Setup& setup) : setup_(setup) {}
 
     int run() {
         // Trained link shared by the cases that need one
         std::printf("cases: cold training\n");
         auto bench = std::make_unique<Bench>(setup_.parameters, setup_.channel, setup_.step_s);
         std::printf("cases: model latency of %d cycles\n", bench->latency_cycles());
-        bool trained = check("cold_training", [&] { return cold_training(*bench); });
+        Outcome outcome;
+        bool trained = check("cold_training", [&] { return cold_training(*bench, outcome); });
         std::string untrained = "no trained link, cold training failed";
+        check("eye_default", [&] {
+            return trained ? check_eye(setup_.parameters, setup_, outcome, "eye_default", false, &centre_) : untrained;
+        });
         check("prbs_count", [&] { return trained ? prbs_count(*bench) : untrained; });
         check("wake", [&] { return trained ? wake_retained(*bench) : untrained; });
         check("override", [&] { return trained ? override_codes(*bench) : untrained; });
+        check("phase_write", [&] { return trained ? phase_write(*bench) : untrained; });
         check("clock_lost", [&] { return trained ? clock_lost(*bench) : untrained; });
         bench.reset();
+
+        // Move the forwarded clock against the data, by whole steps of the mean
+        // interpolator step from the default run's eye centre
+        double step_ps = (setup_.parameters.get("pi_delay_ps_w15") - setup_.parameters.get("pi_delay_ps_w0")) /
+                         (kWeights - 1);
+        for (const Skew& skew : kSkews) {
+            std::string name = "eye_centre_" + std::to_string(skew.centre);
+            check(name, [&] {
+                if (centre_ < 0) return std::string("no eye centre from the default run");
+                double shift_ps = std::round(centre_ - skew.centre) * step_ps;
+                return skewed_eye(name, shift_ps, skew.straddles);
+            });
+        }
+
+        // Every eye closed by the model's noise
+        check("eye_closed", [&] { return eye_closed(); });
 
         // One slicer beyond trim range, for both signs, upper and lower
         double beyond = beyond_range_mv(setup_.parameters);
@@ -369,17 +638,25 @@ private:
         return reason.empty();
     }
 
-    std::string cold_training(Bench& bench) {
-        Training result = train(bench, ctle_code_, kTrainingTimeout + kMarginWords);
+    std::string cold_training(Bench& bench, Outcome& outcome) {
+        if (bench.top().pi_setting != 0) return "setting not 0 after reset";
+        Training result = train(bench, kTrainingTimeout + kMarginWords);
         if (!result.done) return "done never came in " + std::to_string(result.word_clocks) + " word clocks";
-        std::printf("cold_training: done after %ld word clocks\n", result.word_clocks);
-        if (result.word_clocks >= 50000) return "training took " + std::to_string(result.word_clocks) + " word clocks";
+        std::printf("cold_training: done after %ld word clocks, eye search %ld\n", result.word_clocks,
+                    bench.eye_words());
+        if (result.word_clocks >= kTrainingBudget)
+            return "training took " + std::to_string(result.word_clocks) + " word clocks";
+        if (bench.eye_words() > kEyeBudget) return "eye search took " + std::to_string(bench.eye_words()) + " word clocks";
 
         std::uint32_t status = bench.read(kStatus);
         if (status & kTimeoutBit) return "time-out flag set";
         if (std::uint32_t flags = bench.read(kRangeFlags)) return "range flags " + std::to_string(flags);
         if (std::uint32_t flags = bench.read(kEndFlags)) return "end-code flags " + std::to_string(flags);
-        if (int(bench.read(kCtleCode)) != ctle_code_) return "ctle_code not written";
+        outcome = read_outcome(bench);
+        if (int(bench.read(kCtleCode)) != outcome.ctle_code) return "ctle_code differs from the chosen code";
+        if (bench.top().ctle_code != outcome.ctle_code) return "the slice is not at the chosen code";
+        if (bench.top().pi_setting != outcome.setting) return "setting register differs from pi_setting";
+        if (std::string walk = check_walk(bench); !walk.empty()) return walk;
 
         // Count errors over a clean run after done
         bench.run_words(kCleanWords);
@@ -418,6 +695,9 @@ private:
 
     std::string wake_retained(Bench& bench) {
         auto before = bench.trims();
+        int setting = bench.top().pi_setting;
+        int code = bench.top().ctle_code;
+        bench.clear_walk();
         bench.set_sending(false);
         bench.run_words(kIdleWords);
         if (bench.trims() != before) return "codes moved while idle";
@@ -429,6 +709,10 @@ private:
         if (bench.trims() != before) return "wake changed a code";
         for (int s = 0; s < swetra::kSlicers; ++s)
             if (int(bench.read(kTrimFirst + s)) != before[s]) return "register of " + slicer_name(s) + " differs";
+        if (!bench.walk().empty()) return "the setting moved during idle or wake";
+        if (bench.top().pi_setting != setting) return "wake changed the setting";
+        if (bench.top().ctle_code != code) return "wake changed the CTLE code";
+        if (int(bench.read(kPhase)) != setting) return "setting register differs after wake";
         return "";
     }
 
@@ -436,7 +720,8 @@ private:
         const int slicer = 4;
         int original = bench.trim_word(slicer);
         int forced = original ^ 0x03;
-        int other_code = (ctle_code_ + 3) % 8;
+        int trained_code = bench.top().ctle_code;
+        int other_code = (trained_code + 3) % 8;
 
         bench.write(kTrimFirst + slicer, forced);
         bench.write(kCtleCode, other_code);
@@ -446,20 +731,93 @@ private:
         if (bench.last_controls().ctle_code != other_code) return "model did not receive ctle_code";
         if (int(bench.read(kTrimFirst + slicer)) != forced) return "trim register reads back wrong";
         if (int(bench.read(kCtleCode)) != other_code) return "ctle_code register reads back wrong";
+        if (bench.last_controls().phase != bench.top().pi_setting) return "model did not receive the setting";
         if (int(bench.read(kOuter)) != kDefaultOuter) return "outer threshold register reads back wrong";
 
         // Restore both codes
         bench.write(kTrimFirst + slicer, original);
-        bench.write(kCtleCode, ctle_code_);
+        bench.write(kCtleCode, trained_code);
         if (!bench.settle_writes()) return "restore never reached the word clock";
         bench.run_words(4);
         if (bench.last_controls().trim[slicer] != original) return "model did not receive the restored trim";
         return "";
     }
 
+    // Walk to a written setting, then across the wrap, then back
+    std::string phase_write(Bench& bench) {
+        int start = bench.top().pi_setting;
+        for (int target : {60, 4, start}) {
+            int from = bench.top().pi_setting;
+            int forward = circular(target - from, kSettings);
+            int direction = forward <= kSettings / 2 ? 1 : -1;
+            int distance = direction > 0 ? forward : kSettings - forward;
+            bench.clear_walk();
+            bench.write(kPhase, target);
+            if (!bench.settle_writes()) return "setting write never reached the word clock";
+            bench.run_words(kPhaseSettleCycles / 4 * (distance + 2));
+            bench.run_reference_cycles(32);
+
+            const auto& walk = bench.walk();
+            std::printf("phase_write: %d to %d in %zu steps\n", from, target, walk.size());
+            if (int(walk.size()) != distance)
+                return "walk from " + std::to_string(from) + " to " + std::to_string(target) + " took " +
+                       std::to_string(walk.size()) + " steps, the shorter way is " + std::to_string(distance);
+            int previous = from;
+            for (std::size_t n = 0; n < walk.size(); ++n) {
+                if (walk[n].setting != circular(previous + direction, kSettings))
+                    return "step from " + std::to_string(previous) + " to " + std::to_string(walk[n].setting);
+                if (n > 0 && walk[n].cycle - walk[n - 1].cycle < kPhaseSettleCycles)
+                    return "steps " + std::to_string(walk[n].cycle - walk[n - 1].cycle) + " cycles apart";
+                previous = walk[n].setting;
+            }
+            if (bench.top().pi_setting != target) return "setting stopped at " + std::to_string(bench.top().pi_setting);
+            if (int(bench.read(kPhase)) != target) return "setting register reads back wrong";
+        }
+        return check_walk(bench);
+    }
+
+    std::string skewed_eye(const std::string& name, double shift_ps, bool straddles) {
+        swetra::Parameters parameters = setup_.parameters;
+        parameters.set("ck_phase_ps", parameters.get("ck_phase_ps") + shift_ps);
+        std::printf("%s: ck_phase_ps %.2f, %+.2f ps from the default\n", name.c_str(),
+                    parameters.get("ck_phase_ps"), shift_ps);
+        Bench bench(parameters, setup_.channel, setup_.step_s);
+        Training result = train(bench, kTrainingTimeout + kMarginWords);
+        if (!result.done) return "done never came in " + std::to_string(result.word_clocks) + " word clocks";
+        std::printf("%s: done after %ld word clocks, eye search %ld\n", name.c_str(), result.word_clocks,
+                    bench.eye_words());
+        if (result.word_clocks >= kTrainingBudget)
+            return "training took " + std::to_string(result.word_clocks) + " word clocks";
+        if (std::string walk = check_walk(bench); !walk.empty()) return walk;
+        Outcome outcome = read_outcome(bench);
+        bench.run_words(kCleanWords);
+        if (std::uint32_t errors = bench.read(kErrors)) return std::to_string(errors) + " errors after done";
+        return check_eye(parameters, setup_, outcome, name, straddles);
+    }
+
+    std::string eye_closed() {
+        swetra::Parameters parameters = setup_.parameters;
+        parameters.set("noise_mv", kClosingNoiseMv);
+        Bench bench(parameters, setup_.channel, setup_.step_s);
+        Training result = train(bench, kTrainingTimeout + kMarginWords);
+        if (result.done) return "done came after " + std::to_string(result.word_clocks) + " word clocks";
+        Outcome outcome = read_outcome(bench);
+        std::uint32_t status = bench.read(kStatus);
+        int widest = *std::max_element(outcome.runs.begin(), outcome.runs.end());
+        std::printf("eye_closed: widest run %d, eye search %ld word clocks\n", widest, bench.eye_words());
+        if (!outcome.eye_timeout) return "eye-search time-out flag not set";
+        if (!(status & kTimeoutBit)) return "time-out flag not set";
+        if (int((status >> 9) & 7) != kEyeStep) return "timed out in step " + std::to_string((status >> 9) & 7);
+        if (status & kDoneBit) return "status shows done";
+        if (widest >= kNarrowestEye) return "a run of " + std::to_string(widest) + " steps";
+        if (std::uint32_t flags = bench.read(kRangeFlags)) return "range flags " + std::to_string(flags);
+        return check_walk(bench);
+    }
+
     std::string clock_lost(Bench& bench) {
         if (bench.read(kStatus) & kClockLostBit) return "clock_lost set with clk2g running";
         auto before = bench.trims();
+        int code = bench.top().ctle_code;
 
         bench.stop_clock();
         long words = bench.word_clocks();
@@ -470,7 +828,7 @@ private:
         if (!(status & kDoneBit)) return "status lost done";
         for (int s = 0; s < swetra::kSlicers; ++s)
             if (int(bench.read(kTrimFirst + s)) != before[s]) return "register of " + slicer_name(s) + " unreadable";
-        if (int(bench.read(kCtleCode)) != ctle_code_) return "ctle_code register unreadable";
+        if (int(bench.read(kCtleCode)) != code) return "ctle_code register unreadable";
         return "";
     }
 
@@ -479,7 +837,7 @@ private:
         parameters.set(offset_name(slicer), offset_mv);
         Bench bench(parameters, setup_.channel, setup_.step_s);
 
-        Training result = train(bench, ctle_code_, kTrainingTimeout + kMarginWords);
+        Training result = train(bench, kTrainingTimeout + kMarginWords);
         if (result.done) return "done came after " + std::to_string(result.word_clocks) + " word clocks";
         std::uint32_t status = bench.read(kStatus);
         std::uint32_t flags = bench.read(kRangeFlags);
@@ -490,20 +848,29 @@ private:
     }
 
     const Setup& setup_;
-    int ctle_code_ = 0;
+    double centre_ = -1.0;
     int failures_ = 0;
     int cases_ = 0;
 };
 
 int train_mode(const Setup& setup, const std::string& trace) {
-    int ctle_code = int(setup.parameters.get("ctle_code"));
     Bench bench(setup.parameters, setup.channel, setup.step_s);
     if (!trace.empty()) bench.open_trace(trace);
 
-    Training cold = train(bench, ctle_code, kTrainingTimeout + kMarginWords);
+    Training cold = train(bench, kTrainingTimeout + kMarginWords);
     if (cold.done) figure("train_word_clocks", cold.word_clocks);
     else std::printf("train_word_clocks = inf\n");
     figure("train_done", cold.done);
+
+    // Eye search: the code and setting chosen, and the passing run of every code
+    Outcome outcome = read_outcome(bench);
+    figure("eye_word_clocks", bench.eye_words());
+    figure("train_ctle_code", outcome.ctle_code);
+    figure("train_phase", outcome.setting);
+    for (int code = 0; code < swetra::kCodes; ++code)
+        figure("eye_run_code" + std::to_string(code), outcome.runs[code]);
+    figure("eye_timeout", outcome.eye_timeout);
+    figure("setting_jumps", bench.setting_jumps());
 
     // Errors over a clean run after done, counted from done by the checker
     long errors = -1;
@@ -560,7 +927,7 @@ int calibrate_mode(const Setup& setup) {
         started = started || bench.top().step == kCalStep;
         return started && bench.top().step != kCalStep;
     });
-    bool ended = started && bench.top().step == kLockStep;
+    bool ended = started && bench.top().step == kEyeStep;
     auto words = bench.trims();
     if (ended) figure("cal_word_clocks", bench.word_clocks() - start);
     else std::printf("cal_word_clocks = inf\n");

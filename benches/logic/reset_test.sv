@@ -15,6 +15,7 @@ module reset_test;
     wire [31:0] reg_rdata;
     wire        cal;
     wire [2:0]  ctle_code;
+    wire [5:0]  pi_setting;
     wire [95:0] trim;
     wire [95:0] trim_n;
     wire        clk_word;
@@ -35,12 +36,13 @@ module reset_test;
     // Drive dout after the falling edge, as the slice does
     always @(negedge clk2g) dout <= 16'($random);
 
-    logic [12:0] unknown = 13'd0;
+    logic [13:0] unknown = 14'd0;
 
     // Mark every output that holds an unknown bit now
     task automatic sample(input string moment);
-        logic [12:0] now;
-        now = {$isunknown(reg_rdata), $isunknown(cal), $isunknown(ctle_code), $isunknown(trim),
+        logic [13:0] now;
+        now = {$isunknown(reg_rdata), $isunknown(cal), $isunknown(ctle_code), $isunknown(pi_setting),
+               $isunknown(trim),
                $isunknown(trim_n), $isunknown(clk_word), $isunknown(word), $isunknown(done),
                $isunknown(timeout), $isunknown(locked), $isunknown(clock_lost), $isunknown(step),
                $isunknown(word_errors)};
