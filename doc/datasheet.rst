@@ -144,6 +144,11 @@ clocks by handshakes, so the registers stay readable with a lost phase 0.
      - output
      - settings of the slice, trim word of slicer 3·bank + level in bits 8i+7 to 8i, and
        its complement for the trim DACs
+   * - ``pi_setting[5:0]``
+     - output
+     - phase interpolator setting, quadrant in 5:4 and weight in 3:0, 0 after reset. It
+       changes by exactly one step at a time (63 and 0 are one step apart), at most once
+       every eight word clocks, straight from flops
    * - ``clk_word``, ``word[63:0]``
      - output
      - 500 MHz word clock and the received word
@@ -168,7 +173,8 @@ clocks by handshakes, so the registers stay readable with a lost phase 0.
      - STATUS
      - R
      - 0
-     - 2:0 step (0 idle, 1 calibration, 2 lock, 3 adaptation, 4 verify, 5 done, 6 failed),
+     - 2:0 step (0 idle, 1 calibration, 2 lock, 3 adaptation, 4 verify, 5 done, 6 failed,
+       7 eye search),
        3 done, 4 locked, 5 time-out, 6 clock_lost, 7 busy (a write still crossing), 8 cal,
        11:9 the step that timed out
    * - 0x02
@@ -207,6 +213,27 @@ clocks by handshakes, so the registers stay readable with a lost phase 0.
      - RW
      - lower 0x23, centre 0x80, upper 0xA4
      - 7:0 trim word of slicer 3·bank + level (lower, centre, upper)
+   * - 0x14
+     - PHASE
+     - RW
+     - 0
+     - 5:0 interpolator setting as it is now. A write sets the target, and the logic walks
+       the setting to it the shorter way round, one step every eight word clocks
+   * - 0x15
+     - EYE
+     - R
+     - 0
+     - 2:0 CTLE code chosen by the eye search, 3 eye-search time-out
+   * - 0x16
+     - EYE_RUNS_LOW
+     - R
+     - 0
+     - 4:0, 12:8, 20:16 and 28:24 passing run in steps of CTLE codes 0 to 3
+   * - 0x17
+     - EYE_RUNS_HIGH
+     - R
+     - 0
+     - the same for CTLE codes 4 to 7
 
 Writes queue in order and cross to ``clk_word`` one at a time. Poll ``busy`` in STATUS
 before you rely on a write. Codes and status are read from a copy that crosses to
@@ -215,8 +242,9 @@ before you rely on a write. Codes and status are read from a copy that crosses t
 Training
 --------
 
-You write the CTLE code, then the train command. Training runs four steps, each with its
-own time-out in word clocks, and ends in done or failed.
+You write the train command. Training runs five steps, each with its own time-out in word
+clocks, and ends in done or failed. The logic chooses the CTLE code and the interpolator
+setting itself.
 
 .. list-table:: Training sequence
    :header-rows: 1
@@ -236,6 +264,15 @@ own time-out in word clocks, and ends in done or failed.
        then moves them one a word. The centre slicers are searched in both halves and
        take the midpoint, which cancels the kick of the parked neighbours.
      - 8192
+   * - eye search
+     - ``cal`` is released and the centre slicers stay at their calibrated codes. For each
+       CTLE code from 0 to 7, the setting is walked forward through 16 steps, one UI. At
+       each step the logic waits for the setting to settle, lets the msb checker seed
+       itself again, and counts msb errors over 48 words, and a step with no error passes.
+       Passes are kept by weight and scanned twice round, so a run of passing weights
+       across the walk's start is found whole. The code with the longest run is kept, the
+       lower code on a tie, and the setting is walked on to the centre of that run.
+     - 10,000
    * - lock
      - ``cal`` is released, each outer slicer starts at its calibrated code plus (upper)
        or minus (lower) OUTER, and the checker locks on the msb stream. No code changes.
@@ -254,12 +291,21 @@ own time-out in word clocks, and ends in done or failed.
      - The whole word must be error-free for 256 words, and then done is set.
      - 8192
 
-The time-outs total 34,816 word clocks, under the 50,000 of cold training. When any
+The time-outs total 44,816 word clocks, under the 50,000 of cold training. When any
 slicer is out of range, calibration runs to its time-out, sets the time-out flag and
-that slicer's own flag, and training never reports done. The wake command keeps every
-code and repeats only lock and verify. Training with no fault takes a fixed 2211 word
-clocks (4.4 µs) at every corner, because every step except lock and verify runs its full
-schedule (model, ``blocks`` bench of the CI sign-off run).
+that slicer's own flag, and training never reports done. When no CTLE code has a run of at
+least four passing steps, the eye search runs to its time-out and sets the time-out flag
+and its own flag in EYE, and training never reports done. The wake command keeps every
+code, the CTLE code and the setting, and repeats only lock and verify.
+
+The logic's own clocks pass through the interpolator, so every change of the setting is a
+walk of single steps, eight word clocks apart: the eye search, the move to the centre,
+wake and a host write alike. The eight word clocks flush the three words that the
+deserialiser and the checker hold from the old setting, with room for the interpolators
+and clk_buf to settle. On the model at its .ami defaults the eye search takes 8,090 word
+clocks and cold training 11,850 (logic bench, ``--mode train``), against a budget of
+15,000. The walk to the centre and the lock vary by a few tens of word clocks with the
+placement of the eye, and the other steps run their full schedules.
 
 .. figure:: img/training_trace_tt.png
 
