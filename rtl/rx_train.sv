@@ -411,7 +411,7 @@ module rx_train #(
         else if (run == WHOLE_UI)    stretched = run;
         else                         stretched = run + 5'd1;
 
-        // Nearest setting with the centre's weight, in either quadrant direction
+        // Find the nearest setting with the centre's weight, either way round
         centre_offset  = best_centre - phase_target[3:0];
         centre_setting = phase_target + {{2{centre_offset[3]}}, centre_offset};
     end
