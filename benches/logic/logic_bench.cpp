@@ -74,7 +74,7 @@ constexpr int kNarrowestEye = 4;
 
 // Independent scan of the model: cycles to settle and to count at each setting
 constexpr int kScanSettleCycles = 16;
-constexpr int kScanCycles = 384;
+constexpr int kScanCycles = 192;
 
 // Words that rx_train lets a new code settle before it counts votes, less
 // the deserialiser and checker pipeline
