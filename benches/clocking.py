@@ -17,11 +17,12 @@ PERIOD = 250e-12
 UI = 62.5e-12
 EDGE = 10e-12
 WORD_PERIOD = 2 * PERIOD
-SETTLE = 250e-12
+SETTLE = 500e-12
 
-# The buffer bench starts from zero (uic), so its first edges are not counted
-DUTY_START = 100e-12
-CHARGE_START = 100e-12
+# The buffer bench starts from zero (uic), and the interpolators' input filters take
+# two periods to settle, so the edges of the first 500 ps are not counted.
+DUTY_START = 500e-12
+CHARGE_START = 500e-12
 EXTRA_LOAD = 0.1
 
 # latch output change after the window opens, corner spread

@@ -14,11 +14,18 @@ rck1 src1 ckin1 100
 rck2 src2 ckin2 100
 rck3 src3 ckin3 100
 
+* interpolators at setting 0, each phase's own instance taking the pins in rx_afe's order
+vpi vdd_pi 0 {vdd}
+xpi0 ckin0 ckin1 ckin2 ckin3 0 0 0 0 0 0 pi0 vdd_pi 0 phase_interp
+xpi1 ckin1 ckin2 ckin3 ckin0 0 0 0 0 0 0 pi1 vdd_pi 0 phase_interp
+xpi2 ckin2 ckin3 ckin0 ckin1 0 0 0 0 0 0 pi2 vdd_pi 0 phase_interp
+xpi3 ckin3 ckin0 ckin1 ckin2 0 0 0 0 0 0 pi3 vdd_pi 0 phase_interp
+
 * buffers, with the whole load and the slicer and trim share sensed apart
-xbuf0 ckin0 ph0 vdd 0 clk_buf
-xbuf1 ckin1 ph1 vdd 0 clk_buf
-xbuf2 ckin2 ph2 vdd 0 clk_buf
-xbuf3 ckin3 ph3 vdd 0 clk_buf
+xbuf0 pi0 ph0 vdd 0 clk_buf
+xbuf1 pi1 ph1 vdd 0 clk_buf
+xbuf2 pi2 ph2 vdd 0 clk_buf
+xbuf3 pi3 ph3 vdd 0 clk_buf
 vload0 ph0 load0 0
 vload1 ph1 load1 0
 vload2 ph2 load2 0
@@ -62,12 +69,30 @@ xdemux 0 vdd vdd 0 0 0 vdd vdd load0 load1 load2 load3
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + clk2g vdd 0 demux2
 
+* start the interpolators' input filters at their mean, since the run starts from zero
+.ic v(xpi0.slow_a)={vdd/2}
+.ic v(xpi0.slow_b)={vdd/2}
+.ic v(xpi0.slow_c)={vdd/2}
+.ic v(xpi0.slow_d)={vdd/2}
+.ic v(xpi1.slow_a)={vdd/2}
+.ic v(xpi1.slow_b)={vdd/2}
+.ic v(xpi1.slow_c)={vdd/2}
+.ic v(xpi1.slow_d)={vdd/2}
+.ic v(xpi2.slow_a)={vdd/2}
+.ic v(xpi2.slow_b)={vdd/2}
+.ic v(xpi2.slow_c)={vdd/2}
+.ic v(xpi2.slow_d)={vdd/2}
+.ic v(xpi3.slow_a)={vdd/2}
+.ic v(xpi3.slow_b)={vdd/2}
+.ic v(xpi3.slow_c)={vdd/2}
+.ic v(xpi3.slow_d)={vdd/2}
+
 .control
 set num_threads=1
 
 * Start from zero, because the held nodes of demux2 have no DC path. The 2 ps step
 * limit is the lane's, and moves the insertion delay by less than 0.05 ps from 1 ps.
-tran 1p 600p 0 2p uic
+tran 1p 1100p 0 2p uic
 set wr_singlescale
 set wr_vecnames
 wrdata clock_buffer.dat v(ckin0) v(ckin1) v(ckin2) v(ckin3) v(ph0) v(ph1) v(ph2) v(ph3)

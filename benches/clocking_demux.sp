@@ -12,11 +12,18 @@ rck1 src1 ckin1 100
 rck2 src2 ckin2 100
 rck3 src3 ckin3 100
 
+* interpolators at setting 0, each phase's own instance taking the pins in rx_afe's order
+vpi vdd_pi 0 {vdd}
+xpi0 ckin0 ckin1 ckin2 ckin3 0 0 0 0 0 0 pi0 vdd_pi 0 phase_interp
+xpi1 ckin1 ckin2 ckin3 ckin0 0 0 0 0 0 0 pi1 vdd_pi 0 phase_interp
+xpi2 ckin2 ckin3 ckin0 ckin1 0 0 0 0 0 0 pi2 vdd_pi 0 phase_interp
+xpi3 ckin3 ckin0 ckin1 ckin2 0 0 0 0 0 0 pi3 vdd_pi 0 phase_interp
+
 * buffers with the slicer and trim load of the buffer bench
-xbuf0 ckin0 ph0 vdd 0 clk_buf
-xbuf1 ckin1 ph1 vdd 0 clk_buf
-xbuf2 ckin2 ph2 vdd 0 clk_buf
-xbuf3 ckin3 ph3 vdd 0 clk_buf
+xbuf0 pi0 ph0 vdd 0 clk_buf
+xbuf1 pi1 ph1 vdd 0 clk_buf
+xbuf2 pi2 ph2 vdd 0 clk_buf
+xbuf3 pi3 ph3 vdd 0 clk_buf
 cph0 ph0 0 {phase_load}
 cph1 ph1 0 {phase_load}
 cph2 ph2 0 {phase_load}
@@ -57,6 +64,24 @@ cclk2g clk2g 0 2f
 * Start from zero, because the held nodes of demux2 have no DC path. The step limit
 * is the lane's 2 ps.
 .tran 1p {tstop} 0 2p uic
+
+* start the interpolators' input filters at their mean, since the run starts from zero
+.ic v(xpi0.slow_a)={vdd/2}
+.ic v(xpi0.slow_b)={vdd/2}
+.ic v(xpi0.slow_c)={vdd/2}
+.ic v(xpi0.slow_d)={vdd/2}
+.ic v(xpi1.slow_a)={vdd/2}
+.ic v(xpi1.slow_b)={vdd/2}
+.ic v(xpi1.slow_c)={vdd/2}
+.ic v(xpi1.slow_d)={vdd/2}
+.ic v(xpi2.slow_a)={vdd/2}
+.ic v(xpi2.slow_b)={vdd/2}
+.ic v(xpi2.slow_c)={vdd/2}
+.ic v(xpi2.slow_d)={vdd/2}
+.ic v(xpi3.slow_a)={vdd/2}
+.ic v(xpi3.slow_b)={vdd/2}
+.ic v(xpi3.slow_c)={vdd/2}
+.ic v(xpi3.slow_d)={vdd/2}
 
 .control
 set num_threads=1

@@ -25,6 +25,7 @@ Vbank vdd_bank 0 {vdd}
 Vlatch vdd_latch 0 {vdd}
 Vdemux vdd_demux 0 {vdd}
 Vclk vdd_clk 0 {vdd}
+Vpi vdd_pi 0 {vdd}
 
 * Transmitter behind 50 ohm and 150 fF per side
 Rtxp txp_src txp 50
@@ -43,11 +44,17 @@ Rph1 ph1_src ck1 100
 Rph2 ph2_src ck2 100
 Rph3 ph3_src ck3 100
 
-* Register settings
+* Register settings, the interpolator's from pi_setting (16 * quadrant + weight)
 Vctle0 ctle0 0 {vdd*(ctle_code - 2*floor(ctle_code/2))}
 Vctle1 ctle1 0 {vdd*(floor(ctle_code/2) - 2*floor(ctle_code/4))}
 Vctle2 ctle2 0 {vdd*floor(ctle_code/4)}
 Vcal cal 0 0
+Vpi_q1 pi_q1 0 {vdd*floor(pi_setting/32)}
+Vpi_q0 pi_q0 0 {vdd*(floor(pi_setting/16) - 2*floor(pi_setting/32))}
+Vpi_w3 pi_w3 0 {vdd*(floor(pi_setting/8) - 2*floor(pi_setting/16))}
+Vpi_w2 pi_w2 0 {vdd*(floor(pi_setting/4) - 2*floor(pi_setting/8))}
+Vpi_w1 pi_w1 0 {vdd*(floor(pi_setting/2) - 2*floor(pi_setting/4))}
+Vpi_w0 pi_w0 0 {vdd*(pi_setting - 2*floor(pi_setting/2))}
 xw0lo b0lo0 b0lo1 b0lo2 b0lo3 b0lo4 b0lo5 b0lo6 b0lo7 b0lob0 b0lob1 b0lob2 b0lob3 b0lob4 b0lob5 b0lob6 b0lob7 0 code_word code={trim_lo0}
 xw0mid b0mid0 b0mid1 b0mid2 b0mid3 b0mid4 b0mid5 b0mid6 b0mid7 b0midb0 b0midb1 b0midb2 b0midb3 b0midb4 b0midb5 b0midb6 b0midb7 0 code_word code={trim_mid0}
 xw0hi b0hi0 b0hi1 b0hi2 b0hi3 b0hi4 b0hi5 b0hi6 b0hi7 b0hib0 b0hib1 b0hib2 b0hib3 b0hib4 b0hib5 b0hib6 b0hib7 0 code_word code={trim_hi0}
@@ -63,6 +70,7 @@ xw3hi b3hi0 b3hi1 b3hi2 b3hi3 b3hi4 b3hi5 b3hi6 b3hi7 b3hib0 b3hib1 b3hib2 b3hib
 
 * Receiver slice, each slicer with its own threshold mismatch
 xafe padp padn ck0 ck1 ck2 ck3 ctle0 ctle1 ctle2 cal
++ pi_q1 pi_q0 pi_w3 pi_w2 pi_w1 pi_w0
 + b0lo0 b0lo1 b0lo2 b0lo3 b0lo4 b0lo5 b0lo6 b0lo7
 + b0lob0 b0lob1 b0lob2 b0lob3 b0lob4 b0lob5 b0lob6 b0lob7
 + b0mid0 b0mid1 b0mid2 b0mid3 b0mid4 b0mid5 b0mid6 b0mid7
@@ -88,7 +96,7 @@ xafe padp padn ck0 ck1 ck2 ck3 ctle0 ctle1 ctle2 cal
 + b3hi0 b3hi1 b3hi2 b3hi3 b3hi4 b3hi5 b3hi6 b3hi7
 + b3hib0 b3hib1 b3hib2 b3hib3 b3hib4 b3hib5 b3hib6 b3hib7
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 clk2g
-+ vdd_ctle vdd_bank vdd_latch vdd_demux vdd_clk 0 rx_afe
++ vdd_ctle vdd_bank vdd_latch vdd_demux vdd_clk vdd_pi 0 rx_afe
 + mismatch_b0lo={mismatch_b0lo} mismatch_b0mid={mismatch_b0mid} mismatch_b0hi={mismatch_b0hi} mismatch_b1lo={mismatch_b1lo} mismatch_b1mid={mismatch_b1mid} mismatch_b1hi={mismatch_b1hi}
 + mismatch_b2lo={mismatch_b2lo} mismatch_b2mid={mismatch_b2mid} mismatch_b2hi={mismatch_b2hi} mismatch_b3lo={mismatch_b3lo} mismatch_b3mid={mismatch_b3mid} mismatch_b3hi={mismatch_b3hi}
 
@@ -100,16 +108,34 @@ xafe padp padn ck0 ck1 ck2 ck3 ctle0 ctle1 ctle2 cal
 * failed to converge at 2 ps.
 .tran 0.5p {tstop} 0 2p uic
 
+* The interpolators' input filters start at their mean, not at zero.
+.ic v(xafe.xpi0.slow_a)={vdd/2}
+.ic v(xafe.xpi0.slow_b)={vdd/2}
+.ic v(xafe.xpi0.slow_c)={vdd/2}
+.ic v(xafe.xpi0.slow_d)={vdd/2}
+.ic v(xafe.xpi1.slow_a)={vdd/2}
+.ic v(xafe.xpi1.slow_b)={vdd/2}
+.ic v(xafe.xpi1.slow_c)={vdd/2}
+.ic v(xafe.xpi1.slow_d)={vdd/2}
+.ic v(xafe.xpi2.slow_a)={vdd/2}
+.ic v(xafe.xpi2.slow_b)={vdd/2}
+.ic v(xafe.xpi2.slow_c)={vdd/2}
+.ic v(xafe.xpi2.slow_d)={vdd/2}
+.ic v(xafe.xpi3.slow_a)={vdd/2}
+.ic v(xafe.xpi3.slow_b)={vdd/2}
+.ic v(xafe.xpi3.slow_c)={vdd/2}
+.ic v(xafe.xpi3.slow_d)={vdd/2}
+
 .control
 save v(padp) v(padn) v(ck1) v(xafe.cp) v(xafe.cn) v(xafe.ph0) v(xafe.ph1) v(xafe.ph2) v(xafe.ph3)
 + v(clk2g) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-+ i(vctle) i(vbank) i(vlatch) i(vdemux) i(vclk)
++ i(vctle) i(vbank) i(vlatch) i(vdemux) i(vclk) i(vpi)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata lane.dat v(padp) v(padn) v(ck1) v(xafe.cp) v(xafe.cn) v(xafe.ph0) v(xafe.ph1) v(xafe.ph2) v(xafe.ph3)
 + v(clk2g) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-+ i(vctle) i(vbank) i(vlatch) i(vdemux) i(vclk)
++ i(vctle) i(vbank) i(vlatch) i(vdemux) i(vclk) i(vpi)
 echo deck_finished
 .endc
 .end

@@ -16,6 +16,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from swetra import fit, measure, prbs, spice  # noqa: E402
 import clocking  # noqa: E402
 import frontend  # noqa: E402
+import interp  # noqa: E402
 import margin  # noqa: E402
 import offset  # noqa: E402
 import slicer  # noqa: E402
@@ -39,7 +40,10 @@ SKIP = 32
 BEHAVIOURAL = ("a", "b", "e", "f", "g", "h", "s", "w")
 FULL_POSITIVE = 255
 FULL_NEGATIVE = 127
-BANK_SUPPLIES = ["vctle", "vbank", "vlatch", "vdemux", "vclk"]
+BANK_SUPPLIES = ["vctle", "vbank", "vlatch", "vdemux", "vclk", "vpi"]
+
+# Interpolator setting of the lane until the logic trains it
+LANE_SETTING = 0
 TRIM_NODES = (["bias", "biasp", "biasn"] + [f"gatep{bit}" for bit in range(7)]
               + [f"gaten{bit}" for bit in range(7)])
 # Front-end nodes of the operating-point deck (its names) and where each sits in the lane
@@ -327,7 +331,8 @@ def bank_map(header, cells, folder, mismatch):
     # dout carries forced decisions from the third clk2g rise (0.98 ns), and the last two
     # cycles before 1.6 ns are compared
     tstop = 1.6e-9
-    params = {"tstop": f"{tstop:.4e}", "ctle_code": 0, **mismatch_params(mismatch)}
+    params = {"tstop": f"{tstop:.4e}", "ctle_code": 0, "pi_setting": LANE_SETTING,
+              **mismatch_params(mismatch)}
     trims = {}
     for bank, level in forced.items():
         decisions = {"lo": level > -2, "mid": level > 0, "hi": level > 2}
@@ -516,7 +521,8 @@ def lane(header, cells, folder):
     run_folder = folder / "lane"
     run_folder.mkdir(parents=True, exist_ok=True)
     tx = write_transmitter(run_folder / "tx_source.sp", transmitted, start)
-    params = {"tstop": f"{tstop:.4e}", "ctle_code": code, **mismatch_params(mismatch)}
+    params = {"tstop": f"{tstop:.4e}", "ctle_code": code, "pi_setting": LANE_SETTING,
+              **mismatch_params(mismatch)}
     for name, word in trims.items():
         bank, level = name[1], name[2:]
         params[f"trim_{level}{bank}"] = word
@@ -598,7 +604,8 @@ def lane(header, cells, folder):
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
     rspread = float(os.environ.get("SIGNOFF_RSPREAD", "1"))
     split = {}
-    for supply, block in zip(BANK_SUPPLIES, ("ctle", "slicers", "latches", "demux", "clocks")):
+    for supply, block in zip(BANK_SUPPLIES, ("ctle", "slicers", "latches", "demux", "clocks",
+                                             "interpolators")):
         split[block] = measure.energy_per_bit(data["time"], -data[f"i({supply})"],
                                               vdd, BIT_RATE, t_start, t_stop)
     pad = data["v(padp)"] - data["v(padn)"]
@@ -634,10 +641,12 @@ def logic(folder):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "lane", "logic", "offset"):
-        raise SystemExit("usage: swetra_bench.py blocks|lane|logic|offset")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "lane", "logic", "offset", "interp"):
+        raise SystemExit("usage: swetra_bench.py blocks|lane|logic|offset|interp")
     header, cells, folder = environment()
-    if sys.argv[1] == "blocks":
+    if sys.argv[1] == "interp":
+        values = interp.measure(header, cells, folder)
+    elif sys.argv[1] == "blocks":
         values = blocks(header, cells, folder)
     elif sys.argv[1] == "lane":
         values = lane(header, cells, folder)

@@ -1,5 +1,6 @@
 * Receiver front end and slicer banks
 .subckt rx_afe padp padn ck0 ck1 ck2 ck3 ctle0 ctle1 ctle2 cal
++ pi_q1 pi_q0 pi_w3 pi_w2 pi_w1 pi_w0
 + b0lo0 b0lo1 b0lo2 b0lo3 b0lo4 b0lo5 b0lo6 b0lo7
 + b0lob0 b0lob1 b0lob2 b0lob3 b0lob4 b0lob5 b0lob6 b0lob7
 + b0mid0 b0mid1 b0mid2 b0mid3 b0mid4 b0mid5 b0mid6 b0mid7
@@ -25,18 +26,24 @@
 + b3hi0 b3hi1 b3hi2 b3hi3 b3hi4 b3hi5 b3hi6 b3hi7
 + b3hib0 b3hib1 b3hib2 b3hib3 b3hib4 b3hib5 b3hib6 b3hib7
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 clk2g
-+ vdd_ctle vdd_bank vdd_latch vdd_demux vdd_clk vss
++ vdd_ctle vdd_bank vdd_latch vdd_demux vdd_clk vdd_pi vss
 + params: mismatch_b0lo=0 mismatch_b0mid=0 mismatch_b0hi=0 mismatch_b1lo=0 mismatch_b1mid=0 mismatch_b1hi=0 mismatch_b2lo=0 mismatch_b2mid=0 mismatch_b2hi=0 mismatch_b3lo=0 mismatch_b3mid=0 mismatch_b3hi=0
 
 * pads and CTLE
 xpad padp padn inp inn vdd_ctle vss pad_term
 xctle inp inn cp cn ctle0 ctle1 ctle2 cal vdd_ctle vss ctle
 
+* phase interpolators, instance k taking the pins from ck_k on
+xpi0 ck0 ck1 ck2 ck3 pi_q1 pi_q0 pi_w3 pi_w2 pi_w1 pi_w0 pi0 vdd_pi vss phase_interp
+xpi1 ck1 ck2 ck3 ck0 pi_q1 pi_q0 pi_w3 pi_w2 pi_w1 pi_w0 pi1 vdd_pi vss phase_interp
+xpi2 ck2 ck3 ck0 ck1 pi_q1 pi_q0 pi_w3 pi_w2 pi_w1 pi_w0 pi2 vdd_pi vss phase_interp
+xpi3 ck3 ck0 ck1 ck2 pi_q1 pi_q0 pi_w3 pi_w2 pi_w1 pi_w0 pi3 vdd_pi vss phase_interp
+
 * phase buffers
-xck0 ck0 ph0 vdd_clk vss clk_buf
-xck1 ck1 ph1 vdd_clk vss clk_buf
-xck2 ck2 ph2 vdd_clk vss clk_buf
-xck3 ck3 ph3 vdd_clk vss clk_buf
+xck0 pi0 ph0 vdd_clk vss clk_buf
+xck1 pi1 ph1 vdd_clk vss clk_buf
+xck2 pi2 ph2 vdd_clk vss clk_buf
+xck3 pi3 ph3 vdd_clk vss clk_buf
 
 * banks: bank k evaluates while phase k and phase k+1 are both high
 xbank0 cp cn ph0 ph1

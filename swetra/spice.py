@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice"
-LEAF_CELLS = ["pad_term", "ctle", "slicer", "trim_dac", "sr_latch", "therm_dec", "demux2", "clk_buf"]
+LEAF_CELLS = ["pad_term", "ctle", "slicer", "trim_dac", "sr_latch", "therm_dec", "demux2", "clk_buf", "phase_interp"]
 DONE_MARK = "deck_finished"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
