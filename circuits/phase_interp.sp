@@ -32,7 +32,7 @@ Nw0n w0n w0 vss vss nmos_lvt l=20n nfin=1
 * once, and the trailing side lets go of it only some 60 ps later. Both sides then
 * carry one phase while the weights move, so the blend cannot jump a UI. This holds
 * for steps upward only, so the setting must never step down across a quadrant.
-Rq1l q1 q1_late {30k*rspread}   $ 60 ps with Cq1l, past the weight switches at ss_cold
+Rq1l q1 q1_late {30k*rspread}   $ a 60 ps time constant with Cq1l
 Cq1l q1_late vss {2f*cspread}
 Rq1nl q1n q1n_late {30k*rspread}
 Cq1nl q1n_late vss {2f*cspread}
@@ -94,7 +94,7 @@ Nt2_p mix w2n trail_up vdd pmos_slvt l=20n nfin=4
 Nt2_n mix w2 trail_down vss nmos_rvt l=20n nfin=4
 Nt3_p mix w3n trail_up vdd pmos_slvt l=20n nfin=8
 Nt3_n mix w3 trail_down vss nmos_rvt l=20n nfin=8
-Cmix mix vss {5f*cspread}   $ smooths the contention, 1.5 ps off the deviation at tt
+Cmix mix vss {5f*cspread}   $ smooths the contention between the sides
 
 * output
 Nout_p ckout mix vdd vdd pmos_lvt l=20n nfin=5   $ with Nout_n, centres the duty after clk_buf at tt

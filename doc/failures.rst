@@ -238,6 +238,61 @@ Half-rate chain at wire=2
    retimer's two buffer inverters took longer than the 62.5 ps between phases. Each
    retimer now reads the held node of the flop before it.
 
+Phase interpolator
+------------------
+
+Duty that follows the weight
+   The first interpolator filtered each phase through 4 kΩ and 8 fF and mixed with LVT
+   switches on both sides. At tt the duty after clk_buf went from 50.6 % at weight 0 to
+   59.3 % at weight 8, because the NMOS units win the contention between the two sides
+   and move the rising and falling blends apart. Changing the series input devices
+   only moved the whole curve. SLVT PMOS switches halved the rise, and SLVT PMOS with
+   RVT NMOS switches and a 5:3 output stage hold 49.97 to 50.47 % at tt.
+
+Filtered phases that do not reach the rails
+   With the filters at 6 kΩ and 8 fF behind 2-fin selects and mixer inputs of 40 and 28 fins, the
+   select and the mixer gates formed a second filter, and the mixer inputs swung only
+   0.18 to 0.50 V. Their mean level drifted for more than two periods after a quadrant
+   change, so the step into weight 0 read 1.1 ps after two periods and 3.2 ps settled.
+   The selects went to 4 fins and the mixer inputs to 24 and 20 fins.
+
+Ramp inverters in place of the filters
+   A version with a 1-fin inverter and capacitor ramping cka, ckc and the selected odd
+   phase, and the mixer driving clk_buf directly (60 transistors), gave ramps that did
+   not reach the rails in a half period. The ramp nodes then settled like integrators,
+   the duty after clk_buf was 56 to 68 % at tt, and faster ramps left steps of up to
+   12 ps. It was dropped for the filters.
+
+Short pulses at a quadrant change
+   At a quadrant change the leading side takes over the trailing side's phase while
+   the weights move to it. With both sides switched at once, the half-switched selects
+   and weights left a 105 ps pulse at tt (2-fin selects) and a 9 ps glitch (6-fin
+   selects). The trailing side's selects now follow q1 and q0 through 30 kΩ and 2 fF,
+   so both sides carry one phase while the weights move, and the shortest pulse at tt
+   is 118.0 ps. At ss_hot and ss_cold it is still 106.6 and 108.2 ps against 115 ps.
+   Delaying the weights through 20 kΩ and 2 fF as well, with the trailing selects
+   behind 60 kΩ, brought ss_hot down to 89 ps and was reverted.
+
+Linearity against the passive spread
+   The filters set the blend, and their time constant moves with rspread times
+   cspread, from 0.72 at ff_cold to 1.32 at the slow corners. With 6 kΩ the largest step
+   is 5.4 ps at tt and 8.7 ps at ff_cold, where the deviation is 6.2 ps. With 7 kΩ
+   ff_cold improved only to 6.9 ps. The ff_cold steps and deviation are unmet.
+
+Energy at ff_cold
+   The mixer inputs never settle at a rail, so both halves of the mixer conduct through
+   much of each period. The four draw 0.0177 pJ/bit at tt and 0.0237 pJ/bit at ff_cold,
+   counting the charge that a driver of the ck pins would supply, against 0.02 pJ/bit.
+   Mixer inputs of 24 and 20 fins lowered it from 0.022 pJ/bit at tt, and ff_cold is
+   unmet.
+
+Edges at the border of a measuring window
+   The interpolator bench first took the one rise in the second period after each
+   change. An output still settling after a change ran a few ps short of a period and
+   put two rises in a window at ss_hot. Each window now runs 10 ps past the period and
+   takes its last rise and fall, which still show the setting, since an output edge
+   follows the setting pins by some 40 ps or more.
+
 Benches
 -------
 

@@ -1,0 +1,227 @@
+# Phase interpolator bench tests
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import interp  # noqa: E402
+
+VDD = 0.7
+GRID = 0.25e-12
+PERIOD = interp.PERIOD
+
+
+def clock(time, phase, high=125e-12, edge=4e-12):
+    """A clock with linear edges rising through mid-supply at phase, modulo the period."""
+    offset = (time - phase + edge / 2) % PERIOD
+    rising = np.clip(offset / edge, 0, 1)
+    falling = np.clip((offset - high) / edge, 0, 1)
+    return VDD * (rising - falling)
+
+
+def walk_data(delays, high=125e-12, supply=10e-6, pin=2e-6, latency=50e-12):
+    """Waveforms of a walk whose output rises delays[n] after ck0 while setting n holds.
+
+    The output takes up each setting latency after its change, as the interpolator
+    and its buffer do some 50 ps or more after the setting pins.
+    """
+    settings = len(delays)
+    stop = interp.change_times(settings)[-1] + (interp.HOLD_PERIODS + 1) * PERIOD
+    time = np.arange(0.0, stop, GRID)
+    changes = interp.change_times(settings)
+    held = np.clip(np.searchsorted(changes, time - latency, side="right") - 1, 0, settings - 1)
+    output = np.zeros_like(time)
+    for index, delay in enumerate(delays):
+        chosen = held == index
+        output[chosen] = clock(time[chosen], delay, high)
+    data = {"time": time, "v(ck0)": clock(time, 0.0), "v(ph0)": output,
+            "i(vpi)": np.full(time.shape, -supply)}
+    for number in range(4):
+        data[f"i(vck{number})"] = np.full(time.shape, -pin if number == 0 else 0.0)
+    return data
+
+
+def test_setting_bits_known_answers():
+    print("setting pins of a few settings")
+    assert interp.setting_bits(0) == (0, 0, 0, 0, 0, 0)
+    assert interp.setting_bits(15) == (0, 0, 1, 1, 1, 1)
+    assert interp.setting_bits(16) == (0, 1, 0, 0, 0, 0)
+    assert interp.setting_bits(37) == (1, 0, 0, 1, 0, 1)
+    assert interp.setting_bits(63) == (1, 1, 1, 1, 1, 1)
+
+
+@pytest.mark.parametrize("setting", [-1, 64, 2.0, True, "3", None])
+def test_setting_bits_rejects_bad_settings(setting):
+    print(f"setting {setting!r} refused")
+    with pytest.raises(ValueError):
+        interp.setting_bits(setting)
+
+
+def test_write_settings_changes_only_the_bits_that_move(tmp_path):
+    print("PWL of a walk across the first quadrant boundary")
+    path = interp.write_settings(tmp_path / "settings.sp", [15, 16])
+    lines = {line.split()[0]: line for line in path.read_text().splitlines()[1:]}
+    assert set(lines) == {"vq1", "vq0", "vw3", "vw2", "vw1", "vw0"}
+
+    # q1 holds, q0 rises and every weight bit falls, each over one flop edge
+    assert lines["vq1"].count("p {") == 1
+    change = 1e12 * interp.change_times(2)[1]
+    edge = 1e12 * interp.SETTING_EDGE
+    assert f"{change - edge / 2:.2f}p {{vdd*0}} {change + edge / 2:.2f}p {{vdd*1}}" in lines["vq0"]
+    assert f"{change - edge / 2:.2f}p {{vdd*1}} {change + edge / 2:.2f}p {{vdd*0}}" in lines["vw0"]
+
+
+def test_unwrapped_delays_follow_the_walk_round_the_period():
+    print("delays unwrapped across the period")
+    reference = 3e-12
+    delays = np.array([200e-12, 230e-12, 260e-12, 290e-12, 320e-12])
+    found = interp.unwrapped_delays(reference + delays, reference)
+    assert found == pytest.approx(delays, abs=1e-15)
+
+    # a step back is kept as one
+    found = interp.unwrapped_delays(reference + np.array([100e-12, 90e-12]), reference)
+    assert np.diff(found)[0] == pytest.approx(-10e-12, abs=1e-15)
+
+
+def test_steps_and_deviation_known_answers():
+    print("steps and deviation of a line with one bent setting")
+    line = interp.STEP * np.arange(65) + 90e-12
+    assert interp.deviation(line) == pytest.approx(0.0, abs=1e-16)
+    bent = line.copy()
+    bent[20] += 6.5e-12
+    # the mean of the residuals moves by 6.5 / 65 ps, the bent point keeps the rest
+    assert interp.deviation(bent) == pytest.approx(6.5e-12 * 64 / 65, rel=1e-9)
+    found = interp.steps(bent)
+    assert found.max() == pytest.approx(interp.STEP + 6.5e-12)
+    assert found.min() == pytest.approx(interp.STEP - 6.5e-12)
+
+    # a line of twice the slope sits far from the one of one period a walk
+    assert interp.deviation(2 * line) > 100e-12
+
+
+@pytest.mark.parametrize("function", [interp.steps, interp.deviation])
+@pytest.mark.parametrize("values", [None, [], [1e-12], [1e-12, float("nan")], "garbled"])
+def test_step_figures_reject_garbled_input(function, values):
+    print(f"{function.__name__} refuses {values!r}")
+    with pytest.raises(ValueError):
+        function(values)
+
+
+@pytest.mark.parametrize("late, spread", [(0, 3e-12), (3, 3e-12), (1, 2e-12)])
+def test_spacing_spread_either_order(late, spread):
+    print(f"output {late} late by {1e12 * spread:g} ps")
+    times = 40e-12 + interp.UI * np.arange(4)
+    times[late] += spread
+    assert interp.spacing_spread(times) == pytest.approx(spread, abs=1e-16)
+
+
+def test_spacing_spread_across_the_period():
+    print("outputs that wrap past the period")
+    times = (230e-12 + interp.UI * np.arange(4)) % PERIOD
+    times[2] -= 1e-12
+    assert interp.spacing_spread(times) == pytest.approx(1e-12, abs=1e-16)
+    with pytest.raises(ValueError):
+        interp.spacing_spread([1e-12])
+
+
+def test_duty_known_answers():
+    print("duty of one rise and one fall")
+    assert interp.duty(10e-12, 135e-12) == pytest.approx(50.0)
+    assert interp.duty(200e-12, 320e-12) == pytest.approx(48.0)
+
+    # a fall before the rise in the window comes from the period before
+    assert interp.duty(200e-12, 80e-12) == pytest.approx(52.0)
+    with pytest.raises(ValueError):
+        interp.duty(0.0, 300e-12)
+
+
+def test_settled_edges_take_the_last_edges_of_each_window():
+    print("settled edges of a clock at a known phase")
+    time = np.arange(0.0, 1.5e-9, GRID)
+    volts = clock(time, 70e-12, high=120e-12)
+    found = interp.settled_edges(time, volts, VDD / 2, [(250e-12, 510e-12), (750e-12, 1010e-12)])
+    assert found[0] == pytest.approx([320e-12, 440e-12], abs=0.05e-12)
+    assert found[1] == pytest.approx([820e-12, 940e-12], abs=0.05e-12)
+    with pytest.raises(ValueError):
+        interp.settled_edges(time, np.zeros_like(time), VDD / 2, [(250e-12, 510e-12)])
+
+
+@pytest.mark.parametrize("short_high", [True, False])
+def test_shortest_pulse_finds_a_short_high_or_low(short_high):
+    print("shortest pulse, " + ("high" if short_high else "low") + " time shortened")
+    time = np.arange(0.0, 2e-9, GRID)
+    volts = clock(time, 20e-12)
+
+    # the high time from 770 ps ends at 845 ps, or the low time from 895 ps at 935 ps
+    if short_high:
+        volts = np.where((time > 845e-12) & (time < 900e-12), 0.0, volts)
+    else:
+        volts = np.where((time > 935e-12) & (time < 1025e-12), VDD, volts)
+    expected = 75e-12 if short_high else 40e-12
+    assert interp.shortest_pulse(time, volts, VDD / 2, 100e-12) == pytest.approx(expected,
+                                                                                 abs=0.5e-12)
+    with pytest.raises(ValueError):
+        interp.shortest_pulse(time, volts, VDD / 2, 1.95e-9)
+
+
+def test_pin_energy_counts_only_inward_current():
+    print("pin energy of a known inward current")
+    time = np.arange(0.0, 1e-9, GRID)
+    inward = np.where((time // 125e-12) % 2 == 0, 20e-6, -20e-6)
+    energy = interp.pin_energy_per_bit(time, {"ck0": inward}, VDD, 32e9, 0.0, 1e-9)
+    assert energy == pytest.approx(VDD * 10e-6 / 32e9, rel=0.01)
+    with pytest.raises(ValueError):
+        interp.pin_energy_per_bit(time, {"ck0": -np.abs(inward)}, VDD, 32e9, 0.0, 1e-9)
+    with pytest.raises(ValueError):
+        interp.pin_energy_per_bit(time, {"ck0": inward}, VDD, 32e9, 0.5e-9, 2e-9)
+    with pytest.raises(ValueError):
+        interp.pin_energy_per_bit(time, {"ck0": inward[:-1]}, VDD, 32e9, 0.0, 1e-9)
+
+
+def test_four_energy_sums_the_rotated_settings():
+    print("energy of four from one instance's walk")
+    single = np.arange(64, dtype=float)
+    four = interp.four_energy(single)
+    assert four[0] == 0 + 16 + 32 + 48
+    assert four[20] == 20 + 36 + 52 + 4
+    with pytest.raises(ValueError):
+        interp.four_energy(single[:63])
+
+
+def test_walk_figures_of_a_known_walk():
+    print("figures of a synthetic walk with one bent step")
+    delays = 90e-12 + interp.STEP * np.arange(65)
+    delays[30] += 1.5e-12
+    data = walk_data(delays % PERIOD, high=124e-12)
+    figures, found = interp.walk_figures(data, VDD, list(range(64)) + [0])
+    assert found == pytest.approx(delays, abs=0.1e-12)
+    assert figures["interp_step_max_ps"] == pytest.approx(1e12 * interp.STEP + 1.5, abs=0.1)
+    assert figures["interp_step_min_ps"] == pytest.approx(1e12 * interp.STEP - 1.5, abs=0.1)
+    assert figures["interp_deviation_ps"] == pytest.approx(1.5 * 64 / 65, abs=0.1)
+    assert figures["interp_duty_pct"] == pytest.approx(49.6, abs=0.05)
+    assert figures["interp_range_ps"] == pytest.approx(250.0, abs=0.1)
+
+    # 10 uA of supply and 2 uA into one pin, four instances alike
+    assert figures["interp_supply_pj_per_bit"] == pytest.approx(4 * 1e12 * VDD * 10e-6 / 32e9,
+                                                                rel=0.01)
+    assert figures["interp_pin_pj_per_bit"] == pytest.approx(4 * 1e12 * VDD * 2e-6 / 32e9,
+                                                             rel=0.01)
+
+
+def test_walk_figures_reject_a_missing_or_short_walk():
+    print("walks that cannot be judged")
+    delays = 90e-12 + interp.STEP * np.arange(65)
+    data = walk_data(delays % PERIOD)
+    with pytest.raises(ValueError):
+        interp.walk_figures(data, VDD, list(range(1, 64)) + [0, 1])
+    short = {name: values[: len(values) // 2] for name, values in data.items()}
+    with pytest.raises(ValueError):
+        interp.walk_figures(short, VDD, list(range(64)) + [0])
+    missing = dict(data)
+    del missing["i(vpi)"]
+    with pytest.raises(KeyError):
+        interp.walk_figures(missing, VDD, list(range(64)) + [0])
