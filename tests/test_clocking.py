@@ -23,7 +23,7 @@ def square(period, high, delay, stop, edge=4e-12):
     return time, VDD * (rising - falling)
 
 
-def clock_data(highs, delays, insertion=15e-12, stop=650e-12):
+def clock_data(highs, delays, insertion=15e-12, stop=1100e-12):
     data = {}
     for phase, (high, delay) in enumerate(zip(highs, delays)):
         start = phase * clocking.UI + 3e-12
@@ -63,10 +63,10 @@ def test_rising_skew_alone():
 
 
 def test_duty_skips_the_start_from_zero():
-    print("duty with a distorted first period, as after uic")
+    print("duty with distorted early periods, as after uic and the interpolators' settling")
     data = clock_data([125e-12] * 4, [0, 0, 0, 0])
     time = data["time"]
-    first = (time > 60e-12) & (time < 150e-12)
+    first = (time > 310e-12) & (time < 400e-12)
     data["v(ph0)"] = np.where(first, 0.0, data["v(ph0)"])
     figures = clocking.clock_figures(data, VDD)
     assert figures["clk_duty0_pct"] == pytest.approx(50.0, abs=0.2)
