@@ -165,7 +165,7 @@ def place_ck1(header, cells, folder, model_run, model_values, figures, eyes, noi
     """
     model, response, step, _ = model_run
     folder = Path(folder) / "margin"
-    model_values["pi_setting"] = 0
+    model_values["pi_setting"] = LANE_SETTING
     terms = margin.eye_terms(header, cells, folder, model_values, figures)
     open_codes = [code for code, eye in eyes.items() if eye.worst_height > 0]
     say("coarse statistical eye of every open CTLE code, "

@@ -15,9 +15,10 @@ in `circuits/`.
   100 Ω diff,   cal, code[2:0]  ├─► bank 1 (φ1·φ2)                                                        ├─► demux2 ─► dout[15:0], clk2g
   150 fF/side                   ├─► bank 2 (φ2·φ3)                                                        │    (2 GHz)
                                 └─► bank 3 (φ3·φ0)                                                        ┘
- ck0..ck3 (4 GHz, 50 %) ─► clk_buf ×4 ─► banks, demux2
+ ck0..ck3 (4 GHz, 50 %) ─► phase_interp ×4 (pi_setting[5:0]) ─► clk_buf ×4 ─► banks, demux2
 
  dout, clk2g ─► rx_logic: rx_deser ─► word[63:0] (500 MHz) ─► rx_prbs, rx_train ─► cal, ctle_code, trim[95:0], trim_n[95:0]
+                                                                   └► rx_phase ─► pi_setting[5:0]
                 clk_ref ─► rx_regs (registers, clock_lost)
 ```
 
