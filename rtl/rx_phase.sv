@@ -17,28 +17,28 @@ module rx_phase #(
     localparam int SETTLE_BITS = $clog2(SETTLE_WORDS);
     localparam logic [SETTLE_BITS-1:0] LAST_SETTLE = SETTLE_BITS'(SETTLE_WORDS - 1);
 
-    logic [5:0]             distance;
-    logic                   backward;
     logic [SETTLE_BITS-1:0] settle_count;
     logic                   settled;
 
-    // Go the shorter way round the 64 settings, forward when both are equal
-    assign distance = target - setting;
-    assign backward = distance[5] && distance[4:0] != 5'd0;
-    assign settled  = settle_count == '0;
-    assign arrived  = settled && distance == 6'd0;
+    assign settled = settle_count == '0;
+    assign arrived = settled && setting == target;
 
     // Step once a settle time. The setting leaves on these flops with no gate
     // after them, because the slice's clocks and this logic's own clock follow
     // every bit of it.
+    //
+    // Step forward only, through 63 to 0, even when the target lies one step
+    // back. The interpolator hands a quadrant over with a delayed select that
+    // is safe only upward, and a forward step lengthens one period of clk2g and
+    // clk_word where a backward step would shorten it.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             setting      <= 6'd0;
             settle_count <= '0;
         end else if (!settled) begin
             settle_count <= settle_count - 1'b1;
-        end else if (distance != 6'd0) begin
-            setting      <= backward ? setting - 6'd1 : setting + 6'd1;
+        end else if (setting != target) begin
+            setting      <= setting + 6'd1;
             settle_count <= LAST_SETTLE;
         end
     end

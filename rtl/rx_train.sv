@@ -411,9 +411,9 @@ module rx_train #(
         else if (run == WHOLE_UI)    stretched = run;
         else                         stretched = run + 5'd1;
 
-        // Find the nearest setting with the centre's weight, either way round
+        // Find the next setting forward with the centre's weight
         centre_offset  = best_centre - phase_target[3:0];
-        centre_setting = phase_target + {{2{centre_offset[3]}}, centre_offset};
+        centre_setting = phase_target + {2'b00, centre_offset};
     end
 
     // Keep the longest run of each code, and the widest eye so far. A later
