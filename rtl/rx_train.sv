@@ -157,6 +157,7 @@ module rx_train #(
     logic        finishing;
     logic        resting;
     logic        waking;
+    logic        searching;
 
     // Turn of the shared path: a bank, and a pick among its slicers
     logic [1:0] bank;
@@ -491,6 +492,7 @@ module rx_train #(
             finishing     <= 1'b0;
             resting       <= 1'b0;
             waking        <= 1'b0;
+            searching     <= 1'b1;
             bank          <= 2'd0;
             pick          <= 2'd0;
         end else begin
@@ -547,12 +549,18 @@ module rx_train #(
                             end
                         end
                     end
-                end else if (range_flags == 12'd0) begin
+                end else if (range_flags == 12'd0 && searching) begin
                     step        <= EYE;
                     step_count  <= 16'd0;
                     phase_count <= 16'd0;
                     search      <= 5'd0;
                     ctle_code   <= 3'd0;
+
+                // Lock at the host's code and setting when the search is off
+                end else if (range_flags == 12'd0) begin
+                    step       <= LOCK;
+                    step_count <= 16'd0;
+                    resync     <= 1'b1;
                 end
 
                 // Move to the widest eye, or stay until the time-out when no
@@ -673,6 +681,7 @@ module rx_train #(
                         cal_finished  <= 1'b0;
                         finishing     <= 1'b0;
                         waking        <= 1'b0;
+                        searching     <= command_value[0];
                         scanning      <= 1'b0;
                         centring      <= 1'b0;
                         bank          <= 2'd0;
