@@ -44,6 +44,7 @@ constexpr std::uint32_t kTimeoutBit = 1u << 5;
 constexpr std::uint32_t kClockLostBit = 1u << 6;
 constexpr std::uint32_t kBusyBit = 1u << 7;
 constexpr std::uint32_t kEyeTimeoutBit = 1u << 3;
+constexpr std::uint32_t kEyeSearchBit = 1u << 4;
 
 // Steps of rx_train as it drives step
 constexpr int kIdleStep = 0;
@@ -99,6 +100,7 @@ struct Options {
     std::string channel;
     std::string mode;
     std::string trace;
+    bool fixed_phase = false;
 };
 
 class Bench {
@@ -204,8 +206,12 @@ public:
         long cycle;
         int setting;
     };
-    void clear_walk() { walk_.clear(); }
+    void clear_walk() {
+        walk_.clear();
+        code_changes_ = 0;
+    }
     const std::vector<Step>& walk() const { return walk_; }
+    long code_changes() const { return code_changes_; }
     long setting_jumps() const { return setting_jumps_; }
     long shortest_step_gap() const { return shortest_gap_; }
     long eye_words() const { return eye_words_; }
@@ -267,6 +273,7 @@ private:
         controls.ctle_code = top_->ctle_code;
         controls.phase = top_->pi_setting;
         for (int s = 0; s < swetra::kSlicers; ++s) controls.trim[s] = trim_word(s);
+        if (cycles_ > 0 && controls.ctle_code != last_controls_.ctle_code) ++code_changes_;
         last_controls_ = controls;
         follow_setting(controls.phase);
 
@@ -277,11 +284,11 @@ private:
         ++cycles_;
     }
 
-    // Record each change of the setting, with any jump of more than one step
+    // Record each change of the setting, with any that is not one step forward
     void follow_setting(int setting) {
         if (setting == last_setting_) return;
         int move = (setting - last_setting_ + kSettings) % kSettings;
-        if (move != 1 && move != kSettings - 1) ++setting_jumps_;
+        if (move != 1) ++setting_jumps_;
         if (last_step_cycle_ >= 0) shortest_gap_ = std::min(shortest_gap_, cycles_ - last_step_cycle_);
         last_step_cycle_ = cycles_;
         last_setting_ = setting;
@@ -328,6 +335,7 @@ private:
     int last_setting_ = 0;
     long last_step_cycle_ = -1;
     long setting_jumps_ = 0;
+    long code_changes_ = 0;
     long shortest_gap_ = LONG_MAX;
     std::vector<Step> walk_;
     unsigned msb_history_ = 0;
@@ -423,6 +431,16 @@ Outcome read_outcome(Bench& bench) {
 }
 
 int circular(int value, int size) { return ((value % size) + size) % size; }
+
+// Write a setting and wait out the forward walk to it
+bool walk_to(Bench& bench, int target) {
+    int distance = circular(target - bench.top().pi_setting, kSettings);
+    bench.write(kPhase, target);
+    if (!bench.settle_writes()) return false;
+    bench.run_words(kPhaseSettleCycles / 4 * (distance + 2));
+    bench.run_reference_cycles(32);
+    return true;
+}
 
 // Eye of one CTLE code by an independent scan of the model
 struct Eye {
@@ -547,7 +565,7 @@ std::string check_eye(const swetra::Parameters& parameters, const Setup& setup, 
     return "";
 }
 
-// Every change of the setting one step, at least a settle time apart
+// Every change of the setting one step forward, at least a settle time apart
 std::string check_walk(const Bench& bench) {
     if (bench.setting_jumps() != 0) return std::to_string(bench.setting_jumps()) + " jumps of the setting";
     if (bench.shortest_step_gap() < kPhaseSettleCycles)
@@ -603,6 +621,9 @@ public:
 
         // Every eye closed by the model's noise
         check("eye_closed", [&] { return eye_closed(); });
+
+        // Host's own code and setting, with the eye search off
+        check("eye_search_off", [&] { return trained ? eye_search_off(outcome) : untrained; });
 
         // One slicer beyond trim range, for both signs, upper and lower
         double beyond = beyond_range_mv(setup_.parameters);
@@ -743,28 +764,24 @@ private:
         return "";
     }
 
-    // Walk to a written setting, then across the wrap, then back
+    // Walk forward to written settings, across the wrap, and one step back,
+    // which takes 62 steps, then return to the trained setting
     std::string phase_write(Bench& bench) {
         int start = bench.top().pi_setting;
-        for (int target : {60, 4, start}) {
+        for (int target : {60, 4, 2, start}) {
             int from = bench.top().pi_setting;
-            int forward = circular(target - from, kSettings);
-            int direction = forward <= kSettings / 2 ? 1 : -1;
-            int distance = direction > 0 ? forward : kSettings - forward;
+            int distance = circular(target - from, kSettings);
             bench.clear_walk();
-            bench.write(kPhase, target);
-            if (!bench.settle_writes()) return "setting write never reached the word clock";
-            bench.run_words(kPhaseSettleCycles / 4 * (distance + 2));
-            bench.run_reference_cycles(32);
+            if (!walk_to(bench, target)) return "setting write never reached the word clock";
 
             const auto& walk = bench.walk();
             std::printf("phase_write: %d to %d in %zu steps\n", from, target, walk.size());
             if (int(walk.size()) != distance)
                 return "walk from " + std::to_string(from) + " to " + std::to_string(target) + " took " +
-                       std::to_string(walk.size()) + " steps, the shorter way is " + std::to_string(distance);
+                       std::to_string(walk.size()) + " steps, forward is " + std::to_string(distance);
             int previous = from;
             for (std::size_t n = 0; n < walk.size(); ++n) {
-                if (walk[n].setting != circular(previous + direction, kSettings))
+                if (walk[n].setting != circular(previous + 1, kSettings))
                     return "step from " + std::to_string(previous) + " to " + std::to_string(walk[n].setting);
                 if (n > 0 && walk[n].cycle - walk[n - 1].cycle < kPhaseSettleCycles)
                     return "steps " + std::to_string(walk[n].cycle - walk[n - 1].cycle) + " cycles apart";
@@ -814,6 +831,51 @@ private:
         return check_walk(bench);
     }
 
+    // Train at the cold training's code and weight, one quadrant on, with the
+    // eye search off. The host's code and setting must stay.
+    std::string eye_search_off(const Outcome& trained) {
+        Bench bench(setup_.parameters, setup_.channel, setup_.step_s);
+        if (!(bench.read(kEye) & kEyeSearchBit)) return "eye search bit clear after reset";
+        int code = trained.ctle_code;
+        int setting = circular(trained.setting + kWeights, kSettings);
+
+        // Clear the bit, then write the code and walk to the setting
+        bench.write(kEye, 0);
+        bench.write(kCtleCode, code);
+        if (!walk_to(bench, setting)) return "writes never reached the word clock";
+        if (bench.read(kEye) & kEyeSearchBit) return "eye search bit reads back set after clearing";
+        if (bench.top().pi_setting != setting) return "setting stopped at " + std::to_string(bench.top().pi_setting);
+        if (bench.top().ctle_code != code) return "the slice is not at the written code";
+        if (std::string walk = check_walk(bench); !walk.empty()) return walk;
+        std::printf("eye_search_off: code %d, setting %d walked in %zu steps\n", code, setting, bench.walk().size());
+
+        // Train, and hold the code and setting throughout
+        bench.clear_walk();
+        auto before = bench.trims();
+        Training result = train(bench, kTrainingTimeout + kMarginWords);
+        if (!result.done) return "done never came in " + std::to_string(result.word_clocks) + " word clocks";
+        std::printf("eye_search_off: done after %ld word clocks\n", result.word_clocks);
+        if (bench.eye_words() != 0) return "the eye search ran for " + std::to_string(bench.eye_words()) + " word clocks";
+        if (!bench.walk().empty()) return "the setting moved " + std::to_string(bench.walk().size()) + " times";
+        if (bench.code_changes() != 0) return "the CTLE code changed " + std::to_string(bench.code_changes()) + " times";
+        if (bench.trims() == before) return "no trim moved";
+
+        // Check the registers and a clean run after done
+        std::uint32_t status = bench.read(kStatus);
+        if (status & kTimeoutBit) return "time-out flag set";
+        if (std::uint32_t flags = bench.read(kRangeFlags)) return "range flags " + std::to_string(flags);
+        if (std::uint32_t flags = bench.read(kEndFlags)) return "end-code flags " + std::to_string(flags);
+        Outcome outcome = read_outcome(bench);
+        if (outcome.eye_timeout) return "eye-search time-out flag set";
+        for (int code_run : outcome.runs)
+            if (code_run != 0) return "an eye run of " + std::to_string(code_run) + " with the search off";
+        if (int(bench.read(kCtleCode)) != code) return "ctle_code register reads back wrong";
+        if (outcome.setting != setting) return "setting register reads back wrong";
+        bench.run_words(kCleanWords);
+        if (std::uint32_t errors = bench.read(kErrors)) return std::to_string(errors) + " errors after done";
+        return "";
+    }
+
     std::string clock_lost(Bench& bench) {
         if (bench.read(kStatus) & kClockLostBit) return "clock_lost set with clk2g running";
         auto before = bench.trims();
@@ -853,9 +915,21 @@ private:
     int cases_ = 0;
 };
 
-int train_mode(const Setup& setup, const std::string& trace) {
+int train_mode(const Setup& setup, const std::string& trace, bool fixed_phase) {
     Bench bench(setup.parameters, setup.channel, setup.step_s);
     if (!trace.empty()) bench.open_trace(trace);
+
+    // Turn the eye search off, and walk to the parameters' code and setting
+    if (fixed_phase) {
+        int code = int(setup.parameters.get("ctle_code"));
+        int setting = int(setup.parameters.get("pi_setting"));
+        std::printf("train: eye search off, ctle_code %d, pi_setting %d\n", code, setting);
+        bench.write(kEye, 0);
+        bench.write(kCtleCode, code);
+        if (!walk_to(bench, setting)) throw std::runtime_error("register writes never reached the word clock");
+        if (bench.top().pi_setting != setting || bench.top().ctle_code != code)
+            throw std::runtime_error("the slice did not reach the written code and setting");
+    }
 
     Training cold = train(bench, kTrainingTimeout + kMarginWords);
     if (cold.done) figure("train_word_clocks", cold.word_clocks);
@@ -864,6 +938,7 @@ int train_mode(const Setup& setup, const std::string& trace) {
 
     // Eye search: the code and setting chosen, and the passing run of every code
     Outcome outcome = read_outcome(bench);
+    if (fixed_phase) outcome.ctle_code = int(bench.read(kCtleCode));
     figure("eye_word_clocks", bench.eye_words());
     figure("train_ctle_code", outcome.ctle_code);
     figure("train_phase", outcome.setting);
@@ -952,6 +1027,10 @@ Options parse(int argc, char** argv) {
     Options options;
     for (int i = 1; i < argc; ++i) {
         std::string key = argv[i];
+        if (key == "--fixed-phase") {
+            options.fixed_phase = true;
+            continue;
+        }
         if (i + 1 >= argc) throw std::invalid_argument("option " + key + " needs a value");
         std::string value = argv[++i];
         if (key == "--params") options.params = value;
@@ -966,6 +1045,8 @@ Options parse(int argc, char** argv) {
         throw std::invalid_argument("--mode must be cases, train or calibrate");
     if (!options.trace.empty() && options.mode != "train")
         throw std::invalid_argument("--trace goes with --mode train");
+    if (options.fixed_phase && options.mode != "train")
+        throw std::invalid_argument("--fixed-phase goes with --mode train");
     return options;
 }
 
@@ -985,7 +1066,7 @@ int main(int argc, char** argv) {
             return 0;
         }
         if (options.mode == "calibrate") return calibrate_mode(setup);
-        return train_mode(setup, options.trace);
+        return train_mode(setup, options.trace, options.fixed_phase);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic_bench: %s\n", error.what());
         return 2;
