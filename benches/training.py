@@ -179,11 +179,12 @@ def run_logic_bench(arguments, folder, name):
     return result.stdout, spice.figures(result.stdout)
 
 
-def train(values, channel_path, folder, trace=None):
+def train(values, channel_path, folder, trace=None, search=True):
     """Cold training with its eye search, then wake, of the logic around the model.
 
     Returns the bench's figures: the twelve words, the chosen CTLE code and setting, and
-    the passing run of every code.
+    the passing run of every code. With search False the eye search is turned off and the
+    logic trains at values["ctle_code"] and values["pi_setting"], which it walks to first.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -191,6 +192,8 @@ def train(values, channel_path, folder, trace=None):
     arguments = ["--mode", "train", "--params", str(params), "--channel", str(channel_path)]
     if trace:
         arguments += ["--trace", str(trace)]
+    if not search:
+        arguments.append("--fixed-phase")
     _, figures = run_logic_bench(arguments, folder, "train")
     spice.need(figures, "train_word_clocks", "wake_word_clocks", "train_done",
                *[f"trim_{name}" for name in SLICERS], "train_ctle_code", "train_phase",
