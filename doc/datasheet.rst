@@ -147,8 +147,8 @@ clocks by handshakes, so the registers stay readable with a lost phase 0.
    * - ``pi_setting[5:0]``
      - output
      - phase interpolator setting, quadrant in 5:4 and weight in 3:0, 0 after reset. It
-       changes by exactly one step at a time (63 and 0 are one step apart), at most once
-       every eight word clocks, straight from flops
+       only ever steps forward by one (63 to 0 included), at most once every eight word
+       clocks, straight from flops
    * - ``clk_word``, ``word[63:0]``
      - output
      - 500 MHz word clock and the received word
@@ -218,12 +218,15 @@ clocks by handshakes, so the registers stay readable with a lost phase 0.
      - RW
      - 0
      - 5:0 interpolator setting as it is now. A write sets the target, and the logic walks
-       the setting to it the shorter way round, one step every eight word clocks
+       the setting forward to it, one step every eight word clocks, so a target one step
+       back takes 63 steps
    * - 0x15
      - EYE
-     - R
-     - 0
-     - 2:0 CTLE code chosen by the eye search, 3 eye-search time-out
+     - R, bit 4 RW
+     - 0x10
+     - 2:0 CTLE code chosen by the eye search, 3 eye-search time-out, 4 eye search on.
+       Clear bit 4 before the train command to train at the CTLE code and setting that
+       you have written
    * - 0x16
      - EYE_RUNS_LOW
      - R
@@ -244,7 +247,7 @@ Training
 
 You write the train command. Training runs five steps, each with its own time-out in word
 clocks, and ends in done or failed. The logic chooses the CTLE code and the interpolator
-setting itself.
+setting itself, unless you turn the eye search off.
 
 .. list-table:: Training sequence
    :header-rows: 1
@@ -272,6 +275,7 @@ setting itself.
        Passes are kept by weight and scanned twice round, so a run of passing weights
        across the walk's start is found whole. The code with the longest run is kept, the
        lower code on a tie, and the setting is walked on to the centre of that run.
+       The step is skipped when bit 4 of EYE is clear.
      - 10,000
    * - lock
      - ``cal`` is released, each outer slicer starts at its calibrated code plus (upper)
@@ -298,9 +302,20 @@ least four passing steps, the eye search runs to its time-out and sets the time-
 and its own flag in EYE, and training never reports done. The wake command keeps every
 code, the CTLE code and the setting, and repeats only lock and verify.
 
+When you know the channel, you can train only the offsets and thresholds. Write the CTLE
+code and the setting, clear bit 4 of EYE, and write the train command. Training then goes
+from calibration straight to lock, at the code and setting that you wrote, and changes
+neither. Lock waits until the setting has arrived. The code field of EYE and both
+EYE_RUNS registers then read 0, and the bit keeps its value for later train commands. On
+the model at its .ami defaults, training at the code that the eye search would choose
+takes 3,761 word clocks (logic bench).
+
 The logic's own clocks pass through the interpolator, so every change of the setting is a
-walk of single steps, eight word clocks apart: the eye search, the move to the centre,
-wake and a host write alike. The eight word clocks flush the three words that the
+walk of single forward steps, eight word clocks apart: the eye search, the move to the
+centre, wake and a host write alike. A forward step lengthens one period of ``clk2g`` and
+``clk_word``, where a backward step would shorten one, and the interpolator hands a
+quadrant over with a delayed select that is safe only upward. A walk therefore runs
+through 63 to 0 and takes up to 63 steps (504 word clocks). The eight word clocks flush the three words that the
 deserialiser and the checker hold from the old setting, with room for the interpolators
 and clk_buf to settle. On the model at its .ami defaults the eye search takes 8,090 word
 clocks and cold training 11,850 (logic bench, ``--mode train``), against a budget of

@@ -115,7 +115,7 @@ PRBS7) and counts errors on the whole word, `rx_train` trains the slice, `rx_pha
 the phase interpolator's setting `pi_setting`, `rx_regs` holds
 the registers on `clk_ref` with an activity detector on `clk2g` (`clock_lost`), and
 `rx_logic` is the top. Verilator's lint with -Wall reports nothing, and Yosys maps it to
-6,970 generic cells (`make logic-lint`, 5,923 before the eye search was added). The pins and the full
+6,872 generic cells (`make logic-lint`, 5,923 before the eye search was added). The pins and the full
 register map are in `doc/datasheet.rst` (sections Logic and Bit order); the registers are:
 
 | Address | Name | Access | Contents |
@@ -129,8 +129,8 @@ register map are in `doc/datasheet.rst` (sections Logic and Bit order); the regi
 | 0x06 | CTLE_CODE | RW | CTLE code |
 | 0x07 | OUTER | RW | nominal outer threshold in trim steps (36) |
 | 0x08 to 0x13 | TRIM_B0LO to TRIM_B3HI | RW | trim word of each slicer (sign and 7-bit magnitude) |
-| 0x14 | PHASE | RW | interpolator setting, quadrant · 16 + weight; a write sets the target that the setting walks to |
-| 0x15 | EYE | R | CTLE code chosen by the eye search, eye-search time-out flag |
+| 0x14 | PHASE | RW | interpolator setting, quadrant · 16 + weight; a write sets the target that the setting walks forward to |
+| 0x15 | EYE | R, bit 4 RW | CTLE code chosen by the eye search, eye-search time-out flag, eye search on (bit 4, set after reset) |
 | 0x16, 0x17 | EYE_RUNS_LOW, EYE_RUNS_HIGH | R | passing run in steps of CTLE codes 0 to 3 and 4 to 7, a byte each |
 
 Training runs five steps after the train command, each with its own time-out in 500 MHz
@@ -139,15 +139,20 @@ word clocks, and ends in done or failed:
 | Step | What it does | Time-out |
 |---|---|---|
 | calibration | `cal` shorts the CTLE outputs; every slicer is voted at both end codes (equal votes flag it out of range), then searched to its crossing | 8192 |
-| eye search | centre slicers at their calibrated codes; for each CTLE code the setting is walked through the 16 weights of one UI and a weight passes with no msb error in 48 words; the code with the longest circular run of passing weights is kept and the setting is walked to the run's centre | 10000 |
+| eye search | centre slicers at their calibrated codes; for each CTLE code the setting is walked through the 16 weights of one UI and a weight passes with no msb error in 48 words; the code with the longest circular run of passing weights is kept and the setting is walked to the run's centre; skipped when EYE bit 4 is clear | 10000 |
 | lock | `cal` released, outer slicers at their calibrated code ± OUTER, the checker locks; no code changes | 2048 |
 | adaptation | sign-sign loops move each outer threshold to the midpoint of the medians of the two data levels beside it; a code at either end is flagged | 16384 |
 | verify | 256 error-free words, then done | 8192 |
 
-The setting only ever moves by one step, one step every eight word clocks, because the
-logic's own clocks pass through the interpolator. On the model at its .ami defaults, cold
+The setting only ever moves one step forward, once every eight word clocks, and 63 is
+followed by 0. The logic's own clocks pass through the interpolator, and a forward step
+lengthens one of their periods where a backward step would shorten one, so a target one
+step back takes 63 steps. On the model at its .ami defaults, cold
 training takes 11,850 word clocks, of which the eye search takes 8,090, and wake, which keeps
 every code and the setting and repeats lock and verify, takes 278 (logic bench, `--mode train`).
+If you clear EYE bit 4 before the train command, training skips the eye search and trains
+the offsets and thresholds at the CTLE code and setting that you wrote, in 3,761 word
+clocks on the model.
 A slicer out of range makes calibration run to its time-out, sets the time-out flag and that
 slicer's flag, and done never comes. When no CTLE code passes four weights in a row, the eye
 search runs to its time-out and sets its own flag, and done never comes either.
