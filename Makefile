@@ -55,6 +55,7 @@ results: setup
 	$(PYTHON) doc/make_results.py --run $(RUN)
 	$(PYTHON) benches/plot_lane.py $(RUN)/lane/ss_cold/lane doc/img/lane_eye_ss_cold.png --title "Slicer input, transistor lane at ss_cold (smallest eye), schematic, CI sign-off run"
 	$(PYTHON) benches/plot_trim.py $(RUN) doc/img/trim_transfer.png
+	$(PYTHON) benches/plot_interp.py $(RUN) doc/img/interp_transfer.png
 	$(PYTHON) benches/plot_training.py $(RUN)/blocks/tt/training/trace.csv doc/img/training_trace_tt.png --title "Cold training and wake at tt, logic around the model, offsets from seed 20261, CI sign-off run"
 	$(PYTHON) benches/plot_bathtub.py $(RUN)/blocks/ss_hot/margin/bathtub.csv doc/img/bathtub_ss_hot.png --run "CI sign-off run"
 	$(PYTHON) benches/plot_offset.py $(RUN)/offset/ss_hot/command.log doc/img/offset_ss_hot.png --title "Slicer offsets at ss_hot, fixed-seed mismatch, transistors (schematic), CI sign-off run"
