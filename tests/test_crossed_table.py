@@ -69,7 +69,7 @@ def test_run_that_met_every_row(tmp_path, monkeypatch):
     assert cells(text, "dout setup to clk2g (ps)") == ["242"]
     assert cells(text, "dout hold from clk2g (ps)") == ["258"]
     assert cells(text, PLACED) == ["+7.4, met (stretch)"]
-    assert cells(text, "sampling instant at the trained setting (ps)") == ["103.6"]
+    assert cells(text, "sampling instant placed by the bench (ps)") == ["103.6"]
     assert cells(text, BEST) == ["+7.4"]
     assert cells(text, "best phase of the statistical eye (ps)") == ["103.6"]
     assert cells(text, "supply (V)") == ["0.735"]
@@ -89,7 +89,7 @@ def test_placed_and_best_margins_keep_their_own_rows(tmp_path, monkeypatch):
     assert failed is None
     assert cells(text, PLACED) == ["+7.4, met (stretch)"]
     assert cells(text, BEST) == ["+9.5"]
-    assert cells(text, "sampling instant at the trained setting (ps)") == ["103.6"]
+    assert cells(text, "sampling instant placed by the bench (ps)") == ["103.6"]
     assert cells(text, "best phase of the statistical eye (ps)") == ["95.0"]
 
 
