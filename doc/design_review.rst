@@ -263,6 +263,35 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        crossings, but 5.5 to 9.8 mV at four at 100 °C, under the 10 mV of the budget, and
        stays on ``signoff/pending`` with three recorded attempts.
      - ``make crossed``, ``blocks``: ``margin_1e12_mv``.
+   * - P1
+     - A delay line between the ck pins and clk_buf jumped back from its last setting to
+       its first before each CTLE code, and a change of its phase select left a 62.5 ps
+       pulse on the logic's own clocks, which pass through it.
+     - blocker
+     - A phase interpolator whose setting only moves by one step forward, across quadrant
+       changes too. ``rx_phase`` walks every change (eye search, move to the centre, wake,
+       host write) one step a settle time of eight word clocks, and the interpolator hands
+       a quadrant over with a late select, safe for steps upward.
+     - ``interp``: ``interp_pulse_min_ps`` (row ``interp_pulse``, at least 115 ps) at every
+       corner, CI_P1; ``logic``: every case checks that the setting never jumps, and the
+       host-write case walks 4 to 2 in 62 steps.
+   * - P2
+     - With a fine range over one UI and a select that adds one UI, the passing settings of
+       one half repeated those of the other, the longest run was more than a UI, and its
+       centre sat 15 ps off the true centre.
+     - major
+     - The quadrant is exactly one UI, as the interpolator mixes adjacent phases, and the
+       eye search records passes by weight in one 16-bit mask, scanned twice round so that
+       a run across the walk's start is found whole.
+     - ``logic``: the eye centre at four clock placements against an independent scan of the
+       model, one of them across the walk's start; ``interp``: ``interp_range_ps``, CI_P2.
+   * - P3
+     - A switched-load delay could not span 66 ps at ff_cold and still toggle at the slow
+       corners, and its step would have changed by 2.1 times from slow to fast.
+     - blocker
+     - Interpolation between adjacent phases, whose range the phases themselves set.
+     - ``interp``: largest and smallest step and deviation at every corner (rows
+       ``interp_step_max``, ``interp_step_min``, ``interp_deviation``), CI_P3.
    * - P4
      - The margin budget of revision 3 started from the PRBS7 eye, while a 1e-12 eye holds
        every sequence of the pulse response. Worked through, the margin came out between
@@ -274,6 +303,14 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        fins and the CTLE was resized to drive it (M1).
      - ``blocks``: ``margin_1e12_mv`` and ``margin_1e12_noise_free_mv`` at every corner,
        row ``margin_1e12_at_phase``.
+   * - P5
+     - Four delay lines and a clocked sweep of 64 settings in the lane's block runs would
+       have taken the lane to 543 to 605 s against 540 s.
+     - major
+     - The lane simulates the interpolators at its setting only, and its block runs walk one
+       quadrant for the model. The full walk is its own short bench, ``interp``. The
+       interpolator has 56 transistors an instance.
+     - ``lane``: ``cpu_s`` (stretch row ``lane_cpu``), CI_P5.
    * - M1
      - The margin at 1e-12 was -1.4 mV at ss_hot and 0.0 mV at tt at the best phase, and
        -1.9 to -6.5 mV at three crossings at 100 °C, with the slicer's noise at 2.0 to
