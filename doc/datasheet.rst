@@ -93,7 +93,11 @@ Pins
      - output
      - 0 to ``vdd_demux``
      - 2 GHz word clock, phase 0 divided by two
-   * - ``vdd_ctle``, ``vdd_bank``, ``vdd_latch``, ``vdd_demux``, ``vdd_clk``, ``vss``
+   * - ``pi_q1``, ``pi_q0``, ``pi_w3`` to ``pi_w0``
+     - input
+     - 0 or the supply, one forward step at a time
+     - interpolator setting from ``pi_setting`` of the logic (quadrant and weight)
+   * - ``vdd_ctle``, ``vdd_bank``, ``vdd_latch``, ``vdd_demux``, ``vdd_clk``, ``vdd_pi``, ``vss``
      - supply
      - 0.665 to 0.735 V against ``vss``
      - separate supplies so that the energy can be split by block
@@ -109,6 +113,58 @@ The far end maps PRBS7 bits in pairs to Gray symbols, most significant bit first
 one ``clk2g`` cycle, symbol j (0 is the earliest) is decided by bank j mod 4 in the 4 GHz
 period j div 4 of that cycle. The lane checks this mapping at every corner by forcing each
 bank to its own level with end trim codes (figure ``bank_map_errors``).
+
+Phase interpolator
+------------------
+
+Four ``phase_interp`` instances sit between the ck pins and the clock buffers, and share
+one 6-bit setting from the logic (quadrant in bits 5:4, weight in bits 3:0). Instance k
+takes the pins in the order ck_k to ck_k+3, so at quadrant q it mixes ck_k+q and
+ck_k+q+1. Each pin is slew-limited by 6 kΩ and 8 fF to a near-sine, so that a weighted sum
+of two adjacent phases moves its crossing evenly. Pass gates on the quadrant bits pick the
+leading and trailing phase, and two sets of binary-weighted inverter units (1, 2, 4 and 8
+fins and one fixed unit) drive the mixing node, 16 − weight units from the leading phase
+and weight units from the trailing one. A 5:3 inverter squares the mixing node for
+``clk_buf``. At weight 15 the leading side holds only its fixed unit, so the next step
+hands the trailing phase whole to the next quadrant's leading side. The trailing side's
+selects follow the quadrant bits through 30 kΩ and 2 fF, so that both sides carry the
+same phase while the weights move, and the step stays a step. That holds for steps
+upward only, which is why the logic walks the setting forward only.
+
+Each instance has 56 transistors. A quadrant is exactly one UI, because its ends are two
+of the forwarded phases, and the 64 settings cover the 250 ps period. Past setting 63
+the next step is setting 0, one step later, and every bank then samples four symbols
+later, which the deserialiser and the checker see only as latency.
+
+.. list-table:: Phase interpolator ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``cka`` to ``ckd``
+     - input
+     - four forwarded phases, ck_k to ck_k+3
+   * - ``q1``, ``q0``
+     - input
+     - quadrant, static CMOS level, changed only by a forward step
+   * - ``w3`` to ``w0``
+     - input
+     - weight of the trailing phase, static CMOS level
+   * - ``ckout``
+     - output
+     - interpolated phase to ``clk_buf``
+   * - ``vdd``, ``vss``
+     - supply
+     - ``vdd_pi`` of ``rx_afe``
+
+INTERP_TABLE
+
+.. figure:: img/interp_transfer.png
+
+   Delay of phase 0's interpolator and clock buffer at each of 65 settings walked one step
+   at a time while clocked, against a straight line of 3.91 ps a step, and each step, at
+   every corner, from the ``interp`` bench of the CI sign-off run (schematic).
 
 Logic
 -----
