@@ -368,6 +368,15 @@ EYE_RUNS registers then read 0, and the bit keeps its value for later train comm
 the model at its .ami defaults, training at the code that the eye search would choose
 takes 3,761 word clocks (logic bench).
 
+The sign-off benches use both modes. The ``blocks`` bench trains with the eye search on
+the model of its corner, with the forwarded clock at a skew drawn from seed 20263 that the
+logic is not told, and prints the code, the setting, each code's run and the margin at
+1e-12 where the trained setting samples. The transistor lane still runs at the CTLE code
+and ck1 phase that the bench takes from the statistical eye, with the interpolators at
+setting 0, and its trims come from training with the eye search off at that code and
+setting. The eye search's choice does not yet hold the margin of 10 mV at 1e-12 at ss_hot
+(see Voltage margin at 1e-12 and Open items), so the lane is not yet run on it.
+
 The logic's own clocks pass through the interpolator, so every change of the setting is a
 walk of single forward steps, eight word clocks apart: the eye search, the move to the
 centre, wake and a host write alike. A forward step lengthens one period of ``clk2g`` and
