@@ -42,30 +42,30 @@ Rq0nl q0n q0n_late {30k*rspread}
 Cq0nl q0n_late vss {2f*cspread}
 
 * odd phase, ckd in quadrants 2 and 3
-Nob_n odd q1n slow_b vss nmos_lvt l=20n nfin=4   $ 4 fins keep the mixer gate behind the select within a few ps of the filter
-Nob_p odd q1 slow_b vdd pmos_lvt l=20n nfin=4
-Nod_n odd q1 slow_d vss nmos_lvt l=20n nfin=4
-Nod_p odd q1n slow_d vdd pmos_lvt l=20n nfin=4
+Nob_n odd q1n slow_b vss nmos_lvt l=20n nfin=8   $ 8 fins let the mixer gate behind a select follow its new phase within a few ps
+Nob_p odd q1 slow_b vdd pmos_lvt l=20n nfin=8
+Nod_n odd q1 slow_d vss nmos_lvt l=20n nfin=8
+Nod_p odd q1n slow_d vdd pmos_lvt l=20n nfin=8
 
 * even phases, ckc leads in quadrant 2 and trails in quadrant 1
-Nla_n lead_even q1n slow_a vss nmos_lvt l=20n nfin=4
-Nla_p lead_even q1 slow_a vdd pmos_lvt l=20n nfin=4
-Nlc_n lead_even q1 slow_c vss nmos_lvt l=20n nfin=4
-Nlc_p lead_even q1n slow_c vdd pmos_lvt l=20n nfin=4
-Ntc_n trail_even q1n_late slow_c vss nmos_lvt l=20n nfin=4
-Ntc_p trail_even q1_late slow_c vdd pmos_lvt l=20n nfin=4
-Nta_n trail_even q1_late slow_a vss nmos_lvt l=20n nfin=4
-Nta_p trail_even q1n_late slow_a vdd pmos_lvt l=20n nfin=4
+Nla_n lead_even q1n slow_a vss nmos_lvt l=20n nfin=8
+Nla_p lead_even q1 slow_a vdd pmos_lvt l=20n nfin=8
+Nlc_n lead_even q1 slow_c vss nmos_lvt l=20n nfin=8
+Nlc_p lead_even q1n slow_c vdd pmos_lvt l=20n nfin=8
+Ntc_n trail_even q1n_late slow_c vss nmos_lvt l=20n nfin=8
+Ntc_p trail_even q1_late slow_c vdd pmos_lvt l=20n nfin=8
+Nta_n trail_even q1_late slow_a vss nmos_lvt l=20n nfin=8
+Nta_p trail_even q1n_late slow_a vdd pmos_lvt l=20n nfin=8
 
 * quadrant halves, the odd phase leads in quadrants 1 and 3
-Nle_n lead q0n lead_even vss nmos_lvt l=20n nfin=4
-Nle_p lead q0 lead_even vdd pmos_lvt l=20n nfin=4
-Nlo_n lead q0 odd vss nmos_lvt l=20n nfin=4
-Nlo_p lead q0n odd vdd pmos_lvt l=20n nfin=4
-Nto_n trail q0n_late odd vss nmos_lvt l=20n nfin=4
-Nto_p trail q0_late odd vdd pmos_lvt l=20n nfin=4
-Nte_n trail q0_late trail_even vss nmos_lvt l=20n nfin=4
-Nte_p trail q0n_late trail_even vdd pmos_lvt l=20n nfin=4
+Nle_n lead q0n lead_even vss nmos_lvt l=20n nfin=8
+Nle_p lead q0 lead_even vdd pmos_lvt l=20n nfin=8
+Nlo_n lead q0 odd vss nmos_lvt l=20n nfin=8
+Nlo_p lead q0n odd vdd pmos_lvt l=20n nfin=8
+Nto_n trail q0n_late odd vss nmos_lvt l=20n nfin=8
+Nto_p trail q0_late odd vdd pmos_lvt l=20n nfin=8
+Nte_n trail q0_late trail_even vss nmos_lvt l=20n nfin=8
+Nte_p trail q0n_late trail_even vdd pmos_lvt l=20n nfin=8
 
 * leading side, 16 - weight units
 * The PMOS switches are SLVT and the NMOS switches RVT. With LVT on both, the
