@@ -187,8 +187,8 @@ def pin_energy_per_bit(time, currents, vdd, bit_rate, t_start, t_stop):
 def windows(count, hold=HOLD_PERIODS, lead=LEAD):
     """The last period of each setting's hold, run on by WINDOW_EXTRA.
 
-    An output edge shows the setting of some 40 ps before it or more, so an edge
-    up to WINDOW_EXTRA after the next change still belongs to this setting.
+    The path from the setting pins through the mixer and clk_buf takes longer than
+    WINDOW_EXTRA, so an edge that soon after the next change still shows this setting.
     """
     return [(change + (hold - 1) * PERIOD, change + hold * PERIOD + WINDOW_EXTRA)
             for change in change_times(count, hold, lead)]

@@ -247,14 +247,14 @@ Duty that follows the weight
    59.3 % at weight 8, because the NMOS units win the contention between the two sides
    and move the rising and falling blends apart. Changing the series input devices
    only moved the whole curve. SLVT PMOS switches halved the rise, and SLVT PMOS with
-   RVT NMOS switches and a 5:3 output stage hold 49.97 to 50.47 % at tt.
+   RVT NMOS switches and a 5:3 output stage hold 50.15 to 50.65 % at tt.
 
 Filtered phases that do not reach the rails
-   With the filters at 6 kΩ and 8 fF behind 2-fin selects and mixer inputs of 40 and 28 fins, the
-   select and the mixer gates formed a second filter, and the mixer inputs swung only
-   0.18 to 0.50 V. Their mean level drifted for more than two periods after a quadrant
+   With the filters at 6 kΩ and 8 fF behind 2-fin selects and mixer inputs of 40 and 28
+   fins, the select and the mixer gates formed a second filter, and the mixer inputs
+   swung only 0.18 to 0.50 V. Their mean level drifted for more than two periods after a quadrant
    change, so the step into weight 0 read 1.1 ps after two periods and 3.2 ps settled.
-   The selects went to 4 fins and the mixer inputs to 24 and 20 fins.
+   The selects went to 4 fins, later 8, and the mixer inputs to 24 and 20 fins.
 
 Ramp inverters in place of the filters
    A version with a 1-fin inverter and capacitor ramping cka, ckc and the selected odd
@@ -269,19 +269,31 @@ Short pulses at a quadrant change
    and weights left a 105 ps pulse at tt (2-fin selects) and a 9 ps glitch (6-fin
    selects). The trailing side's selects now follow q1 and q0 through 30 kΩ and 2 fF,
    so both sides carry one phase while the weights move, and the shortest pulse at tt
-   is 118.0 ps. At ss_hot and ss_cold it is still 106.6 and 108.2 ps against 115 ps.
-   Delaying the weights through 20 kΩ and 2 fF as well, with the trailing selects
-   behind 60 kΩ, brought ss_hot down to 89 ps and was reverted.
+   was 118.0 ps with 4-fin selects. At ss_hot it was 106.6 ps, an output fall 39 ps
+   after the change from 47 to 48, because the leading side's mixer gate still held
+   its old phase when the weights reached it. Selects of 8 fins give 120.4 ps at tt,
+   110.7 ps at ss_hot and 112.9 ps at ss_cold, still under 115 ps at both slow corners.
+   Mixer inputs of 16 and 14 fins reached 114.3 ps at ss_hot but compressed the weights
+   into 7.2 ps steps. Delaying the weights through 20 kΩ and 2 fF as well, with the
+   trailing selects behind 60 kΩ, brought ss_hot down to 89 ps and was reverted.
 
 Linearity against the passive spread
    The filters set the blend, and their time constant moves with rspread times
    cspread, from 0.72 at ff_cold to 1.32 at the slow corners. With 6 kΩ the largest step
-   is 5.4 ps at tt and 8.7 ps at ff_cold, where the deviation is 6.2 ps. With 7 kΩ
-   ff_cold improved only to 6.9 ps. The ff_cold steps and deviation are unmet.
+   is 5.3 ps at tt, 6.1 ps at ss_cold and 8.0 ps at ff_cold, where the deviation is
+   5.9 ps. With 7 kΩ ff_cold improved only to 6.9 ps. The ss_cold and ff_cold steps and
+   the ff_cold deviation are unmet.
+
+Duty across the corners
+   The switch flavours and the 5:3 output stage centre the duty after clk_buf at tt
+   (50.15 to 50.65 %), but the balance of the two sides moves with the corner. The worst
+   duty is 48.51 % at ss_hot, 48.95 % at ss_cold and 51.14 % at ff_cold, against
+   50 ± 1 %. The corners spread over 2.6 %, more than the row's 2 %, so no output stage
+   that shifts them together holds all three.
 
 Energy at ff_cold
    The mixer inputs never settle at a rail, so both halves of the mixer conduct through
-   much of each period. The four draw 0.0177 pJ/bit at tt and 0.0237 pJ/bit at ff_cold,
+   much of each period. The four draw 0.0178 pJ/bit at tt and 0.0238 pJ/bit at ff_cold,
    counting the charge that a driver of the ck pins would supply, against 0.02 pJ/bit.
    Mixer inputs of 24 and 20 fins lowered it from 0.022 pJ/bit at tt, and ff_cold is
    unmet.
@@ -290,8 +302,8 @@ Edges at the border of a measuring window
    The interpolator bench first took the one rise in the second period after each
    change. An output still settling after a change ran a few ps short of a period and
    put two rises in a window at ss_hot. Each window now runs 10 ps past the period and
-   takes its last rise and fall, which still show the setting, since an output edge
-   follows the setting pins by some 40 ps or more.
+   takes its last rise and fall, which still show the setting, since the path from the
+   setting pins through the mixer and clk_buf takes longer than 10 ps.
 
 Benches
 -------
