@@ -234,9 +234,10 @@ def walk_figures(data, vdd, settings, hold=HOLD_PERIODS, lead=LEAD):
         "interp_range_ps": 1e12 * (delays[SETTINGS] - delays[0]),
     }
 
-    # energy of the four at each setting, from the settled period of each
+    # energy of the four at each setting, over exactly one settled period of each
     supply, pins = [], []
-    for start, stop in spans[:SETTINGS]:
+    for start, _ in spans[:SETTINGS]:
+        stop = start + PERIOD
         supply.append(waveform.energy_per_bit(time, -data["i(vpi)"], vdd, BIT_RATE, start, stop))
         pins.append(pin_energy_per_bit(
             time, {f"ck{pin}": -data[f"i(vck{pin})"] for pin in range(4)}, vdd, BIT_RATE,
