@@ -805,3 +805,9 @@ Lane CPU against its 540 s
    doubled wire loads), over the 540 s. A paired run at ss_hot, with and without the
    statistical eye at the same time, took 629 and 632 s, so the excess is the machine's
    load and not the change. The 540 s must be checked again in a CI run.
+
+   With the four interpolators (224 transistors more, 1752 in all) at setting 0, the lane
+   deck took 418.8 s at tt and 400.2 s with doubled wire loads, outside CI with the two
+   lanes run side by side, and the lane bench 606 and 586 s. The lane_cpu row is unmet
+   in that run. An earlier run with 4-fin selects, beside the interpolator benches, took
+   493.5 s for the deck and 672 s for the bench.
