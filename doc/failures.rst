@@ -289,7 +289,9 @@ Duty across the corners
    (50.15 to 50.65 %), but the balance of the two sides moves with the corner. The worst
    duty is 48.51 % at ss_hot, 48.95 % at ss_cold and 51.14 % at ff_cold, against
    50 ± 1 %. The corners spread over 2.6 %, more than the row's 2 %, so no output stage
-   that shifts them together holds all three.
+   that shifts them together holds all three. Under the real slicer, trim and demux
+   loads of the buffer bench, the duty at setting 0 is 51.50 % at tt, against 50.4 % on
+   the interpolator bench's lumped 19.4 fF.
 
 Energy at ff_cold
    The mixer inputs never settle at a rail, so both halves of the mixer conduct through
