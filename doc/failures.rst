@@ -287,8 +287,8 @@ Linearity against the passive spread
 Duty across the corners
    The switch flavours and the 5:3 output stage centre the duty after clk_buf at tt
    (50.15 to 50.65 %), but the balance of the two sides moves with the corner. The worst
-   duty is 48.51 % at ss_hot, 48.95 % at ss_cold and 51.14 % at ff_cold, against 50 ± 1
-   %. The corners spread over 2.6 %, more than the 2 % that allows, so no output stage
+   duty is 48.51 % at ss_hot, 48.95 % at ss_cold and 51.14 % at ff_cold, against
+   50 ± 1 %. The corners spread over 2.6 %, more than the 2 % that allows, so no output stage
    that shifts them together holds all three. Under the real slicer, trim and demux
    loads of the buffer bench, the duty at setting 0 is 51.50 % at tt, against 50.4 % on
    the interpolator bench's lumped 19.4 fF.
