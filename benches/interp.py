@@ -187,8 +187,8 @@ def pin_energy_per_bit(time, currents, vdd, bit_rate, t_start, t_stop):
 def windows(count, hold=HOLD_PERIODS, lead=LEAD):
     """The last period of each setting's hold, run on by WINDOW_EXTRA.
 
-    An output edge shows the setting of some 40 ps before it or more, so an edge
-    up to WINDOW_EXTRA after the next change still belongs to this setting.
+    The path from the setting pins through the mixer and clk_buf takes longer than
+    WINDOW_EXTRA, so an edge that soon after the next change still shows this setting.
     """
     return [(change + (hold - 1) * PERIOD, change + hold * PERIOD + WINDOW_EXTRA)
             for change in change_times(count, hold, lead)]
@@ -234,9 +234,10 @@ def walk_figures(data, vdd, settings, hold=HOLD_PERIODS, lead=LEAD):
         "interp_range_ps": 1e12 * (delays[SETTINGS] - delays[0]),
     }
 
-    # energy of the four at each setting, from the settled period of each
+    # energy of the four at each setting, over exactly one settled period of each
     supply, pins = [], []
-    for start, stop in spans[:SETTINGS]:
+    for start, _ in spans[:SETTINGS]:
+        stop = start + PERIOD
         supply.append(waveform.energy_per_bit(time, -data["i(vpi)"], vdd, BIT_RATE, start, stop))
         pins.append(pin_energy_per_bit(
             time, {f"ck{pin}": -data[f"i(vck{pin})"] for pin in range(4)}, vdd, BIT_RATE,
