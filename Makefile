@@ -7,7 +7,7 @@ CONFIG := signoff/swetra.toml
 CORNER ?= tt
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup build channel blocks lane offset logic-bench flow test signoff results clean
+.PHONY: setup build channel blocks lane interp offset logic-bench flow test signoff results clean
 
 setup: $(VENV)/.installed
 
@@ -30,6 +30,10 @@ blocks: setup build
 # Whole transistor lane at one corner
 lane: setup build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# Phase interpolator walked through all 64 settings at one corner
+interp: setup build
+	signoff sim $(CONFIG) interp --corner $(CORNER)
 
 # Offset bench with the fixed-seed mismatch at one corner
 offset: setup build

@@ -4,8 +4,10 @@ Swetra is a 16 GBd PAM4 receiver slice (32 Gb/s) for a die-to-die link across a 
 substrate, designed on the ASAP7 predictive PDK at 0.7 V ± 5 % from 0 to 100 °C. It takes
 the differential pad pair to 16 bits at 2 GHz: a 100 Ω termination, a source-degenerated
 CTLE, twelve demultiplexing voltage-mode sense-amplifier slicers with current-steering
-trims, SR latches, thermometer decoders and a 1:2 demux. Synthesisable SystemVerilog
-logic assembles the bits into a 64-bit word, checks PRBS7 and trains the slice, and a C++
+trims, SR latches, thermometer decoders and a 1:2 demux, with a phase interpolator on
+each forwarded clock phase. Synthesisable SystemVerilog logic assembles the bits into a
+64-bit word, checks PRBS7 and trains the slice (offsets, thresholds, and with its eye
+search the CTLE code and the sampling phase), and a C++
 IBIS-AMI model of the receiver carries each corner's block figures into system
 simulation. It is a pre-layout design. Every block is a hand-written ngspice subcircuit
 in `circuits/`.
@@ -211,7 +213,8 @@ Run the tests:
     make test
 
 `make lane CORNER=ss_hot` runs another corner, `make blocks` runs the block benches,
-the model and training on it, `make offset` runs the offset bench with the fixed-seed
+the model and training on it, `make interp` walks the phase interpolator through its 64
+settings, `make offset` runs the offset bench with the fixed-seed
 mismatch, `make logic-bench` runs the logic bench and the reset test, `make flow` takes `rx_logic`
 through OpenROAD-flow-scripts and times the routed block, `make crossed`
 runs the blocks bench at the crossed corners outside CI and writes
@@ -228,9 +231,9 @@ prints the CPU of every bench run, their sum and the wall time, and prints
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one subcircuit a block: `pad_term`, `ctle`, `slicer`, `trim_dac`, `sr_latch`, `therm_dec`, `demux2`, `clk_buf`, and the upper levels `slicer_bank` and `rx_afe` |
+| `circuits/` | one subcircuit a block: `pad_term`, `ctle`, `slicer`, `trim_dac`, `sr_latch`, `therm_dec`, `demux2`, `clk_buf`, `phase_interp`, and the upper levels `slicer_bank` and `rx_afe` |
 | `channel/` | generator of the coupled RLGC channel, the generated `channel.sp`, its pulse check and its impulse response for the model |
-| `benches/` | ngspice decks, `swetra_bench.py` (the sign-off commands `blocks`, `lane`, `offset` and `logic`), the offset, margin and crossed-corner scripts, the training driver and the Verilator bench of the logic in `benches/logic/` |
+| `benches/` | ngspice decks, `swetra_bench.py` (the sign-off commands `blocks`, `lane`, `interp`, `offset` and `logic`), the interpolator, offset, margin and crossed-corner scripts, the training driver and the Verilator bench of the logic in `benches/logic/` |
 | `swetra/` | PRBS, eye, energy, return-loss and peaking measurements, the model fits, the peak-distortion analysis, the statistical eye, the AMI wrapper, the ngspice runner and the reader of the flow's reports |
 | `rtl/` | SystemVerilog of the logic, one module a file |
 | `flow/` | the flow bench of the logic: `flow.py`, its OpenROAD-flow-scripts configuration `config.mk`, the constraints `rx_logic.sdc`, the timing report `report.tcl` and the plot of the routed block |
