@@ -23,8 +23,8 @@ def read_trace(path):
         raise SystemExit(f"{path} does not exist")
     with open(path, newline="") as handle:
         rows = list(csv.DictReader(handle))
-    needed = ["word_clock", "step", "errors"] + [f"b{bank}{level}" for bank in range(4)
-                                                  for level in LEVELS]
+    needed = (["word_clock", "step", "errors", "phase", "ctle_code", "msb_errors"]
+              + [f"b{bank}{level}" for bank in range(4) for level in LEVELS])
     if not rows or any(name not in rows[0] for name in needed):
         raise SystemExit(f"{path} lacks the columns {', '.join(needed)}")
     try:
@@ -42,14 +42,18 @@ def main():
     trace = read_trace(args.trace)
     clocks = trace["word_clock"]
 
-    # Plot the twelve positions and the errors
-    figure, (codes, errors) = plt.subplots(2, 1, figsize=(7, 4.5), dpi=100, sharex=True,
-                                           gridspec_kw={"height_ratios": [3, 1]})
+    # Plot the twelve positions, the setting and CTLE code, and the errors
+    figure, (codes, search, errors) = plt.subplots(
+        3, 1, figsize=(7, 6), dpi=100, sharex=True, gridspec_kw={"height_ratios": [3, 1.6, 1]})
     for bank in range(4):
         for level in LEVELS:
             codes.plot(clocks, trace[f"b{bank}{level}"], color=COLOURS[level], lw=0.8,
                        alpha=0.8, label=f"{level} slicers" if bank == 0 else None)
-    errors.plot(clocks, trace["errors"], color="black", lw=0.7)
+    search.plot(clocks, trace["phase"], color="tab:purple", lw=0.8, label="setting (0 to 63)")
+    search.plot(clocks, [8 * code for code in trace["ctle_code"]], color="tab:orange", lw=1.0,
+                label="CTLE code × 8")
+    errors.plot(clocks, trace["errors"], color="black", lw=0.7, label="whole word")
+    errors.plot(clocks, trace["msb_errors"], color="tab:purple", lw=0.7, label="msb")
 
     # Mark where each step starts, labels above the plot in two rows where they crowd
     previous = None
@@ -58,7 +62,7 @@ def main():
     span = max(clocks) - min(clocks)
     for clock, step in zip(clocks, trace["step"]):
         if step != previous:
-            for axes in (codes, errors):
+            for axes in (codes, search, errors):
                 axes.axvline(clock, color="grey", lw=0.5, ls=":")
             row = 1 - row if last_label is not None and clock - last_label < 0.06 * span else 0
             codes.annotate(STEPS.get(step, str(step)), (clock, 1.0), xycoords=("data", "axes fraction"),
@@ -68,11 +72,15 @@ def main():
             previous = step
     codes.set_ylabel("trim position (steps)")
     codes.legend(fontsize=7, loc="center right")
+    search.set_ylabel("eye search")
+    search.set_ylim(-2, 66)
+    search.legend(fontsize=7, loc="upper right")
     errors.set_ylabel("errors a word")
+    errors.legend(fontsize=7, loc="upper right")
     errors.set_xlabel("word clock (500 MHz)")
     codes.set_title(args.title, fontsize=8, pad=22)
     figure.text(0.99, 0.01, "plotted by benches/plot_training.py", fontsize=6, ha="right")
-    for axes in (codes, errors):
+    for axes in (codes, search, errors):
         axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(args.output)

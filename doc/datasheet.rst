@@ -838,10 +838,12 @@ of the intersymbol interference at each phase, and the noise and jitter below ar
 Each level is compressed as in the model and scaled by ``sample_gain``, as the slicer
 sees it. The margin is the distance from each slicer threshold (midway between the medians
 of the two levels beside it, where the adaptation places it) to the nearer 1e-12 contour,
-less the residual offset and the kick, worst of the three eyes. Until the logic trains the
-phase, both the ``blocks`` and the ``lane`` bench choose the CTLE code and place ck1 on
-the best phase of this eye (see Receiver model), so ``margin_1e12_mv`` is taken where the
-lane samples, and ``margin_1e12_best_mv`` beside it is the same figure. The project's row
+less the residual offset and the kick, worst of the three eyes. Both the ``blocks`` and the
+``lane`` bench choose the CTLE code and place ck1 on the best phase of this eye with the
+interpolators at setting 0 (see Receiver model), so ``margin_1e12_mv`` is taken where the
+lane samples, and ``margin_1e12_best_mv`` beside it is the same figure. The code and
+setting that the logic's eye search finds are judged separately, under Margin at the
+trained code and setting below. The project's row
 ``margin_1e12_at_phase`` holds it to at least 10 mV at every corner. The statistical eye
 takes these terms:
 
@@ -975,6 +977,17 @@ inside the eye. The same charge swings the common mode at the slicer inputs by 6
 under twelve clocked slicers with a constant input (``sample_cm_pp_mv``). The offset
 calibration runs under the same swing, on the same slicers, and the residual after it
 is measured on the transistors (see Slicer offset).
+
+Margin at the trained code and setting
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``blocks`` bench also trains the logic with its eye search on the model of its corner,
+with ck1 at 27.8 ps after a symbol's mid-rise (seed 20263), and takes the statistical eye
+at the CTLE code that the search kept, where the trained setting samples. The project's
+rows ``margin_1e12_trained`` (at least 10 mV) and ``trained_phase_to_best`` (within 8 ps
+of that eye's best phase) judge it, and both stand on ``signoff/pending``.
+
+TRAINED_TABLE
 
 Energy
 ------
