@@ -170,10 +170,11 @@ eye_timeout = 0
 
 
 def fake_bench(folder, text):
+    """A bench that prints text and keeps its arguments in arguments.txt."""
     log = folder / "bench_output.txt"
     log.write_text(text)
     bench = folder / "fake_bench"
-    bench.write_text(f"#!/bin/sh\ncat {log}\n")
+    bench.write_text(f'#!/bin/sh\necho "$@" > {folder / "arguments.txt"}\ncat {log}\n')
     bench.chmod(0o755)
     return bench
 
@@ -198,15 +199,6 @@ def test_train_reads_the_eye_search_figures(tmp_path, monkeypatch):
     print("  a log without any one of them fails")
 
 
-def arguments_bench(folder, text):
-    log = folder / "bench_output.txt"
-    log.write_text(text)
-    bench = folder / "arguments_bench"
-    bench.write_text(f'#!/bin/sh\necho "$@" > {folder / "arguments.txt"}\ncat {log}\n')
-    bench.chmod(0o755)
-    return bench
-
-
 # Figures with the eye search off: the written code and setting, and no runs
 FIXED_LOG = TRAIN_LOG.replace("train_ctle_code = 4", "train_ctle_code = 5").replace(
     "train_phase = 37", "train_phase = 21")
@@ -216,7 +208,7 @@ for code in range(8):
 
 def test_train_without_search_asks_for_the_fixed_phase(tmp_path, monkeypatch):
     print("train(search=False) passes --fixed-phase, and only then")
-    monkeypatch.setattr(training, "LOGIC_BENCH", arguments_bench(tmp_path, FIXED_LOG))
+    monkeypatch.setattr(training, "LOGIC_BENCH", fake_bench(tmp_path, FIXED_LOG))
     values = {"ui_ps": 62.5, "ctle_code": 5, "pi_setting": 21}
     figures = training.train(values, tmp_path / "channel.imp", tmp_path / "run", search=False)
     arguments = (tmp_path / "arguments.txt").read_text().split()
@@ -226,13 +218,13 @@ def test_train_without_search_asks_for_the_fixed_phase(tmp_path, monkeypatch):
     assert "(ctle_code 5)(pi_setting 21)" in (tmp_path / "run" / "train.params").read_text()
 
     # the default keeps the eye search
-    monkeypatch.setattr(training, "LOGIC_BENCH", arguments_bench(tmp_path, TRAIN_LOG))
+    monkeypatch.setattr(training, "LOGIC_BENCH", fake_bench(tmp_path, TRAIN_LOG))
     training.train(values, tmp_path / "channel.imp", tmp_path / "run")
     assert "--fixed-phase" not in (tmp_path / "arguments.txt").read_text().split()
 
     # a figure left out still fails
     text = FIXED_LOG.replace("train_phase = 21\n", "")
-    monkeypatch.setattr(training, "LOGIC_BENCH", arguments_bench(tmp_path, text))
+    monkeypatch.setattr(training, "LOGIC_BENCH", fake_bench(tmp_path, text))
     with pytest.raises(training.spice.SimulationError, match="train_phase"):
         training.train(values, tmp_path / "channel.imp", tmp_path / "run", search=False)
     print("  without a figure it fails")

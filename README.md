@@ -103,7 +103,7 @@ the analysis and what was tried.
 
 The blocks bench was also run outside CI at the eight crossed corners that the
 specification's ranges allow (`make crossed`, `doc/crossed_corners.rst`, run on the
-circuits and logic of revision 3). The cal residual (1.16 and 1.28 mV with slow devices
+circuits and logic of revision 3 before the interpolators went in). The cal residual (1.16 and 1.28 mV with slow devices
 and -15 % passives), the trim step, the code-7 peaking and the model's compression fit
 hold at every crossing. The margin at 1e-12 at the sampling phase is above zero at all
 eight and 11.4 to 16.7 mV at four, but 5.5 to 9.8 mV at four crossings at 100 °C, under
