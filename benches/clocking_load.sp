@@ -38,6 +38,8 @@ cload2 slice2 0 {load}
 cload3 slice3 0 {load}
 
 * start the interpolators' input filters at their mean
+* The run starts from these values with uic, because an operating point with the
+* filters held there fails to converge at ss_cold.
 .ic v(xpi0.slow_a)={vdd/2}
 .ic v(xpi0.slow_b)={vdd/2}
 .ic v(xpi0.slow_c)={vdd/2}
@@ -57,7 +59,7 @@ cload3 slice3 0 {load}
 
 .control
 set num_threads=1
-tran 1p 1100p 0 1p
+tran 1p 1100p 0 1p uic
 set wr_singlescale
 set wr_vecnames
 wrdata clock_load.dat v(ckin0) v(ckin1) v(ckin2) v(ckin3) v(ph0) v(ph1) v(ph2) v(ph3)

@@ -300,6 +300,14 @@ Energy at ff_cold
    Mixer inputs of 24 and 20 fins lowered it from 0.022 pJ/bit at tt, and ff_cold is
    unmet.
 
+Operating point of the lumped clock deck
+   In the CI sign-off run of commit 8be4060 the blocks bench stopped at ss_cold, with and
+   without doubled wire loads, because the deck of the clock buffers on lumped loads found
+   no operating point with the interpolators' input filters held at half the supply. The
+   deck now starts from those values without an operating point (uic), as the buffer and
+   demux decks do. At tt the buffer edges after the first 500 ps, where the bench measures,
+   moved by at most 0.02 ps.
+
 Edges at the border of a measuring window
    The interpolator bench first took the one rise in the second period after each
    change. An output still settling after a change ran a few ps short of a period and
