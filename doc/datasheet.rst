@@ -158,7 +158,80 @@ later, which the deserialiser and the checker see only as latency.
      - supply
      - ``vdd_pi`` of ``rx_afe``
 
-INTERP_TABLE
+The ``interp`` bench walks phase 0's interpolator, loaded by its clock buffer and the
+bank, through every setting and back to 0, two periods a setting, with the setting pins
+switched by flop-like edges, and runs the four instances together at eight settings for
+their spacing. The energy counts the ``vdd_pi`` supply and the charge that a driver of the
+ck pins supplies to the four.
+
+.. list-table:: Phase interpolator walked while clocked, ``interp`` bench of the CI sign-off run (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Budget
+   * - largest step (ps)
+     - 5.31
+     - 5.29
+     - 6.12
+     - 8.01
+     - at most 6
+   * - smallest step (ps)
+     - 2.82
+     - 2.65
+     - 2.79
+     - 2.34
+     - above 0
+   * - deviation from a straight line (ps)
+     - 2.74
+     - 1.72
+     - 2.93
+     - 5.88
+     - at most 5
+   * - range of the 64 steps (ps)
+     - 250.0
+     - 249.9
+     - 250.1
+     - 250.0
+     - 250
+   * - four outputs against 62.5 ps spacing (ps)
+     - 0.046
+     - 0.025
+     - 0.046
+     - 0.073
+     - at most 1
+   * - duty after clk_buf, furthest from 50 % (%)
+     - 50.65
+     - 48.51
+     - 48.95
+     - 51.14
+     - 50 ± 1
+   * - shortest high or low pulse during the walk (ps)
+     - 120.4
+     - 110.7
+     - 112.9
+     - 118.8
+     - at least 115
+   * - energy of the four, supply and ck pins (pJ/bit)
+     - 0.0178
+     - 0.0144
+     - 0.0127
+     - 0.0239
+     - at most 0.02
+
+The interpolator meets its budget at tt. At the slow corners a quadrant change leaves
+a pulse of 110.7 and 112.9 ps after ``clk_buf``, because the
+leading side's mixer gate still holds its old phase when the weights reach it. The
+filters' time constant moves with the passive spread from 0.72 to 1.32 of nominal, so the
+largest step reaches 6.1 ps at ss_cold and 8.0 ps at ff_cold, with a deviation of 5.9 ps
+at ff_cold. The duty after ``clk_buf`` spreads from 48.5 to 51.1 % over the corners, and
+the four draw 0.024 pJ/bit at ff_cold against 0.02. The rows of the steps, the deviation
+and the pulse stand on ``signoff/pending``, and the designs tried are in the design
+failures. The walk is monotonic at every corner (smallest step 2.3 ps), the range is one
+period within 0.1 ps, and the four outputs hold their spacing within 0.1 ps.
 
 .. figure:: img/interp_transfer.png
 
