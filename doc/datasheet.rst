@@ -1007,10 +1007,10 @@ schematic).
      - 0.12
      - at most 0.3
    * - lane's sampling instant against the best phase (ps, schematic)
-     - -0.15
-     - -0.22
-     - -0.15
-     - -0.10
+     - +0.21
+     - +0.46
+     - +0.25
+     - +0.04
      - within 5
    * - margin at the lane's phase (mV)
      - +12.7
@@ -1040,13 +1040,13 @@ these figures. At the crossed corners the margin stays above zero but falls to 5
    Margin of each eye at 1e-12 against the sampling phase at ss_hot, the corner with the
    smallest margin, model, estimate, ``blocks`` bench of the CI sign-off run.
 
-The lane samples within 0.3 ps of the best phase at every corner and wire load, and the
-model's margin at its measured instant is 10.0 to 14.1 mV (``margin_1e12_lane_mv``). At
-that instant the lane's own slicer-input waveform opens 59.3 to 64.7 mV
-(``eye_sampled_height_mv``), against 63.1 to 70.1 mV for the waveform eye at its best
+The lane samples within 0.5 ps of the best phase at every corner and wire load, and the
+model's margin at its measured instant is 10.2 to 14.1 mV (``margin_1e12_lane_mv``). At
+that instant the lane's own slicer-input waveform opens 58.6 to 64.9 mV
+(``eye_sampled_height_mv``), against 62.8 to 70.1 mV for the waveform eye at its best
 phase, because the charge that each bank's input pairs draw as its window opens falls
-inside the eye. The same charge swings the common mode at the slicer inputs by 67 to
-102 mV peak to peak over the compared symbols (``lane_cm_pp_mv``), and by 73 to 101 mV
+inside the eye. The same charge swings the common mode at the slicer inputs by 68 to
+102 mV peak to peak over the compared symbols (``lane_cm_pp_mv``), and by 66 to 101 mV
 under twelve clocked slicers with a constant input (``sample_cm_pp_mv``). The offset
 calibration runs under the same swing, on the same slicers, and the residual after it
 is measured on the transistors (see Slicer offset).
@@ -1060,7 +1060,84 @@ at the CTLE code that the search kept, where the trained setting samples. The pr
 rows ``margin_1e12_trained`` (at least 10 mV) and ``trained_phase_to_best`` (within 8 ps
 of that eye's best phase) judge it, and both stand on ``signoff/pending``.
 
-TRAINED_TABLE
+.. list-table:: Eye search on the model and the margin where it samples, ``blocks`` bench of the CI sign-off run (model)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Budget
+   * - CTLE code the bench takes from the statistical eye
+     - 3
+     - 3
+     - 2
+     - 5
+     -
+   * - margin at the bench's code and phase (mV)
+     - +12.7
+     - +10.4
+     - +13.9
+     - +12.1
+     - at least 10
+   * - CTLE code kept by the eye search
+     - 3
+     - 2
+     - 2
+     - 4
+     -
+   * - setting after the search
+     - 63
+     - 11
+     - 11
+     - 2
+     -
+   * - passing run of that code (ps)
+     - 46.9
+     - 43.0
+     - 43.0
+     - 43.0
+     -
+   * - trained instant after that code's best phase (ps)
+     - +5.1
+     - -8.3
+     - -2.8
+     - -18.5
+     - within 8
+   * - margin at that code's best phase (mV)
+     - +12.7
+     - +7.7
+     - +13.9
+     - +11.3
+     -
+   * - margin where the trained setting samples (mV)
+     - +11.7
+     - +5.4
+     - +13.2
+     - +10.5
+     - at least 10
+   * - cold training with the search (word clocks)
+     - 11826
+     - 11922
+     - 11922
+     - 11850
+     - at most 15,000
+tt 0 6 10 12 12 11 10 10
+ss_hot 0 7 11 11 9 9 8 8
+ss_cold 0 7 11 11 11 9 8 8
+ff_cold 0 1 6 10 11 11 11 10
+
+The search keeps code 2 at ss_hot, where the statistical eye prefers code 3, and at
+ff_cold code 4, where the eye at 1e-12 has two humps and the centre of the passing run
+falls on the other one, 18.5 ps from the best phase. The passing runs of the eight codes
+(steps, codes 0 to 7) are 0 6 10 12 12 11 10 10 at tt, 0 7 11 11 9 9 8 8 at ss_hot,
+0 7 11 11 11 9 8 8 at ss_cold and 0 1 6 10 11 11 11 10 at ff_cold. A run that is
+error-free over 48 words on the model measures the eye near 1e-4, where codes 2 and 3 are
+about as wide at ss_hot, while at 1e-12 code 2 has 2.7 mV less. At ss_hot the eye at
+1e-12 also holds 10 mV over only about 1.5 ps round its best phase, less than one 3.9 ps step
+of the interpolator, so the row would be left to the skew there even with the best
+setting. The design failures give the analysis (Margin at the trained code and phase).
 
 Energy
 ------
@@ -1089,7 +1166,7 @@ The energy per bit over the compared symbols of the transistor lane is split by 
      - 0.0333
    * - slicers and trims
      - 0.0168
-     - 0.0148
+     - 0.0147
      - 0.0129
      - 0.0211
    * - latches and decoders
@@ -1107,16 +1184,23 @@ The energy per bit over the compared symbols of the transistor lane is split by 
      - 0.0052
      - 0.0050
      - 0.0083
+   * - phase interpolators
+     - 0.0039
+     - 0.0039
+     - 0.0028
+     - 0.0048
    * - total
-     - 0.053
+     - 0.057
+     - 0.047
      - 0.043
-     - 0.040
-     - 0.068
+     - 0.073
 
-At tt the slice takes 0.053 pJ/bit against 0.040 pJ/bit before revision 3 (CI sign-off
-run of commit 1b168d2), so the margin cost 0.013 pJ/bit, well inside the 0.15 pJ/bit that
-the plan allows for it and the specification's 0.6 pJ/bit. With doubled wire loads the
-energy rises by 3.5 to 5 %.
+At tt the slice takes 0.057 pJ/bit against 0.040 pJ/bit before revision 3 (CI sign-off
+run of commit 1b168d2). The margin cost 0.013 pJ/bit (0.053 pJ/bit in the CI sign-off run
+of commit dac12c0, before the interpolators), well inside the 0.15 pJ/bit that the plan
+allows for it and the specification's 0.6 pJ/bit, and the four interpolators take 0.0039
+pJ/bit from their supply in the lane. With doubled wire loads the energy rises by 3.5 to
+5 %.
 
 Crossed corners
 ---------------

@@ -273,7 +273,8 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        host write) one step a settle time of eight word clocks, and the interpolator hands
        a quadrant over with a late select, safe for steps upward.
      - ``interp``: ``interp_pulse_min_ps`` (row ``interp_pulse``, at least 115 ps) at every
-       corner, CI_P1; ``logic``: every case checks that the setting never jumps, and the
+       corner: 120.4 ps at tt and 118.8 ps at ff_cold, but 110.7 and 112.9 ps at ss_hot and
+       ss_cold, on ``signoff/pending`` (CI sign-off run of commit 37ee57d); ``logic``: every case checks that the setting never jumps, and the
        host-write case walks 4 to 2 in 62 steps.
    * - P2
      - With a fine range over one UI and a select that adds one UI, the passing settings of
@@ -284,14 +285,19 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        eye search records passes by weight in one 16-bit mask, scanned twice round so that
        a run across the walk's start is found whole.
      - ``logic``: the eye centre at four clock placements against an independent scan of the
-       model, one of them across the walk's start; ``interp``: ``interp_range_ps``, CI_P2.
+       model, one of them across the walk's start; ``interp``: ``interp_range_ps``, 249.9 to 250.1 ps at every corner (CI sign-off run of
+       commit 37ee57d).
    * - P3
      - A switched-load delay could not span 66 ps at ff_cold and still toggle at the slow
        corners, and its step would have changed by 2.1 times from slow to fast.
      - blocker
      - Interpolation between adjacent phases, whose range the phases themselves set.
      - ``interp``: largest and smallest step and deviation at every corner (rows
-       ``interp_step_max``, ``interp_step_min``, ``interp_deviation``), CI_P3.
+       ``interp_step_max``, ``interp_step_min``, ``interp_deviation``): the largest step is 5.3 ps at tt and ss_hot,
+       6.1 ps at ss_cold and 8.0 ps at ff_cold, where the deviation is 5.9 ps, and the
+       smallest 2.3 ps, because the
+       slew-limiting filters follow the passive spread; the last three stand on
+       ``signoff/pending`` (CI sign-off run of commit 37ee57d).
    * - P4
      - The margin budget of revision 3 started from the PRBS7 eye, while a 1e-12 eye holds
        every sequence of the pulse response. Worked through, the margin came out between

@@ -765,20 +765,19 @@ Sampling phase in the dip of the statistical eye
 
 Margin at the trained code and phase
    The eye search keeps the CTLE code with the longest run of error-free settings on the
-   msb checker and walks to the centre of that run. In blocks runs outside CI on the
-   circuits of revision 3 with the interpolator (wire 2 at the slow and fast corners,
-   forwarded clock at the seeded skew), it chose code 2 at ss_hot, where the statistical
-   eye at 1e-12 prefers code 3, and its centre fell 8.8 ps before the best phase of code
-   2. The margin there was 5.2 mV, against 10.4 mV at the bench's code and phase. At
-   ff_cold it chose code 4 and sampled 19.3 ps from that code's best phase, on the
-   other hump of a two-humped eye, with 10.9 mV. At tt (code 3, +5.0 ps, 11.8 mV) and
-   ss_cold (code 2, -2.6 ps, 13.6 mV) the trained margin held.
+   msb checker and walks to the centre of that run. In the CI sign-off run of commit
+   37ee57d (model, forwarded clock at the seeded skew), it chose code 2 at ss_hot, where
+   the statistical eye at 1e-12 prefers code 3, and its centre fell 8.3 ps before the best
+   phase of code 2. The margin there was 5.4 mV, against 10.4 mV at the bench's code and
+   phase. At ff_cold it chose code 4 and sampled 18.5 ps from that code's best phase, on
+   the other hump of a two-humped eye, with 10.5 mV. At tt (code 3, +5.1 ps, 11.7 mV) and
+   ss_cold (code 2, -2.8 ps, 13.2 mV) the trained margin held.
 
    Cause. A run that is error-free over 48 words on the model measures the eye near
    1e-4, where the eyes of codes 2 and 3 are about as wide, while at 1e-12 the longer
-   tails of code 2 cost 2.6 mV. Its centre also leans to the slow side of a bathtub that
+   tails of code 2 cost 2.7 mV. Its centre also leans to the slow side of a bathtub that
    falls steeply before the best phase and slowly after it. At ss_hot the statistical eye
-   holds 10 mV over only 1.5 ps round its best phase, less than the interpolator's
+   holds 10 mV over only about 1.5 ps round its best phase, less than the interpolator's
    3.9 ps step, so even the best setting of the seeded skew would leave the margin row
    to chance there.
 
