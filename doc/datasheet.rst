@@ -465,10 +465,12 @@ placement of the eye, and the other steps run their full schedules.
 .. figure:: img/training_trace_tt.png
 
    Cold training, idle and wake of the logic around the model at tt, with the twelve
-   slicer offsets of 11 mV sigma drawn from seed 20261, from the ``blocks`` bench of the
-   CI sign-off run (model). The positions are the signed trim codes, and the errors are
-   the bit errors of each word. Training is done at word clock 3909, 3762 after the
-   command. After 1024 error-free words the far end stops sending for 2000 word clocks,
+   slicer offsets of 11 mV sigma drawn from seed 20261 and the forwarded clock at the
+   skew of seed 20263, from the ``blocks`` bench of the CI sign-off run (model). The
+   positions are the signed trim codes, the middle panel shows the setting and the CTLE
+   code as the eye search walks one UI at each code and then on to the centre of the
+   widest run (code 3, setting 63), and the errors are the bit errors of each word and
+   of the msb stream. Training is done at word clock 11,859, 11,826 after the command. After 1024 error-free words the far end stops sending for 2000 word clocks,
    which gives the single burst of errors as the line goes idle, and wake after it keeps
    every code and is done 278 word clocks after its command.
 
@@ -701,7 +703,7 @@ The eye height and width are measured on the differential slicer-input waveform,
 .. figure:: img/lane_eye_ss_cold.png
 
    Slicer-input eye of the transistor lane at ss_cold, the corner with the smallest eye
-   (63.2 mV), symbols 32 to 156, from the CI sign-off run (schematic). The notch in each
+   (63.5 mV), symbols 32 to 156, from the CI sign-off run (schematic). The notch in each
    symbol, and the overshoot after it, come from the charge that a bank draws from the
    CTLE outputs as its window opens. The sample is taken in the notch, and the model
    carries it as ``sample_gain``.
@@ -1266,7 +1268,7 @@ At every crossing every other figure holds: no deck fails, no search loses its b
 no decision flips in the hold bench, and the demux and decoder make no error. The trim
 span falls to 155 mV with fast devices and +15 % passives at 0 °C, above the
 specification's 120 mV but below the ±215 mV of the plan, and training still completes
-there in 3762 word clocks. With fast devices at 100 °C the aperture is shortest and the
+there in 3762 word clocks (before the eye search). With fast devices at 100 °C the aperture is shortest and the
 slicer input's dip at the sampling instant reaches 14 % (``sample_gain`` 0.86), which
 leaves the margin under the plan's 10 mV at those crossings. The crossings run with the
 wire load at 1 and without the transistor lane.

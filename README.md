@@ -37,32 +37,36 @@ reverse a small decision and kicked the next bank by 12 to 16 mV (see the datash
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit dac12c0 on
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 37ee57d on
 2026-12-21 (8-core Intel Xeon at 2.0 GHz, six sign-off runs at a time), which ran
-`signoff run signoff/swetra.toml` with the benches `flow`, `blocks`, `lane`, `offset` and
-`logic`. Figures marked (model) come from the IBIS-AMI model of each
-corner with the logic around it; every other figure is ngspice on the schematic netlists.
-The `flow` rows come from OpenSTA on the routed logic with the parasitics that the
-flow extracted; no figure of the analog slice comes from an extracted layout. The range covers the four corners (tt, ss_hot,
-ss_cold, ff_cold); the tables by corner, with the doubled-wire runs, are in
-`doc/results.rst` and `doc/wire_table.rst`. Rows marked as design-review budgets are the
-project's own rows in `signoff/swetra.toml`; every other limit is the specification's.
-The lane's twelve slicers carry the threshold mismatch of a named seed (11 mV sigma).
+`signoff run signoff/swetra.toml` with the benches `flow`, `blocks`, `interp`, `lane`,
+`offset` and `logic` and the five planted faults. Figures marked (model) come from the
+IBIS-AMI model of each corner with the logic around it; every other figure is ngspice on
+the schematic netlists. The `flow` rows come from OpenSTA on the routed logic with the
+parasitics that the flow extracted; no figure of the analog slice comes from an extracted
+layout. The range covers the four corners (tt, ss_hot, ss_cold, ff_cold); the tables by
+corner, with the doubled-wire runs, are in `doc/results.rst` and `doc/wire_table.rst`.
+Rows marked as design-review budgets are the project's own rows in `signoff/swetra.toml`;
+every other limit is the specification's. The lane's twelve slicers carry the threshold
+mismatch of a named seed (11 mV sigma).
 
 | Row | Limit | Result over the corners | Bench |
 |---|---|---|---|
-| PRBS7 Gray PAM4 through the channel, bit errors, with the slicer mismatch, on the codes that the logic trained on the model | 0, at tt and every corner | 0 errors in 272 bits (136 symbols) at every corner, and with doubled wire loads | lane |
-| Worst eye height at the slicer input | ≥ 30 mV at the slow corners | 64.6 mV at ss_hot, 63.2 mV at ss_cold (63.2 to 70.1 mV over all) | lane |
+| PRBS7 Gray PAM4 through the channel, bit errors, with the slicer mismatch, on the trims that the logic trained on the model | 0, at tt and every corner | 0 errors in 272 bits (136 symbols) at every corner, and with doubled wire loads | lane |
+| Worst eye height at the slicer input | ≥ 30 mV at the slow corners | 63.9 mV at ss_hot, 63.5 mV at ss_cold (62.8 to 70.1 mV over all) | lane |
 | Worst eye width at the slicer input | ≥ 18.75 ps at the slow corners | 43.8 ps at ss_hot, 43.6 ps at ss_cold | lane |
-| Residual slicer offset after trim, worst of twelve, fixed-seed mismatch | ≤ 10 mV | 1.80 to 2.37 mV (1.55 to 2.19 mV with doubled wire loads) | offset |
+| Residual slicer offset after trim, worst of twelve, fixed-seed mismatch | ≤ 10 mV | 1.78 to 2.37 mV (1.55 to 2.19 mV with doubled wire loads) | offset |
 | Raw slicer offset before trim, worst of twelve (stretch row) | reported | 20.3 to 20.4 mV | offset |
-| Energy (termination to clock buffers) | ≤ 0.6 pJ/bit at tt | 0.053 pJ/bit at tt (0.040 to 0.068 over the corners) | lane |
-| Model against the transistor lane, worst-eye height over the lane's symbols | ≤ 20 % | 0.1 to 12.7 % (model 68.8 to 73.2 mV) | lane |
-| Cold training to error-free (model) | ≤ 50,000 word clocks | 3762 at every corner | blocks |
-| Wake with retained codes (model, stretch row) | ≤ 2000 word clocks | 278 at every corner | blocks |
+| Energy (termination to clock buffers and interpolators) | ≤ 0.6 pJ/bit at tt | 0.057 pJ/bit at tt (0.043 to 0.073 over the corners) | lane |
+| Model against the transistor lane, worst-eye height over the lane's symbols | ≤ 20 % | 0.2 to 12.4 % | lane |
+| Cold training to error-free, with the eye search (model) | ≤ 50,000 word clocks | 11,826 to 11,922 | blocks |
+| Cold training with the eye search (model, design-review budget) | ≤ 15,000 word clocks | 11,826 to 11,922 | blocks |
+| Wake with retained codes and setting (model, stretch row) | ≤ 2000 word clocks | 278 at every corner | blocks |
 | Voltage margin at 1e-12 (model, estimate, stretch row) | ≥ 0 mV | 10.4 mV at ss_hot to 13.9 mV at ss_cold | blocks |
 | Voltage margin at 1e-12 at the lane's sampling phase (model, estimate, design-review budget) | ≥ 10 mV | 10.4 mV at ss_hot, 12.1 to 13.9 mV elsewhere | blocks |
-| Logic bench around the model: failed cases, cases | 0 failures, ≥ 4 cases | 0 of 9 | logic |
+| Voltage margin at 1e-12 at the eye search's code and setting (model, design-review budget) | ≥ 10 mV | 5.4 mV at ss_hot, not met; 10.5 to 13.2 mV elsewhere | blocks |
+| Eye search's sampling instant from the statistical eye's best phase (model, design-review budget) | within 8 ps | -8.3 ps at ss_hot and -18.5 ps at ff_cold, not met; +5.1 and -2.8 ps at tt and ss_cold | blocks |
+| Logic bench around the model: failed cases, cases | 0 failures, ≥ 4 cases | 0 of 16 | logic |
 | Unknown outputs after reset (Icarus) | 0 | 0 | logic |
 | Differential return loss, DC to 8 GHz | ≥ 10 dB | 12.3 to 15.3 dB | blocks |
 | CTLE peaking at 8 GHz, code 7 | ≥ 5.5 dB at the slow corners | 7.1 dB at ss_hot, 8.0 dB at ss_cold | blocks |
@@ -76,39 +80,38 @@ The lane's twelve slicers carry the threshold mismatch of a named seed (11 mV si
 | Kick on the next bank (design-review budget) | ≤ 3 mV | 0.002 to 0.36 mV | blocks |
 | Decisions flipped by the largest opposite CTLE output (design-review budget) | 0 | 0 at every corner | blocks |
 | Trim step and code-7 peaking at the crossings once mended (design-review budget) | ≤ 4 mV, ≥ 5.5 dB | 3.34 and 3.54 mV, 5.66 dB | blocks |
-| Routed logic, worst setup slack at the slow and fast corners, 5 % derate | ≥ 0 ps | 88.7 ps (slow), 101.5 ps (fast) | flow |
-| Routed logic, worst hold slack at the slow and fast corners, 5 % derate | ≥ 0 ps | 36.4 ps (slow), 17.9 ps (fast) | flow |
+| Interpolator, largest step of the walk (design-review budget) | ≤ 6 ps | 5.3 ps at tt and ss_hot; 6.1 ps at ss_cold and 8.0 ps at ff_cold, not met | interp |
+| Interpolator, smallest step, monotonic (design-review budget) | ≥ 0.2 ps | 2.3 to 2.8 ps | interp |
+| Interpolator, deviation from a straight line (design-review budget) | ≤ 5 ps | 1.7 to 2.9 ps; 5.9 ps at ff_cold, not met | interp |
+| Interpolator, shortest pulse after clk_buf during the walk (design-review budget) | ≥ 115 ps | 120.4 and 118.8 ps at tt and ff_cold; 110.7 and 112.9 ps at ss_hot and ss_cold, not met | interp |
+| Routed logic, worst setup slack at the slow and fast corners, 5 % derate | ≥ 0 ps | FLOW_SETUP | flow |
+| Routed logic, worst hold slack at the slow and fast corners, 5 % derate | ≥ 0 ps | FLOW_HOLD | flow |
 | On-chip variation derate of the flow's timing, early and late | ≥ 5 % | 5 % | flow |
 | Detailed-routing violations | 0 | 0 | flow |
-| Lane CPU at one corner (budget, stretch row) | ≤ 540 s | 581 to 619 s, not met (the transient itself 390 to 423 s) | lane |
+| Lane CPU at one corner (budget, stretch row) | ≤ 540 s | 533 to 625 s, not met at seven of eight (the transient itself 379 to 408 s) | lane |
 
-The sign-off part of that run passed all 33 items of the specification and of the design
-review, and every figure that it printed is met except the lane's CPU, a stretch row. It
-was cut short by a restart of the machine while the four planted faults ran, so its last
-line is not on record. The run that CI made of the same commit on landing passed whole,
-planted faults included, in 3021 s of wall time. The stretch row of the margin at 1e-12
-(at least 0 mV) now holds at every corner and has left `signoff/pending`.
+VERDICT_PARAGRAPH
 
-The bench runs of that sign-off used 11,896 CPU seconds (198 minutes), the planted
-faults not counted, against the 150-minute budget, and the sign-off took 2088 s of wall
-time. The flow bench took 4130 s of it (14 minutes of wall time in the detailed router
-on four threads), the eight lanes 4771 s, the ten block runs 2045 s, the eight offset runs
-930 s and the logic 20 s. This machine runs the flow about 1.9 times slower than the
-AMD EPYC of earlier runs, while ngspice runs at about the same speed. The budget is not
-met, and the lane's 540 s a corner is not met either, because the block runs that it
-repeats for its model grew with the statistical eye and the trim model (190 to 200 s
-before its transient). On two cores the sign-off runs would need about 100 minutes of
-wall time, inside CI's 120 minutes. `doc/failures.rst` (CI time over its budget) gives
-the analysis and what was tried.
+The interpolator meets its budget at tt, but its steps and deviation follow the passive
+spread of its slew-limiting filters (6.1 ps at ss_cold, 8.0 ps at ff_cold) and a quadrant
+change at the slow corners leaves a pulse of 110.7 to 112.9 ps on the logic's clocks;
+those rows stand on `signoff/pending` with the designs tried. The logic's eye search runs
+in every training on the model, at a forwarded-clock skew drawn from a named seed that the
+logic is not told, but the code and setting that it finds hold the 10 mV margin at 1e-12
+only at tt, ss_cold and ff_cold, and 5.4 mV at ss_hot. The transistor lane therefore still
+runs at the bench's CTLE code and phase, with trims that the logic trained with its eye
+search off, and the lane on trained codes is listed as not built on `signoff/pending`.
+
+CPU_PARAGRAPH
 
 The blocks bench was also run outside CI at the eight crossed corners that the
 specification's ranges allow (`make crossed`, `doc/crossed_corners.rst`, run on the
-circuits and logic of revision 3 before the interpolators went in). The cal residual (1.16 and 1.28 mV with slow devices
-and -15 % passives), the trim step, the code-7 peaking and the model's compression fit
-hold at every crossing. The margin at 1e-12 at the sampling phase is above zero at all
-eight and 11.4 to 16.7 mV at four, but 5.5 to 9.8 mV at four crossings at 100 °C, under
-the 10 mV of the design-review budget, and stays on `signoff/pending` with three recorded
-attempts.
+circuits and logic of revision 3 before the interpolators went in). The cal residual
+(1.16 and 1.28 mV with slow devices and -15 % passives), the trim step, the code-7 peaking
+and the model's compression fit hold at every crossing. The margin at 1e-12 at the
+sampling phase is above zero at all eight and 11.4 to 16.7 mV at four, but 5.5 to 9.8 mV
+at four crossings at 100 °C, under the 10 mV of the design-review budget, and stays on
+`signoff/pending` with three recorded attempts.
 
 ![Slicer-input eye of the transistor lane at ss_cold, the corner with the smallest eye](doc/img/lane_eye_ss_cold.png)
 
