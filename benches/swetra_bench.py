@@ -227,9 +227,6 @@ def trained_margin(header, cells, folder, model_run, model_values, figures):
 
 def trained_codes(trained):
     """CTLE code, setting and eye-search figures of a training run on the model."""
-    if trained["train_done"] != 1 or trained["eye_timeout"] != 0:
-        raise spice.SimulationError("training on the model did not finish, so there is no "
-                                    "trained CTLE code or setting")
     code = int(trained["train_ctle_code"])
     values = {
         "train_ctle_code": code,
@@ -300,7 +297,11 @@ def blocks(header, cells, folder):
                  "errors_after_done"):
         values[name] = trained[name]
 
-    # Margin where the trained setting samples, at the trained code
+    # Margin where the trained setting samples, at the trained code. A training that never
+    # finished leaves no trained point, and its rows then have no figure.
+    if trained["train_done"] != 1 or trained["eye_timeout"] != 0:
+        say("  training on the model did not finish, so there is no trained code and setting")
+        return values
     searched.update(ctle_code=values["train_ctle_code"], pi_setting=values["train_phase"])
     values.update(trained_margin(header, cells, folder, model_run, searched, values))
     stages.done("statistical eye at the trained code and setting")

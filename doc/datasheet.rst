@@ -646,9 +646,9 @@ asserted the shorted outputs show no dip, and the gain is not applied.
        bank map, which runs the buffers in the whole lane), with the interpolator at
        setting 0 in front of it
    * - ``pi_delay_ps_w0`` to ``pi_delay_ps_w15``
-     - the interpolator bench's delay at quadrant 0 and each weight. The blocks bench does
-       not measure the interpolator yet, so ``model/swetra_rx.ami`` carries a nominal ramp
-       of 3.90625 ps a step from 0 ps, which is not a measurement
+     - delay from the ck pin to the clock buffer's output at quadrant 0 and each weight,
+       from a walk of one quadrant and one step more, one step at a time, in the block runs
+       of the same corner
    * - ``sample_gain``
      - slicer input at the aperture instant over its value just before the window opens,
        with a constant inner-level input at the pads and twelve slicers clocked on the
@@ -1297,17 +1297,25 @@ Open items
 These figures are not met, or not yet built. The rows among them stand on
 ``signoff/pending``.
 
+* The code and setting that the eye search finds leave a margin at 1e-12 of 5.4 mV at
+  ss_hot, against 10 mV, and sample 8.3 ps (ss_hot) and 18.5 ps (ff_cold) from the
+  statistical eye's best phase, against 8 ps (``margin_1e12_trained`` and
+  ``trained_phase_to_best``, see Margin at the trained code and setting). The transistor
+  lane therefore runs at the bench's code and phase, and the lane on trained codes is not
+  built (``lane_trained_codes``).
+* The interpolator's largest step is 6.1 ps at ss_cold and 8.0 ps at ff_cold against
+  6 ps, its deviation 5.9 ps at ff_cold against 5 ps, and its shortest pulse 110.7 and
+  112.9 ps at ss_hot and ss_cold against 115 ps. Its duty after ``clk_buf`` spreads from
+  48.5 to 51.1 % against 50 ± 1 %, and it takes 0.024 pJ/bit at ff_cold against 0.02, with
+  no row on either (see Phase interpolator).
 * The estimated margin at 1e-12 at the sampling phase is 5.5 to 9.8 mV at four crossed
   corners at 100 °C, under the 10 mV of the plan's budget, though above zero at all eight
-  (``margin_1e12_at_phase_crossed`` on ``signoff/pending``, see Crossed corners).
+  (``margin_1e12_at_phase_crossed``, see Crossed corners). The crossings were last run
+  before the interpolators went in.
 * The CTLE compresses the outer level by 7.4 % at ss_hot, about 10 mV against the 8 mV of
   the eye budget. The lane's eye includes it, and the model carries it as the soft
   limiter.
-* The CI sign-off's bench runs took 11,896 CPU seconds (198 minutes), the planted faults
-  not counted, against the 150-minute budget, and 2088 s of wall time on eight cores with
-  six runs at a time, against the 30 minutes at which the specification aims CI. The flow
-  bench is 4130 s of it (see Layout of the logic). On two cores the runs need about 100
-  minutes of wall time, inside CI's 120 minutes.
-* The lane bench took 581 to 619 CPU seconds a corner, over its 540 s (a stretch row),
-  of which the transistor deck is 390 to 423 s and the block runs for its model 190 to
-  200 s.
+* CPU_ITEM
+* The lane bench took 533 to 625 CPU seconds a corner, over its 540 s (a stretch row) at
+  seven of eight, of which the transistor deck is 379 to 408 s and the block runs for its
+  model about 200 s. The blocks bench took 194 to 297 s against the plan's 3 minutes.

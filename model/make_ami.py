@@ -22,9 +22,9 @@ WEIGHTS = range(16)
 DELAYS = [f"pi_delay_ps_w{weight}" for weight in WEIGHTS]
 UI_PS = 62.5
 
-# Until the blocks bench measures the phase interpolator, its delays are a nominal ramp
-# of one sixteenth of a UI a step from this insertion. Only their differences move the
-# sampling instant.
+# A blocks log from before the phase interpolator prints no delays. The file then takes a
+# nominal ramp of one sixteenth of a UI a step from this insertion and says so. Only
+# their differences move the sampling instant.
 NOMINAL_PI_INSERTION_PS = 0.0
 NOMINAL_PI_STEP_PS = UI_PS / len(WEIGHTS)
 
