@@ -10,10 +10,8 @@ with the logic around it. Every table names the bench that made its figures and 
 which of the two it is. No analog block is drawn, so no figure of the slice comes from an
 extracted layout. The logic's timing comes from its routed layout with the parasitics
 that the flow extracted. The CI sign-off run named in the tables and figures is
-``.ci/run`` on a clean clone of commit dac12c0 on 2026-12-21, on an 8-core Intel Xeon
-at 2.0 GHz with six sign-off runs at a time. Its sign-off passed all 33 items, and a
-restart of the machine cut the run short during the planted faults. The run that CI made
-of the same commit on landing passed whole.
+``.ci/run`` on a clean clone of commit fe99d72 on 2026-12-21, on an 8-core Intel Xeon
+at 2.0 GHz with six sign-off runs at a time. HEADER_VERDICT
 
 Operation
 ---------
@@ -539,39 +537,39 @@ constraints leave open.
      - Fast corner (FF Liberty)
      - Limit
    * - worst setup slack, 5 % derate (ps)
-     - 88.7
-     - 101.5
+     - 88.0
+     - 100.7
      - at least 0
    * - worst hold slack, 5 % derate (ps)
-     - 36.4
-     - 17.9
+     - 34.4
+     - 14.2
      - at least 0
    * - detailed-routing violations
      - 0
      - 0
      - 0
    * - flops, other cells (fill, tap and tie aside)
-     - 1489, 6443
+     - 1702, 7505
      -
      - none
    * - cell area, core
-     - 1322 µm² in 3385 µm² (39 %)
+     - 1517 µm² in 3907 µm² (39 %)
      -
      - none
    * - CPU and wall time of the bench
-     - 4130 s, about 23 minutes of wall time on four threads
+     - 4492 s, about 23 minutes of wall time on four threads
      -
      - 10 minutes of CPU in the plan, not met
 
 The flow's CPU is far over its budget, and with the lanes it takes the CI sign-off runs
-to 198 CPU minutes against their 150. Most of it is the detailed router (2895 s), whose
-pin access runs twice over some 10,000 instances, 1,492 of them tie cells. ``rx_train``
-now shares one arithmetic path among the twelve slicers, which took the routed block from
-13,162 to 7,932 flops, logic and buffer cells, but this machine routes about 1.9 times
-slower than the one of the earlier runs, where the larger block took 3709 s, so the CPU
-did not fall. Yosys maps the whole logic to 5,923 generic cells (``make logic-lint``).
-A sparser placement, a single thread and less global-routing capacity saved nothing (see
-the design failures).
+well over their 150 CPU minutes. Most of it is the detailed router, whose pin access runs
+twice over some 11,600 instances, 1,705 of them tie cells. ``rx_train`` shares one
+arithmetic path among the twelve slicers, which took the routed block from 13,162 to 7,932
+flops, logic and buffer cells in the CI run of commit dac12c0, and the eye search and
+``rx_phase`` brought it back to 9,207. This machine routes about 1.9 times slower than the
+one of the earlier runs, where the larger block of 13,162 cells took 3709 s. Yosys maps the
+whole logic to 6,872 generic cells (``make logic-lint``). A sparser placement, a single
+thread and less global-routing capacity saved nothing (see the design failures).
 
 .. figure:: img/rx_logic_routed.png
 
@@ -1316,6 +1314,8 @@ These figures are not met, or not yet built. The rows among them stand on
   the eye budget. The lane's eye includes it, and the model carries it as the soft
   limiter.
 * CPU_ITEM
-* The lane bench took 533 to 625 CPU seconds a corner, over its 540 s (a stretch row) at
-  seven of eight, of which the transistor deck is 379 to 408 s and the block runs for its
-  model about 200 s. The blocks bench took 194 to 297 s against the plan's 3 minutes.
+* The lane bench took 633 to 676 CPU seconds a corner, over its 540 s (a stretch row), of
+  which the transistor deck is 456 to 493 s and the block runs for its model about 180 s.
+  The same design took 533 to 625 s in the CI run of commit 37ee57d, so the load on the
+  machine moves it by some 10 %. The blocks bench took 217 to 272 s against the plan's
+  3 minutes.

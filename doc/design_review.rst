@@ -274,7 +274,7 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        a quadrant over with a late select, safe for steps upward.
      - ``interp``: ``interp_pulse_min_ps`` (row ``interp_pulse``, at least 115 ps) at every
        corner: 120.4 ps at tt and 118.8 ps at ff_cold, but 110.7 and 112.9 ps at ss_hot and
-       ss_cold, on ``signoff/pending`` (CI sign-off run of commit 37ee57d); ``logic``: every case checks that the setting never jumps, and the
+       ss_cold, on ``signoff/pending`` (CI sign-off run of commit fe99d72); ``logic``: every case checks that the setting never jumps, and the
        host-write case walks 4 to 2 in 62 steps.
    * - P2
      - With a fine range over one UI and a select that adds one UI, the passing settings of
@@ -286,7 +286,7 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        a run across the walk's start is found whole.
      - ``logic``: the eye centre at four clock placements against an independent scan of the
        model, one of them across the walk's start; ``interp``: ``interp_range_ps``, 249.9 to 250.1 ps at every corner (CI sign-off run of
-       commit 37ee57d).
+       commit fe99d72).
    * - P3
      - A switched-load delay could not span 66 ps at ff_cold and still toggle at the slow
        corners, and its step would have changed by 2.1 times from slow to fast.
@@ -297,7 +297,7 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        6.1 ps at ss_cold and 8.0 ps at ff_cold, where the deviation is 5.9 ps, and the
        smallest 2.3 ps, because the
        slew-limiting filters follow the passive spread; the last three stand on
-       ``signoff/pending`` (CI sign-off run of commit 37ee57d).
+       ``signoff/pending`` (CI sign-off run of commit fe99d72).
    * - P4
      - The margin budget of revision 3 started from the PRBS7 eye, while a 1e-12 eye holds
        every sequence of the pulse response. Worked through, the margin came out between
@@ -316,7 +316,9 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
      - The lane simulates the interpolators at its setting only, and its block runs walk one
        quadrant for the model. The full walk is its own short bench, ``interp``. The
        interpolator has 56 transistors an instance.
-     - ``lane``: ``cpu_s`` (stretch row ``lane_cpu``), CI_P5.
+     - ``lane``: ``cpu_s`` (stretch row ``lane_cpu``): 633 to 676 s in the CI run of commit
+       fe99d72 (533 to 625 s in that of 37ee57d), over 540 s, the transistor deck 456 to
+       493 s of it. Not met.
    * - M1
      - The margin at 1e-12 was -1.4 mV at ss_hot and 0.0 mV at tt at the best phase, and
        -1.9 to -6.5 mV at three crossings at 100 °C, with the slicer's noise at 2.0 to

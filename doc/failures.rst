@@ -765,8 +765,8 @@ Sampling phase in the dip of the statistical eye
 
 Margin at the trained code and phase
    The eye search keeps the CTLE code with the longest run of error-free settings on the
-   msb checker and walks to the centre of that run. In the CI sign-off run of commit
-   37ee57d (model, forwarded clock at the seeded skew), it chose code 2 at ss_hot, where
+   msb checker and walks to the centre of that run. In the CI sign-off runs of commits
+   37ee57d and fe99d72 (model, forwarded clock at the seeded skew), it chose code 2 at ss_hot, where
    the statistical eye at 1e-12 prefers code 3, and its centre fell 8.3 ps before the best
    phase of code 2. The margin there was 5.4 mV, against 10.4 mV at the bench's code and
    phase. At ff_cold it chose code 4 and sampled 18.5 ps from that code's best phase, on

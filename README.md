@@ -37,7 +37,7 @@ reverse a small decision and kicked the next bank by 12 to 16 mV (see the datash
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 37ee57d on
+Every figure below comes from one run of `.ci/run` on a clean clone of commit fe99d72 on
 2026-12-21 (8-core Intel Xeon at 2.0 GHz, six sign-off runs at a time), which ran
 `signoff run signoff/swetra.toml` with the benches `flow`, `blocks`, `interp`, `lane`,
 `offset` and `logic` and the five planted faults. Figures marked (model) come from the
@@ -84,13 +84,19 @@ mismatch of a named seed (11 mV sigma).
 | Interpolator, smallest step, monotonic (design-review budget) | ≥ 0.2 ps | 2.3 to 2.8 ps | interp |
 | Interpolator, deviation from a straight line (design-review budget) | ≤ 5 ps | 1.7 to 2.9 ps; 5.9 ps at ff_cold, not met | interp |
 | Interpolator, shortest pulse after clk_buf during the walk (design-review budget) | ≥ 115 ps | 120.4 and 118.8 ps at tt and ff_cold; 110.7 and 112.9 ps at ss_hot and ss_cold, not met | interp |
-| Routed logic, worst setup slack at the slow and fast corners, 5 % derate | ≥ 0 ps | FLOW_SETUP | flow |
-| Routed logic, worst hold slack at the slow and fast corners, 5 % derate | ≥ 0 ps | FLOW_HOLD | flow |
+| Routed logic, worst setup slack at the slow and fast corners, 5 % derate | ≥ 0 ps | 88.0 ps (slow), 100.7 ps (fast) | flow |
+| Routed logic, worst hold slack at the slow and fast corners, 5 % derate | ≥ 0 ps | 34.4 ps (slow), 14.2 ps (fast) | flow |
 | On-chip variation derate of the flow's timing, early and late | ≥ 5 % | 5 % | flow |
 | Detailed-routing violations | 0 | 0 | flow |
-| Lane CPU at one corner (budget, stretch row) | ≤ 540 s | 533 to 625 s, not met at seven of eight (the transient itself 379 to 408 s) | lane |
+| Lane CPU at one corner (budget, stretch row) | ≤ 540 s | 633 to 676 s, not met (the transient itself 456 to 493 s) | lane |
 
-VERDICT_PARAGRAPH
+The last line of that run was VERDICT_LINE. The sign-off passed 35 of its 40 items, and
+the five that failed are all on `signoff/pending`: the margin and phase of the eye search's
+choice and three rows of the interpolator, each printed with its figure. Every row that
+was met before is still met, among them `margin_1e12_at_phase` (10.4 to 13.9 mV at the
+bench's code and phase), and the five planted faults (trim sign lines swapped, trim
+reference resistor a decade high, the sign-sign step of the adaptation reversed, the
+flow's derates left out, and the interpolator's weight bits reversed) FAULT_RESULT.
 
 The interpolator meets its budget at tt, but its steps and deviation follow the passive
 spread of its slew-limiting filters (6.1 ps at ss_cold, 8.0 ps at ff_cold) and a quadrant
@@ -102,7 +108,15 @@ only at tt, ss_cold and ff_cold, and 5.4 mV at ss_hot. The transistor lane there
 runs at the bench's CTLE code and phase, with trims that the logic trained with its eye
 search off, and the lane on trained codes is listed as not built on `signoff/pending`.
 
-CPU_PARAGRAPH
+CPU_RESULT The bench runs alone took 13,237 CPU seconds (221 minutes): the flow
+4492 s (about 23 minutes of wall time on four threads, most of it in the detailed router),
+the eight lanes 5237 s, the ten block runs 2424 s, the eight offset runs 811 s, the four
+interpolator runs 242 s and the logic 30 s. The 150-minute budget, the 30 minutes of wall time and the
+lane's 540 s are not met. The blocks bench grew to 217 to 272 s with the eye search, the
+trained statistical eye and clock runs long enough for the interpolators' filters to
+settle, and the lane to 633 to 676 s, about 10 % more than in the run of commit
+37ee57d with the same design (533 to 625 s), with the load on the machine. `doc/failures.rst` (CPU and wall time of revision
+3) gives the analysis.
 
 The blocks bench was also run outside CI at the eight crossed corners that the
 specification's ranges allow (`make crossed`, `doc/crossed_corners.rst`, run on the
@@ -158,6 +172,8 @@ lengthens one of their periods where a backward step would shorten one, so a tar
 step back takes 63 steps. On the model at its .ami defaults, cold
 training takes 11,850 word clocks, of which the eye search takes 8,090, and wake, which keeps
 every code and the setting and repeats lock and verify, takes 278 (logic bench, `--mode train`).
+In the CI run of fe99d72 cold training took 11,826 to 11,922 word clocks on the model of
+each corner (`blocks`).
 If you clear EYE bit 4 before the train command, training skips the eye search and trains
 the offsets and thresholds at the CTLE code and setting that you wrote, in 3,761 word
 clocks on the model.
@@ -171,12 +187,12 @@ search runs to its time-out and sets its own flag, and done never comes either.
 (the `flow` bench, `make flow`): synthesis on the slow Liberty, repair at the slow and
 fast corners together, routing, and then OpenSTA on the routed block with its extracted
 parasitics, one corner a session, with the 5 % derate of `flow/rx_logic.sdc`. In the CI run
-of dac12c0 the routed block has 1489 flops and 6443 other cells, fill, tap and tie cells
-aside, in 1322 µm² (39 % of a 58 µm square core), no routing violation, and positive
-setup and hold slack at both corners. The flow took 4130 CPU seconds of the run, about
+of fe99d72 the routed block has 1702 flops and 7505 other cells, fill, tap and tie cells
+aside, in 1517 µm² (39 % of a 63 µm square core), no routing violation, and positive
+setup and hold slack at both corners. The flow took 4492 CPU seconds of the run, about
 23 minutes of wall time on four threads.
 
-![rx_logic routed by OpenROAD-flow-scripts on asap7, CI run of dac12c0](doc/img/rx_logic_routed.png)
+![rx_logic routed by OpenROAD-flow-scripts on asap7, CI run of fe99d72](doc/img/rx_logic_routed.png)
 
 ## Model
 
