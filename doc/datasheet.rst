@@ -11,7 +11,9 @@ which of the two it is. No analog block is drawn, so no figure of the slice come
 extracted layout. The logic's timing comes from its routed layout with the parasitics
 that the flow extracted. The CI sign-off run named in the tables and figures is
 ``.ci/run`` on a clean clone of commit fe99d72 on 2026-12-21, on an 8-core Intel Xeon
-at 2.0 GHz with six sign-off runs at a time. HEADER_VERDICT
+at 2.0 GHz with six sign-off runs at a time. Its last line was ``SIGNOFF OPEN``: 35 of the
+40 items of the sign-off passed, the five that failed stand on ``signoff/pending``, and
+the five planted faults were caught.
 
 Operation
 ---------
@@ -1313,7 +1315,11 @@ These figures are not met, or not yet built. The rows among them stand on
 * The CTLE compresses the outer level by 7.4 % at ss_hot, about 10 mV against the 8 mV of
   the eye budget. The lane's eye includes it, and the model carries it as the soft
   limiter.
-* CPU_ITEM
+* The CI run's sign-off runs, planted faults included, took 15,906 CPU seconds (265
+  minutes) against the 150-minute budget, and ``.ci/run`` took 3487 s of wall time on
+  eight cores against the 30 minutes at which the specification aims CI. The flow bench
+  is 4492 s of it (see Layout of the logic). On two cores the runs would need at least
+  132 minutes of wall time, over CI's 120.
 * The lane bench took 633 to 676 CPU seconds a corner, over its 540 s (a stretch row), of
   which the transistor deck is 456 to 493 s and the block runs for its model about 180 s.
   The same design took 533 to 625 s in the CI run of commit 37ee57d, so the load on the

@@ -359,7 +359,9 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
      - The CI log's CPU sum and wall time. In the CI run of commit dac12c0 the bench runs
        took 198 CPU minutes (the flow 69 of them, on a machine that routes 1.9 times
        slower) and the sign-off 35 minutes of wall time: not met (design failures, CPU and
-       wall time of revision 3).
+       wall time of revision 3). With the interpolators and the eye search, the CI run of
+       commit fe99d72 took 265 CPU minutes, faults included, and 58 minutes of wall time,
+       which a 2-core machine would stretch to at least 132 minutes.
    * - M5
      - With fast devices at 100 °C, the low supply and +15 % passives the tanh fit of the
        CTLE's compression missed its 2 % and the blocks bench stopped.

@@ -865,6 +865,13 @@ CPU and wall time of revision 3
    the lane repeats for its model (trim transfer 51 s, bank map 52 s, statistical eye and
    code screen 29 s) are 190 to 200 s.
 
+   The interpolators, the eye search and the trained statistical eye took the CI run of
+   commit fe99d72 to 15,906 CPU seconds (265 minutes) with the planted faults, and 3487 s of
+   wall time. The bench runs alone took 13,237 s: the flow 4492 s, the lanes 5237 s (633 to
+   676 s each, 10 % more than the same design in the run before it, with the machine's
+   load), the block runs 2424 s, the offsets 811 s and the interpolator 242 s. On two cores
+   the runs would now need at least 132 minutes, over CI's 120.
+
    Fix. Not yet. The next levers are flops without asynchronous reset in ``rx_regs`` and
    ``rx_prbs`` where the reset test allows, a shorter bank map, and the trim
    transfer of the lane taken at fewer words. The flow is listed first so that it starts

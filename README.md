@@ -90,13 +90,13 @@ mismatch of a named seed (11 mV sigma).
 | Detailed-routing violations | 0 | 0 | flow |
 | Lane CPU at one corner (budget, stretch row) | ≤ 540 s | 633 to 676 s, not met (the transient itself 456 to 493 s) | lane |
 
-The last line of that run was VERDICT_LINE. The sign-off passed 35 of its 40 items, and
+The last line of that run was `SIGNOFF OPEN`, and `.ci/run` exited 0. The sign-off passed 35 of its 40 items, and
 the five that failed are all on `signoff/pending`: the margin and phase of the eye search's
 choice and three rows of the interpolator, each printed with its figure. Every row that
 was met before is still met, among them `margin_1e12_at_phase` (10.4 to 13.9 mV at the
 bench's code and phase), and the five planted faults (trim sign lines swapped, trim
 reference resistor a decade high, the sign-sign step of the adaptation reversed, the
-flow's derates left out, and the interpolator's weight bits reversed) FAULT_RESULT.
+flow's derates left out, and the interpolator's weight bits reversed) were each caught by their row (5 of 5).
 
 The interpolator meets its budget at tt, but its steps and deviation follow the passive
 spread of its slew-limiting filters (6.1 ps at ss_cold, 8.0 ps at ff_cold) and a quadrant
@@ -108,7 +108,9 @@ only at tt, ss_cold and ff_cold, and 5.4 mV at ss_hot. The transistor lane there
 runs at the bench's CTLE code and phase, with trims that the logic trained with its eye
 search off, and the lane on trained codes is listed as not built on `signoff/pending`.
 
-CPU_RESULT The bench runs alone took 13,237 CPU seconds (221 minutes): the flow
+The run took 3487 s of wall time, and its sign-off runs, planted faults included, used
+15,906 CPU seconds (265 minutes). On two cores they would need at least 132 minutes of
+wall time, over CI's 120. The bench runs alone took 13,237 CPU seconds (221 minutes): the flow
 4492 s (about 23 minutes of wall time on four threads, most of it in the detailed router),
 the eight lanes 5237 s, the ten block runs 2424 s, the eight offset runs 811 s, the four
 interpolator runs 242 s and the logic 30 s. The 150-minute budget, the 30 minutes of wall time and the
