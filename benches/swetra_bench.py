@@ -25,7 +25,6 @@ from swetra import ami  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 4 * UI
-STEPS_PER_UI = 16
 BIT_RATE = 2 / UI
 
 # The bits of 136 symbols are compared, one PRBS7 period and more, and the eye is taken
@@ -198,22 +197,27 @@ def place_ck1(header, cells, folder, model_run, model_values, figures, eyes, noi
     return eye, figures
 
 
-def trained_margin(header, cells, folder, model_run, model_values, figures):
+def trained_margin(header, cells, folder, model_run, model_values, figures, placed):
     """Statistical eye at 1e-12 at the CTLE code and setting that the logic trained.
 
     model_values must hold the trained code, the setting and the forwarded clock's
     skew. The margin is taken where bank 0 samples at that setting, beside the best
-    phase of the same eye.
+    phase of the same eye. placed holds the bench's code, its eye and its noise in mV;
+    the eye depends on the code alone, so it serves again when the logic kept that code.
     """
     model, response, step, _ = model_run
-    folder = Path(folder) / "trained"
-    terms = margin.eye_terms(header, cells, folder, model_values, figures)
-    eye, _ = margin.statistical_eye(model, response, step, model_values, terms, folder,
-                                    margin.corner_name(header))
+    code = int(model_values["ctle_code"])
+    placed_code, eye, noise_mv = placed
+    if code != placed_code:
+        folder = Path(folder) / "trained"
+        terms = margin.eye_terms(header, cells, folder, model_values, figures)
+        eye, _ = margin.statistical_eye(model, response, step, model_values, terms, folder,
+                                        margin.corner_name(header))
+        noise_mv = 1e3 * terms["noise"]
     instant = margin.nearest_instant(eye, training.sample_instant_ps(model_values))
     offset = instant - margin.sample_ps(eye.phase)
     found = margin.margin_at(eye, instant)
-    say(f"  trained code {terms['code']}, setting {int(model_values['pi_setting'])}: bank 0 "
+    say(f"  trained code {code}, setting {int(model_values['pi_setting'])}: bank 0 "
         f"samples {offset:+.1f} ps from the best phase, margin {1e3 * found:.2f} mV")
     return {
         "margin_1e12_trained_mv": 1e3 * found,
@@ -221,7 +225,7 @@ def trained_margin(header, cells, folder, model_run, model_values, figures):
         "trained_instant_ps": instant,
         "trained_best_offset_ps": offset,
         "trained_best_error_ps": abs(offset),
-        "trained_noise_mv": 1e3 * terms["noise"],
+        "trained_noise_mv": noise_mv,
     }
 
 
@@ -232,7 +236,7 @@ def trained_codes(trained):
         "train_ctle_code": code,
         "train_phase": int(trained["train_phase"]),
         "eye_run_steps": trained[f"eye_run_code{code}"],
-        "eye_run_ps": trained[f"eye_run_code{code}"] * training.UI_PS / STEPS_PER_UI,
+        "eye_run_ps": 1e12 * interp.STEP * trained[f"eye_run_code{code}"],
     }
     for other in training.CODES:
         values[f"eye_run_code{other}"] = trained[f"eye_run_code{other}"]
@@ -270,9 +274,10 @@ def blocks(header, cells, folder):
     # Model of this corner on the best phase of its statistical eye, printed for the .ami file
     model_values, checks, model_run, eyes = model_of_corner(values, transfer, folder)
     stages.done("model and its eye at every code")
-    _, margins = place_ck1(header, cells, folder, model_run, model_values, values, eyes,
-                           noise_free=True)
+    placed_eye, margins = place_ck1(header, cells, folder, model_run, model_values, values, eyes,
+                                    noise_free=True)
     stages.done("statistical eye")
+    placed = (int(model_values["ctle_code"]), placed_eye, margins["margin_noise_mv"])
     values.update(checks)
     values.update({f"ami_{name}": value for name, value in model_values.items()})
     values.update(margins)
@@ -303,7 +308,7 @@ def blocks(header, cells, folder):
         say("  training on the model did not finish, so there is no trained code and setting")
         return values
     searched.update(ctle_code=values["train_ctle_code"], pi_setting=values["train_phase"])
-    values.update(trained_margin(header, cells, folder, model_run, searched, values))
+    values.update(trained_margin(header, cells, folder, model_run, searched, values, placed))
     stages.done("statistical eye at the trained code and setting")
     return values
 
