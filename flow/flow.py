@@ -16,8 +16,12 @@ from swetra.spice import cpu_seconds  # noqa: E402
 
 PLATFORM = "asap7"
 DESIGN = "rx_logic"
-# The detailed router took about the same CPU on four threads as on one, in a quarter of the wall time
-THREADS = 4
+# The detailed router took about the same CPU on four threads as on one, in a quarter of the
+# wall time. The flow counts as one sign-off run however many threads it starts, so CI sets
+# FLOW_THREADS to keep the threads in flight at or under the cores.
+THREADS = int(os.environ.get("FLOW_THREADS", "4"))
+if THREADS < 1:
+    raise SystemExit(f"FLOW_THREADS must be a positive count, got {THREADS}")
 
 
 def say(text):
