@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from swetra import fit  # noqa: E402
 from swetra import measure as waveform  # noqa: E402
 from swetra import spice  # noqa: E402
 
@@ -190,6 +191,19 @@ def measure(header, cells, folder, steps=True):
     results["ctle_tail_vds_mv"] = 1e3 * min(tailp.min(), tailn.min())
     results["ctle_peak_out_mv"] = 1e3 * peak_output(vout)
     return results
+
+
+def model_fit(folder, cal_residual_mv):
+    """The model's fit of the pad and CTLE to the files of one measure() run, and its figures."""
+    values, fits = fit.parameters(folder, cal_residual_mv)
+    peaking = [values[f"ctle_{name}_7"] for name in ("gain", "zero_ghz", "pole1_ghz", "pole2_ghz")]
+    return {
+        "model_ctle_fit_error_db": max(fits[f"code{code}"].error_db for code in CODES),
+        "model_pad_fit_error_pct": 100 * fits["pad"].error,
+        "model_compression_fit_error_mv": fits["compression"].error_mv,
+        "model_return_loss_db": fit.pad_return_loss_db(values["rterm_ohm"], values["cpad_ff"]),
+        "model_ctle_peaking_db": fit.ctle_peaking_db(*peaking),
+    }
 
 
 

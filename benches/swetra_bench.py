@@ -136,6 +136,29 @@ def channel_loss(header, cells, folder):
     return {"channel_loss_db": loss}
 
 
+def front_end(header, cells, folder):
+    """Pad and CTLE figures, and the model's fit of them from the same AC and DC runs."""
+    stages = spice.Stages("frontend")
+    say("pad termination and CTLE")
+    values = frontend.measure(header, cells, folder / "frontend", steps=False)
+    stages.done("AC and DC runs")
+    say("model fit of the pad and CTLE to the same runs")
+    values.update(frontend.model_fit(folder / "frontend", values["cal_residual_mv"]))
+    stages.done("model fit")
+    return values
+
+
+def trim(header, cells, folder):
+    """One slicer's trim transfer at every word that the model is built from."""
+    stages = spice.Stages("trim")
+    say("slicer trim transfer")
+    transfer = {}
+    values = slicer.trim(header, cells, folder / "slicer", transfer)
+    values.update({f"trim_mv_w{word}": transfer[word] for word in sorted(transfer)})
+    stages.done("trim transfer")
+    return values
+
+
 def model_of_corner(figures, transfer, folder):
     """Model parameters of this corner and its peak-distortion eye at every CTLE code."""
     say("receiver model fitted to the block runs of this corner")
@@ -722,10 +745,15 @@ def logic(folder):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "lane", "logic", "offset", "interp"):
-        raise SystemExit("usage: swetra_bench.py blocks|lane|logic|offset|interp")
+    benches = ("frontend", "trim", "blocks", "lane", "logic", "offset", "interp")
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        raise SystemExit("usage: swetra_bench.py " + "|".join(benches))
     header, cells, folder = environment()
-    if sys.argv[1] == "interp":
+    if sys.argv[1] == "frontend":
+        values = front_end(header, cells, folder)
+    elif sys.argv[1] == "trim":
+        values = trim(header, cells, folder)
+    elif sys.argv[1] == "interp":
         values = interp.measure(header, cells, folder)
     elif sys.argv[1] == "blocks":
         values = blocks(header, cells, folder)

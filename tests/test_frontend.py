@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import frontend  # noqa: E402
+from swetra import fit, spice  # noqa: E402
 
 FREQ = np.logspace(6, 11, 201)
 
@@ -139,3 +140,60 @@ def test_sampling_gain_refuses_bad_runs():
         frontend.sampling_gains(time, diff, phases, 100e-12)
     with pytest.raises(ValueError):
         frontend.sampling_gains(time[:200], diff[:200], [p[:200] for p in phases], 5e-12)
+
+
+# Model fit of one front-end run
+
+FIT_FREQ = np.logspace(6, 11, 201)
+FIT_VIN = np.linspace(-0.25, 0.25, 201)
+
+
+def write_front_end_run(folder, zeros_ghz, cpad_ff=77.0):
+    for code, zero in enumerate(zeros_ghz):
+        response = fit.ctle_response(FIT_FREQ, 0.63, zero, 4 * zero + 5, 36.0)
+        np.savetxt(folder / f"gain_code{code:03b}",
+                   np.column_stack([FIT_FREQ, response.real, response.imag]))
+    zin = 1 / (1 / 100 + 2j * math.pi * FIT_FREQ * cpad_ff * 1e-15)
+    np.savetxt(folder / "zin", np.column_stack([FIT_FREQ, zin.real, zin.imag]))
+    vout = fit.compression(0.63 * FIT_VIN, 0.3, 1.4)
+    np.savetxt(folder / "transfer_run",
+               np.column_stack([FIT_VIN, FIT_VIN, FIT_VIN, vout, FIT_VIN, FIT_VIN, FIT_VIN, FIT_VIN]))
+
+
+def test_model_fit_reads_code_7_and_the_pad(tmp_path):
+    print("model peaking and return loss from a synthetic front-end run")
+    zeros = [8.0, 6.0, 5.0, 4.0, 3.0, 2.5, 2.0, 1.5]
+    write_front_end_run(tmp_path, zeros)
+    figures = frontend.model_fit(tmp_path, 1.0)
+    expected = fit.ctle_peaking_db(0.63, 1.5, 11.0, 36.0)
+    assert figures["model_ctle_peaking_db"] == pytest.approx(expected, abs=0.05)
+    assert figures["model_ctle_peaking_db"] > fit.ctle_peaking_db(0.63, 8.0, 37.0, 36.0) + 3
+    assert figures["model_return_loss_db"] == pytest.approx(fit.pad_return_loss_db(100, 77),
+                                                            abs=0.05)
+    assert figures["model_ctle_fit_error_db"] < 0.05
+
+    # Code 0 at the peaking of code 7 and the other way round reads the other value
+    write_front_end_run(tmp_path, zeros[::-1])
+    swapped = frontend.model_fit(tmp_path, 1.0)
+    assert swapped["model_ctle_peaking_db"] == pytest.approx(
+        fit.ctle_peaking_db(0.63, 8.0, 37.0, 36.0), abs=0.05)
+
+    # A pad with twice the capacitance returns less
+    write_front_end_run(tmp_path, zeros, cpad_ff=154.0)
+    assert frontend.model_fit(tmp_path, 1.0)["model_return_loss_db"] < (
+        figures["model_return_loss_db"] - 4)
+
+
+def test_model_fit_fails_on_a_missing_or_garbled_run(tmp_path):
+    print("model fit of a run with a code missing, then with a garbled sweep")
+    write_front_end_run(tmp_path, [8.0, 6.0, 5.0, 4.0, 3.0, 2.5, 2.0, 1.5])
+    (tmp_path / "gain_code111").unlink()
+    with pytest.raises(spice.SimulationError):
+        frontend.model_fit(tmp_path, 1.0)
+    write_front_end_run(tmp_path, [8.0, 6.0, 5.0, 4.0, 3.0, 2.5, 2.0, 1.5])
+    (tmp_path / "zin").write_text("1e6 100 nan\n2e6 100\n")
+    with pytest.raises((spice.SimulationError, ValueError)):
+        frontend.model_fit(tmp_path, 1.0)
+    write_front_end_run(tmp_path, [8.0, 6.0, 5.0, 4.0, 3.0, 2.5, 2.0, 1.5])
+    with pytest.raises(ValueError):
+        frontend.model_fit(tmp_path, 0.0)
