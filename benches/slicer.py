@@ -48,7 +48,14 @@ SWING_FRACTION = 0.5
 SMALL_INPUT_MV = 5.0
 SWITCH_PS = (10.0, 20.0, 30.0, 40.0, 50.0)
 SWITCH_TOLERANCE_PS = 1.0
+
+# A held or flipped latch has settled within this time after the window closes, and the
+# hold deck stops soon after
+HOLD_SPAN_PS = 60.0
 APERTURE_RESOLUTION_PS = 0.25
+
+# A node voltage as 'print all' writes it; device-internal nodes carry a '#' and never match
+NODE_VOLTAGE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
 def word(sign, magnitude):
@@ -255,14 +262,17 @@ def split_runs(time, vectors):
 def hold_run(time, cka, ckb, vin, outp, outn, q, supply):
     """Sign, switch time and latch levels of one hold run.
 
-    q is read from the window's close to the next opening, the output that should stay
+    q is read over HOLD_SPAN_PS from the window's close, the output that should stay
     high from the opening to the close.
     """
     time = np.asarray(time, dtype=float)
     vin, outp, outn, q = (np.asarray(vector, dtype=float) for vector in (vin, outp, outn, q))
     opens = waveform.crossing_time(time, ckb, supply / 2, rising=True)
     closes = waveform.crossing_time(time, cka, supply / 2, rising=False, after=opens)
-    reopens = waveform.crossing_time(time, ckb, supply / 2, rising=True, after=closes)
+    settled = closes + 1e-12 * HOLD_SPAN_PS
+    if time[-1] < settled:
+        raise ValueError(f"the run ends {1e12 * (time[-1] - closes):.1f} ps after the window "
+                         f"closes, short of {HOLD_SPAN_PS:g} ps")
     before = vin[time <= opens]
     if before.size == 0 or np.all(before == 0):
         raise ValueError("no input before the window opens")
@@ -272,7 +282,7 @@ def hold_run(time, cka, ckb, vin, outp, outn, q, supply):
                             - opens)
     except ValueError:
         switch_ps = None
-    after = (time >= closes) & (time <= reopens)
+    after = (time >= closes) & (time <= settled)
     window = (time >= opens) & (time <= closes)
     if after.sum() < 10 or window.sum() < 10:
         raise ValueError("too few points in the window or the precharge after it")
@@ -356,9 +366,45 @@ def threshold_mv(header, cells, folder, code):
     return spice.need(values, "threshold_mv")[0]
 
 
+def nodesets(log):
+    """.nodeset lines from the node voltages that 'print all' wrote after an operating point.
+
+    Branch currents and the devices' internal nodes (named with '#') are left out.
+    """
+    lines = []
+    for line in log.splitlines():
+        match = NODE_VOLTAGE.match(line)
+        if match:
+            lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
+    if not lines:
+        raise spice.SimulationError("the operating point printed no node voltages")
+    return "\n".join(["* node voltages of the operating point, a start for every solve"] + lines) + "\n"
+
+
+def operating_point(deck, header, cells, folder):
+    """Nodeset include from the operating point of a deck's circuit at its own parameters."""
+    folder = Path(folder)
+    head, marker, _ = Path(deck).read_text().partition(".control")
+    if not marker:
+        raise spice.SimulationError(f"{Path(deck).name} has no control section")
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / f"{Path(deck).stem}_op.sp"
+    copy.write_text(head + ".control\nset num_threads=1\nop\nprint all\necho deck_finished\n"
+                    ".endc\n.end\n")
+    path = folder / "nodeset.sp"
+    path.write_text(nodesets(spice.run_bench(copy, folder, [header, cells])))
+    return path
+
+
 def trim_transfer(header, cells, folder):
-    """Thresholds in mV keyed by word for the magnitudes in MAGNITUDES at both signs."""
-    values = run_deck(TRIM_DECK, header, cells, folder)
+    """Thresholds in mV keyed by word for the magnitudes in MAGNITUDES at both signs.
+
+    Every search run starts its operating point from that of the first word, which
+    takes about a tenth of the Newton work of a start from zero.
+    """
+    folder = Path(folder)
+    start = operating_point(TRIM_DECK, header, cells, folder / "operating_point")
+    values = spice.figures(spice.run_bench(TRIM_DECK, folder, [header, cells, start]))
     names = [f"threshold_{word(sign, magnitude)}" for sign in (0, 1) for magnitude in MAGNITUDES]
     return {int(name.split("_")[1]): value
             for name, value in zip(names, spice.need(values, *names))}

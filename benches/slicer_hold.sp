@@ -60,12 +60,13 @@ let value = 1e3*set_threshold
 echo "latch_set_threshold_mv = $&value"
 destroy all
 
-* each sign: the small input alone, then the opposite symbol 10 to 50 ps into the window
+* each sign: the small input alone, then the opposite symbol 10 to 50 ps into the window.
+* Each run stops 60 ps after the window closes at 87.5 ps, when the latch has settled.
 foreach polarity 1 -1
   alterparam sign = $polarity
   alterparam switch = 1n
   reset
-  tran 0.5p 285p
+  tran 0.5p 160p
   meas tran opening when v(ckb)=$half rise=1
   wrdata hold.dat v(cka) v(ckb) v(inp,inn) v(outp) v(outn) v(q)
   set opensec = "$&opening"
@@ -74,7 +75,7 @@ foreach polarity 1 -1
     let moment = $opensec + $delay*1e-12
     alterparam switch = $&moment
     reset
-    tran 0.5p 285p
+    tran 0.5p 160p
     wrdata hold.dat v(cka) v(ckb) v(inp,inn) v(outp) v(outn) v(q)
     destroy all
   end

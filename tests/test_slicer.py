@@ -300,7 +300,7 @@ def hold_waves(sign=1, switch_ps=10.0, q_dip=0.6, winner_dip=0.5):
     winner = 0.7 - (0.7 - winner_dip) * np.exp(-(((time - 40e-12) / 3e-12) ** 2))
     loser = 0.7 * (1 - np.clip((time - 30e-12) / 20e-12, 0, 1) * (time < 90e-12))
     decided = np.clip((time - 45e-12) / 10e-12, 0, 1)
-    dip = (0.7 - q_dip) * np.exp(-(((time - 150e-12) / 10e-12) ** 2))
+    dip = (0.7 - q_dip) * np.exp(-(((time - 120e-12) / 10e-12) ** 2))
     q = 0.7 * decided - dip
     if sign < 0:
         return time, cka, ckb, vin, loser, winner, 0.7 - q
@@ -325,12 +325,23 @@ def test_hold_run_known_answer():
 
 
 def test_hold_run_rejects_a_run_cut_short():
-    print("hold run without the next opening")
+    print("hold run that stops before the latch has settled")
     time, cka, ckb, vin, outp, outn, q = hold_waves()
-    short = time < 200e-12
+    short = time < 130e-12
     with pytest.raises(ValueError):
         slicer.hold_run(time[short], cka[short], ckb[short], vin[short], outp[short],
                         outn[short], q[short], 0.7)
+
+
+def test_hold_run_reads_q_only_while_the_latch_settles():
+    print("hold run with a dip in q after the settling span")
+    time, cka, ckb, vin, outp, outn, q = hold_waves(q_dip=0.7)
+    late = 0.7 * 0.5 * np.exp(-(((time - 200e-12) / 5e-12) ** 2))
+    run = slicer.hold_run(time, cka, ckb, vin, outp, outn, q - late, 0.7)
+    assert run["q_low"] == pytest.approx(1.0, abs=0.01)
+    early = 0.7 * 0.5 * np.exp(-(((time - 140e-12) / 5e-12) ** 2))
+    run = slicer.hold_run(time, cka, ckb, vin, outp, outn, q - early, 0.7)
+    assert run["q_low"] == pytest.approx(0.5, abs=0.01)
 
 
 def hold_records(flipped_at=None, low_q=0.95, low_winner=0.45):
@@ -468,3 +479,28 @@ def test_precharge_margin_rejects_missing_or_garbled_input():
         slicer.precharge_margin(time, outp, outn, 0.7, 250e-12, 100e-12)
     with pytest.raises(ValueError):
         slicer.precharge_margin(time[:5], outp[:5], outn[:5], 0.7, 0.0, 2e-12)
+
+
+def test_nodesets_take_node_voltages_only():
+    print("nodesets from a printed operating point")
+    log = "\n".join([
+        "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
+        "cka = 7.000000e-01",
+        "n.xlatch.nholdn#di = 1.557302e-08",
+        "xtrim.gatep5 = -4.58293e-08",
+        "vdd#branch = -4.91034e-06",
+        "q = 0",
+        "No. of Data Rows : 1",
+    ])
+    lines = slicer.nodesets(log).splitlines()
+    assert lines[0].startswith("*")
+    assert lines[1:] == [".nodeset v(cka)=7.000000e-01", ".nodeset v(xtrim.gatep5)=-4.58293e-08",
+                         ".nodeset v(q)=0"]
+
+
+def test_nodesets_fail_without_a_node_voltage():
+    print("nodesets from a log with no operating point")
+    with pytest.raises(spice.SimulationError):
+        slicer.nodesets("Error: singular matrix\nvdd#branch = -4.9e-06\n")
+    with pytest.raises(spice.SimulationError):
+        slicer.nodesets("")
