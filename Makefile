@@ -7,7 +7,7 @@ CONFIG := signoff/swetra.toml
 CORNER ?= tt
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup build channel blocks lane interp offset logic-bench flow test signoff results clean
+.PHONY: setup build channel frontend trim blocks lane interp offset logic-bench flow test signoff results clean
 
 setup: $(VENV)/.installed
 
@@ -22,6 +22,14 @@ build: model logic
 # Regenerate the channel subcircuit and its loss plot
 channel: setup
 	$(PYTHON) channel/make_channel.py --plot doc/img/channel_loss.png
+
+# Pad and CTLE with the model's fit of them at one corner
+frontend: setup
+	signoff sim $(CONFIG) frontend --corner $(CORNER)
+
+# One slicer's trim transfer at one corner
+trim: setup
+	signoff sim $(CONFIG) trim --corner $(CORNER)
 
 # Block benches at one corner
 blocks: setup build
@@ -143,3 +151,20 @@ $(CROSSED_TARGETS): crossed-%: setup build
 	mkdir -p $(CROSSED)
 	signoff sim -j 1 --out $(CROSSED)/$* $(CONFIG) blocks $(CROSSED_$*) --at wire=1 \
 		> $(CROSSED)/$*.log 2>&1; echo $$? > $(CROSSED)/$*.status
+
+# Doubled wire loads: the blocks bench at each locked corner with wire = 2, outside CI,
+# for the doubled-wire table of the datasheet. The front end, the lane and the offsets
+# run at wire 2 inside the sign-off.
+WIRE2 := build/wire2
+WIRE2_CORNERS := tt ss_hot ss_cold ff_cold
+WIRE2_TARGETS := $(addprefix wire2-,$(WIRE2_CORNERS))
+
+.PHONY: wire2 $(WIRE2_TARGETS)
+
+wire2: $(WIRE2_TARGETS)
+
+# Run one corner and keep its exit status beside its log
+$(WIRE2_TARGETS): wire2-%: setup build
+	mkdir -p $(WIRE2)
+	signoff sim -j 1 --out $(WIRE2)/$* $(CONFIG) blocks --corner $* --at wire=2 \
+		> $(WIRE2)/$*.log 2>&1; echo $$? > $(WIRE2)/$*.status

@@ -47,19 +47,31 @@ LANE = [
     ("lane_cpu_s", "CPU of the lane deck (s)", "{:.0f}"),
     ("cpu_s", "CPU of the whole bench (s)", "{:.0f}"),
 ]
-BLOCKS = [
-    ("channel_loss_db", "channel loss at 8 GHz (dB)", "{:.2f}"),
+FRONTEND = [
     ("return_loss_db", "return loss to 8 GHz (dB)", "{:.2f}"),
     ("ctle_peaking_db", "CTLE peaking, code 7 (dB)", "{:.2f}"),
     ("ctle_dc_gain_db", "CTLE DC gain (dB)", "{:.2f}"),
-    ("ctle_tail_vds_mv", "CTLE tail VDS, lowest excursion (mV)", "{:.0f}"),
     ("ctle_tau_ps", "CTLE output time constant (ps)", "{:.2f}"),
     ("ctle_compression_pct", "CTLE compression, outer level (%)", "{:.1f}"),
     ("cal_residual_mv", "cal residual, inner level (mV)", "{:.2f}"),
     ("ctle_power_uw", "CTLE power (uW)", "{:.0f}"),
+    ("model_ctle_fit_error_db", "CTLE fit error to 16 GHz, worst code (dB)", "{:.2f}"),
+    ("model_pad_fit_error_pct", "pad fit error to 8 GHz (%)", "{:.2f}"),
+    ("model_return_loss_db", "model, return loss to 8 GHz (dB)", "{:.2f}"),
+    ("model_ctle_peaking_db", "model, CTLE peaking at code 7 (dB)", "{:.2f}"),
+    ("cpu_s", "CPU of the whole bench (s)", "{:.0f}"),
+]
+TRIM = [
     ("trim_span_mv", "trim span (mV)", "{:.1f}"),
     ("trim_step_mv", "largest trim step (mV)", "{:.2f}"),
     ("trim_lsb_mv", "mean trim step (mV)", "{:.2f}"),
+    ("trim_offset0_mv", "threshold at +0 (mV)", "{:+.2f}"),
+    ("cpu_s", "CPU of the whole bench (s)", "{:.0f}"),
+]
+BLOCKS = [
+    ("channel_loss_db", "channel loss at 8 GHz (dB)", "{:.2f}"),
+    ("ctle_tail_vds_mv", "CTLE tail VDS, lowest excursion (mV)", "{:.0f}"),
+    ("ctle_peak_out_mv", "CTLE output peak after an outer-level swing (mV)", "{:.0f}"),
     ("race_ps", "window race to a held latch (ps)", "{:.1f}"),
     ("hold_flips", "decisions flipped by the following symbol (of 12)", "{:.0f}"),
     ("hold_opposite_mv", "opposite symbol of the hold bench (mV)", "{:.0f}"),
@@ -163,7 +175,8 @@ OFFSET = [
     ("cpu_s", "CPU of the whole bench (s)", "{:.0f}"),
 ]
 
-# Margins with the wire loads doubled: figure, source, bench, log name, format
+# Margins with the wire loads doubled: figure, source, bench, log name, format. The
+# blocks bench runs at wire 2 only under 'make wire2', and its figures come from there.
 WIRE = [
     ("worst eye height (mV)", "schematic", "lane", "eye_height_mv", "{:.1f}"),
     ("worst eye height, lane symbols (mV)", "model", "lane", "model_eye_height_mv", "{:.1f}"),
@@ -172,11 +185,12 @@ WIRE = [
     ("model against lane, eye height (%)", "both", "lane", "model_eye_difference_pct", "{:+.1f}"),
     ("residual offset, worst of twelve (mV)", "schematic", "offset", "residual_mv", "{:.2f}"),
     ("residual offset, worst of twelve (mV)", "model", "offset", "model_residual_mv", "{:.2f}"),
-    ("return loss to 8 GHz (dB)", "schematic", "blocks", "return_loss_db", "{:.2f}"),
-    ("return loss to 8 GHz (dB)", "model", "blocks", "model_return_loss_db", "{:.2f}"),
-    ("CTLE peaking, code 7 (dB)", "schematic", "blocks", "ctle_peaking_db", "{:.2f}"),
-    ("CTLE peaking, code 7 (dB)", "model", "blocks", "model_ctle_peaking_db", "{:.2f}"),
+    ("return loss to 8 GHz (dB)", "schematic", "frontend", "return_loss_db", "{:.2f}"),
+    ("return loss to 8 GHz (dB)", "model", "frontend", "model_return_loss_db", "{:.2f}"),
+    ("CTLE peaking, code 7 (dB)", "schematic", "frontend", "ctle_peaking_db", "{:.2f}"),
+    ("CTLE peaking, code 7 (dB)", "model", "frontend", "model_ctle_peaking_db", "{:.2f}"),
     ("energy (pJ/bit)", "schematic", "lane", "energy_pj_per_bit", "{:.4f}"),
+    ("kick on the next bank (mV)", "schematic", "blocks", "kick_mv", "{:.2f}"),
     ("window race (ps)", "schematic", "blocks", "race_ps", "{:.1f}"),
     ("decisions flipped by the following symbol", "schematic", "blocks", "hold_flips", "{:.0f}"),
     ("lowest q of a held 1, share of the supply", "schematic", "blocks", "hold_q_min", "{:.3f}"),
@@ -215,6 +229,27 @@ def runs(spec_folder, bench):
     return found
 
 
+def wire2_runs(folder):
+    """Figures of the blocks runs of 'make wire2', keyed as the sign-off keys its wire 2 runs.
+
+    A corner whose run is missing is left out, and its cells read 'not run'. A run
+    that did not finish fails the table.
+    """
+    found = {}
+    for corner in CORNERS:
+        logs = sorted((Path(folder) / corner / "spec" / "blocks").glob("*/command.log"))
+        if len(logs) > 1:
+            raise SystemExit(f"more than one blocks run for {corner} under {folder}")
+        if logs:
+            if logs[0].parent.name != f"{corner}_wire_2":
+                raise SystemExit(f"{logs[0]} is not a run at {corner} with wire 2")
+            figures = spice.figures(logs[0].read_text())
+            if "cpu_s" not in figures:
+                raise SystemExit(f"{logs[0]} did not finish: it prints no cpu_s")
+            found[f"{corner}_wire_2"] = figures
+    return found
+
+
 def table(title, rows, figures, columns):
     heads = [name.replace("_wire_2", ", wire 2") for name in columns]
     lines = [f".. list-table:: {title}", "   :header-rows: 1", "",
@@ -231,7 +266,10 @@ def table(title, rows, figures, columns):
 
 def wire_table(benches):
     """Each figure at wire 1 and wire 2, by corner, with the source it comes from."""
-    lines = [".. list-table:: Margins with wire loads of 1 and 2 (wire 1 / wire 2)",
+    lines = ["The blocks figures at wire 2 (kick, race, hold, training and margin) come from "
+             "'make wire2', which runs the blocks bench at doubled wire loads outside the "
+             "sign-off; every other figure comes from the sign-off run.", "",
+             ".. list-table:: Margins with wire loads of 1 and 2 (wire 1 / wire 2)",
              "   :header-rows: 1", "", "   * - Figure", "     - Source"]
     lines += [f"     - {corner}" for corner in CORNERS]
     for label, source, bench, key, style in WIRE:
@@ -252,11 +290,16 @@ def main():
     parser = argparse.ArgumentParser(description="results tables of a sign-off run")
     parser.add_argument("--run", default=str(ROOT / "build/signoff/swetra/spec"))
     parser.add_argument("--output", default=str(ROOT / "doc/results.rst"))
+    parser.add_argument("--wire2", default=str(ROOT / "build/wire2"),
+                        help="output folder of 'make wire2'")
     args = parser.parse_args()
 
     spec_folder = Path(args.run)
     lane = runs(spec_folder, "lane")
     blocks = runs(spec_folder, "blocks")
+    frontend = runs(spec_folder, "frontend")
+    trim = runs(spec_folder, "trim")
+    wire2 = wire2_runs(args.wire2)
     logic = runs(spec_folder, "logic")
     offset = runs(spec_folder, "offset")
     interp = runs(spec_folder, "interp")
@@ -268,6 +311,8 @@ def main():
             "figure is from ngspice on the schematic netlists (no layout is extracted). "
             "Wire 2 marks the runs with doubled wire loads.\n\n"
             + table("Transistor lane, bench lane", LANE, lane, columns) + "\n"
+            + table("Pad and CTLE, bench frontend", FRONTEND, frontend, columns) + "\n"
+            + table("Trim transfer of one slicer, bench trim", TRIM, trim, columns) + "\n"
             + table("Blocks, bench blocks", BLOCKS, blocks, columns) + "\n"
             + table("Slicer offsets with the fixed-seed mismatch, bench offset", OFFSET, offset,
                     columns) + "\n"
@@ -278,9 +323,11 @@ def main():
     Path(args.output).write_text(text)
     wire_path = Path(args.output).with_name("wire_table.rst")
     wire_path.write_text(".. Generated by doc/make_results.py from the bench logs of "
-                         "'signoff run signoff/swetra.toml'; do not edit.\n\n"
-                         + wire_table({"lane": lane, "blocks": blocks, "offset": offset}))
+                         "'signoff run signoff/swetra.toml' and 'make wire2'; do not edit.\n\n"
+                         + wire_table({"lane": lane, "blocks": {**blocks, **wire2},
+                                       "offset": offset, "frontend": frontend}))
     print(f"wrote {args.output} and {wire_path} from {len(lane)} lane, {len(blocks)} blocks, "
+          f"{len(wire2)} wire 2 blocks, {len(frontend)} frontend, {len(trim)} trim, "
           f"{len(offset)} offset and {len(logic)} logic runs")
 
 
