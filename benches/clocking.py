@@ -21,15 +21,16 @@ SETTLE = 500e-12
 
 # The buffer bench starts from zero (uic), and the interpolators' input filters take
 # two periods to settle, so the edges of the first 500 ps are not counted.
-DUTY_START = 500e-12
 CHARGE_START = 500e-12
 EXTRA_LOAD = 0.1
 
 # latch output change after the window opens, corner spread
 EARLY = 30e-12
 LATE = 70e-12
-WORDS = 4
 STIMULUS_SEED = 2024
+
+# Words compared once the divider and the pipeline run, two word periods in
+WORDS = 3
 
 DECODER_ORDER = (0, 1, 3, 7, 5, 2, 6, 4, 0)
 DECODER_STEP = 150e-12
@@ -60,6 +61,23 @@ def edge_times(time, volts, level, rising, start):
             return np.array(times)
         times.append(found)
         after = found + 1e-15
+
+
+def settled_duty(time, source, buffered, level, period, start=SETTLE):
+    """Duty in % of the first whole output pulse whose source edges both come after start.
+
+    The pulse is high or low, whichever the source begins after start, so the run needs
+    to last only a little over half a period past start and the insertion delay.
+    """
+    rises = edge_times(time, source, level, True, start)
+    falls = edge_times(time, source, level, False, start)
+    if rises.size == 0 or falls.size == 0:
+        raise ValueError(f"the source has no rise or no fall after {1e12 * start:g} ps")
+    high = rises[0] < falls[0]
+    first = waveform.crossing_time(time, buffered, level, high, min(rises[0], falls[0]))
+    second = waveform.crossing_time(time, buffered, level, not high, first)
+    width = 100 * (second - first) / period
+    return width if high else 100 - width
 
 
 def worst_from_half(duties):
@@ -96,8 +114,7 @@ def clock_figures(data, vdd):
     for phase in range(4):
         source = data[f"v(ckin{phase})"]
         buffered = data[f"v(ph{phase})"]
-        window = time >= DUTY_START
-        duties.append(100 * waveform.duty_cycle(time[window], buffered[window], half, PERIOD))
+        duties.append(settled_duty(time, source, buffered, half, PERIOD))
 
         # one settled rise and fall, referred to the phase's own slot
         source_rise = edge_times(time, source, half, True, SETTLE)[0]
@@ -241,7 +258,7 @@ def demux(header, cells, folder, vdd, insertion, phase_load):
     say("demux with PRBS7 data at the early and late latch times")
     folder = Path(folder) / "demux"
     folder.mkdir(parents=True, exist_ok=True)
-    count = 8 * (WORDS + 3)
+    count = 8 * (WORDS + 1)
     symbols = stimulus_symbols(count)
     offsets = change_offsets(count)
     stimulus = folder / "stimulus.sp"
@@ -256,7 +273,7 @@ def demux(header, cells, folder, vdd, insertion, phase_load):
     clock = data["v(clk2g)"]
     edges = edge_times(time, clock, vdd / 2, True, 2 * WORD_PERIOD)
     edges = edges[edges < tstop - 100e-12]
-    if len(edges) < WORDS - 2:
+    if len(edges) < WORDS:
         raise spice.SimulationError(f"clk2g rose only {len(edges)} times")
     words = word_bits(data, edges, vdd)
     (errors, start), runner_up = best_alignment(words, symbols)

@@ -92,7 +92,9 @@ set num_threads=1
 
 * Start from zero, because the held nodes of demux2 have no DC path. The 2 ps step
 * limit is the lane's, and moves the insertion delay by less than 0.05 ps from 1 ps.
-tran 1p 1100p 0 2p uic
+* The run ends once every phase has two edges from sources that rose or fell after
+* the 500 ps of settling, 820 ps at ss_hot.
+tran 1p 900p 0 2p uic
 set wr_singlescale
 set wr_vecnames
 wrdata clock_buffer.dat v(ckin0) v(ckin1) v(ckin2) v(ckin3) v(ph0) v(ph1) v(ph2) v(ph3)

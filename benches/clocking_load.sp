@@ -59,7 +59,8 @@ cload3 slice3 0 {load}
 
 .control
 set num_threads=1
-tran 1p 1100p 0 1p uic
+* two settled edges of every phase and the lane's 2 ps step limit, as in the buffer deck
+tran 1p 900p 0 2p uic
 set wr_singlescale
 set wr_vecnames
 wrdata clock_load.dat v(ckin0) v(ckin1) v(ckin2) v(ckin3) v(ph0) v(ph1) v(ph2) v(ph3)

@@ -6,7 +6,7 @@ Vddctle vddctle 0 {vdd}
 
 * transmitter, 50 ohm per side at 0.55 V common mode
 Vcm cm 0 0.55
-Vtxp txp cm dc 0 pwl(0 0 20p 0 30p 0.225 430p 0.225 440p -0.225 840p -0.225 850p 0.225 1.05n 0.225)
+Vtxp txp cm dc 0 pwl(0 0.225 20p 0.225 30p -0.225 120p -0.225)
 Etxn txn cm txp cm -1
 Rtxp txp padp 50
 Rtxn txn padn 50
@@ -59,10 +59,11 @@ let vin = v(inp)-v(inn)
 let vout = v(outp)-v(outn)
 wrdata transfer_cal vin vout v(xctle.sp) v(xctle.sn)
 
-* outer-level steps of both signs
+* Full swing between the outer levels, from the operating point at the upper one,
+* where the tails sit lowest. Its overshoot peaks 25 to 30 ps after the edge.
 if steps > 0
   alter @vcal[dc] = 0
-  tran 0.5p 1.05n
+  tran 0.5p 120p
   let vin = v(inp)-v(inn)
   let vout = v(outp)-v(outn)
   wrdata step vin vout v(xctle.sp) v(xctle.sn)

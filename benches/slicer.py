@@ -25,6 +25,7 @@ KICK_DECK = ROOT / "benches/slicer_kick.sp"
 DELAY_DECK = ROOT / "benches/slicer_delay.sp"
 LATCH_DECK = ROOT / "benches/slicer_latch.sp"
 HOLD_DECK = ROOT / "benches/slicer_hold.sp"
+LATCH_THRESHOLD_DECK = ROOT / "benches/slicer_latch_threshold.sp"
 APERTURE_DECK = ROOT / "benches/slicer_aperture.sp"
 
 # A trim code is the 8-bit word on code7..code0: 128 * sign + magnitude. Each bit alone
@@ -440,11 +441,13 @@ def hold(header, cells, folder, opposite_mv):
     """Hold figures for a 5 mV decision of each sign followed by the opposite symbol."""
     if not math.isfinite(opposite_mv) or opposite_mv <= SMALL_INPUT_MV:
         raise ValueError(f"opposite symbol of {opposite_mv} mV is not a usable amplitude")
+    thresholds = run_deck(LATCH_THRESHOLD_DECK, header, cells, Path(folder) / "latch_threshold")
+    set_threshold, reset_threshold = spice.need(
+        thresholds, "latch_set_threshold_mv", "latch_reset_threshold_mv")
     values = run_deck(HOLD_DECK, header, cells, folder,
                       {"small": f"{SMALL_INPUT_MV:g}m", "opposite": f"{opposite_mv:.3f}m"},
                       outputs=("hold.dat",))
-    supply, set_threshold, reset_threshold = spice.need(
-        values, "supply", "latch_set_threshold_mv", "latch_reset_threshold_mv")
+    supply = spice.need(values, "supply")[0]
     time, vectors = spice.read_vectors(folder / "hold.dat", 6)
     runs = [hold_run(run_time, *run_vectors, supply)
             for run_time, run_vectors in split_runs(time, vectors)]

@@ -23,13 +23,7 @@ cq q 0 {1f*cspread}
 * previous decision opposite, so the latch has to change
 .ic v(q)={vdd*(1-sign)/2}
 
-* latch alone, for its input threshold
-vthrset tset 0 {vdd}
-vthrrst trst 0 {vdd}
-xlatchdc tset trst tq vdd 0 sr_latch
-ctq tq 0 {1f*cspread}
-.nodeset v(tq)={vdd*held}
-.param sign=1 switch=1n held=1
+.param sign=1 switch=1n
 
 * operating points without gmin stepping, which only costs time here
 .option gminsteps=0
@@ -41,24 +35,7 @@ op
 let supply = v(vdd)
 let value = supply/2
 set half = $&value
-set top = $&supply
 echo "supply = $&supply"
-
-* reset input falling against a held 1, then set input against a held 0
-alterparam held = 1
-reset
-dc vthrrst $top 0 -0.5m
-meas dc reset_threshold find v(trst) when v(tq)=$half fall=1
-let value = 1e3*reset_threshold
-echo "latch_reset_threshold_mv = $&value"
-destroy all
-alterparam held = 0
-reset
-dc vthrset $top 0 -0.5m
-meas dc set_threshold find v(tset) when v(tq)=$half rise=1
-let value = 1e3*set_threshold
-echo "latch_set_threshold_mv = $&value"
-destroy all
 
 * each sign: the small input alone, then the opposite symbol 10 to 50 ps into the window.
 * Each run stops 60 ps after the window closes at 87.5 ps, when the latch has settled.

@@ -72,6 +72,35 @@ def test_duty_skips_the_start_from_zero():
     assert figures["clk_duty0_pct"] == pytest.approx(50.0, abs=0.2)
 
 
+def test_settled_duty_of_high_and_low_pulses():
+    print("duty from the first settled pulse, high or low, in a 900 ps run")
+    for phase, high in ((0, 120e-12), (3, 130e-12)):
+        data = clock_data([high] * 4, [0, 0, 0, 0], stop=900e-12)
+        duty = clocking.settled_duty(data["time"], data[f"v(ckin{phase})"],
+                                     data[f"v(ph{phase})"], VDD / 2, clocking.PERIOD)
+        assert duty == pytest.approx(100 * high / clocking.PERIOD, abs=0.2)
+
+    # a pulse from an edge before the settling time is not counted
+    data = clock_data([125e-12] * 4, [0, 0, 0, 0], stop=900e-12)
+    time = data["time"]
+    early = (time > 455e-12) & (time < 490e-12)
+    data["v(ph0)"] = np.where(early, VDD, data["v(ph0)"])
+    duty = clocking.settled_duty(time, data["v(ckin0)"], data["v(ph0)"], VDD / 2,
+                                 clocking.PERIOD)
+    assert duty == pytest.approx(50.0, abs=0.2)
+
+
+def test_settled_duty_needs_a_whole_pulse():
+    print("duty of a run that stops inside the first settled pulse")
+    data = clock_data([125e-12] * 4, [0, 0, 0, 0], stop=560e-12)
+    with pytest.raises(ValueError):
+        clocking.settled_duty(data["time"], data["v(ckin0)"], data["v(ph0)"], VDD / 2,
+                              clocking.PERIOD)
+    with pytest.raises(ValueError):
+        clocking.settled_duty(data["time"], np.zeros_like(data["time"]), data["v(ph0)"],
+                              VDD / 2, clocking.PERIOD)
+
+
 def test_worst_duty_either_order():
     print("worst duty picked in both orders")
     assert clocking.worst_from_half([49.5, 51.2, 50.1]) == 51.2
