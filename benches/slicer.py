@@ -55,8 +55,8 @@ SWITCH_TOLERANCE_PS = 1.0
 HOLD_SPAN_PS = 60.0
 APERTURE_RESOLUTION_PS = 0.25
 
-# A node voltage as 'print all' writes it; device-internal nodes carry a '#' and never match
-NODE_VOLTAGE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+# A node of the netlist; device-internal nodes and branch currents carry a '#'
+NODE_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_.]*$")
 
 
 def word(sign, magnitude):
@@ -367,33 +367,43 @@ def threshold_mv(header, cells, folder, code):
     return spice.need(values, "threshold_mv")[0]
 
 
-def nodesets(log):
-    """.nodeset lines from the node voltages that 'print all' wrote after an operating point.
+def nodesets(vectors):
+    """.nodeset lines from the first point of a transient's vectors, its operating point.
 
-    Branch currents and the devices' internal nodes (named with '#') are left out.
+    Time, branch currents and the devices' internal nodes (named with '#') are left out.
     """
     lines = []
-    for line in log.splitlines():
-        match = NODE_VOLTAGE.match(line)
-        if match:
-            lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
+    for name, values in vectors.items():
+        if name == "time" or not NODE_NAME.match(name):
+            continue
+        value = float(values[0])
+        if not math.isfinite(value):
+            raise spice.SimulationError(f"the operating point of {name} is {value}")
+        lines.append(f".nodeset v({name})={value:.9g}")
     if not lines:
-        raise spice.SimulationError("the operating point printed no node voltages")
+        raise spice.SimulationError("the operating point holds no node voltage")
     return "\n".join(["* node voltages of the operating point, a start for every solve"] + lines) + "\n"
 
 
 def operating_point(deck, header, cells, folder):
-    """Nodeset include from the operating point of a deck's circuit at its own parameters."""
+    """Nodeset include from the operating point of a deck's first transient.
+
+    A transient of one point is run, so that the deck's .ic lines hold their nodes as
+    they do in every run of the deck itself; a plain op would let a latch settle on
+    either side, and a start on the wrong side costs more than a start from zero.
+    """
     folder = Path(folder)
     head, marker, _ = Path(deck).read_text().partition(".control")
     if not marker:
         raise spice.SimulationError(f"{Path(deck).name} has no control section")
     folder.mkdir(parents=True, exist_ok=True)
     copy = folder / f"{Path(deck).stem}_op.sp"
-    copy.write_text(head + ".control\nset num_threads=1\nop\nprint all\necho deck_finished\n"
+    copy.write_text(head + ".control\nset num_threads=1\ntran 1p 1p\nset wr_singlescale\n"
+                    "set wr_vecnames\nwrdata operating_point.dat all\necho deck_finished\n"
                     ".endc\n.end\n")
+    spice.run_bench(copy, folder, [header, cells], outputs=("operating_point.dat",))
     path = folder / "nodeset.sp"
-    path.write_text(nodesets(spice.run_bench(copy, folder, [header, cells])))
+    path.write_text(nodesets(spice.read_wrdata(folder / "operating_point.dat")))
     return path
 
 

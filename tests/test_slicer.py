@@ -482,25 +482,20 @@ def test_precharge_margin_rejects_missing_or_garbled_input():
 
 
 def test_nodesets_take_node_voltages_only():
-    print("nodesets from a printed operating point")
-    log = "\n".join([
-        "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
-        "cka = 7.000000e-01",
-        "n.xlatch.nholdn#di = 1.557302e-08",
-        "xtrim.gatep5 = -4.58293e-08",
-        "vdd#branch = -4.91034e-06",
-        "q = 0",
-        "No. of Data Rows : 1",
-    ])
-    lines = slicer.nodesets(log).splitlines()
+    print("nodesets from the first point of a transient")
+    vectors = {"time": np.array([0.0, 1e-12]), "cka": np.array([0.7, 0.69]),
+               "n.xlatch.nholdn#di": np.array([1.5e-8, 0.0]),
+               "xtrim.gatep5": np.array([-4.58293e-08, 0.1]),
+               "vdd#branch": np.array([-4.9e-06, 0.0]), "q": np.array([0.0, 0.7])}
+    lines = slicer.nodesets(vectors).splitlines()
     assert lines[0].startswith("*")
-    assert lines[1:] == [".nodeset v(cka)=7.000000e-01", ".nodeset v(xtrim.gatep5)=-4.58293e-08",
+    assert lines[1:] == [".nodeset v(cka)=0.7", ".nodeset v(xtrim.gatep5)=-4.58293e-08",
                          ".nodeset v(q)=0"]
 
 
-def test_nodesets_fail_without_a_node_voltage():
-    print("nodesets from a log with no operating point")
+def test_nodesets_fail_without_a_usable_node_voltage():
+    print("nodesets from a run with no node voltage, then with a non-finite one")
     with pytest.raises(spice.SimulationError):
-        slicer.nodesets("Error: singular matrix\nvdd#branch = -4.9e-06\n")
+        slicer.nodesets({"time": np.array([0.0]), "vdd#branch": np.array([-4.9e-06])})
     with pytest.raises(spice.SimulationError):
-        slicer.nodesets("")
+        slicer.nodesets({"time": np.array([0.0]), "q": np.array([np.nan])})
