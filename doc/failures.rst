@@ -48,6 +48,13 @@ Pad capacitance short
    The clamp pair adds only 0.35 fF, so a 138 fF ideal capacitor left the pad at 138.5 fF
    instead of 150 fF. The capacitor is now 149.5 fF.
 
+Cells of the front-end bench
+   The frontend bench was first listed with ``pad_term`` and ``ctle`` alone, and its AC
+   deck stopped on an unknown subcircuit, because signoff hands a command bench only the
+   cells that it lists and the AC and DC decks load the CTLE with twelve slicers held in
+   precharge. The bench now lists ``slicer`` as well, and the trim bench ``sr_latch``
+   beside ``slicer`` and ``trim_dac`` for the latch that its slicer drives.
+
 Slicer and trim
 ---------------
 
@@ -742,6 +749,19 @@ Compression fit at a fast, hot crossing
    combined with the settings of another, and every crossing of ``make crossed`` now names
    all four settings.
 
+Crossing rows on the short benches
+   The project's three crossing rows read the trim and frontend benches since the blocks
+   bench runs at the four locked corners only. In ``signoff sim`` of the two benches the
+   largest trim step is 3.38 mV with slow devices at 100 °C and -15 % passives and
+   3.53 mV with fast devices at 100 °C and 0.665 V, and the code-7 peaking 5.66 dB at the
+   first of them (the model's fit 5.68 dB), the figures that the blocks bench gave there.
+   ``make crossed`` still runs the blocks bench alone, whose table takes the verdicts of
+   the return-loss, peaking, cal-residual, trim-span and trim-step rows from rows of the
+   blocks bench, and so stops with no such row in the configuration (its tests fail the
+   same way on the locked limits of revision 4 before any bench change); the crossing
+   table needs those figures taken without a verdict, or the two short benches run at
+   each crossing.
+
 Offsets and margin
 ------------------
 
@@ -1187,3 +1207,87 @@ CPU and wall time of revision 3
    cells for the probe and its second pass, and its router took 4000 s against 3259 s.
    None of the three budgets (150 CPU minutes, 30 minutes of wall time, 540 s a lane) is
    met.
+
+Blocks bench over its 200 s
+   Revision 4 gives the blocks bench 200 CPU seconds a run and moves the rows on the front
+   end and the trim, the crossing rows and the circuit faults to two short benches,
+   ``frontend`` (at most 30 s) and ``trim`` (at most 50 s). The unchanged blocks bench took
+   318.8 s at tt and 319.5 s at ss_hot in ``signoff sim``, the two run side by side on a
+   machine that other runs held at a load of 2 to 7: the trim transfer 56.9 and 61.8 s,
+   the hold sweep 30.7 and 30.8 s, the clocking decks 118.0 and 115.0 s, and the channel
+   and front end 29.5 and 27.1 s. The trim bench alone took 42.1 s at tt.
+
+   1. Every run of the trim bisection solved its operating point from zero through source
+      stepping, about half the CPU of a run, while ``rshunt=1e12`` or ``itl1=400`` let
+      Newton converge directly for the same CPU. The trim deck now starts every solve
+      from the operating point of its own first transient (``.nodeset``), and the trim
+      bench took 28.0 s at tt with the same span and step. A plain ``op`` first gave those
+      nodesets, but it let the SR latch settle on either side, and with fast devices at
+      100 °C and 0.665 V it settled opposite to the deck's ``.ic``, so every run there
+      fell back to source stepping (52.6 s); a transient of one point holds the ``.ic``
+      and took 35.5 s there.
+   2. The hold sweep ran each of its twelve runs to the next opening at 285 ps. Latch q
+      reaches its lowest and highest values within 40 ps of the window's close at every
+      run at tt and ss_hot, so the runs stop at 160 ps and q is read for 60 ps after the
+      close. The latch thresholds came from two DC sweeps of 1400 points that solved the
+      slicer and trim at every point (3.9 s); a deck of the latch alone gives the same
+      thresholds.
+   3. The outer-level swing of the CTLE ran 1.05 ns to swing twice from levels held for
+      400 ps. It now starts from the operating point at the upper level and swings once,
+      120 ps in all.
+   4. The clock buffer decks ran 1100 ps so that the duty could average every whole period
+      after the 500 ps of settling. The duty is now taken on the first whole pulse, high or
+      low, whose source edges both come after the settling, which needs 820 ps at ss_hot,
+      and the decks stop at 900 ps. The duty of each phase moved by at most 0.014 points.
+      The lumped deck, whose heavier-phase figures no row or document reads, takes the
+      lane's 2 ps step limit as the buffer deck does.
+   5. The demux deck compared six words over 3750 ps. It compares three over 2250 ps, with
+      no error and the other alignments still 20 bits off. Two words leave no clk2g fall
+      after the last compared edge to time the launch.
+
+   After items 1 to 5 the blocks bench took 190.2 s at tt and 196.3 s at ss_hot, side by
+   side at a load of 4 to 7. Against the unchanged bench, only these figures moved at the
+   two corners: the trim words by one bisection step at most (``trim_lsb_mv`` 1.76255 to
+   1.76293 mV at tt, ``trim_span_mv`` and ``trim_step_mv`` unchanged), the CTLE's peak
+   output and the hold bench's opposite symbol (321.965 to 321.991 mV at tt, 281.088 to
+   281.295 mV at ss_hot), its tail VDS (196.575 to 196.535 mV, 205.515 to 205.271 mV),
+   ``hold_q_max`` at ss_hot (0.00076 to 0.00041 of the supply, read over the 60 ps), the
+   duty of phases 2 and 3 (within 0.014 points, the worst phase unchanged), and the demux
+   figures that count words (48 bits in 3 words), its hold (258.11 to 258.23 ps at tt) and
+   its earliest launch (7.12 to 7.55 ps at tt, 7.43 to 7.81 ps at ss_hot). Every margin,
+   training and model figure stayed the same to its printed digits.
+
+   These were tried and left out:
+
+   - The demux deck on the phases that the buffer deck recorded under the lane's loads,
+     one settled period repeated as PWL sources, in place of the interpolators and
+     clk_buf: 81.9 s with every recorded point, 58.9 s with the waveform thinned to 1 mV,
+     against 49.8 s, because demux2 itself and the breakpoints set the cost.
+   - A shorter trim transient. Deciding at 36 or 40 ps instead of 48 ps moved the
+     thresholds of the large words at ss_hot by up to 0.25 mV, because a decision near the
+     threshold there is not final until then, and a 2 ps step limit moved them by up to
+     4.6 mV. The CPU saving could not be told from the machine's load. Starting the clock
+     edge 4 ps earlier with the same decision instant still moved the thresholds by up to
+     0.16 mV, which is the numerical spread of the search itself.
+
+Planted circuit faults on the short benches
+   Revision 4 gives the five planted faults 300 CPU seconds together. The circuit faults
+   now rerun the short benches at the four corners, in ``signoff sim`` of a scratch copy
+   with the patch applied, on a machine at a load of 4 to 8 from other runs.
+
+   ============ =================================== ===================================
+   Corner       Trim sign lines swapped, trim       CTLE capacitor unit a decade low,
+                bench: ``trim_span_mv``, CPU        frontend bench: model's peaking, CPU
+   ============ =================================== ===================================
+   tt           -224.9 mV, 53.8 s                   0.51 dB, 21.1 s
+   ss_hot       -275.3 mV, 54.8 s                   0.95 dB, 16.0 s
+   ss_cold      -229.8 mV, 48.8 s                   1.02 dB, 17.0 s
+   ff_cold      -203.8 mV, 48.0 s                   0.18 dB, 18.8 s
+   ============ =================================== ===================================
+
+   Both faults are caught at every corner (``trim_span`` at least 120 mV, the model's
+   fitted peaking at least 5.5 dB). With the sign swapped the search widens at the first
+   word of each sign and takes 226 to 232 runs against 198 to 204. The two took 205 s and
+   73 s, 278 s of the 300 s, which leaves 22 s for the logic, flow and interpolator faults,
+   so the budget is not met with them. An earlier run of the trim fault, before its
+   nodesets came from the transient, took 45, 66, 34 and 35 s.

@@ -241,7 +241,13 @@ def wire2_runs(folder):
         if len(logs) > 1:
             raise SystemExit(f"more than one blocks run for {corner} under {folder}")
         if logs:
-            if logs[0].parent.name != f"{corner}_wire_2":
+            name = logs[0].parent.name
+            prefix = f"{corner}_wire_"
+            try:
+                wire = float(name[len(prefix):]) if name.startswith(prefix) else None
+            except ValueError:
+                wire = None
+            if wire != 2:
                 raise SystemExit(f"{logs[0]} is not a run at {corner} with wire 2")
             figures = spice.figures(logs[0].read_text())
             if "cpu_s" not in figures:

@@ -11,7 +11,7 @@ import make_results  # noqa: E402
 
 
 def write_wire2(folder, corner, text, name=None):
-    run = folder / corner / "spec" / "blocks" / (name or f"{corner}_wire_2")
+    run = folder / corner / "spec" / "blocks" / (name or f"{corner}_wire_2.0")
     run.mkdir(parents=True)
     (run / "command.log").write_text(text)
 
@@ -81,5 +81,12 @@ def test_wire2_runs_refuse_two_runs_of_one_corner(tmp_path):
 def test_wire2_runs_refuse_a_run_that_did_not_finish(tmp_path):
     print("a run of make wire2 that stopped before its figures")
     write_wire2(tmp_path, "tt", "slicer, trim and latch\nsimulation failed: hold deck\n")
+    with pytest.raises(SystemExit):
+        make_results.wire2_runs(tmp_path)
+
+
+def test_wire2_runs_refuse_a_run_at_wire_20(tmp_path):
+    print("a run of make wire2 at a wire load of 20")
+    write_wire2(tmp_path, "tt", "race_ps = 25.6\ncpu_s = 190\n", name="tt_wire_20")
     with pytest.raises(SystemExit):
         make_results.wire2_runs(tmp_path)
