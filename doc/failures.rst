@@ -1257,6 +1257,19 @@ Blocks bench over its 200 s
    its earliest launch (7.12 to 7.55 ps at tt, 7.43 to 7.81 ps at ss_hot). Every margin,
    training and model figure stayed the same to its printed digits.
 
+   The 200 s holds only while the machine is lightly loaded. With item 1 as it stands and
+   the lumped deck at 2 ps, the bench took 203.6 s at tt and 251.7 s at ss_hot at a load
+   of 6 to 9, and 236.8 s at tt with doubled wire loads (``make wire2``). Run side by side
+   with the unchanged bench at tt, at a load of 8 to 11, it took 254.1 s against 334.3 s
+   (clocking decks 89.5 against 124.4 s, trim 44.8 against 61.8 s, hold 13.6 against
+   28.8 s, channel and front end 15.0 against 30.6 s). The stages that this work does not
+   touch (trim gain, interpolator quadrant, model, statistical eyes and training) took
+   48 to 56 s of each run. The trim bench took 29.8 to 33.5 s at the four corners at a
+   load of about 5, and 36.3 to 42.0 s at the four corners, 45.1 and 46.1 s at the two
+   crossings and 49.6 and 51.4 s at ss_hot and tt with doubled wire loads at a load of 6
+   to 9, so its 50 s was missed once, at tt with doubled wire loads under the heaviest
+   load. The frontend bench took 9.4 to 12.3 s a run.
+
    These were tried and left out:
 
    - The demux deck on the phases that the buffer deck recorded under the lane's loads,
