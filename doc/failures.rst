@@ -757,8 +757,8 @@ Crossing rows on the short benches
    first of them (the model's fit 5.68 dB), the figures that the blocks bench gave there.
    ``make crossed`` still runs the blocks bench alone, whose table takes the verdicts of
    the return-loss, peaking, cal-residual, trim-span and trim-step rows from rows of the
-   blocks bench, and so stops with no such row in the configuration (its tests fail the
-   same way on the locked limits of revision 4 before any bench change); the crossing
+   blocks bench, and so stops with no such row in the configuration. Its tests fail the
+   same way on the locked limits of revision 4 before any bench change. The crossing
    table needs those figures taken without a verdict, or the two short benches run at
    each crossing.
 
@@ -1224,14 +1224,14 @@ Blocks bench over its 200 s
       bench took 28.0 s at tt with the same span and step. A plain ``op`` first gave those
       nodesets, but it let the SR latch settle on either side, and with fast devices at
       100 °C and 0.665 V it settled opposite to the deck's ``.ic``, so every run there
-      fell back to source stepping (52.6 s); a transient of one point holds the ``.ic``
+      fell back to source stepping (52.6 s). A transient of one point holds the ``.ic``
       and took 35.5 s there.
    2. The hold sweep ran each of its twelve runs to the next opening at 285 ps. Latch q
       reaches its lowest and highest values within 40 ps of the window's close at every
       run at tt and ss_hot, so the runs stop at 160 ps and q is read for 60 ps after the
       close. The latch thresholds came from two DC sweeps of 1400 points that solved the
-      slicer and trim at every point (3.9 s); a deck of the latch alone gives the same
-      thresholds.
+      slicer and trim at every point (3.9 s), and a deck of the latch alone gives the
+      same thresholds.
    3. The outer-level swing of the CTLE ran 1.05 ns to swing twice from levels held for
       400 ps. It now starts from the operating point at the upper level and swings once,
       120 ps in all.
