@@ -25,6 +25,7 @@ KICK_DECK = ROOT / "benches/slicer_kick.sp"
 DELAY_DECK = ROOT / "benches/slicer_delay.sp"
 LATCH_DECK = ROOT / "benches/slicer_latch.sp"
 HOLD_DECK = ROOT / "benches/slicer_hold.sp"
+LATCH_THRESHOLD_DECK = ROOT / "benches/slicer_latch_threshold.sp"
 APERTURE_DECK = ROOT / "benches/slicer_aperture.sp"
 
 # A trim code is the 8-bit word on code7..code0: 128 * sign + magnitude. Each bit alone
@@ -48,7 +49,14 @@ SWING_FRACTION = 0.5
 SMALL_INPUT_MV = 5.0
 SWITCH_PS = (10.0, 20.0, 30.0, 40.0, 50.0)
 SWITCH_TOLERANCE_PS = 1.0
+
+# A held or flipped latch has settled within this time after the window closes, and the
+# hold deck stops soon after
+HOLD_SPAN_PS = 60.0
 APERTURE_RESOLUTION_PS = 0.25
+
+# A node of the netlist; device-internal nodes and branch currents carry a '#'
+NODE_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_.]*$")
 
 
 def word(sign, magnitude):
@@ -255,14 +263,17 @@ def split_runs(time, vectors):
 def hold_run(time, cka, ckb, vin, outp, outn, q, supply):
     """Sign, switch time and latch levels of one hold run.
 
-    q is read from the window's close to the next opening, the output that should stay
+    q is read over HOLD_SPAN_PS from the window's close, the output that should stay
     high from the opening to the close.
     """
     time = np.asarray(time, dtype=float)
     vin, outp, outn, q = (np.asarray(vector, dtype=float) for vector in (vin, outp, outn, q))
     opens = waveform.crossing_time(time, ckb, supply / 2, rising=True)
     closes = waveform.crossing_time(time, cka, supply / 2, rising=False, after=opens)
-    reopens = waveform.crossing_time(time, ckb, supply / 2, rising=True, after=closes)
+    settled = closes + 1e-12 * HOLD_SPAN_PS
+    if time[-1] < settled:
+        raise ValueError(f"the run ends {1e12 * (time[-1] - closes):.1f} ps after the window "
+                         f"closes, short of {HOLD_SPAN_PS:g} ps")
     before = vin[time <= opens]
     if before.size == 0 or np.all(before == 0):
         raise ValueError("no input before the window opens")
@@ -272,7 +283,7 @@ def hold_run(time, cka, ckb, vin, outp, outn, q, supply):
                             - opens)
     except ValueError:
         switch_ps = None
-    after = (time >= closes) & (time <= reopens)
+    after = (time >= closes) & (time <= settled)
     window = (time >= opens) & (time <= closes)
     if after.sum() < 10 or window.sum() < 10:
         raise ValueError("too few points in the window or the precharge after it")
@@ -356,9 +367,55 @@ def threshold_mv(header, cells, folder, code):
     return spice.need(values, "threshold_mv")[0]
 
 
+def nodesets(vectors):
+    """.nodeset lines from the first point of a transient's vectors, its operating point.
+
+    Time, branch currents and the devices' internal nodes (named with '#') are left out.
+    """
+    lines = []
+    for name, values in vectors.items():
+        if name == "time" or not NODE_NAME.match(name):
+            continue
+        value = float(values[0])
+        if not math.isfinite(value):
+            raise spice.SimulationError(f"the operating point of {name} is {value}")
+        lines.append(f".nodeset v({name})={value:.9g}")
+    if not lines:
+        raise spice.SimulationError("the operating point holds no node voltage")
+    return "\n".join(["* node voltages of the operating point, a start for every solve"] + lines) + "\n"
+
+
+def operating_point(deck, header, cells, folder):
+    """Nodeset include from the operating point of a deck's first transient.
+
+    A transient of one point is run, so that the deck's .ic lines hold their nodes as
+    they do in every run of the deck itself; a plain op would let a latch settle on
+    either side, and a start on the wrong side costs more than a start from zero.
+    """
+    folder = Path(folder)
+    head, marker, _ = Path(deck).read_text().partition(".control")
+    if not marker:
+        raise spice.SimulationError(f"{Path(deck).name} has no control section")
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / f"{Path(deck).stem}_op.sp"
+    copy.write_text(head + ".control\nset num_threads=1\ntran 1p 1p\nset wr_singlescale\n"
+                    "set wr_vecnames\nwrdata operating_point.dat all\necho deck_finished\n"
+                    ".endc\n.end\n")
+    spice.run_bench(copy, folder, [header, cells], outputs=("operating_point.dat",))
+    path = folder / "nodeset.sp"
+    path.write_text(nodesets(spice.read_wrdata(folder / "operating_point.dat")))
+    return path
+
+
 def trim_transfer(header, cells, folder):
-    """Thresholds in mV keyed by word for the magnitudes in MAGNITUDES at both signs."""
-    values = run_deck(TRIM_DECK, header, cells, folder)
+    """Thresholds in mV keyed by word for the magnitudes in MAGNITUDES at both signs.
+
+    Every search run starts its operating point from that of the first word, which
+    takes about a tenth of the Newton work of a start from zero.
+    """
+    folder = Path(folder)
+    start = operating_point(TRIM_DECK, header, cells, folder / "operating_point")
+    values = spice.figures(spice.run_bench(TRIM_DECK, folder, [header, cells, start]))
     names = [f"threshold_{word(sign, magnitude)}" for sign in (0, 1) for magnitude in MAGNITUDES]
     return {int(name.split("_")[1]): value
             for name, value in zip(names, spice.need(values, *names))}
@@ -394,11 +451,13 @@ def hold(header, cells, folder, opposite_mv):
     """Hold figures for a 5 mV decision of each sign followed by the opposite symbol."""
     if not math.isfinite(opposite_mv) or opposite_mv <= SMALL_INPUT_MV:
         raise ValueError(f"opposite symbol of {opposite_mv} mV is not a usable amplitude")
+    thresholds = run_deck(LATCH_THRESHOLD_DECK, header, cells, Path(folder) / "latch_threshold")
+    set_threshold, reset_threshold = spice.need(
+        thresholds, "latch_set_threshold_mv", "latch_reset_threshold_mv")
     values = run_deck(HOLD_DECK, header, cells, folder,
                       {"small": f"{SMALL_INPUT_MV:g}m", "opposite": f"{opposite_mv:.3f}m"},
                       outputs=("hold.dat",))
-    supply, set_threshold, reset_threshold = spice.need(
-        values, "supply", "latch_set_threshold_mv", "latch_reset_threshold_mv")
+    supply = spice.need(values, "supply")[0]
     time, vectors = spice.read_vectors(folder / "hold.dat", 6)
     runs = [hold_run(run_time, *run_vectors, supply)
             for run_time, run_vectors in split_runs(time, vectors)]
