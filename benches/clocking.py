@@ -20,7 +20,9 @@ WORD_PERIOD = 2 * PERIOD
 SETTLE = 500e-12
 
 # The buffer bench starts from zero (uic), and the interpolators' input filters take
-# two periods to settle, so the edges of the first 500 ps are not counted.
+# two periods to settle, so the edges of the first 500 ps are not counted. At ss_hot
+# the high time still falls by 0.5 ps over the period after that, so the duty is read
+# from the last whole high pulse of the run.
 DUTY_START = 500e-12
 CHARGE_START = 500e-12
 EXTRA_LOAD = 0.1
@@ -62,6 +64,20 @@ def edge_times(time, volts, level, rising, start):
         after = found + 1e-15
 
 
+def last_pulse_duty(time, volts, level, period=PERIOD, start=DUTY_START):
+    """Duty in percent from the last whole high pulse after start, the most settled one."""
+    rises = edge_times(time, volts, level, True, start)
+    falls = edge_times(time, volts, level, False, start)
+    whole = falls[falls > rises[0]] if rises.size else falls[:0]
+    if whole.size == 0:
+        raise ValueError(f"no whole high pulse after {start:.4g} s")
+    fall = whole[-1]
+    rise = rises[rises < fall][-1]
+    if not fall - rise < period:
+        raise ValueError(f"high pulse of {fall - rise:.4g} s is a period or longer")
+    return 100 * (fall - rise) / period
+
+
 def worst_from_half(duties):
     """The duty cycle farthest from 50 %."""
     duties = np.asarray(duties, dtype=float)
@@ -96,8 +112,7 @@ def clock_figures(data, vdd):
     for phase in range(4):
         source = data[f"v(ckin{phase})"]
         buffered = data[f"v(ph{phase})"]
-        window = time >= DUTY_START
-        duties.append(100 * waveform.duty_cycle(time[window], buffered[window], half, PERIOD))
+        duties.append(last_pulse_duty(time, buffered, half))
 
         # one settled rise and fall, referred to the phase's own slot
         source_rise = edge_times(time, source, half, True, SETTLE)[0]
@@ -121,8 +136,9 @@ def clock_figures(data, vdd):
     figures["clk_duty_pct"] = worst_from_half(duties)
     figures["clk_skew_ps"] = 1e12 * max(skew(rises), skew(falls))
 
-    # shortest slicer window, rise of phase k+1 to fall of phase k
-    windows = [falls[phase] - rises[(phase + 1) % 4] - UI for phase in range(4)]
+    # shortest slicer window, rise of phase k+1 to fall of phase k, within half a period
+    windows = [(falls[phase] - rises[(phase + 1) % 4] - UI + PERIOD / 2) % PERIOD - PERIOD / 2
+               for phase in range(4)]
     figures["clk_window_ps"] = 1e12 * min(windows)
     return figures
 

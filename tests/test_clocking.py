@@ -72,6 +72,27 @@ def test_duty_skips_the_start_from_zero():
     assert figures["clk_duty0_pct"] == pytest.approx(50.0, abs=0.2)
 
 
+def test_duty_from_the_last_high_pulse():
+    print("duty of a clock whose high time settles from 128 ps to 125 ps")
+    time, volts = square(clocking.PERIOD, 125e-12, 20e-12, 1100e-12)
+    volts = np.where((time > 645e-12) & (time < 650e-12), VDD, volts)
+    assert clocking.last_pulse_duty(time, volts, VDD / 2) == pytest.approx(50.0, abs=0.05)
+
+    # the same clock with its last high pulse 2.5 ps long
+    longer = np.where((time > 895e-12) & (time < 899.5e-12), VDD, volts)
+    assert clocking.last_pulse_duty(time, longer, VDD / 2) == pytest.approx(51.0, abs=0.05)
+    with pytest.raises(ValueError):
+        clocking.last_pulse_duty(time, np.zeros_like(time), VDD / 2)
+
+
+def test_window_across_the_period():
+    print("window when the falls wrap past the period")
+    figures = clocking.clock_figures(clock_data([127.5e-12] * 4, [0, 0, 0, 0], insertion=130e-12),
+                                     VDD)
+    assert figures["clk_window_ps"] == pytest.approx(65.0, abs=0.3)
+    assert figures["clk_duty_pct"] == pytest.approx(51.0, abs=0.1)
+
+
 def test_worst_duty_either_order():
     print("worst duty picked in both orders")
     assert clocking.worst_from_half([49.5, 51.2, 50.1]) == 51.2
