@@ -23,28 +23,32 @@ STEP = PERIOD / SETTINGS
 BIT_RATE = 32e9
 PIN_NAMES = ("q1", "q0", "w3", "w2", "w1", "w0")
 
-# Clock load of a bank on one phase (slicers, trims and demux), the mean clk_load of the
-# buffer bench at tt with the interpolators at setting 0. The interpolator bench has no
-# slicer netlist, so it takes the load as a capacitor.
-BANK_LOAD = 19.4e-15
-
-# The walk holds each setting for two periods and measures the second. Every change
-# falls at the same point of the bench period, so as the outputs move round the
-# period the changes meet every point of their cycle.
+# Each setting is measured in the last period of its hold. At ss_hot the output edges
+# settle within 0.05 ps some 250 ps after a step between weights, but only some 600 ps
+# after a quadrant change, so a quadrant change holds four periods. The first setting
+# holds four and a half from the operating point, after which every change falls at
+# the same point of the bench period, so as the outputs move round the period the
+# changes meet every point of their cycle.
+START_HOLD_PERIODS = 4.5
 HOLD_PERIODS = 2
-LEAD = 1.5 * PERIOD
+QUADRANT_HOLD_PERIODS = 4
 SETTING_EDGE = 15e-12
 
-# Extra length of a measuring window beyond one period
+# A measuring window is the last period before the next change, opened a little early
+# so that it always holds a rise and a fall. The next change takes more than 10 ps to
+# reach an output edge, so the window's own edges still show its setting.
 WINDOW_EXTRA = 10e-12
 
+# the first output pulses carry the start from the operating point
+PULSE_START = PERIOD
+
 # The four instances are one circuit on rotated pins, so phase 0's interpolator alone is
-# walked, and the four run together only at settings that visit every quadrant.
-SPACING_SETTINGS = (0, 9, 18, 27, 36, 45, 54, 63)
-SPACING_HOLD_PERIODS = 4
+# walked, and the four run together at one setting only, which checks their wiring.
+SPACING_SETTINGS = (54,)
 
 WALK_DECK = ROOT / "benches/interp_walk.sp"
 SPACING_DECK = ROOT / "benches/interp_spacing.sp"
+BANK_LOAD = ROOT / "benches/interp_load.sp"
 
 
 def say(text):
@@ -60,14 +64,36 @@ def setting_bits(setting):
     return tuple((int(setting) >> bit) & 1 for bit in (5, 4, 3, 2, 1, 0))
 
 
-def change_times(count, hold=HOLD_PERIODS, lead=LEAD):
+def holds(settings):
+    """Hold of each setting of a walk in seconds, longer for the first and at a quadrant change."""
+    if len(settings) == 0:
+        raise ValueError("a walk needs at least one setting")
+    found = []
+    for index, setting in enumerate(settings):
+        setting_bits(setting)
+        if index == 0:
+            periods = START_HOLD_PERIODS
+        elif setting // WEIGHTS != settings[index - 1] // WEIGHTS:
+            periods = QUADRANT_HOLD_PERIODS
+        else:
+            periods = HOLD_PERIODS
+        found.append(periods * PERIOD)
+    return np.array(found)
+
+
+def change_times(settings):
     """Instant at which each setting of a walk takes over; the first holds from the start."""
-    return lead + hold * PERIOD * np.arange(count)
+    return np.concatenate([[0.0], np.cumsum(holds(settings))[:-1]])
 
 
-def write_settings(path, settings, hold=HOLD_PERIODS, lead=LEAD, edge=SETTING_EDGE):
+def windows(settings):
+    """The last period of each setting's hold, opened WINDOW_EXTRA early."""
+    return [(stop - PERIOD - WINDOW_EXTRA, stop) for stop in np.cumsum(holds(settings))]
+
+
+def write_settings(path, settings, edge=SETTING_EDGE):
     """PWL sources for the setting pins, each change ramped over one flop edge."""
-    changes = change_times(len(settings), hold, lead)
+    changes = change_times(settings)
     lines = ["* Setting pins of the walk"]
     for index, name in enumerate(PIN_NAMES):
         level = setting_bits(settings[0])[index]
@@ -83,14 +109,25 @@ def write_settings(path, settings, hold=HOLD_PERIODS, lead=LEAD, edge=SETTING_ED
     return Path(path)
 
 
+def write_load(path, load=None):
+    """Subcircuit bank_load on each buffer: a bank's clock gates, or a capacitor of load farads."""
+    if load is None:
+        text = f".include {BANK_LOAD}\n"
+    elif isinstance(load, (int, float)) and 1e-16 < load < 1e-12:
+        text = f".subckt bank_load ck vdd\ncload ck 0 {load:.4e}\n.ends bank_load\n"
+    else:
+        raise ValueError(f"load of {load!r} F is not a capacitance between 0.1 fF and 1 pF")
+    Path(path).write_text("* Clock load of each buffer\n" + text)
+    return Path(path)
+
+
 # Measurements
 
 def settled_edges(time, volts, level, windows):
     """The last rise and the last fall inside each window (start, stop).
 
-    A window is a little longer than a period, because an output still settling
-    after a change can run a few ps short of one, and the last edges are the most
-    settled ones.
+    A window is a little longer than a period, so that it always holds a rise and a
+    fall, and the last edges are the most settled ones.
     """
     rises = waveform.crossing_times(time, volts, level, True, time[0])
     falls = waveform.crossing_times(time, volts, level, False, time[0])
@@ -184,16 +221,6 @@ def pin_energy_per_bit(time, currents, vdd, bit_rate, t_start, t_stop):
     return vdd * charge / (t_stop - t_start) / bit_rate
 
 
-def windows(count, hold=HOLD_PERIODS, lead=LEAD):
-    """The last period of each setting's hold, run on by WINDOW_EXTRA.
-
-    The path from the setting pins through the mixer and clk_buf takes longer than
-    WINDOW_EXTRA, so an edge that soon after the next change still shows this setting.
-    """
-    return [(change + (hold - 1) * PERIOD, change + hold * PERIOD + WINDOW_EXTRA)
-            for change in change_times(count, hold, lead)]
-
-
 def four_energy(energies):
     """Energy of the four instances at each setting from one instance's walk.
 
@@ -207,13 +234,13 @@ def four_energy(energies):
                      for setting in range(SETTINGS)])
 
 
-def walk_figures(data, vdd, settings, hold=HOLD_PERIODS, lead=LEAD):
-    """Step, line, duty, pulse and energy figures of one instance's walk."""
+def walk_figures(data, vdd, settings):
+    """Step, line, duty, pulse, load and energy figures of one instance's walk."""
     time = data["time"]
     half = vdd / 2
     if list(settings[:SETTINGS]) != list(range(SETTINGS)):
         raise ValueError("the walk must visit settings 0 to 63 in order")
-    spans = windows(len(settings), hold, lead)
+    spans = windows(settings)
     if spans[-1][1] > time[-1]:
         raise ValueError("the run ends before the last setting's window")
 
@@ -228,19 +255,22 @@ def walk_figures(data, vdd, settings, hold=HOLD_PERIODS, lead=LEAD):
         "interp_step_min_ps": 1e12 * found.min(),
         "interp_deviation_ps": 1e12 * deviation(delays),
         "interp_duty_pct": clocking.worst_from_half([duty(rise, fall) for rise, fall in edges]),
-        "interp_pulse_min_ps": 1e12 * shortest_pulse(time, data["v(ph0)"], half,
-                                                    lead - PERIOD / 2),
+        "interp_pulse_min_ps": 1e12 * shortest_pulse(time, data["v(ph0)"], half, PULSE_START),
         "interp_delay0_ps": 1e12 * delays[0],
         "interp_range_ps": 1e12 * (delays[SETTINGS] - delays[0]),
     }
 
-    # energy of the four at each setting, over exactly one settled period of each
+    # charge into the clock load over the first settled rise
+    charge = clocking.load_charge(time, data["i(vload0)"], edges[0, 0])
+    figures["interp_load_ff"] = 1e15 * charge / vdd
+
+    # energy of the four at each setting, over the last period of each hold
     supply, pins = [], []
-    for start, _ in spans[:SETTINGS]:
-        stop = start + PERIOD
+    for _, stop in spans[:SETTINGS]:
+        start = stop - PERIOD
         supply.append(waveform.energy_per_bit(time, -data["i(vpi)"], vdd, BIT_RATE, start, stop))
         pins.append(pin_energy_per_bit(
-            time, {f"ck{pin}": -data[f"i(vck{pin})"] for pin in range(4)}, vdd, BIT_RATE,
+            time, {f"ck{pin}": -data[f"i(vpin{pin})"] for pin in range(4)}, vdd, BIT_RATE,
             start, stop))
     supply, pins = four_energy(supply), four_energy(pins)
     worst = int(np.argmax(supply + pins))
@@ -250,10 +280,10 @@ def walk_figures(data, vdd, settings, hold=HOLD_PERIODS, lead=LEAD):
     return figures, delays
 
 
-def spacing_figures(data, vdd, settings, hold=HOLD_PERIODS, lead=LEAD):
+def spacing_figures(data, vdd, settings):
     """Largest spread of the four outputs' rises or falls at one setting."""
     time = data["time"]
-    spans = windows(len(settings), hold, lead)
+    spans = windows(settings)
     if spans[-1][1] > time[-1]:
         raise ValueError("the run ends before the last setting's window")
     edges = np.array([settled_edges(time, data[f"v(ph{output})"], vdd / 2, spans)
@@ -263,48 +293,48 @@ def spacing_figures(data, vdd, settings, hold=HOLD_PERIODS, lead=LEAD):
     return {"interp_spacing_ps": 1e12 * max(spreads)}
 
 
-def run_walk(deck, header, cells, folder, settings, load, output, hold=HOLD_PERIODS):
+def run_walk(deck, header, cells, folder, settings, output, load=None):
+    """Run a deck through settings on its clock loads and read its waveforms."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    stimulus = write_settings(folder / "settings.sp", settings, hold)
-    tstop = change_times(len(settings), hold)[-1] + (hold + 1) * PERIOD
-    spice.run_bench(deck, folder, [header, cells, stimulus],
-                    {"tstop": f"{1e12 * tstop:.1f}p", "load": f"{load:.4e}"}, outputs=(output,))
+    stimulus = write_settings(folder / "settings.sp", settings)
+    clock_load = write_load(folder / "load.sp", load)
+    tstop = float(np.sum(holds(settings))) + WINDOW_EXTRA
+    spice.run_bench(deck, folder, [header, cells, stimulus, clock_load],
+                    {"tstop": f"{1e12 * tstop:.1f}p"}, outputs=(output,))
     data = spice.read_wrdata(folder / output)
     if data["time"][-1] < tstop - 1e-12:
         raise spice.SimulationError(f"{output} ends short of {1e9 * tstop:.2f} ns")
     return data
 
 
-def walk(header, cells, folder, vdd, load):
+def walk(header, cells, folder, vdd):
     """Every setting once and back to 0, one step at a time."""
     settings = list(range(SETTINGS)) + [0]
     say(f"phase 0's interpolator walked through {len(settings)} settings")
-    data = run_walk(WALK_DECK, header, cells, folder, settings, load, "interp_walk.dat")
+    data = run_walk(WALK_DECK, header, cells, folder, settings, "interp_walk.dat")
     return walk_figures(data, vdd, settings)
 
 
-def spacing(header, cells, folder, vdd, load):
+def spacing(header, cells, folder, vdd):
     settings = list(SPACING_SETTINGS)
     say("four interpolators at settings " + ", ".join(str(setting) for setting in settings))
-    data = run_walk(SPACING_DECK, header, cells, folder, settings, load, "interp_spacing.dat",
-                    SPACING_HOLD_PERIODS)
-    return spacing_figures(data, vdd, settings, SPACING_HOLD_PERIODS)
+    data = run_walk(SPACING_DECK, header, cells, folder, settings, "interp_spacing.dat")
+    return spacing_figures(data, vdd, settings)
 
 
 def quadrant(header, cells, folder, load=None):
     """Delay from the rise of cka to the buffered output at each weight of quadrant 0.
 
     The walk runs from weight 0 of quadrant 0 to weight 0 of quadrant 1, one step at
-    a time, on the bank load given in farads, or on BANK_LOAD when none is.
+    a time, on a capacitor of load farads, or on a bank's clock gates when none is given.
     """
     folder = Path(folder)
     vdd = clocking.supply_voltage(header)
-    load = BANK_LOAD if load is None else load
     settings = list(range(WEIGHTS + 1))
     say(f"quadrant 0 of phase 0's interpolator, {len(settings)} settings")
-    data = run_walk(WALK_DECK, header, cells, folder, settings, load, "interp_walk.dat")
-    edges = settled_edges(data["time"], data["v(ph0)"], vdd / 2, windows(len(settings)))
+    data = run_walk(WALK_DECK, header, cells, folder, settings, "interp_walk.dat", load)
+    edges = settled_edges(data["time"], data["v(ph0)"], vdd / 2, windows(settings))
     reference = waveform.crossing_time(data["time"], data["v(ck0)"], vdd / 2, True, 0.0)
     delays = unwrapped_delays(edges[:, 0], reference)
     return {f"pi_delay_ps_w{weight}": 1e12 * delay for weight, delay in enumerate(delays)}
@@ -315,12 +345,10 @@ def measure(header, cells, folder):
     folder.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     vdd = clocking.supply_voltage(header)
-    load = BANK_LOAD
-    say(f"bank load of {1e15 * load:.1f} fF on each buffer")
-    figures, delays = walk(header, cells, folder / "walk", vdd, load)
+    say("buffer on a bank's clock gates, each pin on the other instances' input filters")
+    figures, delays = walk(header, cells, folder / "walk", vdd)
     say("  delays " + " ".join(f"{1e12 * delay:.1f}" for delay in delays))
-    figures.update(spacing(header, cells, folder / "spacing", vdd, load))
-    figures["interp_load_ff"] = 1e15 * load
+    figures.update(spacing(header, cells, folder / "spacing", vdd))
     figures["interp_sim_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return figures
 

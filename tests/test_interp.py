@@ -23,25 +23,37 @@ def clock(time, phase, high=125e-12, edge=4e-12):
     return VDD * (rising - falling)
 
 
-def walk_data(delays, high=125e-12, supply=10e-6, pin=2e-6, latency=50e-12):
+WALK = list(range(64)) + [0]
+
+
+def walk_data(delays, settings=WALK, high=125e-12, supply=10e-6, pin=2e-6, latency=50e-12,
+              outputs=1, late=None):
     """Waveforms of a walk whose output rises delays[n] after ck0 while setting n holds.
 
     The output takes up each setting latency after its change, as the interpolator
-    and its buffer do some 50 ps or more after the setting pins.
+    and its buffer do some 50 ps or more after the setting pins. With outputs=4, output
+    k rises k UI after output 0, and `late` = (output, seconds) delays one of them.
     """
-    settings = len(delays)
-    stop = interp.change_times(settings)[-1] + (interp.HOLD_PERIODS + 1) * PERIOD
+    stop = float(np.sum(interp.holds(settings))) + interp.WINDOW_EXTRA
     time = np.arange(0.0, stop, GRID)
     changes = interp.change_times(settings)
-    held = np.clip(np.searchsorted(changes, time - latency, side="right") - 1, 0, settings - 1)
-    output = np.zeros_like(time)
-    for index, delay in enumerate(delays):
-        chosen = held == index
-        output[chosen] = clock(time[chosen], delay, high)
-    data = {"time": time, "v(ck0)": clock(time, 0.0), "v(ph0)": output,
-            "i(vpi)": np.full(time.shape, -supply)}
+    held = np.clip(np.searchsorted(changes, time - latency, side="right") - 1, 0,
+                   len(settings) - 1)
+    data = {"time": time, "v(ck0)": clock(time, 0.0), "i(vpi)": np.full(time.shape, -supply)}
+    for output in range(outputs):
+        shift = output * interp.UI + (late[1] if late and late[0] == output else 0.0)
+        volts = np.zeros_like(time)
+        for index, delay in enumerate(delays):
+            chosen = held == index
+            volts[chosen] = clock(time[chosen], delay + shift, high)
+        data[f"v(ph{output})"] = volts
+
+    # 10 fF charged over each rise of output 0, and a steady current into pin 0
+    charging = np.zeros_like(time)
+    charging[1:] = 10e-15 * np.maximum(np.diff(data["v(ph0)"]), 0) / GRID
+    data["i(vload0)"] = charging
     for number in range(4):
-        data[f"i(vck{number})"] = np.full(time.shape, -pin if number == 0 else 0.0)
+        data[f"i(vpin{number})"] = np.full(time.shape, -pin if number == 0 else 0.0)
     return data
 
 
@@ -69,10 +81,51 @@ def test_write_settings_changes_only_the_bits_that_move(tmp_path):
 
     # q1 holds, q0 rises and every weight bit falls, each over one flop edge
     assert lines["vq1"].count("p {") == 1
-    change = 1e12 * interp.change_times(2)[1]
+    change = 1e12 * interp.change_times([15, 16])[1]
     edge = 1e12 * interp.SETTING_EDGE
     assert f"{change - edge / 2:.2f}p {{vdd*0}} {change + edge / 2:.2f}p {{vdd*1}}" in lines["vq0"]
     assert f"{change - edge / 2:.2f}p {{vdd*1}} {change + edge / 2:.2f}p {{vdd*0}}" in lines["vw0"]
+
+
+def test_holds_of_a_walk():
+    print("holds at the start, between weights and at each quadrant change")
+    found = interp.holds(WALK) / PERIOD
+    assert found[0] == interp.START_HOLD_PERIODS
+    assert found[1] == found[15] == found[63] == interp.HOLD_PERIODS
+    assert found[16] == found[32] == found[48] == interp.QUADRANT_HOLD_PERIODS
+    assert found[64] == interp.QUADRANT_HOLD_PERIODS
+    assert interp.QUADRANT_HOLD_PERIODS > interp.HOLD_PERIODS
+
+    # every change after the first setting falls at the same point of the bench period
+    phases = (interp.change_times(WALK)[1:] / PERIOD) % 1
+    assert np.ptp(phases) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        interp.holds([])
+    with pytest.raises(ValueError):
+        interp.holds([0, 64])
+
+
+def test_windows_end_at_the_next_change():
+    print("each window is the last period of its setting's hold")
+    settings = [14, 15, 16, 17]
+    spans = interp.windows(settings)
+    changes = list(interp.change_times(settings)[1:]) + [float(np.sum(interp.holds(settings)))]
+    for (start, stop), change in zip(spans, changes):
+        assert stop == pytest.approx(change)
+        assert stop - start == pytest.approx(PERIOD + interp.WINDOW_EXTRA)
+
+
+def test_write_load_bank_or_capacitor(tmp_path):
+    print("clock load file for the bank's gates or a capacitor")
+    bank = interp.write_load(tmp_path / "bank.sp").read_text()
+    assert f".include {interp.BANK_LOAD}" in bank
+    assert interp.BANK_LOAD.is_file()
+    assert ".subckt bank_load ck vdd" in interp.BANK_LOAD.read_text()
+    lumped = interp.write_load(tmp_path / "lumped.sp", 19.4e-15).read_text()
+    assert ".subckt bank_load ck vdd" in lumped and "1.9400e-14" in lumped
+    for garbled in (0.0, -1e-15, 2e-12, "19f", float("nan")):
+        with pytest.raises(ValueError):
+            interp.write_load(tmp_path / "garbled.sp", garbled)
 
 
 def test_unwrapped_delays_follow_the_walk_round_the_period():
@@ -192,18 +245,32 @@ def test_four_energy_sums_the_rotated_settings():
         interp.four_energy(single[:63])
 
 
+def test_spacing_figures_either_output_late():
+    print("spacing of four outputs with one of them late")
+    settings = [9, 54]
+    delays = np.array([120e-12, 200e-12])
+    for late in ((0, 0.5e-12), (3, 0.5e-12), (2, -0.8e-12)):
+        data = walk_data(delays, settings, outputs=4, late=late)
+        figures = interp.spacing_figures(data, VDD, settings)
+        assert figures["interp_spacing_ps"] == pytest.approx(1e12 * abs(late[1]), abs=0.05)
+    short = {name: values[: len(values) // 2] for name, values in data.items()}
+    with pytest.raises(ValueError):
+        interp.spacing_figures(short, VDD, settings)
+
+
 def test_walk_figures_of_a_known_walk():
     print("figures of a synthetic walk with one bent step")
     delays = 90e-12 + interp.STEP * np.arange(65)
     delays[30] += 1.5e-12
     data = walk_data(delays % PERIOD, high=124e-12)
-    figures, found = interp.walk_figures(data, VDD, list(range(64)) + [0])
+    figures, found = interp.walk_figures(data, VDD, WALK)
     assert found == pytest.approx(delays, abs=0.1e-12)
     assert figures["interp_step_max_ps"] == pytest.approx(1e12 * interp.STEP + 1.5, abs=0.1)
     assert figures["interp_step_min_ps"] == pytest.approx(1e12 * interp.STEP - 1.5, abs=0.1)
     assert figures["interp_deviation_ps"] == pytest.approx(1.5 * 64 / 65, abs=0.1)
     assert figures["interp_duty_pct"] == pytest.approx(49.6, abs=0.05)
     assert figures["interp_range_ps"] == pytest.approx(250.0, abs=0.1)
+    assert figures["interp_load_ff"] == pytest.approx(10.0, rel=0.05)
 
     # 10 uA of supply and 2 uA into one pin, four instances alike
     assert figures["interp_supply_pj_per_bit"] == pytest.approx(4 * 1e12 * VDD * 10e-6 / 32e9,
@@ -220,8 +287,9 @@ def test_walk_figures_reject_a_missing_or_short_walk():
         interp.walk_figures(data, VDD, list(range(1, 64)) + [0, 1])
     short = {name: values[: len(values) // 2] for name, values in data.items()}
     with pytest.raises(ValueError):
-        interp.walk_figures(short, VDD, list(range(64)) + [0])
-    missing = dict(data)
-    del missing["i(vpi)"]
-    with pytest.raises(KeyError):
-        interp.walk_figures(missing, VDD, list(range(64)) + [0])
+        interp.walk_figures(short, VDD, WALK)
+    for name in ("i(vpi)", "i(vload0)", "i(vpin2)"):
+        missing = dict(data)
+        del missing[name]
+        with pytest.raises(KeyError):
+            interp.walk_figures(missing, VDD, WALK)
