@@ -111,8 +111,11 @@ Nt3_n mix w3d trail_down vss nmos_rvt l=20n nfin=8
 Cmix mix vss {20f*cspread}   $ the sides charge it over about a phase step, which straightens the blend at ff_cold without slowing the filters
 
 * output
-Nout_p ckout mix vdd vdd pmos_lvt l=20n nfin=6   $ with Nout_n, centres the duty after clk_buf at tt and ff_cold
-Nout_n ckout mix vss vss nmos_lvt l=20n nfin=4
+* The mix node ramps slowly, so the duty after clk_buf follows where this stage
+* switches. Near half the supply the duty over the weights is flattest at every corner.
+Nout_p ckout mix vdd vdd pmos_slvt l=20n nfin=5   $ SLVT; with the pull-down, switches at 0.49 of the supply at tt and moves less over the corners than LVT
+Nout_n ckout mix vss vss nmos_slvt l=20n nfin=3   $ shares the pull-down with Nout_nl, since all-SLVT leaves ss_cold 0.4 % under tt
+Nout_nl ckout mix vss vss nmos_lvt l=20n nfin=2   $ lifts the threshold at ss_cold against ff_cold, which evens the duty across the corners
 
 Cw_mix mix vss {0.15f*wire}
 Cw_ckout ckout vss {0.15f*wire}
