@@ -395,6 +395,152 @@ Edges at the border of a measuring window
    takes its last rise and fall, which still show the setting, since the path from the
    setting pins through the mixer and clk_buf takes longer than 10 ps.
 
+Duty read on a disturbed fall
+   In the CI sign-off run of commit b84d238 the duty of 51.85 % at ss_hot came from
+   setting 32. Its window paired a settled rise with the fall that ended the first high
+   pulse after the quadrant change, 135 ps long, and the setting settles at 51.02 % when
+   it is held ten periods. After a quadrant change the output edges at ss_hot still move
+   by up to 0.3 ps in the second period and settle within 0.05 ps some 600 ps after the
+   change, after a weight step some 250 ps after it, and after the start from the
+   operating point only in the fourth period. The walk now holds a quadrant change four
+   periods, a weight step two and the first setting four and a half, and measures each
+   setting in the last period before the next change (from 10 ps before it). Every change
+   after the first still falls at the same point of the bench period.
+
+Duty against a capacitor
+   The interpolator bench loaded clk_buf with a 19.4 fF capacitor and each ck pin with
+   one instance. At setting 0, clk_buf with its 24-fin PMOS and 36-fin NMOS output
+   shortened the high time after the interpolator by 1.2 % at tt, 1.7 % at ss_hot, 1.5 %
+   at ss_cold and 0.9 % at ff_cold on the capacitor, but by only 0.3, 0.5, 0.3 and 0.2 %
+   under the real bank loads of the buffer deck, because the gates of the slicer tails
+   and trim switches load the falling edge more than a capacitor of the same charge. The
+   bench therefore read about 1 % under the slice at every corner (50.53 % against
+   51.55 % at tt). The buffer now drives the bank's clock gates by kind, all SLVT: 252
+   NMOS fins of tails and trim switches, 36 PMOS fins of precharge devices, 27 fins each
+   of the first inverters of the cut chains, and 1.5 fF for the demux and wires. It takes
+   19.3, 16.8, 16.7 and 23.0 fF of charge a rise at tt, ss_hot, ss_cold and ff_cold,
+   against 19.4, 16.9, 16.7 and 22.9 fF under the real loads, and shortens the high time
+   by 0.4 and 0.3 % at tt and ff_cold, within 0.1 % of the real loads. In rx_afe every pin
+   also feeds three more interpolators, whose input filters sag the pin and raise the
+   duty by 0.06 to 0.13 %. One filter branch of three times the capacitance and a third
+   of the resistance on each pin gives the duty of a run of the four instances within
+   0.01 %.
+
+Duty after the interpolator at every corner
+   The duty after clk_buf follows where the interpolator's output stage switches on the
+   slowly ramping mix node. Near half the supply the duty changes least with the weight
+   (about 1 % over a quadrant at the slow corners and ff_cold, 0.5 % at tt), and a
+   threshold 0.02 of the supply away from there moves it by 1.1 to 1.2 % at tt and
+   ff_cold and by 1.4 to 1.7 % at the slow corners, where the mix node swings least and
+   ramps slowest. The LVT output stage of 6:4 fins switches above
+   half the supply and puts ss_hot about 1 % above the other corners. Static runs at the
+   16 weights of quadrant 0 on the bank's clock gates gave these ranges of the duty
+   after clk_buf over tt, ss_hot, ss_cold and ff_cold: LVT 4:4, 48.3 to 50.1 % (ss_hot
+   48.3 to 49.6 %); LVT 4:6, 45.8 to 49.5 % (four weights); LVT 5:4, 49.5 to 51.1 %; LVT 10:8,
+   49.5 to 51.2 %; SLVT 4:4, 47.4 to 50.0 %; SLVT 5:4, 49.3 to 50.8 % (ss_cold lowest,
+   centred 0.4 % under tt); SLVT 9:7, 49.5 to 51.1 %; SLVT 11:8, 49.8 to 51.6 %. An SLVT
+   PMOS with an LVT share of the NMOS (SLVT 5 fins against SLVT 3 and LVT 2) lifts the
+   threshold at ss_cold against ff_cold and brought the centres of the four corners
+   within 0.3 % (49.3 to 50.7 % over ten weights). With that stage the corners still
+   differ, so clk_buf's input PMOS went from 6 to 5 fins, which lengthens the high time
+   most where the interpolator's edges are slowest (0.9 % at ss_hot, 0.6 % at ff_cold),
+   and its output NMOS from 36 to 45 fins takes back the excess at tt. Each line below is
+   the interp bench's walk at that corner, the lowest and highest duty over the 65
+   settings, with the bench of the two entries above (2 ps steps unless stated).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change from the design of the CI run
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+        - Result
+      * - none, bench as in the CI run of commit b84d238
+        - 50.62 %
+        - 51.85 %
+        - 48.81 %
+        - 50.69 %
+        - missed at ss_hot and ss_cold
+      * - none
+        - 51.46 %
+        - 52.53 %
+        - not run
+        - not run
+        - missed
+      * - output stage SLVT 5:4, clk_buf output NMOS 38 fins
+        - 49.76 to 50.49 %
+        - 49.10 to 50.63 %
+        - 48.93 to 50.30 %
+        - 49.57 to 50.73 %
+        - missed at ss_cold (quadrant 2, weight 12)
+      * - output stage SLVT 5 against SLVT 3 and LVT 2, clk_buf as built
+        - 49.75 to 50.49 %
+        - 49.04 to 50.57 %
+        - 49.10 to 50.48 %
+        - 49.50 to 50.69 %
+        - met, 0.04 % from the bar at ss_hot
+      * - as above, clk_buf input PMOS 5 fins, output NMOS 44 fins
+        - 49.87 to 50.60 %
+        - 49.31 to 50.83 %
+        - 49.32 to 50.69 %
+        - 49.52 to 50.72 %
+        - met; the buffer deck read 51.07 % on phase 0 at ss_hot
+      * - as above, output NMOS 46 fins
+        - 49.74 to 50.47 %
+        - 49.17 to 50.69 %
+        - 49.19 to 50.56 %
+        - 49.40 to 50.60 %
+        - met
+      * - as above, output NMOS 45 fins, 2.5 ps steps
+        - 49.80 to 50.52 %
+        - 49.22 to 50.76 %
+        - 49.24 to 50.62 %
+        - 49.45 to 50.66 %
+        - kept
+
+   The highest duty is at weight 0 at every corner, where the trailing side carries no
+   unit, and the lowest at weights 10 to 12. The quadrants differ by up to 0.3 % at the
+   slow corners (quadrant 2 lowest), which static runs at quadrant 0 do not show.
+
+   ``signoff sim`` of the interp bench with the kept design gives, at tt, ss_hot, ss_cold
+   and ff_cold, a largest step of 5.31, 5.17, 5.43 and 5.63 ps, a smallest step of 2.90,
+   1.31, 2.70 and 2.85 ps, a deviation of 1.72, 2.96, 2.35 and 3.39 ps, a shortest pulse
+   of 121.7, 119.4, 120.9 and 121.1 ps and a duty of 50.52, 49.22, 49.24 and 50.66 %, so
+   the new row ``interp_duty`` and the four rows before it hold at every corner. The
+   instance has 57 transistors. The four draw 0.0235 pJ/bit at tt and 0.0195 pJ/bit at
+   ss_hot against 0.0232 and 0.0191 pJ/bit for the design of the CI run on the same
+   bench, since the SLVT output stage conducts longer on the mix node's ramp, and 0.0182
+   and 0.0296 pJ/bit at ss_cold and ff_cold. The clocking stage of the blocks bench
+   (buffer deck under the real loads, interpolators at setting 0) reads a duty of 50.64 %
+   at tt and 50.84 % at ss_hot, a skew of 0.14 and 0.38 ps (0.81 and 0.91 ps with 10 %
+   more load on one phase) and an insertion delay of 101.9 and 128.3 ps, against
+   51.55 and 52.78 % (read from 500 ps on), 0.14 and 0.39 ps and 101.4 and 127.0 ps
+   before. The demux kept 0
+   errors with 241 and 238 ps of setup and 258 and 260 ps of hold.
+
+Duty of the buffer deck from an unsettled period
+   The buffer deck runs 1.1 ns from zero, and the clocking bench took the duty from
+   500 ps on. At ss_hot the interpolators' high time still falls by 0.5 ps over the
+   period after that, so phase 0, whose one whole period after 500 ps is its second,
+   read 51.00 % with the kept design where the last high pulse of the run gives 50.82 % and
+   the other phases 50.80 to 50.84 %. The bench now takes each phase's duty from its last
+   whole high pulse. The slicer window of the same bench came out 250 ps low at ss_hot
+   (-181 ps), because the fall of phase k wrapped past the period before the rise of
+   phase k+1; it is now taken within half a period (64.4 ps).
+
+Pulses at other points of the output cycle
+   A walk that held each quadrant change three and a half periods put those changes half
+   a period later in the bench period. With the design of the CI run on the bank's clock
+   gates, the change from 63 to 0 then left a low pulse of 107.5 ps at tt and 105.7 ps at
+   ss_hot, and the change from 31 to 32 a high pulse of 114.0 and 112.2 ps, against
+   115 ps. The bench keeps every change at one point of the bench period, as the row
+   reads, so each quadrant change meets only four points of the output cycle, where the
+   kept design leaves 119.4 ps or more. In the slice the setting flops are clocked
+   through the interpolator itself, so the change lands at one point of the output cycle
+   that the logic's clock path sets and that no bench measures. This is not mended.
+
 Benches
 -------
 
@@ -1187,3 +1333,38 @@ CPU and wall time of revision 3
    cells for the probe and its second pass, and its router took 4000 s against 3259 s.
    None of the three budgets (150 CPU minutes, 30 minutes of wall time, 540 s a lane) is
    met.
+
+Interpolator bench against its 60 s
+   In the CI run of commit 55dbc47 the interp bench took 86 to 89 s a corner: 36 s for
+   phase 0's walk of 134.5 periods and 51 s for the four instances at eight settings,
+   four periods each. The figures below are ``signoff sim`` runs beside a run of the bench
+   as in that commit at the same corner and time, on a machine that other runs loaded to
+   3 to 12 on its 8 cores, so only the ratio of each pair counts.
+
+   1. The four instances' spacing taken from phase 0's walk, as the spacing of the
+      walk's edges at s, s + 16, s + 32 and s + 48, read 0.72 ps at tt against 0.025 ps
+      from the four instances. At one setting the four instances take the same paths
+      through their selects on rotated pins, while the walk compares four quadrants,
+      which take different paths and differ by up to 0.7 ps. The four instances still run
+      together, at one setting (54) held four and a half periods, which checks their
+      wiring; eight settings at the four-period hold added nothing but CPU.
+   2. The walk of the duty entries (140.5 periods, on the bank's clock gates with the
+      other instances' filters on the pins, 2 ps steps) and the four instances at one
+      setting took 53.2, 50.8, 46.1 and 47.9 s at tt, ss_hot, ss_cold and ff_cold beside
+      79.0, 79.8, 75.8 and 76.7 s for the bench as before, 0.61 to 0.67 of it, which in CI
+      would be 54 to 60 s. The walk's holds cannot shrink: a weight step needs a period to
+      settle and a period to measure at ss_hot, and a quadrant change three to settle.
+      The bank's clock gates and the pin filters add about 8 % to each time point. Source
+      stepping alone (``gminsteps=0``) took the operating point of the four instances
+      from 3.7 to 1.5 s with the same figures.
+   3. A larger step limit. Against 1 ps steps, the walk's settled edges at tt moved by up
+      to 0.06 ps in a step and 0.021 % in duty with 2 ps steps, 0.12 ps and 0.056 % with
+      2.5 ps, and 0.16 ps and 0.065 % with 3 ps; 4 ps with ``trtol=1`` moved them by
+      0.35 ps. 2.5 ps took 20 % less CPU than 2 ps and is kept for the walk and the four
+      instances.
+
+   The bench as kept took 40.4, 40.6, 42.6 and 42.4 s at tt, ss_hot, ss_cold and ff_cold
+   beside 72.8, 78.1, 74.7 and 76.4 s for the bench as before, 0.52 to 0.57 of it, or
+   about 46 to 51 s against CI's 86 to 89 s. The 60 s must be confirmed in a CI run.
+   ``quadrant``, which the blocks and lane benches run for the model, walks with the
+   same holds and load and took 9.9 s at tt beside 9.8 s as before.
