@@ -512,13 +512,14 @@ Duty after the interpolator at every corner
    instance has 57 transistors. The four draw 0.0235 pJ/bit at tt and 0.0195 pJ/bit at
    ss_hot against 0.0232 and 0.0191 pJ/bit for the design of the CI run on the same
    bench, since the SLVT output stage conducts longer on the mix node's ramp, and 0.0182
-   and 0.0296 pJ/bit at ss_cold and ff_cold. The clocking stage of the blocks bench
-   (buffer deck under the real loads, interpolators at setting 0) reads a duty of 50.64 %
-   at tt and 50.84 % at ss_hot, a skew of 0.14 and 0.38 ps (0.81 and 0.91 ps with 10 %
-   more load on one phase) and an insertion delay of 101.9 and 128.3 ps, against
-   51.55 and 52.78 % (read from 500 ps on), 0.14 and 0.39 ps and 101.4 and 127.0 ps
-   before. The demux kept 0
-   errors with 241 and 238 ps of setup and 258 and 260 ps of hold.
+   and 0.0296 pJ/bit at ss_cold and ff_cold. The clocking benches of the blocks bench,
+   run alone (buffer deck under the real loads, interpolators at setting 0), read a duty
+   of 50.64, 50.84, 50.75 and 50.73 % at tt, ss_hot, ss_cold and ff_cold, a skew of 0.14,
+   0.38, 0.30 and 0.13 ps (0.81, 0.91, 0.77 and 0.71 ps with 10 % more load on one phase),
+   an insertion delay of 101.9, 128.3, 124.4 and 81.5 ps and a slicer window of 64.0 to
+   64.4 ps. At tt and ss_hot they read 51.55 and 52.78 % (from 500 ps on), 0.14 and
+   0.39 ps and 101.4 and 127.0 ps before. The demux kept 0 errors with at least 238 ps of
+   setup and 256 ps of hold.
 
 Duty of the buffer deck from an unsettled period
    The buffer deck runs 1.1 ns from zero, and the clocking bench took the duty from
