@@ -1369,3 +1369,9 @@ Interpolator bench against its 60 s
    about 46 to 51 s against CI's 86 to 89 s. The 60 s must be confirmed in a CI run.
    ``quadrant``, which the blocks and lane benches run for the model, walks with the
    same holds and load and took 9.9 s at tt beside 9.8 s as before.
+
+   With the interpolator's weight bits reversed, as in the planted fault, the bench read
+   a smallest step of -50.5, -53.9, -50.2 and -52.0 ps at tt, ss_hot, ss_cold and
+   ff_cold and took 44.5, 48.0, 50.7 and 48.7 s, 192 s for the fault at its four corners
+   (``signoff sim`` on a machine loaded to 4 to 5), against the 300 s that the plan gives
+   all five planted faults.
