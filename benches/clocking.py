@@ -138,8 +138,9 @@ def clock_figures(data, vdd):
     figures["clk_duty_pct"] = worst_from_half(duties)
     figures["clk_skew_ps"] = 1e12 * max(skew(rises), skew(falls))
 
-    # shortest slicer window, rise of phase k+1 to fall of phase k
-    windows = [falls[phase] - rises[(phase + 1) % 4] - UI for phase in range(4)]
+    # shortest slicer window, rise of phase k+1 to fall of phase k, within half a period
+    windows = [(falls[phase] - rises[(phase + 1) % 4] - UI + PERIOD / 2) % PERIOD - PERIOD / 2
+               for phase in range(4)]
     figures["clk_window_ps"] = 1e12 * min(windows)
     return figures
 

@@ -1,4 +1,4 @@
-Four phase interpolators at a few settings
+Four phase interpolators at one setting
 * supplies
 vpi vdd_pi 0 {vdd}
 vclk vdd_clk 0 {vdd}
@@ -19,17 +19,21 @@ xpi1 ck1 ck2 ck3 ck0 q1 q0 w3 w2 w1 w0 pi1 vdd_pi 0 phase_interp
 xpi2 ck2 ck3 ck0 ck1 q1 q0 w3 w2 w1 w0 pi2 vdd_pi 0 phase_interp
 xpi3 ck3 ck0 ck1 ck2 q1 q0 w3 w2 w1 w0 pi3 vdd_pi 0 phase_interp
 
-* buffers on the lumped bank load
+* buffers on the clock load from the stimulus files
 xbuf0 pi0 ph0 vdd_clk 0 clk_buf
 xbuf1 pi1 ph1 vdd_clk 0 clk_buf
 xbuf2 pi2 ph2 vdd_clk 0 clk_buf
 xbuf3 pi3 ph3 vdd_clk 0 clk_buf
-cload0 ph0 0 {load}
-cload1 ph1 0 {load}
-cload2 ph2 0 {load}
-cload3 ph3 0 {load}
+xload0 ph0 vdd_clk bank_load
+xload1 ph1 vdd_clk bank_load
+xload2 ph2 vdd_clk bank_load
+xload3 ph3 vdd_clk bank_load
 
-.tran 1p {tstop} 0 2p
+* operating point by source stepping alone
+.option gminsteps=0
+
+* the walk's step limit
+.tran 1p {tstop} 0 2.5p
 
 .control
 set num_threads=1

@@ -101,6 +101,14 @@ def test_settled_duty_needs_a_whole_pulse():
                               VDD / 2, clocking.PERIOD)
 
 
+def test_window_across_the_period():
+    print("window when the falls wrap past the period")
+    figures = clocking.clock_figures(clock_data([127.5e-12] * 4, [0, 0, 0, 0], insertion=130e-12),
+                                     VDD)
+    assert figures["clk_window_ps"] == pytest.approx(65.0, abs=0.3)
+    assert figures["clk_duty_pct"] == pytest.approx(51.0, abs=0.1)
+
+
 def test_worst_duty_either_order():
     print("worst duty picked in both orders")
     assert clocking.worst_from_half([49.5, 51.2, 50.1]) == 51.2
