@@ -1388,6 +1388,12 @@ Blocks bench over its 200 s
       and the decks stop at 900 ps. The duty of each phase moved by at most 0.014 points.
       The lumped deck, whose heavier-phase figures no row or document reads, takes the
       lane's 2 ps step limit as the buffer deck does.
+      With the output stage of the interpolator and the clk_buf sized for the duty row
+      (see Phase interpolator), the high time at ss_hot still falls by about 0.2 ps over
+      the first period after the settling, so this first settled pulse reads phase 0's
+      duty about 0.2 points above the last pulse of a 1100 ps run (51.00 % against
+      50.82 %). The row on the duty after clk_buf is judged on the interp bench, which
+      measures the last period of each setting, so the shorter deck is kept.
    5. The demux deck compared six words over 3750 ps. It compares three over 2250 ps, with
       no error and the other alignments still 20 bits off. Two words leave no clk2g fall
       after the last compared edge to time the launch.
