@@ -1458,6 +1458,27 @@ Planted circuit faults on the short benches
    so the budget is not met with them. An earlier run of the trim fault, before its
    nodesets came from the transient, took 45, 66, 34 and 35 s.
 
+   The interpolator's fault reruns the interp bench at the four corners, 44.5 to 50.7 s
+   each and 192 s in all on the shortened bench (see Interpolator bench against its 60 s),
+   against about 350 s before. The logic's fault rebuilds the Verilator bench (28 CPU
+   seconds from a clean folder, read with ``time make logic`` on a patched copy) and runs
+   the logic bench once (about 36 s), and the flow's fault stops after synthesis (66 s in
+   the CI run of commit b84d238). The five faults therefore come to about 600 s.
+
+   A trim fault that does not widen the search was tried in place of the swapped sign
+   lines: the trim reference resistor entered a decade high, which cuts the span to
+   about 30 mV and is caught by ``trim_span`` as well. In three runs side by side at tt
+   (each with the two crossing rows' settings that ``signoff sim --corner tt`` adds, at a
+   load of about 9), the trim bench took 45.3, 44.6 and 49.6 s with that fault, 53.2,
+   54.3 and 54.7 s with the sign swapped and 48.8, 49.4 and 48.6 s without a fault. The
+   saving, about 8 s a corner, does not change the outcome, so the sign fault stays.
+
+   Out of reach. Each circuit fault must be caught at every corner, so the five faults
+   cost at least four trim runs (about 30 s each on a quiet machine), four frontend runs
+   (about 10 s), four interp runs (about 40 s), the logic fault (about 65 s) and the flow
+   fault (about 66 s), about 450 s against the 300 s, however the faults are chosen. The
+   budget stays printed as unmet in the CI log.
+
 Interpolator bench against its 60 s
    In the CI run of commit 55dbc47 the interp bench took 86 to 89 s a corner: 36 s for
    phase 0's walk of 134.5 periods and 51 s for the four instances at eight settings,
