@@ -17,6 +17,7 @@ import training  # noqa: E402
 
 THRESHOLD_DECK = ROOT / "benches/offset_threshold.sp"
 CAL_DECK = ROOT / "benches/offset_cal.sp"
+EDGES_DECK = ROOT / "benches/offset_edges.sp"
 
 # Zero magnitude, positive sign: the word that calibration starts every slicer from
 ZERO_WORD = 128
@@ -45,6 +46,24 @@ MIRRORED_GAIN_SPAN = 0.05
 # Raw offsets are bracketed around the skews' slope, with a twentieth of the offset
 RAW_SPAN_SHARE = 0.05
 
+# A guessed search runs the deck only at the midpoints near its guess and takes the other
+# decisions from the guess, so it ends on the deck's own cell in fewer runs. The bounds in
+# mV come from the guesses' misses over the locked corners at both wire loads, and a
+# miss past its bound costs runs, never a different cell.
+ZERO_BOUND_MV = 0.3             # zero-magnitude words
+FIRST_STEP_BOUND_MV = 0.5       # first step, from the model's default transfer
+TRIM_BOUND_MV = 0.15            # later steps, plus a share of the move
+TRIM_BOUND_SHARE = 0.005
+MIRROR_BOUND_MV = 0.15          # sign 1, mirrored from sign 0
+SKEW_BOUND_MV = 0.15            # skewed slicers at +0
+FIRST_GAIN_BOUND_SHARE = 0.02   # skewed slicers at the cancelling word, share of its reach
+MIRRORED_GAIN_BOUND_SHARE = 0.01
+RAW_BOUND_MV = 0.15
+RESIDUAL_BOUND_MV = 0.15
+
+# One run of the threshold deck decides at one input when its bracket is this narrow
+POINT_HALF_WIDTH_V = 1e-12
+
 # One slicer of the named seed's draw, forced to 3.3 sigma of delvtrand each way: the one
 # with the largest draw of that sign
 FORCED_DELVTRAND_MV = 36.0
@@ -54,6 +73,10 @@ FORCED_DELVTRAND_MV = 36.0
 DEFAULTED = ("rterm_ohm", "cpad_ff", "clk_insertion_ps", "aperture_ps", "ck_phase_ps",
              "pi_setting", "pi_delay_ps_w*", "ctle_vsat_mv", "ctle_knee", "ctle_code",
              "ctle_gain_*", "ctle_zero_ghz_*", "ctle_pole1_ghz_*", "ctle_pole2_ghz_*")
+
+
+# Runs of the threshold deck since the bench started
+deck_runs = 0
 
 
 def say(text):
@@ -99,17 +122,120 @@ def brackets(centre_mv, span_mv):
     return tried
 
 
-def threshold_mv(header, cells, folder, word, mismatch, centre_mv, span_mv):
+def bracket_params(low_mv, high_mv):
+    return {"low": f"{low_mv:.4f}m", "high": f"{high_mv:.4f}m",
+            "resolution": f"{RESOLUTION_MV:g}m"}
+
+
+def deck_edges(folder, tried):
+    """Edges (low, high) in V of up to three brackets and the resolution, as read by ngspice."""
+    if not 1 <= len(tried) <= 3:
+        raise ValueError(f"{len(tried)} brackets to read, not one to three")
+    params = {}
+    for index, (low_mv, high_mv) in enumerate(list(tried) + [tried[-1]] * (3 - len(tried))):
+        edges = bracket_params(low_mv, high_mv)
+        params[f"low{index}"], params[f"high{index}"] = edges["low"], edges["high"]
+    params["resolution"] = bracket_params(0.0, 0.0)["resolution"]
+    figures = spice.figures(spice.run_bench(EDGES_DECK, folder, [], params))
+    values = spice.need(figures, *[f"{side}{index}" for index in range(3)
+                                   for side in ("low", "high")], "resolution")
+    return [tuple(values[2 * index:2 * index + 2]) for index in range(len(tried))], values[-1]
+
+
+def point_decision(figures):
+    """True when the one run of a point bracket decided high, from the deck's figures."""
+    low_moved, high_moved, runs = spice.need(figures, "low_moved", "high_moved", "runs")
+    if runs != 1 or sorted((low_moved, high_moved)) != [0, 1]:
+        raise spice.SimulationError(f"a point run gave {runs:g} runs and edge flags "
+                                    f"{low_moved:g} and {high_moved:g}")
+    return high_moved == 1
+
+
+class Decisions:
+    """Decisions of one slicer at one word, each input run once and kept.
+
+    run(vid) runs the threshold deck at vid (V) and returns True for a high decision.
+    """
+
+    def __init__(self, run):
+        self.run = run
+        self.known = {}
+
+    def __call__(self, vid):
+        if vid not in self.known:
+            self.known[vid] = self.run(vid)
+        return self.known[vid]
+
+
+def deck_decisions(header, cells, folder, word, mismatch):
+    """Decisions of the threshold deck for a slicer with delvtrand mismatch (V) at a word."""
+    def run(vid):
+        global deck_runs
+        params = {"mismatch": f"{mismatch:.6e}", **word_bits(word),
+                  "low": repr(vid - POINT_HALF_WIDTH_V), "high": repr(vid + POINT_HALF_WIDTH_V),
+                  "resolution": repr(1.5 * POINT_HALF_WIDTH_V)}
+        log = spice.run_bench(THRESHOLD_DECK, folder, [header, cells], params)
+        deck_runs += 1
+        return point_decision(spice.figures(log))
+    return Decisions(run)
+
+
+def replay(decisions, low, high, resolution, guess):
+    """The deck's bisection of one bracket (V), replayed with decisions near a guess.
+
+    The deck moves lo and hi by the decision at each midpoint, which it runs at the
+    midpoint's text with six digits. A midpoint further than the bound from the guessed
+    threshold takes its decision from the guess. A guessed midpoint that ends as an edge of
+    the final cell is run too, and a wrong one widens the bound past it and starts again,
+    so the final cell is the deck's own. Returns the deck's figures for the bracket.
+    """
+    centre, bound = 1e-3 * guess[0], 1e-3 * guess[1]
+    while True:
+        lo, hi, guessed = low, high, set()
+        while hi - lo > resolution:
+            mid = (lo + hi) / 2
+            vid = float(f"{mid:g}")
+            if vid in decisions.known or abs(vid - centre) <= bound:
+                above = decisions(vid)
+            else:
+                above = vid > centre
+                guessed.add(mid)
+            if above:
+                hi = mid
+            else:
+                lo = mid
+
+        # check the guessed edges of the final cell
+        wrong = [edge for edge, above in ((lo, False), (hi, True))
+                 if edge in guessed and decisions(float(f"{edge:g}")) != above]
+        if not wrong:
+            return {"threshold_mv": float(f"{1000 * (lo + hi) / 2:g}"),
+                    "low_moved": float(lo > low), "high_moved": float(hi < high)}
+        bound = max(2 * bound, abs(wrong[0] - centre) + 2 * (hi - lo))
+
+
+def threshold_mv(header, cells, folder, word, mismatch, centre_mv, span_mv, guess=None):
     """Threshold in mV of a slicer with delvtrand mismatch (V) at a word, by bisection.
 
     A search whose bracket kept an edge widens, and one that keeps an edge across the
-    widest bracket fails.
+    widest bracket fails. With guess, a (threshold, bound) pair in mV, each bracket is
+    replayed from single decisions near the guess and ends on the same threshold.
     """
-    for low_mv, high_mv in brackets(centre_mv, span_mv):
-        params = {"mismatch": f"{mismatch:.6e}", **word_bits(word), "low": f"{low_mv:.4f}m",
-                  "high": f"{high_mv:.4f}m", "resolution": f"{RESOLUTION_MV:g}m"}
-        log = spice.run_bench(THRESHOLD_DECK, folder, [header, cells], params)
-        threshold = bracket_result(spice.figures(log), low_mv, high_mv)
+    global deck_runs
+    tried = brackets(centre_mv, span_mv)
+    if guess is not None:
+        decisions = deck_decisions(header, cells, folder, word, mismatch)
+        edges, resolution = deck_edges(folder, tried)
+    for index, (low_mv, high_mv) in enumerate(tried):
+        if guess is None:
+            params = {"mismatch": f"{mismatch:.6e}", **word_bits(word),
+                      **bracket_params(low_mv, high_mv)}
+            figures = spice.figures(spice.run_bench(THRESHOLD_DECK, folder, [header, cells],
+                                                    params))
+            deck_runs += int(figures.get("runs", 0))
+        else:
+            figures = replay(decisions, *edges[index], resolution, guess)
+        threshold = bracket_result(figures, low_mv, high_mv)
         if threshold is not None:
             return threshold
         say(f"  word {word}, delvtrand {1e3 * mismatch:+.2f} mV: the threshold lies outside "
@@ -126,10 +252,33 @@ def trim_bracket(last_mv, lsb_mv, step, sign):
     return last_mv + (move if sign else -move), TRIM_MARGIN_MV + 0.1 * move
 
 
-def trim_transfer(header, cells, folder):
+def trim_guess(shape, transfer, sign, magnitude):
+    """Guessed threshold and bound in mV of the nominal slicer at a word, from the words before.
+
+    shape holds the thresholds of the model's default transfer at the magnitudes of sign 0.
+    Sign 0 takes the shape's move scaled to the word below; sign 1 mirrors the move of sign 0
+    and adds the last word's miss of its mirror.
+    """
+    magnitudes = slicer.MAGNITUDES
+    below = magnitudes[magnitudes.index(magnitude) - 1] if magnitude else None
+    if magnitude == 0:
+        return (shape[0] if sign == 0 else transfer[0]), ZERO_BOUND_MV
+    if sign == 1:
+        zero = transfer[ZERO_WORD]
+        miss = transfer[ZERO_WORD + below] - zero + transfer[below] - transfer[0]
+        return zero - (transfer[magnitude] - transfer[0]) + miss, MIRROR_BOUND_MV
+    if below == 0:
+        return transfer[0] + shape[magnitude] - shape[0], FIRST_STEP_BOUND_MV
+    move = ((shape[magnitude] - shape[0]) * (transfer[below] - transfer[0])
+            / (shape[below] - shape[0]))
+    return transfer[0] + move, TRIM_BOUND_MV + TRIM_BOUND_SHARE * abs(move)
+
+
+def trim_transfer(header, cells, folder, shape):
     """Thresholds in mV of the nominal slicer keyed by word, at slicer.MAGNITUDES of both signs.
 
-    Each sign climbs in magnitude, so the last threshold and mean step predict the next.
+    Each sign climbs in magnitude, so the last threshold and mean step predict the next and
+    set its bracket. Each search is guessed from shape (see trim_guess).
     """
     folder = Path(folder)
     transfer = {}
@@ -139,7 +288,8 @@ def trim_transfer(header, cells, folder):
             code = slicer.word(sign, magnitude)
             centre, span = trim_bracket(last_mv, lsb_mv, magnitude - last_magnitude, sign)
             transfer[code] = threshold_mv(header, cells, folder / f"word{code}", code, 0.0,
-                                          centre, span)
+                                          centre, span,
+                                          trim_guess(shape, transfer, sign, magnitude))
             # a trim that did not move still gets a bracket, which then widens
             if magnitude:
                 lsb_mv = max(abs(transfer[code] - zero_mv) / magnitude, 0.1)
@@ -149,11 +299,14 @@ def trim_transfer(header, cells, folder):
     return transfer
 
 
-def trim_gain(header, cells, folder, transfer):
+def trim_gain(header, cells, folder, transfer, prior=None):
     """Gain points of the model and the offset per mV of delvtrand, from two skewed slicers.
 
     Each slicer is skewed by slicer.GAIN_DELVTRAND_MV on Ninp, one each way, and measured
-    at +0 and at the word that cancels its offset.
+    at +0 and at the word that cancels its offset. With prior, gain points such as the
+    model's defaults, each search is guessed: at +0 the threshold moves against delvtrand
+    (the second mirrors the first), and the first cancelling word moves by the prior's gain
+    on that side, the second by the prior's sum of gains less the first.
     """
     folder = Path(folder)
     zero = transfer[ZERO_WORD]
@@ -164,19 +317,25 @@ def trim_gain(header, cells, folder, transfer):
         label = "plus" if delvtrand > 0 else "minus"
         if first is None:
             centre, span = zero, SKEW_SPAN * abs(delvtrand) + TRIM_MARGIN_MV
+            guess = (zero - delvtrand, SKEW_BOUND_MV)
         else:
             centre, span = 2 * zero - first[0], TRIM_MARGIN_MV
+            guess = (centre, SKEW_BOUND_MV)
         moved = threshold_mv(header, cells, folder / f"{label}_zero", ZERO_WORD, volts, centre,
-                             span)
+                             span, guess if prior else None)
         word = slicer.cancelling_word(moved - zero)
         reach = transfer[word] - zero
         if first is None:
             centre, span = moved + reach, TRIM_MARGIN_MV + FIRST_GAIN_SPAN * abs(reach)
+            gain = prior and prior["trim_gain_low" if moved < zero else "trim_gain_high"]
+            bound = FIRST_GAIN_BOUND_SHARE * abs(reach)
         else:
             centre = moved + (2 - first[1]) * reach
             span = TRIM_MARGIN_MV + MIRRORED_GAIN_SPAN * abs(reach)
+            gain = prior and prior["trim_gain_low"] + prior["trim_gain_high"] - first[1]
+            bound = MIRRORED_GAIN_BOUND_SHARE * abs(reach)
         trimmed = threshold_mv(header, cells, folder / f"{label}_word{word}", word, volts,
-                               centre, span)
+                               centre, span, (moved + gain * reach, bound) if prior else None)
         skewed.append({ZERO_WORD: moved, word: trimmed})
         first = (moved, (trimmed - moved) / reach)
         say(f"  delvtrand {delvtrand:+.0f} mV: {moved:+.2f} mV at word {ZERO_WORD}, "
@@ -197,18 +356,24 @@ def raw_bracket(delvtrand_mv, slope):
     return predicted, TRIM_MARGIN_MV + RAW_SPAN_SHARE * abs(predicted)
 
 
-def raw_offset(header, cells, folder, nominal, volts, slope=None):
-    """Raw offset in mV of one slicer with delvtrand volts, against the nominal +0 threshold."""
+def raw_offset(header, cells, folder, nominal, volts, slope=None, miss=None):
+    """Raw offset in mV of one slicer with delvtrand volts, against the nominal +0 threshold.
+
+    With miss, in mV, the search is guessed at its bracket's centre plus that miss.
+    """
     centre, span = raw_bracket(1e3 * volts, slope)
-    return threshold_mv(header, cells, folder, ZERO_WORD, volts, nominal + centre, span) - nominal
+    guess = None if miss is None else (nominal + centre + miss, RAW_BOUND_MV)
+    return threshold_mv(header, cells, folder, ZERO_WORD, volts, nominal + centre, span,
+                        guess) - nominal
 
 
-def raw_thresholds(header, cells, folder, mismatch, slope=None, nominal=None):
+def raw_thresholds(header, cells, folder, mismatch, slope=None, nominal=None, guessed=False):
     """Nominal threshold at ZERO_WORD and raw offsets in mV by slicer name.
 
     With the skews' slope, each bracket is centred on its predicted offset. A nominal
     threshold from the trim transfer is taken as it is, so that the model's threshold of
-    a slicer at ZERO_WORD is the one measured.
+    a slicer at ZERO_WORD is the one measured. When guessed, each search is guessed at its
+    prediction plus the last slicer's miss of its own.
     """
     folder = Path(folder)
     if nominal is None:
@@ -216,8 +381,11 @@ def raw_thresholds(header, cells, folder, mismatch, slope=None, nominal=None):
                                RAW_SPAN_MV)
     say(f"  nominal slicer at word {ZERO_WORD}: {nominal:+.2f} mV")
     raw = {}
+    miss = 0.0 if guessed else None
     for name, volts in mismatch.items():
-        raw[name] = raw_offset(header, cells, folder / name, nominal, volts, slope)
+        raw[name] = raw_offset(header, cells, folder / name, nominal, volts, slope, miss)
+        if guessed:
+            miss = raw[name] - raw_bracket(1e3 * volts, slope)[0]
         say(f"  {name}: delvtrand {1e3 * volts:+6.2f} mV, raw offset {raw[name]:+6.2f} mV")
     return nominal, raw
 
@@ -339,12 +507,18 @@ def largest_difference(measured, modelled):
     return worst({name: measured[name] - modelled[name] for name in measured})[1]
 
 
-def residuals(header, cells, folder, names, words, mismatch, modelled):
-    """Thresholds in mV on the transistors at the calibrated words, bracketed on the model's."""
+def residuals(header, cells, folder, names, words, mismatch, modelled, miss=0.0):
+    """Thresholds in mV on the transistors at the calibrated words, bracketed on the model's.
+
+    Each search is guessed at the model's threshold plus the last slicer's miss of its own,
+    starting from miss.
+    """
     measured = {}
     for name in names:
+        guess = (modelled[name] + miss, RESIDUAL_BOUND_MV)
         measured[name] = threshold_mv(header, cells, Path(folder) / name, words[name],
-                                      mismatch[name], modelled[name], RESIDUAL_SPAN_MV)
+                                      mismatch[name], modelled[name], RESIDUAL_SPAN_MV, guess)
+        miss = measured[name] - modelled[name]
         say(f"  {name}: word {words[name]}, model {modelled[name]:+6.2f} mV, transistors "
             f"{measured[name]:+6.2f} mV")
     return measured
@@ -354,19 +528,22 @@ def forced_case(header, cells, folder, case, base):
     """Calibrate with one slicer forced and measure again only what the forcing changed.
 
     base holds the main case's mismatch, nominal, raw offsets, words, residuals, slope,
-    model parameters and channel; a slicer whose word moved is measured again too.
+    model parameters and channel, and the last misses of its raw and residual searches; a
+    slicer whose word moved is measured again too.
     """
     name, volts = case
     folder = Path(folder)
     mismatch = {**base["mismatch"], name: volts}
     raw = dict(base["raw"])
-    raw[name] = raw_offset(header, cells, folder / "raw", base["nominal"], volts, base["slope"])
+    raw[name] = raw_offset(header, cells, folder / "raw", base["nominal"], volts, base["slope"],
+                           base["raw_miss"])
     say(f"  {name} forced to delvtrand {1e3 * volts:+.1f} mV: raw offset {raw[name]:+.2f} mV")
     model = {**base["model"], f"offset_mv_{name}": raw[name]}
     words, modelled = calibrate(model, base["channel"], folder / "calibrate")
     moved = [other for other in training.SLICERS
              if other == name or words[other] != base["words"][other]]
-    measured = residuals(header, cells, folder / "residual", moved, words, mismatch, modelled)
+    measured = residuals(header, cells, folder / "residual", moved, words, mismatch, modelled,
+                         base["residual_miss"])
     return {"slicer": name, "raw": raw[name], "word": words[name], "residual": measured[name],
             "modelled": modelled[name],
             "difference": largest_difference(measured, modelled),
@@ -379,26 +556,37 @@ def measure(header, cells, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     stages = spice.Stages("offset")
+    counted = deck_runs
     values = {}
+
+    def done(stage):
+        nonlocal counted
+        stages.done(stage)
+        if deck_runs > counted:
+            say(f"offset: {stage} took {deck_runs - counted} runs of the threshold deck")
+        counted = deck_runs
 
     # Measure the nominal trim transfer, its gain with offset, kick and noise for the model
     say(f"offset: trim thresholds of the nominal slicer at every major carry, both signs, "
         f"bisected to {RESOLUTION_MV:g} mV")
-    transfer = trim_transfer(header, cells, folder / "trim")
+    defaults = training.ami_defaults()
+    shape = {magnitude: defaults[f"trim_mv_w{magnitude}"] for magnitude in slicer.MAGNITUDES}
+    transfer = trim_transfer(header, cells, folder / "trim", shape)
     for word in sorted(transfer):
         values[f"trim_mv_w{word}"] = transfer[word]
-    stages.done("trim transfer")
+    done("trim transfer")
     say(f"offset: trim gain of slicers skewed by {slicer.GAIN_DELVTRAND_MV:g} mV of delvtrand "
         f"each way, cancelled at magnitude {slicer.GAIN_MAGNITUDE}")
-    gain, skew_slope = trim_gain(header, cells, folder / "gain", transfer)
+    prior = dict(zip(training.TRIM_GAIN, spice.need(defaults, *training.TRIM_GAIN)))
+    gain, skew_slope = trim_gain(header, cells, folder / "gain", transfer, prior)
     values.update(gain)
-    stages.done("trim gain")
+    done("trim gain")
     say("offset: kick of one bank on the next and the noise estimate, for the model")
     slicer_figures = {**slicer.kick(header, cells, folder / "kick"),
                       **slicer.noise(header, cells, folder / "delay"), **gain}
     values["kick_signed_mv"] = slicer_figures["kick_signed_mv"]
     values["noise_estimate_mv"] = slicer_figures["noise_estimate_mv"]
-    stages.done("kick and noise")
+    done("kick and noise")
 
     # Draw the mismatch and measure the raw offsets
     mismatch = mismatch_volts()
@@ -407,8 +595,8 @@ def measure(header, cells, folder):
     say(f"offset: raw thresholds at word {ZERO_WORD}, bracketed around {skew_slope:+.3f} mV "
         f"per mV of delvtrand (the skews' slope), bisected to {RESOLUTION_MV:g} mV")
     nominal, raw = raw_thresholds(header, cells, folder / "raw", mismatch, skew_slope,
-                                  transfer[ZERO_WORD])
-    stages.done("raw offsets")
+                                  transfer[ZERO_WORD], guessed=True)
+    done("raw offsets")
     values["mismatch_sigma_mv"] = MISMATCH_SIGMA_MV
     values["mismatch_seed"] = training.MISMATCH_SEED
     values["nominal_zero_word_mv"] = nominal
@@ -427,7 +615,7 @@ def measure(header, cells, folder):
     say("offset: cal leakage of the CTLE at the inner level")
     cal_residual = cal_leakage_mv(header, cells, folder / "cal")
     values["cal_residual_mv"] = cal_residual
-    stages.done("cal leakage")
+    done("cal leakage")
 
     # Calibrate with the logic around the model
     model = model_values(transfer, cal_residual, raw, slicer_figures)
@@ -438,14 +626,14 @@ def measure(header, cells, folder):
     _, _, channel_path = training.channel_response(folder)
     words, modelled = calibrate(model, channel_path, folder / "calibrate")
     values.update({f"cal_trim_{name}": word for name, word in words.items()})
-    stages.done("channel and calibration")
+    done("channel and calibration")
 
     # Measure the residuals on the transistors at the calibrated words
     say(f"offset: residual thresholds at the calibrated words, bracket +-{RESIDUAL_SPAN_MV:g} mV "
         "around the model's threshold there")
     residual = residuals(header, cells, folder / "residual", training.SLICERS, words, mismatch,
                          modelled)
-    stages.done("residuals")
+    done("residuals")
     for name in training.SLICERS:
         values[f"residual_mv_{name}"] = residual[name]
         values[f"model_residual_mv_{name}"] = modelled[name]
@@ -460,8 +648,11 @@ def measure(header, cells, folder):
         f"{values['model_difference_mv']:.2f} mV apart")
 
     # Force one slicer beyond 3 sigma each way and calibrate again
+    last = training.SLICERS[-1]
     base = {"mismatch": mismatch, "nominal": nominal, "raw": raw, "words": words,
-            "residual": residual, "slope": skew_slope, "model": model, "channel": channel_path}
+            "residual": residual, "slope": skew_slope, "model": model, "channel": channel_path,
+            "raw_miss": raw[last] - raw_bracket(1e3 * mismatch[last], skew_slope)[0],
+            "residual_miss": residual[last] - modelled[last]}
     differences = []
     for label, case in forced_slicers(mismatch).items():
         say(f"offset: {case[0]} forced to {1e3 * case[1]:+.0f} mV of delvtrand "
@@ -475,7 +666,7 @@ def measure(header, cells, folder):
         values[f"forced_{label}_model_residual_mv"] = forced["modelled"]
         values[f"forced_{label}_residual_worst_mv"] = forced["residual_worst"]
         differences.append(forced["difference"])
-        stages.done(f"forced {label}")
+        done(f"forced {label}")
     values["forced_model_difference_mv"] = max(differences)
     say(f"offset: forced slicers, model and transistors at most "
         f"{values['forced_model_difference_mv']:.2f} mV apart")

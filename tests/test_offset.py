@@ -227,10 +227,10 @@ def test_trim_gain_brackets_hold_a_slicer_with_a_tenth_of_gain(monkeypatch, tmp_
     slicer_threshold = skewed_threshold(nominal, -1.0, low, high)
     searched = []
 
-    def fake(header, cells, folder, word, volts, centre, span):
+    def fake(header, cells, folder, word, volts, centre, span, guess=None):
         found = slicer_threshold(word, volts)
         assert centre - span < found < centre + span, f"word {word} outside its bracket"
-        searched.append((word, span))
+        searched.append((word, span, guess))
         return found
     monkeypatch.setattr(offset, "threshold_mv", fake)
     gain, slope = offset.trim_gain("header", "cells", tmp_path, nominal)
@@ -241,5 +241,168 @@ def test_trim_gain_brackets_hold_a_slicer_with_a_tenth_of_gain(monkeypatch, tmp_
     linear, quadratic = np.linalg.solve(matrix, [low[1] - 1, high[1] - 1])
     for offset_mv, name in ((-55.0, "trim_gain_low"), (55.0, "trim_gain_high")):
         assert gain[name] == pytest.approx(1 + linear * offset_mv + quadratic * offset_mv ** 2)
-    assert [word for word, _ in searched] == [128, 192, 128, 64]
-    print(f"  four searches, spans {', '.join(f'{span:.1f}' for _, span in searched)} mV")
+    assert [word for word, _, _ in searched] == [128, 192, 128, 64]
+    assert all(guess is None for _, _, guess in searched)
+    print(f"  four searches, spans {', '.join(f'{span:.1f}' for _, span, _ in searched)} mV")
+
+
+def test_trim_gain_guesses_hold_a_slicer_near_its_prior(monkeypatch, tmp_path):
+    print("with gain points as a prior, each skewed search is guessed within its bound")
+    nominal = {128: 0.05, 192: 117.7, 64: -117.9}
+    slicer_threshold = skewed_threshold(nominal, -1.0, (-54.9, 1.145), (55.1, 0.90))
+    prior = dict(zip(training.TRIM_GAIN, (-55.1, 1.16, 55.0, 0.89)))
+    searched = []
+
+    def fake(header, cells, folder, word, volts, centre, span, guess=None):
+        found = slicer_threshold(word, volts)
+        searched.append((word, found, guess))
+        return found
+    monkeypatch.setattr(offset, "threshold_mv", fake)
+    offset.trim_gain("header", "cells", tmp_path, nominal, prior)
+    for word, found, (centre, bound) in searched:
+        print(f"  word {word}: {found:+.2f} mV, guessed {centre:+.2f} mV within {bound:.2f} mV")
+        assert abs(found - centre) <= bound, f"word {word} missed its guess"
+
+    # a prior of the wrong side's gain misses the first cancelling word
+    searched.clear()
+    swapped = dict(zip(training.TRIM_GAIN, (-55.1, 0.89, 55.0, 1.16)))
+    offset.trim_gain("header", "cells", tmp_path, nominal, swapped)
+    word, found, (centre, bound) = searched[1]
+    assert word == 192 and abs(found - centre) > bound
+
+
+def deck_bisection(threshold_v, low, high, resolution):
+    """The threshold deck's own loop in V, deciding at each midpoint's six-digit text."""
+    lo, hi, runs = low, high, 0
+    while hi - lo > resolution:
+        mid = (lo + hi) / 2
+        if float(f"{mid:g}") > threshold_v:
+            hi = mid
+        else:
+            lo = mid
+        runs += 1
+    return {"threshold_mv": float(f"{1000 * (lo + hi) / 2:g}"), "low_moved": float(lo > low),
+            "high_moved": float(hi < high)}, runs
+
+
+def counted_decisions(threshold_v):
+    calls = []
+
+    def run(vid):
+        calls.append(vid)
+        return vid > threshold_v
+    return offset.Decisions(run), calls
+
+
+@pytest.mark.parametrize("threshold_mv", [-1.2345, 0.0107, 2.49, -117.3051])
+def test_replay_ends_on_the_deck_cell_for_any_guess(threshold_mv):
+    print(f"replayed bisection at {threshold_mv} mV, guesses right, near and far off either way")
+    low, high, resolution = 1e-3 * (threshold_mv - 2.7), 1e-3 * (threshold_mv + 1.9), 0.25e-3
+    expected, full = deck_bisection(1e-3 * threshold_mv, low, high, resolution)
+    for miss, bound in ((0.0, 0.1), (0.3, 0.15), (-0.3, 0.15), (1.6, 0.15), (-2.5, 0.05)):
+        decisions, calls = counted_decisions(1e-3 * threshold_mv)
+        figures = offset.replay(decisions, low, high, resolution, (threshold_mv + miss, bound))
+        print(f"  miss {miss:+.1f} mV, bound {bound} mV: {len(calls)} runs against {full}")
+        assert figures == expected
+        assert len(calls) == len(set(calls))
+        if miss == 0.0:
+            assert len(calls) < full
+
+
+def test_replay_keeps_an_edge_where_the_deck_would():
+    print("a threshold outside the bracket leaves the same edge unmoved, either side")
+    for threshold_v, moved in ((-5e-3, ("high_moved",)), (5e-3, ("low_moved",))):
+        decisions, _ = counted_decisions(threshold_v)
+        figures = offset.replay(decisions, -1e-3, 1e-3, 0.25e-3, (0.0, 0.1))
+        assert figures == deck_bisection(threshold_v, -1e-3, 1e-3, 0.25e-3)[0]
+        assert [name for name in ("low_moved", "high_moved") if figures[name]] == list(moved)
+        assert offset.bracket_result(figures, -1.0, 1.0) is None
+
+
+def test_decisions_run_each_input_once():
+    print("a decision already run is not run again")
+    decisions, calls = counted_decisions(0.0)
+    assert decisions(1e-4) and not decisions(-1e-4) and decisions(1e-4)
+    assert calls == [1e-4, -1e-4]
+
+
+def test_point_decision_reads_one_run_and_refuses_anything_else():
+    print("the decision of a point bracket, and garbled point runs")
+    assert offset.point_decision({"low_moved": 0.0, "high_moved": 1.0, "runs": 1.0}) is True
+    assert offset.point_decision({"low_moved": 1.0, "high_moved": 0.0, "runs": 1.0}) is False
+    for garbled in ({"low_moved": 1.0, "high_moved": 1.0, "runs": 1.0},
+                    {"low_moved": 0.0, "high_moved": 0.0, "runs": 1.0},
+                    {"low_moved": 0.0, "high_moved": 1.0, "runs": 2.0},
+                    {"low_moved": 0.0, "runs": 1.0}):
+        with pytest.raises(spice.SimulationError):
+            offset.point_decision(garbled)
+
+
+def test_deck_edges_from_a_deck_log(monkeypatch, tmp_path):
+    print("bracket edges as ngspice read them, in bracket order, from a stored log")
+    log = (CASES / "offset_edges.log").read_text()
+    given = []
+
+    def fake_run(deck, folder, includes, params=None, outputs=()):
+        given.append(params)
+        return log
+    monkeypatch.setattr(spice, "run_bench", fake_run)
+    tried = [(-117.5865, -114.2246), (-122.6294, -109.1817), (-350.0, 350.0)]
+    edges, resolution = offset.deck_edges(tmp_path, tried)
+    assert edges[0] == (-1.1758650000000000e-01, -1.1422460000000001e-01)
+    assert edges[2] == (-3.5000000000000003e-01, 3.50000000000000033e-01)
+    assert resolution == 2.50000000000000005e-04
+    assert given[0]["low1"] == "-122.6294m" and given[0]["high2"] == "350.0000m"
+
+    # fewer brackets are padded with the last, and a missing edge fails
+    edges, _ = offset.deck_edges(tmp_path, tried[:1])
+    assert len(edges) == 1 and given[1]["low2"] == given[1]["low0"]
+    log = log.replace("high1 =", "high1 :")
+    with pytest.raises(spice.SimulationError):
+        offset.deck_edges(tmp_path, tried)
+    with pytest.raises(ValueError):
+        offset.deck_edges(tmp_path, [])
+
+
+def test_trim_guess_scales_the_shape_and_mirrors_the_other_sign():
+    print("trim guesses: zero words, first step, scaled shape, mirror with the last miss")
+    shape = {0: 0.0, 1: -2.0, 2: -4.0, 3: -6.0}
+    transfer = {0: -0.1, 1: -2.6, 2: -5.1}
+    assert offset.trim_guess(shape, {}, 0, 0) == (0.0, offset.ZERO_BOUND_MV)
+    assert offset.trim_guess(shape, transfer, 0, 1) == (pytest.approx(-2.1),
+                                                         offset.FIRST_STEP_BOUND_MV)
+    centre, bound = offset.trim_guess(shape, transfer, 0, 3)
+    assert centre == pytest.approx(-0.1 - 6.0 * 5.0 / 4.0)
+    assert bound == pytest.approx(offset.TRIM_BOUND_MV + offset.TRIM_BOUND_SHARE * 7.5)
+    transfer.update({128: 0.2, 129: 2.9})
+    assert offset.trim_guess(shape, transfer, 1, 0) == (-0.1, offset.ZERO_BOUND_MV)
+    centre, bound = offset.trim_guess(shape, transfer, 1, 2)
+    assert centre == pytest.approx(0.2 + 5.0 + (2.7 - 2.5))
+    assert bound == offset.MIRROR_BOUND_MV
+    with pytest.raises(KeyError):
+        offset.trim_guess(shape, {0: -0.1}, 0, 3)
+
+
+def test_residuals_and_raw_offsets_carry_the_last_miss(monkeypatch, tmp_path):
+    print("residual and raw searches are guessed with the last slicer's miss")
+    guesses = []
+    thresholds = {"b0lo": 1.3, "b0mid": -0.4, "b0hi": 0.9}
+
+    def fake(header, cells, folder, word, volts, centre, span, guess=None):
+        guesses.append(guess)
+        return thresholds[Path(folder).name]
+    monkeypatch.setattr(offset, "threshold_mv", fake)
+    modelled = {"b0lo": 1.0, "b0mid": -0.6, "b0hi": 0.5}
+    measured = offset.residuals("h", "c", tmp_path, list(modelled), dict.fromkeys(modelled, 130),
+                                dict.fromkeys(modelled, 0.0), modelled, miss=0.1)
+    assert measured == thresholds
+    assert [centre for centre, _ in guesses] == pytest.approx([1.1, -0.3, 0.7])
+
+    guesses.clear()
+    mismatch = {"b0lo": -1.1e-3, "b0mid": 0.5e-3, "b0hi": -0.9e-3}
+    nominal, raw = offset.raw_thresholds("h", "c", tmp_path, mismatch, -1.0, 0.0, guessed=True)
+    assert raw == pytest.approx(thresholds)
+    assert [centre for centre, _ in guesses] == pytest.approx([1.1, -0.5 + 0.2, 0.9 + 0.1])
+    guesses.clear()
+    offset.raw_thresholds("h", "c", tmp_path, mismatch, -1.0, 0.0)
+    assert guesses == [None, None, None]
