@@ -18,6 +18,7 @@ import training  # noqa: E402
 THRESHOLD_DECK = ROOT / "benches/offset_threshold.sp"
 CAL_DECK = ROOT / "benches/offset_cal.sp"
 EDGES_DECK = ROOT / "benches/offset_edges.sp"
+SAVED = ROOT / "benches/offset_saved.inc"
 
 # Zero magnitude, positive sign: the word that calibration starts every slicer from
 ZERO_WORD = 128
@@ -75,8 +76,9 @@ DEFAULTED = ("rterm_ohm", "cpad_ff", "clk_insertion_ps", "aperture_ps", "ck_phas
              "ctle_gain_*", "ctle_zero_ghz_*", "ctle_pole1_ghz_*", "ctle_pole2_ghz_*")
 
 
-# Runs of the threshold deck since the bench started
+# Runs of the threshold deck since the bench started, and whether deck_volts was checked
 deck_runs = 0
+edges_checked = False
 
 
 def say(text):
@@ -127,6 +129,33 @@ def bracket_params(low_mv, high_mv):
             "resolution": f"{RESOLUTION_MV:g}m"}
 
 
+def spice_decimal(text):
+    """A decimal number as ngspice's control language parses it, fraction rounded apart."""
+    sign, digits = (-1.0, text[1:]) if text.startswith("-") else (1.0, text.lstrip("+"))
+    whole, _, fraction = digits.partition(".")
+    if not (whole + fraction).isdigit():
+        raise ValueError(f"{text!r} is not a decimal number")
+    value = 0.0
+    for digit in whole:
+        value = value * 10.0 + int(digit)
+    if fraction:
+        numerator = 0.0
+        for digit in fraction:
+            numerator = numerator * 10.0 + int(digit)
+        value += numerator * math.pow(10, -len(fraction))
+    return sign * value
+
+
+def deck_volts(value_mv):
+    """A bracket edge in V as the threshold deck reads it from the bench's parameter text.
+
+    .param scales the text in double precision, and .csparam prints the result with 16
+    digits and parses it again in the control language, which can move the last bit.
+    """
+    mantissa, _, exponent = f"{float(f'{value_mv:.4f}') * 1e-3:.15e}".partition("e")
+    return spice_decimal(mantissa) * math.pow(10.0, spice_decimal(exponent))
+
+
 def deck_edges(folder, tried):
     """Edges (low, high) in V of up to three brackets and the resolution, as read by ngspice."""
     if not 1 <= len(tried) <= 3:
@@ -140,6 +169,19 @@ def deck_edges(folder, tried):
     values = spice.need(figures, *[f"{side}{index}" for index in range(3)
                                    for side in ("low", "high")], "resolution")
     return [tuple(values[2 * index:2 * index + 2]) for index in range(len(tried))], values[-1]
+
+
+def check_deck_volts(folder):
+    """Fail unless deck_volts reads bracket edges exactly as this ngspice does.
+
+    The edges are ones whose last bit a plain parse gets wrong, both signs.
+    """
+    tried = [(-2.6438, 4.8562), (-78.0269, 62.352), (202.4814, -350.0)]
+    edges, resolution = deck_edges(folder, tried)
+    expected = [(deck_volts(low), deck_volts(high)) for low, high in tried]
+    if edges != expected or resolution != deck_volts(RESOLUTION_MV):
+        raise spice.SimulationError(f"ngspice reads bracket edges as {edges} and "
+                                    f"{resolution!r}, not as deck_volts gives them")
 
 
 def point_decision(figures):
@@ -174,7 +216,7 @@ def deck_decisions(header, cells, folder, word, mismatch):
         params = {"mismatch": f"{mismatch:.6e}", **word_bits(word),
                   "low": repr(vid - POINT_HALF_WIDTH_V), "high": repr(vid + POINT_HALF_WIDTH_V),
                   "resolution": repr(1.5 * POINT_HALF_WIDTH_V)}
-        log = spice.run_bench(THRESHOLD_DECK, folder, [header, cells], params)
+        log = spice.run_bench(THRESHOLD_DECK, folder, [header, cells, SAVED], params)
         deck_runs += 1
         return point_decision(spice.figures(log))
     return Decisions(run)
@@ -221,12 +263,14 @@ def threshold_mv(header, cells, folder, word, mismatch, centre_mv, span_mv, gues
     widest bracket fails. With guess, a (threshold, bound) pair in mV, each bracket is
     replayed from single decisions near the guess and ends on the same threshold.
     """
-    global deck_runs
+    global deck_runs, edges_checked
     tried = brackets(centre_mv, span_mv)
     if guess is not None:
+        if not edges_checked:
+            check_deck_volts(folder)
+            edges_checked = True
         decisions = deck_decisions(header, cells, folder, word, mismatch)
-        edges, resolution = deck_edges(folder, tried)
-    for index, (low_mv, high_mv) in enumerate(tried):
+    for low_mv, high_mv in tried:
         if guess is None:
             params = {"mismatch": f"{mismatch:.6e}", **word_bits(word),
                       **bracket_params(low_mv, high_mv)}
@@ -234,7 +278,8 @@ def threshold_mv(header, cells, folder, word, mismatch, centre_mv, span_mv, gues
                                                     params))
             deck_runs += int(figures.get("runs", 0))
         else:
-            figures = replay(decisions, *edges[index], resolution, guess)
+            figures = replay(decisions, deck_volts(low_mv), deck_volts(high_mv),
+                             deck_volts(RESOLUTION_MV), guess)
         threshold = bracket_result(figures, low_mv, high_mv)
         if threshold is not None:
             return threshold
@@ -459,9 +504,11 @@ def calibration_words(figures):
             dict(zip(training.SLICERS, thresholds)))
 
 
-def model_values(transfer, cal_residual_mv, raw, slicer_figures):
+def model_values(transfer, cal_residual_mv, raw, slicer_figures, defaults=None):
     """Parameters of the model for calibration at this corner, the rest at the .ami defaults."""
-    values = {name: value for name, value in training.ami_defaults().items()
+    if defaults is None:
+        defaults = training.ami_defaults()
+    values = {name: value for name, value in defaults.items()
               if not name.startswith(("trim_mv_w", "trim_b", "trim_gain_", "offset_mv_"))}
     values.update({f"trim_mv_w{word}": float(mv) for word, mv in transfer.items()})
     values.update(zip(training.TRIM_GAIN, spice.need(slicer_figures, *training.TRIM_GAIN)))
@@ -618,7 +665,7 @@ def measure(header, cells, folder):
     done("cal leakage")
 
     # Calibrate with the logic around the model
-    model = model_values(transfer, cal_residual, raw, slicer_figures)
+    model = model_values(transfer, cal_residual, raw, slicer_figures, defaults)
     say("offset: logic calibration around the model with this corner's trim transfer and "
         "gain, cal leakage, kick, noise and raw offsets")
     say("offset: " + ", ".join(DEFAULTED) + " at the .ami defaults, since calibration leaves "

@@ -31,7 +31,9 @@ Xs12 outp outn 0 0 s12p s12n vdd 0 slicer
 
 .control
 set num_threads=1
-dc vtxp -0.25 0.25 0.0025
+* The bench reads the transfer at the inner level of either sign. The sweep stops past
+* +75 mV but keeps its start, because each point starts from the one before it.
+dc vtxp -0.25 0.1 0.0025
 let vin = v(inp)-v(inn)
 let vout = v(outp)-v(outn)
 wrdata transfer_cal vin vout v(xctle.sp) v(xctle.sn)

@@ -364,6 +364,47 @@ def test_deck_edges_from_a_deck_log(monkeypatch, tmp_path):
         offset.deck_edges(tmp_path, [])
 
 
+def test_spice_decimal_rounds_the_fraction_apart():
+    print("decimal numbers as the control language parses them")
+    assert offset.spice_decimal("12") == 12.0
+    assert offset.spice_decimal("-0.25") == -0.25
+    assert offset.spice_decimal("+3") == 3.0
+    # the fraction is scaled on its own, so this one lands a bit off a plain parse
+    assert offset.spice_decimal("0.283474765220063") == 0.28347476522006304
+    assert float("0.283474765220063") == 0.283474765220063
+    for garbled in ("", "-", "1.2.3", "1e3", "abc"):
+        with pytest.raises(ValueError):
+            offset.spice_decimal(garbled)
+
+
+def test_deck_volts_match_the_edges_that_ngspice_read():
+    print("bracket edges of the stored log, read back by deck_volts to the last bit")
+    figures = spice.figures((CASES / "offset_edges.log").read_text())
+    tried = [(-117.5865, -114.2246), (-122.6294, -109.1817), (-350.0, 350.0)]
+    for index, (low_mv, high_mv) in enumerate(tried):
+        assert offset.deck_volts(low_mv) == figures[f"low{index}"]
+        assert offset.deck_volts(high_mv) == figures[f"high{index}"]
+    assert offset.deck_volts(offset.RESOLUTION_MV) == figures["resolution"]
+    assert offset.deck_volts(350.0) != 0.35
+    assert offset.deck_volts(4.8562) == 4.85620000000000149e-03 != 4.8562e-3
+
+
+def test_check_deck_volts_fails_on_a_reading_of_its_own(monkeypatch, tmp_path):
+    print("the edge reading is checked against ngspice, and a different reading fails")
+    tried = [(-2.6438, 4.8562), (-78.0269, 62.352), (202.4814, -350.0)]
+    lines = [f"{side}{index} = {offset.deck_volts(edges[side == 'high']):.17e}"
+             for index, edges in enumerate(tried) for side in ("low", "high")]
+    lines.append(f"resolution = {offset.deck_volts(offset.RESOLUTION_MV):.17e}")
+    log = "\n".join(lines) + "\n"
+    monkeypatch.setattr(spice, "run_bench", lambda *args, **kwargs: log)
+    offset.check_deck_volts(tmp_path)
+    plain = float("4.8562") * 1e-3
+    assert offset.deck_volts(4.8562) != plain
+    log = log.replace(f"{offset.deck_volts(4.8562):.17e}", f"{plain:.17e}")
+    with pytest.raises(spice.SimulationError):
+        offset.check_deck_volts(tmp_path)
+
+
 def test_trim_guess_scales_the_shape_and_mirrors_the_other_sign():
     print("trim guesses: zero words, first step, scaled shape, mirror with the last miss")
     shape = {0: 0.0, 1: -2.0, 2: -4.0, 3: -6.0}
@@ -406,3 +447,59 @@ def test_residuals_and_raw_offsets_carry_the_last_miss(monkeypatch, tmp_path):
     guesses.clear()
     offset.raw_thresholds("h", "c", tmp_path, mismatch, -1.0, 0.0)
     assert guesses == [None, None, None]
+
+
+def test_point_runs_save_what_the_decision_reads(monkeypatch, tmp_path):
+    print("a point run brackets its input tightly and saves the outputs that decide")
+    deck = offset.THRESHOLD_DECK.read_text()
+    decision = next(line for line in deck.splitlines() if line.strip().startswith("let decision"))
+    saved = offset.SAVED.read_text()
+    for node in ("v(outp)", "v(outn)"):
+        assert node in decision and node in saved
+    given = []
+
+    def fake_run(deck_path, folder, includes, params=None, outputs=()):
+        given.append((includes, params))
+        return "low_moved = 1\nhigh_moved = 0\nruns = 1\n"
+    monkeypatch.setattr(spice, "run_bench", fake_run)
+    decisions = offset.deck_decisions("header", "cells", tmp_path, 133, -2e-3)
+    assert decisions(-0.115586) is False
+    includes, params = given[0]
+    assert includes == ["header", "cells", offset.SAVED]
+    assert float(params["low"]) < -0.115586 < float(params["high"])
+    assert float(params["high"]) - float(params["low"]) < float(params["resolution"]) * 2
+    assert params["bit7"] == 1 and params["bit2"] == 1 and params["mismatch"] == "-2.000000e-03"
+
+
+def write_transfer(path, stop):
+    vin = np.arange(-0.25, stop + 1e-9, 0.0025)
+    vout = 0.01 * vin + 2e-4
+    columns = [vin, vin, vin, vout, vin, 0.5 + vout / 2, vin, 0.5 - vout / 2]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_cal_leakage_reads_the_inner_level_of_a_short_sweep(monkeypatch, tmp_path):
+    print("cal leakage at the inner level of either sign, from a sweep that stops at 0.1 V")
+    stop = {"value": 0.1}
+
+    def fake_run(deck, folder, includes, params=None, outputs=()):
+        write_transfer(Path(folder) / "transfer_cal", stop["value"])
+        return ""
+    monkeypatch.setattr(spice, "run_bench", fake_run)
+    assert offset.cal_leakage_mv("h", "c", tmp_path) == pytest.approx(1e3 * (0.01 * 0.075 + 2e-4))
+    stop["value"] = 0.05
+    with pytest.raises(ValueError):
+        offset.cal_leakage_mv("h", "c", tmp_path)
+    assert "dc vtxp -0.25 0.1 0.0025" in offset.CAL_DECK.read_text()
+
+
+def test_model_values_take_the_defaults_given():
+    print("model parameters from defaults read once by the bench")
+    transfer = {0: -0.1, 128: 0.0}
+    raw = {name: 1.0 for name in training.SLICERS}
+    gain = dict(zip(training.TRIM_GAIN, (-54.9, 1.08, 55.1, 0.95)))
+    figures = {"kick_signed_mv": 0.1, "noise_estimate_mv": 1.5, **gain}
+    defaults = {"ctle_code": 3.0, "trim_mv_w5": 9.0, "offset_mv_b0lo": 4.0}
+    values = offset.model_values(transfer, 1.5, raw, figures, defaults)
+    assert values["ctle_code"] == 3.0 and "trim_mv_w5" not in values
+    assert values["offset_mv_b0lo"] == 1.0 and values["trim_mv_w128"] == 0.0
