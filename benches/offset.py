@@ -360,27 +360,32 @@ def trim_gain(header, cells, folder, transfer, prior=None):
     for delvtrand in (slicer.GAIN_DELVTRAND_MV, -slicer.GAIN_DELVTRAND_MV):
         volts = 1e-3 * delvtrand
         label = "plus" if delvtrand > 0 else "minus"
+        guess = None
         if first is None:
             centre, span = zero, SKEW_SPAN * abs(delvtrand) + TRIM_MARGIN_MV
-            guess = (zero - delvtrand, SKEW_BOUND_MV)
+            if prior:
+                guess = (zero - delvtrand, SKEW_BOUND_MV)
         else:
             centre, span = 2 * zero - first[0], TRIM_MARGIN_MV
-            guess = (centre, SKEW_BOUND_MV)
+            if prior:
+                guess = (centre, SKEW_BOUND_MV)
         moved = threshold_mv(header, cells, folder / f"{label}_zero", ZERO_WORD, volts, centre,
-                             span, guess if prior else None)
+                             span, guess)
         word = slicer.cancelling_word(moved - zero)
         reach = transfer[word] - zero
         if first is None:
             centre, span = moved + reach, TRIM_MARGIN_MV + FIRST_GAIN_SPAN * abs(reach)
-            gain = prior and prior["trim_gain_low" if moved < zero else "trim_gain_high"]
-            bound = FIRST_GAIN_BOUND_SHARE * abs(reach)
+            if prior:
+                gain = prior["trim_gain_low" if moved < zero else "trim_gain_high"]
+                guess = (moved + gain * reach, FIRST_GAIN_BOUND_SHARE * abs(reach))
         else:
             centre = moved + (2 - first[1]) * reach
             span = TRIM_MARGIN_MV + MIRRORED_GAIN_SPAN * abs(reach)
-            gain = prior and prior["trim_gain_low"] + prior["trim_gain_high"] - first[1]
-            bound = MIRRORED_GAIN_BOUND_SHARE * abs(reach)
+            if prior:
+                gain = prior["trim_gain_low"] + prior["trim_gain_high"] - first[1]
+                guess = (moved + gain * reach, MIRRORED_GAIN_BOUND_SHARE * abs(reach))
         trimmed = threshold_mv(header, cells, folder / f"{label}_word{word}", word, volts,
-                               centre, span, (moved + gain * reach, bound) if prior else None)
+                               centre, span, guess)
         skewed.append({ZERO_WORD: moved, word: trimmed})
         first = (moved, (trimmed - moved) / reach)
         say(f"  delvtrand {delvtrand:+.0f} mV: {moved:+.2f} mV at word {ZERO_WORD}, "
