@@ -1187,3 +1187,86 @@ CPU and wall time of revision 3
    cells for the probe and its second pass, and its router took 4000 s against 3259 s.
    None of the three budgets (150 CPU minutes, 30 minutes of wall time, 540 s a lane) is
    met.
+
+Offset bench against its 75 s
+   Revision 4 of the architecture (Order and cost of the sign-off) gives the offset bench
+   75 CPU seconds a run at every corner and wire load. In ``signoff sim -j 1`` runs of
+   commit 65949c9 on this machine (schematic) it took 72 to 121 s, and its stage prints put
+   about 80 % of that in the threshold deck: 321 to 334 transient runs of 48 ps a corner,
+   four to six for each of its 68 searches (36 trim words, four skewed slicers, twelve raw
+   offsets, twelve residuals and four in the forced cases). The kick deck, which the blocks
+   bench runs too, took 10 to 15 s of the rest, and cal leakage, calibration and Python 4
+   to 7 s. Four attempts are recorded.
+
+   1. A shorter transient in the threshold deck, measured on its decks and not built. With
+      the step limit held at the 0.96 ps that ``tran 1p 48p`` takes by default, a stop at
+      36 ps cut a run's transient from 195 to 160 Newton iterations. Bisected to 0.1 pV,
+      the threshold of word 255 at ss_hot moved by 4 µV with the stop at 36 ps and by 1 µV
+      at 40 ps, and stayed on the same 1 µV step of the input's six digits at 44 ps. A stop
+      whose default step limit follows it (``tran 1p 40p``) moved a threshold at tt by
+      0.37 mV, and a ckb edge and a stop 3 ps earlier moved it by 0.1 mV. A decision that
+      close to a threshold flips its 0.25 mV cell, and a cell moves words (item 2), so the
+      deck keeps its 48 ps. The lane and blocks benches run the same deck.
+   2. Brackets on a fixed 0.25 mV grid, evaluated on the model and not built. They would
+      take about three runs a search, but each threshold would move within its cell. The
+      logic's calibration on the model with the inputs of the run at tt, with every trim
+      threshold and raw offset moved by a uniform draw within ±0.125 mV, moved one to three
+      of the twelve words in nine of ten draws. Every search must therefore end on the
+      cell that the deck's own bisection finds.
+   3. The deck's bisection replayed from single runs (commit f27366f). The bench walks each
+      bracket's bisection in Python from the edges that ngspice reads, and runs the deck
+      once (a bracket of ±1 pV around the input) only at the midpoints within a bound of a
+      guess. The guesses are the model's default transfer scaled to the word below for
+      sign 0, sign 0 mirrored with the last word's miss for sign 1, a +0 threshold that
+      moves against delvtrand and the model's default gains for the skewed slicers, the
+      skews' slope for the raw offsets and the model's threshold for the residuals, the
+      last two with the last search's miss. Every other midpoint takes its decision from
+      the guess. A guessed midpoint that ends as an edge of the final cell is run as well,
+      and a wrong one widens the bound and walks again. Replayed on the 545 decks of the
+      eight runs of commit 65949c9, with guesses up to 1.5 mV off, it gave every threshold
+      to its printed digit. The bench took 165 to 188 runs a corner.
+   4. Smaller cuts on top of item 3 (commit 30d31f1). The single runs include a ``.save``
+      of the two outputs that the decision reads, which took 7 % off a run of the same
+      deck with the same threshold in a paired test. The cal leakage sweep stops at 0.1 V
+      instead of 0.25 V and keeps its start, which leaves its 141 points the same to the
+      byte and took that deck from 1.96 to 1.40 s. Bracket edges are read by the conversion
+      that ngspice applies to ``.csparam`` text, checked against ngspice once a run, and
+      the model's defaults are read once.
+
+   The table gives ``cpu_s`` of ``signoff sim -j 1`` runs on this machine (schematic). Old
+   and new ran back to back at each corner, one simulation at a time, beside the other
+   work on the machine. The kick deck does the same work in every run, and its CPU, given
+   as old and new, shows the load: it ranged from 9.4 to 18.6 s, against 10.4 to 15.1 s
+   in the first runs of commit 65949c9.
+
+   ================ ========== =================== ========== =================== ===========
+   Run              Deck runs  Item 3, old and new Kick (s)   Item 4, old and new Kick (s)
+   ================ ========== =================== ========== =================== ===========
+   tt               329, 175   106.3, 73.3         12.7, 13.5 100.8, 75.9         13.5, 14.7
+   tt, wire 2       329, 175   104.5, 74.9         13.5, 14.8 105.1, 74.3         13.1, 15.2
+   ss_hot           334, 181   108.8, 79.9         15.3, 16.3 99.7, 66.3          11.7, 13.0
+   ss_hot, wire 2   330, 188   104.7, 81.6         13.3, 15.3 106.7, 67.5         15.1, 11.7
+   ss_cold          329, 176   113.6, 80.6         13.6, 15.6 97.2, 51.3          12.9, 9.4
+   ss_cold, wire 2  334, 173   109.9, 79.9         13.4, 15.0 89.7, 68.1          12.0, 13.1
+   ff_cold          325, 168   125.2, 78.7         15.1, 13.9 116.4, 90.3         13.9, 17.4
+   ff_cold, wire 2  321, 165   135.6, 79.4         16.4, 13.6 107.8, 84.8         13.3, 17.6
+   ================ ========== =================== ========== =================== ===========
+
+   Every figure that the bench prints, the twelve calibrated words and the forced cases'
+   words included, was the same as in the runs of commit 65949c9 in all 36 runs of the new
+   bench (126 figures a run, the residual of 1.34 to 2.10 mV and the raw offset of 20.26
+   to 20.45 mV among them). The last runs, of commit ab733c4 at the four corners and both
+   wire loads, took 74.9, 75.9, 83.3, 90.9, 73.8, 74.1, 73.3 and 76.8 s in the order of
+   the table, with the kick deck at 13.9 to 18.6 s.
+
+   Still missed. Side by side the bench takes 0.53 to 0.79 of its old CPU (0.70 on
+   average), but on this loaded machine it stays within 75 s in only 7 of the 16 runs of
+   items 3 and 4 and in 4 of the last 8. The best figures are those of item 4: 51.3 s at
+   ss_cold, 66.3 s at ss_hot, and 67.5 and 68.1 s at ss_hot and ss_cold with doubled wire
+   loads. Each search now takes two runs where its guess holds, the two edges of its final
+   cell, so the replay leaves little to cut: the trim words take 91 to 117 runs against 72
+   for perfect guesses, mostly at words 31 to 127 of sign 0, where the default transfer's
+   shape scaled to the word below misses by 1 to 4 mV. The rest of the bench is fixed by
+   decks and code that other benches share: the kick deck (9 to 19 s in these runs), and
+   the channel response and the imports of the bench script (about 6 s of Python in a run
+   at tt outside signoff).
