@@ -503,3 +503,22 @@ def test_model_values_take_the_defaults_given():
     values = offset.model_values(transfer, 1.5, raw, figures, defaults)
     assert values["ctle_code"] == 3.0 and "trim_mv_w5" not in values
     assert values["offset_mv_b0lo"] == 1.0 and values["trim_mv_w128"] == 0.0
+
+
+def test_unguessed_searches_run_the_deck_bisection_as_before(monkeypatch, tmp_path):
+    print("without a guess, each bracket is one bisection run of the deck, widened on a miss")
+    given = []
+    logs = iter(["threshold_mv = -3.2\nlow_moved = 0\nhigh_moved = 1\nruns = 5\n",
+                 "threshold_mv = -3.4\nlow_moved = 1\nhigh_moved = 1\nruns = 7\n"])
+
+    def fake_run(deck, folder, includes, params=None, outputs=()):
+        given.append((deck, includes, params))
+        return next(logs)
+    monkeypatch.setattr(spice, "run_bench", fake_run)
+    found = offset.threshold_mv("h", "c", tmp_path, 128, 3.3e-3, -2.0, 1.5)
+    assert found == pytest.approx(-3.4)
+    assert [params["low"] for _, _, params in given] == ["-3.5000m", "-8.0000m"]
+    assert [params["high"] for _, _, params in given] == ["-0.5000m", "4.0000m"]
+    assert all(deck == offset.THRESHOLD_DECK and includes == ["h", "c"]
+               for deck, includes, _ in given)
+    assert given[0][2]["resolution"] == "0.25m" and given[0][2]["mismatch"] == "3.300000e-03"
