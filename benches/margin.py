@@ -28,9 +28,6 @@ DJ_PP_PS = 3.0
 # Noise is integrated on a log grid this dense, fine enough for the window's sinc lobes
 DENSE_POINTS = 6000
 
-# Coarse eye for choosing the CTLE code, about eight times cheaper than the full one
-SCREEN_GRID = {"phases_per_ui": 64, "resolution": 1e-4}
-
 
 def say(text):
     print(text, flush=True)
@@ -174,30 +171,6 @@ def analyse_code(model, response, step, model_values, terms, code, **grid):
                            **grid)
 
 
-def screen_codes(model, response, step, model_values, terms, codes):
-    """Best-phase margin of each CTLE code on a coarse statistical eye, volts.
-
-    Every code takes the noise of terms, which was simulated at one code only, so the
-    figures serve to choose a code and are not margins of their own.
-    """
-    codes = list(codes)
-    if not codes:
-        raise ValueError("no CTLE code to screen")
-    return {code: analyse_code(model, response, step, model_values, terms, code,
-                               **SCREEN_GRID).margin
-            for code in codes}
-
-
-def best_screened(screened):
-    """Code with the largest screened margin, the lower code on a tie."""
-    if not screened:
-        raise ValueError("no screened code to choose from")
-    for code, found in screened.items():
-        if not math.isfinite(found):
-            raise ValueError(f"screened margin of code {code} is {found}")
-    return max(screened, key=lambda code: (screened[code], -code))
-
-
 def corner_name(header):
     """Corner named on the first line of a sign-off header."""
     return Path(header).read_text().split("\n", 1)[0].lstrip("* ").strip()
@@ -228,13 +201,12 @@ def statistical_eye(model, response, step, model_values, terms, folder, corner):
     return eye, printed
 
 
-def estimate(eye, terms, placed_ps):
-    """Margin at 1e-12 where the bench places the sampling instant, and at the best phase."""
-    placed = margin_at(eye, placed_ps)
-    say(f"  margin {1e3 * placed:.2f} mV at the placed instant, {placed_ps:.1f} ps")
+def estimate(eye, terms, instant_ps):
+    """Margin at 1e-12 at a sampling instant and at the eye's best phase, with the terms."""
+    found = margin_at(eye, instant_ps)
+    say(f"  margin {1e3 * found:.2f} mV at {instant_ps:.1f} ps")
     return {
-        "margin_1e12_mv": 1e3 * placed,
-        "margin_placed_phase_ps": placed_ps,
+        "margin_1e12_mv": 1e3 * found,
         "margin_1e12_best_mv": 1e3 * eye.margin,
         "margin_phase_ps": sample_ps(eye.phase),
         **terms,

@@ -45,8 +45,9 @@ FULL_POSITIVE = 255
 FULL_NEGATIVE = 127
 BANK_SUPPLIES = ["vctle", "vbank", "vlatch", "vdemux", "vclk", "vpi"]
 
-# Interpolator setting of the lane until the logic trains it
-LANE_SETTING = 0
+# Interpolator setting of the bank map. The model's clk_insertion_ps is the delay at this
+# setting, and the bank map measures it.
+REFERENCE_SETTING = 0
 TRIM_NODES = (["bias", "biasp", "biasn"] + [f"gatep{bit}" for bit in range(7)]
               + [f"gaten{bit}" for bit in range(7)])
 # Front-end nodes of the operating-point deck (its names) and where each sits in the lane
@@ -137,99 +138,58 @@ def channel_loss(header, cells, folder):
 
 
 def model_of_corner(figures, transfer, folder):
-    """Model parameters of this corner and its peak-distortion eye at every CTLE code."""
+    """Model parameters of this corner, the channel's impulse response and the model."""
     say("receiver model fitted to the block runs of this corner")
     values, checks = training.model_values(figures, transfer, folder / "frontend")
     response, step, channel_path = training.channel_response(folder)
     model = ami.load()
-    say("peak-distortion eye of the model at every CTLE code")
-    eyes = training.eyes_by_code(model, response, step, values)
-    values["ctle_code"] = training.best_code(eyes)
     values["seed"] = training.NOISE_SEED
     checks.update({
-        "pda_ctle_code": values["ctle_code"],
         "model_return_loss_db": fit.pad_return_loss_db(values["rterm_ohm"], values["cpad_ff"]),
         "model_ctle_peaking_db": fit.ctle_peaking_db(
             *(values[f"ctle_{name}_7"] for name in ("gain", "zero_ghz", "pole1_ghz", "pole2_ghz"))),
     })
-    return values, checks, (model, response, step, channel_path), eyes
+    return values, checks, (model, response, step, channel_path)
 
 
-def place_ck1(header, cells, folder, model_run, model_values, figures, eyes, noise_free=False):
-    """CTLE code and ck1 phase on the best statistical eye of the model at 1e-12.
+def trained_margin(header, cells, folder, model_run, point, figures, noise_free=False):
+    """Statistical eye at 1e-12 at the trained CTLE code, and its margin where the setting samples.
 
-    The code whose eye at 1e-12 has the largest margin at its best phase is taken,
-    from a coarse eye of every code that the peak-distortion eye leaves open, and ck1
-    is placed on the best phase of the full eye at that code. Both go into
-    model_values. The margin figures at that phase and the peak-distortion figures
-    of the code are returned, with the margin of the same eye without noise when
-    noise_free is set.
+    point holds the model's parameters at the trained code and setting, with the forwarded
+    clock's skew as ck_phase_ps. The margin is taken where bank 0 samples at that setting,
+    beside the best phase of the same eye, and the peak-distortion eye of the code is
+    printed with it. With noise_free set, the margin of the same eye without noise is
+    added. Returns the eye and its figures.
     """
     model, response, step, _ = model_run
+    code = int(point["ctle_code"])
     folder = Path(folder) / "margin"
-    model_values["pi_setting"] = LANE_SETTING
-    terms = margin.eye_terms(header, cells, folder, model_values, figures)
-    open_codes = [code for code, eye in eyes.items() if eye.worst_height > 0]
-    say("coarse statistical eye of every open CTLE code, "
-        f"with the noise of code {terms['code']}")
-    screened = margin.screen_codes(model, response, step, model_values, terms,
-                                   open_codes or [terms["code"]])
-    for code, found in screened.items():
-        say(f"  code {code}: {1e3 * found:+.1f} mV")
-    code = margin.best_screened(screened)
-    if code != terms["code"]:
-        model_values["ctle_code"] = code
-        terms = margin.eye_terms(header, cells, folder, model_values, figures)
-    eye, printed = margin.statistical_eye(model, response, step, model_values, terms, folder,
+    terms = margin.eye_terms(header, cells, folder, point, figures)
+    eye, printed = margin.statistical_eye(model, response, step, point, terms, folder,
                                           margin.corner_name(header))
-    model_values["ck_phase_ps"] = training.ck_phase_ps(margin.sample_ps(eye.phase), model_values)
-    say(f"  code {code}, ck1 at {model_values['ck_phase_ps']:.1f} ps puts bank 0 on the best phase")
-    placed = training.sample_instant_ps(model_values)
-    figures = margin.estimate(eye, printed, placed)
-    if noise_free:
-        quiet = margin.analyse_code(model, response, step, model_values, {**terms, "noise": 0.0},
-                                    code)
-        figures["margin_1e12_noise_free_mv"] = 1e3 * margin.margin_at(quiet, placed)
-    figures.update({
-        "model_ctle_code": code,
-        "pda_eye_height_mv": 1e3 * eyes[code].worst_height,
-        "pda_eye_width_ps": 1e12 * eyes[code].worst_width,
-        "pda_best_height_ps": 1e12 * eyes[code].phase - training.EDGE_PS / 2,
-        "pda_centre_ps": 1e12 * eyes[code].centre - training.EDGE_PS / 2,
-    })
-    return eye, figures
-
-
-def trained_margin(header, cells, folder, model_run, model_values, figures, placed):
-    """Statistical eye at 1e-12 at the CTLE code and setting that the logic trained.
-
-    model_values must hold the trained code, the setting and the forwarded clock's
-    skew. The margin is taken where bank 0 samples at that setting, beside the best
-    phase of the same eye. placed holds the bench's code, its eye and its noise in mV;
-    the eye depends on the code alone, so it serves again when the logic kept that code.
-    """
-    model, response, step, _ = model_run
-    code = int(model_values["ctle_code"])
-    placed_code, eye, noise_mv = placed
-    if code != placed_code:
-        folder = Path(folder) / "trained"
-        terms = margin.eye_terms(header, cells, folder, model_values, figures)
-        eye, _ = margin.statistical_eye(model, response, step, model_values, terms, folder,
-                                        margin.corner_name(header))
-        noise_mv = 1e3 * terms["noise"]
-    instant = margin.nearest_instant(eye, training.sample_instant_ps(model_values))
-    offset = instant - margin.sample_ps(eye.phase)
-    found = margin.margin_at(eye, instant)
-    say(f"  trained code {code}, setting {int(model_values['pi_setting'])}: bank 0 "
-        f"samples {offset:+.1f} ps from the best phase, margin {1e3 * found:.2f} mV")
-    return {
-        "margin_1e12_trained_mv": 1e3 * found,
-        "margin_1e12_trained_best_mv": 1e3 * eye.margin,
+    instant = margin.nearest_instant(eye, training.sample_instant_ps(point))
+    values = margin.estimate(eye, printed, instant)
+    offset = instant - values["margin_phase_ps"]
+    say(f"  trained code {code}, setting {int(point['pi_setting'])}: bank 0 samples "
+        f"{offset:+.1f} ps from the best phase, margin {values['margin_1e12_mv']:.2f} mV "
+        f"({values['margin_1e12_best_mv']:.2f} mV at the best phase)")
+    values.update({
         "trained_instant_ps": instant,
         "trained_best_offset_ps": offset,
         "trained_best_error_ps": abs(offset),
-        "trained_noise_mv": noise_mv,
-    }
+    })
+    if noise_free:
+        quiet = margin.analyse_code(model, response, step, point, {**terms, "noise": 0.0}, code)
+        values["margin_1e12_noise_free_mv"] = 1e3 * margin.margin_at(quiet, instant)
+
+    pda = training.peak_distortion(model, response, step, point, code)
+    values.update({
+        "pda_eye_height_mv": 1e3 * pda.worst_height,
+        "pda_eye_width_ps": 1e12 * pda.worst_width,
+        "pda_best_height_ps": 1e12 * pda.phase - training.EDGE_PS / 2,
+        "pda_centre_ps": 1e12 * pda.centre - training.EDGE_PS / 2,
+    })
+    return eye, values
 
 
 def trained_codes(trained):
@@ -274,29 +234,23 @@ def blocks(header, cells, folder):
     values.update(interp.quadrant(header, cells, folder / "interp"))
     stages.done("interpolator quadrant")
 
-    # Model of this corner on the best phase of its statistical eye, printed for the .ami file
-    model_values, checks, model_run, eyes = model_of_corner(values, transfer, folder)
-    stages.done("model and its eye at every code")
-    placed_eye, margins = place_ck1(header, cells, folder, model_run, model_values, values, eyes,
-                                    noise_free=True)
-    stages.done("statistical eye")
-    placed = (int(model_values["ctle_code"]), placed_eye, margins["margin_noise_mv"])
+    # Model of this corner, printed for the .ami file with the trained code, setting and skew
+    model_values, checks, model_run = model_of_corner(values, transfer, folder)
+    stages.done("model")
     values.update(checks)
     values.update({f"ami_{name}": value for name, value in model_values.items()})
-    values.update(margins)
     channel_path = model_run[3]
 
     # Cold training with the eye search and wake on the model, with the named seed's
     # offsets and the forwarded clock at the named seed's skew
     offsets = training.seeded_offsets()
-    skew = training.seeded_skew_ps()
-    searched = {**model_values, "ck_phase_ps": skew}
-    del searched["pi_setting"]
     say(f"logic around the model: cold training and wake, offsets of "
         f"{training.OFFSET_SIGMA_MV:g} mV sigma from seed {training.MISMATCH_SEED}, "
-        f"forwarded clock {skew:.1f} ps after a symbol from seed {training.SKEW_SEED}")
-    trained = training.train({**searched, **offsets}, channel_path, folder / "training",
-                             trace=folder / "training" / "trace.csv")
+        f"forwarded clock {training.seeded_skew_ps():.1f} ps after a symbol from seed "
+        f"{training.SKEW_SEED}")
+    skew, trained = training.train_at_skew(model_values, offsets, channel_path,
+                                           folder / "training",
+                                           trace=folder / "training" / "trace.csv")
     stages.done("training")
     values.update(trained_codes(trained))
     values["skew_ps"] = skew
@@ -305,13 +259,16 @@ def blocks(header, cells, folder):
                  "errors_after_done"):
         values[name] = trained[name]
 
-    # Margin where the trained setting samples, at the trained code. A training that never
-    # finished leaves no trained point, and its rows then have no figure.
+    # Margin where the lane samples, at the trained code and setting. A training that never
+    # finished leaves no trained point, and the margin rows then have no figure.
     if trained["train_done"] != 1 or trained["eye_timeout"] != 0:
         say("  training on the model did not finish, so there is no trained code and setting")
         return values
-    searched.update(ctle_code=values["train_ctle_code"], pi_setting=values["train_phase"])
-    values.update(trained_margin(header, cells, folder, model_run, searched, values, placed))
+    point = training.trained_point(model_values, trained, skew)
+    values.update({f"ami_{name}": point[name] for name in ("ctle_code", "pi_setting",
+                                                           "ck_phase_ps")})
+    values.update(trained_margin(header, cells, folder, model_run, point, values,
+                                 noise_free=True)[1])
     stages.done("statistical eye at the trained code and setting")
     return values
 
@@ -405,7 +362,7 @@ def bank_map(header, cells, folder, mismatch):
     # dout carries forced decisions from the third clk2g rise (1.03 to 1.08 ns), and that
     # word, each bank twice, is compared
     tstop = 1.2e-9
-    params = {"tstop": f"{tstop:.4e}", "ctle_code": 0, "pi_setting": LANE_SETTING,
+    params = {"tstop": f"{tstop:.4e}", "ctle_code": 0, "pi_setting": REFERENCE_SETTING,
               **mismatch_params(mismatch)}
     trims = {}
     for bank, level in forced.items():
@@ -528,12 +485,21 @@ def start_conditions(header, cells, folder, trims, code):
     return path
 
 
-def ck1_placement(ck1_pin, ck_phase, start_after=LEAD):
-    """Transmitter start that puts ck1 at the pins on the model's phase, a whole period on."""
-    start = ck1_pin - EDGE / 2 - ck_phase
+def transmitter_start(ck1_pin, skew, start_after=LEAD):
+    """First symbol's start that puts ck1's rise at the pins skew after a symbol's mid-rise.
+
+    The start moves by whole periods to the first one at or after start_after.
+    """
+    start = ck1_pin - EDGE / 2 - skew
     while start < start_after:
         start += PERIOD
     return start
+
+
+def ck1_skew(time, ck1, start, level):
+    """Rise of ck1 at the pins after the first symbol's mid-rise, within one period."""
+    rise = measure.crossing_time(time, ck1, level, True, start)
+    return (rise - start - EDGE / 2) % PERIOD
 
 
 def nearest(offset):
@@ -547,6 +513,68 @@ def model_eye(model, values, response, step, levels, start, stop):
     pad = scipy.signal.fftconvolve(far_end, response)[:time.size]
     wave, _ = ami.getwave(model, pad, step, values)
     return measure.eye(time, wave, UI, levels, start, skip=SKIP)
+
+
+def waveform_figures(data, start, transmitted, aperture, vdd, rspread):
+    """Bits, eyes, common mode and energy of a lane run, and bank 0's first sampling instant.
+
+    transmitted holds every symbol sent from start, of which the first SYMBOLS are compared.
+    """
+    values = {}
+
+    # Bits against those sent
+    received, _ = received_symbols(data)
+    result = prbs.compare_symbols(transmitted[:SYMBOLS], received,
+                                  max_latency=len(received) - SYMBOLS)
+    values["prbs_errors"] = result.errors
+    values["prbs_symbols"] = result.symbols_compared
+    values["prbs_bits"] = result.bits_compared
+    values["prbs_latency_symbols"] = result.latency
+
+    # Eye at the slicer input
+    volts = data["v(xafe.cp)"] - data["v(xafe.cn)"]
+    eye = measure.eye(data["time"], volts, UI, transmitted, start, skip=SKIP)
+    values["eye_height_mv"] = 1e3 * eye.worst_height
+    values["eye_width_ps"] = 1e12 * eye.worst_width
+    for index, name in enumerate(("lower", "centre", "upper")):
+        values[f"eye_{name}_height_mv"] = 1e3 * eye.heights[index]
+        values[f"eye_{name}_width_ps"] = 1e12 * eye.widths[index]
+
+    # Bank 0's sampling instant, the window opening plus the aperture, against the eye centre
+    phase1 = data["v(xafe.ph1)"]
+    opening = measure.crossing_time(data["time"], phase1, 0.5 * phase1.max(), True, start)
+    instant = opening + aperture
+    values["sample_offset_ps"] = 1e12 * nearest(instant - start - eye.centre_time_offset)
+
+    # Opening of the waveform where each compared symbol is sampled
+    phases = [data[f"v(xafe.ph{number})"] for number in range(4)]
+    instants = measure.sampling_instants(data["time"], phases, aperture)
+    instants, decided = measure.decided_symbols(instants, start, UI, eye.centre_time_offset,
+                                                SKIP, SYMBOLS)
+    sampled = measure.opening_at(data["time"], volts, instants, transmitted[decided])
+    values["eye_sampled_height_mv"] = 1e3 * sampled.worst_opening
+    for number, name in enumerate(("lower", "centre", "upper")):
+        values[f"eye_{name}_sampled_height_mv"] = 1e3 * sampled.openings[number]
+
+    # Common mode at the slicer inputs over the compared symbols
+    t_start = start + SKIP * UI
+    t_stop = start + SYMBOLS * UI
+    values["lane_cm_pp_mv"] = 1e3 * measure.common_mode_swing(
+        data["time"], data["v(xafe.cp)"], data["v(xafe.cn)"], t_start, t_stop)
+
+    # Energy over the compared symbols
+    split = {}
+    for supply, block in zip(BANK_SUPPLIES, ("ctle", "slicers", "latches", "demux", "clocks",
+                                             "interpolators")):
+        split[block] = measure.energy_per_bit(data["time"], -data[f"i({supply})"],
+                                              vdd, BIT_RATE, t_start, t_stop)
+    pad = data["v(padp)"] - data["v(padn)"]
+    split["termination"] = measure.energy_per_bit(data["time"], pad ** 2 / (100 * rspread),
+                                                  1.0, BIT_RATE, t_start, t_stop)
+    values["energy_pj_per_bit"] = 1e12 * sum(split.values())
+    for block, energy in split.items():
+        values[f"energy_{block}_pj_per_bit"] = 1e12 * energy
+    return values, eye, instant
 
 
 def lane(header, cells, folder):
@@ -566,34 +594,33 @@ def lane(header, cells, folder):
     figures["clk_insertion1_ps"] = values["clk_insertion1_ps"]
     stages.done("bank map")
 
-    model_values, checks, model_run, eyes = model_of_corner(figures, transfer, folder)
-    stages.done("model and its eye at every code")
-    statistical, margins = place_ck1(header, cells, folder, model_run, model_values, figures,
-                                     eyes)
-    stages.done("statistical eye")
+    model_values, checks, model_run = model_of_corner(figures, transfer, folder)
     model, response, step, channel_path = model_run
     values.update(checks)
-    values.update(margins)
-    code = model_values["ctle_code"]
-    setting = model_values["pi_setting"]
+    stages.done("model")
 
-    # Trims from the logic trained on the model of this corner, with the raw offsets, at
-    # the bench's code and setting
-    say(f"logic around the model: cold training at code {code} and setting {setting} for "
-        "the lane's trims")
+    # Cold training with the eye search on the model of this corner, with the raw offsets of
+    # the lane's slicers and the forwarded clock at the seeded skew
     offsets = {f"offset_mv_{name}": raw[name] for name in training.SLICERS}
-    trained = training.train({**model_values, **offsets}, channel_path, folder / "training",
-                             search=False)
-    if trained["train_done"] != 1:
-        raise spice.SimulationError("training on the model did not finish, so the lane has no codes")
+    say(f"logic around the model: cold training with the eye search, raw offsets, forwarded "
+        f"clock {training.seeded_skew_ps():.1f} ps after a symbol from seed {training.SKEW_SEED}")
+    skew, trained = training.train_at_skew(model_values, offsets, channel_path,
+                                           folder / "training")
+    point = training.trained_point(model_values, trained, skew)
+    code, setting = point["ctle_code"], point["pi_setting"]
+    values.update(trained_codes(trained))
     trims = {name: int(trained[f"trim_{name}"]) for name in training.SLICERS}
     say("  trim words " + ", ".join(f"{name} {word}" for name, word in trims.items()))
     stages.done("training")
+
+    statistical, margins = trained_margin(header, cells, folder, model_run, point, figures)
+    values.update(margins)
+    stages.done("statistical eye")
     levels = sent_symbols()
 
-    # Bank 0's window on the statistical eye's best phase, referred to ck1 at the pins
+    # ck1 at the pins the seeded skew after a symbol, as in training
     ck1_pin = 1e-12 * values["ck1_pin_ps"]
-    start = ck1_placement(ck1_pin, 1e-12 * model_values["ck_phase_ps"])
+    start = transmitter_start(ck1_pin, 1e-12 * skew)
     transmitted = levels[:SYMBOLS + TAIL_SYMBOLS]
     tstop = start + (SYMBOLS + TAIL_SYMBOLS) * UI
 
@@ -606,7 +633,8 @@ def lane(header, cells, folder):
     for name, word in trims.items():
         bank, level = name[1], name[2:]
         params[f"trim_{level}{bank}"] = word
-    say(f"transistor lane: {len(transmitted)} symbols, {1e9 * tstop:.2f} ns")
+    say(f"transistor lane: {len(transmitted)} symbols, {1e9 * tstop:.2f} ns, code {code}, "
+        f"setting {setting}")
     census = transistor_census(cells)
     say("simulated as transistor netlists: " + ", ".join(
         f"{block} ({count} transistors)" for block, count in census.items()))
@@ -619,30 +647,15 @@ def lane(header, cells, folder):
     stages.done("transistor lane")
     data = read_lane(run_folder / "lane.dat", tstop)
 
-    # Bits against those sent
-    received, edges = received_symbols(data)
-    result = prbs.compare_symbols(levels[:SYMBOLS], received, max_latency=len(received) - SYMBOLS)
-    values["prbs_errors"] = result.errors
-    values["prbs_symbols"] = result.symbols_compared
-    values["prbs_bits"] = result.bits_compared
-    values["prbs_latency_symbols"] = result.latency
-
-    # Eye at the slicer input
-    volts = data["v(xafe.cp)"] - data["v(xafe.cn)"]
-    eye = measure.eye(data["time"], volts, UI, transmitted, start, skip=SKIP)
-    values["eye_height_mv"] = 1e3 * eye.worst_height
-    values["eye_width_ps"] = 1e12 * eye.worst_width
-    for index, name in enumerate(("lower", "centre", "upper")):
-        values[f"eye_{name}_height_mv"] = 1e3 * eye.heights[index]
-        values[f"eye_{name}_width_ps"] = 1e12 * eye.widths[index]
-
-    # Sampling instant, the window opening plus the aperture, against the eye centre and
-    # against the statistical eye's best phase
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+    rspread = float(os.environ.get("SIGNOFF_RSPREAD", "1"))
     aperture = 1e-12 * model_values["aperture_ps"]
-    phase1 = data["v(xafe.ph1)"]
-    opening = measure.crossing_time(data["time"], phase1, 0.5 * phase1.max(), True, start)
-    instant = opening + aperture
-    values["sample_offset_ps"] = 1e12 * nearest(instant - start - eye.centre_time_offset)
+    waveform, eye, instant = waveform_figures(data, start, transmitted, aperture, vdd, rspread)
+    values.update(waveform)
+    half = 0.5 * data["v(xafe.ph1)"].max()
+    values["lane_ck1_skew_ps"] = 1e12 * ck1_skew(data["time"], data["v(ck1)"], start, half)
+
+    # Sampling instant against the statistical eye's best phase at the trained code
     best = 1e-12 * margins["margin_phase_ps"]
     after_best = nearest(instant - start - EDGE / 2 - best)
     values["sample_best_offset_ps"] = 1e12 * after_best
@@ -650,28 +663,12 @@ def lane(header, cells, folder):
     values["margin_1e12_lane_mv"] = 1e3 * margin.margin_at(statistical,
                                                            values["sample_instant_ps"])
     say(f"  bank 0 samples {values['sample_offset_ps']:+.1f} ps after the lane's eye centre and "
-        f"{values['sample_best_offset_ps']:+.1f} ps after the statistical eye's best phase")
-
-    # Opening of the waveform where each compared symbol is sampled
-    phases = [data[f"v(xafe.ph{number})"] for number in range(4)]
-    instants = measure.sampling_instants(data["time"], phases, aperture)
-    instants, decided = measure.decided_symbols(instants, start, UI, eye.centre_time_offset,
-                                                SKIP, SYMBOLS)
-    sampled = measure.opening_at(data["time"], volts, instants, transmitted[decided])
-    values["eye_sampled_height_mv"] = 1e3 * sampled.worst_opening
-    for number, name in enumerate(("lower", "centre", "upper")):
-        values[f"eye_{name}_sampled_height_mv"] = 1e3 * sampled.openings[number]
-
-    # Common mode at the slicer inputs over the compared symbols
-    t_start = start + SKIP * UI
-    t_stop = start + SYMBOLS * UI
-    values["lane_cm_pp_mv"] = 1e3 * measure.common_mode_swing(
-        data["time"], data["v(xafe.cp)"], data["v(xafe.cn)"], t_start, t_stop)
+        f"{values['sample_best_offset_ps']:+.1f} ps after the statistical eye's best phase, "
+        f"margin {values['margin_1e12_lane_mv']:.2f} mV there")
 
     # Model against the lane, like with like (R7)
     say("model eye over the lane's symbols at the lane's phase")
-    played = {**model_values, **offsets, "noise_mv": 0.0, "ck_phase_ps": 1e12 * ck1_pin,
-              "pi_setting": setting,
+    played = {**point, **offsets, "noise_mv": 0.0, "ck_phase_ps": 1e12 * ck1_pin,
               **{f"trim_{name}": word for name, word in trims.items()}}
     modelled = model_eye(model, played, response, step, transmitted, start, tstop)
     values["model_eye_height_mv"] = 1e3 * modelled.worst_height
@@ -681,24 +678,12 @@ def lane(header, cells, folder):
     values["model_eye_error_pct"] = abs(difference)
     stages.done("model eye")
 
-    # Energy over the compared symbols
-    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
-    rspread = float(os.environ.get("SIGNOFF_RSPREAD", "1"))
-    split = {}
-    for supply, block in zip(BANK_SUPPLIES, ("ctle", "slicers", "latches", "demux", "clocks",
-                                             "interpolators")):
-        split[block] = measure.energy_per_bit(data["time"], -data[f"i({supply})"],
-                                              vdd, BIT_RATE, t_start, t_stop)
-    pad = data["v(padp)"] - data["v(padn)"]
-    split["termination"] = measure.energy_per_bit(data["time"], pad ** 2 / (100 * rspread),
-                                                  1.0, BIT_RATE, t_start, t_stop)
-    values["energy_pj_per_bit"] = 1e12 * sum(split.values())
-    for block, energy in split.items():
-        values[f"energy_{block}_pj_per_bit"] = 1e12 * energy
     values["lane_ctle_code"] = code
+    values["lane_pi_setting"] = setting
+    values["lane_skew_ps"] = skew
     values.update({f"lane_trim_{name}": word for name, word in trims.items()})
     values.update({f"lane_raw_offset_mv_{name}": raw[name] for name in training.SLICERS})
-    say(f"lane at {corner}: {result.errors} errors in {result.bits_compared} bits")
+    say(f"lane at {corner}: {values['prbs_errors']} errors in {values['prbs_bits']} bits")
     return values
 
 

@@ -114,23 +114,14 @@ def limiter(values):
     return {"vsat": 1e-3 * values["ctle_vsat_mv"], "knee": values["ctle_knee"]}
 
 
-def eyes_by_code(model, response, step, values):
-    """Peak-distortion eye of the model at every CTLE code."""
-    results = {}
-    for code in CODES:
-        shape = slicer_pulse(model, response, step, values, code)
-        results[code] = pda.analyse(shape, step, UI_PS * 1e-12, **limiter(values),
-                                    kick=1e-3 * abs(values["kick_mv"]))
-        say(f"  code {code}: peak-distortion worst eye {1e3 * results[code].worst_height:.1f} mV, "
-            f"width {1e12 * results[code].worst_width:.1f} ps")
-    return results
-
-
-def best_code(results):
-    """CTLE code whose peak-distortion worst eye is the tallest."""
-    if not results:
-        raise ValueError("no eye to choose a code from")
-    return max(results, key=lambda code: (results[code].worst_height, -code))
+def peak_distortion(model, response, step, values, code):
+    """Peak-distortion eye of the model at one CTLE code."""
+    shape = slicer_pulse(model, response, step, values, code)
+    eye = pda.analyse(shape, step, UI_PS * 1e-12, **limiter(values),
+                      kick=1e-3 * abs(values["kick_mv"]))
+    say(f"  code {code}: peak-distortion worst eye {1e3 * eye.worst_height:.1f} mV, "
+        f"width {1e12 * eye.worst_width:.1f} ps")
+    return eye
 
 
 def interpolator_shift_ps(values):
@@ -179,12 +170,11 @@ def run_logic_bench(arguments, folder, name):
     return result.stdout, spice.figures(result.stdout)
 
 
-def train(values, channel_path, folder, trace=None, search=True):
+def train(values, channel_path, folder, trace=None):
     """Cold training with its eye search, then wake, of the logic around the model.
 
     Returns the bench's figures: the twelve words, the chosen CTLE code and setting, and
-    the passing run of every code. With search False the eye search is turned off and the
-    logic trains at values["ctle_code"] and values["pi_setting"], which it walks to first.
+    the passing run of every code.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -192,13 +182,41 @@ def train(values, channel_path, folder, trace=None, search=True):
     arguments = ["--mode", "train", "--params", str(params), "--channel", str(channel_path)]
     if trace:
         arguments += ["--trace", str(trace)]
-    if not search:
-        arguments.append("--fixed-phase")
     _, figures = run_logic_bench(arguments, folder, "train")
     spice.need(figures, "train_word_clocks", "wake_word_clocks", "train_done",
                *[f"trim_{name}" for name in SLICERS], "train_ctle_code", "train_phase",
                *[f"eye_run_code{code}" for code in CODES], "eye_timeout")
     return figures
+
+
+def train_at_skew(values, offsets, channel_path, folder, trace=None):
+    """Cold training with the eye search, forwarded clock at the seeded skew.
+
+    values holds the model's parameters of the corner and offsets the slicers' offsets
+    by parameter name. The CTLE code and the setting are left to the logic. Returns the
+    skew in ps and the bench's figures.
+    """
+    skew = seeded_skew_ps()
+    searched = {name: value for name, value in values.items()
+                if name not in ("ctle_code", "pi_setting")}
+    searched.update(offsets)
+    searched["ck_phase_ps"] = skew
+    return skew, train(searched, channel_path, folder, trace=trace)
+
+
+def trained_point(values, trained, skew):
+    """Model parameters at the CTLE code and setting that a finished training chose.
+
+    A training that timed out or never reported done has no trained point, and fails.
+    """
+    if trained["train_done"] != 1 or trained["eye_timeout"] != 0:
+        raise spice.SimulationError("training on the model did not finish, so there is no "
+                                    "trained code and setting")
+    code, setting = int(trained["train_ctle_code"]), int(trained["train_phase"])
+    if code not in CODES or setting not in SETTINGS:
+        raise spice.SimulationError(f"training chose code {code} and setting {setting}, "
+                                    "outside their ranges")
+    return {**values, "ctle_code": code, "pi_setting": setting, "ck_phase_ps": skew}
 
 
 def ami_defaults(path=AMI_FILE):

@@ -107,15 +107,42 @@ def test_transmitter_wave_matches_the_pwl_source(tmp_path):
     assert np.interp(start + bench.EDGE / 2, time, wave) == pytest.approx(0.1125)
 
 
-def test_ck1_placement_puts_the_model_phase_on_ck1():
-    print("the transmitter start puts ck1 a whole number of periods after the model's phase")
-    ck1_pin, phase = 70e-12, 40e-12
-    start = bench.ck1_placement(ck1_pin, phase)
-    assert start >= bench.LEAD
-    cycles = (ck1_pin - (start + bench.EDGE / 2 + phase)) / bench.PERIOD
+def test_transmitter_start_puts_ck1_at_the_skew():
+    print("the transmitter start puts ck1 a whole number of periods after the skew")
+    ck1_pin, skew = 70e-12, 40e-12
+    start = bench.transmitter_start(ck1_pin, skew)
+    assert bench.LEAD <= start < bench.LEAD + bench.PERIOD
+    cycles = (ck1_pin - (start + bench.EDGE / 2 + skew)) / bench.PERIOD
     assert cycles == pytest.approx(round(cycles), abs=1e-9)
-    later = bench.ck1_placement(ck1_pin, phase + 10e-12)
+    later = bench.transmitter_start(ck1_pin, skew + 10e-12)
     assert (start - later) % bench.PERIOD == pytest.approx(10e-12)
+
+
+def ck1_wave(rise, step=0.25e-12, stop=1.5e-9):
+    """ck1 at the pins: 10 ps edges, high for half of each period from rise on."""
+    time = np.arange(0, stop, step)
+    phase = (time - rise) % bench.PERIOD
+    wave = np.clip(phase / 10e-12, 0, 1) - np.clip((phase - bench.PERIOD / 2) / 10e-12, 0, 1)
+    return time, VDD * wave
+
+
+@pytest.mark.parametrize("skew", [27.75e-12, 3e-12, 240e-12])
+def test_ck1_skew_reads_back_the_placement(skew):
+    print(f"ck1 placed {1e12 * skew:g} ps after a symbol reads back as {1e12 * skew:g} ps")
+    ck1_pin = 67e-12
+    start = bench.transmitter_start(ck1_pin, skew)
+    time, wave = ck1_wave(ck1_pin - 5e-12)
+    assert bench.ck1_skew(time, wave, start, VDD / 2) == pytest.approx(skew, abs=0.01e-12)
+
+
+def test_ck1_skew_takes_the_rising_edge_and_fails_without_one():
+    print("a falling ck1 is not read as its rise, and a stopped ck1 fails")
+    time, wave = ck1_wave(100e-12)
+    rise = bench.ck1_skew(time, wave, 500e-12, VDD / 2)
+    fall = bench.ck1_skew(time, VDD - wave, 500e-12, VDD / 2)
+    assert abs(rise - fall) == pytest.approx(bench.PERIOD / 2, abs=0.01e-12)
+    with pytest.raises(ValueError):
+        bench.ck1_skew(time, np.zeros_like(time), 500e-12, VDD / 2)
 
 
 def test_census_counts_transistors_per_block(tmp_path):

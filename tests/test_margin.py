@@ -126,17 +126,21 @@ def test_margin_at_an_instant_takes_the_worst_eye():
     assert margin.margin_at(eye, 95.5) == pytest.approx(0.005)
 
 
-def test_margin_figures_at_the_placed_and_best_phases():
-    print("checking that margin_1e12_mv is taken where the bench places the instant")
+def test_margin_figures_at_the_trained_and_best_phases():
+    print("checking that margin_1e12_mv is taken at the instant given, beside the best phase")
     eye = two_humped_eye()
     figures = margin.estimate(eye, {"margin_noise_mv": 2.0}, 98.0)
     assert figures["margin_1e12_mv"] == pytest.approx(1.0)
-    assert figures["margin_placed_phase_ps"] == pytest.approx(98.0)
     assert figures["margin_1e12_best_mv"] == pytest.approx(6.0)
     assert figures["margin_phase_ps"] == pytest.approx(96.0)
+    assert figures["margin_width_1e12_ps"] == pytest.approx(3.0)
     assert figures["margin_noise_mv"] == 2.0
     best = margin.estimate(eye, {}, 96.0)
     assert best["margin_1e12_mv"] == pytest.approx(best["margin_1e12_best_mv"])
+    earlier = margin.estimate(eye, {}, 95.0)
+    assert earlier["margin_1e12_mv"] == pytest.approx(4.0)
+    with pytest.raises(ValueError):
+        margin.estimate(eye, {}, 99.5)
 
 
 @pytest.mark.parametrize("instant", [94.9, 99.1, math.nan])
@@ -144,30 +148,6 @@ def test_instant_outside_the_eye_fails(instant):
     print(f"checking that an instant of {instant} ps outside the eye is refused")
     with pytest.raises(ValueError):
         margin.margin_at(two_humped_eye(), instant)
-
-
-@pytest.mark.parametrize("screened, expected", [
-    ({3: 0.009, 4: 0.012}, 4),
-    ({4: 0.012, 3: 0.009}, 4),
-    ({5: 0.002, 2: 0.004, 6: -0.01}, 2),
-    ({6: 0.010, 4: 0.010, 5: 0.009}, 4),
-])
-def test_best_screened_code(screened, expected):
-    print(f"checking the code chosen from {screened}")
-    assert margin.best_screened(screened) == expected
-
-
-@pytest.mark.parametrize("screened", [{}, {3: math.nan}, {3: 0.01, 4: math.inf}])
-def test_garbled_screening_fails(screened):
-    print(f"checking that {screened} is refused")
-    with pytest.raises(ValueError):
-        margin.best_screened(screened)
-
-
-def test_screening_needs_a_code():
-    print("checking that screening no code fails")
-    with pytest.raises(ValueError):
-        margin.screen_codes(None, None, None, {}, {}, [])
 
 
 def test_corner_name_from_the_header(tmp_path):

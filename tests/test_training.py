@@ -1,5 +1,6 @@
 # Model and logic run helpers
 
+import re
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -11,7 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import training  # noqa: E402
-from swetra import pda  # noqa: E402
 
 
 def test_seeded_offsets_are_fixed_and_of_the_stated_sigma():
@@ -34,22 +34,6 @@ def test_symbol_shape_holds_one_ui_of_the_level():
     assert shape.max() == pytest.approx(0.075)
     half = np.flatnonzero(shape >= 0.0375)
     assert half[0] * step == pytest.approx(5e-12, abs=step)
-
-
-def eye(height):
-    return pda.PeakDistortion(heights=(height,) * 3, widths=(1e-11,) * 3, phases=(0.0,) * 3,
-                              openings=((0.0, 1e-11),) * 3, worst_eye=0, worst_height=height,
-                              worst_width=1e-11, phase=0.9e-10, centre=1e-10, main_cursor=0.05,
-                              distortion=0.01)
-
-
-def test_best_code_takes_the_tallest_eye_in_either_order():
-    print("the tallest worst eye wins, whichever code comes first")
-    assert training.best_code({3: eye(0.02), 5: eye(0.04)}) == 5
-    assert training.best_code({5: eye(0.02), 3: eye(0.04)}) == 3
-    assert training.best_code({2: eye(-0.01), 6: eye(-0.03)}) == 2
-    with pytest.raises(ValueError):
-        training.best_code({})
 
 
 # Interpolator delays with uneven steps, ps
@@ -199,35 +183,46 @@ def test_train_reads_the_eye_search_figures(tmp_path, monkeypatch):
     print("  a log without any one of them fails")
 
 
-# Figures with the eye search off: the written code and setting, and no runs
-FIXED_LOG = TRAIN_LOG.replace("train_ctle_code = 4", "train_ctle_code = 5").replace(
-    "train_phase = 37", "train_phase = 21")
-for code in range(8):
-    FIXED_LOG = FIXED_LOG.replace(f"eye_run_code{code} = {code + 3}", f"eye_run_code{code} = 0")
-
-
-def test_train_without_search_asks_for_the_fixed_phase(tmp_path, monkeypatch):
-    print("train(search=False) passes --fixed-phase, and only then")
-    monkeypatch.setattr(training, "LOGIC_BENCH", fake_bench(tmp_path, FIXED_LOG))
-    values = {"ui_ps": 62.5, "ctle_code": 5, "pi_setting": 21}
-    figures = training.train(values, tmp_path / "channel.imp", tmp_path / "run", search=False)
-    arguments = (tmp_path / "arguments.txt").read_text().split()
-    assert arguments.count("--fixed-phase") == 1 and arguments[:2] == ["--mode", "train"]
-    assert figures["train_ctle_code"] == 5 and figures["train_phase"] == 21
-    assert [figures[f"eye_run_code{code}"] for code in range(8)] == [0] * 8
-    assert "(ctle_code 5)(pi_setting 21)" in (tmp_path / "run" / "train.params").read_text()
-
-    # the default keeps the eye search
+def test_training_at_the_seeded_skew_leaves_code_and_setting_to_the_logic(tmp_path, monkeypatch):
+    print("train_at_skew() writes the seeded skew and the offsets, and no code or setting")
     monkeypatch.setattr(training, "LOGIC_BENCH", fake_bench(tmp_path, TRAIN_LOG))
-    training.train(values, tmp_path / "channel.imp", tmp_path / "run")
+    values = {"ui_ps": 62.5, "ctle_code": 5, "pi_setting": 21, "ck_phase_ps": 3.0}
+    skew, figures = training.train_at_skew(values, {"offset_mv_b0lo": -4.5},
+                                           tmp_path / "channel.imp", tmp_path / "run")
+    assert skew == pytest.approx(training.seeded_skew_ps())
+    assert figures["train_ctle_code"] == 4 and figures["train_phase"] == 37
+    written = (tmp_path / "run" / "train.params").read_text()
+    assert float(re.search(r"\(ck_phase_ps ([-+0-9.e]+)\)", written).group(1)) == pytest.approx(skew)
+    assert "(offset_mv_b0lo -4.5)" in written
+    assert "ctle_code" not in written and "pi_setting" not in written
     assert "--fixed-phase" not in (tmp_path / "arguments.txt").read_text().split()
+    assert values["ck_phase_ps"] == 3.0 and values["ctle_code"] == 5
+    print("  the caller's values are left as they were")
 
-    # a figure left out still fails
-    text = FIXED_LOG.replace("train_phase = 21\n", "")
-    monkeypatch.setattr(training, "LOGIC_BENCH", fake_bench(tmp_path, text))
-    with pytest.raises(training.spice.SimulationError, match="train_phase"):
-        training.train(values, tmp_path / "channel.imp", tmp_path / "run", search=False)
-    print("  without a figure it fails")
+
+def finished(**changes):
+    figures = {"train_done": 1.0, "eye_timeout": 0.0, "train_ctle_code": 4.0, "train_phase": 37.0}
+    figures.update(changes)
+    return figures
+
+
+def test_trained_point_takes_the_code_setting_and_skew():
+    print("the trained point carries the chosen code and setting, and the skew as ck1's phase")
+    point = training.trained_point({"ui_ps": 62.5, "ctle_code": 2}, finished(), 41.5)
+    assert point["ctle_code"] == 4 and point["pi_setting"] == 37
+    assert point["ck_phase_ps"] == pytest.approx(41.5) and point["ui_ps"] == 62.5
+    swapped = training.trained_point({}, finished(train_ctle_code=3.0, train_phase=4.0), 41.5)
+    assert (swapped["ctle_code"], swapped["pi_setting"]) == (3, 4)
+
+
+@pytest.mark.parametrize("changes", [
+    {"train_done": 0.0}, {"eye_timeout": 1.0}, {"train_ctle_code": 8.0}, {"train_phase": 64.0},
+    {"train_phase": -1.0},
+])
+def test_unfinished_training_has_no_trained_point(changes):
+    print(f"a training with {changes} has no trained point")
+    with pytest.raises(training.spice.SimulationError):
+        training.trained_point({}, finished(**changes), 41.5)
 
 
 def test_missing_logic_bench_fails(tmp_path, monkeypatch):
