@@ -34,11 +34,17 @@ Ctxp txp 0 150f
 Ctxn txn 0 150f
 xchannel txp txn padp padn channel
 
-* Bench phases through 100 ohm
-Vph0 ph0_src 0 PULSE(0 {vdd} 0 10p 10p 115p 250p)
-Vph1 ph1_src 0 PULSE(0 {vdd} 62.5p 10p 10p 115p 250p)
-Vph2 ph2_src 0 PULSE(0 {vdd} 125p 10p 10p 115p 250p)
-Vph3 ph3_src 0 PULSE({vdd} 0 62.5p 10p 10p 115p 250p)
+* Bench phases through 100 ohm, high for 125 ps with 10 ps edges. Behavioural sources set
+* no breakpoints: after each PULSE corner ngspice cut the step to a tenth and restarted at
+* first order, which took a sixth of the lane's time points.
+Bph0 ph0_src 0 V = (time < 0) ? 0 : pwl(time - 250p*floor(time/250p),
++ 0, 0, 10p, vdd, 125p, vdd, 135p, 0, 250p, 0)
+Bph1 ph1_src 0 V = (time < 62.5p) ? 0 : pwl(time - 62.5p - 250p*floor((time - 62.5p)/250p),
++ 0, 0, 10p, vdd, 125p, vdd, 135p, 0, 250p, 0)
+Bph2 ph2_src 0 V = (time < 125p) ? 0 : pwl(time - 125p - 250p*floor((time - 125p)/250p),
++ 0, 0, 10p, vdd, 125p, vdd, 135p, 0, 250p, 0)
+Bph3 ph3_src 0 V = (time < 62.5p) ? vdd : pwl(time - 62.5p - 250p*floor((time - 62.5p)/250p),
++ 0, vdd, 10p, 0, 125p, 0, 135p, vdd, 250p, vdd)
 Rph0 ph0_src ck0 100
 Rph1 ph1_src ck1 100
 Rph2 ph2_src ck2 100

@@ -280,7 +280,11 @@ def sent_symbols():
 
 
 def write_transmitter(path, levels, start):
-    """PWL pair for the far end: 0.45 Vppd into a matched load, 10 ps edges."""
+    """Sources of the far end: 0.45 Vppd into a matched load, 10 ps edges.
+
+    Each side is a behavioural source on the PWL of its levels, because the corners of a
+    PWL source are breakpoints that cut the lane's step.
+    """
     times = [0.0]
     values = [0.0]
     for index, level in enumerate(levels):
@@ -292,16 +296,13 @@ def write_transmitter(path, levels, start):
     values.append(values[-1])
 
     def source(name, sign):
-        points = " ".join(f"{time:.4e} {COMMON_MODE + sign * LEVEL_STEP * value:.5f}"
-                          for time, value in zip(times, values))
-        wrapped = []
-        words = points.split()
-        for first in range(0, len(words), 12):
-            wrapped.append("+ " + " ".join(words[first:first + 12]))
-        return f"{name} {name[1:]}_src 0 PWL(\n" + "\n".join(wrapped) + "\n+ )"
+        points = [f"{time:.4e}, {COMMON_MODE + sign * LEVEL_STEP * value:.5f}"
+                  for time, value in zip(times, values)]
+        wrapped = [", ".join(points[first:first + 6]) for first in range(0, len(points), 6)]
+        return f"{name} {name[1:]}_src 0 V = pwl(time,\n+ " + ",\n+ ".join(wrapped) + ")"
 
     Path(path).write_text(f"* Far-end transmitter, first symbol at {start:.6e} s\n"
-                          + source("Vtxp", 1) + "\n" + source("Vtxn", -1) + "\n")
+                          + source("Btxp", 1) + "\n" + source("Btxn", -1) + "\n")
     return Path(path)
 
 

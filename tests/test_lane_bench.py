@@ -1,5 +1,6 @@
 # Lane bench measurements
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -33,24 +34,34 @@ def clocked_douts(levels, first_edge=300e-12, cycle=500e-12, step=1e-12):
     return data
 
 
+def source_points(path, name="Btxp"):
+    """(time, volts) pairs of one transmitter side's pwl, as ngspice reads them."""
+    text = Path(path).read_text()
+    body = text.split(f"{name} ", 1)[1].split(")", 1)[0]
+    body = body.replace("\n+", " ").split("pwl(time,", 1)[1]
+    numbers = [float(word) for word in body.replace(",", " ").split()]
+    return np.array(numbers).reshape(-1, 2)
+
+
 def test_transmitter_levels_and_start(tmp_path):
     print("transmitter PWL holds each level for its UI and states its start")
     levels = [3, -1, 1, -3]
     path = bench.write_transmitter(tmp_path / "tx.sp", levels, 500e-12)
     assert bench.tx_start(path) == pytest.approx(500e-12)
-    positive_block = path.read_text().split("Vtxn")[0]
-    numbers = [float(word) for line in positive_block.splitlines() if line.startswith("+ ")
-               for word in line[2:].split() if word != ")"]
-    points = np.array(numbers).reshape(-1, 2)
+    points = source_points(path)
     centres = 500e-12 + (np.arange(4) + 0.5) * bench.UI
     positive = np.interp(centres, points[:, 0], points[:, 1])
     assert positive == pytest.approx(0.55 + 0.075 * np.array(levels))
+    negative = source_points(path, "Btxn")
+    assert np.interp(centres, negative[:, 0], negative[:, 1]) == pytest.approx(
+        0.55 - 0.075 * np.array(levels))
+    assert "txp_src 0 V = pwl(time," in path.read_text()
 
 
 def test_transmitter_start_must_be_stated(tmp_path):
     print("a transmitter file without its start fails")
     path = tmp_path / "tx.sp"
-    path.write_text("* Far-end transmitter\nVtxp txp_src 0 0.55\n")
+    path.write_text("* Far-end transmitter\nBtxp txp_src 0 V = 0.55\n")
     with pytest.raises(ValueError):
         bench.tx_start(path)
 
@@ -96,10 +107,7 @@ def test_transmitter_wave_matches_the_pwl_source(tmp_path):
     start, step = 300e-12, 0.25e-12
     time, wave = bench.transmitter_wave(levels, start, step, 800e-12)
     path = bench.write_transmitter(tmp_path / "tx.sp", levels, start)
-    positive_block = path.read_text().split("Vtxn")[0]
-    numbers = [float(word) for line in positive_block.splitlines() if line.startswith("+ ")
-               for word in line[2:].split() if word != ")"]
-    points = np.array(numbers).reshape(-1, 2)
+    points = source_points(path)
     source = 2 * (np.interp(time, points[:, 0], points[:, 1]) - bench.COMMON_MODE)
     assert wave == pytest.approx(source / 2, abs=1e-9)
     centre = start + 2.5 * bench.UI
@@ -258,3 +266,52 @@ def test_code_word_is_the_same_in_both_decks():
     print("the lane and its trim operating point share one code_word")
     assert (code_word_sources(ROOT / "benches/lane.sp")
             == code_word_sources(ROOT / "benches/lane_trim_op.sp"))
+
+
+def clock_sources(deck=ROOT / "benches/lane.sp"):
+    """The lane's four phase sources, each joined onto one line."""
+    sources = []
+    joining = False
+    for line in Path(deck).read_text().splitlines():
+        if line.startswith("Bph"):
+            sources.append(line)
+            joining = True
+        elif joining and line.startswith("+"):
+            sources[-1] += " " + line[1:].strip()
+        else:
+            joining = False
+    return sources
+
+
+def test_clock_sources_match_the_bench_phases(tmp_path):
+    print("the lane's behavioural phases follow PULSE phases 62.5 ps apart, ph3 inverted")
+    sources = clock_sources()
+    assert [line.split()[0] for line in sources] == ["Bph0", "Bph1", "Bph2", "Bph3"]
+    pulses = ["Vref0 ref0 0 PULSE(0 {vdd} 0 10p 10p 115p 250p)",
+              "Vref1 ref1 0 PULSE(0 {vdd} 62.5p 10p 10p 115p 250p)",
+              "Vref2 ref2 0 PULSE(0 {vdd} 125p 10p 10p 115p 250p)",
+              "Vref3 ref3 0 PULSE({vdd} 0 62.5p 10p 10p 115p 250p)"]
+    loads = [f"R{name} {name} 0 1k" for name in
+             ["ph0_src", "ph1_src", "ph2_src", "ph3_src", "ref0", "ref1", "ref2", "ref3"]]
+    deck = tmp_path / "clocks.sp"
+    deck.write_text("\n".join(["phases", ".param vdd=0.7", *sources, *pulses, *loads,
+                               ".tran 0.5p 1n 0 0.5p", ".control", "run", "set wr_singlescale",
+                               "set wr_vecnames", "wrdata clocks.dat v(ph0_src) v(ph1_src) "
+                               "v(ph2_src) v(ph3_src) v(ref0) v(ref1) v(ref2) v(ref3)",
+                               ".endc", ".end"]) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    data = spice.read_wrdata(tmp_path / "clocks.dat")
+    assert data["time"][-1] == pytest.approx(1e-9)
+    grid = np.arange(0, 1e-9, 0.25e-12)
+    for phase in range(4):
+        ours = np.interp(grid, data["time"], data[f"v(ph{phase}_src)"])
+        reference = np.interp(grid, data["time"], data[f"v(ref{phase})"])
+        assert np.max(np.abs(ours - reference)) < 1e-3
+        print(f"  ph{phase} within 1 mV of its PULSE")
+
+    # a phase moved by one edge time must show up
+    shifted = np.interp(grid + 10e-12, data["time"], data["v(ref1)"])
+    assert np.max(np.abs(np.interp(grid, data["time"], data["v(ph1_src)"]) - shifted)) > 0.3
+
