@@ -45,6 +45,11 @@ FULL_POSITIVE = 255
 FULL_NEGATIVE = 127
 BANK_SUPPLIES = ["vctle", "vbank", "vlatch", "vdemux", "vclk", "vpi"]
 
+# The raw offsets of the lane's slicers lay within 0.13 mV of the skews' slope at tt and
+# ss_hot, so each is bisected from half a millivolt and a fiftieth of its prediction
+RAW_MARGIN_MV = 0.5
+RAW_SHARE = 0.02
+
 # Interpolator setting of the bank map. The model's clk_insertion_ps is the delay at this
 # setting, and the bank map measures it.
 REFERENCE_SETTING = 0
@@ -412,6 +417,25 @@ def model_inputs(header, cells, folder):
     return transfer, figures, skew_slope
 
 
+def raw_offsets(header, cells, folder, slope, nominal):
+    """delvtrand in volts and raw offset in mV of the twelve slicers, by slicer name.
+
+    Each threshold is bisected from a bracket round the offset that the skews' slope
+    predicts, and a bracket that misses widens as the offset bench's do.
+    """
+    mismatch = offset.mismatch_volts()
+    raw = {}
+    for name, volts in mismatch.items():
+        predicted = slope * 1e3 * volts
+        threshold = offset.threshold_mv(header, cells, Path(folder) / name, offset.ZERO_WORD,
+                                        volts, nominal + predicted,
+                                        RAW_MARGIN_MV + RAW_SHARE * abs(predicted))
+        raw[name] = threshold - nominal
+        say(f"  {name}: delvtrand {1e3 * volts:+6.2f} mV, raw offset {raw[name]:+6.2f} mV "
+            f"({predicted:+6.2f} mV predicted)")
+    return mismatch, raw
+
+
 def transmitter_wave(levels, start, step, stop):
     """Far-end differential voltage into a matched load, as write_transmitter drives it."""
     time = step * np.arange(int(round(stop / step)) + 1)
@@ -585,8 +609,8 @@ def lane(header, cells, folder):
     stages.done("block runs for the model")
 
     # Slicer mismatch of the named seed, raw offsets on the transistors
-    mismatch, raw = offset.raw_offsets(header, cells, folder / "offset", skew_slope,
-                                       transfer[offset.ZERO_WORD])
+    mismatch, raw = raw_offsets(header, cells, folder / "offset", skew_slope,
+                                transfer[offset.ZERO_WORD])
     say("  raw offsets " + ", ".join(f"{name} {raw[name]:+.1f} mV" for name in training.SLICERS))
     stages.done("raw offsets")
 

@@ -315,3 +315,37 @@ def test_clock_sources_match_the_bench_phases(tmp_path):
     shifted = np.interp(grid + 10e-12, data["time"], data["v(ref1)"])
     assert np.max(np.abs(np.interp(grid, data["time"], data["v(ph1_src)"]) - shifted)) > 0.3
 
+
+def test_raw_offsets_bisect_round_the_predicted_offset(tmp_path, monkeypatch):
+    print("each raw offset is searched round nominal + slope * delvtrand, tightly")
+    asked = {}
+
+    def threshold(header, cells, folder, word, volts, centre, span):
+        asked[Path(folder).name] = (word, volts, centre, span)
+        return centre + 0.05
+
+    monkeypatch.setattr(bench.offset, "threshold_mv", threshold)
+    mismatch, raw = bench.raw_offsets("h", "c", tmp_path, -1.0, 2.0)
+    assert sorted(asked) == sorted(bench.training.SLICERS)
+    for name, volts in mismatch.items():
+        word, seen, centre, span = asked[name]
+        assert word == bench.offset.ZERO_WORD and seen == volts
+        assert centre == pytest.approx(2.0 - 1e3 * volts)
+        assert span == pytest.approx(bench.RAW_MARGIN_MV + bench.RAW_SHARE * 1e3 * abs(volts))
+        assert raw[name] == pytest.approx(-1e3 * volts + 0.05)
+
+    # the slope's sign carries into the centre
+    bench.raw_offsets("h", "c", tmp_path, 1.0, 2.0)
+    name = max(mismatch, key=lambda key: abs(mismatch[key]))
+    assert asked[name][2] == pytest.approx(2.0 + 1e3 * mismatch[name])
+
+
+def test_raw_offsets_fail_when_a_search_fails(tmp_path, monkeypatch):
+    print("a threshold search that finds nothing fails the raw offsets")
+
+    def missing(*arguments):
+        raise spice.SimulationError("no threshold")
+
+    monkeypatch.setattr(bench.offset, "threshold_mv", missing)
+    with pytest.raises(spice.SimulationError):
+        bench.raw_offsets("h", "c", tmp_path, -1.0, 0.0)
