@@ -81,8 +81,10 @@ def figures():
     table["clk_insertion_ps"] = ("Delay from the ck pin through the phase interpolator at setting "
                                  "0 and clk_buf, ps.")
     table["aperture_ps"] = "Sampling instant of the slicer after its window opens, ps."
-    table["ck_phase_ps"] = ("Rise of ck1 at the rx_afe pins in the transmitter time base, ps. "
-                            "Bank 0 opens on ck1.")
+    table["ck_phase_ps"] = ("Rise of ck1 at the rx_afe pins after a symbol's mid-rise in the "
+                            "transmitter time base, ps. Bank 0 opens on ck1. The default is the "
+                            "forwarded clock's skew at which the logic trained the defaults of "
+                            "ctle_code and pi_setting.")
     return table
 
 

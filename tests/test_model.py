@@ -933,6 +933,25 @@ def test_make_ami_takes_measured_interpolator_delays(tmp_path):
         print(f"  {name}: refused")
 
 
+def test_make_ami_defaults_are_the_trained_point(tmp_path):
+    print("the trained code, setting and skew of a blocks log become the .ami defaults")
+    lines = [line for line in CASE_LOG.read_text().splitlines()
+             if not line.startswith("ami_ck_phase_ps")]
+    trained = ["ami_ctle_code = 5", "ami_pi_setting = 12", "ami_ck_phase_ps = 27.752"]
+    path = tmp_path / "trained.log"
+    path.write_text("\n".join(lines + trained) + "\n")
+    defaults = AMIParamConfigurator(make_ami.render(make_ami.read_log(path), path.name)
+                                    ).input_ami_params
+    assert (defaults["ctle_code"], defaults["pi_setting"]) == (5, 12)
+    assert defaults["ck_phase_ps"] == pytest.approx(27.752)
+
+    # a blocks run whose training did not finish prints no trained point, and is refused
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="ck_phase_ps"):
+        make_ami.render(make_ami.read_log(path), path.name)
+    print("  a log without the trained point is refused")
+
+
 def test_make_ami_refuses_bad_logs(tmp_path):
     print("a log without a figure, with a garbled or unknown figure, or missing, fails")
     lines = CASE_LOG.read_text().splitlines()
