@@ -395,25 +395,30 @@ def bank_map(header, cells, folder, mismatch):
             "clk_insertion1_ps": 1e12 * (opening - pin)}
 
 
-def model_inputs(header, cells, folder):
+def model_inputs(header, cells, folder, stages):
     """Block runs that the model of this corner takes its parameters from.
 
     The clock buffer's insertion delay comes from the bank map, which runs the
     buffers under their lane loads. The skews' slope of offset per mV of delvtrand
-    comes back for the raw offsets' brackets.
+    comes back for the raw offsets' brackets. stages prints the CPU of each run.
     """
     figures = {}
     say("pad termination and CTLE for the model")
     figures.update(frontend.measure(header, cells, folder / "frontend", steps=False))
+    stages.done("front end for the model")
     say("slicer trim, aperture, kick and noise for the model")
     transfer, slicer_values = slicer.model_figures(header, cells, folder / "slicer")
     figures.update(slicer_values)
+    stages.done("slicer for the model")
     say(f"trim gain of slicers skewed by {slicer.GAIN_DELVTRAND_MV:g} mV of delvtrand each way")
     gain, skew_slope = offset.trim_gain(header, cells, folder / "gain", transfer)
     figures.update(gain)
+    stages.done("trim gain")
     figures.update(frontend.sampling(header, cells, folder / "sampling", figures["aperture_ps"]))
+    stages.done("sampling gain")
     say("interpolator transfer over one quadrant for the model")
     figures.update(interp.quadrant(header, cells, folder / "interp"))
+    stages.done("interpolator quadrant")
     return transfer, figures, skew_slope
 
 
@@ -605,8 +610,7 @@ def waveform_figures(data, start, transmitted, aperture, vdd, rspread):
 def lane(header, cells, folder):
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     stages = spice.Stages("lane")
-    transfer, figures, skew_slope = model_inputs(header, cells, folder)
-    stages.done("block runs for the model")
+    transfer, figures, skew_slope = model_inputs(header, cells, folder, stages)
 
     # Slicer mismatch of the named seed, raw offsets on the transistors
     mismatch, raw = raw_offsets(header, cells, folder / "offset", skew_slope,
@@ -664,6 +668,7 @@ def lane(header, cells, folder):
     say("simulated as transistor netlists: " + ", ".join(
         f"{block} ({count} transistors)" for block, count in census.items()))
     settled = start_conditions(header, cells, folder / "start", trims, code)
+    stages.done("start conditions")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run_bench(BENCHES / "lane.sp", run_folder,
                     lane_includes(header, cells, tx) + [settled], params,
