@@ -904,20 +904,41 @@ Margin at the trained code and phase
    tt (11.74 mV, +4.9 ps), code 2 at ss_cold (13.87 mV, -0.3 ps) and code 5 at ff_cold
    (10.18 mV, +7.2 ps), so ``trained_phase_to_best`` is met at every corner.
 
-   Still open. ``margin_1e12_trained`` misses 10 mV at ss_hot, because the bathtub of
-   code 3 peaks at 10.4 mV and holds 10 mV over about 1.5 ps only. The lane and the row
-   ``margin_1e12_at_phase`` keep the bench's code and phase, and the logic trains the
-   lane's trims with its eye search off at that code and setting. The remaining way on is
-   more margin at ss_hot, so that the bathtub holds 10 mV over more than one step. On the
-   model of ss_hot (training inputs and terms of the CI run of commit fe99d72, code 3,
-   best phase) the margin gains 0.89 mV for 10 % less noise, 0.50 mV for 0.5 mV less
-   residual offset, 0.47 mV for 2 % more sampling gain, 0.55 mV for 10 % more compression
-   headroom and 0.95 mV without the stated deterministic jitter, so about 1.1 mV more is
-   needed at the trained setting, from the slicer's noise and the trim's largest step
-   together. Before the interpolator of commit 35b5a62, the search's centre at ff_cold
-   followed steps that ran from 2.4 ps at the ends of a quadrant to 7.9 ps in its middle,
-   so the centre of a run counted in steps lay early in time (-18.5 ps from the best
-   phase of a bathtub that is flat within 1 mV from 108 to 130 ps).
+   Still open. The margin at the trained code and setting misses 10 mV at ss_hot, because
+   the bathtub of code 3 peaks at 10.4 mV and holds 10 mV over about 1.5 ps only. The
+   remaining way on is more margin at ss_hot, so that the bathtub holds 10 mV over more
+   than one step. On the model of ss_hot (training inputs and terms of the CI run of
+   commit fe99d72, code 3, best phase) the margin gains 0.89 mV for 10 % less noise, 0.50
+   mV for 0.5 mV less residual offset, 0.47 mV for 2 % more sampling gain, 0.55 mV for 10
+   % more compression headroom and 0.95 mV without the stated deterministic jitter, so
+   about 1.1 mV more is needed at the trained setting, from the slicer's noise and the
+   trim's largest step together. Before the interpolator of commit 35b5a62, the search's
+   centre at ff_cold followed steps that ran from 2.4 ps at the ends of a quadrant to 7.9
+   ps in its middle, so the centre of a run counted in steps lay early in time (-18.5 ps
+   from the best phase of a bathtub that is flat within 1 mV from 108 to 130 ps).
+
+   The lane on the trained point. Before commit 0045fa9 the lane ran at the bench's CTLE
+   code, with ck1 placed on the best phase of the statistical eye and trims that the logic
+   trained with its eye search off, and ``margin_1e12_at_phase`` was taken there (10.35 mV
+   at ss_hot), at a phase that the logic never chooses. The lane now trains the logic with
+   the eye search on the model of its corner, with its own raw offsets and the forwarded
+   clock at the seeded skew, and runs the deck on the CTLE code, setting and trims that
+   came out, with ck1 at the pins 27.75 ps after a symbol. ``margin_1e12_at_phase`` is the
+   margin at that point, so the row ``margin_1e12_trained``, which judged the same figure,
+   is gone. In a blocks run at ss_hot outside CI (commit 0045fa9, model) the search chose
+   code 3 at setting 7, and the margin there is 8.85 mV, 5.6 ps after the best phase, as in
+   the CI sign-off run of commit b84d238. The row stays on the pending list with the
+   attempts above. A missed margin row does not move the lane to another phase.
+
+   The lane trains on its own raw offsets, so its point can differ from that of blocks,
+   which trains on the drawn offsets. In lane runs outside CI (commit a6f877d, schematic,
+   margins from the model) it chose code 3 at setting 12 at tt, code 3 at setting 7 at
+   ss_hot, code 2 at setting 7 at ss_cold and code 4 at setting 0 at ff_cold, and decided
+   every compared bit right at each. Bank 0 sampled 4.9, 5.8, -0.4 and -17.0 ps from the
+   statistical eye's best phase, where the model's margin at 1e-12 is 11.74, 8.83, 13.86
+   and 10.34 mV. At ff_cold the bathtub of code 4 stays within 1 mV of its 11.30 mV peak
+   over those 17 ps and falls steeply just after it, so the search's centre lies on its
+   flat side.
 
 CPU of the sign-off runs
 ------------------------
@@ -977,6 +998,95 @@ Lane CPU against its 540 s
    lanes run side by side, and the lane bench 606 and 586 s. The lane_cpu row is unmet
    in that run. An earlier run with 4-fin selects, beside the interpolator benches, took
    493.5 s for the deck and 672 s for the bench.
+
+Lane CPU against its 500 s
+   Revision 4 gives the lane bench 500 CPU seconds a corner, at most 400 s of them in the
+   transistor deck and at most 100 s for everything else (the block runs for its model,
+   the bank map, the raw offsets, training and the statistical eye). In the CI sign-off
+   run of commit b84d238 the lane took 747 to 803 s and its deck 523 to 575 s. The runs
+   below are ``signoff sim`` runs of the lane outside CI, each from a copy of its commit,
+   on the lane that trains its own code and setting (commit 0045fa9, the baseline). Other
+   runs held this machine at a load of 2 to 8 on its 8 cores, so each saving is taken
+   from a change and its baseline started together, and every lane figure of the two was
+   compared.
+
+   1. Behavioural sources. The four bench phases were PULSE sources and each side of the
+      transmitter a PWL source. Each corner of those is a breakpoint, after which ngspice
+      cuts the step to a tenth and restarts at first order. Of the 6977 time points of the
+      tt lane of commit 65949c9, 2021 were steps under 1.5 ps within 8 ps after such a
+      corner (1163 after a clock corner and 858 after a transmitter edge). The phases and
+      the transmitter are now B sources on the same piecewise-linear waveforms, which set
+      no breakpoints, so the step sits at its limit at nearly every point (5283 points at
+      tt against 7079). Paired with the baseline, the deck took 391 s against 489 s at tt
+      and 453 s against 559 s at ss_hot, and the bank map 47 s against 56 s and 51 s
+      against 60 s. The trained code and setting and the bits stayed the same. The eyes
+      moved by up to 0.5 mV (worst eye at tt 67.78 against 68.26 mV, at ss_hot 66.12
+      against 66.06 mV), the common-mode swing by 0.5 mV, and model agreement at tt went
+      from 2.9 % to 3.6 %. The cause is the coarser grid round the edges: over the first
+      2.5 ns of the tt lane of commit 65949c9, the slicer-input difference departs from a
+      run at a 1 ps step by 0.56 mV rms with breakpoints and by 0.75 mV rms without.
+   2. Raw-offset brackets. The raw offsets lay within 0.13 mV of the prediction from the
+      skews' slope at tt and ss_hot, against brackets of 1.5 mV and a twentieth of the
+      offset. Brackets of 0.5 mV and a fiftieth took 36 threshold runs at tt against 53,
+      and 10.5 s against 12.5 s (12.8 s against 18.1 s at ss_hot). At tt the raw offset of
+      b3lo read 2.256 mV against 2.288 mV, inside one 0.25 mV bisection step, and its
+      trained word went from 45 to 44. Decks with either word gave the same eyes to
+      0.01 mV.
+   3. Largest step. With the behavioural sources, decks of the baseline's trained point
+      run side by side took 439 s at 2 ps, 399 s at 2.25 ps and 385 s at 2.5 ps at tt
+      (21,549, 19,733 and 18,466 Newton iterations), and 388 s at 2 ps and 324 s at
+      2.5 ps at ss_hot. The table gives how far each deck reads from a run of the same
+      deck at 1 ps with the PULSE sources (906 s at tt).
+
+      ============================================ ============== ===================
+      Figure, tt and ss_hot                        Baseline, 2 ps Behavioural, 2.5 ps
+      ============================================ ============== ===================
+      Worst eye height (mV)                        -0.18, +0.21   -0.59, +0.23
+      Worst eye width (ps)                         +0.14, +0.15   +0.19, +0.24
+      Worst opening at the slicers' instants (mV)  +0.11, +0.04   +0.08, -0.23
+      Common-mode swing (mV)                       -0.22, -0.34   -0.93, -0.42
+      Bank 0's sampling instant (ps)               +0.08, +0.06   +0.18, +0.09
+      ============================================ ============== ===================
+
+      The deck and the bank map now step at most 2.5 ps. A 3 ps step with the PULSE
+      sources, on the tt lane of commit 65949c9, read the worst eye 1.4 mV below the 2 ps
+      deck and departed from it by 0.82 mV rms over the first 2.5 ns, and is left out.
+   4. Tried and left out. Over the first 2.5 ns at tt with the behavioural sources,
+      ``reltol=2e-3`` took 2.7 % fewer Newton iterations, ``abstol=1e-9`` 2.3 % fewer and
+      ``method=gear`` 2.4 % more. A shorter lead was not tried. dout carries its first
+      whole word of decisions at the third clk2g rise (1.06 ns at tt in the bank map), and
+      at a 0.25 ns lead the first compared symbol would fall in that word at tt, with no
+      word to spare at a slower corner, for 2.4 % of the deck.
+
+   With all three, the lane at the four corners and at tt and ss_hot with doubled wire
+   loads (commit a6f877d, ``signoff sim`` outside CI, three runs at a time beside other
+   runs) took the CPU seconds below, and every lane row held in every one of these runs.
+
+   ======================== ======= ======= ======= ======= ======= =======
+   Stage                    tt      ss_hot  ss_cold ff_cold tt      ss_hot
+                                                            wire 2  wire 2
+   ======================== ======= ======= ======= ======= ======= =======
+   Block runs for the model 103.1   119.0   113.6   108.0   116.8   113.7
+   Raw offsets              9.4     11.7    9.7     11.2    10.1    11.3
+   Bank map                 37.9    39.7    39.8    40.6    38.1    34.7
+   Model and its channel    6.9     6.7     5.6     7.7     5.7     5.4
+   Training                 0.7     0.7     0.6     0.8     0.8     0.6
+   Statistical eye          8.0     8.2     7.8     7.5     7.9     7.7
+   Start conditions, other  4.5     4.0     4.0     3.8     4.8     4.2
+   Transistor deck          361.8   346.7   336.3   378.5   334.9   326.5
+   Lane bench               532.3   536.7   517.4   558.1   519.1   504.1
+   ======================== ======= ======= ======= ======= ======= =======
+
+   The deck meets its 400 s. The rest takes 170 to 190 s against its 100 s, so the bench
+   misses its 500 s. Of the block runs for the model, the slicer's trim transfer took 48
+   to 58 s and its kick 12 to 16 s in these runs, and in a run of the decks alone at tt the
+   interpolator's quadrant took 11 s, the front end 8 s, the trim gain 9 s, the aperture
+   7 s and the sampling gain 7 s. All of them are decks of the block benches, which the
+   lane calls unchanged, so every second that those decks save comes off the lane's rest.
+   The bank map needs 1.2 ns of the whole deck, because dout carries its first whole word
+   of forced decisions at the third clk2g rise, and its deck stopped without a message at
+   0.55 ns with a 4 ps step at tt.
+
 CPU and wall time of revision 3
    Revision 3 aims the CI sign-off at 150 CPU minutes, 30 minutes of wall time on eight
    cores and 540 s a lane. In the CI run of commit dac12c0 on an 8-core Intel Xeon at
