@@ -1,5 +1,6 @@
 # Lane bench measurements
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -33,24 +34,34 @@ def clocked_douts(levels, first_edge=300e-12, cycle=500e-12, step=1e-12):
     return data
 
 
+def source_points(path, name="Btxp"):
+    """(time, volts) pairs of one transmitter side's pwl, as ngspice reads them."""
+    text = Path(path).read_text()
+    body = text.split(f"{name} ", 1)[1].split(")", 1)[0]
+    body = body.replace("\n+", " ").split("pwl(time,", 1)[1]
+    numbers = [float(word) for word in body.replace(",", " ").split()]
+    return np.array(numbers).reshape(-1, 2)
+
+
 def test_transmitter_levels_and_start(tmp_path):
     print("transmitter PWL holds each level for its UI and states its start")
     levels = [3, -1, 1, -3]
     path = bench.write_transmitter(tmp_path / "tx.sp", levels, 500e-12)
     assert bench.tx_start(path) == pytest.approx(500e-12)
-    positive_block = path.read_text().split("Vtxn")[0]
-    numbers = [float(word) for line in positive_block.splitlines() if line.startswith("+ ")
-               for word in line[2:].split() if word != ")"]
-    points = np.array(numbers).reshape(-1, 2)
+    points = source_points(path)
     centres = 500e-12 + (np.arange(4) + 0.5) * bench.UI
     positive = np.interp(centres, points[:, 0], points[:, 1])
     assert positive == pytest.approx(0.55 + 0.075 * np.array(levels))
+    negative = source_points(path, "Btxn")
+    assert np.interp(centres, negative[:, 0], negative[:, 1]) == pytest.approx(
+        0.55 - 0.075 * np.array(levels))
+    assert "txp_src 0 V = pwl(time," in path.read_text()
 
 
 def test_transmitter_start_must_be_stated(tmp_path):
     print("a transmitter file without its start fails")
     path = tmp_path / "tx.sp"
-    path.write_text("* Far-end transmitter\nVtxp txp_src 0 0.55\n")
+    path.write_text("* Far-end transmitter\nBtxp txp_src 0 V = 0.55\n")
     with pytest.raises(ValueError):
         bench.tx_start(path)
 
@@ -96,10 +107,7 @@ def test_transmitter_wave_matches_the_pwl_source(tmp_path):
     start, step = 300e-12, 0.25e-12
     time, wave = bench.transmitter_wave(levels, start, step, 800e-12)
     path = bench.write_transmitter(tmp_path / "tx.sp", levels, start)
-    positive_block = path.read_text().split("Vtxn")[0]
-    numbers = [float(word) for line in positive_block.splitlines() if line.startswith("+ ")
-               for word in line[2:].split() if word != ")"]
-    points = np.array(numbers).reshape(-1, 2)
+    points = source_points(path)
     source = 2 * (np.interp(time, points[:, 0], points[:, 1]) - bench.COMMON_MODE)
     assert wave == pytest.approx(source / 2, abs=1e-9)
     centre = start + 2.5 * bench.UI
@@ -107,15 +115,42 @@ def test_transmitter_wave_matches_the_pwl_source(tmp_path):
     assert np.interp(start + bench.EDGE / 2, time, wave) == pytest.approx(0.1125)
 
 
-def test_ck1_placement_puts_the_model_phase_on_ck1():
-    print("the transmitter start puts ck1 a whole number of periods after the model's phase")
-    ck1_pin, phase = 70e-12, 40e-12
-    start = bench.ck1_placement(ck1_pin, phase)
-    assert start >= bench.LEAD
-    cycles = (ck1_pin - (start + bench.EDGE / 2 + phase)) / bench.PERIOD
+def test_transmitter_start_puts_ck1_at_the_skew():
+    print("the transmitter start puts ck1 a whole number of periods after the skew")
+    ck1_pin, skew = 70e-12, 40e-12
+    start = bench.transmitter_start(ck1_pin, skew)
+    assert bench.LEAD <= start < bench.LEAD + bench.PERIOD
+    cycles = (ck1_pin - (start + bench.EDGE / 2 + skew)) / bench.PERIOD
     assert cycles == pytest.approx(round(cycles), abs=1e-9)
-    later = bench.ck1_placement(ck1_pin, phase + 10e-12)
+    later = bench.transmitter_start(ck1_pin, skew + 10e-12)
     assert (start - later) % bench.PERIOD == pytest.approx(10e-12)
+
+
+def ck1_wave(rise, step=0.25e-12, stop=1.5e-9):
+    """ck1 at the pins: 10 ps edges, high for half of each period from rise on."""
+    time = np.arange(0, stop, step)
+    phase = (time - rise) % bench.PERIOD
+    wave = np.clip(phase / 10e-12, 0, 1) - np.clip((phase - bench.PERIOD / 2) / 10e-12, 0, 1)
+    return time, VDD * wave
+
+
+@pytest.mark.parametrize("skew", [27.75e-12, 3e-12, 240e-12])
+def test_ck1_skew_reads_back_the_placement(skew):
+    print(f"ck1 placed {1e12 * skew:g} ps after a symbol reads back as {1e12 * skew:g} ps")
+    ck1_pin = 67e-12
+    start = bench.transmitter_start(ck1_pin, skew)
+    time, wave = ck1_wave(ck1_pin - 5e-12)
+    assert bench.ck1_skew(time, wave, start, VDD / 2) == pytest.approx(skew, abs=0.01e-12)
+
+
+def test_ck1_skew_takes_the_rising_edge_and_fails_without_one():
+    print("a falling ck1 is not read as its rise, and a stopped ck1 fails")
+    time, wave = ck1_wave(100e-12)
+    rise = bench.ck1_skew(time, wave, 500e-12, VDD / 2)
+    fall = bench.ck1_skew(time, VDD - wave, 500e-12, VDD / 2)
+    assert abs(rise - fall) == pytest.approx(bench.PERIOD / 2, abs=0.01e-12)
+    with pytest.raises(ValueError):
+        bench.ck1_skew(time, np.zeros_like(time), 500e-12, VDD / 2)
 
 
 def test_census_counts_transistors_per_block(tmp_path):
@@ -231,3 +266,86 @@ def test_code_word_is_the_same_in_both_decks():
     print("the lane and its trim operating point share one code_word")
     assert (code_word_sources(ROOT / "benches/lane.sp")
             == code_word_sources(ROOT / "benches/lane_trim_op.sp"))
+
+
+def clock_sources(deck=ROOT / "benches/lane.sp"):
+    """The lane's four phase sources, each joined onto one line."""
+    sources = []
+    joining = False
+    for line in Path(deck).read_text().splitlines():
+        if line.startswith("Bph"):
+            sources.append(line)
+            joining = True
+        elif joining and line.startswith("+"):
+            sources[-1] += " " + line[1:].strip()
+        else:
+            joining = False
+    return sources
+
+
+def test_clock_sources_match_the_bench_phases(tmp_path):
+    print("the lane's behavioural phases follow PULSE phases 62.5 ps apart, ph3 inverted")
+    sources = clock_sources()
+    assert [line.split()[0] for line in sources] == ["Bph0", "Bph1", "Bph2", "Bph3"]
+    pulses = ["Vref0 ref0 0 PULSE(0 {vdd} 0 10p 10p 115p 250p)",
+              "Vref1 ref1 0 PULSE(0 {vdd} 62.5p 10p 10p 115p 250p)",
+              "Vref2 ref2 0 PULSE(0 {vdd} 125p 10p 10p 115p 250p)",
+              "Vref3 ref3 0 PULSE({vdd} 0 62.5p 10p 10p 115p 250p)"]
+    loads = [f"R{name} {name} 0 1k" for name in
+             ["ph0_src", "ph1_src", "ph2_src", "ph3_src", "ref0", "ref1", "ref2", "ref3"]]
+    deck = tmp_path / "clocks.sp"
+    deck.write_text("\n".join(["phases", ".param vdd=0.7", *sources, *pulses, *loads,
+                               ".tran 0.5p 1n 0 0.5p", ".control", "run", "set wr_singlescale",
+                               "set wr_vecnames", "wrdata clocks.dat v(ph0_src) v(ph1_src) "
+                               "v(ph2_src) v(ph3_src) v(ref0) v(ref1) v(ref2) v(ref3)",
+                               ".endc", ".end"]) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    data = spice.read_wrdata(tmp_path / "clocks.dat")
+    assert data["time"][-1] == pytest.approx(1e-9)
+    grid = np.arange(0, 1e-9, 0.25e-12)
+    for phase in range(4):
+        ours = np.interp(grid, data["time"], data[f"v(ph{phase}_src)"])
+        reference = np.interp(grid, data["time"], data[f"v(ref{phase})"])
+        assert np.max(np.abs(ours - reference)) < 1e-3
+        print(f"  ph{phase} within 1 mV of its PULSE")
+
+    # a phase moved by one edge time must show up
+    shifted = np.interp(grid + 10e-12, data["time"], data["v(ref1)"])
+    assert np.max(np.abs(np.interp(grid, data["time"], data["v(ph1_src)"]) - shifted)) > 0.3
+
+
+def test_raw_offsets_bisect_round_the_predicted_offset(tmp_path, monkeypatch):
+    print("each raw offset is searched round nominal + slope * delvtrand, tightly")
+    asked = {}
+
+    def threshold(header, cells, folder, word, volts, centre, span):
+        asked[Path(folder).name] = (word, volts, centre, span)
+        return centre + 0.05
+
+    monkeypatch.setattr(bench.offset, "threshold_mv", threshold)
+    mismatch, raw = bench.raw_offsets("h", "c", tmp_path, -1.0, 2.0)
+    assert sorted(asked) == sorted(bench.training.SLICERS)
+    for name, volts in mismatch.items():
+        word, seen, centre, span = asked[name]
+        assert word == bench.offset.ZERO_WORD and seen == volts
+        assert centre == pytest.approx(2.0 - 1e3 * volts)
+        assert span == pytest.approx(bench.RAW_MARGIN_MV + bench.RAW_SHARE * 1e3 * abs(volts))
+        assert raw[name] == pytest.approx(-1e3 * volts + 0.05)
+
+    # the slope's sign carries into the centre
+    bench.raw_offsets("h", "c", tmp_path, 1.0, 2.0)
+    name = max(mismatch, key=lambda key: abs(mismatch[key]))
+    assert asked[name][2] == pytest.approx(2.0 + 1e3 * mismatch[name])
+
+
+def test_raw_offsets_fail_when_a_search_fails(tmp_path, monkeypatch):
+    print("a threshold search that finds nothing fails the raw offsets")
+
+    def missing(*arguments):
+        raise spice.SimulationError("no threshold")
+
+    monkeypatch.setattr(bench.offset, "threshold_mv", missing)
+    with pytest.raises(spice.SimulationError):
+        bench.raw_offsets("h", "c", tmp_path, -1.0, 0.0)
