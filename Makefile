@@ -122,9 +122,10 @@ logic-lint:
 	verilator --lint-only -Wall --top-module rx_logic $(LOGIC_RTL)
 	yosys -q -p "read_slang $(LOGIC_RTL); synth -top rx_logic; tee -o $(LOGIC_BUILD)/synth_stat.txt stat"
 
-# Crossed corners: the blocks bench once at each crossing of process, supply,
-# temperature and passive spread that the locked corners leave out
+# Crossed corners: the blocks, frontend and trim benches once at each crossing of
+# process, supply, temperature and passive spread that the locked corners leave out
 CROSSED := build/crossed
+CROSSED_BENCHES := blocks frontend trim
 CROSSED_RUNS := ss_cold_high_vdd ss_hot_high_vdd ff_hot_low_vdd \
 	ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc ff_hot_high_rc ff_hot_low_vdd_high_rc
 # Every crossing names all four settings, so that the rows written at a crossing add no
@@ -145,12 +146,15 @@ crossed: $(CROSSED_TARGETS)
 	$(PYTHON) benches/crossed_table.py --output doc/crossed_corners.rst \
 		$(foreach run,$(CROSSED_RUNS),$(run)=$(CROSSED)/$(run))
 
-# Run one crossing and keep its exit status for the table. wire=1 also pins
-# the rows written at wire=2, so that signoff runs no doubled-wire twin.
+# Run the three benches of one crossing one after another, each into its own folder
+# with its exit status beside it. wire=1 also pins the rows written at wire=2, so that
+# signoff runs no doubled-wire twin.
 $(CROSSED_TARGETS): crossed-%: setup build
-	mkdir -p $(CROSSED)
-	signoff sim -j 1 --out $(CROSSED)/$* $(CONFIG) blocks $(CROSSED_$*) --at wire=1 \
-		> $(CROSSED)/$*.log 2>&1; echo $$? > $(CROSSED)/$*.status
+	mkdir -p $(CROSSED)/$*
+	for bench in $(CROSSED_BENCHES); do \
+		signoff sim -j 1 --out $(CROSSED)/$*/$$bench $(CONFIG) $$bench $(CROSSED_$*) --at wire=1 \
+			> $(CROSSED)/$*/$$bench.log 2>&1; echo $$? > $(CROSSED)/$*/$$bench.status; \
+	done
 
 # Doubled wire loads: the blocks bench at each locked corner with wire = 2, outside CI,
 # for the doubled-wire table of the datasheet. The front end, the lane and the offsets
