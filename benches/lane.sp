@@ -110,9 +110,10 @@ xafe padp padn ck0 ck1 ck2 ck3 ctle0 ctle1 ctle2 cal
 * transient starts with uic. The slow nodes (channel, termination, CTLE, trim
 * references) start at their operating point from the start conditions that the
 * bench script includes, and the transmitter idles until the clocks have settled.
-* The step limit is 2.5 ps. Started from zero, bank 1's first window at ff_cold
-* failed to converge at 2 ps, and 4 ps stopped at a node of the channel ladder.
-.tran 0.5p {tstop} 0 2.5p uic
+* The step limit is 2 ps. Started from zero, bank 1's first window at ff_cold
+* failed to converge at 2 ps. Above 2 ps the channel ladder's sections ring at the
+* step: 2.25 ps stopped at ff_cold and 4 ps at tt with a time step too small there.
+.tran 0.5p {tstop} 0 2p uic
 
 * Factor with KLU, which takes the same time points and iterations as Sparse 1.3 here
 * and saves its factor and solve time. The lane has no .noise and no operating point.
