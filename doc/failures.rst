@@ -931,14 +931,16 @@ Margin at the trained code and phase
    attempts above. A missed margin row does not move the lane to another phase.
 
    The lane trains on its own raw offsets, so its point can differ from that of blocks,
-   which trains on the drawn offsets. In lane runs outside CI (commit a6f877d, schematic,
+   which trains on the drawn offsets. In lane runs outside CI (commit 0106b81, schematic,
    margins from the model) it chose code 3 at setting 12 at tt, code 3 at setting 7 at
    ss_hot, code 2 at setting 7 at ss_cold and code 4 at setting 0 at ff_cold, and decided
-   every compared bit right at each. Bank 0 sampled 4.9, 5.8, -0.4 and -17.0 ps from the
-   statistical eye's best phase, where the model's margin at 1e-12 is 11.74, 8.83, 13.86
+   every compared bit right at each. Bank 0 sampled 4.8, 5.8, -0.5 and -17.1 ps from the
+   statistical eye's best phase, where the model's margin at 1e-12 is 11.75, 8.83, 13.86
    and 10.34 mV. At ff_cold the bathtub of code 4 stays within 1 mV of its 11.30 mV peak
    over those 17 ps and falls steeply just after it, so the search's centre lies on its
-   flat side.
+   flat side. With doubled wire loads the search chose code 2 at ss_hot (setting 7), where
+   the lane's worst eye is 54.1 mV and the model's reads 18.9 % higher, against the 20 %
+   of ``model_agreement``. At ss_cold, also at code 2, the model reads 11.9 % higher.
 
 CPU of the sign-off runs
 ------------------------
@@ -1036,21 +1038,29 @@ Lane CPU against its 500 s
       run side by side took 439 s at 2 ps, 399 s at 2.25 ps and 385 s at 2.5 ps at tt
       (21,549, 19,733 and 18,466 Newton iterations), and 388 s at 2 ps and 324 s at
       2.5 ps at ss_hot. The table gives how far each deck reads from a run of the same
-      deck at 1 ps with the PULSE sources (906 s at tt).
+      trained point at 1 ps with the PULSE sources (906 s at tt), at tt, ss_hot and
+      ff_cold.
 
-      ============================================ ============== ===================
-      Figure, tt and ss_hot                        Baseline, 2 ps Behavioural, 2.5 ps
-      ============================================ ============== ===================
-      Worst eye height (mV)                        -0.18, +0.21   -0.59, +0.23
-      Worst eye width (ps)                         +0.14, +0.15   +0.19, +0.24
-      Worst opening at the slicers' instants (mV)  +0.11, +0.04   +0.08, -0.23
-      Common-mode swing (mV)                       -0.22, -0.34   -0.93, -0.42
-      Bank 0's sampling instant (ps)               +0.08, +0.06   +0.18, +0.09
-      ============================================ ============== ===================
+      ========================== =================== =================== ===================
+      Figure                     Baseline, 2 ps      Behavioural, 2 ps   Behavioural, 2.5 ps
+      ========================== =================== =================== ===================
+      Worst eye height (mV)      -0.18, +0.21, -1.00 -0.66, +0.26, -1.07 -0.59, +0.23, -2.30
+      Centre eye height (mV)     -0.09, -0.03, -1.51 -0.38, +0.18, -1.74 -0.59, -0.18, -3.28
+      Worst eye width (ps)       +0.14, +0.15, +0.12 +0.16, +0.17, +0.11 +0.19, +0.24, +0.08
+      Opening at instants (mV)   +0.11, +0.04, +0.33 -0.22, -0.06, +0.22 +0.08, -0.23, +0.35
+      Common-mode swing (mV)     -0.22, -0.34, +0.45 +0.27, -0.86, +0.49 -0.93, -0.42, -4.39
+      Bank 0's instant (ps)      +0.07, +0.06, +0.04 +0.08, +0.07, +0.08 +0.18, +0.09, +0.17
+      ========================== =================== =================== ===================
 
-      The deck and the bank map now step at most 2.5 ps. A 3 ps step with the PULSE
-      sources, on the tt lane of commit 65949c9, read the worst eye 1.4 mV below the 2 ps
-      deck and departed from it by 0.82 mV rms over the first 2.5 ns, and is left out.
+      The lane ran at 2.5 ps at all four corners and at tt and ss_hot with doubled wire
+      loads (commit a6f877d), with every row met and its deck at 327 to 379 s. At ff_cold,
+      however, 2.5 ps doubles the error of the eyes against the 1 ps run, and 2.25 ps
+      stopped there at 1.8 ns with a time step too small at a node of the channel ladder,
+      with either transmitter source and also with ``xmu=0.45`` (at 3.1 ns). The bank
+      map's deck at 4 ps stopped the same way at 0.55 ns at tt. Every stop was at a node
+      of the ladder, whose sections (43 pH and 19 fF, under 1 ps of delay each) are far
+      faster than such a step, and which step runs through varies with the corner. The
+      deck keeps 2 ps.
    4. Tried and left out. Over the first 2.5 ns at tt with the behavioural sources,
       ``reltol=2e-3`` took 2.7 % fewer Newton iterations, ``abstol=1e-9`` 2.3 % fewer and
       ``method=gear`` 2.4 % more. A shorter lead was not tried. dout carries its first
@@ -1058,34 +1068,44 @@ Lane CPU against its 500 s
       at a 0.25 ns lead the first compared symbol would fall in that word at tt, with no
       word to spare at a slower corner, for 2.4 % of the deck.
 
-   With all three, the lane at the four corners and at tt and ss_hot with doubled wire
-   loads (commit a6f877d, ``signoff sim`` outside CI, three runs at a time beside other
-   runs) took the CPU seconds below, and every lane row held in every one of these runs.
+   With the sources and brackets of items 1 and 2 at a 2 ps step, the lane at the four
+   corners and at tt and ss_hot with doubled wire loads (commit 0106b81, ``signoff sim``
+   outside CI, three runs at a time on a machine that nothing else loaded) took the CPU
+   seconds below, and every lane row held in every one of these runs.
 
-   ======================== ======= ======= ======= ======= ======= =======
-   Stage                    tt      ss_hot  ss_cold ff_cold tt      ss_hot
-                                                            wire 2  wire 2
-   ======================== ======= ======= ======= ======= ======= =======
-   Block runs for the model 103.1   119.0   113.6   108.0   116.8   113.7
-   Raw offsets              9.4     11.7    9.7     11.2    10.1    11.3
-   Bank map                 37.9    39.7    39.8    40.6    38.1    34.7
-   Model and its channel    6.9     6.7     5.6     7.7     5.7     5.4
-   Training                 0.7     0.7     0.6     0.8     0.8     0.6
-   Statistical eye          8.0     8.2     7.8     7.5     7.9     7.7
-   Start conditions, other  4.5     4.0     4.0     3.8     4.8     4.2
-   Transistor deck          361.8   346.7   336.3   378.5   334.9   326.5
-   Lane bench               532.3   536.7   517.4   558.1   519.1   504.1
-   ======================== ======= ======= ======= ======= ======= =======
+   ============================ ======= ======= ======= ======= ======= =======
+   Stage                        tt      ss_hot  ss_cold ff_cold tt      ss_hot
+                                                                wire 2  wire 2
+   ============================ ======= ======= ======= ======= ======= =======
+   Front end for the model      5.2     5.3     5.6     5.1     5.3     5.3
+   Slicer for the model         42.1    48.0    45.1    47.2    41.2    52.4
+   Trim gain                    4.6     4.5     4.7     4.9     4.5     4.5
+   Sampling gain                4.2     4.2     4.0     4.2     4.1     3.8
+   Interpolator quadrant        6.0     6.0     5.8     6.4     5.9     5.8
+   Raw offsets                  6.5     6.4     5.5     6.5     5.6     5.8
+   Bank map                     30.3    32.0    29.3    30.6    30.8    29.0
+   Model and its channel        3.6     4.0     3.5     3.5     3.5     3.6
+   Training                     0.5     0.7     0.6     0.5     0.5     0.5
+   Statistical eye              4.7     6.6     4.8     4.9     4.9     4.7
+   Start conditions and other   3.2     3.2     3.2     3.0     2.9     2.8
+   Transistor deck              304.8   294.6   267.5   284.8   267.7   259.4
+   Lane bench                   415.7   415.5   379.6   401.6   376.9   377.6
+   ============================ ======= ======= ======= ======= ======= =======
 
-   The deck meets its 400 s. The rest takes 170 to 190 s against its 100 s, so the bench
-   misses its 500 s. Of the block runs for the model, the slicer's trim transfer took 48
-   to 58 s and its kick 12 to 16 s in these runs, and in a run of the decks alone at tt the
-   interpolator's quadrant took 11 s, the front end 8 s, the trim gain 9 s, the aperture
-   7 s and the sampling gain 7 s. All of them are decks of the block benches, which the
-   lane calls unchanged, so every second that those decks save comes off the lane's rest.
-   The bank map needs 1.2 ns of the whole deck, because dout carries its first whole word
-   of forced decisions at the third clk2g rise, and its deck stopped without a message at
-   0.55 ns with a 4 ps step at tt.
+   The bench meets its 500 s and the deck its 400 s there. The rest takes 109 to 121 s
+   against its 100 s. On the same quiet machine the baseline took 501.1 s at tt,
+   started with a second run of this lane (430.7 s, deck 316.4 s against 379.0 s), and
+   482.1 s at ss_hot (deck 355.3 s), so the lane saves 14 % of the bench and 17 % of
+   the deck there, and 16 % and 20 % in the loaded pair of item 1. Under that load of 5
+   to 8 on the 8 cores the same lane took 556 s at tt and 675 s at ss_hot, with the
+   deck at 391 and 453 s, so on a loaded machine neither budget holds. Of the rest, the
+   slicer's runs for the model take 41 to 52 s (its trim transfer 30 to 34 s and its
+   kick 8 to 9 s at tt, ss_hot and ff_cold) and the bank map 29 to 32 s. The block runs
+   are decks of the block benches, which the lane calls unchanged, so every second that
+   their decks save comes off the lane's rest. A trim transfer 21 s shorter would bring
+   the rest within 100 s at every one of these runs. The bank map needs 1.2 ns of the
+   whole deck, because dout carries its first whole word of forced decisions at the
+   third clk2g rise.
 
 CPU and wall time of revision 3
    Revision 3 aims the CI sign-off at 150 CPU minutes, 30 minutes of wall time on eight
