@@ -9,10 +9,11 @@ The logic's first runs through the flow added F1 to F3, and the trim DAC that ta
 code in both polarities was read against the lane's CPU budget (D1).
 The crossed corners (X1 to X5) were run once outside CI with ``make crossed``. Revision 3
 of the plan (margin at 1e-12 and a self-trained phase) was reviewed once, which added P1
-to P5, and the review of the signed-off slice added M1 to M7. P1, P2, P3 and P5 belong to
-the phase interpolator, which is not built yet, and are not in this table. The table
-gives the failing case, its severity,
-the fix and the bench figure or test that now covers it. A finding whose part is not
+to P5, and the review of the signed-off slice added M1 to M7. The review of the
+self-trained slice added T1 to T7 and that of revision 4 V1 to V5, of which this table
+carries those that the lane on its own codes and the short benches answer. The table
+gives the failing case, its severity, the fix and the bench figure or test that now
+covers it. A finding whose part is not
 built yet, or whose figure is still missed, names its row in ``signoff/pending``.
 
 .. list-table::
