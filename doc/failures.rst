@@ -1109,6 +1109,18 @@ Margin at the trained code and phase
    the lane's worst eye is 54.1 mV and the model's reads 18.9 % higher, against the 20 %
    of ``model_agreement``. At ss_cold, also at code 2, the model reads 11.9 % higher.
 
+   In the CI sign-off run of commit dbff2c2, with the interpolator's output stage and
+   clk_buf sized for the duty row (clk_buf 1.3 ps slower at ss_hot), the blocks bench at
+   ss_hot kept code 2 at setting 8 with a run of 7 steps, and the margin there is
+   7.36 mV, 2.5 ps before the best phase of code 2, whose bathtub peaks at 7.61 mV. At tt
+   (code 3, setting 12), ss_cold (code 3, setting 7) and ff_cold (code 5, setting 0) the
+   trained margin is 11.72, 11.64 and 10.11 mV. The lane at ss_hot, on its own raw
+   offsets, kept code 3 at setting 7 (8.56 mV at its instant, no bit in error). So at
+   ss_hot a change of about a picosecond in the clock path moves the search between the
+   two codes, as the review of the self-trained slice found at other skews (T3), and the
+   row stays on the pending list. Ranking the codes by margin rather than by the run's
+   length is the remaining fix.
+
 CPU of the sign-off runs
 ------------------------
 
@@ -1273,6 +1285,16 @@ Lane CPU against its 500 s
    the rest within 100 s at every one of these runs. The bank map needs 1.2 ns of the
    whole deck, because dout carries its first whole word of forced decisions at the
    third clk2g rise.
+
+   In the CI sign-off run of commit dbff2c2 (an 8-core AMD EPYC, five sign-off runs at a
+   time beside the flow's four threads), with the trim transfer of the short benches
+   and the interpolator sized for its duty row, the lane took 479 to 557 s, over its
+   500 s at five of its eight runs, and its deck 347 to 410 s, over its 400 s at ss_cold
+   with doubled wire loads only. The rest took 125 to 147 s: the slicer's runs for the
+   model 40 to 51 s, the bank map 33 to 46 s, the other block runs for the model 28 to
+   36 s, and the raw offsets, model, training and statistical eye 19 to 23 s. The three
+   attempts above stand, and the lane's 500 s and the rest's 100 s stay printed as
+   unmet in the CI log.
 
 CPU and wall time of revision 3
    Revision 3 aims the CI sign-off at 150 CPU minutes, 30 minutes of wall time on eight
@@ -1566,6 +1588,11 @@ Blocks bench over its 200 s
      edge 4 ps earlier with the same decision instant still moved the thresholds by up to
      0.16 mV, which is the numerical spread of the search itself.
 
+   In the CI sign-off run of commit dbff2c2 the blocks bench took 186, 193 and 195 s at
+   ss_cold, ss_hot and tt and 201 s at ff_cold, one second over its 200 s there, the trim
+   bench 29 to 48 s, the frontend bench 12 to 18 s, the offset bench 60 to 72 s and the
+   interp bench 30 to 41 s, each within its budget.
+
 Planted circuit faults on the short benches
    Revision 4 gives the five planted faults 300 CPU seconds together. The circuit faults
    now rerun the short benches at the four corners, in ``signoff sim`` of a scratch copy
@@ -1592,8 +1619,7 @@ Planted circuit faults on the short benches
    each and 192 s in all on the shortened bench (see Interpolator bench against its 60 s),
    against about 350 s before. The logic's fault rebuilds the Verilator bench (28 CPU
    seconds from a clean folder, read with ``time make logic`` on a patched copy) and runs
-   the logic bench once (about 36 s), and the flow's fault stops after synthesis (66 s in
-   the CI run of commit b84d238). The five faults therefore come to about 600 s.
+   the logic bench, and the flow's fault stops after synthesis.
 
    A trim fault that does not widen the search was tried in place of the swapped sign
    lines: the trim reference resistor entered a decade high, which cuts the span to
@@ -1601,13 +1627,22 @@ Planted circuit faults on the short benches
    (each with the two crossing rows' settings that ``signoff sim --corner tt`` adds, at a
    load of about 9), the trim bench took 45.3, 44.6 and 49.6 s with that fault, 53.2,
    54.3 and 54.7 s with the sign swapped and 48.8, 49.4 and 48.6 s without a fault. The
-   saving, about 8 s a corner, does not change the outcome, so the sign fault stays.
+   saving, about 8 s a corner on that machine, does not bring the five under 300 s, so the
+   sign fault stays.
 
-   Out of reach. Each circuit fault must be caught at every corner, so the five faults
-   cost at least four trim runs (about 30 s each on a quiet machine), four frontend runs
-   (about 10 s), four interp runs (about 40 s), the logic fault (about 65 s) and the flow
-   fault (about 66 s), about 450 s against the 300 s, however the faults are chosen. The
-   budget stays printed as unmet in the CI log.
+   In the CI sign-off run of commit dbff2c2 (an 8-core AMD EPYC, five runs at a time) all
+   five were caught, and their bench runs took 328 CPU seconds against the 300 s: the
+   swapped trim sign 115 s (28.0 to 30.0 s a corner, ``trim_span_mv`` -203.8 to
+   -275.3 mV), the weight bits reversed 113 s (27.7 to 29.3 s a corner,
+   ``interp_step_min_ps`` -50.2 to -53.9 ps), the CTLE capacitor unit 48 s (10.4 to
+   13.5 s a corner, the model's peaking 0.18 to 1.02 dB), the derate left out 46 s and
+   the reversed sign-sign step 6 s (12 failures). The logic fault's rebuild is not in
+   that sum. Each circuit fault must be caught at every corner, so the trim and
+   interpolator faults alone take four short runs each, 228 s, and the flow's fault
+   another 46 s. The 300 s stays missed by about a tenth after the three attempts above
+   (the circuit faults moved from the blocks bench to the short benches, the interp bench
+   shortened, the trim reference fault tried), and the budget stays printed as unmet in
+   the CI log.
 
 Interpolator bench against its 60 s
    In the CI run of commit 55dbc47 the interp bench took 86 to 89 s a corner: 36 s for
