@@ -742,6 +742,24 @@ Unknown outputs after reset
    clk_word flops, whose divided clock is held still in reset, and 9 outputs read x. The
    test now asserts reset from high with both clocks running.
 
+Eye-search check against a scan in all four quadrants
+   With the model defaults of the CI sign-off run of commit dbff2c2 (forwarded clock at
+   the seeded skew, the interpolator of revision 4), case ``eye_centre_0`` of the logic
+   bench failed: the logic found a passing run of 5 weights at CTLE code 7 where the
+   bench's own scan found 2. The scan counts a weight as passing only when it is
+   error-free in all four quadrants, 48 words each. At code 7, whose eye at tt is the
+   narrowest, weights 15, 0 and 2 each showed one error event (three msb mismatches) in
+   one or two quadrants and none in the others, so the scan's strict run was 2 and the
+   run of weights clean in at least one quadrant 6. The logic tests each weight in one
+   quadrant only, so its 5 was a fair reading, and the check, within 2 of the strict run,
+   compared it with a stricter test than the logic makes. The check now takes the logic's
+   run as right when it lies between the scan's strict run and that loose run, within one
+   weight; where the quadrants agree that is within one, not two as before. At the new
+   defaults every logic run of every case lies between the two runs; at the defaults of
+   the CI sign-off run of commit b84d238 three lie one weight outside them (6 against 7,
+   8 against 7 and 11 against 10). Both pass 17 of 17 cases (logic bench at tt, outside
+   CI).
+
 Layout of the logic
 -------------------
 

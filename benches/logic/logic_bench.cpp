@@ -462,6 +462,7 @@ struct Eye {
     double centre = 0.0;
     bool wraps = false;
     int disagreeing = 0;
+    int loose_run = 0;  // longest run of weights clean in at least one quadrant
 };
 
 // Longest circular run of passing weights, found from the start of each run
@@ -542,15 +543,21 @@ std::array<Eye, swetra::kCodes> scan_model(const swetra::Parameters& parameters,
             if (ones == 0) errors[setting] = 1;
         }
 
-        // A weight passes when it is error-free in all four quadrants
+        // A weight passes when it is error-free in all four quadrants. The logic tests
+        // each weight in one quadrant only, so where the quadrants disagree its run may
+        // reach the loose run, that of the weights clean in at least one quadrant.
         Eye& eye = eyes[code];
+        Eye loose;
         for (int weight = 0; weight < kWeights; ++weight) {
             int clean = 0;
             for (int quadrant = 0; quadrant < 4; ++quadrant) clean += errors[quadrant * kWeights + weight] == 0;
             eye.pass[weight] = clean == 4;
+            loose.pass[weight] = clean > 0;
             if (clean != 0 && clean != 4) ++eye.disagreeing;
         }
         widest_run(eye);
+        widest_run(loose);
+        eye.loose_run = loose.run;
     }
     return eyes;
 }
@@ -579,8 +586,9 @@ std::string check_eye(const swetra::Parameters& parameters, const Setup& setup, 
     }
     int widest = widest_of(eyes);
     for (int code = 0; code < swetra::kCodes; ++code)
-        std::printf("%s: code %d scan %s run %d centre %.1f, logic run %d\n", name.c_str(), code,
-                    mask_text(eyes[code]).c_str(), eyes[code].run, eyes[code].centre, outcome.runs[code]);
+        std::printf("%s: code %d scan %s run %d (loose %d, %d weights disagreeing) centre %.1f, logic run %d\n",
+                    name.c_str(), code, mask_text(eyes[code]).c_str(), eyes[code].run, eyes[code].loose_run,
+                    eyes[code].disagreeing, eyes[code].centre, outcome.runs[code]);
     const Eye& chosen = eyes[outcome.ctle_code];
     int weight = outcome.setting % kWeights;
     double off = std::fabs(weight - chosen.centre);
@@ -604,10 +612,13 @@ std::string check_eye(const swetra::Parameters& parameters, const Setup& setup, 
     if (chosen.run + 1 < widest)
         return "code " + std::to_string(outcome.ctle_code) + " has a scan run of " + std::to_string(chosen.run) +
                ", the widest is " + std::to_string(widest);
+    // The logic's run of each code lies between the scan's run in every quadrant and its
+    // loose run, within one weight for the logic's own noise
     for (int code = 0; code < swetra::kCodes; ++code)
-        if (std::abs(outcome.runs[code] - eyes[code].run) > 2)
+        if (outcome.runs[code] < eyes[code].run - 1 || outcome.runs[code] > eyes[code].loose_run + 1)
             return "code " + std::to_string(code) + " run " + std::to_string(outcome.runs[code]) +
-                   " against a scan run of " + std::to_string(eyes[code].run);
+                   " outside the scan's runs of " + std::to_string(eyes[code].run) + " (every quadrant) to " +
+                   std::to_string(eyes[code].loose_run) + " (any quadrant), within one";
     if (!chosen.pass[weight]) return "final weight " + std::to_string(weight) + " fails in the scan";
     if (off > 1.0) return "final weight " + std::to_string(weight) + " is more than one step from the scan's centre";
     return "";
