@@ -254,6 +254,8 @@ def wire2_runs(folder):
 
 
 def table(title, rows, figures, columns):
+    """One list-table of a bench's figures; a column of a run the bench does not make is left out."""
+    columns = [column for column in columns if column in figures]
     heads = [name.replace("_wire_2", ", wire 2") for name in columns]
     lines = [f".. list-table:: {title}", "   :header-rows: 1", "",
              "   * - Figure"] + [f"     - {head}" for head in heads]

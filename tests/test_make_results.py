@@ -90,3 +90,15 @@ def test_wire2_runs_refuse_a_run_at_wire_20(tmp_path):
     write_wire2(tmp_path, "tt", "race_ps = 25.6\ncpu_s = 190\n", name="tt_wire_20")
     with pytest.raises(SystemExit):
         make_results.wire2_runs(tmp_path)
+
+
+def test_table_leaves_out_the_columns_of_runs_not_made():
+    print("blocks table with runs at tt and ss_hot only, one figure missing at ss_hot")
+    rows = [("race_ps", "window race (ps)", "{:.1f}"), ("kick_mv", "kick (mV)", "{:.2f}")]
+    figures = {"tt": {"race_ps": 25.6, "kick_mv": 0.01}, "ss_hot": {"race_ps": 35.6}}
+    text = make_results.table("Blocks", rows, figures, ["tt", "ss_hot", "tt_wire_2"])
+    lines = text.splitlines()
+    assert lines[3:6] == ["   * - Figure", "     - tt", "     - ss_hot"]
+    assert "wire 2" not in text
+    assert lines[lines.index("   * - window race (ps)") + 1:][:2] == ["     - 25.6", "     - 35.6"]
+    assert lines[lines.index("   * - kick (mV)") + 1:][:2] == ["     - 0.01", "     - not run"]
