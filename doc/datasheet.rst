@@ -10,10 +10,10 @@ with the logic around it. Every table names the bench that made its figures and 
 which of the two it is. No analog block is drawn, so no figure of the slice comes from an
 extracted layout. The logic's timing comes from its routed layout with the parasitics
 that the flow extracted. The CI sign-off run named in the tables and figures is
-``.ci/run`` on a clean clone of commit b84d238 on 2026-12-21, on an 8-core Intel Xeon
-at 2.0 GHz with six sign-off runs at a time. Its last line was ``SIGNOFF OPEN``: 39 of the
-40 items of the sign-off passed, the one that failed stands on ``signoff/pending``, and
-the five planted faults were caught.
+``.ci/run`` on a clean clone of commit 8f53702 on 2026-12-21, on an 8-core AMD EPYC
+with five sign-off runs at a time beside the flow's four threads. Its last line was
+``SIGNOFF OPEN``: 40 of the 41 items of the sign-off passed, the one that failed stands
+on ``signoff/pending``, and the five planted faults were caught.
 
 Operation
 ---------
@@ -125,8 +125,13 @@ of two adjacent phases moves its crossing evenly. Pass gates on the quadrant bit
 leading and trailing phase, and two sets of binary-weighted inverter units (1, 2, 4 and 8
 fins and one fixed unit) drive the mixing node, 16 − weight units from the leading phase
 and weight units from the trailing one. The mixing node carries 20 fF, so the two sides
-charge it over about one phase step, which keeps the blend straight at ff_cold. A 6:4
-inverter squares the mixing node for ``clk_buf``. The weight bits reach the switches
+charge it over about one phase step, which keeps the blend straight at ff_cold. An
+inverter squares the mixing node for ``clk_buf``. Its pull-up is 5 SLVT fins and its
+pull-down 3 SLVT fins beside 2 LVT fins, so that it switches near half the supply, where
+the duty over the weights is flattest, and its threshold moves little over the corners.
+``clk_buf``'s first stage has an LVT pull-up of 5 fins against a pull-down of 6, and its
+output stage 24 fins up against 45 down, which centres the duty on 50 % at every
+corner. The weight bits reach the switches
 through 5 kΩ and a capacitor trimmed to each bit's gate load, about 10 ps after the
 quadrant selects, so at a quadrant change the leading side has left its old phase before
 it takes 15 more units, and the four bits arrive together. At weight 15 the leading side holds only its fixed unit, so the next step
@@ -135,7 +140,7 @@ selects follow the quadrant bits through 30 kΩ and 2 fF, so that both sides car
 same phase while the weights move, and the step stays a step. That holds for steps
 upward only, which is why the logic walks the setting forward only.
 
-Each instance has 56 transistors. A quadrant is exactly one UI, because its ends are two
+Each instance has 57 transistors. A quadrant is exactly one UI, because its ends are two
 of the forwarded phases, and the 64 settings cover the 250 ps period. Past setting 63
 the next step is setting 0, one step later, and every bank then samples four symbols
 later, which the deserialiser and the checker see only as latency.
@@ -162,10 +167,13 @@ later, which the deserialiser and the checker see only as latency.
      - supply
      - ``vdd_pi`` of ``rx_afe``
 
-The ``interp`` bench walks phase 0's interpolator, loaded by its clock buffer and the
-bank, through every setting and back to 0, two periods a setting, with the setting pins
-switched by flop-like edges, and runs the four instances together at eight settings for
-their spacing. The energy counts the ``vdd_pi`` supply and the charge that a driver of the
+The ``interp`` bench walks phase 0's interpolator, loaded by its clock buffer and one
+bank's clock gates, through every setting and back to 0, with the setting pins switched
+by flop-like edges. Each setting holds two periods (four after a quadrant change, whose
+edges settle more slowly) and is measured in the last period of its hold, and every
+change falls at the same point of the bench period, so the changes meet every point of
+the output cycle as the outputs move round it. The four instances are one circuit on
+rotated pins, so they run together at one setting only, which checks their wiring. The energy counts the ``vdd_pi`` supply and the charge that a driver of the
 ck pins supplies to the four.
 
 .. list-table:: Phase interpolator walked while clocked, ``interp`` bench of the CI sign-off run (schematic)
@@ -178,61 +186,67 @@ ck pins supplies to the four.
      - ff_cold
      - Budget
    * - largest step (ps)
+     - 5.31
      - 5.17
-     - 5.11
-     - 5.40
-     - 5.87
+     - 5.43
+     - 5.63
      - at most 6
    * - smallest step (ps)
-     - 2.94
-     - 1.10
-     - 2.66
-     - 2.79
-     - above 0
+     - 2.90
+     - 1.31
+     - 2.70
+     - 2.85
+     - at least 0.2
    * - deviation from a straight line (ps)
-     - 1.78
-     - 2.79
-     - 2.39
-     - 3.73
+     - 1.72
+     - 2.96
+     - 2.35
+     - 3.39
      - at most 5
    * - range of the 64 steps (ps)
      - 250.0
-     - 251.0
+     - 249.9
      - 250.0
      - 250.0
      - 250
    * - four outputs against 62.5 ps spacing (ps)
-     - 0.025
-     - 0.027
+     - 0.002
      - 0.016
-     - 0.075
+     - 0.010
+     - 0.000
      - at most 1
    * - duty after clk_buf, furthest from 50 % (%)
-     - 50.62
-     - 51.85
-     - 48.81
-     - 50.69
-     - 50 ± 1
+     - 50.52
+     - 49.22
+     - 49.24
+     - 50.66
+     - 49 to 51
    * - shortest high or low pulse during the walk (ps)
-     - 121.5
-     - 120.4
-     - 120.6
+     - 121.7
+     - 119.4
+     - 120.9
      - 121.1
      - at least 115
    * - energy of the four, supply and ck pins (pJ/bit)
-     - 0.0232
-     - 0.0192
-     - 0.0181
-     - 0.0291
+     - 0.0235
+     - 0.0195
+     - 0.0182
+     - 0.0296
      - at most 0.02
 
-The interpolator meets its four rows at every corner. The largest step is 5.87 ps at
-ff_cold, 0.13 ps under its limit, the walk is monotonic everywhere (smallest step 1.1 ps
-at ss_hot), the range is one period within 1 ps, and the four outputs hold their spacing
-within 0.1 ps. The duty after ``clk_buf`` is 48.8 % at ss_cold and 51.9 % at ss_hot,
-outside the plan's 50 ± 1 %, and the four draw 0.023 pJ/bit at tt and 0.029 pJ/bit at
-ff_cold against the plan's 0.02, mostly in charging the 20 fF mixing node. Neither has a
-row. The designs tried are in the design failures (Phase interpolator).
+The interpolator meets its five rows at every corner. The largest step is 5.63 ps at
+ff_cold, the walk is monotonic everywhere (smallest step 1.3 ps at ss_hot), the range is
+one period within 0.1 ps, and the four outputs hold their spacing within 0.02 ps. The
+duty after ``clk_buf`` stays within 49.2 and 50.7 % over the walk. The four draw
+0.024 pJ/bit at tt and 0.030 pJ/bit at ff_cold against the plan's 0.02, mostly in
+charging the 20 fF mixing node, and no row holds that figure. The bench measures the
+shortest pulse only at the points of the output cycle where its setting changes fall.
+A walk outside CI that put the quadrant changes half a period later left pulses of
+105.7 to 114.0 ps at tt and ss_hot, under the 115 ps of the row. In the slice the
+setting flops are clocked through the interpolator itself, so a change lands at one
+point of the output cycle that the logic's clock path sets and that no bench measures.
+This hazard is not mended, and it stands on ``signoff/pending``. The designs tried are
+in the design failures (Phase interpolator).
 
 .. figure:: img/interp_transfer.png
 
@@ -445,16 +459,15 @@ from calibration straight to lock, at the code and setting that you wrote, and c
 neither. Lock waits until the setting has arrived. The code field of EYE and both
 EYE_RUNS registers then read 0, and the bit keeps its value for later train commands. On
 the model at its .ami defaults, training at the code that the eye search would choose
-takes 3,761 word clocks (logic bench).
+takes 3,762 word clocks (logic bench).
 
 The sign-off benches use both modes. The ``blocks`` bench trains with the eye search on
 the model of its corner, with the forwarded clock at a skew drawn from seed 20263 that the
 logic is not told, and prints the code, the setting, each code's run and the margin at
-1e-12 where the trained setting samples. The transistor lane still runs at the CTLE code
-and ck1 phase that the bench takes from the statistical eye, with the interpolators at
-setting 0, and its trims come from training with the eye search off at that code and
-setting. The eye search's choice does not yet hold the margin of 10 mV at 1e-12 at ss_hot
-(see Voltage margin at 1e-12 and Open items), so the lane is not yet run on it.
+1e-12 where the trained setting samples. The transistor lane trains the same way on
+its own slicers' raw offsets, at the same skew, and runs at the code, setting and trims
+that came out (see Results). The eye search's choice does not yet hold the margin of
+10 mV at 1e-12 at ss_hot (see Margin at the trained code and setting and Open items).
 
 The logic's own clocks pass through the interpolator, so every change of the setting is a
 walk of single forward steps, eight word clocks apart: the eye search, the move to the
@@ -463,8 +476,8 @@ centre, wake and a host write alike. A forward step lengthens one period of ``cl
 quadrant over with a delayed select that is safe only upward. A walk therefore runs
 through 63 to 0 and takes up to 63 steps (504 word clocks). The eight word clocks flush the three words that the
 deserialiser and the checker hold from the old setting, with room for the interpolators
-and clk_buf to settle. On the model at its .ami defaults the eye search takes 8,090 word
-clocks and cold training 11,850 (logic bench, ``--mode train``), against a budget of
+and clk_buf to settle. On the model at its .ami defaults the eye search takes 8,170 word
+clocks and cold training 11,931 (logic bench at tt, outside CI), against a budget of
 15,000. The walk to the centre and the lock vary by a few tens of word clocks with the
 placement of the eye, and the other steps run their full schedules.
 
@@ -556,7 +569,8 @@ constraints leave open.
      - 0
      - 0
      - 0
-   * - flops, other cells (fill, tap and tie aside)
+   * - flops, other cells (fill, tap and tie aside), CI sign-off run of commit b84d238,
+       whose logic is unchanged
      - 1709 (791 with reset), 7485
      -
      - none
@@ -564,13 +578,12 @@ constraints leave open.
      - 1475 µm² in 3910 µm² (38 %)
      -
      - none
-   * - CPU and wall time of the bench
-     - 5593 s, about 33 minutes of wall time on four threads
+   * - CPU of the bench
+     - 3638 s on four threads (4624 s in the CI sign-off run of commit dbff2c2)
      -
-     - 10 minutes of CPU in the plan, not met
+     - 2400 s in revision 4 of the plan, not met
 
-The flow's CPU is far over its budget, and with the lanes it takes the CI sign-off runs
-well over their 150 CPU minutes. Most of it is the detailed router, whose first two passes
+The flow's CPU is over its budget, and it is the longest run of the sign-off. Most of it is the detailed router, whose first two passes
 take about 2,500 CPU seconds whatever the number of instances, the die area and the
 routing layers (four runs in the design failures). ``rx_train`` shares one arithmetic path
 among the twelve slicers, the data-path flops have no reset, which left 794 tie cells
@@ -658,7 +671,8 @@ asserted the shorted outputs show no dip, and the gain is not applied.
        with a constant inner-level input at the pads and twelve slicers clocked on the
        CTLE at code 4, mean of the four banks (within 1 % of codes 0 and 7)
    * - ``ck_phase_ps``, ``ctle_code``, ``pi_setting``
-     - chosen on the model, as below (``pi_setting`` stays at 0 until the logic trains it)
+     - the forwarded clock's skew of seed 20263, and the code and setting that the logic
+       trained on the model of the same corner at that skew
 
 The blocks bench prints every parameter as ``ami_<name>``, and ``model/make_ami.py``
 writes the ``.ami`` file from the tt log of a sign-off run, with the tt values as the
@@ -667,19 +681,16 @@ defaults.
 A peak-distortion analysis of the model's pulse response gives, for each CTLE code, the
 worst height and width of the three eyes with the compression and the kick taken at their
 worst. It plays sequences that PRBS7 never sends, so it is lower than the lane's eye and
-is reported as a model figure beside it. Until the logic trains the phase, the bench
-chooses the code and the phase on the statistical eye at 1e-12 (see Voltage margin at
-1e-12). It screens every code whose peak-distortion eye is open on a coarse statistical
-eye (64 phases a UI, 0.1 mV), with the noise simulated at the code of the tallest
-peak-distortion eye, takes the code with the largest margin (the lower code on a tie), and
-places ck1 so that bank 0 samples at the best phase of the full statistical eye of that
-code, less the clk_buf delay and the aperture (R5). The stated jitter closes a sharp eye
-faster than a wide one, so the statistical eye can prefer a code with less peaking than
-the peak-distortion eye does (code 4 or 5 against 6 at ff_cold).
+is reported as a model figure beside it. No bench chooses a code or places a clock
+phase. The ``blocks`` and ``lane`` benches take the CTLE code and the setting from the
+logic's training on the model of their corner, with the forwarded clock at the skew of
+seed 20263, and the statistical eye at 1e-12 of the trained code gives the margin where
+the trained setting samples, with the best phase of the same eye beside it (see Voltage
+margin at 1e-12).
 
 The model is compared with the transistor lane like with like (R7). AMI_GetWave plays
-exactly the lane's symbols from idle, through the same channel, at the lane's ck1 phase
-and codes, and the worst-eye height of its slicer-input waveform over the same symbols
+exactly the lane's symbols from idle, through the same channel, at the lane's
+forwarded-clock skew and its trained code, setting and trims, and the worst-eye height of its slicer-input waveform over the same symbols
 (the first 32 left out) is compared with the lane's, as ``model_eye_error_pct``.
 
 Results
@@ -690,14 +701,57 @@ pads and every transistor block, and compares the bits of the first 136 symbols 
 more than one PRBS7 period) on ``dout`` with those sent after a search of the latency only.
 A run of this length proves no low error rate, and ngspice's devices are noiseless in a
 transient run. Each of the lane's twelve slicers carries the threshold mismatch of the
-named seed (see Slicer offset below). The lane bench measures the raw offset of each of
-its own slicers, the logic trains on the model of the same corner carrying those offsets,
-and the lane runs on the CTLE code and the twelve trim words that came out. The bench
-phases are placed so that bank 0 samples at the best phase of the model's statistical eye
-at 1e-12, and the lane prints its own sampling instant (the window opening at the slicers
-plus the aperture) against that phase (``sample_best_offset_ps``, within 0.3 ps) and
-against the centre of its measured waveform eye (``sample_offset_ps``, 1.6 to 12.4 ps
-before it).
+named seed (see Slicer offset below).
+
+The lane runs on its own trained codes. The bench measures the raw offset of each of its
+own slicers, and the logic trains on the model of the same corner carrying those
+offsets, with its eye search on and the forwarded clock at the skew of seed 20263 (ck1
+27.8 ps after a symbol's mid-rise). The transistor deck then runs at the CTLE code,
+interpolator setting and twelve trim words that came out, with the same forwarded clock.
+The lane prints its sampling instant (the window opening at the slicers plus the
+aperture) against the centre of its measured waveform eye (``sample_offset_ps``) and
+against the best phase of the model's statistical eye at 1e-12 at the trained code
+(``sample_best_offset_ps``), and the model's margin at that instant.
+
+.. list-table:: Trained point of the transistor lane, ``lane`` bench of the CI sign-off run
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - CTLE code trained on the model
+     - 3
+     - 3
+     - 2
+     - 4
+   * - interpolator setting trained on the model
+     - 12
+     - 7
+     - 7
+     - 0
+   * - sampling instant after the lane's own eye centre (ps, schematic)
+     - -3.6
+     - -0.1
+     - -2.7
+     - -4.7
+   * - sampling instant after the statistical eye's best phase (ps, model)
+     - +5.2
+     - +7.2
+     - -1.1
+     - -16.5
+   * - margin at 1e-12 at the lane's instant (mV, model estimate)
+     - 11.70
+     - 8.56
+     - 13.83
+     - 10.32
+
+The lane samples within 4.7 ps of its own eye centre at every corner. At ff_cold it
+trains code 4 at setting 0 and samples 16.5 ps before the statistical eye's best phase,
+where the model still gives 10.3 mV. The ``blocks`` bench, whose offsets come from
+another seed, trains code 5 there and lands 7.8 ps from the best phase (see Margin at
+the trained code and setting).
 
 The eye height and width are measured on the differential slicer-input waveform, over the
 128 symbols after the first 32, as the worst of the three eyes.
@@ -917,14 +971,11 @@ of the intersymbol interference at each phase, and the noise and jitter below ar
 Each level is compressed as in the model and scaled by ``sample_gain``, as the slicer
 sees it. The margin is the distance from each slicer threshold (midway between the medians
 of the two levels beside it, where the adaptation places it) to the nearer 1e-12 contour,
-less the residual offset and the kick, worst of the three eyes. Both the ``blocks`` and the
-``lane`` bench choose the CTLE code and place ck1 on the best phase of this eye with the
-interpolators at setting 0 (see Receiver model), so ``margin_1e12_mv`` is taken where the
-lane samples, and ``margin_1e12_best_mv`` beside it is the same figure. The code and
-setting that the logic's eye search finds are judged separately, under Margin at the
-trained code and setting below. The project's row
-``margin_1e12_at_phase`` holds it to at least 10 mV at every corner. The statistical eye
-takes these terms:
+less the residual offset and the kick, worst of the three eyes. The bench builds the eye
+at the CTLE code that the logic's eye search trained, takes ``margin_1e12_mv`` where the
+trained setting samples and ``margin_1e12_best_mv`` at the eye's best phase (see Margin
+at the trained code and setting). The project's row ``margin_1e12_at_phase`` holds the
+first to at least 10 mV at every corner. The statistical eye takes these terms:
 
 .. list-table:: Terms of the statistical eye
    :header-rows: 1
@@ -961,7 +1012,7 @@ margin of the same eye with the noise left out. All figures are from the ``block
 ``lane`` benches of the CI sign-off run (model, except the lane's sampling instant, which is
 schematic).
 
-.. list-table:: Margin budget at 1e-12 by corner (CI sign-off run)
+.. list-table:: Margin budget at 1e-12 by corner, ``blocks`` bench of the CI sign-off run (model)
    :header-rows: 1
 
    * - Term
@@ -970,17 +1021,17 @@ schematic).
      - ss_cold
      - ff_cold
      - Plan
-   * - CTLE code chosen on the statistical eye
-     - 3
+   * - CTLE code trained by the eye search
      - 3
      - 2
+     - 3
      - 5
-     -
-   * - margin without noise at the lane's phase, with ISI, offset, kick and jitter (mV)
-     - 16.2
-     - 15.7
-     - 17.9
-     - 14.9
+     - 
+   * - margin without noise at the trained setting, with ISI, offset, kick and jitter (mV)
+     - 15.9
+     - 13.2
+     - 15.6
+     - 14.1
      - an opening of at least 36 mV
    * - slicer noise through its window (mV rms), window (ps)
      - 1.36, 9.3
@@ -990,13 +1041,13 @@ schematic).
      - at most 1.5
    * - CTLE output noise through the same window (mV rms)
      - 0.84
-     - 0.87
-     - 0.78
+     - 0.86
+     - 0.79
      - 0.86
      - at most 1.0
    * - both, at the slicer (mV rms)
      - 1.56
-     - 1.88
+     - 1.87
      - 1.52
      - 1.44
      - at most 1.8
@@ -1007,52 +1058,61 @@ schematic).
      - 1.81
      - at most 4
    * - kick (mV)
-     - 0.00
-     - 0.36
-     - 0.33
+     - 0.01
+     - 0.40
+     - 0.30
      - 0.12
      - at most 0.3
-   * - lane's sampling instant against the best phase (ps, schematic)
-     - -0.00
-     - +0.85
-     - +0.43
-     - -0.12
-     - within 5
-   * - margin at the lane's phase (mV)
-     - +12.7
-     - +10.3
-     - +13.9
-     - +12.1
+   * - trained instant against the best phase (ps)
+     - +5.0
+     - -2.5
+     - +7.9
+     - +7.8
+     - within 8
+   * - margin at the trained setting (mV)
+     - +11.7
+     - +7.4
+     - +11.6
+     - +10.1
      - at least 10
+   * - margin at the best phase (mV)
+     - +12.7
+     - +7.6
+     - +14.2
+     - +12.1
+     - 
    * - width with a positive margin (ps)
      - 29.4
-     - 24.8
-     - 26.4
+     - 21.0
+     - 28.1
      - 32.2
-     -
+     - 
 
-The margin holds 10 mV at every corner, with 0.35 mV to spare at ss_hot. There the
-slicer's noise is 1.70 mV rms against its 1.5 mV budget and the kick 0.36 mV against
-0.3 mV, and the CTLE's lower noise and the smaller offset pay for both. The slicer's
-noise rises with its input common mode, because the cascode's source sits a gate-source
-voltage below the supply and the input pair's drain runs out of room, so the CTLE's
-output common mode is held near 0.51 to 0.54 V. The noise is highest at ss_hot, where the
-slow devices at 100 °C give the least gm for the most thermal noise. The model's own decisions carry the noise of the delay bench's estimate, not
-these figures. At the crossed corners the margin stays above zero but falls to 5.5 to
-9.9 mV at four crossings at 100 °C (see Crossed corners).
+The margin at the trained setting holds 10 mV at tt, ss_cold and ff_cold, and misses at
+ss_hot with 7.4 mV, where the search kept code 2, whose eye peaks at 7.6 mV (see Margin
+at the trained code and setting). At ss_hot the slicer's noise is 1.70 mV rms against
+its 1.5 mV budget and the kick 0.40 mV against 0.3 mV. The slicer's noise rises with its
+input common mode, because the cascode's source sits a gate-source voltage below the
+supply and the input pair's drain runs out of room, so the CTLE's output common mode is
+held near 0.51 to 0.54 V. The noise is highest at ss_hot, where the slow devices at
+100 °C give the least gm for the most thermal noise. The model's own decisions carry the
+noise of the delay bench's estimate, not these figures. At the crossed corners the
+margin stays above zero but falls to 3.9 to 6.8 mV at four crossings at 100 °C (see
+Crossed corners).
 
 .. figure:: img/bathtub_ss_hot.png
 
    Margin of each eye at 1e-12 against the sampling phase at ss_hot, the corner with the
    smallest margin, model, estimate, ``blocks`` bench of the CI sign-off run.
 
-The lane samples within 0.9 ps of the best phase at every corner and wire load, and the
-model's margin at its measured instant is 10.1 to 14.1 mV (``margin_1e12_lane_mv``). At
-that instant the lane's own slicer-input waveform opens 59.3 to 64.9 mV
-(``eye_sampled_height_mv``), against 62.4 to 70.2 mV for the waveform eye at its best
+The lane, on its own trained point, samples 16.5 ps before to 7.9 ps after the best
+phase over the corners and wire loads, and the model's margin at its measured instant is
+8.6 to 13.8 mV at wire 1 and 6.5 to 14.0 mV at wire 2 (``margin_1e12_lane_mv``). At that
+instant the lane's own slicer-input waveform opens 52.6 to 65.5 mV
+(``eye_sampled_height_mv``), against 54.3 to 69.3 mV for the waveform eye at its best
 phase, because the charge that each bank's input pairs draw as its window opens falls
-inside the eye. The same charge swings the common mode at the slicer inputs by 69 to
-104 mV peak to peak over the compared symbols (``lane_cm_pp_mv``), and by 59 to 101 mV
+inside the eye. The same charge swings the common mode at the slicer inputs by 68 to
+102 mV peak to peak over the compared symbols (``lane_cm_pp_mv``), and by 72 to 101 mV
 under twelve clocked slicers with a constant input (``sample_cm_pp_mv``). The offset
 calibration runs under the same swing, on the same slicers, and the residual after it
 is measured on the transistors (see Slicer offset).
@@ -1060,12 +1120,13 @@ is measured on the transistors (see Slicer offset).
 Margin at the trained code and setting
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``blocks`` bench also trains the logic with its eye search on the model of its corner,
-with ck1 at 27.8 ps after a symbol's mid-rise (seed 20263), and takes the statistical eye
-at the CTLE code that the search kept, where the trained setting samples. The project's
-rows ``margin_1e12_trained`` (at least 10 mV) and ``trained_phase_to_best`` (within 8 ps
-of that eye's best phase) judge it. The second is met at every corner, and the first
-misses at ss_hot and stands on ``signoff/pending``.
+The ``blocks`` bench trains the logic with its eye search on the model of its corner,
+with the offsets of seed 20261 and ck1 at 27.8 ps after a symbol's mid-rise (seed
+20263), and takes the statistical eye at the CTLE code that the search kept, where the
+trained setting samples. The project's rows ``margin_1e12_at_phase`` (at least 10 mV)
+and ``trained_phase_to_best`` (within 8 ps of that eye's best phase) judge it. The
+second is met at every corner, and the first misses at ss_hot and stands on
+``signoff/pending``.
 
 .. list-table:: Eye search on the model and the margin where it samples, ``blocks`` bench of the CI sign-off run (model)
    :header-rows: 1
@@ -1076,70 +1137,58 @@ misses at ss_hot and stands on ``signoff/pending``.
      - ss_cold
      - ff_cold
      - Budget
-   * - CTLE code the bench takes from the statistical eye
-     - 3
-     - 3
-     - 2
-     - 5
-     -
-   * - margin at the bench's code and phase (mV)
-     - +12.7
-     - +10.3
-     - +13.9
-     - +12.1
-     - at least 10
    * - CTLE code kept by the eye search
      - 3
-     - 3
      - 2
+     - 3
      - 5
      -
    * - setting after the search
      - 12
-     - 7
+     - 8
      - 7
      - 0
      -
    * - passing run of that code (ps)
      - 39.1
-     - 31.2
+     - 27.3
      - 39.1
      - 39.1
      -
    * - trained instant after that code's best phase (ps)
-     - +4.9
-     - +5.6
-     - -0.3
-     - +7.2
+     - +5.0
+     - -2.5
+     - +7.9
+     - +7.8
      - within 8
    * - margin at that code's best phase (mV)
      - +12.7
-     - +10.3
-     - +13.9
+     - +7.6
+     - +14.2
      - +12.1
      -
    * - margin where the trained setting samples (mV)
      - +11.7
-     - +8.9
-     - +13.9
-     - +10.2
+     - +7.4
+     - +11.6
+     - +10.1
      - at least 10
    * - cold training with the search (word clocks)
      - 11931
+     - 11898
      - 11891
-     - 11890
      - 11834
      - at most 15,000
 
-With the probe of 8 trim words the search keeps the code that the statistical eye
-prefers at tt, ss_hot and ss_cold, and code 5 at ff_cold, and lands within 7.2 ps of
-that code's best phase at every corner. The passing runs of the eight codes (steps under
-the probe, codes 0 to 7) are 0 0 8 10 10 10 8 5 at tt, 0 0 7 8 6 5 3 2 at ss_hot,
-0 0 10 10 9 8 5 2 at ss_cold and 0 0 0 8 9 10 10 9 at ff_cold. At ss_hot the eye at
-1e-12 holds 10 mV over only about 1.5 ps round its best phase, less than one 3.9 ps step
-of the interpolator, so the trained setting there gives 8.9 mV, and no probe depth
-brings it to 10 mV. The design failures give the analysis (Margin at the trained code
-and phase).
+The passing runs of the eight codes (steps under the probe of 8 trim words, codes 0 to 7)
+are 0 0 8 10 10 10 8 5 at tt, 0 0 7 7 7 5 3 0 at ss_hot, 0 0 9 10 9 8 4 2 at ss_cold and
+0 0 0 8 9 10 10 9 at ff_cold. The search keeps the first code of the longest run, so at
+ss_hot, where codes 2 to 4 tie at 7 steps, it keeps code 2. The bathtub of code 2 peaks at
+7.6 mV, and the setting lands 2.5 ps from that peak, so the margin there is 7.4 mV. Code 3
+would give 10.3 mV at its best phase but holds 10 mV over only about 1.5 ps, less than
+one 3.9 ps step of the interpolator. A run counted at 48 words measures the eye near
+1e-4, where codes 2 and 3 look alike at ss_hot. The design failures give the attempts
+(Margin at the trained code and phase).
 
 Energy
 ------
@@ -1167,9 +1216,9 @@ The energy per bit over the compared symbols of the transistor lane is split by 
      - 0.0178
      - 0.0333
    * - slicers and trims
-     - 0.0168
+     - 0.0169
      - 0.0148
-     - 0.0129
+     - 0.0130
      - 0.0211
    * - latches and decoders
      - 0.0014
@@ -1177,51 +1226,55 @@ The energy per bit over the compared symbols of the transistor lane is split by 
      - 0.0010
      - 0.0018
    * - demux
-     - 0.0008
+     - 0.0009
      - 0.0007
      - 0.0007
      - 0.0010
    * - clock buffers
-     - 0.0064
-     - 0.0052
-     - 0.0050
-     - 0.0083
+     - 0.0066
+     - 0.0053
+     - 0.0051
+     - 0.0086
    * - phase interpolators
-     - 0.0084
-     - 0.0077
-     - 0.0069
-     - 0.0093
+     - 0.0140
+     - 0.0125
+     - 0.0112
+     - 0.0096
    * - total
-     - 0.061
-     - 0.050
-     - 0.047
+     - 0.067
+     - 0.055
+     - 0.051
      - 0.078
 
-At tt the slice takes 0.061 pJ/bit against 0.040 pJ/bit before revision 3 (CI sign-off
-run of commit 1b168d2). The margin cost 0.013 pJ/bit (0.053 pJ/bit in the CI sign-off run
-of commit dac12c0, before the interpolators), well inside the 0.15 pJ/bit that the plan
-allows for it and the specification's 0.6 pJ/bit, and the four interpolators take 0.0084
-pJ/bit from their supply in the lane (0.0039 pJ/bit before their 20 fF mixing nodes). With doubled wire loads the energy rises by 3.5 to
-5 %.
+At tt the slice takes 0.067 pJ/bit against 0.061 pJ/bit in the CI sign-off run of commit
+b84d238. The difference is in the interpolators, whose output stage and ``clk_buf`` were
+sized for the duty row, and which now take 0.014 pJ/bit from their supply in the lane
+against 0.008 before. The margin of revision 3 cost 0.013 pJ/bit (0.053 pJ/bit in the
+CI sign-off run of commit dac12c0, before the interpolators, against 0.040 before
+revision 3), well inside the 0.15 pJ/bit that the plan allows for it and the
+specification's 0.6 pJ/bit. With doubled wire loads the energy rises by 3.6 to 4.3 %
+(0.069 pJ/bit at tt).
 
 Crossed corners
 ---------------
 
 The locked corners pair slow devices with the low supply and +15 % passives, and fast
 devices with the high supply, -15 % passives and 0 °C. ``make crossed`` runs the
-``blocks`` bench once at each crossing that the specification's ranges also allow: slow
-devices at 0 °C and at 100 °C with the high supply, fast devices at 100 °C with the low
-supply, and passives at the opposite end from the devices (slow with -15 %, fast with
-+15 %), eight crossings in all, the last of them fast devices at 100 °C with the low
-supply and +15 % passives. The whole table is generated into ``doc/crossed_corners.rst``,
-with each figure and the status of its row as that run's own sign-off table gives it
-(schematic; the CTLE code, training, wake and the margins from the model). It was last run
-on the circuits and logic of revision 3 (commit dac12c0's circuits, outside CI).
+``blocks``, ``frontend`` and ``trim`` benches once at each crossing that the
+specification's ranges also allow: slow devices at 0 °C and at 100 °C with the high
+supply, fast devices at 100 °C with the low supply, and passives at the opposite end from
+the devices (slow with -15 %, fast with +15 %), eight crossings in all, the last of them
+fast devices at 100 °C with the low supply and +15 % passives. The whole table is
+generated into ``doc/crossed_corners.rst``, with each figure and the status of its row as
+that run's own sign-off table gives it (schematic, with the CTLE code, setting, training,
+wake and the margins from the model). It was last run on commit 8bc6e96, whose circuits
+and logic are those of the CI sign-off run of commit dbff2c2, outside CI.
 
 The crossings missed the rows below at some time. The trim step and the peaking were
 mended in the design, and the mended cases are kept as rows of ``signoff/swetra.toml``
 (``trim_step_slow_low_rc``, ``ctle_peaking_slow_low_rc`` and
-``trim_step_fast_hot_low_vdd``), which CI runs at those crossings.
+``trim_step_fast_hot_low_vdd``), which CI runs on the ``trim`` and ``frontend`` benches
+at those crossings.
 
 .. list-table:: Crossings that missed a row
    :header-rows: 1
@@ -1234,12 +1287,12 @@ mended in the design, and the mended cases are kept as rows of ``signoff/swetra.
    * - ss, 0.665 V, 100 °C, passives 0.85
      - trim step (at most 4 mV)
      - 4.30 mV
-     - 3.34 mV, met
+     - 3.38 mV, met
      - trim reference, then 200 fF bias lines (see the design failures)
    * - ff, 0.665 V, 100 °C, passives 0.85
      - trim step (at most 4 mV)
      - 4.24 mV (5.09 mV at the carry into 96)
-     - 3.54 mV, met
+     - 3.53 mV, met
      - same
    * - ss, 0.665 V, 100 °C, passives 0.85
      - CTLE peaking at code 7 (at least 5.5 dB)
@@ -1258,70 +1311,105 @@ mended in the design, and the mended cases are kept as rows of ``signoff/swetra.
      - the soft-limiter compression with a fitted knee
    * - ff, 100 °C: 0.665 V with passives 0.85 and 1.15, 0.735 V with 1.15; ss, 0.665 V,
        100 °C, passives 0.85
-     - margin at 1e-12 of the plan (at least 10 mV, model)
-     - -6.5 to -1.9 mV
-     - 5.9, 5.5, 9.9 and 7.5 mV, on ``signoff/pending``
+     - margin at 1e-12 at the trained point (at least 10 mV, design-review budget, model)
+     - -6.5 to -1.9 mV at the bench's own phase
+     - 4.3, 4.0, 6.8 and 3.9 mV, on ``signoff/pending``
      - the revision-3 slicer and CTLE; the stretch row (at least 0 mV) is met at every
        crossing
+   * - ff, 0.735 V, 0 °C and 100 °C, passives 1.15; ff, 0.665 V, 100 °C, passives 0.85
+       and 1.15
+     - trained instant within 8 ps of the best phase (design-review budget, model)
+     - 10.0, 11.5, 9.0 and 8.2 ps
+     - on ``signoff/pending``
+     - none yet
+   * - ss, 0.665 V, 100 °C, passives 0.85
+     - cold training with the eye search (at most 15,000 word clocks, design-review
+       budget, model)
+     - 19,996 word clocks
+     - on ``signoff/pending``
+     - none yet; the specification's 50,000 holds
 
 At every crossing every other figure holds: no deck fails, no search loses its bracket,
 no decision flips in the hold bench, and the demux and decoder make no error. The trim
 span falls to 155 mV with fast devices and +15 % passives at 0 °C, above the
-specification's 120 mV but below the ±215 mV of the plan, and training with the eye search
-still completes there in 11,947 word clocks. At ss, 0.665 V, 100 °C with -15 % passives the
-probe of 8 trim words closes every CTLE code, and the search's second pass without it
-trains in 19,996 word clocks. The duty of the clocks through the interpolator and clk_buf
-under their real load is 50.4 to 53.3 % at the crossings, outside the plan's 50 ± 1 %. With fast devices at 100 °C the aperture is shortest and the
-slicer input's dip at the sampling instant reaches 14 % (``sample_gain`` 0.86), which
-leaves the margin under the plan's 10 mV at those crossings. The crossings run with the
-wire load at 1 and without the transistor lane.
+specification's 120 mV but below the ±215 mV of the plan. At ss, 0.665 V, 100 °C with
+-15 % passives the probe of 8 trim words closes every CTLE code, and the search's second
+pass without it trains in 19,996 word clocks. With fast devices at 100 °C the aperture
+is shortest and the slicer input's dip at the sampling instant reaches 14 %
+(``sample_gain`` 0.86), which leaves the margin under the plan's 10 mV at those
+crossings. The duty after ``clk_buf`` in the ``blocks`` bench's clocking deck, at that
+deck's one setting, is 49.6 to 50.9 % at the four crossings with the low supply but 51.0
+to 51.8 % at the four with the high supply, outside the plan's 50 ± 1 % (at the locked
+corners the same deck gives 50.7 to 51.0 %, and 50.8 to 51.2 % with doubled wire
+loads). The ``interp`` bench, which holds the duty
+row over the whole walk, is not part of ``make crossed``, and this figure stands on
+``signoff/pending``. The crossings run with the wire load at 1 and without the
+transistor lane.
 
 Doubled wire loads
 ------------------
 
-Every local net carries 0.15 fF of estimated wire load, and the wire 2 runs of every bench
-double it. This table, generated from the CI sign-off run, gives each margin at wire 1
-and wire 2 at each corner, from the schematic and from the model of the same corner where
-the model carries the figure. The model has no energy, race or hold, so those rows have a
-schematic figure only, and the model agreement compares the two.
+Every local net carries 0.15 fF of estimated wire load, and the wire 2 runs double it.
+The sign-off runs the ``lane``, ``offset`` and ``frontend`` benches at wire 2 at every
+corner. The ``blocks`` bench runs at wire 1 only in the sign-off, and ``make wire2``
+runs it at wire 2 at the four corners outside CI (commit 8bc6e96, whose circuits and
+logic are those of the CI sign-off run of commit dbff2c2). The table below is generated
+from both, and its header names the source of each figure. It gives each margin at wire
+1 and wire 2 at each corner, from the schematic and from the model of the same corner
+where the model carries the figure. The model has no energy, race or hold, so those rows
+have a schematic figure only, and the model agreement compares the two.
 
 .. include:: wire_table.rst
 
-The window race moves most, by 1.5 to 3.2 ps (35.6 to 38.8 ps at ss_hot against its 45 ps
-budget). The lowest held q at ss_hot falls from 0.97 to 0.91 of the supply, the energy
-rises by about 4 %, and the residual offset moves by up to 0.5 mV either way, about the
-trim step's resolution. The eyes move by up to 1.6 mV and 0.1 ps, the return loss and the
-peaking by 0.01 dB, and the margin at 1e-12 by up to 0.3 mV, and every wire-2 stretch row
-is met.
+The lane trains its own codes at wire 2 too, and at ss_hot it keeps code 2 at setting 6
+where it kept code 3 at setting 7 at wire 1. Its worst eye falls from 67.4 to 54.3 mV
+there, and the model's from 68.8 to 64.2 mV, so the model reads 18.3 % above the lane,
+within the 20 % of the row. At the other corners the eyes move by up to 2.3 mV. The
+window race moves most of the blocks figures, by 1.5 to 3.2 ps (35.6 to 38.8 ps at
+ss_hot against its 45 ps budget). The lowest held q at ss_hot falls from 0.97 to 0.91 of
+the supply, the energy rises by about 4 %, and the residual offset moves by up to 0.6 mV
+either way, about the trim step's resolution. The return loss and the peaking move by
+0.01 dB. The blocks bench's training keeps code 2 at ss_hot and code 4 at tt and ff_cold
+at wire 2, and the margin at 1e-12 at the trained point is 10.3, 6.5, 14.0 and 10.6 mV at
+tt, ss_hot, ss_cold and ff_cold. At ff_cold the trained instant lands 14.0 ps from the
+best phase, outside the 8 ps of the design-review budget. Both misses stand on
+``signoff/pending``, and every wire-2 row of the sign-off is met.
 
 Open items
 ----------
 
-These figures are not met, or not yet built. The rows among them stand on
-``signoff/pending``.
+These figures are not met, or not yet built. Each stands on ``signoff/pending``, except
+the CPU budgets, which the CI log prints as unmet.
 
-* The code and setting that the eye search finds leave a margin at 1e-12 of 8.9 mV at
-  ss_hot, against 10 mV (``margin_1e12_trained``, see Margin at the trained code and
-  setting). The transistor lane therefore runs at the bench's code and phase, and the
-  lane on trained codes is not built (``lane_trained_codes``).
-* The interpolator's duty after ``clk_buf`` is 48.8 to 51.9 % at the locked corners and
-  up to 53.3 % at the crossings, against 50 ± 1 %, and it takes 0.023 pJ/bit at tt and
-  0.029 pJ/bit at ff_cold against 0.02, with no row on either (see Phase interpolator).
-* The estimated margin at 1e-12 at the sampling phase is 5.5 to 9.9 mV at four crossed
-  corners at 100 °C, under the 10 mV of the plan's budget, though above zero at all eight
-  (``margin_1e12_at_phase_crossed``, see Crossed corners).
+* The code and setting that the eye search finds leave a margin at 1e-12 of 7.4 mV at
+  ss_hot against 10 mV (``margin_1e12_at_phase``, see Margin at the trained code and
+  setting), and 6.5 mV there with doubled wire loads. The lane samples at its trained
+  point all the same.
+* At four crossed corners at 100 °C the margin at the trained point is 3.9 to 6.8 mV,
+  though above zero at all eight (``margin_1e12_at_phase_crossed``, see Crossed corners).
+* The trained instant lands 8.2 to 11.5 ps from the statistical eye's best phase at four
+  fast crossings, 14.0 ps at ff_cold with doubled wire loads and 16.5 ps in the lane at
+  ff_cold, against 8 ps (``trained_phase_to_best_off_corners``).
+* Cold training with the eye search takes 19,996 word clocks at ss, 0.665 V, 100 °C,
+  passives 0.85, against the plan's 15,000 (``training_with_eye_search_crossed``).
+* A quadrant change at another point of the output cycle than the ``interp`` bench's
+  leaves pulses of 105.7 to 114.0 ps after ``clk_buf`` against 115 ps
+  (``interp_pulse_other_points``, see Phase interpolator).
+* The duty after ``clk_buf`` in the blocks bench's clocking deck is 51.0 % at ss_hot,
+  up to 51.2 % with doubled wire loads and up to 51.8 % at the crossings with the high
+  supply, against 50 ± 1 % (``clk_duty_clocking_deck``).
+* The interpolators take 0.024 pJ/bit at tt and 0.030 pJ/bit at ff_cold against the
+  plan's 0.02 (``interp_energy``).
 * The CTLE compresses the outer level by 7.4 % at ss_hot, about 10 mV against the 8 mV of
-  the eye budget. The lane's eye includes it, and the model carries it as the soft
-  limiter.
-* The CI run's sign-off runs, planted faults included, took 19,438 CPU seconds (323
-  minutes) against the 150-minute budget, and ``.ci/run`` took 4199 s of wall time on
-  eight cores against the 30 minutes at which the specification aims CI. The flow bench
-  is 5593 s of it (see Layout of the logic). On two cores the runs would need at least
-  161 minutes of wall time, over CI's 120.
-* The lane bench took 747 to 803 CPU seconds a corner, over its 540 s (a stretch row), of
-  which the transistor deck is 523 to 575 s and the block runs for its model about 220 s.
-  The blocks bench took 288 to 361 s against the plan's 3 minutes. The interpolator that
-  meets its rows simulates about 1.5 times slower than the one before it.
-* The 16 Gb/s NRZ mode on the centre slicers, with the outer slicers and their trims gated
-  off, is not built. It would add its own transistor lane run to a sign-off that is
-  already over its CPU budget.
+  the eye budget (``ctle_compression_eye_budget``). The lane's eye includes it, and the
+  model carries it as the soft limiter.
+* In the CI sign-off run the flow took 3638 CPU seconds against the 2400 s of revision
+  4, and the five planted faults' bench runs 323 s against 300 s. Every other run met its
+  budget, and the sign-off's runs, planted faults included, used 143 CPU minutes, within
+  their 150, and 1475 s of wall time on eight cores. The same benches took 181 CPU
+  minutes in the CI run of commit dbff2c2, with the lane over its 500 s at five of eight
+  runs, so the budgets hold with little to spare. No clean-clone run confined to two cores
+  was made.
+* The 16 Gb/s NRZ mode on the centre slicers, with the outer slicers and their trims
+  gated off, is not built (``nrz_mode``). It would add its own transistor lane run to a
+  sign-off that is already over its CPU budget.

@@ -394,3 +394,68 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        are printed without a row. ``tests/test_model.py``: a transfer built from chosen bit
        currents and current maps is reproduced at every word, and a missing or garbled
        word or gain point fails.
+   * - T1
+     - The lane ran at the bench's CTLE code and at a ck1 placed on the statistical eye's
+       best phase, with trims trained with the eye search off, so
+       ``margin_1e12_at_phase`` was met at a phase that the product never chooses (10.3 mV
+       at ss_hot against 8.9 mV at the trained one).
+     - major
+     - The lane trains the logic with its eye search on the model of its corner, carrying
+       its own slicers' raw offsets, with the forwarded clock at the skew of seed 20263,
+       and runs the deck at the code, setting and trims that came out. No bench places a
+       phase or picks a code. ``margin_1e12_at_phase`` is taken at the trained point.
+     - ``lane``: 0 errors in 272 bits at every corner and wire load on the trained point
+       (code 3 at setting 12 at tt, 3 at 7 at ss_hot, 2 at 7 at ss_cold, 4 at 0 at
+       ff_cold), with its instant 0.1 to 4.7 ps before its own eye centre. ``blocks``:
+       ``margin_1e12_at_phase`` 10.1 to 11.7 mV, but 7.4 mV at ss_hot, on
+       ``signoff/pending`` (CI sign-off run of commit 8f53702, model).
+   * - T2
+     - A clean-clone ``.ci/run`` took 280 CPU minutes and 63 minutes of wall time on eight
+       cores. The flow started 15 minutes in, the two trim faults each reran the blocks
+       bench at four corners, and a 2-core machine would have run past 120 minutes.
+     - major
+     - The lock lists the flow's rows first and the lanes next. The ``frontend`` and
+       ``trim`` benches carry the front-end and trim rows at doubled wire loads and
+       crossings, so ``blocks`` runs at the four corners only, and the circuit faults aim
+       at the short benches. ``.ci/run`` keeps the threads in flight at or under the
+       cores and prints each run's CPU against its budget. The byte-wise register read
+       belongs to the logic's half of revision 4 and is not built here.
+     - The CI log of commit 8f53702: 1475 s of wall time on eight cores, and 143 CPU minutes for
+       the sign-off's runs with the planted faults (181 in the run of commit dbff2c2),
+       within 150. The flow started first and took 3638 s, over its 2400 s, and the five
+       faults 323 s against 300 s. A run confined to two cores was not made, and the
+       smaller logic is the next step.
+   * - T5
+     - The duty after ``clk_buf`` was 51.9 % at ss_hot in the interp bench and 51.6 % at
+       tt in the lane, so each window was 66 to 67 ps, and no row held it.
+     - minor
+     - The interpolator's output stage is 5 SLVT fins up against 3 SLVT and 2 LVT fins
+       down, so that it switches near half the supply, and ``clk_buf``'s input PMOS went
+       from 6 to 5 fins and its output NMOS from 36 to 45.
+     - ``interp``: ``interp_duty`` 49.2 to 50.7 % over the walk at every corner (CI
+       sign-off run of commit 8f53702, schematic). The blocks bench's clocking deck reads up
+       to 51.0 % at ss_hot, 51.2 % with doubled wire loads and 51.8 % at a crossing, on
+       ``signoff/pending``.
+   * - T7
+     - The introduction of this table said that the interpolator's findings (P1, P2, P3
+       and P5) were not built and not in the table.
+     - minor
+     - The sentence is gone, and the introduction names the reviews of the self-trained
+       slice and of revision 4.
+     - This table.
+   * - V5
+     - The draft of revision 4 budgeted runs below what their own decks take, so the
+       sum did not close (156 to 175 minutes against 150).
+     - major
+     - The front-end and trim rows at doubled wire loads and crossings moved to short
+       benches, so six blocks runs and the trim faults' reruns left. The blocks decks run
+       the shortest transient that measures their figure, the lane's deck drives its
+       clocks and transmitter from behavioural sources and bisects its raw offsets from
+       predicted brackets, the offset bench replays each bisection from single runs near
+       a guess, and the interp bench walks one instance on a bank's clock gates.
+     - The CI log of commit 8f53702: the lanes 364 to 413 s (500 s), blocks 169 to 172 s
+       (200 s), frontend 9 to 15 s (30 s), trim 25 to 40 s (50 s), offset 49 to 65 s
+       (75 s), interp 28 to 30 s (60 s) and logic 13 s (60 s), each within its line.
+       The flow (3638 s against 2400 s) and the faults (323 s against 300 s) are over
+       and printed as unmet. In the run of commit dbff2c2 five lanes and one blocks run
+       were over their lines as well.

@@ -1314,6 +1314,12 @@ Lane CPU against its 500 s
    attempts above stand, and the lane's 500 s and the rest's 100 s stay printed as
    unmet in the CI log.
 
+   In the CI sign-off run of commit 8f53702, on the same machine type with the same
+   benches and circuits, the lane took 364 to 413 s, within its 500 s at all eight runs,
+   so the budget holds there. The CPU of one run moves by up to a quarter from one CI run
+   to the next on this machine (the flow took 3638 s against 4624 s), so the lane's
+   500 s holds with about 20 % to spare at best.
+
 CPU and wall time of revision 3
    Revision 3 aims the CI sign-off at 150 CPU minutes, 30 minutes of wall time on eight
    cores and 540 s a lane. In the CI run of commit dac12c0 on an 8-core Intel Xeon at
@@ -1609,7 +1615,9 @@ Blocks bench over its 200 s
    In the CI sign-off run of commit dbff2c2 the blocks bench took 186, 193 and 195 s at
    ss_cold, ss_hot and tt and 201 s at ff_cold, one second over its 200 s there, the trim
    bench 29 to 48 s, the frontend bench 12 to 18 s, the offset bench 60 to 72 s and the
-   interp bench 30 to 41 s, each within its budget.
+   interp bench 30 to 41 s, each within its budget. In the CI sign-off run of commit
+   8f53702 the blocks bench took 169 to 172 s, the trim bench 25 to 40 s, the frontend
+   bench 9 to 15 s, the offset bench 49 to 65 s and the interp bench 28 to 30 s.
 
 Planted circuit faults on the short benches
    Revision 4 gives the five planted faults 300 CPU seconds together. The circuit faults
@@ -1660,7 +1668,9 @@ Planted circuit faults on the short benches
    another 46 s. The 300 s stays missed by about a tenth after the three attempts above
    (the circuit faults moved from the blocks bench to the short benches, the interp bench
    shortened, the trim reference fault tried), and the budget stays printed as unmet in
-   the CI log.
+   the CI log. In the CI sign-off run of commit 8f53702 the five took 323 s (the trim
+   sign 114 s, the weight bits 111 s, the CTLE capacitor 47 s, the derate 46 s and the
+   sign-sign step 6 s), still over.
 
 Interpolator bench against its 60 s
    In the CI run of commit 55dbc47 the interp bench took 86 to 89 s a corner: 36 s for

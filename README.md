@@ -37,97 +37,111 @@ reverse a small decision and kicked the next bank by 12 to 16 mV (see the datash
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit b84d238 on
-2026-12-21 (8-core Intel Xeon at 2.0 GHz, six sign-off runs at a time), which ran
-`signoff run signoff/swetra.toml` with the benches `flow`, `blocks`, `interp`, `lane`,
-`offset` and `logic` and the five planted faults. Figures marked (model) come from the
-IBIS-AMI model of each corner with the logic around it; every other figure is ngspice on
-the schematic netlists. The `flow` rows come from OpenSTA on the routed logic with the
-parasitics that the flow extracted; no figure of the analog slice comes from an extracted
-layout. The range covers the four corners (tt, ss_hot, ss_cold, ff_cold); the tables by
-corner, with the doubled-wire runs, are in `doc/results.rst` and `doc/wire_table.rst`.
-Rows marked as design-review budgets are the project's own rows in `signoff/swetra.toml`;
-every other limit is the specification's. The lane's twelve slicers carry the threshold
-mismatch of a named seed (11 mV sigma).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 8f53702 on
+2026-12-21 (8-core AMD EPYC, five sign-off runs at a time beside the flow's four threads),
+which ran `signoff run signoff/swetra.toml` with the benches `flow`, `lane`, `blocks`,
+`frontend`, `trim`, `offset`, `interp` and `logic` and the five planted faults. Figures
+marked (model) come from the IBIS-AMI model of each corner with the logic around it, and
+every other figure is ngspice on the schematic netlists. The `flow` rows come from
+OpenSTA on the routed logic with the parasitics that the flow extracted. No figure of the
+analog slice comes from an extracted layout. The range covers the four corners (tt,
+ss_hot, ss_cold, ff_cold). The tables by corner are in `doc/results.rst`, and the
+doubled-wire figures in `doc/wire_table.rst`. Rows marked as design-review budgets are
+the project's own rows in `signoff/swetra.toml`, and every other limit is the
+specification's. The lane's twelve slicers carry the threshold mismatch of a named seed
+(11 mV sigma).
+
+The lane runs on the codes that its own logic found. The bench measures the raw offsets
+of its twelve slicers, the logic trains on the model of the same corner carrying them,
+with its eye search on and the forwarded clock at the skew of a named seed (ck1 27.8 ps
+after a symbol's mid-rise, which the logic is not told), and the transistor deck then
+runs at the CTLE code, interpolator setting and trim words that came out. These were
+code 3 at setting 12 at tt, code 3 at setting 7 at ss_hot, code 2 at setting 7 at
+ss_cold and code 4 at setting 0 at ff_cold. No bench picks a code or places a clock
+phase of its own.
 
 | Row | Limit | Result over the corners | Bench |
 |---|---|---|---|
-| PRBS7 Gray PAM4 through the channel, bit errors, with the slicer mismatch, on the trims that the logic trained on the model | 0, at tt and every corner | 0 errors in 272 bits (136 symbols) at every corner, and with doubled wire loads | lane |
-| Worst eye height at the slicer input | ≥ 30 mV at the slow corners | 63.4 mV at ss_hot, 63.6 mV at ss_cold (62.4 to 70.2 mV over all) | lane |
-| Worst eye width at the slicer input | ≥ 18.75 ps at the slow corners | 43.8 ps at ss_hot, 43.6 ps at ss_cold | lane |
-| Residual slicer offset after trim, worst of twelve, fixed-seed mismatch | ≤ 10 mV | 1.74 to 2.04 mV (1.34 to 2.10 mV with doubled wire loads) | offset |
+| PRBS7 Gray PAM4 through the channel, bit errors, on the code, setting and trims that the logic trained on the model | 0, at tt and every corner | 0 errors in 272 bits (136 symbols) at every corner, and with doubled wire loads | lane |
+| Worst eye height at the slicer input | ≥ 30 mV at the slow corners | 67.4 mV at ss_hot, 63.0 mV at ss_cold (63.0 to 68.3 mV over all) | lane |
+| Worst eye width at the slicer input | ≥ 18.75 ps at the slow corners | 43.5 ps at ss_hot, 43.7 ps at ss_cold | lane |
+| Residual slicer offset after trim, worst of twelve, fixed-seed mismatch | ≤ 10 mV | 1.74 to 2.15 mV (1.29 to 2.26 mV with doubled wire loads) | offset |
 | Raw slicer offset before trim, worst of twelve (stretch row) | reported | 20.3 to 20.4 mV | offset |
-| Energy (termination to clock buffers and interpolators) | ≤ 0.6 pJ/bit at tt | 0.061 pJ/bit at tt (0.047 to 0.080 over the corners) | lane |
-| Model against the transistor lane, worst-eye height over the lane's symbols | ≤ 20 % | 0.1 to 12.0 % | lane |
+| Energy (termination to clock buffers and interpolators) | ≤ 0.6 pJ/bit at tt | 0.067 pJ/bit at tt (0.052 to 0.078 over the corners) | lane |
+| Model against the transistor lane, worst-eye height over the lane's symbols | ≤ 20 % | 0.9 to 12.2 % (1.5 to 18.3 % with doubled wire loads) | lane |
 | Cold training to error-free, with the eye search (model) | ≤ 50,000 word clocks | 11,834 to 11,931 | blocks |
 | Cold training with the eye search (model, design-review budget) | ≤ 15,000 word clocks | 11,834 to 11,931 | blocks |
 | Wake with retained codes and setting (model, stretch row) | ≤ 2000 word clocks | 277 to 278 | blocks |
-| Voltage margin at 1e-12 (model, estimate, stretch row) | ≥ 0 mV | 10.3 mV at ss_hot to 13.9 mV at ss_cold | blocks |
-| Voltage margin at 1e-12 at the lane's sampling phase (model, estimate, design-review budget) | ≥ 10 mV | 10.3 mV at ss_hot, 12.1 to 13.9 mV elsewhere | blocks |
-| Voltage margin at 1e-12 at the eye search's code and setting (model, design-review budget) | ≥ 10 mV | 8.9 mV at ss_hot, not met; 10.2 to 13.9 mV elsewhere | blocks |
-| Eye search's sampling instant from the statistical eye's best phase (model, design-review budget) | within 8 ps | -0.3 to +7.2 ps | blocks |
+| Voltage margin at 1e-12 at the trained code and setting (model, estimate, stretch row) | ≥ 0 mV | 7.4 mV at ss_hot to 11.7 mV at tt | blocks |
+| Voltage margin at 1e-12 at the trained code and setting (model, estimate, design-review budget) | ≥ 10 mV | 7.4 mV at ss_hot, not met; 10.1 to 11.7 mV elsewhere | blocks |
+| Trained sampling instant from the statistical eye's best phase (model, design-review budget) | within 8 ps | 2.5 to 7.9 ps | blocks |
 | Logic bench around the model: failed cases, cases | 0 failures, ≥ 4 cases | 0 of 17 | logic |
 | Unknown outputs after reset (Icarus) | 0 | 0 | logic |
-| Differential return loss, DC to 8 GHz | ≥ 10 dB | 12.3 to 15.3 dB | blocks |
-| CTLE peaking at 8 GHz, code 7 | ≥ 5.5 dB at the slow corners | 7.1 dB at ss_hot, 8.0 dB at ss_cold | blocks |
+| Differential return loss, DC to 8 GHz | ≥ 10 dB | 12.3 to 15.3 dB | frontend |
+| CTLE peaking at 8 GHz, code 7 | ≥ 5.5 dB at the slow corners | 7.1 dB at ss_hot, 8.0 dB at ss_cold | frontend |
+| Model's CTLE peaking at 8 GHz, code 7, fitted to the same AC run (design-review budget) | ≥ 5.5 dB at every corner | 7.15 to 8.02 dB | frontend |
+| CTLE output with `cal` on, inner-level input (design-review budget) | ≤ 2 mV | 0.85 to 1.07 mV | frontend |
 | Channel loss at 8 GHz | 7.0 to 7.2 dB | 7.10 dB | blocks |
-| Trim span, smaller side | ≥ 120 mV | 203 to 275 mV | blocks |
-| Largest trim step | ≤ 4 mV | 1.9 to 3.1 mV | blocks |
+| Trim span, smaller side | ≥ 120 mV | 203 to 275 mV | trim |
+| Largest trim step | ≤ 4 mV | 1.9 to 3.1 mV | trim |
+| Trim step and code-7 peaking at the crossings once mended (design-review budget) | ≤ 4 mV, ≥ 5.5 dB | 3.38 and 3.53 mV, 5.66 dB | trim, frontend |
 | Sense-amplifier equation against simulation (stretch row, no limit) | printed | -43 to -41 % | blocks |
 | Bank-to-dout mapping, forced levels (design-review budget) | 0 bits off | 0 at every corner | lane |
-| CTLE output with `cal` on, inner-level input (design-review budget) | ≤ 2 mV | 0.85 to 1.07 mV | blocks |
 | Window race to a held latch, 58 ps window (design-review budget) | ≤ 45 ps at ss_hot | 35.6 ps | blocks |
-| Kick on the next bank (design-review budget) | ≤ 3 mV | 0.002 to 0.36 mV | blocks |
+| Kick on the next bank (design-review budget) | ≤ 3 mV | 0.01 to 0.40 mV | blocks |
 | Decisions flipped by the largest opposite CTLE output (design-review budget) | 0 | 0 at every corner | blocks |
-| Trim step and code-7 peaking at the crossings once mended (design-review budget) | ≤ 4 mV, ≥ 5.5 dB | 3.38 and 3.53 mV, 5.66 dB | blocks |
-| Interpolator, largest step of the walk (design-review budget) | ≤ 6 ps | 5.1 to 5.9 ps | interp |
-| Interpolator, smallest step, monotonic (design-review budget) | ≥ 0.2 ps | 1.1 to 2.9 ps | interp |
-| Interpolator, deviation from a straight line (design-review budget) | ≤ 5 ps | 1.8 to 3.7 ps | interp |
-| Interpolator, shortest pulse after clk_buf during the walk (design-review budget) | ≥ 115 ps | 120.4 to 121.5 ps | interp |
+| Interpolator, largest step of the walk (design-review budget) | ≤ 6 ps | 5.2 to 5.6 ps | interp |
+| Interpolator, smallest step, monotonic (design-review budget) | ≥ 0.2 ps | 1.3 to 2.9 ps | interp |
+| Interpolator, deviation from a straight line (design-review budget) | ≤ 5 ps | 1.7 to 3.4 ps | interp |
+| Interpolator, shortest pulse after clk_buf during the walk (design-review budget) | ≥ 115 ps | 119.4 to 121.7 ps | interp |
+| Duty after clk_buf over the walk (design-review budget) | 49 to 51 % | 49.2 to 50.7 % | interp |
 | Routed logic, worst setup slack at the slow and fast corners, 5 % derate | ≥ 0 ps | 60.4 ps (slow), 107.2 ps (fast) | flow |
 | Routed logic, worst hold slack at the slow and fast corners, 5 % derate | ≥ 0 ps | 35.6 ps (slow), 18.5 ps (fast) | flow |
 | On-chip variation derate of the flow's timing, early and late | ≥ 5 % | 5 % | flow |
 | Detailed-routing violations | 0 | 0 | flow |
-| Lane CPU at one corner (budget, stretch row) | ≤ 540 s | 747 to 803 s, not met (the transient itself 523 to 575 s) | lane |
+| Lane CPU at one corner (budget, stretch row) | ≤ 500 s | 364 to 373 s, met (364 to 413 s with doubled wire loads) | lane |
 
-The last line of that run was `SIGNOFF OPEN`, and `.ci/run` exited 0. The sign-off passed 39 of its
-40 items, and the one that failed is on `signoff/pending`: the margin at 1e-12 at the eye
-search's code and setting at ss_hot, 8.9 mV against 10 mV. Every row that was met before
-is still met, among them `margin_1e12_at_phase` (10.3 to 13.9 mV at the bench's code and
-phase), the four rows of the interpolator and the eye search's phase within 8 ps of the
-best phase, and the five planted faults (trim sign lines swapped, trim reference resistor
-a decade high, the sign-sign step of the adaptation reversed, the flow's derates left
-out, and the interpolator's weight bits reversed) were each caught by their row (5 of 5).
+The last line of that run was `SIGNOFF OPEN`, and `.ci/run` exited 0. The sign-off
+passed 40 of its 41 items, and the one that failed is on `signoff/pending`: the margin
+at 1e-12 where the lane samples at ss_hot, 7.4 mV against the 10 mV of the design-review
+budget. There the eye search keeps code 2 at setting 8, 2.5 ps from that code's best
+phase, and the bathtub of code 2 peaks at only 7.6 mV. Code 3 peaks at 10.3 mV but holds
+10 mV over about 1.5 ps, less than one interpolator step. The lane, which trains on its
+own raw offsets, keeps code 3 at setting 7 at ss_hot and samples where the model gives
+8.6 mV. The datasheet gives the analysis (Margin at the trained code and setting). Every
+row that was met before is still met, on the bench that now carries it. The five planted
+faults (trim sign lines swapped, CTLE capacitor unit a decade low, the sign-sign step of
+the adaptation reversed, the flow's derates left out, and the interpolator's weight bits
+reversed) were each caught by their row (5 of 5).
 
-The logic's eye search runs in every training on the model, at a forwarded-clock skew
-drawn from a named seed that the logic is not told. It probes the centre eye by 8 trim
-words, so that a setting passes only with vertical margin, and it keeps the statistical
-eye's choice of code at tt, ss_hot and ss_cold. At ss_hot the eye at 1e-12 holds 10 mV
-over only about 1.5 ps, less than one interpolator step, so the trained setting gives
-8.9 mV there. The transistor lane therefore still runs at the bench's CTLE code and
-phase, with trims that the logic trained with its eye search off, and the lane on
-trained codes is listed as not built on `signoff/pending`.
+The run took 1475 s of wall time, within the 30 minutes at which CI aims. Its sign-off
+runs, planted faults, their builds and `signoff` itself included, used 8588 CPU seconds
+(143 minutes), within the 150-minute budget, and on two cores they would need at least 71
+minutes of wall time. Against the budget table of revision 4, the flow took 3638 s in its
+one run against 2400 s, not met, and the five planted faults' bench runs 323 s against
+300 s, not met. Every other run was within its budget: the eight lanes took 364 to 413 s
+(3037 s in all), the four blocks runs 169 to 172 s, the nine frontend runs 9 to 15 s,
+the six trim runs 25 to 40 s, the eight offset runs 49 to 65 s, the four interpolator
+runs 28 to 30 s and the logic 13 s. The same benches on the same circuits took 10,891
+CPU seconds (181 minutes) in the CI run of commit dbff2c2 on the same machine type, with
+the flow at 4624 s and the lanes at 479 to 557 s, so a run's CPU here moves by up to a
+quarter from one CI run to the next (`doc/failures.rst`, CPU of the sign-off runs). No
+clean-clone run confined to two cores was made. It waits for the smaller logic of
+revision 4, which cuts the flow's run, the longest of the sign-off.
 
-The run took 4199 s of wall time, and its sign-off runs, planted faults included, used
-19,438 CPU seconds (323 minutes). On two cores they would need at least 161 minutes of
-wall time, over CI's 120. The bench runs alone took 16,381 CPU seconds (273 minutes): the
-flow 5593 s, the eight lanes 6174 s (747 to 803 s each, the transient 523 to 575 s of
-it), the ten block runs 3216 s, the eight offset runs 1001 s, the four interpolator runs
-361 s and the logic 36 s. The 150-minute budget, the 30 minutes of wall time and the
-lane's 540 s are not met, and the run took 58 CPU minutes more than that of commit
-fe99d72. The interpolator that meets its rows simulates about 1.5 times slower, which the
-lanes, block runs and interpolator runs pay, and the cuts to the benches (a banded channel
-solve, shorter bank map and lead, KLU) saved less than that. `doc/failures.rst` (CPU and
-wall time of revision 3) gives the analysis.
-
-The blocks bench was also run outside CI at the eight crossed corners that the
-specification's ranges allow (`make crossed` on commit 3d5d6cf, the circuits of this run,
-`doc/crossed_corners.rst`). The cal residual, the trim step, the code-7 peaking and the
-model's compression fit hold at every crossing, and training with the eye search
-completes at every one. The margin at 1e-12 at the sampling phase is above zero at all
-eight and 11.3 to 16.7 mV at four, but 5.5 to 9.9 mV at four crossings at 100 °C, under
-the 10 mV of the design-review budget, and stays on `signoff/pending` with three recorded
-attempts.
+Two make targets run the `blocks` bench outside CI, on commit 8bc6e96, whose circuits
+and logic are those of the sign-off run of commit dbff2c2. `make wire2` runs it at the
+four corners with doubled wire loads, and its kick, race, hold, training and margin are
+in `doc/wire_table.rst`. The race rises to 38.8 ps at ss_hot, no decision flips, the
+kick stays under 0.7 mV, and the margin at 1e-12 at the trained point falls to 6.5 mV at
+ss_hot. At ff_cold the trained instant lands 14.0 ps from the best phase, outside the
+8 ps of the design-review budget, with 10.6 mV of margin. `make crossed` runs `blocks`,
+`frontend` and `trim` at the eight crossed corners that the specification's ranges allow
+(`doc/crossed_corners.rst`). The cal residual, the trim step, the code-7 peaking and the
+model's compression fit hold at every crossing, and training completes at every one. At
+the trained point the margin at 1e-12 holds 10.6 to 14.8 mV at four crossings, but
+3.9 to 6.8 mV at four at 100 °C, and the trained instant lands 8.2 to 11.5 ps from the
+best phase at four fast crossings. These figures stand on `signoff/pending`.
 
 ![Slicer-input eye of the transistor lane at ss_cold, the corner with the smallest eye](doc/img/lane_eye_ss_cold.png)
 
@@ -172,12 +186,12 @@ The setting only ever moves one step forward, once every eight word clocks, and 
 followed by 0. The logic's own clocks pass through the interpolator, and a forward step
 lengthens one of their periods where a backward step would shorten one, so a target one
 step back takes 63 steps. On the model at its .ami defaults, cold
-training takes 11,850 word clocks, of which the eye search takes 8,090, and wake, which keeps
-every code and the setting and repeats lock and verify, takes 278 (logic bench, `--mode train`).
-In the CI run of b84d238 cold training took 11,834 to 11,931 word clocks on the model of
-each corner (`blocks`).
+training takes 11,931 word clocks, of which the eye search takes 8,170, and wake, which keeps
+every code and the setting and repeats lock and verify, takes 278 (logic bench at tt,
+outside CI). In the CI run of 8f53702 cold training took 11,834 to 11,931 word clocks on the
+model of each corner (`blocks`).
 If you clear EYE bit 4 before the train command, training skips the eye search and trains
-the offsets and thresholds at the CTLE code and setting that you wrote, in 3,761 word
+the offsets and thresholds at the CTLE code and setting that you wrote, in 3,762 word
 clocks on the model.
 A slicer out of range makes calibration run to its time-out, sets the time-out flag and that
 slicer's flag, and done never comes. When no CTLE code passes four weights in a row, the eye
@@ -190,15 +204,15 @@ search runs to its time-out and sets its own flag, and done never comes either.
 fast corners together, routing, and then OpenSTA on the routed block with its extracted
 parasitics, one corner a session, with the 5 % derate of `flow/rx_logic.sdc`. Flops
 whose every bit is written before it is read have no reset, and the detailed router
-reuses the access points found before global routing. In the CI run of b84d238 the
-routed block has 1709 flops (791 with reset) and 7485 other cells, fill, tap and tie
-cells aside, in 1475 µm² (38 % of a 62 µm square core), no routing violation, and 60.4
-and 107.2 ps of setup slack and 35.6 and 18.5 ps of hold slack at the slow and fast
-corners. The flow took 5593 CPU seconds of the run, about 33 minutes of wall time on
-four threads beside the other sign-off runs, so it still takes more than three times the
-1500 s aimed at (`doc/failures.rst`, CPU and wall time of revision 3).
+reuses the access points found before global routing. The logic has not changed since
+commit b84d238, whose CI run counted 1709 flops (791 with reset) and 7485 other cells in
+the routed block, fill, tap and tie cells aside, in 1475 µm² (38 % of a 62 µm square
+core). In the CI run of 8f53702 the routed block has no routing violation, and 60.4 and
+107.2 ps of setup slack and 35.6 and 18.5 ps of hold slack at the slow and fast corners.
+The flow took 3638 CPU seconds of that run (4624 s in the run of dbff2c2), against the
+2400 s of revision 4, not met (`doc/failures.rst`, CPU and wall time of revision 3).
 
-![rx_logic routed by OpenROAD-flow-scripts on asap7, CI run of b84d238](doc/img/rx_logic_routed.png)
+![rx_logic routed by OpenROAD-flow-scripts on asap7, CI run of 8f53702](doc/img/rx_logic_routed.png)
 
 ## Model
 
@@ -238,19 +252,26 @@ Run the tests:
     make test
 
 `make lane CORNER=ss_hot` runs another corner, `make blocks` runs the block benches,
-the model and training on it, `make interp` walks the phase interpolator through its 64
-settings, `make offset` runs the offset bench with the fixed-seed
-mismatch, `make logic-bench` runs the logic bench and the reset test, `make flow` takes `rx_logic`
-through OpenROAD-flow-scripts and times the routed block, `make crossed`
-runs the blocks bench at the crossed corners outside CI and writes
-`doc/crossed_corners.rst`,
-`make signoff` runs `signoff run signoff/swetra.toml` at every corner, and
-`make results RUN=<spec folder>` rewrites `doc/results.rst`, the plots and
-`model/swetra_rx.ami` from a sign-off run. CI runs `.ci/run`, which installs what the
-project uses, builds the model and the logic from source, runs `make test`, then
-`signoff run` on every configuration in `signoff/` with at most six runs at a time,
-prints the CPU of every bench run, their sum and the wall time, and prints
-`signoff/pending`.
+the model and training on it, `make frontend` runs the pad and CTLE runs with the
+model's fit of the CTLE, `make trim` runs one slicer's trim transfer, `make interp` walks
+the phase interpolator through its 64 settings, `make offset` runs the offset bench with
+the fixed-seed mismatch, `make logic-bench` runs the logic bench and the reset test, and
+`make flow` takes `rx_logic` through OpenROAD-flow-scripts and times the routed block.
+Two sweeps run outside CI and keep each run's exit status beside its log. `make wire2`
+runs the blocks bench at the four corners with doubled wire loads, and `make crossed`
+runs the blocks, frontend and trim benches at the crossed corners and writes
+`doc/crossed_corners.rst`. `make signoff` runs `signoff run signoff/swetra.toml` at
+every corner, and `make results RUN=<spec folder>` rewrites `doc/results.rst`,
+`doc/wire_table.rst` (from that run and `make wire2`), the plots and
+`model/swetra_rx.ami` from a sign-off run.
+
+CI runs `.ci/run`, which installs what the project uses, builds the model and the logic
+from source, runs `make test`, then `signoff run` on every configuration in `signoff/`.
+It keeps the threads in flight at or under the machine's cores: the flow takes up to
+four threads (half the cores, at least one), and the other runs fill the rest. It prints
+the CPU of every bench run against its budget, the sum by bench, the CPU of the planted
+faults, the whole sum, the wall time that two cores would need at least, the wall time
+of the run and `signoff/pending`.
 
 ## Repository
 
@@ -258,7 +279,7 @@ prints the CPU of every bench run, their sum and the wall time, and prints
 |---|---|
 | `circuits/` | one subcircuit a block: `pad_term`, `ctle`, `slicer`, `trim_dac`, `sr_latch`, `therm_dec`, `demux2`, `clk_buf`, `phase_interp`, and the upper levels `slicer_bank` and `rx_afe` |
 | `channel/` | generator of the coupled RLGC channel, the generated `channel.sp`, its pulse check and its impulse response for the model |
-| `benches/` | ngspice decks, `swetra_bench.py` (the sign-off commands `blocks`, `lane`, `interp`, `offset` and `logic`), the interpolator, offset, margin and crossed-corner scripts, the training driver and the Verilator bench of the logic in `benches/logic/` |
+| `benches/` | ngspice decks, `swetra_bench.py` (the sign-off commands `blocks`, `frontend`, `trim`, `lane`, `interp`, `offset` and `logic`), the interpolator, offset, margin and crossed-corner scripts, the training driver and the Verilator bench of the logic in `benches/logic/` |
 | `swetra/` | PRBS, eye, energy, return-loss and peaking measurements, the model fits, the peak-distortion analysis, the statistical eye, the AMI wrapper, the ngspice runner and the reader of the flow's reports |
 | `rtl/` | SystemVerilog of the logic, one module a file |
 | `flow/` | the flow bench of the logic: `flow.py`, its OpenROAD-flow-scripts configuration `config.mk`, the constraints `rx_logic.sdc`, the timing report `report.tcl` and the plot of the routed block |
