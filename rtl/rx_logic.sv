@@ -7,9 +7,12 @@ module rx_logic (
     input  logic        rst_n,
 
     input  logic [4:0]  reg_addr,
+    input  logic [1:0]  reg_byte,
     input  logic [7:0]  reg_wdata,
     input  logic        reg_write,
-    output logic [31:0] reg_rdata,
+    input  logic        reg_read,
+    output logic [7:0]  reg_rdata,
+    output logic        reg_ready,
 
     output logic        cal,
     output logic [2:0]  ctle_code,
@@ -84,8 +87,9 @@ module rx_logic (
     assign trim_n = ~trim;
 
     rx_regs regs (
-        .clk_ref(clk_ref), .rst_ref_n(rst_ref_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
-        .reg_write(reg_write), .reg_rdata(reg_rdata), .clock_lost(clock_lost),
+        .clk_ref(clk_ref), .rst_ref_n(rst_ref_n), .reg_addr(reg_addr), .reg_byte(reg_byte),
+        .reg_wdata(reg_wdata), .reg_write(reg_write), .reg_read(reg_read), .reg_rdata(reg_rdata),
+        .reg_ready(reg_ready), .clock_lost(clock_lost),
         .clk_word(clk_word), .rst_word_n(rst_word_n), .command_valid(command_valid),
         .command_kind(command_kind), .command_index(command_index), .command_value(command_value),
         .step(step), .done(done), .locked(locked), .timeout(timeout), .timeout_step(timeout_step),

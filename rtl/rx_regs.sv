@@ -2,14 +2,18 @@
 
 module rx_regs #(
     parameter int ACTIVITY_BITS = 7,
-    parameter int QUIET_BITS = 10
+    parameter int QUIET_BITS = 10,
+    parameter int WAIT_BITS = 6
 ) (
     input  logic        clk_ref,
     input  logic        rst_ref_n,
     input  logic [4:0]  reg_addr,
+    input  logic [1:0]  reg_byte,
     input  logic [7:0]  reg_wdata,
     input  logic        reg_write,
-    output logic [31:0] reg_rdata,
+    input  logic        reg_read,
+    output logic [7:0]  reg_rdata,
+    output logic        reg_ready,
     output logic        clock_lost,
 
     input  logic        clk_word,
@@ -66,21 +70,22 @@ module rx_regs #(
     localparam int SLOT_CLEAR = 18;
     localparam int SLOTS = 19;
 
-    // Status bundle, most significant first
-    localparam int BUNDLE_BITS = 6 + 3 + 40 + 1 + 3 + 1 + 1 + 1 + 3 + 1 + 12 + 12 + 32 + 32 + 3 + 7 + 96;
-    localparam logic [95:0] RESET_TRIM = {4{8'hA4, 8'h80, 8'h23}};
-    localparam logic [BUNDLE_BITS-1:0] RESET_BUNDLE = {148'd0, 3'd0, 7'd36, RESET_TRIM};
+    // Bytes of the clk_ref copy, by register address and byte
+    localparam logic [6:0] STATUS_LOW = {STATUS, 2'd0};
+    localparam logic [6:0] STATUS_HIGH = {STATUS, 2'd1};
+    localparam logic [6:0] RANGE_LOW = {RANGE_FLAGS, 2'd0};
+    localparam logic [6:0] RANGE_HIGH = {RANGE_FLAGS, 2'd1};
+    localparam logic [6:0] EYE_LOW = {EYE, 2'd0};
 
-    logic [BUNDLE_BITS-1:0] bundle;
-    logic [BUNDLE_BITS-1:0] bundle_hold;
-    logic [BUNDLE_BITS-1:0] snapshot;
-    logic                   snapshot_request;
-    logic                   snapshot_request_seen;
-    logic                   snapshot_ack;
-    logic                   snapshot_ack_seen;
+    // Bit 12 of STATUS, in its second byte
+    localparam logic [7:0] STALE_BIT = 8'h10;
 
     logic [SLOTS-1:0]       pending;
-    logic [14:0][7:0]       slot_value;
+    logic [11:0][7:0]       trim_value;
+    logic [2:0]             ctle_value;
+    logic [6:0]             outer_value;
+    logic [5:0]             phase_value;
+    logic [3:0]             trim_slot;
     logic                   in_flight;
     logic                   mail_request;
     logic                   mail_request_seen;
@@ -92,62 +97,61 @@ module rx_regs #(
     logic [4:0]             next_slot;
     logic                   eye_search;
     logic [2:0]             eye_probe;
+    logic                   busy;
 
     logic [ACTIVITY_BITS-1:0] activity_count;
     logic                     activity_seen;
     logic                     activity_last;
     logic [QUIET_BITS-1:0]    quiet_count;
 
-    logic [2:0]  snap_step, snap_timeout_step, snap_ctle_code;
-    logic        snap_done, snap_locked, snap_timeout, snap_cal;
-    logic [11:0] snap_range_flags, snap_end_flags;
-    logic [31:0] snap_error_count, snap_msb_error_count;
-    logic [6:0]  snap_outer;
-    logic [95:0] snap_trim;
-    logic [5:0]  snap_pi_setting;
-    logic [2:0]  snap_eye_code;
-    logic [39:0] snap_eye_runs;
-    logic        snap_eye_timeout;
-    logic        busy;
+    logic                 host_waiting;
+    logic [WAIT_BITS-1:0] wait_count;
+    logic                 read_in_flight;
+    logic                 read_host;
+    logic                 read_request;
+    logic                 read_request_seen;
+    logic                 read_ack;
+    logic                 read_ack_seen;
+    logic                 read_answered;
+    logic [4:0]           request_addr;
+    logic [1:0]           request_byte;
+    logic                 stale;
+    logic [7:0]           local_bits;
+    logic [7:0]           copy_bits;
+    logic [7:0]           stale_bits;
 
-    assign bundle = {pi_setting, eye_code, eye_runs, eye_timeout, step, done, locked, timeout, timeout_step, cal, range_flags, end_flags,
-                     error_count, msb_error_count, ctle_code, outer, trim};
-    assign {snap_pi_setting, snap_eye_code, snap_eye_runs, snap_eye_timeout, snap_step, snap_done, snap_locked, snap_timeout, snap_timeout_step, snap_cal,
-            snap_range_flags, snap_end_flags, snap_error_count, snap_msb_error_count,
-            snap_ctle_code, snap_outer, snap_trim} = snapshot;
+    logic                 answering;
+    logic [4:0]           word_addr;
+    logic [1:0]           word_byte;
+    logic                 word_captured;
+    logic [31:0]          field;
+    logic [31:0]          source;
+    logic [7:0]           answer;
+    logic [23:0]          capture;
 
-    // Status to clk_ref. The word side loads bundle_hold only when it sees a
-    // new request and answers with an acknowledge toggle, and clk_ref copies
-    // the hold only after that toggle has crossed, so every bit it copies has
-    // been stable for two clk_ref edges. The request leaves reset raised, so
-    // the first copy also waits for a loaded hold, and the hold needs no reset.
-    // Until then the snapshot keeps its reset value.
-    rx_sync sync_snapshot_request (
-        .clk(clk_word), .rst_n(rst_word_n), .d(snapshot_request), .q(snapshot_request_seen)
-    );
+    logic [2:0]  copy_step;
+    logic        copy_done;
+    logic        copy_timeout;
+    logic [2:0]  copy_timeout_step;
+    logic [11:0] copy_range_flags;
+    logic        copy_eye_timeout;
 
-    always_ff @(posedge clk_word or negedge rst_word_n) begin
-        if (!rst_word_n)                               snapshot_ack <= 1'b0;
-        else if (snapshot_request_seen != snapshot_ack) snapshot_ack <= snapshot_request_seen;
-    end
+    // Registers wider than a byte, whose bytes 1 to 3 come from the capture
+    function automatic logic wide(input logic [4:0] address);
+        return address == ERRORS || address == MSB_ERRORS || address == EYE_RUNS_LOW ||
+               address == EYE_RUNS_HIGH;
+    endfunction
 
-    always_ff @(posedge clk_word) begin
-        if (snapshot_request_seen != snapshot_ack) bundle_hold <= bundle;
-    end
-
-    rx_sync sync_snapshot_ack (
-        .clk(clk_ref), .rst_n(rst_ref_n), .d(snapshot_ack), .q(snapshot_ack_seen)
-    );
-
-    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
-        if (!rst_ref_n) begin
-            snapshot         <= RESET_BUNDLE;
-            snapshot_request <= 1'b1;
-        end else if (snapshot_ack_seen == snapshot_request) begin
-            snapshot         <= bundle_hold;
-            snapshot_request <= ~snapshot_request;
-        end
-    end
+    // Byte of the copy that the background reads refresh after the one given
+    function automatic logic [6:0] next_refresh(input logic [6:0] last);
+        case (last)
+            STATUS_LOW:  return STATUS_HIGH;
+            STATUS_HIGH: return RANGE_LOW;
+            RANGE_LOW:   return RANGE_HIGH;
+            RANGE_HIGH:  return EYE_LOW;
+            default:     return STATUS_LOW;
+        endcase
+    endfunction
 
     // Pick the lowest pending slot
     always_comb begin
@@ -155,6 +159,8 @@ module rx_regs #(
         for (int i = SLOTS - 1; i >= 0; i--)
             if (pending[i]) next_slot = 5'(i);
     end
+
+    assign trim_slot = 4'(reg_addr - TRIM_FIRST);
 
     // Commands and codes to clk_word. The mailbox fields stay still from the
     // request toggle until its acknowledge returns, so the word side can take
@@ -202,32 +208,32 @@ module rx_regs #(
 
     // Load the mailbox fields with their request, and each slot's value with
     // its pending bit. Neither is read before it is loaded, so neither has a
-    // reset.
+    // reset. A slot keeps only the bits that its command uses.
     always_ff @(posedge clk_ref) begin
         if (!in_flight && pending != '0) begin
             mail_index <= next_slot[3:0];
             mail_value <= 8'd0;
             case (int'(next_slot))
-                SLOT_CTLE:  begin mail_kind <= 3'd5; mail_value <= slot_value[SLOT_CTLE]; end
-                SLOT_OUTER: begin mail_kind <= 3'd6; mail_value <= slot_value[SLOT_OUTER]; end
-                SLOT_PHASE: begin mail_kind <= 3'd0; mail_value <= slot_value[SLOT_PHASE]; end
+                SLOT_CTLE:  begin mail_kind <= 3'd5; mail_value <= {5'd0, ctle_value}; end
+                SLOT_OUTER: begin mail_kind <= 3'd6; mail_value <= {1'b0, outer_value}; end
+                SLOT_PHASE: begin mail_kind <= 3'd0; mail_value <= {2'd0, phase_value}; end
                 SLOT_TRAIN: begin mail_kind <= 3'd1; mail_value <= {3'd0, eye_probe, 1'b0, eye_search}; end
                 SLOT_WAKE:  mail_kind <= 3'd2;
                 SLOT_STOP:  mail_kind <= 3'd3;
                 SLOT_CLEAR: mail_kind <= 3'd7;
-                default:    begin mail_kind <= 3'd4; mail_value <= slot_value[next_slot[3:0]]; end
+                default:    begin mail_kind <= 3'd4; mail_value <= trim_value[next_slot[3:0]]; end
             endcase
         end
 
         if (reg_write) begin
             if (reg_addr == CTLE_CODE)
-                slot_value[SLOT_CTLE] <= reg_wdata;
+                ctle_value <= reg_wdata[2:0];
             else if (reg_addr == OUTER)
-                slot_value[SLOT_OUTER] <= reg_wdata;
+                outer_value <= reg_wdata[6:0];
             else if (reg_addr == PHASE)
-                slot_value[SLOT_PHASE] <= reg_wdata;
+                phase_value <= reg_wdata[5:0];
             else if (reg_addr >= TRIM_FIRST && reg_addr <= TRIM_LAST)
-                slot_value[reg_addr - TRIM_FIRST] <= reg_wdata;
+                trim_value[trim_slot] <= reg_wdata;
         end
     end
 
@@ -287,31 +293,172 @@ module rx_regs #(
         end
     end
 
-    // Read one cycle after the address
+    // Read requests to clk_word. The request fields stay still from the toggle
+    // until the acknowledge has crossed back, and the word side loads the answer
+    // one word clock before it acknowledges, so the answer has been stable for two
+    // clk_ref edges when clk_ref takes it.
+    rx_sync sync_read_request (
+        .clk(clk_word), .rst_n(rst_word_n), .d(read_request), .q(read_request_seen)
+    );
+
+    always_ff @(posedge clk_word or negedge rst_word_n) begin
+        if (!rst_word_n) begin
+            answering <= 1'b0;
+            read_ack  <= 1'b0;
+        end else begin
+            answering <= read_request_seen != read_ack && !answering;
+            if (answering) read_ack <= read_request_seen;
+        end
+    end
+
+    // Take the request fields with the toggle, then answer from word-side flops only
+    always_ff @(posedge clk_word) begin
+        if (read_request_seen != read_ack && !answering) begin
+            word_addr <= request_addr;
+            word_byte <= request_byte;
+        end
+        if (answering) answer <= source[8 * word_byte +: 8];
+    end
+
+    // Select the addressed register
+    always_comb begin
+        field = 32'd0;
+        case (word_addr)
+            STATUS:        field = {20'd0, timeout_step, cal, 2'd0, timeout, locked, done, step};
+            RANGE_FLAGS:   field = {20'd0, range_flags};
+            END_FLAGS:     field = {20'd0, end_flags};
+            ERRORS:        field = error_count;
+            MSB_ERRORS:    field = msb_error_count;
+            CTLE_CODE:     field = {29'd0, ctle_code};
+            OUTER:         field = {25'd0, outer};
+            PHASE:         field = {26'd0, pi_setting};
+            EYE:           field = {28'd0, eye_timeout, eye_code};
+            EYE_RUNS_LOW:  field = {3'd0, eye_runs[19:15], 3'd0, eye_runs[14:10],
+                                    3'd0, eye_runs[9:5], 3'd0, eye_runs[4:0]};
+            EYE_RUNS_HIGH: field = {3'd0, eye_runs[39:35], 3'd0, eye_runs[34:30],
+                                    3'd0, eye_runs[29:25], 3'd0, eye_runs[24:20]};
+            default:
+                if (word_addr >= TRIM_FIRST && word_addr <= TRIM_LAST)
+                    field = {24'd0, trim[8 * (word_addr - TRIM_FIRST) +: 8]};
+        endcase
+    end
+
+    // Serve bytes 1 to 3 of a wide register from the capture that its byte 0 made
+    assign word_captured = wide(word_addr) && word_byte != 2'd0;
+    assign source = word_captured ? {capture, 8'd0} : field;
+
+    // Capture the whole of a wide register when its byte 0 is read. Bytes 1 to 3
+    // read before any byte 0 then give 0.
+    always_ff @(posedge clk_word or negedge rst_word_n) begin
+        if (!rst_word_n)                                        capture <= '0;
+        else if (answering && wide(word_addr) && word_byte == 2'd0) capture <= field[31:8];
+    end
+
+    rx_sync sync_read_ack (
+        .clk(clk_ref), .rst_n(rst_ref_n), .d(read_ack), .q(read_ack_seen)
+    );
+
+    assign read_answered = read_in_flight && read_ack_seen == read_request;
+
+    // Bits that clk_ref holds itself, and the copy's bits, in the addressed byte
+    always_comb begin
+        local_bits = 8'd0;
+        copy_bits  = 8'd0;
+        case ({reg_addr, reg_byte})
+            STATUS_LOW: begin
+                local_bits = {busy, clock_lost, 6'd0};
+                copy_bits  = {2'd0, copy_timeout, 1'b0, copy_done, copy_step};
+            end
+            STATUS_HIGH: copy_bits = {4'd0, copy_timeout_step, 1'b0};
+            RANGE_LOW:   copy_bits = copy_range_flags[7:0];
+            RANGE_HIGH:  copy_bits = {4'd0, copy_range_flags[11:8]};
+            EYE_LOW: begin
+                local_bits = {eye_probe, eye_search, 4'd0};
+                copy_bits  = {4'd0, copy_eye_timeout, 3'd0};
+            end
+            default: ;
+        endcase
+    end
+
+    assign stale_bits = copy_bits | local_bits | ({reg_addr, reg_byte} == STATUS_HIGH ? STALE_BIT : 8'd0);
+
+    // Host reads. The host holds reg_addr and reg_byte from reg_read until
+    // reg_ready. A request that has not come back within 2^WAIT_BITS - 1 clk_ref
+    // cycles, or any read while clock_lost is set or while an abandoned request
+    // is still out, is answered from the copy and sets the stale bit.
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
-            reg_rdata <= 32'd0;
+            host_waiting      <= 1'b0;
+            wait_count        <= '0;
+            read_in_flight    <= 1'b0;
+            read_host         <= 1'b0;
+            read_request      <= 1'b0;
+            request_addr      <= STATUS;
+            request_byte      <= 2'd0;
+            reg_rdata         <= 8'd0;
+            reg_ready         <= 1'b0;
+            stale             <= 1'b0;
+            copy_step         <= 3'd0;
+            copy_done         <= 1'b0;
+            copy_timeout      <= 1'b0;
+            copy_timeout_step <= 3'd0;
+            copy_range_flags  <= 12'd0;
+            copy_eye_timeout  <= 1'b0;
         end else begin
-            reg_rdata <= 32'd0;
-            case (reg_addr)
-                STATUS:      reg_rdata <= {20'd0, snap_timeout_step, snap_cal, busy, clock_lost,
-                                           snap_timeout, snap_locked, snap_done, snap_step};
-                RANGE_FLAGS: reg_rdata <= {20'd0, snap_range_flags};
-                END_FLAGS:   reg_rdata <= {20'd0, snap_end_flags};
-                ERRORS:      reg_rdata <= snap_error_count;
-                MSB_ERRORS:  reg_rdata <= snap_msb_error_count;
-                CTLE_CODE:   reg_rdata <= {29'd0, snap_ctle_code};
-                OUTER:       reg_rdata <= {25'd0, snap_outer};
-                PHASE:       reg_rdata <= {26'd0, snap_pi_setting};
-                EYE:         reg_rdata <= {24'd0, eye_probe, eye_search, snap_eye_timeout, snap_eye_code};
-                EYE_RUNS_LOW:  reg_rdata <= {3'd0, snap_eye_runs[19:15], 3'd0, snap_eye_runs[14:10],
-                                             3'd0, snap_eye_runs[9:5], 3'd0, snap_eye_runs[4:0]};
-                EYE_RUNS_HIGH: reg_rdata <= {3'd0, snap_eye_runs[39:35], 3'd0, snap_eye_runs[34:30],
-                                             3'd0, snap_eye_runs[29:25], 3'd0, snap_eye_runs[24:20]};
-                default:
-                    if (reg_addr >= TRIM_FIRST && reg_addr <= TRIM_LAST)
-                        reg_rdata <= {24'd0, snap_trim[8 * (reg_addr - TRIM_FIRST) +: 8]};
-            endcase
+            reg_ready <= 1'b0;
+
+            // Take each answer, refreshing the copy from any of its bytes
+            if (read_answered) begin
+                read_in_flight <= 1'b0;
+                read_host      <= 1'b0;
+                case ({request_addr, request_byte})
+                    STATUS_LOW:  {copy_timeout, copy_done, copy_step} <= {answer[5], answer[3], answer[2:0]};
+                    STATUS_HIGH: copy_timeout_step <= answer[3:1];
+                    RANGE_LOW:   copy_range_flags[7:0] <= answer;
+                    RANGE_HIGH:  copy_range_flags[11:8] <= answer[3:0];
+                    EYE_LOW:     copy_eye_timeout <= answer[3];
+                    default: ;
+                endcase
+            end
+
+            // Answer the host from clk_word, or from the copy
+            if (host_waiting && read_answered && read_host) begin
+                host_waiting <= 1'b0;
+                reg_ready    <= 1'b1;
+                reg_rdata    <= answer | local_bits;
+                if ({reg_addr, reg_byte} == STATUS_HIGH) begin
+                    // Report a stale answer since the last read of this byte, then clear it
+                    reg_rdata <= answer | (stale ? STALE_BIT : 8'd0);
+                    stale     <= 1'b0;
+                end
+            end else if (host_waiting && (clock_lost || wait_count == '1)) begin
+                host_waiting <= 1'b0;
+                reg_ready    <= 1'b1;
+                reg_rdata    <= stale_bits;
+                stale        <= 1'b1;
+            end else if (reg_read && !host_waiting && (clock_lost || (read_in_flight && read_host))) begin
+                reg_ready <= 1'b1;
+                reg_rdata <= stale_bits;
+                stale     <= 1'b1;
+            end else if (reg_read && !host_waiting) begin
+                host_waiting <= 1'b1;
+                wait_count   <= '0;
+            end
+
+            if (host_waiting) wait_count <= wait_count + 1'b1;
+
+            // Send the host's request first, else refresh the next byte of the copy
+            if (!read_in_flight) begin
+                read_in_flight <= 1'b1;
+                read_request   <= ~read_request;
+                if (host_waiting) begin
+                    read_host    <= 1'b1;
+                    request_addr <= reg_addr;
+                    request_byte <= reg_byte;
+                end else begin
+                    {request_addr, request_byte} <= next_refresh({request_addr, request_byte});
+                end
+            end
         end
     end
 

@@ -43,12 +43,14 @@ constexpr std::uint32_t kDoneBit = 1u << 3;
 constexpr std::uint32_t kTimeoutBit = 1u << 5;
 constexpr std::uint32_t kClockLostBit = 1u << 6;
 constexpr std::uint32_t kBusyBit = 1u << 7;
+constexpr std::uint32_t kStaleBit = 1u << 12;
 constexpr std::uint32_t kEyeTimeoutBit = 1u << 3;
 constexpr std::uint32_t kEyeSearchBit = 1u << 4;
 
 // Steps of rx_train as it drives step
 constexpr int kIdleStep = 0;
 constexpr int kCalStep = 1;
+constexpr int kDoneStep = 5;
 constexpr int kFailedStep = 6;
 constexpr int kEyeStep = 7;
 
@@ -89,7 +91,29 @@ constexpr int kSettleCycles = 4 * (16 - 4);
 constexpr std::int64_t kClk2gHalf = 250;
 constexpr std::int64_t kClkRefHalf = 4737;
 
+// clk_ref cycles after which rx_regs answers a read from its clk_ref copy, and
+// the longest that the bench waits for any answer
+constexpr long kStaleCycles = 63;
+constexpr long kReadCycles = 256;
+
 const char* const kLevels[3] = {"lo", "mid", "hi"};
+
+// Bytes of each register, least significant first
+int register_bytes(int address) {
+    switch (address) {
+    case kStatus:
+    case kRangeFlags:
+    case kEndFlags:
+        return 2;
+    case kErrors:
+    case kMsbErrors:
+    case kEyeRunsLow:
+    case kEyeRunsHigh:
+        return 4;
+    default:
+        return 1;
+    }
+}
 
 std::string slicer_name(int slicer) {
     return "b" + std::to_string(slicer / 3) + kLevels[slicer % 3];
@@ -120,8 +144,10 @@ public:
         top_->rst_n = 0;
         top_->dout = 0;
         top_->reg_addr = 0;
+        top_->reg_byte = 0;
         top_->reg_wdata = 0;
         top_->reg_write = 0;
+        top_->reg_read = 0;
         top_->eval();
 
         // Hold reset with both clocks running, then release
@@ -157,20 +183,40 @@ public:
         top_->reg_write = 0;
     }
 
-    std::uint32_t read(int address) {
+    // Strobe a read and hold the address until reg_ready. A read that is never
+    // answered stops the case.
+    int read_byte(int address, int index) {
         reference_fall();
         top_->reg_addr = address;
+        top_->reg_byte = index;
+        top_->reg_read = 1;
         reference_fall();
-        return top_->reg_rdata;
+        top_->reg_read = 0;
+        for (long cycle = 0; cycle < kReadCycles; ++cycle) {
+            if (top_->reg_ready) {
+                read_cycles_ = cycle;
+                return top_->reg_rdata;
+            }
+            reference_fall();
+        }
+        throw std::runtime_error("no answer to a read of register " + std::to_string(address) + " byte " +
+                                 std::to_string(index) + " in " + std::to_string(kReadCycles) + " clk_ref cycles");
     }
+
+    // Whole register, byte 0 first, so a wide register comes from one capture
+    std::uint32_t read(int address) {
+        std::uint32_t value = 0;
+        for (int index = 0; index < register_bytes(address); ++index)
+            value |= std::uint32_t(read_byte(address, index)) << (8 * index);
+        return value;
+    }
+
+    // clk_ref cycles that the last byte waited for after its strobe
+    long read_cycles() const { return read_cycles_; }
 
     bool settle_writes() {
         for (int attempt = 0; attempt < 256; ++attempt)
-            if (!(read(kStatus) & kBusyBit)) {
-                // Let the status snapshot catch up
-                for (int cycle = 0; cycle < 16; ++cycle) reference_fall();
-                return true;
-            }
+            if (!(read(kStatus) & kBusyBit)) return true;
         return false;
     }
 
@@ -202,6 +248,12 @@ public:
     const std::array<int, swetra::kSlicers>& eye_trims() const { return eye_trims_; }
 
     void stop_clock() { clock_running_ = false; }
+
+    // Restart clk2g at its next edge from now, not where it stopped
+    void start_clock() {
+        next_fast_ = now_ + kClk2gHalf;
+        clock_running_ = true;
+    }
     void set_sending(bool sending) { sending_ = sending; }
 
     // Flip one dout bit on each listed cycle from now on
@@ -231,6 +283,7 @@ public:
 private:
     void advance() {
         std::int64_t next = clock_running_ ? std::min(next_fast_, next_reference_) : next_reference_;
+        now_ = next;
         if (clock_running_ && next_fast_ == next) {
             if (top_->clk2g) {
                 top_->clk2g = 0;
@@ -335,6 +388,7 @@ private:
     std::array<int, swetra::kSlicers> eye_trims_{};
     std::FILE* trace_ = nullptr;
 
+    std::int64_t now_ = 0;
     std::int64_t next_fast_ = kClk2gHalf;
     std::int64_t next_reference_ = 3 * kClkRefHalf / 2;
     bool clock_running_ = true;
@@ -352,6 +406,7 @@ private:
     unsigned msb_history_ = 0;
     int msb_seen_ = 0;
     long msb_errors_ = 0;
+    long read_cycles_ = 0;
     std::vector<std::uint16_t> flips_;
     std::size_t flip_index_ = 0;
 };
@@ -666,6 +721,8 @@ public:
         check("wake", [&] { return trained ? wake_retained(*bench) : untrained; });
         check("override", [&] { return trained ? override_codes(*bench) : untrained; });
         check("phase_write", [&] { return trained ? phase_write(*bench) : untrained; });
+        check("error_carry", [&] { return trained ? error_carry(*bench) : untrained; });
+        check("stale_read", [&] { return trained ? stale_read(*bench) : untrained; });
         check("clock_lost", [&] { return trained ? clock_lost(*bench) : untrained; });
         bench.reset();
 
@@ -957,21 +1014,106 @@ private:
         return "";
     }
 
+    // An error count that carries from 0xFF to 0x100 between the reads of its
+    // byte 0 and byte 1. Byte 1 must come from the capture that byte 0 made.
+    std::string error_carry(Bench& bench) {
+        bench.write(kCommand, kClear);
+        if (!bench.settle_writes()) return "clear never reached the word clock";
+        if (std::uint32_t errors = bench.read(kErrors)) return std::to_string(errors) + " errors before injection";
+
+        // Flip 255 msb bits, one every five cycles
+        auto flips = [&bench](int count) {
+            std::vector<std::uint16_t> masks;
+            for (int flip = 0; flip < count; ++flip) {
+                masks.push_back(std::uint16_t(1u << (2 * ((3 * flip) % swetra::kSymbolsPerCycle))));
+                for (int gap = 0; gap < 4; ++gap) masks.push_back(0);
+            }
+            bench.inject(masks);
+            bench.run_words(long(masks.size()) / 4 + 64);
+            return !bench.injecting();
+        };
+        if (!flips(255)) return "first injection did not finish";
+        int low = bench.read_byte(kErrors, 0);
+        if (low != 0xFF) return "byte 0 reads " + std::to_string(low) + " after 255 errors";
+
+        // One more error, then the rest of the count
+        if (!flips(1)) return "second injection did not finish";
+        int carried[3];
+        for (int index = 1; index < 4; ++index) carried[index - 1] = bench.read_byte(kErrors, index);
+        std::printf("error_carry: bytes 0x%02X 0x%02X 0x%02X 0x%02X across the carry\n", low, carried[0], carried[1],
+                    carried[2]);
+        if (carried[0] != 0 || carried[1] != 0 || carried[2] != 0)
+            return "bytes 1 to 3 read " + std::to_string(carried[0]) + ", " + std::to_string(carried[1]) + ", " +
+                   std::to_string(carried[2]) + " instead of the captured 0";
+
+        // A new read of byte 0 captures the carried count
+        std::uint32_t whole = bench.read(kErrors);
+        std::uint32_t msb = bench.read(kMsbErrors);
+        if (whole != 0x100 || msb != 0x100)
+            return "counts read " + std::to_string(whole) + " and " + std::to_string(msb) + " on msb, expected 256";
+        if (!bench.top().locked) return "checker lost lock";
+
+        // Leave the counts clear for the cases after this one
+        bench.write(kCommand, kClear);
+        if (!bench.settle_writes()) return "clear never reached the word clock";
+        return "";
+    }
+
+    // Reads with clk2g stopped, first before clock_lost rises and then after,
+    // and a clean read once clk2g runs again
+    std::string stale_read(Bench& bench) {
+        std::uint32_t status = bench.read(kStatus);
+        if (status & kStaleBit) return "stale bit set with clk2g running";
+        int trim = bench.trim_word(0);
+
+        // Wait out the request that clk_word no longer answers
+        bench.stop_clock();
+        status = std::uint32_t(bench.read_byte(kStatus, 0));
+        long waited = bench.read_cycles();
+        status |= std::uint32_t(bench.read_byte(kStatus, 1)) << 8;
+        std::printf("stale_read: STATUS 0x%04X after %ld clk_ref cycles with clk2g stopped\n", status, waited);
+        if (status & kClockLostBit) return "clock_lost already set";
+        if (waited < kStaleCycles - 2 || waited > kStaleCycles + 8)
+            return "answered after " + std::to_string(waited) + " clk_ref cycles, expected " + std::to_string(kStaleCycles);
+        if (!(status & kStaleBit)) return "stale bit not set";
+        if (!(status & kDoneBit) || int(status & 7) != kDoneStep) return "step and done lost";
+
+        // A register with no clk_ref copy reads 0
+        int stale_trim = bench.read_byte(kTrimFirst, 0);
+        if (stale_trim != 0) return "trim of b0lo reads " + std::to_string(stale_trim) + " from clk_ref";
+
+        // Restart clk2g. The first STATUS still reports the stale answers, the next does not.
+        bench.start_clock();
+        bench.run_words(512);
+        std::uint32_t first = bench.read(kStatus);
+        std::uint32_t second = bench.read(kStatus);
+        std::printf("stale_read: STATUS 0x%04X then 0x%04X with clk2g running again\n", first, second);
+        if (first & kClockLostBit) return "clock_lost set after the restart";
+        if (!(first & kStaleBit)) return "stale bit cleared before it was read";
+        if (second & kStaleBit) return "stale bit not cleared by its read";
+        if (bench.read(kTrimFirst) != std::uint32_t(trim)) return "trim of b0lo reads wrong after the restart";
+        if (!bench.top().done) return "training lost done";
+        return "";
+    }
+
+    // clk2g stopped for good. Every read is answered from clk_ref at once.
     std::string clock_lost(Bench& bench) {
         if (bench.read(kStatus) & kClockLostBit) return "clock_lost set with clk2g running";
-        auto before = bench.trims();
-        int code = bench.top().ctle_code;
 
         bench.stop_clock();
         long words = bench.word_clocks();
         bench.run_reference_cycles(4096);
         if (bench.word_clocks() != words) return "clk_word still running";
         std::uint32_t status = bench.read(kStatus);
+        if (bench.read_cycles() != 0) return "STATUS waited " + std::to_string(bench.read_cycles()) + " clk_ref cycles";
         if (!(status & kClockLostBit)) return "clock_lost not set";
-        if (!(status & kDoneBit)) return "status lost done";
-        for (int s = 0; s < swetra::kSlicers; ++s)
-            if (int(bench.read(kTrimFirst + s)) != before[s]) return "register of " + slicer_name(s) + " unreadable";
-        if (int(bench.read(kCtleCode)) != code) return "ctle_code register unreadable";
+        if (!(status & kStaleBit)) return "stale bit not set";
+        if (!(status & kDoneBit) || int(status & 7) != kDoneStep) return "status lost done";
+        if (status & kTimeoutBit) return "time-out flag set";
+        if (std::uint32_t flags = bench.read(kRangeFlags)) return "range flags " + std::to_string(flags);
+        std::uint32_t eye = bench.read(kEye);
+        if (!(eye & kEyeSearchBit) || int(2 * ((eye >> kProbeShift) & 7)) != kProbeWords)
+            return "EYE reads " + std::to_string(eye);
         return "";
     }
 

@@ -9,10 +9,13 @@ module reset_test;
     logic        rst_n = 1'b1;
     logic [15:0] dout = 16'd0;
     logic [4:0]  reg_addr = 5'd0;
+    logic [1:0]  reg_byte = 2'd0;
     logic [7:0]  reg_wdata = 8'd0;
     logic        reg_write = 1'b0;
+    logic        reg_read = 1'b0;
 
-    wire [31:0] reg_rdata;
+    wire [7:0]  reg_rdata;
+    wire        reg_ready;
     wire        cal;
     wire [2:0]  ctle_code;
     wire [5:0]  pi_setting;
@@ -36,18 +39,36 @@ module reset_test;
     // Drive dout after the falling edge, as the slice does
     always @(negedge clk2g) dout <= 16'($random);
 
-    logic [13:0] unknown = 14'd0;
+    logic [14:0] unknown = 15'd0;
 
     // Mark every output that holds an unknown bit now
     task automatic sample(input string moment);
-        logic [13:0] now;
-        now = {$isunknown(reg_rdata), $isunknown(cal), $isunknown(ctle_code), $isunknown(pi_setting),
-               $isunknown(trim),
+        logic [14:0] now;
+        now = {$isunknown(reg_rdata), $isunknown(reg_ready), $isunknown(cal), $isunknown(ctle_code),
+               $isunknown(pi_setting), $isunknown(trim),
                $isunknown(trim_n), $isunknown(clk_word), $isunknown(word), $isunknown(done),
                $isunknown(timeout), $isunknown(locked), $isunknown(clock_lost), $isunknown(step),
                $isunknown(word_errors)};
         $display("reset_test: %0d outputs unknown %s", $countones(now), moment);
         unknown = unknown | now;
+    endtask
+
+    // Strobe a read and hold the address until reg_ready. A read that gets no
+    // answer counts the read port as unknown.
+    task automatic read_register(input logic [4:0] address, input logic [1:0] index);
+        int cycles;
+        @(negedge clk_ref);
+        reg_addr = address;
+        reg_byte = index;
+        reg_read = 1'b1;
+        @(negedge clk_ref) reg_read = 1'b0;
+        for (cycles = 0; cycles < 256 && reg_ready !== 1'b1; cycles++) @(negedge clk_ref);
+        if (reg_ready !== 1'b1) begin
+            $display("reset_test: no answer to register %0d byte %0d", address, index);
+            unknown[14:13] = 2'b11;
+        end else begin
+            $display("reset_test: register %0d byte %0d reads %h", address, index, reg_rdata);
+        end
     endtask
 
     // Assert reset with the clocks running, then release it
@@ -59,6 +80,10 @@ module reset_test;
         @(negedge clk_ref) rst_n = 1'b1;
         $display("reset_test: reset released");
         #200000 sample("after release");
+
+        read_register(5'h01, 2'd0);
+        read_register(5'h04, 2'd1);
+        sample("after two reads");
 
         $display("reset_unknown_outputs = %0d", $countones(unknown));
         $finish;
