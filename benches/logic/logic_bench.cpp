@@ -1064,6 +1064,18 @@ private:
     std::string stale_read(Bench& bench) {
         std::uint32_t status = bench.read(kStatus);
         if (status & kStaleBit) return "stale bit set with clk2g running";
+
+        // Time live reads at several phases of clk_ref against clk_word
+        long fastest = LONG_MAX;
+        long slowest = 0;
+        for (int attempt = 0; attempt < 16; ++attempt) {
+            bench.run_reference_cycles(attempt % 5);
+            bench.read_byte(kStatus, 0);
+            fastest = std::min(fastest, bench.read_cycles());
+            slowest = std::max(slowest, bench.read_cycles());
+        }
+        std::printf("stale_read: live reads answered %ld to %ld clk_ref cycles after the strobe\n", fastest, slowest);
+        if (slowest >= kStaleCycles) return "a live read took " + std::to_string(slowest) + " clk_ref cycles";
         int trim = bench.trim_word(0);
 
         // Wait out the request that clk_word no longer answers
