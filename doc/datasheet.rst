@@ -250,8 +250,10 @@ into the 64-bit word, the earliest in bits 15:0, and divides ``clk2g`` by four i
 predicts the lsb of symbol k from the msb of symbol k + 64, so once locked it knows the
 level of every symbol and counts errors on the whole word. ``rx_train`` runs training on
 ``clk_word``. ``rx_regs`` holds the register block on ``clk_ref`` with an activity detector
-that sets ``clock_lost`` when ``clk2g`` stops, and carries commands and codes across the
-clocks by handshakes, so the registers stay readable with a lost phase 0.
+that sets ``clock_lost`` when ``clk2g`` stops. Writes cross to ``clk_word`` by a handshake,
+and each read crosses as a request that comes back as one byte. ``rx_regs`` also keeps the
+training state and flags on ``clk_ref``, so you can still read where training stopped with
+a lost phase 0.
 
 .. list-table:: rx_logic pins
    :header-rows: 1
@@ -266,12 +268,13 @@ clocks by handshakes, so the registers stay readable with a lost phase 0.
      - input
      - register clock, at most 1 GHz (the rate that the flow times), and active-low reset.
        ``clock_lost`` works for any ``clk_ref`` from 8 MHz up
-   * - ``reg_addr[4:0]``, ``reg_wdata[7:0]``, ``reg_write``
+   * - ``reg_addr[4:0]``, ``reg_byte[1:0]``, ``reg_wdata[7:0]``, ``reg_write``, ``reg_read``
      - input
-     - register port on ``clk_ref``
-   * - ``reg_rdata[31:0]``
+     - register port on ``clk_ref``. A one-cycle ``reg_write`` writes ``reg_wdata`` to
+       ``reg_addr``, and a one-cycle ``reg_read`` asks for byte ``reg_byte`` of ``reg_addr``
+   * - ``reg_rdata[7:0]``, ``reg_ready``
      - output
-     - read data, one ``clk_ref`` cycle after the address
+     - the byte read, valid from the one-cycle ``reg_ready`` pulse until the next answer
    * - ``cal``, ``ctle_code[2:0]``, ``trim[95:0]``, ``trim_n[95:0]``
      - output
      - settings of the slice, trim word of slicer 3·bank + level in bits 8i+7 to 8i, and
@@ -308,7 +311,8 @@ clocks by handshakes, so the registers stay readable with a lost phase 0.
      - 2:0 step (0 idle, 1 calibration, 2 lock, 3 adaptation, 4 verify, 5 done, 6 failed,
        7 eye search),
        3 done, 4 locked, 5 time-out, 6 clock_lost, 7 busy (a write still crossing), 8 cal,
-       11:9 the step that timed out
+       11:9 the step that timed out, 12 stale (a read since the last read of byte 1 was
+       answered from ``clk_ref``)
    * - 0x02
      - RANGE_FLAGS
      - R
@@ -370,9 +374,33 @@ clocks by handshakes, so the registers stay readable with a lost phase 0.
      - 0
      - the same for CTLE codes 4 to 7
 
-Writes queue in order and cross to ``clk_word`` one at a time. Poll ``busy`` in STATUS
-before you rely on a write. Codes and status are read from a copy that crosses to
-``clk_ref`` by a handshake.
+Byte n of a register holds its bits 8n + 7 to 8n, and a byte above the register's width
+reads 0. Writes queue in order and cross to ``clk_word`` one at a time. Poll ``busy`` in
+STATUS before you rely on a write.
+
+To read a byte, set ``reg_addr`` and ``reg_byte``, pulse ``reg_read`` for one ``clk_ref``
+cycle and hold both until ``reg_ready``. Make no other read or write in between. The
+request crosses to ``clk_word``, which answers with the byte as it is then. With
+``clk_ref`` at 105.6 MHz the answer comes 4 to 7 cycles after the cycle of ``reg_read``
+(logic bench).
+
+ERRORS, MSB_ERRORS, EYE_RUNS_LOW and EYE_RUNS_HIGH are wider than a byte. Read byte 0
+first: it captures the whole register on ``clk_word``, and bytes 1 to 3 are then read from
+that capture, so a count that carries between your reads of two bytes still reads as one
+value. The four registers share one capture, so read the bytes of one register before byte
+0 of the next. Bytes 1 to 3 read 0 until a byte 0 has been read after reset.
+
+When the receive clocks stop, ``clk_word`` no longer answers. A read that has no answer 63
+``clk_ref`` cycles after ``reg_read`` is answered from ``clk_ref`` and sets the stale bit.
+So is any read while ``clock_lost`` is set, or while the request of an earlier stale answer
+is still out, and that one is answered at once. ``rx_regs`` keeps a ``clk_ref`` copy of the
+step, done, the time-out flag, the step that timed out, the eye-search time-out flag and
+the range flags, and refreshes it by reading their bytes in turn whenever you are not
+reading. A stale answer gives these bits from the copy, the bits that ``clk_ref`` holds
+itself (``clock_lost``, busy, the eye-search bit and the probe depth) as they are, and 0
+for every other bit, including the codes. Read STATUS byte 1 after a group of reads. If the
+stale bit is set, at least one of them came from ``clk_ref``, and a read of byte 1 that
+``clk_word`` answers clears the bit.
 
 Training
 --------
