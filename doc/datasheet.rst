@@ -382,7 +382,8 @@ To read a byte, set ``reg_addr`` and ``reg_byte``, pulse ``reg_read`` for one ``
 cycle and hold both until ``reg_ready``. Make no other read or write in between. The
 request crosses to ``clk_word``, which answers with the byte as it is then. With
 ``clk_ref`` at 105.6 MHz the answer comes 4 to 7 cycles after the cycle of ``reg_read``
-(logic bench).
+(logic bench), and at 994 MHz 14 to 18 cycles after it (the same bench with a 1006 ps
+``clk_ref`` period, run outside CI).
 
 ERRORS, MSB_ERRORS, EYE_RUNS_LOW and EYE_RUNS_HIGH are wider than a byte. Read byte 0
 first: it captures the whole register on ``clk_word``, and bytes 1 to 3 are then read from
