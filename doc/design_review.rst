@@ -394,3 +394,22 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        are printed without a row. ``tests/test_model.py``: a transfer built from chosen bit
        currents and current maps is reproduced at every word, and a missing or garbled
        word or gain point fails.
+   * - V2
+     - With the status read crossing into clk_word as a request, a stuck phase that stops
+       clk2g would leave the host's read unanswered, so the state and flags that tell where
+       training stopped could not be read, and an error count of 0x00FF read a byte at a
+       time while one more error arrived would read as 0x01FF or 0x0000.
+     - major
+     - rx_regs keeps a clk_ref copy of the step, done, the time-out flag and step, the
+       eye-search time-out flag and the twelve range flags, which background reads refresh.
+       A read that has no answer after 63 clk_ref cycles, or that is made while
+       ``clock_lost`` is set, is answered from clk_ref and sets the stale bit, STATUS bit 12.
+       A read of byte 0 of ERRORS, MSB_ERRORS or an EYE_RUNS register captures the whole
+       register on clk_word, and its bytes 1 to 3 come from that capture.
+     - ``logic``: case ``stale_read`` stops clk2g and reads STATUS, which is answered
+       64 clk_ref cycles after the strobe with the step, done and the stale bit, reads a
+       trim as 0 from clk_ref, and once clk2g runs again reads the stale bit set once and
+       then clear; case ``clock_lost`` reads STATUS at once with ``clock_lost`` and the stale
+       bit set; case ``error_carry`` reads byte 0 of ERRORS as 0xFF, adds one error, reads
+       bytes 1 to 3 as 0 from the capture and then the whole count as 0x100. All 19 cases
+       pass (``logic`` bench run by ``signoff sim`` at tt on commit 5ddc7d7, outside CI).
