@@ -294,9 +294,9 @@ module rx_regs #(
     end
 
     // Read requests to clk_word. The request fields stay still from the toggle
-    // until the acknowledge has crossed back, and the word side loads the answer
-    // one word clock before it acknowledges, so the answer has been stable for two
-    // clk_ref edges when clk_ref takes it.
+    // until the acknowledge has crossed back. The word side loads the answer with
+    // its acknowledge toggle and keeps it until the next request, so the answer
+    // has been stable for two clk_ref edges when clk_ref takes it.
     rx_sync sync_read_request (
         .clk(clk_word), .rst_n(rst_word_n), .d(read_request), .q(read_request_seen)
     );
