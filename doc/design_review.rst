@@ -11,7 +11,8 @@ The crossed corners (X1 to X5) were run once outside CI with ``make crossed``. R
 of the plan (margin at 1e-12 and a self-trained phase) was reviewed once, which added P1
 to P5, and the review of the signed-off slice added M1 to M7. The review of the
 self-trained slice added T1 to T7 and that of revision 4 V1 to V5, of which this table
-carries those that the lane on its own codes and the short benches answer. The table
+carries those that the lane on its own codes, the short benches and the byte-wise
+register read answer. The table
 gives the failing case, its severity, the fix and the bench figure or test that now
 covers it. A finding whose part is not
 built yet, or whose figure is still missed, names its row in ``signoff/pending``.
@@ -101,7 +102,7 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
      - minor
      - rx_regs on clk_ref with a clk2g activity detector.
      - ``logic``: case ``clock_lost`` stops clk2g and reads ``clock_lost`` and the
-       registers on clk_ref.
+       clk_ref copy of the status, which answers at once with the stale bit set (V2).
    * - R12
      - The lane's CPU budget was short.
      - minor
@@ -443,6 +444,25 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
      - The sentence is gone, and the introduction names the reviews of the self-trained
        slice and of revision 4.
      - This table.
+   * - V2
+     - With the status read crossing into clk_word as a request, a stuck phase that stops
+       clk2g would leave the host's read unanswered, so the state and flags that tell where
+       training stopped could not be read, and an error count of 0x00FF read a byte at a
+       time while one more error arrived would read as 0x01FF or 0x0000.
+     - major
+     - rx_regs keeps a clk_ref copy of the step, done, the time-out flag and step, the
+       eye-search time-out flag and the twelve range flags, which background reads refresh.
+       A read that has no answer after 63 clk_ref cycles, or that is made while
+       ``clock_lost`` is set, is answered from clk_ref and sets the stale bit, STATUS bit 12.
+       A read of byte 0 of ERRORS, MSB_ERRORS or an EYE_RUNS register captures the whole
+       register on clk_word, and its bytes 1 to 3 come from that capture.
+     - ``logic``: case ``stale_read`` stops clk2g and reads STATUS, which is answered
+       64 clk_ref cycles after the strobe with the step, done and the stale bit, reads a
+       trim as 0 from clk_ref, and once clk2g runs again reads the stale bit set once and
+       then clear; case ``clock_lost`` reads STATUS at once with ``clock_lost`` and the stale
+       bit set; case ``error_carry`` reads byte 0 of ERRORS as 0xFF, adds one error, reads
+       bytes 1 to 3 as 0 from the capture and then the whole count as 0x100. All 19 cases
+       pass (``logic`` bench run by ``signoff sim`` at tt on commit 5ddc7d7, outside CI).
    * - V5
      - The draft of revision 4 budgeted runs below what their own decks take, so the
        sum did not close (156 to 175 minutes against 150).
