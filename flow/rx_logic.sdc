@@ -24,10 +24,10 @@ set_input_delay -clock clk2g -max 400 [get_ports {dout[*]}]
 set_input_delay -clock clk2g -min 100 [get_ports {dout[*]}]
 
 # Register port, a fifth of clk_ref outside
-set_input_delay -clock clk_ref -max 200 [get_ports {reg_addr[*] reg_wdata[*] reg_write}]
-set_input_delay -clock clk_ref -min 0 [get_ports {reg_addr[*] reg_wdata[*] reg_write}]
-set_output_delay -clock clk_ref -max 200 [get_ports {reg_rdata[*] clock_lost}]
-set_output_delay -clock clk_ref -min 0 [get_ports {reg_rdata[*] clock_lost}]
+set_input_delay -clock clk_ref -max 200 [get_ports {reg_addr[*] reg_byte[*] reg_wdata[*] reg_write reg_read}]
+set_input_delay -clock clk_ref -min 0 [get_ports {reg_addr[*] reg_byte[*] reg_wdata[*] reg_write reg_read}]
+set_output_delay -clock clk_ref -max 200 [get_ports {reg_rdata[*] reg_ready clock_lost}]
+set_output_delay -clock clk_ref -min 0 [get_ports {reg_rdata[*] reg_ready clock_lost}]
 
 # Word and status, a fifth of clk_word outside
 set word_outputs [get_ports {word[*] done timeout locked step[*] word_errors[*]}]
