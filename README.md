@@ -159,7 +159,7 @@ register map are in `doc/datasheet.rst` (sections Logic and Bit order); the regi
 | Address | Name | Access | Contents |
 |---|---|---|---|
 | 0x00 | COMMAND | W | 0 train, 1 wake, 2 stop, 3 clear the error counts |
-| 0x01 | STATUS | R | step, done, locked, time-out, clock_lost, busy, cal, step that timed out |
+| 0x01 | STATUS | R | step, done, locked, time-out, clock_lost, busy, cal, step that timed out, stale |
 | 0x02 | RANGE_FLAGS | R | slicer out of trim range in calibration, bit 3·bank + level |
 | 0x03 | END_FLAGS | R | adaptation reached an end code |
 | 0x04 | ERRORS | R | whole-word bit errors while locked |
@@ -170,6 +170,12 @@ register map are in `doc/datasheet.rst` (sections Logic and Bit order); the regi
 | 0x14 | PHASE | RW | interpolator setting, quadrant · 16 + weight; a write sets the target that the setting walks forward to |
 | 0x15 | EYE | R, bits 7:4 RW | CTLE code chosen by the eye search, eye-search time-out flag, eye search on (bit 4, set after reset), probe depth in pairs of trim words (bits 7:5, 4 after reset) |
 | 0x16, 0x17 | EYE_RUNS_LOW, EYE_RUNS_HIGH | R | passing run in steps of CTLE codes 0 to 3 and 4 to 7, a byte each |
+
+A read asks for one byte (`reg_addr`, `reg_byte`, a one-cycle `reg_read`) and is answered
+from `clk_word` with `reg_ready`. Byte 0 of a wider register captures the whole of it, so
+its other bytes read as one value. When the receive clocks stop, a read is answered after
+63 `clk_ref` cycles from a `clk_ref` copy of the training state and flags, with the stale
+bit of STATUS set.
 
 Training runs five steps after the train command, each with its own time-out in 500 MHz
 word clocks, and ends in done or failed:
