@@ -42,10 +42,28 @@ module rx_prbs #(
     localparam logic [COUNT_BITS-1:0] LAST_GOOD = COUNT_BITS'(LOCK_WORDS - 1);
     localparam logic [5:0] UNLOCK_LIMIT = 6'(UNLOCK_ERRORS);
 
+    // Find the taps of each reference symbol on the state, seven bits an
+    // entry. Entry k is symbol k - 32 of the msb stream, counted from the first
+    // symbol of the sample, and the state holds symbols -7 to -1. The recursion
+    // runs back over the held word and on to symbol 95, so entries 64 to 127
+    // are the msbs 64 symbols after the held word and the sample, which are
+    // their lsbs.
+    function automatic logic [895:0] line_taps();
+        logic [895:0] taps;
+        taps = '0;
+        for (int k = 0; k < 7; k++) taps[7 * (25 + k) +: 7] = 7'(1) << k;
+        for (int k = 24; k >= 0; k--) taps[7 * k +: 7] = taps[7 * (k + 7) +: 7] ^ taps[7 * (k + 1) +: 7];
+        for (int k = 32; k < 128; k++) taps[7 * k +: 7] = taps[7 * (k - 7) +: 7] ^ taps[7 * (k - 6) +: 7];
+        return taps;
+    endfunction
+
+    localparam logic [895:0] TAPS = line_taps();
+
     logic [63:0]           sample;
+    logic [6:0]            state;
+    logic [127:0]          line;
     logic [31:0]           msb, lsb;
-    logic [63:0]           history;
-    logic [95:0]           stream;
+    logic [38:0]           received;
     logic [31:0]           expected;
     logic [31:0]           expected_lsb;
     logic [5:0]            msb_errors, lsb_errors;
@@ -55,13 +73,11 @@ module rx_prbs #(
     logic [5:0]            msb_word_errors;
     logic                  counted;
 
-    // Register the deserialiser's word. The data path from here to the
-    // reference has no reset, because every bit is written on each word clock
-    // and the checker starts unlocked, so a word or two of old data only
-    // delays the lock.
+    // Register the deserialiser's word. It has no reset, because every bit is
+    // written on each word clock and the checker starts unlocked, so a word or
+    // two of old data only delays the lock.
     always_ff @(posedge clk) begin
-        sample  <= word_in;
-        history <= stream[95:32];
+        sample <= word_in;
     end
 
     // Split symbols into msb and lsb streams
@@ -72,24 +88,37 @@ module rx_prbs #(
         end
     end
 
+    // Run the reference line from the state
+    always_comb begin
+        for (int k = 0; k < 128; k++) line[k] = ^(state & TAPS[7 * k +: 7]);
+    end
+
     // Predict each msb from the two taps of x^7 + x^6 + 1. While unlocked the
     // taps are the received bits, so the check synchronises itself; once
     // locked the reference runs free and an error counts exactly once.
     always_comb begin
-        stream = {32'd0, history};
-        for (int i = 0; i < 32; i++) begin
-            expected[i]   = stream[57 + i] ^ stream[58 + i];
-            stream[64 + i] = locked ? expected[i] : msb[i];
-        end
+        received = {msb, state};
+        for (int i = 0; i < 32; i++)
+            expected[i] = locked ? line[32 + i] : received[i] ^ received[i + 1];
     end
 
-    // Take the lsb of symbol k from the msb of symbol k + 64, which is the
-    // msb of symbol k - 63 because the period is 127
-    assign expected_lsb = stream[32:1];
+    assign expected_lsb = line[127:96];
 
     assign msb_errors = ones(expected ^ msb);
     assign lsb_errors = ones(expected_lsb ^ lsb);
     assign clean = (expected == msb) && (msb != 32'd0);
+
+    // Keep the last seven symbols of the msb stream as checked. The state has
+    // no reset, because the checker starts unlocked and loads it from the
+    // first word.
+    always_ff @(posedge clk) begin
+        state <= locked ? line[63:57] : msb[31:25];
+    end
+
+    // Give the reference of the held word. It is right only for a word that was
+    // checked while locked, and no other word reads it.
+    assign reference_msb = line[31:0];
+    assign reference_lsb = line[95:64];
 
     // Track lock
     always_ff @(posedge clk or negedge rst_n) begin
@@ -120,8 +149,7 @@ module rx_prbs #(
         end
     end
 
-    // Register the word with its reference and errors. The reference and the
-    // msb errors are read only on checked or counted words.
+    // Register the word with its errors
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             word        <= 64'd0;
@@ -139,8 +167,6 @@ module rx_prbs #(
     end
 
     always_ff @(posedge clk) begin
-        reference_msb   <= expected;
-        reference_lsb   <= expected_lsb;
         msb_word_errors <= msb_errors;
     end
 
