@@ -466,8 +466,6 @@ module rx_train #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step          <= IDLE;
-            done          <= 1'b0;
-            timeout       <= 1'b0;
             timeout_step  <= IDLE;
             range_flags   <= 12'd0;
             end_flags     <= 12'd0;
@@ -501,7 +499,6 @@ module rx_train #(
             if (step != IDLE && step != DONE && step != FAILED) begin
                 if (step_count == limit(step)) begin
                     step         <= FAILED;
-                    timeout      <= 1'b1;
                     timeout_step <= step;
                     if (step == EYE) eye_timeout <= 1'b1;
                 end
@@ -666,7 +663,6 @@ module rx_train #(
                     if (checked && word_errors == 7'd0 && phase_count == LAST_VERIFY
                             && range_flags == 12'd0) begin
                         step         <= DONE;
-                        done         <= 1'b1;
                         clear_counts <= 1'b1;
                     end
                 end
@@ -692,8 +688,6 @@ module rx_train #(
                         centring      <= 1'b0;
                         bank          <= 2'd0;
                         pick          <= 2'd0;
-                        done          <= 1'b0;
-                        timeout       <= 1'b0;
                         timeout_step  <= IDLE;
                         eye_timeout   <= 1'b0;
                         range_flags   <= 12'd0;
@@ -705,15 +699,10 @@ module rx_train #(
                         phase_count  <= 16'd0;
                         waking       <= 1'b1;
                         resync       <= 1'b1;
-                        done         <= 1'b0;
-                        timeout      <= 1'b0;
                         timeout_step <= IDLE;
                         eye_timeout  <= 1'b0;
                     end
-                    STOP: begin
-                        step <= IDLE;
-                        done <= 1'b0;
-                    end
+                    STOP: step <= IDLE;
                     SET_PHASE: phase_target <= command_value[5:0];
                     SET_CTLE:  ctle_code <= command_value[2:0];
                     SET_OUTER: outer <= command_value[6:0];
@@ -726,6 +715,12 @@ module rx_train #(
 
     // Drive the slice
     assign cal = (step == CAL);
+
+    // Flag done and a time-out from the step and from the step that timed out.
+    // Every time-out writes a running step there, and only train and wake clear
+    // it, so neither flag needs a flop of its own.
+    assign done    = (step == DONE);
+    assign timeout = (timeout_step != IDLE);
 
     // Probe the centre eye while the search walks. The centre slicers of banks
     // 0 and 2 sit probe words above their calibrated words and those of banks 1
