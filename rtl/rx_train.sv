@@ -223,8 +223,6 @@ module rx_train #(
     logic             weighed;
     logic             weighed_up;
     logic             weighed_down;
-    logic [1:0]       weighed_bank;
-    logic             weighed_upper;
 
     // Count ones of each bank's eight symbols, msb for the centre and lsb for the outer slicer
     always_comb begin
@@ -246,11 +244,12 @@ module rx_train #(
     end
 
     // Pick the slicer of this word. An adaptation step acts on the slicer
-    // weighed a word earlier.
+    // weighed a word earlier, which is the turn before this one, because a
+    // weighed word always moves the turn on by one.
     always_comb begin
         if (step == ADAPT && !finishing) begin
-            chosen_bank  = weighed_bank;
-            chosen_level = {weighed_upper, 1'b0};
+            chosen_bank  = pick[0] ? bank : bank - 2'd1;
+            chosen_level = {~pick[0], 1'b0};
         end else begin
             chosen_bank  = bank;
             chosen_level = level;
@@ -394,8 +393,6 @@ module rx_train #(
     always_ff @(posedge clk) begin
         weighed_up    <= count(tracked & (sample ^ {8{level[1]}})) > count(tracked & ~(sample ^ {8{level[1]}}));
         weighed_down  <= count(tracked & ~(sample ^ {8{level[1]}})) > count(tracked & (sample ^ {8{level[1]}}));
-        weighed_bank  <= bank;
-        weighed_upper <= level[1];
     end
 
     // Time a measurement from the resync, and step through the mask twice
