@@ -75,27 +75,40 @@ module rx_train #(
     localparam logic [7:0] NOMINAL_UPPER = 8'h24;
     localparam logic [6:0] NOMINAL_OUTER = 7'd36;
 
+    function automatic int larger(input int first, input int second);
+        return (first > second) ? first : second;
+    endfunction
+
+    // Size the step count for the longest time-out, and the word count for the
+    // longest count that a step reads, the adaptation dwell. The word count can
+    // wrap only where no step reads it: on the word that closes a dwell, and in
+    // a verify with a range flag set, where done never comes.
+    localparam int STEP_BITS = $clog2(larger(larger(larger(CAL_TIMEOUT, EYE_TIMEOUT), larger(LOCK_TIMEOUT,
+                                      ADAPT_TIMEOUT)), VERIFY_TIMEOUT) + 1);
+    localparam int PHASE_BITS = $clog2(larger(larger(8 * DWELL_TURNS, VERIFY_WORDS),
+                                              larger(SETTLE_WORDS + VOTE_WORDS + 1, larger(5 + EYE_WORDS, 33))));
+
     localparam logic [4:0] LAST_BINARY = 5'd9;
     localparam logic [4:0] LAST_SEARCH = 5'd17;
-    localparam logic [15:0] LAST_SETTLE = 16'(SETTLE_WORDS - 1);
-    localparam logic [15:0] DECIDE = 16'(SETTLE_WORDS + VOTE_WORDS);
+    localparam logic [PHASE_BITS-1:0] LAST_SETTLE = PHASE_BITS'(SETTLE_WORDS - 1);
+    localparam logic [PHASE_BITS-1:0] DECIDE = PHASE_BITS'(SETTLE_WORDS + VOTE_WORDS);
     localparam int TALLY_BITS = $clog2(8 * VOTE_WORDS + 1);
     localparam logic [TALLY_BITS-1:0] MAJORITY = TALLY_BITS'(4 * VOTE_WORDS);
-    localparam logic [15:0] LAST_VERIFY = 16'(VERIFY_WORDS - 1);
+    localparam logic [PHASE_BITS-1:0] LAST_VERIFY = PHASE_BITS'(VERIFY_WORDS - 1);
 
     // The checker drops lock on the word after a resync and seeds itself from
     // the next, so the first four words after a resync are not counted
-    localparam logic [15:0] FIRST_COUNTED = 16'd5;
-    localparam logic [15:0] LAST_COUNTED = 16'(5 + EYE_WORDS - 1);
-    localparam logic [15:0] SCAN_WORDS = 16'd32;
+    localparam logic [PHASE_BITS-1:0] FIRST_COUNTED = PHASE_BITS'(5);
+    localparam logic [PHASE_BITS-1:0] LAST_COUNTED = PHASE_BITS'(5 + EYE_WORDS - 1);
+    localparam logic [PHASE_BITS-1:0] SCAN_WORDS = PHASE_BITS'(32);
     localparam logic [4:0]  WHOLE_UI = 5'd16;
     localparam logic [4:0]  NARROWEST_EYE = 5'd4;
 
     // Adaptation steps the eight outer slicers in turn, one a word. It rests for
     // a word after each round, because eight words are two symbols more than two
     // PRBS7 periods, and a slicer's turns would then meet only part of the pattern.
-    localparam logic [15:0] LAST_DWELL = 16'(8 * DWELL_TURNS - 1);
-    localparam logic [15:0] FIRST_AVERAGE = 16'(8 * (DWELL_TURNS - AVERAGE_TURNS));
+    localparam logic [PHASE_BITS-1:0] LAST_DWELL = PHASE_BITS'(8 * DWELL_TURNS - 1);
+    localparam logic [PHASE_BITS-1:0] FIRST_AVERAGE = PHASE_BITS'(8 * (DWELL_TURNS - AVERAGE_TURNS));
     localparam int SUMMED = 2 * AVERAGE_TURNS;
     localparam int SUM_BITS = 8 + $clog2(SUMMED);
 
@@ -127,13 +140,13 @@ module rx_train #(
         return total;
     endfunction
 
-    function automatic logic [15:0] limit(input logic [2:0] current);
+    function automatic logic [STEP_BITS-1:0] limit(input logic [2:0] current);
         case (current)
-            CAL:     return 16'(CAL_TIMEOUT - 1);
-            EYE:     return 16'(EYE_TIMEOUT - 1);
-            LOCK:    return 16'(LOCK_TIMEOUT - 1);
-            ADAPT:   return 16'(ADAPT_TIMEOUT - 1);
-            default: return 16'(VERIFY_TIMEOUT - 1);
+            CAL:     return STEP_BITS'(CAL_TIMEOUT - 1);
+            EYE:     return STEP_BITS'(EYE_TIMEOUT - 1);
+            LOCK:    return STEP_BITS'(LOCK_TIMEOUT - 1);
+            ADAPT:   return STEP_BITS'(ADAPT_TIMEOUT - 1);
+            default: return STEP_BITS'(VERIFY_TIMEOUT - 1);
         endcase
     endfunction
 
@@ -147,8 +160,8 @@ module rx_train #(
     logic [7:0]                 vote_negative;
     logic [7:0][SUM_BITS-1:0]   held;
 
-    logic [15:0] step_count;
-    logic [15:0] phase_count;
+    logic [STEP_BITS-1:0]  step_count;
+    logic [PHASE_BITS-1:0] phase_count;
     logic [4:0]  search;
     logic        cal_phase;
     logic        cal_finished;
@@ -432,7 +445,7 @@ module rx_train #(
             eye_runs    <= '0;
         end else begin
             // Fail a weight on any word with an msb error
-            if (phase_count == 16'd0)       passing <= 1'b1;
+            if (phase_count == '0)          passing <= 1'b1;
             else if (counting && !msb_clean) passing <= 1'b0;
             if (measured) mask[phase_target[3:0]] <= passing && msb_clean;
 
@@ -474,8 +487,8 @@ module rx_train #(
             scanning      <= 1'b0;
             centring      <= 1'b0;
             outer         <= NOMINAL_OUTER;
-            step_count    <= 16'd0;
-            phase_count   <= 16'd0;
+            step_count    <= '0;
+            phase_count   <= '0;
             search        <= 5'd0;
             cal_phase     <= 1'b0;
             cal_finished  <= 1'b0;
@@ -499,7 +512,7 @@ module rx_train #(
                     timeout_step <= step;
                     if (step == EYE) eye_timeout <= 1'b1;
                 end
-                step_count <= step_count + 16'd1;
+                step_count <= step_count + 1'b1;
             end
 
             // Move to the next slicer of the turn
@@ -511,7 +524,7 @@ module rx_train #(
             case (step)
                 CAL: if (!cal_finished) begin
                     if (!deciding) begin
-                        phase_count <= phase_count + 16'd1;
+                        phase_count <= phase_count + 1'b1;
 
                     // Decide one slicer a word from its whole tally
                     end else begin
@@ -532,7 +545,7 @@ module rx_train #(
                             end else if (search == LAST_SEARCH && cal_phase) begin
                                 finishing <= 1'b1;
                             end else begin
-                                phase_count <= 16'd0;
+                                phase_count <= '0;
                                 search      <= search + 5'd1;
                                 if (search == LAST_SEARCH) begin
                                     search    <= 5'd0;
@@ -543,15 +556,15 @@ module rx_train #(
                     end
                 end else if (range_flags == 12'd0 && searching) begin
                     step        <= EYE;
-                    step_count  <= 16'd0;
-                    phase_count <= 16'd0;
+                    step_count  <= '0;
+                    phase_count <= '0;
                     search      <= 5'd0;
                     ctle_code   <= 3'd0;
 
                 // Lock at the host's code and setting when the search is off
                 end else if (range_flags == 12'd0) begin
                     step       <= LOCK;
-                    step_count <= 16'd0;
+                    step_count <= '0;
                     resync     <= 1'b1;
                 end
 
@@ -560,28 +573,28 @@ module rx_train #(
                 // until the time-out.
                 EYE: if (centring) begin
                     if (best_run >= NARROWEST_EYE) begin
-                        if (phase_count == 16'd0) begin
+                        if (phase_count == '0) begin
                             ctle_code    <= eye_code;
                             phase_target <= centre_setting;
-                            phase_count  <= 16'd1;
+                            phase_count  <= PHASE_BITS'(1);
                         end else if (phase_arrived) begin
                             step       <= LOCK;
-                            step_count <= 16'd0;
+                            step_count <= '0;
                             resync     <= 1'b1;
                         end
                     end else if (probe != 4'd0) begin
                         probe       <= 4'd0;
                         centring    <= 1'b0;
                         ctle_code   <= 3'd0;
-                        phase_count <= 16'd0;
+                        phase_count <= '0;
                         search      <= 5'd0;
                     end
 
                 // Step to the next weight, and to the next code after its scan
                 end else if (scanning) begin
-                    phase_count <= phase_count + 16'd1;
+                    phase_count <= phase_count + 1'b1;
                     if (scanned) begin
-                        phase_count <= 16'd0;
+                        phase_count <= '0;
                         scanning    <= 1'b0;
                         if (ctle_code == 3'd7) begin
                             centring <= 1'b1;
@@ -592,15 +605,15 @@ module rx_train #(
                     end
 
                 // Reseed the checker once the setting has settled
-                end else if (phase_count == 16'd0) begin
+                end else if (phase_count == '0) begin
                     if (phase_arrived) begin
                         resync      <= 1'b1;
-                        phase_count <= 16'd1;
+                        phase_count <= PHASE_BITS'(1);
                     end
                 end else begin
-                    phase_count <= phase_count + 16'd1;
+                    phase_count <= phase_count + 1'b1;
                     if (measured) begin
-                        phase_count <= 16'd0;
+                        phase_count <= '0;
                         search      <= search + 5'd1;
                         if (search == 5'd15) begin
                             search   <= 5'd0;
@@ -612,10 +625,10 @@ module rx_train #(
                 end
 
                 // Ignore the first words, which may still show the old lock
-                LOCK: if (checked && step_count > 16'd3 && phase_arrived) begin
+                LOCK: if (checked && step_count > STEP_BITS'(3) && phase_arrived) begin
                     step        <= waking ? VERIFY : ADAPT;
-                    step_count  <= 16'd0;
-                    phase_count <= 16'd0;
+                    step_count  <= '0;
+                    phase_count <= '0;
                     adapt_phase <= 1'b0;
                     closing     <= 1'b0;
                     finishing   <= 1'b0;
@@ -629,7 +642,7 @@ module rx_train #(
                     if (last_turn) begin
                         finishing  <= 1'b0;
                         step       <= VERIFY;
-                        step_count <= 16'd0;
+                        step_count <= '0;
                     end
 
                 // Start the next level from the first slicer. This takes a
@@ -637,7 +650,7 @@ module rx_train #(
                 end else if (closing) begin
                     closing     <= 1'b0;
                     resting     <= 1'b0;
-                    phase_count <= 16'd0;
+                    phase_count <= '0;
                     bank        <= 2'd0;
                     pick        <= 2'd0;
                     if (!adapt_phase) adapt_phase <= 1'b1;
@@ -648,15 +661,15 @@ module rx_train #(
                     if (checked && resting) resting <= 1'b0;
                     if (weighing && last_turn) resting <= 1'b1;
                     if (weighed) begin
-                        phase_count <= phase_count + 16'd1;
+                        phase_count <= phase_count + 1'b1;
                         if (result == BOTTOM || result == TOP) end_flags[chosen] <= 1'b1;
                         if (phase_count == LAST_DWELL) closing <= 1'b1;
                     end
                 end
 
                 VERIFY: begin
-                    if (checked && word_errors == 7'd0) phase_count <= phase_count + 16'd1;
-                    else                                phase_count <= 16'd0;
+                    if (checked && word_errors == 7'd0) phase_count <= phase_count + 1'b1;
+                    else                                phase_count <= '0;
                     if (checked && word_errors == 7'd0 && phase_count == LAST_VERIFY
                             && range_flags == 12'd0) begin
                         step         <= DONE;
@@ -672,8 +685,8 @@ module rx_train #(
                 case (command_kind)
                     TRAIN: begin
                         step          <= CAL;
-                        step_count    <= 16'd0;
-                        phase_count   <= 16'd0;
+                        step_count    <= '0;
+                        phase_count   <= '0;
                         search        <= 5'd0;
                         cal_phase     <= 1'b0;
                         cal_finished  <= 1'b0;
@@ -692,8 +705,8 @@ module rx_train #(
                     end
                     WAKE: begin
                         step         <= LOCK;
-                        step_count   <= 16'd0;
-                        phase_count  <= 16'd0;
+                        step_count   <= '0;
+                        phase_count  <= '0;
                         waking       <= 1'b1;
                         resync       <= 1'b1;
                         timeout_step <= IDLE;
