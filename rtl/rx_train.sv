@@ -93,7 +93,6 @@ module rx_train #(
     localparam logic [PHASE_BITS-1:0] LAST_SETTLE = PHASE_BITS'(SETTLE_WORDS - 1);
     localparam logic [PHASE_BITS-1:0] DECIDE = PHASE_BITS'(SETTLE_WORDS + VOTE_WORDS);
     localparam int TALLY_BITS = $clog2(8 * VOTE_WORDS + 1);
-    localparam logic [TALLY_BITS-1:0] MAJORITY = TALLY_BITS'(4 * VOTE_WORDS);
     localparam logic [PHASE_BITS-1:0] LAST_VERIFY = PHASE_BITS'(VERIFY_WORDS - 1);
 
     // The checker drops lock on the word after a resync and seeds itself from
@@ -111,6 +110,9 @@ module rx_train #(
     localparam logic [PHASE_BITS-1:0] FIRST_AVERAGE = PHASE_BITS'(8 * (DWELL_TURNS - AVERAGE_TURNS));
     localparam int SUMMED = 2 * AVERAGE_TURNS;
     localparam int SUM_BITS = 8 + $clog2(SUMMED);
+    localparam int HIGH_BITS = larger(SUM_BITS - 8, TALLY_BITS);
+    localparam int HELD_BITS = 8 + HIGH_BITS;
+    localparam logic [HIGH_BITS-1:0] MAJORITY = HIGH_BITS'(4 * VOTE_WORDS);
 
     // Start each sum at half its divisor, so that its top byte is the rounded average
     localparam logic [SUM_BITS-1:0] SUM_START = SUM_BITS'(SUMMED / 2);
@@ -154,11 +156,13 @@ module rx_train #(
     // turns. A bank searches one slicer on msb (the centre, side 0) and one on
     // lsb (an outer slicer, side 1), in slot 2 * bank + side. Each bank also
     // holds two words: the lower and the first centre code in calibration, and
-    // the code sums of its lower and upper slicer in adaptation.
-    logic [11:0][7:0]           code;
-    logic [7:0][TALLY_BITS-1:0] tally;
-    logic [7:0]                 vote_negative;
-    logic [7:0][SUM_BITS-1:0]   held;
+    // the code sums of its lower and upper slicer in adaptation. Calibration
+    // keeps the tally of each slot in the high part of a held word, above the
+    // code, because only the sums use that part.
+    logic [11:0][7:0]          code;
+    logic [7:0]                vote_negative;
+    logic [7:0][7:0]           held_low;
+    logic [7:0][HIGH_BITS-1:0] held_high;
 
     logic [STEP_BITS-1:0]  step_count;
     logic [PHASE_BITS-1:0] phase_count;
@@ -199,15 +203,15 @@ module rx_train #(
     logic [5:0]  centre_setting;
 
     // Slicer on the shared path this word
-    logic [1:0]          chosen_bank;
-    logic [1:0]          chosen_level;
-    logic [3:0]          chosen;
-    logic [2:0]          chosen_slot;
-    logic [2:0]          held_index;
-    logic [SUM_BITS-1:0] chosen_held;
-    logic [7:0]          current;
-    logic                vote;
-    logic                higher;
+    logic [1:0]           chosen_bank;
+    logic [1:0]           chosen_level;
+    logic [3:0]           chosen;
+    logic [2:0]           chosen_slot;
+    logic [2:0]           held_index;
+    logic [HELD_BITS-1:0] chosen_held;
+    logic [7:0]           current;
+    logic                 vote;
+    logic                 higher;
 
     // Shared adder and the words that it writes
     logic [7:0]        operand;
@@ -270,9 +274,9 @@ module rx_train #(
         chosen      = {chosen_bank, 1'b0} + {2'b00, chosen_bank} + {2'b00, chosen_level};
         chosen_slot = {chosen_bank, chosen_level != 2'd1};
         held_index  = {chosen_bank, chosen_level != 2'd0};
-        chosen_held = held[held_index];
+        chosen_held = {held_high[held_index], held_low[held_index]};
         current     = to_position(code[chosen]);
-        vote        = tally[chosen_slot] > MAJORITY;
+        vote        = held_high[chosen_slot] > MAJORITY;
         higher      = vote == vote_negative[chosen_slot];
     end
 
@@ -356,24 +360,29 @@ module rx_train #(
     // Calibration and the lock step write every word before it is read, so the
     // words have no reset.
     always_ff @(posedge clk) begin
-        if (step == LOCK)
-            held <= {8{SUM_START}};
-        else if (stepping && phase_count >= FIRST_AVERAGE)
-            held[held_index] <= chosen_held + {{(SUM_BITS - 8){result[7]}}, result};
-        else if (deciding && !finishing && !cal_phase && search == LAST_SEARCH)
-            held[held_index] <= {{(SUM_BITS - 8){1'b0}}, searched};
+        for (int slot = 0; slot < 8; slot++) begin
+            if (step == LOCK) begin
+                {held_high[slot], held_low[slot]} <= HELD_BITS'(SUM_START);
+            end else if (step == ADAPT) begin
+                if (stepping && phase_count >= FIRST_AVERAGE && held_index == 3'(slot))
+                    {held_high[slot], held_low[slot]} <= chosen_held + {{HIGH_BITS{result[7]}}, result};
+            end else if (step == CAL) begin
+                if (deciding && !finishing && !cal_phase && search == LAST_SEARCH && held_index == 3'(slot))
+                    held_low[slot] <= searched;
+
+                // Tally the votes of every slot after each settle. Each settle
+                // clears the tallies, so they need no reset.
+                if (phase_count <= LAST_SETTLE)
+                    held_high[slot] <= '0;
+                else if (!cal_finished && phase_count != DECIDE)
+                    held_high[slot] <= held_high[slot] + HIGH_BITS'(ones[slot]);
+            end
+        end
     end
 
-    // Tally the votes of every slot after each settle, and keep the vote at
-    // the negative end. Each settle clears the tallies and each search starts
-    // at the negative end, so neither needs a reset.
+    // Keep the vote at the negative end. Each search starts there, so the
+    // votes need no reset.
     always_ff @(posedge clk) begin
-        for (int slot = 0; slot < 8; slot++) begin
-            if (phase_count <= LAST_SETTLE)
-                tally[slot] <= '0;
-            else if (step == CAL && !cal_finished && phase_count != DECIDE)
-                tally[slot] <= tally[slot] + TALLY_BITS'(ones[slot]);
-        end
         if (deciding && !finishing && search == 5'd0) vote_negative[chosen_slot] <= vote;
     end
 
