@@ -38,7 +38,8 @@ module rx_prbs #(
         return sum[32] ? 32'hFFFF_FFFF : sum[31:0];
     endfunction
 
-    localparam int COUNT_BITS = $clog2(LOCK_WORDS + 1);
+    // Count clean words up to the last one before lock
+    localparam int COUNT_BITS = (LOCK_WORDS > 1) ? $clog2(LOCK_WORDS) : 1;
     localparam logic [COUNT_BITS-1:0] LAST_GOOD = COUNT_BITS'(LOCK_WORDS - 1);
     localparam logic [5:0] UNLOCK_LIMIT = 6'(UNLOCK_ERRORS);
 
