@@ -760,6 +760,76 @@ Eye-search check against a scan in all four quadrants
    8 against 7 and 11 against 10). Both pass 17 of 17 cases (logic bench at tt, outside
    CI).
 
+Flops of the logic
+   The routed logic's CPU grows with its nets and pins, and ``rx_logic`` held 1,709 flops.
+   The entries below take out the bits that ``rx_prbs`` and ``rx_train`` stored twice or
+   wider than they need. Yosys counts 1,520 flops in ``rx_logic`` after them (``synth``
+   and ``stat`` of each module, against commit 8f53702), with ``rx_prbs`` at 219 instead
+   of 340 and ``rx_train`` at 407 instead of 475. ``rx_deser`` (131) and ``rx_phase`` (9)
+   are unchanged, because the deserialiser's second copy of the word is what carries it
+   into ``clk_word`` without a synchroniser, and the setting and settle count of the
+   interpolator are as narrow as they can be. Each change leaves the pins as they were.
+   The 17 cases of the logic bench print the same log, ``--mode train`` gives the same
+   trace on every word clock (11,929 word clocks of cold training and 278 of wake at the
+   .ami defaults), and the old and new modules, run side by side in a copy of the logic
+   bench kept outside the project, agree on every output at every word clock of every
+   case. The flow has not been run on the reduced logic.
+
+Checker history held twice
+   The checker kept the last 64 symbols of the msb stream as history and registered its
+   64-bit reference for the training, although a locked reference runs free from its last
+   seven symbols and only words checked while locked read it. The checker now keeps those
+   seven symbols as its state and derives the held word's reference from them, running
+   the recursion back over the held word and on over the 64 symbols after it. This took
+   ``rx_prbs`` from 340 to 220 flops. Run side by side with the old checker in Icarus on
+   20,000 words of PRBS7 with bit errors, slips, zero and random words, resyncs and
+   clears, it matched every output on every word, and the reference on every checked word.
+
+Checker read straight from the deserialiser's word
+   The deserialiser holds its word for a whole word clock around the edge, so the checker
+   can read it without ``sample`` and hand the training that word's own register, which
+   takes out 64 more flops (156 instead of 220). Every logic case still passed, but the
+   training then sees each word one word clock sooner after ``dout``, and verify no longer
+   starts on the one word sampled before the last adaptation write. Cold training took
+   11,928 word clocks instead of 11,929 and wake 277 instead of 278 (logic bench,
+   ``--mode train``, model at the .ami defaults), the trims of two slicers moved by one
+   step, and one passing run of case ``eye_centre_0`` by one weight. The word pin would
+   also move one word clock sooner, so ``sample`` and ``word`` stay and the checker keeps
+   its latency.
+
+Done and time-out flags held twice
+   ``done`` was a flop set with the done step and cleared by every command that leaves
+   it, and the time-out flag was set and cleared with ``timeout_step``, which a time-out
+   always sets to a running step. Both flags are now decoded from those registers. The
+   eye-search time-out keeps its own flop, because a time-out on the word on which the
+   search hands over to lock lets training run on, and a later time-out then overwrites
+   ``timeout_step`` while the eye-search flag stays set.
+
+Weighed slicer held twice
+   Adaptation registered the bank and level that it had weighed, to step that slicer a
+   word later. A weighed word always moves the turn on by exactly one slicer, so the
+   weighed slicer is the turn before the current one, and its three flops went.
+
+Step and word counts of 16 bits
+   The longest time-out of ``rx_train``, 18,000 word clocks, needs 15 bits, and the
+   longest word count that a step reads, the 1,024 words of an adaptation dwell, needs
+   10. The word count can wrap only on the word that closes a dwell and in a verify with a
+   range flag set, where done never comes, and no step reads it there. This saved seven
+   flops.
+
+Vote tallies beside the sums
+   Calibration kept eight 7-bit vote tallies in flops of their own, while the held words,
+   15 bits for the sums of adaptation, carried only an 8-bit code in calibration. The
+   tallies now count in the seven high bits of the held words, which took ``rx_train``
+   from 463 to 407 flops. A plain Yosys and ABC mapping of the module onto the kit's slow
+   cells, outside the flow, gives 3,439 cells instead of 3,469. The first form wrote
+   fields of one array by a variable index, which Icarus 13 does not compile, so the high
+   and low parts are two arrays.
+
+Clean-word count of three bits
+   The checker counted clean words before lock in three bits, but the count stops at
+   three, the word before lock, so it now has two.
+
 Layout of the logic
 -------------------
 
