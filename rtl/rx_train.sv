@@ -80,9 +80,10 @@ module rx_train #(
     endfunction
 
     // Size the step count for the longest time-out, and the word count for the
-    // longest count that a step reads, the adaptation dwell. The word count can
-    // wrap only where no step reads it: on the word that closes a dwell, and in
-    // a verify with a range flag set, where done never comes.
+    // last value of each count that a step reads (a dwell of adaptation, verify,
+    // the vote, a measurement and the scan of the mask). The word count can wrap
+    // only where no step reads it: on the word that closes a dwell, and in a
+    // verify with a range flag set, where done never comes.
     localparam int STEP_BITS = $clog2(larger(larger(larger(CAL_TIMEOUT, EYE_TIMEOUT), larger(LOCK_TIMEOUT,
                                       ADAPT_TIMEOUT)), VERIFY_TIMEOUT) + 1);
     localparam int PHASE_BITS = $clog2(larger(larger(8 * DWELL_TURNS, VERIFY_WORDS),
