@@ -75,29 +75,45 @@ module rx_train #(
     localparam logic [7:0] NOMINAL_UPPER = 8'h24;
     localparam logic [6:0] NOMINAL_OUTER = 7'd36;
 
+    function automatic int larger(input int first, input int second);
+        return (first > second) ? first : second;
+    endfunction
+
+    // Size the step count for the longest time-out, and the word count for the
+    // last value of each count that a step reads (a dwell of adaptation, verify,
+    // the vote, a measurement and the scan of the mask). The word count can wrap
+    // only where no step reads it: on the word that closes a dwell, and in a
+    // verify with a range flag set, where done never comes.
+    localparam int STEP_BITS = $clog2(larger(larger(larger(CAL_TIMEOUT, EYE_TIMEOUT), larger(LOCK_TIMEOUT,
+                                      ADAPT_TIMEOUT)), VERIFY_TIMEOUT) + 1);
+    localparam int PHASE_BITS = $clog2(larger(larger(8 * DWELL_TURNS, VERIFY_WORDS),
+                                              larger(SETTLE_WORDS + VOTE_WORDS + 1, larger(5 + EYE_WORDS, 33))));
+
     localparam logic [4:0] LAST_BINARY = 5'd9;
     localparam logic [4:0] LAST_SEARCH = 5'd17;
-    localparam logic [15:0] LAST_SETTLE = 16'(SETTLE_WORDS - 1);
-    localparam logic [15:0] DECIDE = 16'(SETTLE_WORDS + VOTE_WORDS);
+    localparam logic [PHASE_BITS-1:0] LAST_SETTLE = PHASE_BITS'(SETTLE_WORDS - 1);
+    localparam logic [PHASE_BITS-1:0] DECIDE = PHASE_BITS'(SETTLE_WORDS + VOTE_WORDS);
     localparam int TALLY_BITS = $clog2(8 * VOTE_WORDS + 1);
-    localparam logic [TALLY_BITS-1:0] MAJORITY = TALLY_BITS'(4 * VOTE_WORDS);
-    localparam logic [15:0] LAST_VERIFY = 16'(VERIFY_WORDS - 1);
+    localparam logic [PHASE_BITS-1:0] LAST_VERIFY = PHASE_BITS'(VERIFY_WORDS - 1);
 
     // The checker drops lock on the word after a resync and seeds itself from
     // the next, so the first four words after a resync are not counted
-    localparam logic [15:0] FIRST_COUNTED = 16'd5;
-    localparam logic [15:0] LAST_COUNTED = 16'(5 + EYE_WORDS - 1);
-    localparam logic [15:0] SCAN_WORDS = 16'd32;
+    localparam logic [PHASE_BITS-1:0] FIRST_COUNTED = PHASE_BITS'(5);
+    localparam logic [PHASE_BITS-1:0] LAST_COUNTED = PHASE_BITS'(5 + EYE_WORDS - 1);
+    localparam logic [PHASE_BITS-1:0] SCAN_WORDS = PHASE_BITS'(32);
     localparam logic [4:0]  WHOLE_UI = 5'd16;
     localparam logic [4:0]  NARROWEST_EYE = 5'd4;
 
     // Adaptation steps the eight outer slicers in turn, one a word. It rests for
     // a word after each round, because eight words are two symbols more than two
     // PRBS7 periods, and a slicer's turns would then meet only part of the pattern.
-    localparam logic [15:0] LAST_DWELL = 16'(8 * DWELL_TURNS - 1);
-    localparam logic [15:0] FIRST_AVERAGE = 16'(8 * (DWELL_TURNS - AVERAGE_TURNS));
+    localparam logic [PHASE_BITS-1:0] LAST_DWELL = PHASE_BITS'(8 * DWELL_TURNS - 1);
+    localparam logic [PHASE_BITS-1:0] FIRST_AVERAGE = PHASE_BITS'(8 * (DWELL_TURNS - AVERAGE_TURNS));
     localparam int SUMMED = 2 * AVERAGE_TURNS;
     localparam int SUM_BITS = 8 + $clog2(SUMMED);
+    localparam int HIGH_BITS = larger(SUM_BITS - 8, TALLY_BITS);
+    localparam int HELD_BITS = 8 + HIGH_BITS;
+    localparam logic [HIGH_BITS-1:0] MAJORITY = HIGH_BITS'(4 * VOTE_WORDS);
 
     // Start each sum at half its divisor, so that its top byte is the rounded average
     localparam logic [SUM_BITS-1:0] SUM_START = SUM_BITS'(SUMMED / 2);
@@ -127,13 +143,13 @@ module rx_train #(
         return total;
     endfunction
 
-    function automatic logic [15:0] limit(input logic [2:0] current);
+    function automatic logic [STEP_BITS-1:0] limit(input logic [2:0] current);
         case (current)
-            CAL:     return 16'(CAL_TIMEOUT - 1);
-            EYE:     return 16'(EYE_TIMEOUT - 1);
-            LOCK:    return 16'(LOCK_TIMEOUT - 1);
-            ADAPT:   return 16'(ADAPT_TIMEOUT - 1);
-            default: return 16'(VERIFY_TIMEOUT - 1);
+            CAL:     return STEP_BITS'(CAL_TIMEOUT - 1);
+            EYE:     return STEP_BITS'(EYE_TIMEOUT - 1);
+            LOCK:    return STEP_BITS'(LOCK_TIMEOUT - 1);
+            ADAPT:   return STEP_BITS'(ADAPT_TIMEOUT - 1);
+            default: return STEP_BITS'(VERIFY_TIMEOUT - 1);
         endcase
     endfunction
 
@@ -141,14 +157,16 @@ module rx_train #(
     // turns. A bank searches one slicer on msb (the centre, side 0) and one on
     // lsb (an outer slicer, side 1), in slot 2 * bank + side. Each bank also
     // holds two words: the lower and the first centre code in calibration, and
-    // the code sums of its lower and upper slicer in adaptation.
-    logic [11:0][7:0]           code;
-    logic [7:0][TALLY_BITS-1:0] tally;
-    logic [7:0]                 vote_negative;
-    logic [7:0][SUM_BITS-1:0]   held;
+    // the code sums of its lower and upper slicer in adaptation. Calibration
+    // keeps the tally of each slot in the high part of a held word, above the
+    // code, because only the sums use that part.
+    logic [11:0][7:0]          code;
+    logic [7:0]                vote_negative;
+    logic [7:0][7:0]           held_low;
+    logic [7:0][HIGH_BITS-1:0] held_high;
 
-    logic [15:0] step_count;
-    logic [15:0] phase_count;
+    logic [STEP_BITS-1:0]  step_count;
+    logic [PHASE_BITS-1:0] phase_count;
     logic [4:0]  search;
     logic        cal_phase;
     logic        cal_finished;
@@ -186,15 +204,15 @@ module rx_train #(
     logic [5:0]  centre_setting;
 
     // Slicer on the shared path this word
-    logic [1:0]          chosen_bank;
-    logic [1:0]          chosen_level;
-    logic [3:0]          chosen;
-    logic [2:0]          chosen_slot;
-    logic [2:0]          held_index;
-    logic [SUM_BITS-1:0] chosen_held;
-    logic [7:0]          current;
-    logic                vote;
-    logic                higher;
+    logic [1:0]           chosen_bank;
+    logic [1:0]           chosen_level;
+    logic [3:0]           chosen;
+    logic [2:0]           chosen_slot;
+    logic [2:0]           held_index;
+    logic [HELD_BITS-1:0] chosen_held;
+    logic [7:0]           current;
+    logic                 vote;
+    logic                 higher;
 
     // Shared adder and the words that it writes
     logic [7:0]        operand;
@@ -223,8 +241,6 @@ module rx_train #(
     logic             weighed;
     logic             weighed_up;
     logic             weighed_down;
-    logic [1:0]       weighed_bank;
-    logic             weighed_upper;
 
     // Count ones of each bank's eight symbols, msb for the centre and lsb for the outer slicer
     always_comb begin
@@ -246,11 +262,12 @@ module rx_train #(
     end
 
     // Pick the slicer of this word. An adaptation step acts on the slicer
-    // weighed a word earlier.
+    // weighed a word earlier, which is the turn before this one, because a
+    // weighed word always moves the turn on by one.
     always_comb begin
         if (step == ADAPT && !finishing) begin
-            chosen_bank  = weighed_bank;
-            chosen_level = {weighed_upper, 1'b0};
+            chosen_bank  = pick[0] ? bank : bank - 2'd1;
+            chosen_level = {~pick[0], 1'b0};
         end else begin
             chosen_bank  = bank;
             chosen_level = level;
@@ -258,9 +275,9 @@ module rx_train #(
         chosen      = {chosen_bank, 1'b0} + {2'b00, chosen_bank} + {2'b00, chosen_level};
         chosen_slot = {chosen_bank, chosen_level != 2'd1};
         held_index  = {chosen_bank, chosen_level != 2'd0};
-        chosen_held = held[held_index];
+        chosen_held = {held_high[held_index], held_low[held_index]};
         current     = to_position(code[chosen]);
-        vote        = tally[chosen_slot] > MAJORITY;
+        vote        = held_high[chosen_slot] > MAJORITY;
         higher      = vote == vote_negative[chosen_slot];
     end
 
@@ -344,24 +361,29 @@ module rx_train #(
     // Calibration and the lock step write every word before it is read, so the
     // words have no reset.
     always_ff @(posedge clk) begin
-        if (step == LOCK)
-            held <= {8{SUM_START}};
-        else if (stepping && phase_count >= FIRST_AVERAGE)
-            held[held_index] <= chosen_held + {{(SUM_BITS - 8){result[7]}}, result};
-        else if (deciding && !finishing && !cal_phase && search == LAST_SEARCH)
-            held[held_index] <= {{(SUM_BITS - 8){1'b0}}, searched};
+        for (int slot = 0; slot < 8; slot++) begin
+            if (step == LOCK) begin
+                {held_high[slot], held_low[slot]} <= HELD_BITS'(SUM_START);
+            end else if (step == ADAPT) begin
+                if (stepping && phase_count >= FIRST_AVERAGE && held_index == 3'(slot))
+                    {held_high[slot], held_low[slot]} <= chosen_held + {{HIGH_BITS{result[7]}}, result};
+            end else if (step == CAL) begin
+                if (deciding && !finishing && !cal_phase && search == LAST_SEARCH && held_index == 3'(slot))
+                    held_low[slot] <= searched;
+
+                // Tally the votes of every slot after each settle. Each settle
+                // clears the tallies, so they need no reset.
+                if (phase_count <= LAST_SETTLE)
+                    held_high[slot] <= '0;
+                else if (!cal_finished && phase_count != DECIDE)
+                    held_high[slot] <= held_high[slot] + HIGH_BITS'(ones[slot]);
+            end
+        end
     end
 
-    // Tally the votes of every slot after each settle, and keep the vote at
-    // the negative end. Each settle clears the tallies and each search starts
-    // at the negative end, so neither needs a reset.
+    // Keep the vote at the negative end. Each search starts there, so the
+    // votes need no reset.
     always_ff @(posedge clk) begin
-        for (int slot = 0; slot < 8; slot++) begin
-            if (phase_count <= LAST_SETTLE)
-                tally[slot] <= '0;
-            else if (step == CAL && !cal_finished && phase_count != DECIDE)
-                tally[slot] <= tally[slot] + TALLY_BITS'(ones[slot]);
-        end
         if (deciding && !finishing && search == 5'd0) vote_negative[chosen_slot] <= vote;
     end
 
@@ -394,8 +416,6 @@ module rx_train #(
     always_ff @(posedge clk) begin
         weighed_up    <= count(tracked & (sample ^ {8{level[1]}})) > count(tracked & ~(sample ^ {8{level[1]}}));
         weighed_down  <= count(tracked & ~(sample ^ {8{level[1]}})) > count(tracked & (sample ^ {8{level[1]}}));
-        weighed_bank  <= bank;
-        weighed_upper <= level[1];
     end
 
     // Time a measurement from the resync, and step through the mask twice
@@ -435,7 +455,7 @@ module rx_train #(
             eye_runs    <= '0;
         end else begin
             // Fail a weight on any word with an msb error
-            if (phase_count == 16'd0)       passing <= 1'b1;
+            if (phase_count == '0)          passing <= 1'b1;
             else if (counting && !msb_clean) passing <= 1'b0;
             if (measured) mask[phase_target[3:0]] <= passing && msb_clean;
 
@@ -466,8 +486,6 @@ module rx_train #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step          <= IDLE;
-            done          <= 1'b0;
-            timeout       <= 1'b0;
             timeout_step  <= IDLE;
             range_flags   <= 12'd0;
             end_flags     <= 12'd0;
@@ -479,8 +497,8 @@ module rx_train #(
             scanning      <= 1'b0;
             centring      <= 1'b0;
             outer         <= NOMINAL_OUTER;
-            step_count    <= 16'd0;
-            phase_count   <= 16'd0;
+            step_count    <= '0;
+            phase_count   <= '0;
             search        <= 5'd0;
             cal_phase     <= 1'b0;
             cal_finished  <= 1'b0;
@@ -501,11 +519,10 @@ module rx_train #(
             if (step != IDLE && step != DONE && step != FAILED) begin
                 if (step_count == limit(step)) begin
                     step         <= FAILED;
-                    timeout      <= 1'b1;
                     timeout_step <= step;
                     if (step == EYE) eye_timeout <= 1'b1;
                 end
-                step_count <= step_count + 16'd1;
+                step_count <= step_count + 1'b1;
             end
 
             // Move to the next slicer of the turn
@@ -517,7 +534,7 @@ module rx_train #(
             case (step)
                 CAL: if (!cal_finished) begin
                     if (!deciding) begin
-                        phase_count <= phase_count + 16'd1;
+                        phase_count <= phase_count + 1'b1;
 
                     // Decide one slicer a word from its whole tally
                     end else begin
@@ -538,7 +555,7 @@ module rx_train #(
                             end else if (search == LAST_SEARCH && cal_phase) begin
                                 finishing <= 1'b1;
                             end else begin
-                                phase_count <= 16'd0;
+                                phase_count <= '0;
                                 search      <= search + 5'd1;
                                 if (search == LAST_SEARCH) begin
                                     search    <= 5'd0;
@@ -549,15 +566,15 @@ module rx_train #(
                     end
                 end else if (range_flags == 12'd0 && searching) begin
                     step        <= EYE;
-                    step_count  <= 16'd0;
-                    phase_count <= 16'd0;
+                    step_count  <= '0;
+                    phase_count <= '0;
                     search      <= 5'd0;
                     ctle_code   <= 3'd0;
 
                 // Lock at the host's code and setting when the search is off
                 end else if (range_flags == 12'd0) begin
                     step       <= LOCK;
-                    step_count <= 16'd0;
+                    step_count <= '0;
                     resync     <= 1'b1;
                 end
 
@@ -566,28 +583,28 @@ module rx_train #(
                 // until the time-out.
                 EYE: if (centring) begin
                     if (best_run >= NARROWEST_EYE) begin
-                        if (phase_count == 16'd0) begin
+                        if (phase_count == '0) begin
                             ctle_code    <= eye_code;
                             phase_target <= centre_setting;
-                            phase_count  <= 16'd1;
+                            phase_count  <= PHASE_BITS'(1);
                         end else if (phase_arrived) begin
                             step       <= LOCK;
-                            step_count <= 16'd0;
+                            step_count <= '0;
                             resync     <= 1'b1;
                         end
                     end else if (probe != 4'd0) begin
                         probe       <= 4'd0;
                         centring    <= 1'b0;
                         ctle_code   <= 3'd0;
-                        phase_count <= 16'd0;
+                        phase_count <= '0;
                         search      <= 5'd0;
                     end
 
                 // Step to the next weight, and to the next code after its scan
                 end else if (scanning) begin
-                    phase_count <= phase_count + 16'd1;
+                    phase_count <= phase_count + 1'b1;
                     if (scanned) begin
-                        phase_count <= 16'd0;
+                        phase_count <= '0;
                         scanning    <= 1'b0;
                         if (ctle_code == 3'd7) begin
                             centring <= 1'b1;
@@ -598,15 +615,15 @@ module rx_train #(
                     end
 
                 // Reseed the checker once the setting has settled
-                end else if (phase_count == 16'd0) begin
+                end else if (phase_count == '0) begin
                     if (phase_arrived) begin
                         resync      <= 1'b1;
-                        phase_count <= 16'd1;
+                        phase_count <= PHASE_BITS'(1);
                     end
                 end else begin
-                    phase_count <= phase_count + 16'd1;
+                    phase_count <= phase_count + 1'b1;
                     if (measured) begin
-                        phase_count <= 16'd0;
+                        phase_count <= '0;
                         search      <= search + 5'd1;
                         if (search == 5'd15) begin
                             search   <= 5'd0;
@@ -618,10 +635,10 @@ module rx_train #(
                 end
 
                 // Ignore the first words, which may still show the old lock
-                LOCK: if (checked && step_count > 16'd3 && phase_arrived) begin
+                LOCK: if (checked && step_count > STEP_BITS'(3) && phase_arrived) begin
                     step        <= waking ? VERIFY : ADAPT;
-                    step_count  <= 16'd0;
-                    phase_count <= 16'd0;
+                    step_count  <= '0;
+                    phase_count <= '0;
                     adapt_phase <= 1'b0;
                     closing     <= 1'b0;
                     finishing   <= 1'b0;
@@ -635,7 +652,7 @@ module rx_train #(
                     if (last_turn) begin
                         finishing  <= 1'b0;
                         step       <= VERIFY;
-                        step_count <= 16'd0;
+                        step_count <= '0;
                     end
 
                 // Start the next level from the first slicer. This takes a
@@ -643,7 +660,7 @@ module rx_train #(
                 end else if (closing) begin
                     closing     <= 1'b0;
                     resting     <= 1'b0;
-                    phase_count <= 16'd0;
+                    phase_count <= '0;
                     bank        <= 2'd0;
                     pick        <= 2'd0;
                     if (!adapt_phase) adapt_phase <= 1'b1;
@@ -654,19 +671,18 @@ module rx_train #(
                     if (checked && resting) resting <= 1'b0;
                     if (weighing && last_turn) resting <= 1'b1;
                     if (weighed) begin
-                        phase_count <= phase_count + 16'd1;
+                        phase_count <= phase_count + 1'b1;
                         if (result == BOTTOM || result == TOP) end_flags[chosen] <= 1'b1;
                         if (phase_count == LAST_DWELL) closing <= 1'b1;
                     end
                 end
 
                 VERIFY: begin
-                    if (checked && word_errors == 7'd0) phase_count <= phase_count + 16'd1;
-                    else                                phase_count <= 16'd0;
+                    if (checked && word_errors == 7'd0) phase_count <= phase_count + 1'b1;
+                    else                                phase_count <= '0;
                     if (checked && word_errors == 7'd0 && phase_count == LAST_VERIFY
                             && range_flags == 12'd0) begin
                         step         <= DONE;
-                        done         <= 1'b1;
                         clear_counts <= 1'b1;
                     end
                 end
@@ -679,8 +695,8 @@ module rx_train #(
                 case (command_kind)
                     TRAIN: begin
                         step          <= CAL;
-                        step_count    <= 16'd0;
-                        phase_count   <= 16'd0;
+                        step_count    <= '0;
+                        phase_count   <= '0;
                         search        <= 5'd0;
                         cal_phase     <= 1'b0;
                         cal_finished  <= 1'b0;
@@ -692,8 +708,6 @@ module rx_train #(
                         centring      <= 1'b0;
                         bank          <= 2'd0;
                         pick          <= 2'd0;
-                        done          <= 1'b0;
-                        timeout       <= 1'b0;
                         timeout_step  <= IDLE;
                         eye_timeout   <= 1'b0;
                         range_flags   <= 12'd0;
@@ -701,19 +715,14 @@ module rx_train #(
                     end
                     WAKE: begin
                         step         <= LOCK;
-                        step_count   <= 16'd0;
-                        phase_count  <= 16'd0;
+                        step_count   <= '0;
+                        phase_count  <= '0;
                         waking       <= 1'b1;
                         resync       <= 1'b1;
-                        done         <= 1'b0;
-                        timeout      <= 1'b0;
                         timeout_step <= IDLE;
                         eye_timeout  <= 1'b0;
                     end
-                    STOP: begin
-                        step <= IDLE;
-                        done <= 1'b0;
-                    end
+                    STOP: step <= IDLE;
                     SET_PHASE: phase_target <= command_value[5:0];
                     SET_CTLE:  ctle_code <= command_value[2:0];
                     SET_OUTER: outer <= command_value[6:0];
@@ -726,6 +735,12 @@ module rx_train #(
 
     // Drive the slice
     assign cal = (step == CAL);
+
+    // Flag done and a time-out from the step and from the step that timed out.
+    // Every time-out writes a running step there, and only train and wake clear
+    // it, so neither flag needs a flop of its own.
+    assign done    = (step == DONE);
+    assign timeout = (timeout_step != IDLE);
 
     // Probe the centre eye while the search walks. The centre slicers of banks
     // 0 and 2 sit probe words above their calibrated words and those of banks 1
