@@ -579,6 +579,40 @@ would then mean nothing. No GDS, database or report is kept in the project.
 The ``clk_word`` output is the forwarded word clock, and it is the one endpoint that the
 constraints leave open.
 
+The detailed router's CPU grows with the nets and pins of the block, so the logic keeps
+no bit twice and none wider than it needs. ``rx_regs`` answers a read with one byte
+instead of holding two copies of the whole status, ``rx_prbs`` keeps the PRBS7 state of
+the msb stream instead of two words of history, and ``rx_train`` sizes its counters from
+its time-outs and keeps its calibration tallies in bits that only adaptation uses.
+
+.. list-table:: Flops of rx_logic by module (Yosys ``synth``, before and after the byte-wise read and the leaner checker and sequencer)
+   :header-rows: 1
+
+   * - Module
+     - Before (commit 8f53702)
+     - After
+   * - ``rx_regs``
+     - 748
+     - 287
+   * - ``rx_train``
+     - 475
+     - 407
+   * - ``rx_prbs``
+     - 340
+     - 219
+   * - ``rx_deser``
+     - 131
+     - 131
+   * - ``rx_phase``
+     - 9
+     - 9
+   * - reset synchronisers
+     - 6
+     - 6
+   * - ``rx_logic``
+     - 1,709
+     - 1,059
+
 .. list-table:: Routed rx_logic (``flow`` bench of the CI sign-off run, OpenSTA on the routed block with the flow's extracted parasitics)
    :header-rows: 1
 

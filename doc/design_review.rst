@@ -419,8 +419,8 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        ``trim`` benches carry the front-end and trim rows at doubled wire loads and
        crossings, so ``blocks`` runs at the four corners only, and the circuit faults aim
        at the short benches. ``.ci/run`` keeps the threads in flight at or under the
-       cores and prints each run's CPU against its budget. The byte-wise register read
-       belongs to the logic's half of revision 4 and is not built here.
+       cores and prints each run's CPU against its budget. A register read crosses one
+       byte (V2), and the logic fell from 1,709 to 1,059 flops.
      - The CI log of commit 8f53702: 1475 s of wall time on eight cores, and 143 CPU minutes for
        the sign-off's runs with the planted faults (181 in the run of commit dbff2c2),
        within 150. The flow started first and took 3638 s, over its 2400 s, and the five

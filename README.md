@@ -153,8 +153,11 @@ PRBS7) and counts errors on the whole word, `rx_train` trains the slice, `rx_pha
 the phase interpolator's setting `pi_setting`, `rx_regs` holds
 the registers on `clk_ref` with an activity detector on `clk2g` (`clock_lost`), and
 `rx_logic` is the top. Verilator's lint with -Wall reports nothing, and Yosys maps it to
-6,872 generic cells (`make logic-lint`, 5,923 before the eye search was added). The pins and the full
-register map are in `doc/datasheet.rst` (sections Logic and Bit order); the registers are:
+6,882 generic cells with 1,059 flops (`make logic-lint`). A register read crosses one byte
+instead of two copies of the whole status, and the checker keeps the PRBS7 state instead
+of two words of history, which took the logic from 1,709 flops to 1,059. The pins and the
+full register map are in `doc/datasheet.rst` (sections Logic and Bit order). The registers
+are:
 
 | Address | Name | Access | Contents |
 |---|---|---|---|
