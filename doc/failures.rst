@@ -919,6 +919,51 @@ CPU of the flow
    on the set pin, and ``rx_regs`` and ``rx_prbs`` hold 974 of them. The flow keeps four
    threads, which cost the same CPU in a quarter of the wall time.
 
+Flow of the smaller logic against its 2,400 s
+   Revision 4 gives the flow bench 2,400 CPU seconds. It took 3,638 s in the CI sign-off
+   run of commit 8f53702 and 4,624 s in that of commit dbff2c2, on the same netlist of
+   1,709 flops, with the router's detailed passes 2,684 s of the first. These runs of the
+   flow bench alone (``signoff sim signoff/swetra.toml flow``) were made outside CI on the
+   same kind of 8-core AMD EPYC. The table gives CPU seconds of the steps from the flow's
+   logs, with the violations after each pass of the detailed router.
+
+   1. ``rx_regs`` answering each read with one byte, 1,248 flops, four threads on a
+      machine that the logic bench alone shared.
+   2. As 1, with the leaner checker and sequencer, 1,059 flops, four threads on a quiet
+      machine.
+   3. The netlist of 2, run three times side by side on two threads each at a load of
+      about 6: as it stands, with cells padded by two sites in global placement and one
+      in detailed placement, and with four and two sites.
+
+   ============================== ========== ========== ========== ========== ========== ==========
+   Figure                         CI 8f53702 Run 1      Run 2      Run 3      Run 3,     Run 3,
+                                                                              pads 2, 1  pads 4, 2
+   ============================== ========== ========== ========== ========== ========== ==========
+   Flops                          1,709      1,248      1,059      1,059      1,059      1,059
+   Other cells (no fill or tap)   8,279      7,170      7,035      7,035      7,069      7,040
+   Global placement               66 s       59 s       55 s       61 s       62 s       63 s
+   Clock tree                     114 s      118 s      97 s       136 s      150 s      127 s
+   Global route                   449 s      395 s      365 s      463 s      225 s      231 s
+   Detailed route                 2,684 s    1,837 s    1,820 s    2,237 s    2,048 s    2,345 s
+   Violations after each pass     2132, 198, 1879, 201, 1835, 188, 1835, 188, 1640, 162, 1811, 164,
+                                  80, 1      84, 0      104, 5, 0  104, 5, 0  50, 0      74, 2, 2, 0
+   Final report                   110 s      83 s       81 s       114 s      101 s      100 s
+   Flow bench                     3,638 s    2,675 s    2,610 s    3,237 s    2,809 s    3,090 s
+   Setup slack, slow and fast     60.4,      52.5,      70.5,      70.5,      77.6,      58.7,
+                                  107.2 ps   107.2 ps   106.7 ps   106.7 ps   107.1 ps   105.3 ps
+   Hold slack, slow and fast      35.6,      33.2,      36.1,      36.1,      34.7,      26.4,
+                                  18.5 ps    17.1 ps    15.6 ps    15.6 ps    17.0 ps    16.3 ps
+   ============================== ========== ========== ========== ========== ========== ==========
+
+   The smaller logic took 28 % off the flow, nearly all of it in the first byte-wise
+   read, and the router's first two passes still take about 1,400 s on four threads
+   whatever the flops. The padding of two and one sites spreads the pins, so the first
+   pass leaves 1,640 violations instead of 1,835, global routing takes half as long and
+   the flow 13 % less beside the same netlist at the same load. It was kept. Four and two
+   sites left the first pass nearly as crowded. The same netlist took 2,610 s on four
+   threads on a quiet machine and 3,237 s on two threads at a load of 6, so a
+   comparison holds only side by side.
+
 Crossed corners
 ---------------
 
