@@ -10,8 +10,8 @@ with the logic around it. Every table names the bench that made its figures and 
 which of the two it is. No analog block is drawn, so no figure of the slice comes from an
 extracted layout. The logic's timing comes from its routed layout with the parasitics
 that the flow extracted. The CI sign-off run named in the tables and figures is
-``.ci/run`` on a clean clone of commit 8f53702 on 2026-12-21, on an 8-core AMD EPYC
-with five sign-off runs at a time beside the flow's four threads. Its last line was
+``.ci/run`` on a clean clone of commit 3c426d1 on 2026-12-22, confined to two cores of
+an 8-core AMD EPYC (two sign-off runs at a time, the flow on one thread). Its last line was
 ``SIGNOFF OPEN``: 40 of the 41 items of the sign-off passed, the one that failed stands
 on ``signoff/pending``, and the five planted faults were caught.
 
@@ -621,32 +621,37 @@ its time-outs and keeps its calibration tallies in bits that only adaptation use
      - Fast corner (FF Liberty)
      - Limit
    * - worst setup slack, 5 % derate (ps)
-     - 60.4
-     - 107.2
+     - 77.6
+     - 107.1
      - at least 0
    * - worst hold slack, 5 % derate (ps)
-     - 35.6
-     - 18.5
+     - 34.7
+     - 17.0
      - at least 0
    * - detailed-routing violations
      - 0
      - 0
      - 0
-   * - flops, other cells (fill, tap and tie aside), CI sign-off run of commit b84d238,
-       whose logic is unchanged
-     - 1709 (791 with reset), 7485
+   * - flops, other cells (fill, tap and tie aside)
+     - 1059, 6499
      -
      - none
    * - cell area, core
-     - 1475 µm² in 3910 µm² (38 %)
+     - 1114 µm² in 2963 µm² (38 %)
      -
      - none
-   * - CPU of the bench
-     - 3638 s on four threads (4624 s in the CI sign-off run of commit dbff2c2)
+   * - CPU of the bench, one thread
+     - 2606 s: detailed route 2046 s, global route 138 s, clock tree 89 s, final report
+       75 s, global placement 46 s, synthesis 32 s
      -
      - 2400 s in revision 4 of the plan, not met
 
-The flow's CPU is over its budget, and it is the longest run of the sign-off. Most of it is the detailed router, whose first two passes
+The flow's CPU is over its budget, and it is the longest run of the sign-off. It took
+3638 s in the CI run of commit 8f53702 with the larger logic. In runs outside CI the
+byte-wise read brought it to 2675 s and the leaner checker and sequencer to 2610 s, and
+the cell padding took 13 % off the flow beside an unpadded run at the same load. The detailed router's
+first two passes take about 1,400 s whatever the flops (see the design failures, Flow of
+the smaller logic against its 2,400 s). Most of it is the detailed router, whose first two passes
 take about 2,500 CPU seconds whatever the number of instances, the die area and the
 routing layers (four runs in the design failures). ``rx_train`` shares one arithmetic path
 among the twelve slicers, the data-path flops have no reset, which left 794 tie cells
@@ -975,20 +980,20 @@ words.
      - reported
    * - residual after calibration, worst of twelve (mV)
      - trim at the logic's word, wire 1
-     - 1.74
-     - 1.84
-     - 2.04
+     - 1.75
+     - 1.75
+     - 2.29
      - at most 10
    * - residual after calibration, worst of twelve (mV)
      - wire 2
-     - 1.34
-     - 2.09
-     - 2.10
+     - 1.63
+     - 1.97
+     - 2.39
      - at most 10 (stretch)
    * - residual of the forced slicers (mV)
      - ±36 mV of ``delvtrand``, wire 1 and 2
      - 0.24
-     - 1.33
+     - 1.82
      - 1.86
      - none
    * - transistors against the model's residual, worst slicer (mV)
@@ -1000,7 +1005,7 @@ words.
    * - the same with the forced slicers (mV)
      - wire 1 and 2
      - 0.12
-     - 0.35
+     - 0.12
      - 0.59
      - none
    * - threshold shift per mV of ``delvtrand``
@@ -1010,14 +1015,15 @@ words.
      - -0.999
      - none
 
-At ss_hot and ff_cold the worst residual belongs to an outer slicer at its calibrated
-word, which adaptation later moves to the midpoint of the medians beside it, where its own
-offset cancels. The centre slicers keep their calibrated word, and their worst residual
-(0.5 to 2.0 mV over the corners) stays within the offset term of the margin at 1e-12
-(1.8 to 2.6 mV) at every corner. The model
-follows the transistors within the bench's 0.25 mV bisection, and within 0.6 mV for a
-slicer beyond 3 sigma, against the 3.03 mV of the review's held-out case.
-The figures of each slicer at each corner are in the results tables.
+At ss_hot, ss_cold and ff_cold the worst residual belongs to an outer slicer at its
+calibrated word, which adaptation later moves to the midpoint of the medians beside it,
+where its own offset cancels. The centre slicers keep their calibrated word. Their worst
+residual is 1.75, 2.07, 2.02 and 1.92 mV at tt, ss_hot, ss_cold and ff_cold, within the
+offset term of the margin at 1e-12 (1.94, 2.60, 2.03 and 1.81 mV) except at ff_cold,
+where it is 0.11 mV over, which would take the trained margin there from 10.11 to about
+10.0 mV. The model follows the transistors within the bench's 0.25 mV bisection, and
+within 0.6 mV for a slicer beyond 3 sigma, against the 3.03 mV of the review's held-out
+case. The figures of each slicer at each corner are in the results tables.
 
 .. figure:: img/offset_ss_hot.png
 
@@ -1330,8 +1336,9 @@ the devices (slow with -15 %, fast with +15 %), eight crossings in all, the last
 fast devices at 100 °C with the low supply and +15 % passives. The whole table is
 generated into ``doc/crossed_corners.rst``, with each figure and the status of its row as
 that run's own sign-off table gives it (schematic, with the CTLE code, setting, training,
-wake and the margins from the model). It was last run on commit 8bc6e96, whose circuits
-and logic are those of the CI sign-off run of commit dbff2c2, outside CI.
+wake and the margins from the model). It was last run outside CI on commit 8bc6e96,
+whose circuits are those of the CI sign-off run, with the logic before the byte-wise read
+and the leaner checker.
 
 The crossings missed the rows below at some time. The trim step and the peaking were
 mended in the design, and the mended cases are kept as rows of ``signoff/swetra.toml``
@@ -1415,8 +1422,9 @@ Doubled wire loads
 Every local net carries 0.15 fF of estimated wire load, and the wire 2 runs double it.
 The sign-off runs the ``lane``, ``offset`` and ``frontend`` benches at wire 2 at every
 corner. The ``blocks`` bench runs at wire 1 only in the sign-off, and ``make wire2``
-runs it at wire 2 at the four corners outside CI (commit 8bc6e96, whose circuits and
-logic are those of the CI sign-off run of commit dbff2c2). The table below is generated
+runs it at wire 2 at the four corners outside CI (commit 8bc6e96, whose circuits are
+those of the CI sign-off run, with the logic before the byte-wise read and the leaner
+checker). The table below is generated
 from both, and its header names the source of each figure. It gives each margin at wire
 1 and wire 2 at each corner, from the schematic and from the model of the same corner
 where the model carries the figure. The model has no energy, race or hold, so those rows
@@ -1430,7 +1438,7 @@ there, and the model's from 68.8 to 64.2 mV, so the model reads 18.3 % above the
 within the 20 % of the row. At the other corners the eyes move by up to 2.3 mV. The
 window race moves most of the blocks figures, by 1.5 to 3.2 ps (35.6 to 38.8 ps at
 ss_hot against its 45 ps budget). The lowest held q at ss_hot falls from 0.97 to 0.91 of
-the supply, the energy rises by about 4 %, and the residual offset moves by up to 0.6 mV
+the supply, the energy rises by about 4 %, and the residual offset moves by up to 0.4 mV
 either way, about the trim step's resolution. The return loss and the peaking move by
 0.01 dB. The blocks bench's training keeps code 2 at ss_hot and code 4 at tt and ff_cold
 at wire 2, and the margin at 1e-12 at the trained point is 10.3, 6.5, 14.0 and 10.6 mV at
@@ -1466,13 +1474,13 @@ the CPU budgets, which the CI log prints as unmet.
 * The CTLE compresses the outer level by 7.4 % at ss_hot, about 10 mV against the 8 mV of
   the eye budget (``ctle_compression_eye_budget``). The lane's eye includes it, and the
   model carries it as the soft limiter.
-* In the CI sign-off run the flow took 3638 CPU seconds against the 2400 s of revision
-  4, and the five planted faults' bench runs 323 s against 300 s. Every other run met its
-  budget, and the sign-off's runs, planted faults included, used 143 CPU minutes, within
-  their 150, and 1475 s of wall time on eight cores. The same benches took 181 CPU
-  minutes in the CI run of commit dbff2c2, with the lane over its 500 s at five of eight
-  runs, so the budgets hold with little to spare. No clean-clone run confined to two cores
-  was made.
+* In the CI sign-off run, confined to two cores, the flow took 2606 CPU seconds against
+  the 2400 s of revision 4, and the five planted faults' bench runs 358 s against 300 s.
+  Every other run met its budget, and the sign-off's runs, planted faults included, used
+  130 CPU minutes, within their 150, and the whole of ``.ci/run`` 68 minutes of wall
+  time, within the 100 minutes that revision 4 allows on two cores. The same benches took
+  181 CPU minutes in the CI run of commit dbff2c2 on eight cores, with the lane over its
+  500 s at five of eight runs, so the budgets hold with little to spare.
 * The 16 Gb/s NRZ mode on the centre slicers, with the outer slicers and their trims
   gated off, is not built (``nrz_mode``). It would add its own transistor lane run to a
   sign-off that is already over its CPU budget.

@@ -409,7 +409,7 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        (code 3 at setting 12 at tt, 3 at 7 at ss_hot, 2 at 7 at ss_cold, 4 at 0 at
        ff_cold), with its instant 0.1 to 4.7 ps before its own eye centre. ``blocks``:
        ``margin_1e12_at_phase`` 10.1 to 11.7 mV, but 7.4 mV at ss_hot, on
-       ``signoff/pending`` (CI sign-off run of commit 8f53702, model).
+       ``signoff/pending`` (CI sign-off run of commit 3c426d1, model).
    * - T2
      - A clean-clone ``.ci/run`` took 280 CPU minutes and 63 minutes of wall time on eight
        cores. The flow started 15 minutes in, the two trim faults each reran the blocks
@@ -421,11 +421,11 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        at the short benches. ``.ci/run`` keeps the threads in flight at or under the
        cores and prints each run's CPU against its budget. A register read crosses one
        byte (V2), and the logic fell from 1,709 to 1,059 flops.
-     - The CI log of commit 8f53702: 1475 s of wall time on eight cores, and 143 CPU minutes for
-       the sign-off's runs with the planted faults (181 in the run of commit dbff2c2),
-       within 150. The flow started first and took 3638 s, over its 2400 s, and the five
-       faults 323 s against 300 s. A run confined to two cores was not made, and the
-       smaller logic is the next step.
+     - The CI log of commit 3c426d1, confined to two cores: 4061 s of wall time, within
+       the 100 minutes allowed, and 130 CPU minutes for the sign-off's runs with the
+       planted faults, within 150. The flow took 2606 s on one thread, over its 2400 s,
+       and the five faults 358 s against 300 s, both printed as unmet. On eight cores the
+       run of commit 8f53702 took 1475 s of wall time.
    * - T5
      - The duty after ``clk_buf`` was 51.9 % at ss_hot in the interp bench and 51.6 % at
        tt in the lane, so each window was 66 to 67 ps, and no row held it.
@@ -434,7 +434,7 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        down, so that it switches near half the supply, and ``clk_buf``'s input PMOS went
        from 6 to 5 fins and its output NMOS from 36 to 45.
      - ``interp``: ``interp_duty`` 49.2 to 50.7 % over the walk at every corner (CI
-       sign-off run of commit 8f53702, schematic). The blocks bench's clocking deck reads up
+       sign-off run of commit 3c426d1, schematic). The blocks bench's clocking deck reads up
        to 51.0 % at ss_hot, 51.2 % with doubled wire loads and 51.8 % at a crossing, on
        ``signoff/pending``.
    * - T7
@@ -462,7 +462,8 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        then clear; case ``clock_lost`` reads STATUS at once with ``clock_lost`` and the stale
        bit set; case ``error_carry`` reads byte 0 of ERRORS as 0xFF, adds one error, reads
        bytes 1 to 3 as 0 from the capture and then the whole count as 0x100. All 19 cases
-       pass (``logic`` bench run by ``signoff sim`` at tt on commit 5ddc7d7, outside CI).
+       pass (``logic`` bench run by ``signoff sim`` at tt on commit 5ddc7d7, outside CI, and
+       in the CI sign-off run of commit 3c426d1).
    * - V5
      - The draft of revision 4 budgeted runs below what their own decks take, so the
        sum did not close (156 to 175 minutes against 150).
@@ -473,9 +474,9 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        clocks and transmitter from behavioural sources and bisects its raw offsets from
        predicted brackets, the offset bench replays each bisection from single runs near
        a guess, and the interp bench walks one instance on a bank's clock gates.
-     - The CI log of commit 8f53702: the lanes 364 to 413 s (500 s), blocks 169 to 172 s
-       (200 s), frontend 9 to 15 s (30 s), trim 25 to 40 s (50 s), offset 49 to 65 s
-       (75 s), interp 28 to 30 s (60 s) and logic 13 s (60 s), each within its line.
-       The flow (3638 s against 2400 s) and the faults (323 s against 300 s) are over
-       and printed as unmet. In the run of commit dbff2c2 five lanes and one blocks run
-       were over their lines as well.
+     - The CI log of commit 3c426d1, on two cores: the lanes 400 to 486 s (500 s),
+       blocks 131 to 143 s (200 s), frontend 9 to 11 s (30 s), trim 26 to 32 s (50 s),
+       offset 43 to 51 s (75 s), interp 29 to 33 s (60 s) and logic 13 s (60 s), each
+       within its line. The flow (2606 s against 2400 s, a run of the reduced logic) and
+       the faults (358 s against 300 s) are over and printed as unmet. In the run of
+       commit dbff2c2 five lanes and one blocks run were over their lines as well.

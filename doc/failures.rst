@@ -964,6 +964,11 @@ Flow of the smaller logic against its 2,400 s
    threads on a quiet machine and 3,237 s on two threads at a load of 6, so a
    comparison holds only side by side.
 
+   In the CI sign-off run of commit 3c426d1, confined to two cores, the padded flow took
+   2,606 s on one thread (detailed route 2,046 s after passes with 1,640, 162, 50 and 0
+   violations, global route 138 s), 8.6 % over its 2,400 s. The budget stays printed as
+   unmet in the CI log after the three attempts above.
+
 Crossed corners
 ---------------
 
@@ -1433,7 +1438,8 @@ Lane CPU against its 500 s
    benches and circuits, the lane took 364 to 413 s, within its 500 s at all eight runs,
    so the budget holds there. The CPU of one run moves by up to a quarter from one CI run
    to the next on this machine (the flow took 3638 s against 4624 s), so the lane's
-   500 s holds with about 20 % to spare at best.
+   500 s holds with about 20 % to spare at best. In the CI sign-off run of commit
+   3c426d1, confined to two cores, the lane took 400 to 486 s.
 
 CPU and wall time of revision 3
    Revision 3 aims the CI sign-off at 150 CPU minutes, 30 minutes of wall time on eight
@@ -1732,7 +1738,9 @@ Blocks bench over its 200 s
    bench 29 to 48 s, the frontend bench 12 to 18 s, the offset bench 60 to 72 s and the
    interp bench 30 to 41 s, each within its budget. In the CI sign-off run of commit
    8f53702 the blocks bench took 169 to 172 s, the trim bench 25 to 40 s, the frontend
-   bench 9 to 15 s, the offset bench 49 to 65 s and the interp bench 28 to 30 s.
+   bench 9 to 15 s, the offset bench 49 to 65 s and the interp bench 28 to 30 s, and in
+   that of commit 3c426d1 on two cores 131 to 143 s, 26 to 32 s, 9 to 11 s, 43 to 51 s
+   and 29 to 33 s.
 
 Planted circuit faults on the short benches
    Revision 4 gives the five planted faults 300 CPU seconds together. The circuit faults
@@ -1785,7 +1793,9 @@ Planted circuit faults on the short benches
    shortened, the trim reference fault tried), and the budget stays printed as unmet in
    the CI log. In the CI sign-off run of commit 8f53702 the five took 323 s (the trim
    sign 114 s, the weight bits 111 s, the CTLE capacitor 47 s, the derate 46 s and the
-   sign-sign step 6 s), still over.
+   sign-sign step 6 s), still over, and in that of commit 3c426d1 on two cores 358 s (the
+   trim sign 131 s, the weight bits 119 s, the derate 54 s, the CTLE capacitor 48 s and
+   the sign-sign step 7 s).
 
 Interpolator bench against its 60 s
    In the CI run of commit 55dbc47 the interp bench took 86 to 89 s a corner: 36 s for

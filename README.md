@@ -37,8 +37,9 @@ reverse a small decision and kicked the next bank by 12 to 16 mV (see the datash
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 8f53702 on
-2026-12-21 (8-core AMD EPYC, five sign-off runs at a time beside the flow's four threads),
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 3c426d1 on
+2026-12-22, confined to two cores of an 8-core AMD EPYC (`taskset -c 0,1`, two sign-off
+runs at a time, the flow on one thread),
 which ran `signoff run signoff/swetra.toml` with the benches `flow`, `lane`, `blocks`,
 `frontend`, `trim`, `offset`, `interp` and `logic` and the five planted faults. Figures
 marked (model) come from the IBIS-AMI model of each corner with the logic around it, and
@@ -65,17 +66,17 @@ phase of its own.
 | PRBS7 Gray PAM4 through the channel, bit errors, on the code, setting and trims that the logic trained on the model | 0, at tt and every corner | 0 errors in 272 bits (136 symbols) at every corner, and with doubled wire loads | lane |
 | Worst eye height at the slicer input | ≥ 30 mV at the slow corners | 67.4 mV at ss_hot, 63.0 mV at ss_cold (63.0 to 68.3 mV over all) | lane |
 | Worst eye width at the slicer input | ≥ 18.75 ps at the slow corners | 43.5 ps at ss_hot, 43.7 ps at ss_cold | lane |
-| Residual slicer offset after trim, worst of twelve, fixed-seed mismatch | ≤ 10 mV | 1.74 to 2.15 mV (1.29 to 2.26 mV with doubled wire loads) | offset |
+| Residual slicer offset after trim, worst of twelve, fixed-seed mismatch | ≤ 10 mV | 1.75 to 2.29 mV (1.63 to 2.39 mV with doubled wire loads) | offset |
 | Raw slicer offset before trim, worst of twelve (stretch row) | reported | 20.3 to 20.4 mV | offset |
 | Energy (termination to clock buffers and interpolators) | ≤ 0.6 pJ/bit at tt | 0.067 pJ/bit at tt (0.052 to 0.078 over the corners) | lane |
 | Model against the transistor lane, worst-eye height over the lane's symbols | ≤ 20 % | 0.9 to 12.2 % (1.5 to 18.3 % with doubled wire loads) | lane |
 | Cold training to error-free, with the eye search (model) | ≤ 50,000 word clocks | 11,834 to 11,931 | blocks |
 | Cold training with the eye search (model, design-review budget) | ≤ 15,000 word clocks | 11,834 to 11,931 | blocks |
-| Wake with retained codes and setting (model, stretch row) | ≤ 2000 word clocks | 277 to 278 | blocks |
+| Wake with retained codes and setting (model, stretch row) | ≤ 2000 word clocks | 278 | blocks |
 | Voltage margin at 1e-12 at the trained code and setting (model, estimate, stretch row) | ≥ 0 mV | 7.4 mV at ss_hot to 11.7 mV at tt | blocks |
 | Voltage margin at 1e-12 at the trained code and setting (model, estimate, design-review budget) | ≥ 10 mV | 7.4 mV at ss_hot, not met; 10.1 to 11.7 mV elsewhere | blocks |
 | Trained sampling instant from the statistical eye's best phase (model, design-review budget) | within 8 ps | 2.5 to 7.9 ps | blocks |
-| Logic bench around the model: failed cases, cases | 0 failures, ≥ 4 cases | 0 of 17 | logic |
+| Logic bench around the model: failed cases, cases | 0 failures, ≥ 4 cases | 0 of 19 | logic |
 | Unknown outputs after reset (Icarus) | 0 | 0 | logic |
 | Differential return loss, DC to 8 GHz | ≥ 10 dB | 12.3 to 15.3 dB | frontend |
 | CTLE peaking at 8 GHz, code 7 | ≥ 5.5 dB at the slow corners | 7.1 dB at ss_hot, 8.0 dB at ss_cold | frontend |
@@ -95,11 +96,11 @@ phase of its own.
 | Interpolator, deviation from a straight line (design-review budget) | ≤ 5 ps | 1.7 to 3.4 ps | interp |
 | Interpolator, shortest pulse after clk_buf during the walk (design-review budget) | ≥ 115 ps | 119.4 to 121.7 ps | interp |
 | Duty after clk_buf over the walk (design-review budget) | 49 to 51 % | 49.2 to 50.7 % | interp |
-| Routed logic, worst setup slack at the slow and fast corners, 5 % derate | ≥ 0 ps | 60.4 ps (slow), 107.2 ps (fast) | flow |
-| Routed logic, worst hold slack at the slow and fast corners, 5 % derate | ≥ 0 ps | 35.6 ps (slow), 18.5 ps (fast) | flow |
+| Routed logic, worst setup slack at the slow and fast corners, 5 % derate | ≥ 0 ps | 77.6 ps (slow), 107.1 ps (fast) | flow |
+| Routed logic, worst hold slack at the slow and fast corners, 5 % derate | ≥ 0 ps | 34.7 ps (slow), 17.0 ps (fast) | flow |
 | On-chip variation derate of the flow's timing, early and late | ≥ 5 % | 5 % | flow |
 | Detailed-routing violations | 0 | 0 | flow |
-| Lane CPU at one corner (budget, stretch row) | ≤ 500 s | 364 to 373 s, met (364 to 413 s with doubled wire loads) | lane |
+| Lane CPU at one corner (budget, stretch row) | ≤ 500 s | 439 to 486 s, met (400 to 411 s with doubled wire loads) | lane |
 
 The last line of that run was `SIGNOFF OPEN`, and `.ci/run` exited 0. The sign-off
 passed 40 of its 41 items, and the one that failed is on `signoff/pending`: the margin
@@ -114,23 +115,24 @@ faults (trim sign lines swapped, CTLE capacitor unit a decade low, the sign-sign
 the adaptation reversed, the flow's derates left out, and the interpolator's weight bits
 reversed) were each caught by their row (5 of 5).
 
-The run took 1475 s of wall time, within the 30 minutes at which CI aims. Its sign-off
-runs, planted faults, their builds and `signoff` itself included, used 8588 CPU seconds
-(143 minutes), within the 150-minute budget, and on two cores they would need at least 71
-minutes of wall time. Against the budget table of revision 4, the flow took 3638 s in its
-one run against 2400 s, not met, and the five planted faults' bench runs 323 s against
-300 s, not met. Every other run was within its budget: the eight lanes took 364 to 413 s
-(3037 s in all), the four blocks runs 169 to 172 s, the nine frontend runs 9 to 15 s,
-the six trim runs 25 to 40 s, the eight offset runs 49 to 65 s, the four interpolator
-runs 28 to 30 s and the logic 13 s. The same benches on the same circuits took 10,891
-CPU seconds (181 minutes) in the CI run of commit dbff2c2 on the same machine type, with
-the flow at 4624 s and the lanes at 479 to 557 s, so a run's CPU here moves by up to a
-quarter from one CI run to the next (`doc/failures.rst`, CPU of the sign-off runs). No
-clean-clone run confined to two cores was made. It waits for the smaller logic of
-revision 4, which cuts the flow's run, the longest of the sign-off.
+On its two cores the run took 4061 s of wall time (68 minutes), within the 100 minutes
+that revision 4 allows a 2-core machine and CI's 120. Its sign-off runs, planted faults,
+their builds and `signoff` itself included, used 7809 CPU seconds (130 minutes), within
+the 150-minute budget. Against the budget table of revision 4, the flow took 2606 s in
+its one run against 2400 s, and the five planted faults' bench runs 358 s against 300 s,
+and both stay printed as unmet in the CI log with their attempts in `doc/failures.rst`.
+Every other run was within its budget: the eight lanes took 400 to 486 s (3474 s in
+all), the four blocks runs 131 to 143 s, the nine frontend runs 9 to 11 s, the six trim
+runs 26 to 32 s, the eight offset runs 43 to 51 s, the four interpolator runs 29 to 33 s
+and the logic 13 s. On all eight cores (five sign-off runs at a time beside the flow's
+four threads) the CI run of commit 8f53702, with the larger logic, took 1475 s of wall
+time and 8588 CPU seconds, and that of commit dbff2c2 10,891. A run's CPU on this
+machine moves by up to a quarter from one CI run to the next (`doc/failures.rst`, CPU of
+the sign-off runs).
 
-Two make targets run the `blocks` bench outside CI, on commit 8bc6e96, whose circuits
-and logic are those of the sign-off run of commit dbff2c2. `make wire2` runs it at the
+Two make targets run the `blocks` bench outside CI, last on commit 8bc6e96, whose
+circuits are those of the run above, with the logic before the byte-wise read and the
+leaner checker. `make wire2` runs it at the
 four corners with doubled wire loads, and its kick, race, hold, training and margin are
 in `doc/wire_table.rst`. The race rises to 38.8 ps at ss_hot, no decision flips, the
 kick stays under 0.7 mV, and the margin at 1e-12 at the trained point falls to 6.5 mV at
@@ -197,7 +199,7 @@ lengthens one of their periods where a backward step would shorten one, so a tar
 step back takes 63 steps. On the model at its .ami defaults, cold
 training takes 11,931 word clocks, of which the eye search takes 8,170, and wake, which keeps
 every code and the setting and repeats lock and verify, takes 278 (logic bench at tt,
-outside CI). In the CI run of 8f53702 cold training took 11,834 to 11,931 word clocks on the
+outside CI). In the CI run of 3c426d1 cold training took 11,834 to 11,931 word clocks on the
 model of each corner (`blocks`).
 If you clear EYE bit 4 before the train command, training skips the eye search and trains
 the offsets and thresholds at the CTLE code and setting that you wrote, in 3,762 word
@@ -213,15 +215,16 @@ search runs to its time-out and sets its own flag, and done never comes either.
 fast corners together, routing, and then OpenSTA on the routed block with its extracted
 parasitics, one corner a session, with the 5 % derate of `flow/rx_logic.sdc`. Flops
 whose every bit is written before it is read have no reset, and the detailed router
-reuses the access points found before global routing. The logic has not changed since
-commit b84d238, whose CI run counted 1709 flops (791 with reset) and 7485 other cells in
-the routed block, fill, tap and tie cells aside, in 1475 µm² (38 % of a 62 µm square
-core). In the CI run of 8f53702 the routed block has no routing violation, and 60.4 and
-107.2 ps of setup slack and 35.6 and 18.5 ps of hold slack at the slow and fast corners.
-The flow took 3638 CPU seconds of that run (4624 s in the run of dbff2c2), against the
-2400 s of revision 4, not met (`doc/failures.rst`, CPU and wall time of revision 3).
+reuses the access points found before global routing. Placement pads each cell by two
+sites, and detailed placement by one, which spreads the pins for the router. In the CI
+run of 3c426d1 the routed block has 1059 flops and 6499 other cells, fill, tap and tie
+cells aside, in 1114 µm² (38 % of a 54 µm square core), no routing violation, and 77.6
+and 107.1 ps of setup slack and 34.7 and 17.0 ps of hold slack at the slow and fast
+corners. The flow took 2606 CPU seconds on one thread, 2046 s of them in the detailed
+router, against the 2400 s of revision 4, not met (`doc/failures.rst`, Flow of the
+smaller logic against its 2,400 s).
 
-![rx_logic routed by OpenROAD-flow-scripts on asap7, CI run of 8f53702](doc/img/rx_logic_routed.png)
+![rx_logic routed by OpenROAD-flow-scripts on asap7, CI run of 3c426d1](doc/img/rx_logic_routed.png)
 
 ## Model
 
