@@ -39,8 +39,8 @@ reverse a small decision and kicked the next bank by 12 to 16 mV (see the datash
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit 3c426d1 on
 2026-12-22, confined to two cores of an 8-core AMD EPYC (`taskset -c 0,1`, two sign-off
-runs at a time, the flow on one thread),
-which ran `signoff run signoff/swetra.toml` with the benches `flow`, `lane`, `blocks`,
+runs at a time, the flow on one thread), which ran `signoff run signoff/swetra.toml`
+with the benches `flow`, `lane`, `blocks`,
 `frontend`, `trim`, `offset`, `interp` and `logic` and the five planted faults. Figures
 marked (model) come from the IBIS-AMI model of each corner with the logic around it, and
 every other figure is ngspice on the schematic netlists. The `flow` rows come from
