@@ -45,6 +45,9 @@ KICK_SPAN_PS = 20.0
 # The delay equation ends regeneration at this differential output, as a fraction of the supply
 SWING_FRACTION = 0.5
 
+# Grid of the regeneration fit, fine against a time constant of 2 to 4 ps
+FIT_STEP_PS = 0.05
+
 # Hold runs switch to the opposite symbol this long after the window opens
 SMALL_INPUT_MV = 5.0
 SWITCH_PS = (10.0, 20.0, 30.0, 40.0, 50.0)
@@ -214,7 +217,7 @@ def equation_swing(supply):
 
 
 def delay_equation(values, input_v):
-    """Terms of T_SA = C |Vthp| / I + tau ln(dV / dV0) at one input, in ps and mV."""
+    """Terms of the reference's T_SA = C |Vthp| / I + tau ln(dV / dV0), in ps and mV."""
     names = ("c_ff", "vthp", "arm_ua", "c_regen_ff", "gm_regen_us", "gm_in_us", "supply")
     for name in names:
         if name not in values or not math.isfinite(values[name]) or values[name] <= 0:
@@ -243,6 +246,70 @@ def sense_delays(time, ckb, outp, outn, q, supply):
                                       after=opens)
     held = waveform.crossing_time(time, q, supply / 2, rising=True, after=opens)
     return 1e12 * (resolved - opens), 1e12 * (held - opens)
+
+
+def sense_phases(time, ckb, cut, outp, outn, supply):
+    """Integration up to the cut and regeneration after it, in ps and mV.
+
+    The cut is the fall of the slicer's cut node through half the supply. The time
+    constant is the least-squares slope of ln|outp - outn| from the cut to the
+    equation's swing, on a uniform grid so that ngspice's uneven steps weigh nothing.
+    """
+    time = np.asarray(time, dtype=float)
+    outp, outn = (np.asarray(vector, dtype=float) for vector in (outp, outn))
+    opens = waveform.crossing_time(time, ckb, supply / 2, rising=True)
+    cut_at = waveform.crossing_time(time, cut, supply / 2, rising=False, after=opens)
+    split = np.abs(outp - outn)
+    resolved = waveform.crossing_time(time, split, equation_swing(supply), rising=True,
+                                      after=cut_at)
+    start = float(np.interp(cut_at, time, split))
+
+    # Fit the growth between the cut and the swing
+    grid = np.arange(cut_at, resolved, 1e-12 * FIT_STEP_PS)
+    if grid.size < 10:
+        raise ValueError(f"only {grid.size} fit points between the cut and the swing")
+    growth = np.interp(grid, time, split)
+    if not np.all(growth > 0):
+        raise ValueError("the output difference vanishes after the cut")
+    slope = np.polyfit(grid - cut_at, np.log(growth), 1)[0]
+    if not slope > 0:
+        raise ValueError("the output difference does not grow after the cut")
+    return {
+        "integration_ps": 1e12 * (cut_at - opens),
+        "cut_dv_mv": 1e3 * start,
+        "cut_fall_mv": 1e3 * (supply - float(np.interp(cut_at, time, (outp + outn) / 2))),
+        "regeneration_ps": 1e12 * (resolved - cut_at),
+        "fit_tau_ps": 1e12 / slope,
+    }
+
+
+def cut_equation(values, input_v, integration_ps):
+    """Terms of T_SA = t_int + tau ln(dV / ((gm / I) dVin (VDD - V_bal))), in ps and mV.
+
+    gm and I are the input pair's transconductance and the arm current at the start of
+    evaluation, V_bal the level that both outputs reach with the cut closed, and tau
+    the differential time constant of the latch alone at that level.
+    """
+    names = ("arm_ua", "gm_in_us", "balanced", "c_diff_ff", "g_diff_us", "supply")
+    for name in names:
+        if name not in values or not math.isfinite(values[name]) or values[name] <= 0:
+            raise ValueError(f"delay term {name} is missing or not positive")
+    if not values["balanced"] < values["supply"]:
+        raise ValueError(f"balanced level of {values['balanced']} V is not below the supply")
+    if not input_v > 0 or not integration_ps > 0:
+        raise ValueError(f"input of {input_v} V or integration of {integration_ps} ps is "
+                         "not positive")
+    fall_v = values["supply"] - values["balanced"]
+    start_v = values["gm_in_us"] / values["arm_ua"] * input_v * fall_v
+    tau_ps = values["c_diff_ff"] / values["g_diff_us"] * 1e3
+    regeneration_ps = tau_ps * max(0.0, math.log(equation_swing(values["supply"]) / start_v))
+    return {
+        "fall_mv": 1e3 * fall_v,
+        "start_mv": 1e3 * start_v,
+        "tau_ps": tau_ps,
+        "regeneration_ps": regeneration_ps,
+        "total_ps": integration_ps + regeneration_ps,
+    }
 
 
 def split_runs(time, vectors):
@@ -495,7 +562,8 @@ def delay_terms(header, cells, folder, transients):
     """Operating-point terms of the delay equation, with the delay runs when transients is set."""
     values = run_deck(DELAY_DECK, header, cells, folder, {"transients": int(transients)},
                       outputs=("delay_5m.dat", "delay_50m.dat"))
-    names = ("supply", "arm_ua", "vthp", "gm_in_us", "c_ff", "gm_regen_us", "c_regen_ff")
+    names = ("supply", "arm_ua", "vthp", "gm_in_us", "c_ff", "gm_regen_us", "c_regen_ff",
+             "balanced", "c_diff_ff", "g_diff_us")
     return dict(zip(names, spice.need(values, *names)))
 
 
@@ -509,34 +577,62 @@ def noise_estimate_mv(header, values):
 
 
 def delay(header, cells, folder):
-    """Every term of the delay equation, the simulated delays and the noise estimate."""
+    """Both delay equations by term, the simulated phases and delays, and the noise estimate."""
     values = delay_terms(header, cells, folder, transients=True)
-    small = delay_equation(values, 5e-3)
-    large = delay_equation(values, 50e-3)
+    reference = delay_equation(values, 5e-3)
     simulated = {}
     for label in ("5m", "50m"):
-        time, (ckb, outp, outn, q) = spice.read_vectors(folder / f"delay_{label}.dat", 4)
-        simulated[label] = sense_delays(time, ckb, outp, outn, q, values["supply"])
+        time, (ckb, outp, outn, q, cut) = spice.read_vectors(folder / f"delay_{label}.dat", 5)
+        simulated[label] = (sense_delays(time, ckb, outp, outn, q, values["supply"]),
+                            sense_phases(time, ckb, cut, outp, outn, values["supply"]))
+    (sim_ps, q_ps), phases = simulated["5m"]
+    (sim_50mv_ps, q_50mv_ps), phases_50mv = simulated["50m"]
+    small = cut_equation(values, 5e-3, phases["integration_ps"])
+    large = cut_equation(values, 50e-3, phases_50mv["integration_ps"])
     results = {
         "tsa_c_ff": values["c_ff"],
         "tsa_vthp_mv": 1e3 * values["vthp"],
         "tsa_arm_ua": values["arm_ua"],
-        "c_vthp_over_i_ps": small["integrate_ps"],
+        "c_vthp_over_i_ps": reference["integrate_ps"],
         "tsa_c_regen_ff": values["c_regen_ff"],
         "tsa_gm_regen_us": values["gm_regen_us"],
-        "tsa_tau_ps": small["tau_ps"],
+        "tsa_tau_ps": reference["tau_ps"],
         "tsa_gm_in_us": values["gm_in_us"],
-        "tsa_dv0_mv": small["start_mv"],
-        "tsa_dv0_50mv_mv": large["start_mv"],
-        "tsa_dv_mv": small["swing_mv"],
+        "tsa_dv0_mv": reference["start_mv"],
+        "tsa_dv0_50mv_mv": delay_equation(values, 50e-3)["start_mv"],
+        "tsa_dv_mv": reference["swing_mv"],
+        "tsa_reference_ps": reference["total_ps"],
+        "tsa_reference_error_pct": 100 * (reference["total_ps"] - sim_ps) / sim_ps,
+
+        # integration up to the cut
+        "tsa_integration_ps": phases["integration_ps"],
+        "tsa_balanced_fall_mv": small["fall_mv"],
+        "tsa_cut_fall_mv": phases["cut_fall_mv"],
+        "tsa_int_dv_mv": small["start_mv"],
+        "tsa_cut_dv_mv": phases["cut_dv_mv"],
+
+        # regeneration after the cut
+        "tsa_c_diff_ff": values["c_diff_ff"],
+        "tsa_g_diff_us": values["g_diff_us"],
+        "tsa_regen_tau_ps": small["tau_ps"],
+        "tsa_regen_fit_ps": phases["fit_tau_ps"],
+        "tsa_regeneration_equation_ps": small["regeneration_ps"],
+        "tsa_regeneration_ps": phases["regeneration_ps"],
         "tsa_equation_ps": small["total_ps"],
+        "tsa_sim_ps": sim_ps,
+        "tsa_q_ps": q_ps,
+        "tsa_error_pct": 100 * (small["total_ps"] - sim_ps) / sim_ps,
+
+        # the same at 50 mV
+        "tsa_int_dv_50mv_mv": large["start_mv"],
+        "tsa_cut_dv_50mv_mv": phases_50mv["cut_dv_mv"],
+        "tsa_regen_fit_50mv_ps": phases_50mv["fit_tau_ps"],
+        "tsa_regeneration_50mv_ps": phases_50mv["regeneration_ps"],
         "tsa_equation_50mv_ps": large["total_ps"],
+        "tsa_sim_50mv_ps": sim_50mv_ps,
+        "tsa_q_50mv_ps": q_50mv_ps,
+        "tsa_error_50mv_pct": 100 * (large["total_ps"] - sim_50mv_ps) / sim_50mv_ps,
     }
-    results["tsa_sim_ps"], results["tsa_q_ps"] = simulated["5m"]
-    results["tsa_sim_50mv_ps"], results["tsa_q_50mv_ps"] = simulated["50m"]
-    results["tsa_error_pct"] = 100 * (small["total_ps"] - simulated["5m"][0]) / simulated["5m"][0]
-    results["tsa_error_50mv_pct"] = (100 * (large["total_ps"] - simulated["50m"][0])
-                                     / simulated["50m"][0])
     results["noise_estimate_mv"] = noise_estimate_mv(header, values)
     return results
 
@@ -582,7 +678,7 @@ def measure(header, cells, folder, opposite_mv):
          "into the window", functools.partial(hold, opposite_mv=opposite_mv)),
         ("aperture", "aperture centre, step time bisected to 0.25 ps", aperture),
         ("kick", "kick of one bank on the next, twelve slicers on the CTLE", kick),
-        ("delay", "sense-amplifier delay, equation against simulation", delay),
+        ("delay", "sense-amplifier integration and regeneration against the equation", delay),
         ("latch", "shortest set pulse that the latch holds", latch),
     ])
     return transfer, results

@@ -31,6 +31,11 @@ xforcedlatch fon fop fq vdd 0 sr_latch
 cfq fq 0 {1f*cspread}
 .param vid=5m vforce=0.7
 
+* balanced copy, outputs tied so that they settle together with the cut held closed
+xbalanced cm cm vdd vdd fb fb vdd 0 slicer
+vcutbalanced xbalanced.cut 0 dc {vdd}
+xbalancedtrim code code code code code code code code codeb codeb codeb codeb codeb codeb codeb codeb vdd vdd fb fb vdd 0 trim_dac
+
 * operating points without gmin stepping, which only costs time here
 .option gminsteps=0
 
@@ -50,6 +55,8 @@ let value = abs(@n.xforced.nlatpp[vth])
 set vthp = $&value
 let value = @n.xforced.ninp[gm]*1e6
 set gm_in_us = $&value
+let value = v(fb)
+set balanced = $&value
 alterparam vforce = $supply
 reset
 ac lin 1 1e9 1e9
@@ -68,6 +75,20 @@ set gm_regen_us = $&value
 ac lin 1 1e9 1e9
 let value = abs(imag(i(vforcep)))/(2*pi*1e9)*1e15
 set c_regen_ff = $&value
+
+* regeneration from the level that integration leaves
+* The outputs are driven in antiphase, so the cross-coupled pair's Miller capacitance
+* and its negative conductance count as they do once the outputs split.
+alterparam vforce = $balanced
+reset
+alter vcut dc = 0
+alter vforcen acphase = 180
+op
+ac lin 1 1e9 1e9
+let value = abs(imag(i(vforcep)))/(2*pi*1e9)*1e15
+set c_diff_ff = $&value
+let value = real(i(vforcep))*1e6
+set g_diff_us = $&value
 echo "supply = $supply"
 echo "arm_ua = $arm_ua"
 echo "vthp = $vthp"
@@ -75,18 +96,21 @@ echo "gm_in_us = $gm_in_us"
 echo "c_ff = $c_ff"
 echo "gm_regen_us = $gm_regen_us"
 echo "c_regen_ff = $c_regen_ff"
+echo "balanced = $balanced"
+echo "c_diff_ff = $c_diff_ff"
+echo "g_diff_us = $g_diff_us"
 
 * window, outputs and latch at both inputs, timed by the bench
 if transients > 0
   alterparam vid = 5m
   reset
   tran 0.5p 100p
-  wrdata delay_5m.dat v(ckb) v(outp) v(outn) v(q)
+  wrdata delay_5m.dat v(ckb) v(outp) v(outn) v(q) v(xslicer.cut)
   destroy all
   alterparam vid = 50m
   reset
   tran 0.5p 100p
-  wrdata delay_50m.dat v(ckb) v(outp) v(outn) v(q)
+  wrdata delay_50m.dat v(ckb) v(outp) v(outn) v(q) v(xslicer.cut)
   destroy all
 end
 echo deck_finished

@@ -273,6 +273,98 @@ def test_sense_delays_reject_a_missing_edge():
         slicer.sense_delays(time, ckb, outp, garbled, q, 0.7)
 
 
+def phase_waves(time, tau_ps=3.0):
+    """Window opens at 25 ps and the cut falls through half the supply at 35 ps.
+
+    The outputs fall together to 0.2 V by the cut while their difference climbs to
+    10 mV, then the difference grows as exp(t / tau) from the cut.
+    """
+    ckb = 0.7 * np.clip((time - 20e-12) / 10e-12, 0, 1)
+    cut = 0.7 * (1 - np.clip((time - 30e-12) / 10e-12, 0, 1))
+    integrate = np.clip((time - 25e-12) / 10e-12, 0, 1)
+    common = 0.7 - 0.5 * integrate
+    growth = np.exp(np.clip(time - 35e-12, 0, None) / (tau_ps * 1e-12))
+    split = np.minimum(0.010 * integrate * growth, 0.7)
+    return ckb, cut, common + split / 2, common - split / 2
+
+
+def test_sense_phases_known_answer():
+    print("integration to the cut and regeneration after it, two time constants")
+    time = np.arange(0, 100e-12, 0.25e-12)
+    for tau_ps in (3.0, 1.5):
+        ckb, cut, outp, outn = phase_waves(time, tau_ps)
+        phases = slicer.sense_phases(time, ckb, cut, outp, outn, 0.7)
+        assert phases["integration_ps"] == pytest.approx(10.0, abs=0.05)
+        assert phases["cut_dv_mv"] == pytest.approx(10.0, rel=0.01)
+        assert phases["cut_fall_mv"] == pytest.approx(500.0, rel=0.01)
+        assert phases["regeneration_ps"] == pytest.approx(tau_ps * math.log(35.0), abs=0.05)
+        assert phases["fit_tau_ps"] == pytest.approx(tau_ps, rel=0.01)
+        print(f"  tau {tau_ps:g} ps: {phases}")
+
+    # the difference is a magnitude, so the outputs may come either way round
+    swapped = slicer.sense_phases(time, ckb, cut, outn, outp, 0.7)
+    assert swapped == pytest.approx(phases)
+
+
+def test_sense_phases_reject_a_missing_cut_or_growth():
+    print("no cut, a rising cut, a shrinking difference or a garbled output")
+    time = np.arange(0, 100e-12, 0.25e-12)
+    ckb, cut, outp, outn = phase_waves(time)
+    with pytest.raises(ValueError):
+        slicer.sense_phases(time, ckb, np.full_like(time, 0.7), outp, outn, 0.7)
+    with pytest.raises(ValueError):
+        slicer.sense_phases(time, ckb, 0.7 - cut, outp, outn, 0.7)
+    common = (outp + outn) / 2
+    fading = 0.010 * np.exp(-np.clip(time - 35e-12, 0, None) / 3e-12)
+    with pytest.raises(ValueError):
+        slicer.sense_phases(time, ckb, cut, common + fading / 2, common - fading / 2, 0.7)
+    garbled = outn.copy()
+    garbled[200] = math.nan
+    with pytest.raises(ValueError):
+        slicer.sense_phases(time, ckb, cut, outp, garbled, 0.7)
+    with pytest.raises(ValueError):
+        slicer.sense_phases(time[:170], ckb[:170], cut[:170], outp[:170], outn[:170], 0.7)
+
+
+CUT_TERMS = {"arm_ua": 100.0, "gm_in_us": 500.0, "balanced": 0.2, "c_diff_ff": 2.0,
+             "g_diff_us": 1000.0, "supply": 0.7}
+
+
+def test_cut_equation_known_answer():
+    print("delay equation with the integration term")
+    terms = slicer.cut_equation(CUT_TERMS, 5e-3, 10.0)
+    assert terms["fall_mv"] == pytest.approx(500.0)
+    assert terms["start_mv"] == pytest.approx(12.5)
+    assert terms["tau_ps"] == pytest.approx(2.0)
+    assert terms["regeneration_ps"] == pytest.approx(2.0 * math.log(350.0 / 12.5))
+    assert terms["total_ps"] == pytest.approx(10.0 + 2.0 * math.log(28.0))
+    large = slicer.cut_equation(CUT_TERMS, 50e-3, 10.0)
+    assert large["start_mv"] == pytest.approx(125.0)
+    assert large["total_ps"] < terms["total_ps"]
+
+
+def test_cut_equation_rejects_missing_or_wrong_terms():
+    print("delay equation without regeneration, a missing term or a level above the supply")
+    with pytest.raises(ValueError):
+        slicer.cut_equation({**CUT_TERMS, "g_diff_us": -50.0}, 5e-3, 10.0)
+    with pytest.raises(ValueError):
+        slicer.cut_equation({**CUT_TERMS, "balanced": 0.7}, 5e-3, 10.0)
+    with pytest.raises(ValueError):
+        slicer.cut_equation(CUT_TERMS, 5e-3, 0.0)
+    values = dict(CUT_TERMS)
+    del values["c_diff_ff"]
+    with pytest.raises(ValueError):
+        slicer.cut_equation(values, 5e-3, 10.0)
+
+
+def test_delay_deck_writes_the_vectors_that_the_bench_reads():
+    print("the delay deck writes ckb, the outputs, q and the cut node in that order")
+    lines = [line.split() for line in slicer.DELAY_DECK.read_text().splitlines()]
+    written = [words[1:] for words in lines if words[:1] == ["wrdata"]]
+    assert written == [[f"delay_{label}.dat", "v(ckb)", "v(outp)", "v(outn)", "v(q)",
+                        "v(xslicer.cut)"] for label in ("5m", "50m")]
+
+
 def test_split_runs_cuts_at_each_restart():
     print("appended runs cut apart")
     first = np.arange(0, 50e-12, 1e-12)
