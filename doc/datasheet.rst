@@ -848,17 +848,33 @@ The eye height and width are measured on the differential slicer-input waveform,
 Sense-amplifier delay
 ---------------------
 
-The sizing equation of the reference (T_SA = C·\|Vthp\|/I + τ·ln(ΔV/ΔV0), "Transceiver for
-Differential Wave Pipe-Lined Serial Interconnect with Surfing", section III.B) is checked
-against the slicer with its trim at code 0 and its latch. The simulated delay runs from
-the window opening (the later clock at half the supply) to the output difference reaching
-ΔV, half the supply, and is given also to q of the latch. The first-term values come from
-the operating point at the start of evaluation, with the cut switches held closed, and the
-regeneration values from the operating point one PMOS threshold below the supply with the
-cut open, where the cross-coupled pair regenerates alone. The table is from the ``blocks``
-bench of the CI sign-off run (schematic), for a 5 mV input.
+The reference sizes its sense amplifier with T_SA = C·\|Vthp\|/I + τ·ln(ΔV/ΔV0)
+("Transceiver for Differential Wave Pipe-Lined Serial Interconnect with Surfing", section
+III.B), in which the input pair integrates until the outputs have fallen by one PMOS
+threshold and the latch regenerates from there. In this slicer the input pair drives the
+outputs until the cut, and the cross-coupled pair regenerates alone only after it. The
+delay from the window opening to an output difference ΔV is then::
 
-.. list-table:: Terms of the delay equation, 5 mV input
+    T_SA   = t_int + τ · ln(ΔV / ΔV_int)
+    ΔV_int = (gm / I) · ΔV_in · (V_DD − V_bal)
+
+t_int runs from the window opening (the later clock at half the supply) to the cut (the
+slicer's cut node falling through half the supply), and the cut chain sets it. While the
+pair integrates, its differential current gm·ΔV_in and the arm current I discharge the
+same output capacitance, so the output difference grows in proportion to the common-mode
+fall. By the cut the outputs have fallen close to V_bal, the level at which both settle
+with the clocks high and the cut closed. gm and I are taken at the start of evaluation
+with the outputs at the supply. τ is C/g of the latch alone with its outputs held at
+V_bal and driven in antiphase, so that C contains the Miller capacitance of the
+cross-coupled pair and g is its net negative conductance. ΔV is half the supply.
+
+The delay bench reads the counterpart of each term from its own transient at a 5 mV
+input, with the trim at code 0 and the latch on the outputs. The output difference and
+the common-mode fall are read at the cut, and the simulated τ is the least-squares slope
+of ln\|outp − outn\| from the cut to ΔV. The table comes from ``signoff sim
+signoff/swetra.toml blocks`` at each corner on commit a3e4a78, wire 1 (schematic).
+
+.. list-table:: Terms of the delay equation against simulation, 5 mV input
    :header-rows: 1
 
    * - Term
@@ -866,69 +882,104 @@ bench of the CI sign-off run (schematic), for a 5 mV input.
      - ss_hot
      - ss_cold
      - ff_cold
-   * - C, output node at the start of evaluation (fF)
-     - 1.26
-     - 1.17
-     - 1.16
-     - 1.38
-   * - \|Vthp\| of the cross-coupled PMOS (mV)
-     - 207
-     - 167
-     - 213
-     - 224
-   * - I, current of one arm (µA)
-     - 325
-     - 245
-     - 259
-     - 416
-   * - C·\|Vthp\|/I (ps)
-     - 0.80
-     - 0.80
-     - 0.95
-     - 0.74
-   * - τ = C_regen/gm_regen (ps)
-     - 2.54
-     - 3.33
-     - 2.91
-     - 2.08
-   * - ΔV0 = gm·Vin·\|Vthp\|/I (mV)
-     - 5.6
-     - 4.1
-     - 5.9
-     - 6.3
+   * - t_int, window to the cut, simulated (ps)
+     - 9.9
+     - 12.2
+     - 11.2
+     - 8.6
+   * - V_DD − V_bal, equation (mV)
+     - 496
+     - 480
+     - 486
+     - 504
+   * - common-mode fall at the cut, simulated (mV)
+     - 484
+     - 462
+     - 461
+     - 505
+   * - gm/I at the start of evaluation (1/V)
+     - 5.42
+     - 4.94
+     - 5.54
+     - 5.67
+   * - ΔV_int, equation (mV)
+     - 13.4
+     - 11.9
+     - 13.5
+     - 14.3
+   * - output difference at the cut, simulated (mV)
+     - 12.5
+     - 8.2
+     - 11.8
+     - 16.9
+   * - τ = C/g, equation (ps)
+     - 2.69
+     - 3.82
+     - 3.03
+     - 2.14
+   * - τ fitted from the cut to ΔV, simulated (ps)
+     - 2.76
+     - 3.95
+     - 3.15
+     - 2.20
+   * - τ·ln(ΔV/ΔV_int), equation (ps)
+     - 8.8
+     - 12.7
+     - 9.7
+     - 7.0
+   * - cut to ΔV, simulated (ps)
+     - 9.5
+     - 15.0
+     - 10.8
+     - 7.0
    * - ΔV, half the supply (mV)
      - 350
-     - 333
-     - 333
+     - 332
+     - 332
      - 368
-   * - T_SA from the equation (ps)
-     - 11.3
-     - 15.4
-     - 12.7
-     - 9.2
-   * - simulated, window to ΔV (ps)
+   * - T_SA, equation (ps)
+     - 18.7
+     - 24.9
+     - 20.9
+     - 15.6
+   * - T_SA, window to ΔV, simulated (ps)
      - 19.4
      - 27.1
      - 22.0
      - 15.6
-   * - simulated, window to q of the latch (ps)
+   * - ``tsa_error_pct``, equation against simulation
+     - -3.5 %
+     - -8.1 %
+     - -5.1 %
+     - -0.4 %
+   * - window to q of the latch, simulated (ps)
      - 26.0
      - 36.1
      - 31.3
      - 20.5
-   * - ``tsa_error_pct``, equation against simulation
-     - -42 %
-     - -43 %
-     - -42 %
-     - -41 %
+   * - the reference's form (ps)
+     - 11.3
+     - 15.4
+     - 12.7
+     - 9.2
+   * - the reference's form against simulation
+     - -41.6 %
+     - -43.1 %
+     - -42.4 %
+     - -41.3 %
 
-The equation predicts a little more than half of the simulated delay. Its regeneration
-term assumes the small-signal τ of the latch from the moment the outputs have fallen by
-\|Vthp\|, so the regeneration in this slicer starts later or from a smaller difference
-than the equation takes. The bench does not separate the two. The first term,
-C·\|Vthp\|/I, is 0.7 to 1.0 ps, well inside its 10 ps budget, and the path from the
-window opening to a held latch output (``race_ps``, 58 ps window, previous decision
-opposite) is 35.6 ps at ss_hot against its 45 ps budget.
+The equation comes within 0.4 to 8.1 % of the simulated delay, where the reference's form
+falls 41 to 43 % short. The reference's form starts regeneration from ΔV0 (4.1 to 6.3 mV)
+less than 1 ps into the window, which leaves out the whole integration up to the cut. The
+largest remaining error is at ss_hot, where ΔV_int is 45 % above the difference that the
+outputs hold at the cut, which costs 1.4 ps of regeneration, and the fitted τ is 3 %
+longer than C/g. The fit runs up to ΔV, where the latch leaves its small-signal range,
+and it is 2 to 4 % longer than C/g at every corner. At a 50 mV input the equation gives 10.6 to
+16.1 ps against 10.7 to 18.0 ps simulated (``tsa_error_50mv_pct``, -0.4 to -10.7 %).
+
+The first term of the reference, C·\|Vthp\|/I, is 0.7 to 1.0 ps, well inside its 10 ps
+budget. The path from the window opening to a held latch output (``race_ps``, 58 ps
+window, previous decision opposite) is 35.6 ps at ss_hot against its 45 ps budget.
 
 Hold against the following symbol
 ---------------------------------

@@ -437,6 +437,19 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        sign-off run of commit 3c426d1, schematic). The blocks bench's clocking deck reads up
        to 51.0 % at ss_hot, 51.2 % with doubled wire loads and 51.8 % at a crossing, on
        ``signoff/pending``.
+   * - T6
+     - The reference's sense-amplifier equation predicted 11.3 ps at tt and 15.4 ps at
+       ss_hot against 19.4 and 27.1 ps simulated, 41 to 43 % short at every corner,
+       because it has no term for the integration up to the cut.
+     - minor
+     - The delay bench times the window to the cut and fits the growth of the output
+       difference after it. The datasheet gives T_SA = t_int + τ·ln(ΔV/ΔV_int) with
+       ΔV_int = (gm/I)·ΔV_in·(V_DD − V_bal), each term against its simulated counterpart
+       (Sense-amplifier delay).
+     - ``blocks``: ``tsa_integration_ps``, ``tsa_cut_dv_mv`` and ``tsa_regen_fit_ps``
+       beside the terms of the equation, and ``tsa_error_pct`` of -0.4 to -8.1 %
+       (``signoff sim`` at each corner on commit a3e4a78, schematic). The phase timing
+       and the equation are tested in ``tests/test_slicer.py``.
    * - T7
      - The introduction of this table said that the interpolator's findings (P1, P2, P3
        and P5) were not built and not in the table.

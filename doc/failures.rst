@@ -185,6 +185,31 @@ Delay bench operating point after the cut
    node at the supply for the start of evaluation (815 µS at tt) and releases it for the
    regeneration terms, which the latch then sets alone, as it does after the cut.
 
+Delay equation without the cut
+   The reference's equation, C·\|Vthp\|/I + τ·ln(ΔV/ΔV0), fell 41 to 43 % short of the
+   simulated delay at every corner, because it starts regeneration from ΔV0 (4.1 to
+   6.3 mV) less than 1 ps into the window, while the input pair drives the outputs until
+   the cut, 8.6 to 12.2 ps in. Two forms with an integration term were tried before the
+   one in the datasheet (Sense-amplifier delay). Their figures are computed from the
+   printed terms of the blocks runs that the datasheet names.
+
+   1. Linear integration. ΔV_int = gm·ΔV_in·t_int/C, with gm and C at the start of
+      evaluation, gives 63 to 74 mV against the 8.2 to 16.9 mV that the outputs hold at
+      the cut, and the delay comes out 23 to 32 % short. The arm current collapses as
+      the outputs fall toward V_bal, and the pair's differential current collapses with
+      it, so the difference follows the charge drawn and not the time.
+   2. Charge ratio with the reference's τ. ΔV_int = (gm/I)·ΔV_in·(V_DD − V_bal) is within
+      15 % of the difference at the cut except at ss_hot, but τ = C/gm of the latch one
+      PMOS threshold below the supply, driven in common mode, left the delay 14.2 % short
+      at ss_hot (1.7 to 6.8 % elsewhere). That operating point lies far above the level from which the latch
+      regenerates, and the common-mode C leaves out the Miller capacitance of the
+      cross-coupled pair.
+
+   The design takes τ from the latch alone at V_bal, driven in antiphase, which is within
+   2 to 4 % of the fitted τ and leaves the equation 0.4 to 8.1 % short. At ss_hot ΔV_int
+   is still 45 % above the simulated difference at the cut. It was left, because gm/I is
+   taken at one operating point and the row that prints ``tsa_error_pct`` has no limit.
+
 Trim weights switched at their sources
    To cut the lane's CPU (the twelve trim DACs are 900 of its 1720 transistors), each
    weight's gate was tied to its side's bias line and a switch, sized with the weight,
