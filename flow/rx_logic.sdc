@@ -5,6 +5,14 @@ current_design rx_logic
 create_clock -name clk2g -period 500 [get_ports clk2g]
 create_clock -name clk_ref -period 1000 [get_ports clk_ref]
 
+# Divide-by-two toggle of each phase after clk_buf (2 GHz). Each clocks one flop
+# that clk_ref reads through a synchroniser and clears.
+create_clock -name phase_toggle0 -period 500 [get_ports {phase_toggle[0]}]
+create_clock -name phase_toggle1 -period 500 [get_ports {phase_toggle[1]}]
+create_clock -name phase_toggle2 -period 500 [get_ports {phase_toggle[2]}]
+create_clock -name phase_toggle3 -period 500 [get_ports {phase_toggle[3]}]
+set toggle_clocks [get_clocks {phase_toggle0 phase_toggle1 phase_toggle2 phase_toggle3}]
+
 # clk_word is clk2g divided by four, from the inverting output of the
 # deserialiser's divider flop
 create_generated_clock -name clk_word -source [get_ports clk2g] -divide_by 4 \
@@ -64,3 +72,10 @@ set_max_delay 1000 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clo
 set_max_delay 1000 -ignore_clock_latency -from [get_clocks {clk2g clk_word}] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks {clk2g clk_word}]
 set_false_path -hold -from [get_clocks {clk2g clk_word}] -to [get_clocks clk_ref]
+
+# Toggle catches. A catch is cleared from clk_ref and read back through two flops,
+# so it only needs to settle within a clk_ref period.
+set_max_delay 1000 -ignore_clock_latency -from $toggle_clocks -to [get_clocks clk_ref]
+set_max_delay 1000 -ignore_clock_latency -from [get_clocks clk_ref] -to $toggle_clocks
+set_false_path -hold -from $toggle_clocks -to [get_clocks clk_ref]
+set_false_path -hold -from [get_clocks clk_ref] -to $toggle_clocks

@@ -2,7 +2,7 @@
 
 module rx_regs #(
     parameter int ACTIVITY_BITS = 7,
-    parameter int QUIET_BITS = 10,
+    parameter int WINDOW_BITS = 10,
     parameter int WAIT_BITS = 6
 ) (
     input  logic        clk_ref,
@@ -15,6 +15,7 @@ module rx_regs #(
     output logic [7:0]  reg_rdata,
     output logic        reg_ready,
     output logic        clock_lost,
+    input  logic [3:0]  phase_toggle,
 
     input  logic        clk_word,
     input  logic        rst_word_n,
@@ -38,7 +39,12 @@ module rx_regs #(
     input  logic [5:0]  pi_setting,
     input  logic [2:0]  eye_code,
     input  logic [39:0] eye_runs,
-    input  logic        eye_timeout
+    input  logic        eye_timeout,
+    input  logic        margin_running,
+    input  logic        margin_done,
+    input  logic        margin_refused,
+    input  logic        margin_clamped,
+    input  logic [15:0] margin_mask
 );
 
     // Addresses
@@ -56,9 +62,20 @@ module rx_regs #(
     localparam logic [4:0] EYE = 5'h15;
     localparam logic [4:0] EYE_RUNS_LOW = 5'h16;
     localparam logic [4:0] EYE_RUNS_HIGH = 5'h17;
+    localparam logic [4:0] MARGIN_DEPTH = 5'h18;
+    localparam logic [4:0] MARGIN_WORDS = 5'h19;
+    localparam logic [4:0] MARGIN_STATUS = 5'h1A;
+    localparam logic [4:0] MARGIN_MASK = 5'h1B;
 
     // Depth of the eye search's probe, in pairs of trim words
     localparam logic [2:0] PROBE_RESET = 3'd4;
+
+    // Words a margin step judges, in units of 16, as the eye search's 48
+    localparam logic [7:0] MARGIN_WORDS_RESET = 8'd3;
+
+    // Spare indices of the trim command that carry the margin commands
+    localparam logic [3:0] MARGIN_START_INDEX = 4'd12;
+    localparam logic [3:0] MARGIN_WORDS_INDEX = 4'd13;
 
     // Mailbox slots in the order they are sent
     localparam int SLOT_CTLE = 12;
@@ -68,11 +85,14 @@ module rx_regs #(
     localparam int SLOT_WAKE = 16;
     localparam int SLOT_STOP = 17;
     localparam int SLOT_CLEAR = 18;
-    localparam int SLOTS = 19;
+    localparam int SLOT_MARGIN_WORDS = 19;
+    localparam int SLOT_MARGIN = 20;
+    localparam int SLOTS = 21;
 
     // Bytes of the clk_ref copy, by register address and byte
     localparam logic [6:0] STATUS_LOW = {STATUS, 2'd0};
     localparam logic [6:0] STATUS_HIGH = {STATUS, 2'd1};
+    localparam logic [6:0] STATUS_CLOCKS = {STATUS, 2'd2};
     localparam logic [6:0] RANGE_LOW = {RANGE_FLAGS, 2'd0};
     localparam logic [6:0] RANGE_HIGH = {RANGE_FLAGS, 2'd1};
     localparam logic [6:0] EYE_LOW = {EYE, 2'd0};
@@ -97,12 +117,18 @@ module rx_regs #(
     logic [4:0]             next_slot;
     logic                   eye_search;
     logic [2:0]             eye_probe;
+    logic [7:0]             margin_depth;
+    logic [7:0]             margin_words;
     logic                   busy;
 
     logic [ACTIVITY_BITS-1:0] activity_count;
     logic                     activity_seen;
     logic                     activity_last;
-    logic [QUIET_BITS-1:0]    quiet_count;
+    logic [WINDOW_BITS-1:0]   window_count;
+    logic [3:0]               toggle_heard;
+    logic [4:0]               edges;
+    logic [4:0]               heard;
+    logic [4:0]               lost;
 
     logic                 host_waiting;
     logic [WAIT_BITS-1:0] wait_count;
@@ -139,7 +165,7 @@ module rx_regs #(
     // Registers wider than a byte, whose bytes 1 to 3 come from the capture
     function automatic logic wide(input logic [4:0] address);
         return address == ERRORS || address == MSB_ERRORS || address == EYE_RUNS_LOW ||
-               address == EYE_RUNS_HIGH;
+               address == EYE_RUNS_HIGH || address == MARGIN_MASK;
     endfunction
 
     // Byte of the copy that the background reads refresh after the one given
@@ -172,6 +198,8 @@ module rx_regs #(
             mail_request <= 1'b0;
             eye_search   <= 1'b1;
             eye_probe    <= PROBE_RESET;
+            margin_depth <= 8'd0;
+            margin_words <= MARGIN_WORDS_RESET;
         end else begin
             if (in_flight && mail_ack_seen == mail_request) in_flight <= 1'b0;
 
@@ -188,6 +216,12 @@ module rx_regs #(
                     if (reg_wdata[1]) pending[SLOT_WAKE] <= 1'b1;
                     if (reg_wdata[2]) pending[SLOT_STOP] <= 1'b1;
                     if (reg_wdata[3]) pending[SLOT_CLEAR] <= 1'b1;
+
+                    // Send the word count ahead of each margin command
+                    if (reg_wdata[4]) begin
+                        pending[SLOT_MARGIN_WORDS] <= 1'b1;
+                        pending[SLOT_MARGIN]       <= 1'b1;
+                    end
                 end else if (reg_addr == CTLE_CODE) begin
                     pending[SLOT_CTLE] <= 1'b1;
                 end else if (reg_addr == OUTER) begin
@@ -199,6 +233,13 @@ module rx_regs #(
                     // the value of each train command, so they need no crossing.
                     eye_search <= reg_wdata[4];
                     eye_probe  <= reg_wdata[7:5];
+
+                // Keep the margin's depth and word count on clk_ref as well.
+                // They ride in the two transfers of each margin command.
+                end else if (reg_addr == MARGIN_DEPTH) begin
+                    margin_depth <= reg_wdata;
+                end else if (reg_addr == MARGIN_WORDS) begin
+                    margin_words <= reg_wdata;
                 end else if (reg_addr >= TRIM_FIRST && reg_addr <= TRIM_LAST) begin
                     pending[reg_addr - TRIM_FIRST] <= 1'b1;
                 end
@@ -221,6 +262,16 @@ module rx_regs #(
                 SLOT_WAKE:  mail_kind <= 3'd2;
                 SLOT_STOP:  mail_kind <= 3'd3;
                 SLOT_CLEAR: mail_kind <= 3'd7;
+                SLOT_MARGIN_WORDS: begin
+                    mail_kind  <= 3'd4;
+                    mail_index <= MARGIN_WORDS_INDEX;
+                    mail_value <= margin_words;
+                end
+                SLOT_MARGIN: begin
+                    mail_kind  <= 3'd4;
+                    mail_index <= MARGIN_START_INDEX;
+                    mail_value <= margin_depth;
+                end
                 default:    begin mail_kind <= 3'd4; mail_value <= trim_value[next_slot[3:0]]; end
             endcase
         end
@@ -278,20 +329,49 @@ module rx_regs #(
         .clk(clk_ref), .rst_n(rst_ref_n), .d(activity_count[ACTIVITY_BITS-1]), .q(activity_seen)
     );
 
-    // Flag a lost clock after 1023 quiet clk_ref cycles, longer than a
-    // toggle level for any clk_ref below 8 GHz
+    // Catch an edge of each phase's toggle in a flop of its own, and clear it
+    // from clk_ref once the synchroniser has seen it. The toggles run at 2 GHz
+    // in a fixed ratio to the forwarded clock, which may be locked to clk_ref,
+    // so sampling them directly could alias a running phase into a steady level.
+    for (genvar i = 0; i < 4; i++) begin : phase_watch
+        logic seen;
+        logic clear_n;
+
+        assign clear_n = rst_ref_n && !toggle_heard[i];
+
+        always_ff @(posedge phase_toggle[i] or negedge clear_n) begin
+            if (!clear_n) seen <= 1'b0;
+            else          seen <= 1'b1;
+        end
+
+        rx_sync sync_toggle (.clk(clk_ref), .rst_n(rst_ref_n), .d(seen), .q(toggle_heard[i]));
+    end
+
+    assign edges = {activity_seen != activity_last, toggle_heard};
+
+    // Flag a clock lost after a whole window of 1024 clk_ref cycles without
+    // an edge, and clear its flag at its next edge. A window is longer than a
+    // level of the clk2g activity toggle for any clk_ref below 8 GHz.
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
             activity_last <= 1'b0;
-            quiet_count   <= '0;
-            clock_lost    <= 1'b0;
+            window_count  <= '0;
+            heard         <= '0;
+            lost          <= '0;
         end else begin
             activity_last <= activity_seen;
-            if (activity_seen != activity_last) quiet_count <= '0;
-            else if (quiet_count != '1)         quiet_count <= quiet_count + 1'b1;
-            clock_lost <= (quiet_count == '1);
+            window_count  <= window_count + 1'b1;
+            if (window_count == '1) begin
+                heard <= edges;
+                lost  <= ~heard & ~edges;
+            end else begin
+                heard <= heard | edges;
+                lost  <= lost & ~edges;
+            end
         end
     end
+
+    assign clock_lost = |lost;
 
     // Read requests to clk_word. The request fields stay still from the toggle
     // until the acknowledge has crossed back. The word side loads the answer with
@@ -337,6 +417,8 @@ module rx_regs #(
                                     3'd0, eye_runs[9:5], 3'd0, eye_runs[4:0]};
             EYE_RUNS_HIGH: field = {3'd0, eye_runs[39:35], 3'd0, eye_runs[34:30],
                                     3'd0, eye_runs[29:25], 3'd0, eye_runs[24:20]};
+            MARGIN_STATUS: field = {28'd0, margin_clamped, margin_refused, margin_done, margin_running};
+            MARGIN_MASK:   field = {16'd0, margin_mask};
             default:
                 if (word_addr >= TRIM_FIRST && word_addr <= TRIM_LAST)
                     field = {24'd0, trim[8 * (word_addr - TRIM_FIRST) +: 8]};
@@ -370,12 +452,15 @@ module rx_regs #(
                 copy_bits  = {2'd0, copy_timeout, 1'b0, copy_done, copy_step};
             end
             STATUS_HIGH: copy_bits = {4'd0, copy_timeout_step, 1'b0};
+            STATUS_CLOCKS: local_bits = {3'd0, lost};
             RANGE_LOW:   copy_bits = copy_range_flags[7:0];
             RANGE_HIGH:  copy_bits = {4'd0, copy_range_flags[11:8]};
             EYE_LOW: begin
                 local_bits = {eye_probe, eye_search, 4'd0};
                 copy_bits  = {4'd0, copy_eye_timeout, 3'd0};
             end
+            {MARGIN_DEPTH, 2'd0}: local_bits = margin_depth;
+            {MARGIN_WORDS, 2'd0}: local_bits = margin_words;
             default: ;
         endcase
     end

@@ -14,6 +14,7 @@
 #include <vector>
 
 #include "Vrx_logic.h"
+#include "Vrx_logic___024root.h"
 #include "verilated.h"
 
 #include "swetra_model.h"
@@ -34,10 +35,16 @@ constexpr int kPhase = 0x14;
 constexpr int kEye = 0x15;
 constexpr int kEyeRunsLow = 0x16;
 constexpr int kEyeRunsHigh = 0x17;
+constexpr int kMarginDepthRegister = 0x18;
+constexpr int kMarginWordsRegister = 0x19;
+constexpr int kMarginStatusRegister = 0x1A;
+constexpr int kMarginMaskRegister = 0x1B;
 
 constexpr int kTrain = 1 << 0;
 constexpr int kWake = 1 << 1;
+constexpr int kStop = 1 << 2;
 constexpr int kClear = 1 << 3;
+constexpr int kMargin = 1 << 4;
 
 constexpr std::uint32_t kDoneBit = 1u << 3;
 constexpr std::uint32_t kTimeoutBit = 1u << 5;
@@ -46,6 +53,14 @@ constexpr std::uint32_t kBusyBit = 1u << 7;
 constexpr std::uint32_t kStaleBit = 1u << 12;
 constexpr std::uint32_t kEyeTimeoutBit = 1u << 3;
 constexpr std::uint32_t kEyeSearchBit = 1u << 4;
+constexpr std::uint32_t kMarginRunning = 1u << 0;
+constexpr std::uint32_t kMarginDone = 1u << 1;
+constexpr std::uint32_t kMarginRefused = 1u << 2;
+constexpr std::uint32_t kMarginClamped = 1u << 3;
+
+// Byte 2 of STATUS: a stopped phase in bits 3:0, clk2g stopped in bit 4
+constexpr int kClocksByte = 2;
+constexpr int kClk2gStopped = 1 << 4;
 
 // Steps of rx_train as it drives step
 constexpr int kIdleStep = 0;
@@ -65,9 +80,10 @@ constexpr long kIdleWords = 2000;
 constexpr long kCleanWords = 1024;
 constexpr int kDefaultOuter = 36;
 
-// Budgets of cold training and of its eye search
+// Budgets of cold training, of its eye search and of wake
 constexpr long kTrainingBudget = 15000;
 constexpr long kEyeBudget = 10000;
+constexpr long kWakeBudget = 2000;
 
 // Interpolator walk of rx_phase, and the narrowest eye that the search accepts
 constexpr int kSettings = swetra::kSettings;
@@ -91,6 +107,29 @@ constexpr int kSettleCycles = 4 * (16 - 4);
 constexpr std::int64_t kClk2gHalf = 250;
 constexpr std::int64_t kClkRefHalf = 4737;
 
+// clk_ref near its 1 GHz limit, and at exactly a quarter of the toggles' rate
+constexpr std::int64_t kFastClkRefHalf = 503;
+constexpr std::int64_t kLockedClkRefHalf = 1000;
+
+// clk_ref cycles of one window of the clock monitors; a stopped clock is flagged
+// within two
+constexpr long kWindowCycles = 1024;
+
+// clk_ref cycles near 1 GHz for two levels of the clk2g activity toggle (128 ns each)
+constexpr long kRecoveryCycles = 2 * 128000 / (2 * kFastClkRefHalf) + 64;
+
+// Margin command: words a step in units of 16, and the steps of one UI
+constexpr long kMarginWordUnit = 16;
+constexpr int kMarginSteps = 16;
+constexpr long kMarginPollWords = 32;
+constexpr long kCaseMarginWords = 16;
+
+// Words that a renewed model needs to fill its symbols and the checker to settle
+constexpr long kRenewWords = 64;
+
+// Trim words after reset: lower, centre and upper slicer of a bank
+constexpr int kResetTrims[3] = {0x23, 0x80, 0xA4};
+
 // clk_ref cycles after which rx_regs answers a read from its clk_ref copy, and
 // the longest that the bench waits for any answer
 constexpr long kStaleCycles = 63;
@@ -104,6 +143,7 @@ int register_bytes(int address) {
     case kStatus:
     case kRangeFlags:
     case kEndFlags:
+    case kMarginMaskRegister:
         return 2;
     case kErrors:
     case kMsbErrors:
@@ -129,15 +169,17 @@ struct Options {
     std::string mode;
     std::string trace;
     bool fixed_phase = false;
+    long words = 0;
 };
 
 class Bench {
 public:
     Bench(const swetra::Parameters& parameters, const std::vector<double>& channel, double step_s)
         : context_(new VerilatedContext), top_(new Vrx_logic{context_.get(), "rx_logic"}),
-          lane_(parameters, channel, step_s) {
-        if (lane_.latency_cycles() > kSettleCycles)
-            throw std::runtime_error("model latency of " + std::to_string(lane_.latency_cycles()) +
+          lane_(new swetra::Lane(parameters, channel, step_s)), parameters_(parameters), channel_(channel),
+          step_s_(step_s) {
+        if (lane_->latency_cycles() > kSettleCycles)
+            throw std::runtime_error("model latency of " + std::to_string(lane_->latency_cycles()) +
                                      " cycles is longer than the calibration settles");
         top_->clk2g = 0;
         top_->clk_ref = 0;
@@ -148,6 +190,7 @@ public:
         top_->reg_wdata = 0;
         top_->reg_write = 0;
         top_->reg_read = 0;
+        top_->phase_toggle = 0;
         top_->eval();
 
         // Hold reset with both clocks running, then release
@@ -157,8 +200,12 @@ public:
         last_setting_ = top_->pi_setting;
     }
 
+    // Verilator erases the model's public scopes from the thread's context, so make it
+    // this bench's own before the model goes
     ~Bench() {
+        Verilated::threadContextp(context_.get());
         top_->final();
+        top_.reset();
         if (trace_) std::fclose(trace_);
     }
 
@@ -247,14 +294,38 @@ public:
     // Words driven on the first word clock of the eye search
     const std::array<int, swetra::kSlicers>& eye_trims() const { return eye_trims_; }
 
+    // Stop and restart every phase, clk2g with them
     void stop_clock() { clock_running_ = false; }
-
-    // Restart clk2g at its next edge from now, not where it stopped
-    void start_clock() {
-        next_fast_ = now_ + kClk2gHalf;
-        clock_running_ = true;
-    }
+    void start_clock() { clock_running_ = true; }
     void set_sending(bool sending) { sending_ = sending; }
+
+    // Hold ck pins stuck, one bit a pin, or release them with 0
+    void stick_pins(int pins) { stuck_pins_ = pins; }
+
+    // Phases that run, one bit a phase. Phase i mixes pins q + i and q + i + 1 (mod 4)
+    // at quadrant q, so a stuck pin stops both phases that mix it.
+    int running_phases() const {
+        if (!clock_running_) return 0;
+        int quadrant = top_->pi_setting / kWeights;
+        int stopped = 0;
+        for (int phase = 0; phase < 4; ++phase) {
+            int first = (quadrant + phase) % 4;
+            int second = (first + 1) % 4;
+            if ((stuck_pins_ >> first) & 1 || (stuck_pins_ >> second) & 1) stopped |= 1 << phase;
+        }
+        return 0xF & ~stopped;
+    }
+
+    void set_reference_half(std::int64_t half) { reference_half_ = half; }
+
+    // Assert or release rst_n between clock edges
+    void set_reset(bool asserted) {
+        top_->rst_n = asserted ? 0 : 1;
+        top_->eval();
+    }
+    void run_edges(int count) {
+        for (int edge = 0; edge < count; ++edge) advance();
+    }
 
     // Flip one dout bit on each listed cycle from now on
     void inject(const std::vector<std::uint16_t>& masks) { flips_ = masks; flip_index_ = 0; }
@@ -275,27 +346,57 @@ public:
     long shortest_step_gap() const { return shortest_gap_; }
     long eye_words() const { return eye_words_; }
 
+    // Words that the margin command judged since the last clear, in order, with the
+    // setting and centre trim words that they were sampled at
+    struct Judged {
+        int setting;
+        std::uint64_t word;
+        std::array<int, 4> centre_trims;
+    };
+    void clear_judged() { judged_.clear(); }
+    const std::vector<Judged>& judged() const { return judged_; }
+
     long word_clocks() const { return word_clocks_; }
-    int latency_cycles() const { return lane_.latency_cycles(); }
+    int latency_cycles() const { return lane_->latency_cycles(); }
+
+    // Start the model afresh at the present setting, with a noise seed of its own. Take
+    // the link out of service first, because the model returns no decision until its
+    // symbols fill again.
+    void renew_lane() {
+        swetra::Parameters parameters = parameters_;
+        parameters.set("seed", parameters.get("seed", 0.0) + double(++renewals_));
+        lane_ = std::make_unique<swetra::Lane>(parameters, channel_, step_s_);
+    }
     Vrx_logic& top() { return *top_; }
     const swetra::Controls& last_controls() const { return last_controls_; }
 
 private:
+    // Step to the next clock edge. Each running phase's ÷2 toggle changes on every
+    // edge of clk2g, which divides phase 0. The toggles' offsets within the period
+    // do not matter to the logic, which only catches their edges.
     void advance() {
-        std::int64_t next = clock_running_ ? std::min(next_fast_, next_reference_) : next_reference_;
+        int phases = running_phases();
+
+        // Restart stopped clocks at their next edge from now, not where they stopped
+        if (phases && next_fast_ <= now_) next_fast_ = now_ + kClk2gHalf;
+
+        std::int64_t next = phases ? std::min(next_fast_, next_reference_) : next_reference_;
         now_ = next;
-        if (clock_running_ && next_fast_ == next) {
-            if (top_->clk2g) {
-                top_->clk2g = 0;
-                drive_cycle();
-            } else {
-                top_->clk2g = 1;
+        if (phases && next_fast_ == next) {
+            if (phases & 1) {
+                if (top_->clk2g) {
+                    top_->clk2g = 0;
+                    drive_cycle();
+                } else {
+                    top_->clk2g = 1;
+                }
             }
+            top_->phase_toggle = top_->phase_toggle ^ phases;
             next_fast_ += kClk2gHalf;
         }
         if (next_reference_ == next) {
             top_->clk_ref = !top_->clk_ref;
-            next_reference_ += kClkRefHalf;
+            next_reference_ += reference_half_;
         }
         bool word_clock_was = top_->clk_word;
         top_->eval();
@@ -337,7 +438,7 @@ private:
         last_controls_ = controls;
         follow_setting(controls.phase);
 
-        std::uint16_t dout = lane_.cycle(symbols, controls);
+        std::uint16_t dout = lane_->cycle(symbols, controls);
         if (flip_index_ < flips_.size()) dout ^= flips_[flip_index_++];
         top_->dout = dout;
         count_msb_errors(dout);
@@ -368,6 +469,15 @@ private:
 
     void word_clock() {
         ++word_clocks_;
+
+        // Keep the word that the margin command judges on this edge, which was held
+        // since the last edge
+        if (judging_) judged_.push_back(held_);
+        judging_ = top_->rootp->rx_logic__DOT__margin__DOT__judging;
+        held_.setting = top_->pi_setting;
+        held_.word = top_->word;
+        for (int bank = 0; bank < 4; ++bank) held_.centre_trims[bank] = trim_word(3 * bank + 1);
+
         if (top_->step == kEyeStep) {
             if (eye_words_ == 0) eye_trims_ = trims();
             ++eye_words_;
@@ -383,7 +493,11 @@ private:
 
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vrx_logic> top_;
-    swetra::Lane lane_;
+    std::unique_ptr<swetra::Lane> lane_;
+    swetra::Parameters parameters_;
+    std::vector<double> channel_;
+    double step_s_;
+    int renewals_ = 0;
     swetra::Controls last_controls_;
     std::array<int, swetra::kSlicers> eye_trims_{};
     std::FILE* trace_ = nullptr;
@@ -392,6 +506,11 @@ private:
     std::int64_t next_fast_ = kClk2gHalf;
     std::int64_t next_reference_ = 3 * kClkRefHalf / 2;
     bool clock_running_ = true;
+    int stuck_pins_ = 0;
+    std::int64_t reference_half_ = kClkRefHalf;
+    bool judging_ = false;
+    Judged held_{};
+    std::vector<Judged> judged_;
     bool sending_ = true;
     int prbs_ = 0x7F;
     long word_clocks_ = 0;
@@ -687,6 +806,170 @@ std::string check_walk(const Bench& bench) {
     return "";
 }
 
+// One period of the msb stream as the bench sends it
+std::array<int, 127> msb_period() {
+    std::array<int, 127> period{};
+    int prbs = 0x7F;
+    auto next_bit = [&prbs] {
+        int bit = ((prbs >> 6) ^ (prbs >> 5)) & 1;
+        prbs = ((prbs << 1) | bit) & 0x7F;
+        return bit;
+    };
+    for (int& msb : period) {
+        msb = next_bit();
+        next_bit();
+    }
+    return period;
+}
+
+// msb errors of consecutive words against the stream sent, at the alignment with the
+// fewest. Every other alignment disagrees on about half the symbols, so this is the
+// sampled one unless the words fail on nearly as many.
+long msb_errors(const std::vector<std::uint64_t>& words) {
+    static const std::array<int, 127> sent = msb_period();
+    std::array<long, 127> ones{};
+    std::array<long, 127> zeros{};
+    long position = 0;
+    for (std::uint64_t word : words) {
+        for (int symbol = 0; symbol < 32; ++symbol) {
+            ((word >> (2 * symbol)) & 1 ? ones : zeros)[position % 127] += 1;
+            ++position;
+        }
+    }
+    long fewest = LONG_MAX;
+    for (int shift = 0; shift < 127; ++shift) {
+        long errors = 0;
+        for (int residue = 0; residue < 127; ++residue)
+            errors += sent[(shift + residue) % 127] ? zeros[residue] : ones[residue];
+        fewest = std::min(fewest, errors);
+    }
+    return words.empty() ? 0 : fewest;
+}
+
+// Count msb errors on words of known content: the stream sent at an odd alignment,
+// with flips on msb bits and on lsb bits
+std::string check_msb_errors() {
+    const std::array<int, 127> sent = msb_period();
+    std::vector<std::uint64_t> words(48);
+    std::uint64_t lsb = 0x9E3779B97F4A7C15ull;
+    for (std::size_t n = 0; n < words.size(); ++n) {
+        std::uint64_t word = 0;
+        for (int symbol = 0; symbol < 32; ++symbol) {
+            std::uint64_t msb = std::uint64_t(sent[(37 + 32 * n + symbol) % 127]);
+            lsb = lsb * 6364136223846793005ull + 1442695040888963407ull;
+            word |= msb << (2 * symbol) | (lsb >> 63) << (2 * symbol + 1);
+        }
+        words[n] = word;
+    }
+    if (long errors = msb_errors(words); errors != 0) return std::to_string(errors) + " errors on the clean stream";
+
+    std::vector<std::uint64_t> lsb_flipped = words;
+    for (int flip = 0; flip < 5; ++flip) lsb_flipped[7 * flip + 3] ^= 1ull << (2 * (5 * flip + 1) + 1);
+    if (long errors = msb_errors(lsb_flipped); errors != 0) return std::to_string(errors) + " errors for 5 lsb flips";
+
+    std::vector<std::uint64_t> msb_flipped = words;
+    for (int flip = 0; flip < 5; ++flip) msb_flipped[7 * flip + 3] ^= 1ull << (2 * (5 * flip + 1));
+    if (long errors = msb_errors(msb_flipped); errors != 5) return std::to_string(errors) + " errors for 5 msb flips";
+    return "";
+}
+
+// One step of a margin command as the bench saw it
+struct MarginStep {
+    int setting = 0;
+    long words = 0;
+    long errors = 0;
+    std::array<int, 4> centre_trims{};
+    bool probe_steady = true;
+};
+
+struct MarginRun {
+    std::uint32_t status = 0;
+    std::uint32_t mask = 0;
+    long word_clocks = 0;
+    std::vector<MarginStep> steps;
+};
+
+// Run one margin command from the host's side, and group the words that it judged by
+// their setting, one group a step
+MarginRun run_margin(Bench& bench, int depth, long words) {
+    bench.write(kMarginDepthRegister, depth & 0xFF);
+    bench.write(kMarginWordsRegister, int((words / kMarginWordUnit) & 0xFF));
+    bench.clear_judged();
+    long start = bench.word_clocks();
+    bench.write(kCommand, kMargin);
+    if (!bench.settle_writes()) throw std::runtime_error("margin command never reached the word clock");
+
+    MarginRun run;
+    long limit = kMarginSteps * (words + 64) + 1024;
+    run.status = bench.read(kMarginStatusRegister);
+    while ((run.status & kMarginRunning) && bench.word_clocks() - start < limit) {
+        bench.run_words(kMarginPollWords);
+        run.status = bench.read(kMarginStatusRegister);
+    }
+    run.word_clocks = bench.word_clocks() - start;
+    run.mask = bench.read(kMarginMaskRegister);
+
+    // Start the model afresh once the command has ended. Each command walks the setting
+    // a whole period forward, and the model keeps symbols in hand for only 16 periods.
+    bench.renew_lane();
+    bench.run_words(kRenewWords);
+
+    std::vector<std::vector<std::uint64_t>> groups;
+    for (const Bench::Judged& judged : bench.judged()) {
+        if (run.steps.empty() || judged.setting != run.steps.back().setting) {
+            run.steps.push_back({judged.setting, 0, 0, judged.centre_trims, true});
+            groups.emplace_back();
+        }
+        MarginStep& step = run.steps.back();
+        if (judged.centre_trims != step.centre_trims) step.probe_steady = false;
+        groups.back().push_back(judged.word);
+        ++step.words;
+    }
+    for (std::size_t n = 0; n < run.steps.size(); ++n) run.steps[n].errors = msb_errors(groups[n]);
+    return run;
+}
+
+// Centre trim words under the probe, each held at the trim ends
+std::array<int, 4> probed_centres(const std::array<int, swetra::kSlicers>& trims, int depth, bool* clamps) {
+    std::array<int, 4> centres{};
+    for (int bank = 0; bank < 4; ++bank) {
+        int word = trims[3 * bank + 1];
+        int position = signed_position(word) + depth;
+        if (clamps && (position > 127 || position < -128)) *clamps = true;
+        centres[bank] = moved_word(word, depth);
+    }
+    return centres;
+}
+
+// A finished command: 16 steps from the trained setting, each judging the word count
+// under the probe, and no passing step with an error
+std::string check_margin(const MarginRun& run, int trained_setting, const std::array<int, swetra::kSlicers>& trims,
+                         int depth, long words) {
+    if (run.status & kMarginRefused) return "refused";
+    if (run.status & kMarginRunning) return "still running after " + std::to_string(run.word_clocks) + " word clocks";
+    if (!(run.status & kMarginDone)) return "ended without done";
+    if (run.steps.size() != std::size_t(kMarginSteps))
+        return "judged " + std::to_string(run.steps.size()) + " steps, not " + std::to_string(kMarginSteps);
+
+    bool clamps = false;
+    std::array<int, 4> expected = probed_centres(trims, depth, &clamps);
+    if (bool(run.status & kMarginClamped) != clamps)
+        return std::string("clamped flag ") + (clamps ? "clear" : "set") + " at depth " + std::to_string(depth);
+
+    for (int n = 0; n < kMarginSteps; ++n) {
+        const MarginStep& step = run.steps[n];
+        std::string name = "step " + std::to_string(n);
+        if (circular(step.setting - trained_setting, kSettings) != n)
+            return name + " judged at setting " + std::to_string(step.setting) + " from " + std::to_string(trained_setting);
+        if (step.words != words)
+            return name + " judged " + std::to_string(step.words) + " words, not " + std::to_string(words);
+        if (!step.probe_steady || step.centre_trims != expected) return name + " ran with other centre trims";
+        if ((run.mask >> n) & 1 && step.errors != 0)
+            return name + " passed with " + std::to_string(step.errors) + " msb errors";
+    }
+    return "";
+}
+
 // Weights at which the skewed cases put the scan's eye centre of the default run. At
 // weight 0 the eye straddles the walk's start, which is setting 0 after reset.
 struct Skew {
@@ -707,6 +990,9 @@ public:
     explicit Cases(const Setup& setup) : setup_(setup) {}
 
     int run() {
+        if (std::string problem = check_msb_errors(); !problem.empty())
+            throw std::runtime_error("msb error count: " + problem);
+
         // Trained link shared by the cases that need one
         std::printf("cases: cold training\n");
         auto bench = std::make_unique<Bench>(setup_.parameters, setup_.channel, setup_.step_s);
@@ -721,6 +1007,9 @@ public:
         check("wake", [&] { return trained ? wake_retained(*bench) : untrained; });
         check("override", [&] { return trained ? override_codes(*bench) : untrained; });
         check("phase_write", [&] { return trained ? phase_write(*bench) : untrained; });
+        check("margin_scan", [&] { return trained ? margin_scan(*bench) : untrained; });
+        check("margin_clamp", [&] { return trained ? margin_clamp(*bench) : untrained; });
+        check("margin_refused_traffic", [&] { return trained ? margin_refused_traffic(*bench) : untrained; });
         check("error_carry", [&] { return trained ? error_carry(*bench) : untrained; });
         check("stale_read", [&] { return trained ? stale_read(*bench) : untrained; });
         check("clock_lost", [&] { return trained ? clock_lost(*bench) : untrained; });
@@ -758,6 +1047,18 @@ public:
             }
         }
 
+        // Training with a margin command refused during its eye search, reset in the
+        // middle of a scan, and the four phases watched, all on one more bench
+        auto second = std::make_unique<Bench>(setup_.parameters, setup_.channel, setup_.step_s);
+        bool retrained = check("margin_refused_training", [&] {
+            return trained ? margin_refused_training(*second, outcome) : untrained;
+        });
+        check("margin_reset", [&] {
+            return retrained ? margin_reset(*second) : std::string("no link from margin_refused_training");
+        });
+        check("phase_watch", [&] { return phase_watch(*second); });
+        second.reset();
+
         figure("failures", failures_);
         figure("cases", cases_);
         return failures_;
@@ -786,6 +1087,7 @@ private:
         if (bench.top().pi_setting != 0) return "setting not 0 after reset";
         Training result = train(bench, kTrainingTimeout + kMarginWords);
         if (!result.done) return "done never came in " + std::to_string(result.word_clocks) + " word clocks";
+        training_word_clocks_ = result.word_clocks;
         std::printf("cold_training: done after %ld word clocks, eye search %ld\n", result.word_clocks,
                     bench.eye_words());
         if (result.word_clocks >= kTrainingBudget)
@@ -1122,10 +1424,227 @@ private:
         if (!(status & kStaleBit)) return "stale bit not set";
         if (!(status & kDoneBit) || int(status & 7) != kDoneStep) return "status lost done";
         if (status & kTimeoutBit) return "time-out flag set";
+        if (int clocks = bench.read_byte(kStatus, kClocksByte); clocks != (0xF | kClk2gStopped))
+            return "clock flags read " + std::to_string(clocks) + " with every clock stopped";
         if (std::uint32_t flags = bench.read(kRangeFlags)) return "range flags " + std::to_string(flags);
         std::uint32_t eye = bench.read(kEye);
         if (!(eye & kEyeSearchBit) || int(2 * ((eye >> kProbeShift) & 7)) != kProbeWords)
             return "EYE reads " + std::to_string(eye);
+        return "";
+    }
+
+    // Take the link out of service after done
+    static std::string stop_link(Bench& bench) {
+        bench.write(kCommand, kStop);
+        if (!bench.settle_writes()) return "stop never reached the word clock";
+        bench.run_words(4);
+        if (bench.top().step != kIdleStep) return "step " + std::to_string(bench.top().step) + " after stop";
+        return "";
+    }
+
+    // Wake within its budget, with every code, the CTLE code and the setting as trained
+    static std::string wake_as_trained(Bench& bench, const std::string& name) {
+        auto trims = bench.trims();
+        int setting = bench.top().pi_setting;
+        int code = bench.top().ctle_code;
+        Training result = wake(bench, kWakeTimeout + kMarginWords);
+        if (!result.done) return "done never came after wake";
+        std::printf("%s: wake done after %ld word clocks\n", name.c_str(), result.word_clocks);
+        if (result.word_clocks > kWakeBudget) return "wake took " + std::to_string(result.word_clocks) + " word clocks";
+        if (bench.trims() != trims) return "wake changed a code";
+        if (bench.top().pi_setting != setting) return "wake changed the setting";
+        if (bench.top().ctle_code != code) return "wake changed the CTLE code";
+        return "";
+    }
+
+    // Scan from 8 trim words above the trained centre codes to 8 below, then wake
+    std::string margin_scan(Bench& bench) {
+        auto trained = bench.trims();
+        int setting = bench.top().pi_setting;
+        int code = bench.top().ctle_code;
+        if (std::string stopped = stop_link(bench); !stopped.empty()) return stopped;
+
+        for (int depth = 8; depth >= -8; --depth) {
+            MarginRun run = run_margin(bench, depth, kCaseMarginWords);
+            std::printf("margin_scan: depth %+d mask 0x%04X in %ld word clocks\n", depth, unsigned(run.mask),
+                        run.word_clocks);
+            std::string at = "depth " + std::to_string(depth) + ": ";
+            if (std::string problem = check_margin(run, setting, trained, depth, kCaseMarginWords); !problem.empty())
+                return at + problem;
+            if (bench.trims() != trained) return at + "a probe is left on the trims";
+            if (bench.top().pi_setting != setting) return at + "setting " + std::to_string(bench.top().pi_setting);
+            if (depth == 0 && !(run.mask & 1)) return at + "the trained point fails";
+        }
+
+        bench.clear_walk();
+        if (std::string woken = wake_as_trained(bench, "margin_scan"); !woken.empty()) return woken;
+        if (bench.trims() != trained || bench.top().pi_setting != setting || bench.top().ctle_code != code)
+            return "the link woke off its trained point";
+        for (int s = 0; s < swetra::kSlicers; ++s)
+            if (int(bench.read(kTrimFirst + s)) != trained[s]) return "register of " + slicer_name(s) + " differs";
+        if (int(bench.read(kPhase)) != setting) return "setting register differs after wake";
+        if (int(bench.read(kCtleCode)) != code) return "CTLE code register differs after wake";
+        return "";
+    }
+
+    // Depths past both trim ends: each centre code held at its end, never wrapped. The
+    // command at the top end is stopped by the host once its probe shows.
+    std::string margin_clamp(Bench& bench) {
+        auto trained = bench.trims();
+        int setting = bench.top().pi_setting;
+        if (std::string stopped = stop_link(bench); !stopped.empty()) return stopped;
+
+        bool top_clamps = false;
+        std::array<int, 4> top = probed_centres(trained, 127, &top_clamps);
+        bench.write(kMarginDepthRegister, 127);
+        bench.write(kMarginWordsRegister, int(kCaseMarginWords / kMarginWordUnit));
+        bench.write(kCommand, kMargin);
+        if (!bench.settle_writes()) return "margin command never reached the word clock";
+        std::uint32_t status = bench.read(kMarginStatusRegister);
+        auto probed = bench.trims();
+        for (int bank = 0; bank < 4; ++bank)
+            if (probed[3 * bank + 1] != top[bank])
+                return "centre of bank " + std::to_string(bank) + " at word " + std::to_string(probed[3 * bank + 1]) +
+                       " for depth 127, expected " + std::to_string(top[bank]);
+        if (!(status & kMarginRunning)) return "the command at depth 127 is not running";
+        if (bool(status & kMarginClamped) != top_clamps) return "clamped flag wrong at depth 127";
+
+        bench.write(kCommand, kStop);
+        if (!bench.settle_writes()) return "stop never reached the word clock";
+        if (bench.trims() != trained) return "the probe stayed after the host's stop";
+        status = bench.read(kMarginStatusRegister);
+        if (status & (kMarginRunning | kMarginDone)) return "status " + std::to_string(status) + " after the stop";
+        bench.run_words(kPhaseSettleCycles / 4 * (kSettings + 2));
+        if (bench.top().pi_setting != setting) return "the setting did not return after the stop";
+
+        bool bottom_clamps = false;
+        probed_centres(trained, -128, &bottom_clamps);
+        MarginRun run = run_margin(bench, -128, kCaseMarginWords);
+        std::printf("margin_clamp: depth +127 %s, depth -128 %s, mask 0x%04X\n", top_clamps ? "clamped" : "in range",
+                    bottom_clamps ? "clamped" : "in range", unsigned(run.mask));
+        if (std::string problem = check_margin(run, setting, trained, -128, kCaseMarginWords); !problem.empty())
+            return "depth -128: " + problem;
+        if (!top_clamps && !bottom_clamps) return "no centre code lies off the middle, so nothing clamped";
+        if (bench.trims() != trained) return "a probe is left on the trims";
+        return wake_as_trained(bench, "margin_clamp");
+    }
+
+    // A margin command in locked traffic
+    std::string margin_refused_traffic(Bench& bench) {
+        auto trims = bench.trims();
+        if (bench.top().step != kDoneStep) return "the link is not in locked traffic";
+        std::uint32_t status = run_refused(bench);
+        if (!(status & kMarginRefused) || (status & kMarginRunning))
+            return "status " + std::to_string(status) + " after a command in locked traffic";
+        bench.run_words(256);
+        if (bench.top().step != kDoneStep || bench.trims() != trims) return "the command disturbed the link";
+        if (std::uint32_t errors = bench.read(kErrors)) return std::to_string(errors) + " errors in traffic";
+        return "";
+    }
+
+    // Cold training with a margin command sent during its eye search must come to the
+    // same point at the same word clock as the first cold training
+    std::string margin_refused_training(Bench& fresh, const Outcome& trained) {
+        long start = fresh.word_clocks();
+        fresh.write(kCommand, kTrain);
+        fresh.run_words(kTrainingTimeout, [&] { return fresh.top().step == kEyeStep; });
+        if (fresh.top().step != kEyeStep) return "training never reached the eye search";
+        std::uint32_t status = run_refused(fresh);
+        if (!(status & kMarginRefused) || (status & kMarginRunning))
+            return "status " + std::to_string(status) + " after a command during training";
+        Training result = run_to_done(fresh, start, kTrainingTimeout + kMarginWords);
+        if (!result.done) return "training never finished after the refused command";
+        Outcome outcome = read_outcome(fresh);
+        std::printf("margin_refused_training: training done after %ld word clocks, %ld without the command\n",
+                    result.word_clocks, training_word_clocks_);
+        if (result.word_clocks != training_word_clocks_) return "training took another time";
+        if (outcome.trims != trained.trims || outcome.ctle_code != trained.ctle_code ||
+            outcome.setting != trained.setting)
+            return "training came to another point";
+        return "";
+    }
+
+    static std::uint32_t run_refused(Bench& bench) {
+        bench.write(kMarginDepthRegister, 8);
+        bench.write(kCommand, kMargin);
+        if (!bench.settle_writes()) throw std::runtime_error("margin command never reached the word clock");
+        return bench.read(kMarginStatusRegister);
+    }
+
+    // Reset partway through a scan takes the probe away at once and leaves every code
+    // at its reset word
+    std::string margin_reset(Bench& bench) {
+        if (!bench.top().done) return "the link is not trained";
+        auto trained = bench.trims();
+        if (std::string stopped = stop_link(bench); !stopped.empty()) return stopped;
+
+        bench.write(kMarginDepthRegister, 8);
+        bench.write(kMarginWordsRegister, int(kCaseMarginWords / kMarginWordUnit));
+        bench.clear_judged();
+        bench.write(kCommand, kMargin);
+        bench.run_words(kCaseMarginWords * 64, [&] { return bench.judged().size() >= 3 * kCaseMarginWords; });
+        if (bench.judged().size() < 3 * kCaseMarginWords) return "the scan judged no third step";
+        if (bench.trims() == trained) return "no probe on the trims during the scan";
+
+        bench.set_reset(true);
+        std::array<int, swetra::kSlicers> reset_words{};
+        for (int s = 0; s < swetra::kSlicers; ++s) reset_words[s] = kResetTrims[s % 3];
+        if (bench.trims() != reset_words) return "trims off their reset words as reset asserts";
+
+        // Reset moves the setting to 0 at once, which the model takes only from its start
+        bench.renew_lane();
+        bench.run_edges(400);
+        bench.set_reset(false);
+        bench.run_words(64);
+        std::printf("margin_reset: reset after %zu judged words\n", bench.judged().size());
+
+        if (bench.trims() != reset_words) return "trims off their reset words after reset";
+        for (int s = 0; s < swetra::kSlicers; ++s)
+            if (int(bench.read(kTrimFirst + s)) != reset_words[s]) return "register of " + slicer_name(s) + " differs";
+        if (std::uint32_t status = bench.read(kMarginStatusRegister)) return "margin status " + std::to_string(status);
+        if (std::uint32_t mask = bench.read(kMarginMaskRegister)) return "margin mask " + std::to_string(mask);
+        if (bench.top().step != kIdleStep || bench.top().pi_setting != 0) return "the logic did not come out of reset";
+        return "";
+    }
+
+    // Stick each ck pin at a setting in each quadrant, with clk_ref near 1 GHz to keep
+    // the case short, then check that no phase is flagged with clk_ref locked to them
+    std::string phase_watch(Bench& bench) {
+        bench.set_reference_half(kFastClkRefHalf);
+        for (int quadrant = 0; quadrant < 4; ++quadrant) {
+            int setting = quadrant * kWeights + kWeights / 2;
+            if (!walk_to(bench, setting)) return "setting write never reached the word clock";
+            if (bench.top().pi_setting != setting) return "setting stopped at " + std::to_string(bench.top().pi_setting);
+            for (int pin = 0; pin < 4; ++pin) {
+                std::string at = "pin " + std::to_string(pin) + " at setting " + std::to_string(setting) + ": ";
+                // Phases (pin - quadrant) and (pin - quadrant - 1) mix the stuck pin, and
+                // clk2g divides phase 0
+                int expected = 1 << circular(pin - quadrant, 4) | 1 << circular(pin - quadrant - 1, 4);
+                if (expected & 1) expected |= kClk2gStopped;
+                bench.stick_pins(1 << pin);
+                if ((0xF & ~bench.running_phases()) != (expected & 0xF)) return at + "the bench stopped other phases";
+                bench.run_reference_cycles(2 * kWindowCycles + 64);
+                bool lost = bench.read_byte(kStatus, 0) & kClockLostBit;
+                int clocks = bench.read_byte(kStatus, kClocksByte);
+                std::printf("phase_watch: %sclock flags 0x%02X, expected 0x%02X\n", at.c_str(), clocks, expected);
+                if (!lost) return at + "clock_lost clear";
+                if (clocks != expected) return at + "clock flags " + std::to_string(clocks);
+
+                bench.stick_pins(0);
+                bench.run_reference_cycles(kRecoveryCycles);
+                if (bench.read_byte(kStatus, 0) & kClockLostBit) return at + "clock_lost still set after release";
+                if (int left = bench.read_byte(kStatus, kClocksByte)) return at + "flags " + std::to_string(left) + " left";
+            }
+        }
+
+        // Sampled directly, a toggle at a whole multiple of clk_ref would look steady
+        bench.set_reference_half(kLockedClkRefHalf);
+        bench.run_reference_cycles(2 * kWindowCycles + 64);
+        int clocks = bench.read_byte(kStatus, kClocksByte);
+        bool lost = bench.read_byte(kStatus, 0) & kClockLostBit;
+        bench.set_reference_half(kClkRefHalf);
+        std::printf("phase_watch: clock flags 0x%02X with clk_ref at a quarter of the toggles' rate\n", clocks);
+        if (lost || clocks) return "a running clock flagged with clk_ref at a quarter of the toggles' rate";
         return "";
     }
 
@@ -1145,6 +1664,7 @@ private:
     }
 
     const Setup& setup_;
+    long training_word_clocks_ = -1;
     double centre_ = -1.0;
     int failures_ = 0;
     int cases_ = 0;
@@ -1218,6 +1738,58 @@ int train_mode(const Setup& setup, const std::string& trace, bool fixed_phase) {
     return 0;
 }
 
+// Cold training as in train mode, then a margin command at every depth from 8 trim
+// words above the trained centre codes to 8 below, words a step
+int scan_mode(const Setup& setup, long words) {
+    if (std::string problem = check_msb_errors(); !problem.empty())
+        throw std::runtime_error("msb error count: " + problem);
+    std::printf("msb error count: known words counted right\n");
+
+    Bench bench(setup.parameters, setup.channel, setup.step_s);
+    std::printf("training: cold, with the eye search\n");
+    std::fflush(stdout);
+    Training cold = train(bench, kTrainingTimeout + kMarginWords);
+    if (!cold.done) throw std::runtime_error("training never finished, so there is no trained point to scan");
+    Outcome outcome = read_outcome(bench);
+    std::printf("training: done after %ld word clocks at CTLE code %d, setting %d\n", cold.word_clocks,
+                outcome.ctle_code, outcome.setting);
+
+    bench.write(kCommand, kStop);
+    if (!bench.settle_writes()) throw std::runtime_error("stop never reached the word clock");
+    bench.run_words(4);
+    if (bench.top().step != kIdleStep) throw std::runtime_error("the link did not stop");
+
+    for (int depth = 8; depth >= -8; --depth) {
+        MarginRun run = run_margin(bench, depth, words);
+        for (std::size_t n = 0; n < run.steps.size(); ++n) {
+            const MarginStep& step = run.steps[n];
+            std::printf("scan depth=%d step=%d setting=%d words=%ld msb_errors=%ld pass=%d\n", depth,
+                        circular(step.setting - outcome.setting, kSettings), step.setting, step.words, step.errors,
+                        int((run.mask >> n) & 1));
+        }
+        std::printf("scan_mask depth=%d mask=0x%04X\n", depth, unsigned(run.mask));
+        std::fflush(stdout);
+        std::string problem = check_margin(run, outcome.setting, outcome.trims, depth, words);
+        if (!problem.empty()) throw std::runtime_error("margin command at depth " + std::to_string(depth) + ": " + problem);
+        if (bench.trims() != outcome.trims || bench.top().pi_setting != outcome.setting)
+            throw std::runtime_error("the margin command at depth " + std::to_string(depth) +
+                                     " did not leave the trained point as it was");
+    }
+
+    bench.run_reference_cycles(32);
+    std::array<int, swetra::kSlicers> kept{};
+    for (int s = 0; s < swetra::kSlicers; ++s) kept[s] = int(bench.read(kTrimFirst + s));
+    if (kept != outcome.trims || int(bench.read(kCtleCode)) != outcome.ctle_code)
+        throw std::runtime_error("the codes after the scan differ from the trained ones");
+
+    figure("scan_words", words);
+    figure("train_word_clocks", cold.word_clocks);
+    figure("train_ctle_code", outcome.ctle_code);
+    figure("train_phase", outcome.setting);
+    for (int s = 0; s < swetra::kSlicers; ++s) figure("trim_" + slicer_name(s), kept[s]);
+    return 0;
+}
+
 // Offset calibration alone, with the codes that it leaves
 int calibrate_mode(const Setup& setup) {
     Bench bench(setup.parameters, setup.channel, setup.step_s);
@@ -1261,6 +1833,18 @@ int calibrate_mode(const Setup& setup) {
     return 0;
 }
 
+long whole_number(const std::string& key, const std::string& value) {
+    std::size_t used = 0;
+    long number = 0;
+    try {
+        number = std::stol(value, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used == 0 || used != value.size()) throw std::invalid_argument(key + " needs a whole number, not " + value);
+    return number;
+}
+
 Options parse(int argc, char** argv) {
     Options options;
     for (int i = 1; i < argc; ++i) {
@@ -1275,12 +1859,18 @@ Options parse(int argc, char** argv) {
         else if (key == "--channel") options.channel = value;
         else if (key == "--mode") options.mode = value;
         else if (key == "--trace") options.trace = value;
+        else if (key == "--words") options.words = whole_number(key, value);
         else throw std::invalid_argument("unknown option " + key);
     }
     if (options.params.empty() || options.channel.empty())
         throw std::invalid_argument("--params and --channel are both needed");
-    if (options.mode != "cases" && options.mode != "train" && options.mode != "calibrate")
-        throw std::invalid_argument("--mode must be cases, train or calibrate");
+    if (options.mode != "cases" && options.mode != "train" && options.mode != "calibrate" && options.mode != "scan")
+        throw std::invalid_argument("--mode must be cases, train, calibrate or scan");
+    if ((options.mode == "scan") != (options.words != 0))
+        throw std::invalid_argument("--words goes with --mode scan, and scan needs it");
+    if (options.mode == "scan" && (options.words < kMarginWordUnit || options.words > 256 * kMarginWordUnit ||
+                                   options.words % kMarginWordUnit != 0))
+        throw std::invalid_argument("--words must be a multiple of 16 from 16 to 4096");
     if (!options.trace.empty() && options.mode != "train")
         throw std::invalid_argument("--trace goes with --mode train");
     if (options.fixed_phase && options.mode != "train")
@@ -1304,6 +1894,7 @@ int main(int argc, char** argv) {
             return 0;
         }
         if (options.mode == "calibrate") return calibrate_mode(setup);
+        if (options.mode == "scan") return scan_mode(setup, options.words);
         return train_mode(setup, options.trace, options.fixed_phase);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic_bench: %s\n", error.what());

@@ -7,6 +7,7 @@ module reset_test;
     logic        clk2g = 1'b0;
     logic        clk_ref = 1'b0;
     logic        rst_n = 1'b1;
+    logic [3:0]  phase_toggle = 4'd0;
     logic [15:0] dout = 16'd0;
     logic [4:0]  reg_addr = 5'd0;
     logic [1:0]  reg_byte = 2'd0;
@@ -35,6 +36,9 @@ module reset_test;
     // Run both clocks through reset, clk_ref at an unrelated rate
     always #250 clk2g = ~clk2g;
     always #4737 clk_ref = ~clk_ref;
+
+    // Toggle each phase's divide-by-two with clk2g, as the slice does
+    always #250 phase_toggle = ~phase_toggle;
 
     // Drive dout after the falling edge, as the slice does
     always @(negedge clk2g) dout <= 16'($random);
