@@ -263,11 +263,12 @@ into the 64-bit word, the earliest in bits 15:0, and divides ``clk2g`` by four i
 ``clk_word`` (500 MHz). ``rx_prbs`` locks on the msb stream, which is itself PRBS7, and
 predicts the lsb of symbol k from the msb of symbol k + 64, so once locked it knows the
 level of every symbol and counts errors on the whole word. ``rx_train`` runs training on
-``clk_word``. ``rx_regs`` holds the register block on ``clk_ref`` with an activity detector
-that sets ``clock_lost`` when ``clk2g`` stops. Writes cross to ``clk_word`` by a handshake,
-and each read crosses as a request that comes back as one byte. ``rx_regs`` also keeps the
-training state and flags on ``clk_ref``, so you can still read where training stopped with
-a lost phase 0.
+``clk_word``, and ``rx_margin`` scans the eye round the trained point when you ask it to
+(see Margining). ``rx_regs`` holds the register block on ``clk_ref`` with clock monitors
+that set ``clock_lost`` when ``clk2g`` or any of the four phases stops. Writes cross to
+``clk_word`` by a handshake, and each read crosses as a request that comes back as one
+byte. ``rx_regs`` also keeps the training state and flags on ``clk_ref``, so you can still
+read where training stopped with a lost phase 0.
 
 .. list-table:: rx_logic pins
    :header-rows: 1
@@ -282,6 +283,10 @@ a lost phase 0.
      - input
      - register clock, at most 1 GHz (the rate that the flow times), and active-low reset.
        ``clock_lost`` works for any ``clk_ref`` from 8 MHz up
+   * - ``phase_toggle[3:0]``
+     - input
+     - divide-by-two toggle of each phase after its ``clk_buf`` (2 GHz), from ``tog0`` to
+       ``tog3`` of ``rx_afe``, for the clock monitors
    * - ``reg_addr[4:0]``, ``reg_byte[1:0]``, ``reg_wdata[7:0]``, ``reg_write``, ``reg_read``
      - input
      - register port on ``clk_ref``. A one-cycle ``reg_write`` writes ``reg_wdata`` to
@@ -317,7 +322,8 @@ a lost phase 0.
      - COMMAND
      - W, reads 0
      - 0
-     - 0 train, 1 wake, 2 stop, 3 clear the error counts
+     - 0 train, 1 wake, 2 stop (training or a margin command), 3 clear the error counts,
+       4 margin command
    * - 0x01
      - STATUS
      - R
@@ -326,7 +332,7 @@ a lost phase 0.
        7 eye search),
        3 done, 4 locked, 5 time-out, 6 clock_lost, 7 busy (a write still crossing), 8 cal,
        11:9 the step that timed out, 12 stale (a read since the last read of byte 1 was
-       answered from ``clk_ref``)
+       answered from ``clk_ref``), 19:16 phase 3 to 0 stopped, 20 ``clk2g`` stopped
    * - 0x02
      - RANGE_FLAGS
      - R
@@ -387,6 +393,28 @@ a lost phase 0.
      - R
      - 0
      - the same for CTLE codes 4 to 7
+   * - 0x18
+     - MARGIN_DEPTH
+     - RW
+     - 0
+     - 7:0 probe depth of the margin command in trim words, two's complement (positive
+       raises every centre threshold)
+   * - 0x19
+     - MARGIN_WORDS
+     - RW
+     - 3
+     - 7:0 words judged at each step of the margin command, in units of 16 (0 stands for
+       4096)
+   * - 0x1A
+     - MARGIN_STATUS
+     - R
+     - 0
+     - 0 running, 1 done, 2 refused, 3 clamped
+   * - 0x1B
+     - MARGIN_MASK
+     - R
+     - 0
+     - 15:0 pass of each step of the last margin command, bit s for step s
 
 Byte n of a register holds its bits 8n + 7 to 8n, and a byte above the register's width
 reads 0. Writes queue in order and cross to ``clk_word`` one at a time. Poll ``busy`` in
@@ -399,23 +427,37 @@ request crosses to ``clk_word``, which answers with the byte as it is then. With
 (logic bench), and at 994 MHz 14 to 18 cycles after it (the same bench with a 1006 ps
 ``clk_ref`` period, run outside CI).
 
-ERRORS, MSB_ERRORS, EYE_RUNS_LOW and EYE_RUNS_HIGH are wider than a byte. Read byte 0
-first: it captures the whole register on ``clk_word``, and bytes 1 to 3 are then read from
-that capture, so a count that carries between your reads of two bytes still reads as one
-value. The four registers share one capture, so read the bytes of one register before byte
-0 of the next. Bytes 1 to 3 read 0 until a byte 0 has been read after reset.
+ERRORS, MSB_ERRORS, EYE_RUNS_LOW, EYE_RUNS_HIGH and MARGIN_MASK are wider than a byte.
+Read byte 0 first: it captures the whole register on ``clk_word``, and bytes 1 to 3 are
+then read from that capture, so a count that carries between your reads of two bytes still
+reads as one value. These registers share one capture, so read the bytes of one register
+before byte 0 of the next. Bytes 1 to 3 read 0 until a byte 0 has been read after reset.
 
 When the receive clocks stop, ``clk_word`` no longer answers. A read that has no answer 63
 ``clk_ref`` cycles after ``reg_read`` is answered from ``clk_ref`` and sets the stale bit.
-So is any read while ``clock_lost`` is set, or while the request of an earlier stale answer
-is still out, and that one is answered at once. ``rx_regs`` keeps a ``clk_ref`` copy of the
-step, done, the time-out flag, the step that timed out, the eye-search time-out flag and
-the range flags, and refreshes it by reading their bytes in turn whenever you are not
-reading. A stale answer gives these bits from the copy, the bits that ``clk_ref`` holds
-itself (``clock_lost``, busy, the eye-search bit and the probe depth) as they are, and 0
-for every other bit, including the codes. Read STATUS byte 1 after a group of reads. If the
+So is any read while ``clock_lost`` is set, or while the request of an earlier stale
+answer is still out, and that one is answered at once. ``rx_regs`` keeps a ``clk_ref``
+copy of the step, done, the time-out flag, the step that timed out, the eye-search
+time-out flag and the range flags, and refreshes it by reading their bytes in turn
+whenever you are not reading. A stale answer gives these bits from the copy, the bits that
+``clk_ref`` holds itself (``clock_lost``, busy, the stopped clocks in STATUS byte 2, the
+eye-search bit, the probe depth, MARGIN_DEPTH and MARGIN_WORDS) as they are, and 0 for
+every other bit, including the codes. Read STATUS byte 1 after a group of reads. If the
 stale bit is set, at least one of them came from ``clk_ref``, and a read of byte 1 that
 ``clk_word`` answers clears the bit.
+
+Each of the four phases drives a divide-by-two toggle after its ``clk_buf``
+(``phase_toggle``). ``rx_regs`` catches an edge of each toggle in a flop clocked by the
+toggle, reads the flop through two ``clk_ref`` flops and then clears it, so the toggle is
+never sampled directly and cannot alias into a steady level, whatever the ratio of the
+clocks. ``clk2g`` is watched as before, through a toggle that changes every 64 word clocks.
+A clock with no edge in a whole window of 1024 ``clk_ref`` cycles sets its bit in STATUS
+byte 2 and ``clock_lost``, so a clock that stops is flagged 1024 to 2048 cycles later, and
+its bit clears at its next edge. At a setting in quadrant q, the interpolator of phase i
+mixes pins ``ck(q+i)`` and ``ck(q+i+1)`` (mod 4), so a stuck pin p stops phases p − q and
+p − q − 1 (mod 4), and ``clk2g`` stops with phase 0. A lost ``ck0`` with the setting in
+quadrant 1 therefore stops phases 2 and 3 and leaves ``clk2g`` running, and only the
+phase bits show it.
 
 Training
 --------
@@ -522,6 +564,65 @@ placement of the eye, and the other steps run their full schedules.
    which gives the single burst of errors as the line goes idle, and wake after it keeps
    every code and is done 278 word clocks after its command.
 
+Margining
+---------
+
+The margin command measures the centre eye round the trained point with the link out of
+service. It walks the interpolator setting forward through the 16 steps of one UI,
+starting at the trained setting, with the four centre slicers moved by the depth in
+MARGIN_DEPTH, all in the same direction. At each step it waits for the setting to settle,
+reseeds the msb checker, leaves out the three words that follow, and judges the next N
+words, where N is set by MARGIN_WORDS. A step passes when none of those words has an msb
+error, and its pass goes to bit s of MARGIN_MASK. After step 15 the probe is removed, the
+setting walks on to the trained setting, and done is set. A scan over several depths gives
+a two-dimensional eye: the timing margin is the run of passing steps round step 0, and the
+voltage margin is the deepest probe, each way, at which step 0 still passes.
+
+To scan, you:
+
+1. Train, and wait for done.
+2. Write COMMAND bit 2 (stop), which takes the link out of service.
+3. Write MARGIN_DEPTH and MARGIN_WORDS. Both are kept on ``clk_ref`` and ride with each
+   margin command, so a write takes effect at the next command.
+4. Write COMMAND bit 4, wait until busy clears in STATUS, and then read MARGIN_STATUS
+   until running clears.
+5. Read MARGIN_MASK, and repeat from step 3 for the next depth.
+6. Write COMMAND bit 1 (wake) to return to service.
+
+A command takes about 16 × N + 580 word clocks: N + 12 a step for the judged words, the
+walk, the settle and the reseed, and 392 for the walk back. With N = 16, a command took
+923 to 929 word clocks from the write of the command to the end seen by polling (logic
+bench, case ``margin_scan``, model at the .ami tt defaults).
+
+The probe is applied between the codes of ``rx_train`` and the ``trim`` pins, and only
+while a command runs. It is never written into the codes, so the TRIM registers read the
+trained codes during a command, and wake finds every code, the CTLE code and the setting
+as training left them. The probe is removed at once when the command ends, when you stop
+it, when a train or wake command arrives, at reset, and when ``clock_lost`` is set. A
+command that you stop or that meets clock loss ends without done, and the setting walks
+back to the trained setting by itself. Do not write PHASE during a command, because the
+walk starts from the setting that PHASE holds.
+
+.. list-table:: MARGIN_STATUS after a margin command
+   :header-rows: 1
+
+   * - Bit
+     - Meaning
+   * - 0 running
+     - the command is scanning, or walking back to the trained setting
+   * - 1 done
+     - all 16 steps were judged and the setting is back at the trained point
+   * - 2 refused
+     - the last command was refused and changed nothing
+   * - 3 clamped
+     - the depth took at least one centre code past a trim end during the command
+
+A command is accepted only when the step is idle after a training or wake that reached
+done. It is refused during training, in locked traffic (step done), after reset and after
+a failed training. A refused command sets refused and leaves done, the mask and the link
+as they were. A depth that takes a centre code past either end of the trim holds that
+code at the end (0xFF or 0x7F) and sets clamped, and the code never wraps.
+
 Layout of the logic
 -------------------
 
@@ -575,6 +676,9 @@ would then mean nothing. No GDS, database or report is kept in the project.
    * - ``rst_n``
      - false path
      - asserted at once and released in each domain by its own two-flop synchroniser
+   * - ``phase_toggle[3:0]``
+     - 500 ps each, at most 1000 ps to and from ``clk_ref``, no hold check
+     - each toggle clocks one flop, which ``clk_ref`` reads through two flops and clears
 
 The ``clk_word`` output is the forwarded word clock, and it is the one endpoint that the
 constraints leave open.

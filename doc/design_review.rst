@@ -11,8 +11,8 @@ The crossed corners (X1 to X5) were run once outside CI with ``make crossed``. R
 of the plan (margin at 1e-12 and a self-trained phase) was reviewed once, which added P1
 to P5, and the review of the signed-off slice added M1 to M7. The review of the
 self-trained slice added T1 to T7 and that of revision 4 V1 to V5, of which this table
-carries those that the lane on its own codes, the short benches and the byte-wise
-register read answer. The table
+carries those that the lane on its own codes, the short benches, the byte-wise register
+read, the margin command and the phase monitors answer. The table
 gives the failing case, its severity, the fix and the bench figure or test that now
 covers it. A finding whose part is not
 built yet, or whose figure is still missed, names its row in ``signoff/pending``.
@@ -444,6 +444,28 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
      - The sentence is gone, and the introduction names the reviews of the self-trained
        slice and of revision 4.
      - This table.
+   * - V1
+     - A voltage scan that ends at a failing depth, about 7 trim words from the centre
+       codes at ss_hot, would leave its probe in the codes if the probe were written into
+       them, and wake keeps every code, so the link would stay down until a cold
+       training. A scan stopped at a passing depth of 2 words would return the link to
+       service with every centre threshold 5 mV high, and nothing would flag it.
+     - major
+     - ``rx_margin`` applies the probe between the codes of ``rx_train`` and the ``trim``
+       pins only while a margin command runs, and never writes it into the codes. The probe
+       goes at once when the command ends, is stopped, or meets a train or wake command,
+       reset or ``clock_lost``, which clears the command asynchronously because
+       ``clk_word`` may have stopped. A command is accepted only with the link stopped
+       after done.
+     - ``logic``: case ``margin_scan`` stops the trained link, runs one command at each
+       depth from +8 to -8 trim words with 16 words a step, checks the setting, word
+       count and centre trims of every step, and wakes in 276 word clocks with every
+       code, the CTLE code and the setting as trained. ``margin_clamp`` holds depths 127
+       and -128 at the trim ends with the clamped flag and removes the probe on the
+       host's stop. ``margin_refused_traffic`` and ``margin_refused_training`` refuse a
+       command in locked traffic and one during the eye search, after which training
+       still ends at word clock 11,931 on the same codes and setting. ``margin_reset``
+       resets in the third step of a scan and finds every code at its reset word.
    * - V2
      - With the status read crossing into clk_word as a request, a stuck phase that stops
        clk2g would leave the host's read unanswered, so the state and flags that tell where
@@ -464,6 +486,24 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        bytes 1 to 3 as 0 from the capture and then the whole count as 0x100. All 19 cases
        pass (``logic`` bench run by ``signoff sim`` at tt on commit 5ddc7d7, outside CI, and
        in the CI sign-off run of commit 3c426d1).
+   * - V3
+     - ``clk2g`` divides phase 0, whose interpolator mixes ``ck(q)`` and ``ck(q+1)`` at
+       quadrant q. With the setting in quadrant 1 and ``ck0`` stuck, ``clk2g`` runs,
+       ``clock_lost`` stays clear and three banks decide wrongly, so a retraining times
+       out in the eye search and a clock fault reads as a closed eye.
+     - major
+     - ``rx_logic`` takes the divide-by-two toggle of each phase after its ``clk_buf``
+       (``phase_toggle``). ``rx_regs`` catches an edge of each toggle in a flop of its own
+       and reads and clears it from ``clk_ref``, so no ratio of the clocks can alias it. A
+       phase, or ``clk2g``, with no edge in a window of 1024 ``clk_ref`` cycles sets
+       ``clock_lost`` and its own bit in STATUS byte 2.
+     - ``logic``: case ``phase_watch`` sticks each of the four pins at settings 8, 24, 40
+       and 56, with ``clk_ref`` at 994 MHz, and reads ``clock_lost`` and exactly the two
+       stopped phases each time, with ``clk2g`` running in 8 of the 16, then finds every
+       bit clear once the pin is released. With ``clk_ref`` at 500 MHz, a quarter of the
+       toggles' rate, no clock is flagged. Case ``clock_lost`` reads all five bits with
+       every clock stopped. The bench models the toggles, and no bench yet drives the
+       logic from the transistor toggles of ``rx_afe``.
    * - V5
      - The draft of revision 4 budgeted runs below what their own decks take, so the
        sum did not close (156 to 175 minutes against 150).
