@@ -465,7 +465,9 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        host's stop. ``margin_refused_traffic`` and ``margin_refused_training`` refuse a
        command in locked traffic and one during the eye search, after which training
        still ends at word clock 11,931 on the same codes and setting. ``margin_reset``
-       resets in the third step of a scan and finds every code at its reset word.
+       resets in the third step of a scan and finds every code at its reset word. All 25
+       cases pass (``logic`` bench run by ``signoff sim`` at tt on commit 0c2477d, outside
+       CI, model).
    * - V2
      - With the status read crossing into clk_word as a request, a stuck phase that stops
        clk2g would leave the host's read unanswered, so the state and flags that tell where
@@ -502,8 +504,8 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        stopped phases each time, with ``clk2g`` running in 8 of the 16, then finds every
        bit clear once the pin is released. With ``clk_ref`` at 500 MHz, a quarter of the
        toggles' rate, no clock is flagged. Case ``clock_lost`` reads all five bits with
-       every clock stopped. The bench models the toggles, and no bench yet drives the
-       logic from the transistor toggles of ``rx_afe``.
+       every clock stopped (the same run as V1). The bench models the toggles, and no
+       bench yet drives the logic from the transistor toggles of ``rx_afe``.
    * - V5
      - The draft of revision 4 budgeted runs below what their own decks take, so the
        sum did not close (156 to 175 minutes against 150).
