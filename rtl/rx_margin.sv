@@ -164,8 +164,8 @@ module rx_margin (
         end
     end
 
-    // Count the words of each step. The command loads every bit before it is
-    // read, so these have no reset.
+    // Count the words of each step. Each of these is loaded before it is read,
+    // so none has a reset.
     always_ff @(posedge clk) begin
         if (command_valid && command_kind == SET_TRIM && command_index == MARGIN_WORDS)
             words <= command_value;
