@@ -1047,11 +1047,14 @@ public:
             }
         }
 
-        // Training with a margin command refused during its eye search, reset in the
-        // middle of a scan, and the four phases watched, all on one more bench
+        // Training with a margin command refused during its eye search, clock loss and
+        // reset in the middle of a scan, and the four phases watched, all on one more bench
         auto second = std::make_unique<Bench>(setup_.parameters, setup_.channel, setup_.step_s);
         bool retrained = check("margin_refused_training", [&] {
             return trained ? margin_refused_training(*second, outcome) : untrained;
+        });
+        check("margin_clock_loss", [&] {
+            return retrained ? margin_clock_loss(*second) : std::string("no link from margin_refused_training");
         });
         check("margin_reset", [&] {
             return retrained ? margin_reset(*second) : std::string("no link from margin_refused_training");
@@ -1569,6 +1572,40 @@ private:
         bench.write(kCommand, kMargin);
         if (!bench.settle_writes()) throw std::runtime_error("margin command never reached the word clock");
         return bench.read(kMarginStatusRegister);
+    }
+
+    // Clock loss partway through a scan takes the probe away while the receive clocks
+    // are still stopped, and the command ends without done once they run again
+    std::string margin_clock_loss(Bench& bench) {
+        if (!bench.top().done) return "the link is not trained";
+        auto trained = bench.trims();
+        int setting = bench.top().pi_setting;
+        if (std::string stopped = stop_link(bench); !stopped.empty()) return stopped;
+
+        bench.write(kMarginDepthRegister, 8);
+        bench.write(kMarginWordsRegister, int(kCaseMarginWords / kMarginWordUnit));
+        bench.clear_judged();
+        bench.write(kCommand, kMargin);
+        bench.run_words(kCaseMarginWords * 64, [&] { return bench.judged().size() >= 2 * kCaseMarginWords; });
+        if (bench.judged().size() < 2 * kCaseMarginWords) return "the scan judged no second step";
+        if (bench.trims() == trained) return "no probe on the trims during the scan";
+
+        bench.stop_clock();
+        bench.run_reference_cycles(2 * kWindowCycles + 64);
+        bool lost = bench.read_byte(kStatus, 0) & kClockLostBit;
+        bool probe_stayed = bench.trims() != trained;
+        bench.start_clock();
+        if (!lost) return "clock_lost clear with every clock stopped";
+        if (probe_stayed) return "the probe stayed with the clocks stopped";
+
+        bench.run_words(kPhaseSettleCycles / 4 * (kSettings + 2));
+        std::uint32_t status = bench.read(kMarginStatusRegister);
+        std::printf("margin_clock_loss: clocks stopped after %zu judged words, status 0x%X after the restart\n",
+                    bench.judged().size(), unsigned(status));
+        if (status & (kMarginRunning | kMarginDone)) return "status " + std::to_string(status) + " after the restart";
+        if (bench.trims() != trained) return "a probe is left on the trims after the restart";
+        if (bench.top().pi_setting != setting) return "the setting did not return to the trained point";
+        return wake_as_trained(bench, "margin_clock_loss");
     }
 
     // Reset partway through a scan takes the probe away at once and leaves every code
