@@ -592,7 +592,7 @@ To scan, you:
 A command takes about 16 × N + 580 word clocks: N + 12 a step for the judged words, the
 walk, the settle and the reseed, and 392 for the walk back. With N = 16, a command took
 923 to 928 word clocks from the write of the command to the end seen by polling (case
-``margin_scan`` of the ``logic`` bench run by ``signoff sim`` at tt on commit 0c2477d,
+``margin_scan`` of the ``logic`` bench run by ``signoff sim`` at tt on commit 4f03f76,
 model at the .ami tt defaults).
 
 The probe is applied between the codes of ``rx_train`` and the ``trim`` pins, and only

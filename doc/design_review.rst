@@ -464,10 +464,12 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        and -128 at the trim ends with the clamped flag and removes the probe on the
        host's stop. ``margin_refused_traffic`` and ``margin_refused_training`` refuse a
        command in locked traffic and one during the eye search, after which training
-       still ends at word clock 11,931 on the same codes and setting. ``margin_reset``
-       resets in the third step of a scan and finds every code at its reset word. All 25
-       cases pass (``logic`` bench run by ``signoff sim`` at tt on commit 0c2477d, outside
-       CI, model).
+       still ends at word clock 11,931 on the same codes and setting.
+       ``margin_clock_loss`` stops every clock in the second step of a scan and finds the
+       trims back at their trained words while the clocks are still stopped.
+       ``margin_reset`` resets in the third step of a scan and finds every code at its
+       reset word. All 26 cases pass (``logic`` bench run by ``signoff sim`` at tt on
+       commit 4f03f76, outside CI, model).
    * - V2
      - With the status read crossing into clk_word as a request, a stuck phase that stops
        clk2g would leave the host's read unanswered, so the state and flags that tell where
