@@ -831,15 +831,15 @@ Clean-word count of three bits
    three, the word before lock, so it now has two.
 
 Model's reserve spent by margin commands
-   Every margin command walks the setting one whole period forward, 16 steps out and 48
-   on to the trained setting, because the setting only steps forward. The model keeps
-   symbols in hand for 16 periods of walk from its start, and cold training and case
-   ``phase_write`` had spent part of them, so case ``margin_scan`` stopped at its twelfth
-   command (depth -4) with the model's error that the setting had wrapped more than 16
-   periods, and the cases after it on the same bench failed with it. The slice has no such
-   limit. The bench now starts the model afresh after each margin command, with the link
-   out of service and a noise seed one higher each time, and lets 64 words pass before the
-   next command. The model is unchanged.
+   Every margin command walks the setting one whole period forward, 16 steps out and 48 on
+   to the trained setting, because the setting only steps forward. The model keeps symbols
+   in hand for 16 periods of walk from its start, and cold training and case
+   ``phase_write`` had spent part of them, so case ``margin_scan`` stopped at its
+   thirteenth command (depth -4) with the model's error that the setting had wrapped more
+   than 16 periods, and the cases after it on the same bench failed with it. The slice has
+   no such limit. The bench now starts the model afresh after each margin command, with
+   the link out of service and a noise seed one higher each time, and lets 64 words pass
+   before the next command. The model is unchanged.
 
 Reset in the middle of a scan
    Case ``margin_reset`` asserts ``rst_n`` during the third step of a scan. ``rx_phase``
@@ -859,18 +859,18 @@ Model scopes erased from another context
 
 Flops of the margin command and the clock monitors
    The margin command and the phase monitors take ``rx_logic`` from 1,059 to 1,154 flops
-   (Yosys ``synth`` and ``stat`` of each module): 56 in ``rx_margin`` and 39 more in
-   ``rx_regs`` (287 to 326), with generic cells from 6,882 to 7,664. ``rx_margin`` holds the
-   depth and word count (16), the step and word counts (17), the mask (16) and seven
-   flags. ``rx_regs`` holds the depth and word count on ``clk_ref`` as well (16), because
-   the mailbox sends them with each command, and two more mailbox slots. The four toggle
-   catches with their synchronisers (12) and a heard and a lost flag for each phase and for
-   ``clk2g`` (10) share one window counter, which replaces the quiet counter of ``clk2g``,
-   where a quiet counter for each phase would have taken 40 flops. The margin commands ride
-   on spare indices of the trim command, so the command field keeps its width. At the
-   3.3 CPU s a flop that revision 4 of the plan estimates, the flow would take about 310 s
-   more than its 2,606 s in the CI sign-off run of commit 3c426d1, already over its
-   2,400 s. The flow has not been run on this logic.
+   (Yosys ``synth`` and ``stat`` of each module, commit 6690063 against 76697b1): 56 in
+   ``rx_margin`` and 39 more in ``rx_regs`` (287 to 326), with generic cells from 6,882 to
+   7,664. ``rx_margin`` holds the depth and word count (16), the step and word counts
+   (17), the mask (16) and seven flags. ``rx_regs`` holds the depth and word count on
+   ``clk_ref`` as well (16), because the mailbox sends them with each command, and two
+   more mailbox slots. The four toggle catches with their synchronisers (12) and a heard
+   and a lost flag for each phase and for ``clk2g`` (10) share one window counter, which
+   replaces the quiet counter of ``clk2g``, where a quiet counter for each phase would
+   have taken 40 flops. The margin commands ride on spare indices of the trim command, so
+   the command field keeps its width. At the 3.3 CPU s a flop that revision 4 of the plan
+   estimates, the flow would take about 310 s more than its 2,606 s in the CI sign-off run
+   of commit 3c426d1, already over its 2,400 s. The flow has not been run on this logic.
 
 Layout of the logic
 -------------------
