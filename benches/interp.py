@@ -14,6 +14,7 @@ for path in (ROOT, ROOT / "benches"):
 from swetra import measure as waveform  # noqa: E402
 from swetra import spice  # noqa: E402
 import clocking  # noqa: E402
+from margin import used_sparse  # noqa: E402
 
 PERIOD = 250e-12
 UI = 62.5e-12
@@ -49,6 +50,34 @@ SPACING_SETTINGS = (54,)
 WALK_DECK = ROOT / "benches/interp_walk.sp"
 SPACING_DECK = ROOT / "benches/interp_spacing.sp"
 BANK_LOAD = ROOT / "benches/interp_load.sp"
+NOISE_DECK = ROOT / "benches/interp_noise.sp"
+SUPPLY_DECK = ROOT / "benches/interp_supply.sp"
+
+# Stages of the sampling edge, a rise of the buffer output, by the node that each drives:
+# the node's name in the noise deck, its column in the walk and the direction of its edge.
+# The filters of the leading and trailing phases come on their own, since the mixer
+# shares the edge between them by weight.
+STAGES = (
+    ("mix", "v(xpi0.mix)", False),
+    ("pi", "v(pi0)", True),
+    ("mid", "v(xbuf0.mid)", False),
+    ("ph", "v(ph0)", True),
+)
+FILTERS = ("v(xpi0.slow_a)", "v(xpi0.slow_b)")
+NOISE_NODES = ("slow_a",) + tuple(name for name, _, _ in STAGES)
+
+# Each stage's slope is the chord from 0.4 to 0.6 of the supply, centred on its threshold
+SLOPE_BAND = 0.1
+
+# A servo holds each noise node within this much of half the supply
+NOISE_LEVEL_TOLERANCE = 5e-3
+
+# The noise deck's pins hold weight 8 of quadrant 0, where the DC state stands for any
+# weight, because its four pins are tied and both sides of the mixer see one level.
+NOISE_SETTING = 8
+
+SUPPLY_STEP = 10e-3
+SUPPLY_PERIODS = 4
 
 
 def say(text):
@@ -293,6 +322,203 @@ def spacing_figures(data, vdd, settings):
     return {"interp_spacing_ps": 1e12 * max(spreads)}
 
 
+# Jitter from device noise and from the supply
+
+def edge_slope(time, volts, level, rising, near, band, reach=PERIOD / 2):
+    """Crossing of level nearest to near (within reach) in one direction, and its slope.
+
+    The slope is the chord between level - band and level + band on the same edge, in
+    volts per second and positive for either direction.
+    """
+    time, volts = waveform._waveform(time, volts, "volts")
+    if not (np.isfinite(band) and band > 0):
+        raise ValueError(f"slope band of {band} V is not positive")
+    crossings = waveform.crossing_times(time, volts, level, rising, time[0])
+    crossings = crossings[np.abs(crossings - near) <= reach]
+    if crossings.size == 0:
+        direction = "rising" if rising else "falling"
+        raise ValueError(f"no {direction} crossing of {level:.4g} V within {1e12 * reach:.1f} ps "
+                         f"of {near:.4g} s")
+    centre = float(crossings[np.argmin(np.abs(crossings - near))])
+    start_level, stop_level = (level - band, level + band) if rising else (level + band,
+                                                                           level - band)
+    starts = waveform.crossing_times(time, volts, start_level, rising, time[0])
+    stops = waveform.crossing_times(time, volts, stop_level, rising, centre)
+    starts = starts[starts <= centre]
+    if starts.size == 0 or stops.size == 0:
+        raise ValueError(f"the edge at {centre:.4g} s does not span {2 * band:.4g} V")
+    return centre, 2 * band / (stops[0] - starts[-1])
+
+
+def noise_figures(log, vdd):
+    """RMS noise of each stage at its own node, in volts, from the noise deck's log."""
+    found = spice.figures(log)
+    noise = {}
+    for node in NOISE_NODES:
+        level, rms = spice.need(found, f"noise_level_{node}", f"noise_rms_{node}")
+        if not abs(level - vdd / 2) <= NOISE_LEVEL_TOLERANCE:
+            raise spice.SimulationError(f"noise node {node} sat at {level:.4f} V, not at half "
+                                        f"of {vdd:.3f} V")
+        if not (np.isfinite(rms) and rms > 0):
+            raise spice.SimulationError(f"noise of node {node} is {rms}")
+        noise[node] = rms
+    return noise
+
+
+def edge_jitter(noise, slopes, lead_share):
+    """RMS timing error of the sampling edge and its terms, in seconds.
+
+    noise holds each stage's rms noise at its node (slow_a for either filter), and
+    slopes the slope of each node at its crossing in V/s, with lead and trail for the
+    filters of the two phases. The mixer moves its crossing by lead_share of a shift of
+    the leading phase and the rest of one of the trailing phase. Each stage adds its
+    noise over its slope, and the terms add in root-sum-square, since the noise of
+    each stage is its own.
+    """
+    if not (isinstance(lead_share, (int, float)) and 0 <= lead_share <= 1):
+        raise ValueError(f"lead share {lead_share!r} is not between 0 and 1")
+    needed = {"slow_a", *(name for name, _, _ in STAGES)}
+    missing = needed - set(noise)
+    if missing:
+        raise ValueError("no noise for " + ", ".join(sorted(missing)))
+    for kind, values in (("noise", noise), ("slope", slopes)):
+        for name, value in values.items():
+            if not (np.isfinite(value) and value > 0):
+                raise ValueError(f"{kind} of {name} is {value}, not positive")
+    shares = {"lead": lead_share, "trail": 1 - lead_share}
+    terms = {}
+    for side, share in shares.items():
+        if share == 0:
+            terms[side] = 0.0
+            continue
+        if side not in slopes:
+            raise ValueError(f"no slope for the {side}ing filter")
+        terms[side] = share * noise["slow_a"] / slopes[side]
+    for name, _, _ in STAGES:
+        if name not in slopes:
+            raise ValueError(f"no slope for {name}")
+        terms[name] = noise[name] / slopes[name]
+    return float(np.sqrt(sum(term ** 2 for term in terms.values()))), terms
+
+
+def walk_jitter(data, vdd, settings, noise):
+    """Jitter of the buffer output's rise at each setting of quadrant 0 and the next.
+
+    Each stage's slope comes from the settled edge of its setting's window. Returns the
+    rms jitter of each setting and the terms of each, in seconds.
+    """
+    if len(settings) < WEIGHTS + 1 or list(settings[:WEIGHTS + 1]) != list(range(WEIGHTS + 1)):
+        raise ValueError(f"the walk must start with settings 0 to {WEIGHTS} in order")
+    missing = [column for column in ("time", *FILTERS, *(column for _, column, _ in STAGES))
+               if column not in data]
+    if missing:
+        raise ValueError("the walk has no " + ", ".join(missing))
+    time = data["time"]
+    half = vdd / 2
+    band = SLOPE_BAND * vdd
+    spans = windows(settings)[:WEIGHTS + 1]
+    if spans[-1][1] > time[-1]:
+        raise ValueError("the run ends before the last setting's window")
+    rises = settled_edges(time, data["v(ph0)"], half, spans)[:, 0]
+    totals, terms = [], []
+    for setting, rise in zip(settings[:WEIGHTS + 1], rises):
+        slopes, centres = {}, {}
+
+        # Trace the stages back from the output's rise, each within half a period before
+        # it. The reach runs a femtosecond past the rise, so the output's own crossing counts.
+        for name, column, rising in STAGES:
+            centres[name], slopes[name] = edge_slope(time, data[column], half, rising,
+                                                     rise - PERIOD / 4, band, PERIOD / 4 + 1e-15)
+        mixed = centres["mix"]
+
+        # filters of the leading and trailing phases, by the mixer's crossing
+        quadrant, weight = divmod(setting, WEIGHTS)
+        lead_share = (WEIGHTS - weight) / WEIGHTS
+        for side, index in (("lead", quadrant), ("trail", quadrant + 1)):
+            if side == "trail" and weight == 0:
+                continue
+            slopes[side] = edge_slope(time, data[FILTERS[index]], half, True, mixed, band,
+                                      PERIOD / 2)[1]
+        total, found = edge_jitter(noise, slopes, lead_share)
+        totals.append(total)
+        terms.append(found)
+    return np.array(totals), terms
+
+
+def jitter_figures(totals, terms, noise, settings):
+    """Printed figures of the worst setting's jitter, in ps and mV."""
+    worst = int(np.argmax(totals))
+    figures = {
+        "interp_jitter_rms_ps": 1e12 * totals[worst],
+        "interp_jitter_best_rms_ps": 1e12 * totals.min(),
+        "interp_jitter_setting": settings[worst],
+    }
+    figures.update({f"interp_jitter_{name}_ps": 1e12 * value
+                    for name, value in terms[worst].items()})
+    figures.update({f"interp_noise_{node}_mv": 1e3 * value for node, value in noise.items()})
+    return figures
+
+
+def stage_noise(header, cells, folder, vdd):
+    """RMS noise of each stage at its threshold from the noise deck, in volts."""
+    log = spice.run_bench(NOISE_DECK, folder, [header, cells, BANK_LOAD])
+    used_sparse(log, NOISE_DECK.name)
+    return noise_figures(log, vdd)
+
+
+def jitter(header, cells, folder, data, settings, vdd):
+    """Jitter of phase 0's interpolator and buffer from their device noise."""
+    say(f"  .noise of each stage at its threshold, weight {NOISE_SETTING} of quadrant 0, "
+        f"slopes from the walk's settings 0 to {WEIGHTS}")
+    noise = stage_noise(header, cells, Path(folder), vdd)
+    totals, terms = walk_jitter(data, vdd, settings, noise)
+    figures = jitter_figures(totals, terms, noise, settings)
+    say(f"  jitter {figures['interp_jitter_best_rms_ps']:.3f} to "
+        f"{figures['interp_jitter_rms_ps']:.3f} ps rms over quadrant 0, worst at setting "
+        f"{figures['interp_jitter_setting']}")
+    return figures
+
+
+def supply_figures(data, vdd, step, periods=SUPPLY_PERIODS):
+    """Delay of the buffer output's rise per mV of the pair's supply, in ps/mV.
+
+    The pair at vdd + step drives ph_high and the pair at vdd - step ph_low, each timed
+    at half its own supply in the last period against the rise of src0 at half vdd.
+    """
+    if not (np.isfinite(step) and step > 0):
+        raise ValueError(f"supply step of {step} V is not positive")
+    missing = [column for column in ("time", "v(src0)", "v(ph_high)", "v(ph_low)")
+               if column not in data]
+    if missing:
+        raise ValueError("the supply run has no " + ", ".join(missing))
+    time = data["time"]
+    start = (periods - 1) * PERIOD
+    if time[-1] < periods * PERIOD - 1e-12:
+        raise ValueError("the run ends before its last period")
+    reference = waveform.crossing_time(time, data["v(src0)"], vdd / 2, True, start - 1e-12)
+    delays = {}
+    for name, supply in (("high", vdd + step), ("low", vdd - step)):
+        rise = waveform.crossing_time(time, data[f"v(ph_{name})"], supply / 2, True, reference)
+        delays[name] = rise - reference
+        if not delays[name] < PERIOD:
+            raise ValueError(f"ph_{name} rises a period or more after src0")
+    return 1e12 * (delays["high"] - delays["low"]) / (2e3 * step)
+
+
+def supply_sensitivity(header, cells, folder, vdd):
+    say(f"  pair at {1e3 * SUPPLY_STEP:g} mV above and below the supply, weight "
+        f"{NOISE_SETTING} of quadrant 0")
+    folder = Path(folder)
+    tstop = SUPPLY_PERIODS * PERIOD + WINDOW_EXTRA
+    spice.run_bench(SUPPLY_DECK, folder, [header, cells, BANK_LOAD],
+                    {"tstop": f"{1e12 * tstop:.1f}p", "supply_step": SUPPLY_STEP},
+                    outputs=("interp_supply.dat",))
+    data = spice.read_wrdata(folder / "interp_supply.dat")
+    found = supply_figures(data, vdd, SUPPLY_STEP)
+    say(f"  delay {found:+.4f} ps per mV of supply")
+    return {"interp_supply_ps_per_mv": found}
+
+
 def run_walk(deck, header, cells, folder, settings, output, load=None):
     """Run a deck through settings on its clock loads and read its waveforms."""
     folder = Path(folder)
@@ -313,7 +539,9 @@ def walk(header, cells, folder, vdd):
     settings = list(range(SETTINGS)) + [0]
     say(f"phase 0's interpolator walked through {len(settings)} settings")
     data = run_walk(WALK_DECK, header, cells, folder, settings, "interp_walk.dat")
-    return walk_figures(data, vdd, settings)
+    figures, delays = walk_figures(data, vdd, settings)
+    figures.update(jitter(header, cells, Path(folder) / "noise", data, settings, vdd))
+    return figures, delays
 
 
 def spacing(header, cells, folder, vdd):
@@ -328,6 +556,8 @@ def quadrant(header, cells, folder, load=None):
 
     The walk runs from weight 0 of quadrant 0 to weight 0 of quadrant 1, one step at
     a time, on a capacitor of load farads, or on a bank's clock gates when none is given.
+    On the bank's clock gates the jitter from device noise comes with it, because the
+    noise deck carries that load.
     """
     folder = Path(folder)
     vdd = clocking.supply_voltage(header)
@@ -337,7 +567,10 @@ def quadrant(header, cells, folder, load=None):
     edges = settled_edges(data["time"], data["v(ph0)"], vdd / 2, windows(settings))
     reference = waveform.crossing_time(data["time"], data["v(ck0)"], vdd / 2, True, 0.0)
     delays = unwrapped_delays(edges[:, 0], reference)
-    return {f"pi_delay_ps_w{weight}": 1e12 * delay for weight, delay in enumerate(delays)}
+    figures = {f"pi_delay_ps_w{weight}": 1e12 * delay for weight, delay in enumerate(delays)}
+    if load is None:
+        figures.update(jitter(header, cells, folder / "noise", data, settings, vdd))
+    return figures
 
 
 def measure(header, cells, folder):
@@ -349,6 +582,7 @@ def measure(header, cells, folder):
     figures, delays = walk(header, cells, folder / "walk", vdd)
     say("  delays " + " ".join(f"{1e12 * delay:.1f}" for delay in delays))
     figures.update(spacing(header, cells, folder / "spacing", vdd))
+    figures.update(supply_sensitivity(header, cells, folder / "supply", vdd))
     figures["interp_sim_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return figures
 

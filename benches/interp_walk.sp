@@ -49,7 +49,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata interp_walk.dat v(ck0) v(ph0) i(vpi) i(vpin0) i(vpin1) i(vpin2) i(vpin3) i(vload0)
+wrdata interp_walk.dat v(ck0) v(ph0) i(vpi) i(vpin0) i(vpin1) i(vpin2) i(vpin3) i(vload0) v(xpi0.slow_a) v(xpi0.slow_b) v(xpi0.mix) v(pi0) v(xbuf0.mid)
 echo deck_finished
 .endc
 .end

@@ -6,9 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import interp  # noqa: E402
+from swetra import spice  # noqa: E402
 
 VDD = 0.7
 GRID = 0.25e-12
@@ -293,3 +295,182 @@ def test_walk_figures_reject_a_missing_or_short_walk():
         del missing[name]
         with pytest.raises(KeyError):
             interp.walk_figures(missing, VDD, WALK)
+
+
+# Jitter from device noise and from the supply
+
+NOISE = {"slow_a": 0.7e-3, "mix": 2e-3, "pi": 9e-3, "mid": 4e-3, "ph": 1.7e-3}
+
+# Edge of each node of a synthetic walk: time of its crossing before the output's rise,
+# the duration of its full swing, and whether it rises
+EDGES = {
+    "v(xpi0.slow_a)": (-60e-12, 100e-12, True),
+    "v(xpi0.slow_b)": (2.5e-12, 50e-12, True),
+    "v(xpi0.mix)": (-30e-12, 80e-12, False),
+    "v(pi0)": (-14e-12, 12e-12, True),
+    "v(xbuf0.mid)": (-6e-12, 8e-12, False),
+    "v(ph0)": (0.0, 10e-12, True),
+}
+QUADRANT = list(range(17))
+RISE = 90e-12
+
+
+def node_walk(edges=EDGES, settings=QUADRANT):
+    """Waveforms of a walk whose nodes keep one edge each at every setting."""
+    stop = float(np.sum(interp.holds(settings))) + interp.WINDOW_EXTRA
+    time = np.arange(0.0, stop, GRID)
+    data = {"time": time}
+    for column, (offset, duration, rising) in edges.items():
+        volts = clock(time, RISE + offset, edge=duration)
+        data[column] = volts if rising else VDD - volts
+    return data
+
+
+def expected_jitter(setting):
+    """RMS jitter in ps of the synthetic walk at one setting, term by term."""
+    slope = {column: VDD / duration for column, (_, duration, _) in EDGES.items()}
+    quadrant, weight = divmod(setting, 16)
+    lead = ("v(xpi0.slow_a)", "v(xpi0.slow_b)")[quadrant]
+    terms = [(16 - weight) / 16 * NOISE["slow_a"] / slope[lead]]
+    if weight:
+        terms.append(weight / 16 * NOISE["slow_a"] / slope["v(xpi0.slow_b)"])
+    for name, column in (("mix", "v(xpi0.mix)"), ("pi", "v(pi0)"), ("mid", "v(xbuf0.mid)"),
+                         ("ph", "v(ph0)")):
+        terms.append(NOISE[name] / slope[column])
+    return 1e12 * np.sqrt(np.sum(np.square(terms)))
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_slope_of_a_known_ramp(rising):
+    print("slope of a " + ("rising" if rising else "falling") + " ramp of 35 mV/ps")
+    time = np.arange(0.0, 1e-9, GRID)
+    volts = clock(time, 300e-12, edge=20e-12)
+    if not rising:
+        volts = VDD - volts
+    centre, slope = interp.edge_slope(time, volts, VDD / 2, rising, 290e-12, 0.07)
+    assert centre == pytest.approx(300e-12, abs=0.01e-12)
+    assert slope == pytest.approx(35e9, rel=1e-3)
+
+    # the edge of the other direction lies 125 ps away, outside a reach of 50 ps
+    with pytest.raises(ValueError):
+        interp.edge_slope(time, volts, VDD / 2, not rising, 290e-12, 0.07, 50e-12)
+
+
+def test_edge_jitter_known_answer():
+    print("jitter of known noise over known slopes, each term and their sum")
+    slopes = {"lead": 10e9, "trail": 20e9, "mix": 8e9, "pi": 30e9, "mid": 40e9, "ph": 12e9}
+    noise = {"slow_a": 1e-3, "mix": 2e-3, "pi": 3e-3, "mid": 4e-3, "ph": 1.2e-3}
+    total, terms = interp.edge_jitter(noise, slopes, 0.75)
+    assert 1e12 * terms["lead"] == pytest.approx(0.075)
+    assert 1e12 * terms["trail"] == pytest.approx(0.0125)
+    assert 1e12 * terms["mix"] == pytest.approx(0.25)
+    assert 1e12 * total == pytest.approx(np.sqrt(0.075 ** 2 + 0.0125 ** 2 + 0.25 ** 2
+                                                 + 3 * 0.1 ** 2), rel=1e-9)
+
+    # a whole leading share needs no trailing slope
+    without_trail = {name: value for name, value in slopes.items() if name != "trail"}
+    total, terms = interp.edge_jitter(noise, without_trail, 1.0)
+    assert terms["trail"] == 0.0
+    assert 1e12 * terms["lead"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("change", [
+    {"noise": {"mix": 0.0}},
+    {"noise": {"pi": float("nan")}},
+    {"slopes": {"ph": -1e10}},
+    {"slopes": {"mid": None}},
+    {"share": 1.5},
+    {"share": "half"},
+])
+def test_edge_jitter_refuses_garbled_input(change):
+    print(f"jitter with {change}")
+    slopes = {"lead": 10e9, "trail": 20e9, "mix": 8e9, "pi": 30e9, "mid": 40e9, "ph": 12e9}
+    noise = dict(NOISE)
+    noise.update(change.get("noise", {}))
+    slopes.update(change.get("slopes", {}))
+    slopes = {name: value for name, value in slopes.items() if value is not None}
+    with pytest.raises(ValueError):
+        interp.edge_jitter(noise, slopes, change.get("share", 0.5))
+
+
+def test_walk_jitter_of_known_edges():
+    print("jitter of a synthetic quadrant walk with known slopes at every node")
+    totals, terms = interp.walk_jitter(node_walk(), VDD, QUADRANT, NOISE)
+    expected = [expected_jitter(setting) for setting in QUADRANT]
+    assert 1e12 * totals == pytest.approx(expected, rel=1e-3)
+    assert 1e12 * terms[0]["mix"] == pytest.approx(1e12 * 2e-3 * 80e-12 / VDD, rel=1e-3)
+    assert 1e12 * terms[16]["lead"] == pytest.approx(1e12 * 0.7e-3 * 50e-12 / VDD, rel=1e-3)
+
+    figures = interp.jitter_figures(totals, terms, NOISE, QUADRANT)
+    assert figures["interp_jitter_rms_ps"] == pytest.approx(max(expected), rel=1e-3)
+    assert figures["interp_jitter_setting"] == int(np.argmax(expected))
+    assert figures["interp_noise_pi_mv"] == pytest.approx(9.0)
+
+
+@pytest.mark.parametrize("order", [(1.0, 3.0, 2.0), (3.0, 1.0, 2.0), (2.0, 1.0, 3.0)])
+def test_jitter_figures_take_the_worst_setting(order):
+    print(f"worst of jitters {order}")
+    totals = 1e-12 * np.array(order)
+    terms = [{"mix": value} for value in totals]
+    figures = interp.jitter_figures(totals, terms, NOISE, [5, 6, 7])
+    worst = int(np.argmax(order))
+    assert figures["interp_jitter_rms_ps"] == pytest.approx(3.0)
+    assert figures["interp_jitter_best_rms_ps"] == pytest.approx(1.0)
+    assert figures["interp_jitter_setting"] == 5 + worst
+    assert figures["interp_jitter_mix_ps"] == pytest.approx(3.0)
+
+
+def test_walk_jitter_refuses_a_swapped_edge_or_missing_node():
+    print("walks whose jitter cannot be taken")
+    swapped = dict(EDGES)
+    swapped["v(xpi0.mix)"] = (-30e-12, 80e-12, True)
+    with pytest.raises(ValueError):
+        interp.walk_jitter(node_walk(swapped), VDD, QUADRANT, NOISE)
+    data = node_walk()
+    del data["v(xbuf0.mid)"]
+    with pytest.raises(ValueError):
+        interp.walk_jitter(data, VDD, QUADRANT, NOISE)
+    short = {name: values[: len(values) // 2] for name, values in node_walk().items()}
+    with pytest.raises(ValueError):
+        interp.walk_jitter(short, VDD, QUADRANT, NOISE)
+    with pytest.raises(ValueError):
+        interp.walk_jitter(node_walk(), VDD, list(range(1, 18)), NOISE)
+
+
+def noise_log(levels=None, noise=None):
+    levels = {node: VDD / 2 for node in NOISE} | (levels or {})
+    noise = NOISE | (noise or {})
+    lines = [f"noise_level_{node} = {levels[node]}" for node in levels]
+    lines += [f"noise_rms_{node} = {noise[node]}" for node in noise]
+    return "\n".join(lines) + "\n"
+
+
+def test_noise_figures_from_the_deck_log():
+    print("noise of each stage read from a deck's log")
+    assert interp.noise_figures(noise_log(), VDD) == pytest.approx(NOISE)
+    for bad in (noise_log(levels={"mix": 0.30}), noise_log(noise={"ph": 0.0}),
+                noise_log(noise={"pi": "nan"}), noise_log().replace("noise_rms_mid", "noise_mid"),
+                "simulation interrupted\n"):
+        with pytest.raises(spice.SimulationError):
+            interp.noise_figures(bad, VDD)
+
+
+@pytest.mark.parametrize("high_first", [True, False])
+def test_supply_sensitivity_sign_and_size(high_first):
+    print("delay per mV from pairs 0.4 ps apart at 10 mV either side of the supply")
+    step = 10e-3
+    time = np.arange(0.0, 1.01e-9, GRID)
+    late, early = (30.2e-12, 29.8e-12) if high_first else (29.8e-12, 30.2e-12)
+    data = {"time": time, "v(src0)": clock(time, 0.0),
+            "v(ph_high)": clock(time, late) * (VDD + step) / VDD,
+            "v(ph_low)": clock(time, early) * (VDD - step) / VDD}
+    expected = 0.02 if high_first else -0.02
+    assert interp.supply_figures(data, VDD, step) == pytest.approx(expected, abs=1e-4)
+
+    del data["v(ph_low)"]
+    with pytest.raises(ValueError):
+        interp.supply_figures(data, VDD, step)
+    short = {"time": time[:2000], "v(src0)": clock(time[:2000], 0.0),
+             "v(ph_high)": clock(time[:2000], late), "v(ph_low)": clock(time[:2000], early)}
+    with pytest.raises(ValueError):
+        interp.supply_figures(short, VDD, step)
