@@ -21,7 +21,8 @@ KLU_MARK = "Using KLU"
 # Transmitter common mode at the pads
 PAD_COMMON_MODE = 0.55
 
-# Jitter of the bench phases, stated as assumptions
+# Jitter of the bench phases, stated as assumptions. The interpolators' own random
+# jitter is measured in each run and added to RJ_RMS_PS.
 RJ_RMS_PS = 0.5
 DJ_PP_PS = 3.0
 
@@ -94,6 +95,16 @@ def ctle_noise(header, cells, folder, code, window):
     return window_rms(frequency, volts ** 2, window)
 
 
+def random_jitter_ps(interp_ps, stated_ps=RJ_RMS_PS):
+    """Random jitter of the sampling phase, the stated and the interpolators' in rms sum."""
+    for name, value in (("interpolator jitter", interp_ps), ("stated jitter", stated_ps)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ValueError(f"{name} of {value!r} is not a number")
+        if not (math.isfinite(value) and value >= 0):
+            raise ValueError(f"{name} of {value} ps is not a finite rms")
+    return math.hypot(stated_ps, interp_ps)
+
+
 def sample_ps(phase):
     """A phase of the statistical eye as the sampling instant after a symbol's mid-rise, ps."""
     return 1e12 * phase - training.EDGE_PS / 2
@@ -136,9 +147,19 @@ def write_bathtub(path, eye, corner):
 
 
 def eye_terms(header, cells, folder, model_values, figures):
-    """Noise, residual offset and kick of the statistical eye at the model's CTLE code, volts."""
+    """Noise, jitter, residual offset and kick of the statistical eye at the model's CTLE code.
+
+    Voltages are in volts and jitter in ps. The interpolators' jitter comes from the
+    quadrant run of the same bench (interp_jitter_rms_ps).
+    """
     folder = Path(folder)
     code = int(model_values["ctle_code"])
+    if "interp_jitter_rms_ps" not in figures:
+        raise ValueError("no interpolator jitter in this run's figures")
+    interp_rj = figures["interp_jitter_rms_ps"]
+    rj = random_jitter_ps(interp_rj)
+    say(f"random jitter {rj:.3f} ps rms: {RJ_RMS_PS} ps stated for the bench phases and "
+        f"{interp_rj:.3f} ps of the interpolator and buffer")
 
     # Box window of the slicer, centred on its aperture
     window = 2e-12 * figures["aperture_ps"]
@@ -158,6 +179,8 @@ def eye_terms(header, cells, folder, model_values, figures):
         "window": window,
         "offset": 1e-3 * (figures["trim_step_mv"] / 2 + figures["cal_residual_mv"]),
         "kick": 1e-3 * abs(figures["kick_mv"]),
+        "rj_ps": rj,
+        "interp_rj_ps": interp_rj,
     }
 
 
@@ -165,7 +188,7 @@ def analyse_code(model, response, step, model_values, terms, code, **grid):
     """Statistical eye of the model at one CTLE code with the noise, offset and kick of terms."""
     pulse = training.slicer_pulse(model, response, step, model_values, code)
     return stateye.analyse(pulse, step, 1e-12 * training.UI_PS, noise_rms=terms["noise"],
-                           rj_rms=1e-12 * RJ_RMS_PS, dj_pp=1e-12 * DJ_PP_PS,
+                           rj_rms=1e-12 * terms["rj_ps"], dj_pp=1e-12 * DJ_PP_PS,
                            offset=terms["offset"], kick=terms["kick"],
                            gain=model_values["sample_gain"], **training.limiter(model_values),
                            **grid)
@@ -183,7 +206,7 @@ def statistical_eye(model, response, step, model_values, terms, folder, corner):
         raise ValueError(f"noise was simulated at code {code}, not at the model's code "
                          f"{model_values['ctle_code']}")
     say(f"statistical eye at code {code}: noise {1e3 * terms['noise']:.2f} mV rms, "
-        f"RJ {RJ_RMS_PS} ps rms, DJ {DJ_PP_PS} ps peak to peak")
+        f"RJ {terms['rj_ps']:.3f} ps rms, DJ {DJ_PP_PS} ps peak to peak")
     eye = analyse_code(model, response, step, model_values, terms, code)
     path = write_bathtub(Path(folder) / "bathtub.csv", eye, corner)
     say(f"  best phase {sample_ps(eye.phase):.1f} ps, margin {1e3 * eye.margin:.2f} mV on eye "
@@ -193,7 +216,9 @@ def statistical_eye(model, response, step, model_values, terms, folder, corner):
         "margin_slicer_noise_mv": 1e3 * terms["slicer"],
         "margin_ctle_noise_mv": 1e3 * terms["ctle"],
         "margin_window_ps": 1e12 * terms["window"],
-        "margin_rj_ps": RJ_RMS_PS,
+        "margin_rj_ps": terms["rj_ps"],
+        "margin_rj_stated_ps": RJ_RMS_PS,
+        "margin_rj_interp_ps": terms["interp_rj_ps"],
         "margin_dj_ps": DJ_PP_PS,
         "margin_offset_mv": 1e3 * terms["offset"],
         "margin_kick_mv": 1e3 * terms["kick"],

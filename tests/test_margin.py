@@ -170,3 +170,27 @@ def test_trained_instant_taken_to_the_best_phase(instant, expected):
 def test_garbled_trained_instant_fails(instant):
     with pytest.raises(ValueError):
         margin.nearest_instant(two_humped_eye(), instant)
+
+
+def test_random_jitter_adds_in_rms():
+    print("stated and interpolator jitter in root-sum-square")
+    assert margin.random_jitter_ps(0.0) == pytest.approx(margin.RJ_RMS_PS)
+    assert margin.random_jitter_ps(1.2) == pytest.approx(1.3)
+    assert margin.random_jitter_ps(0.4, stated_ps=0.3) == pytest.approx(0.5)
+    assert margin.random_jitter_ps(0.3, stated_ps=0.4) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("jitter", [-0.1, float("nan"), float("inf"), None, "0.3", True])
+def test_garbled_interpolator_jitter_fails(jitter):
+    print(f"interpolator jitter of {jitter!r}")
+    with pytest.raises(ValueError):
+        margin.random_jitter_ps(jitter)
+
+
+def test_eye_terms_need_the_interpolator_jitter(tmp_path):
+    print("eye terms from a run that measured no interpolator jitter")
+    figures = {"aperture_ps": 5.0, "ctle_outcm_mv": 520.0, "trim_step_mv": 3.0,
+               "cal_residual_mv": 1.0, "kick_mv": 0.1}
+    with pytest.raises(ValueError, match="interpolator jitter"):
+        margin.eye_terms(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path,
+                         {"ctle_code": 3, "sample_gain": 0.9}, figures)
