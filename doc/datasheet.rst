@@ -254,6 +254,102 @@ in the design failures (Phase interpolator).
    at a time while clocked, against a straight line of 3.91 ps a step, and each step, at
    every corner, from the ``interp`` bench of the CI sign-off run (schematic).
 
+Jitter and supply sensitivity
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A bank's window opens on the rise of its phase after ``clk_buf``, so that rise is the
+sampling edge, and its jitter from device noise is taken stage by stage. The stages are
+the input filter of each pin, the mixer, the interpolator's output inverter and the two
+inverters of ``clk_buf``. The noise deck ``interp_noise.sp`` holds the input of each
+stage with a noiseless source, which a DC servo sets so that the stage's output sits at
+half the supply, and runs ``.noise`` from 1 MHz to 1 THz on the Sparse solver, because
+KLU gives no noise results. The servo's pole lies near 0.2 µHz, so it does not act on the
+noise. Each stage's rms noise at its own node is divided by that node's slope in the walk,
+taken as the chord from 0.4 to 0.6 of the supply on the edge that leads to the output's
+rise, and the terms add in root-sum-square. The filters count by their share of the
+blend, (16 − weight)/16 for the leading phase and weight/16 for the trailing one. The
+jitter is evaluated at every setting of quadrant 0 and the first of quadrant 1, and the
+worst of them is printed as ``interp_jitter_rms_ps``.
+
+Note that each stage's noise is that of its frozen operating point at threshold. A stage
+with high gain there (the output inverter most of all) shows more noise than an edge that
+passes through that point in a few picoseconds can collect, so the figure is meant as an
+upper estimate. It was not checked against a transient with seeded noise. Noise below
+1 MHz is left out.
+
+The supply deck ``interp_supply.sp`` runs two interpolators with their buffers at weight 8
+of quadrant 0, one with both ``vdd_pi`` and ``vdd_clk`` 10 mV above the corner's supply
+and one 10 mV below, on the same bench phases. Each output rise is timed at half its own
+supply in the fourth period, and ``interp_supply_ps_per_mv`` is the difference over 20 mV.
+A positive figure means that a higher supply delays the rise. No supply noise is
+budgeted, so this figure is printed for the supply network and is not in the
+statistical eye.
+
+.. list-table:: Jitter of phase_interp and clk_buf from device noise, and delay against their supply, ``interp`` bench run by ``signoff sim`` at each corner on commit 094412e, outside CI (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - rms jitter of the sampling edge, worst setting of quadrant 0 (ps)
+     - 0.341
+     - 0.477
+     - 0.527
+     - 0.302
+   * - setting of the worst
+     - 4
+     - 14
+     - 4
+     - 5
+   * - rms jitter, best setting of quadrant 0 (ps)
+     - 0.291
+     - 0.449
+     - 0.465
+     - 0.205
+   * - leading phase's filter at the worst setting (ps)
+     - 0.105
+     - 0.023
+     - 0.117
+     - 0.080
+   * - trailing phase's filter (ps)
+     - 0.035
+     - 0.160
+     - 0.039
+     - 0.036
+   * - mixer (ps)
+     - 0.249
+     - 0.303
+     - 0.442
+     - 0.237
+   * - output inverter (ps)
+     - 0.182
+     - 0.303
+     - 0.231
+     - 0.148
+   * - ``clk_buf`` input stage (ps)
+     - 0.073
+     - 0.105
+     - 0.088
+     - 0.057
+   * - ``clk_buf`` output stage (ps)
+     - 0.059
+     - 0.086
+     - 0.077
+     - 0.044
+   * - delay per mV of the pair's supply (ps/mV)
+     - +0.030
+     - +0.091
+     - +0.035
+     - +0.019
+
+The mixer and the output inverter carry most of the jitter. The mixing node ramps at
+about 8 mV/ps at tt, and the output inverter sits at a high gain near its threshold. The
+jitter is largest at ss_cold, 0.53 ps rms, and the ``blocks`` bench and the lane measure
+it in their own quadrant runs, so the statistical eye of each run takes the figure of its
+own corner (see Voltage margin at 1e-12).
+
 Logic
 -----
 
@@ -1063,6 +1159,11 @@ first to at least 10 mV at every corner. The statistical eye takes these terms:
    * - random jitter of the bench phases
      - 0.5 ps rms
      - stated assumption
+   * - random jitter of the interpolator and ``clk_buf``
+     - 0.30 to 0.53 ps rms
+     - ``.noise`` of each stage over its slope, worst setting of quadrant 0, from the
+       quadrant run of the same bench (see Jitter and supply sensitivity), added to the
+       stated 0.5 ps in root-sum-square
    * - deterministic jitter of the bench phases
      - 3 ps peak-to-peak, dual-Dirac
      - stated assumption
@@ -1077,11 +1178,12 @@ first to at least 10 mV at every corner. The statistical eye takes these terms:
 The table below sets each term, measured at every corner, against the margin budget of
 the plan's revision 3. The plan's first row is an opening of both sides of an eye; the
 bench gives the margin of one side, after the offset and the kick, so the row here is the
-margin of the same eye with the noise left out. All figures are from the ``blocks`` and
-``lane`` benches of the CI sign-off run (model, except the lane's sampling instant, which is
-schematic).
+margin of the same eye with the noise left out. All figures are from ``blocks`` runs of
+``signoff sim`` at each corner on commit 094412e, outside CI (model). The code, noise,
+offset and kick are those of the CI sign-off run of commit 3c426d1, and the margins
+moved only by the interpolator's jitter.
 
-.. list-table:: Margin budget at 1e-12 by corner, ``blocks`` bench of the CI sign-off run (model)
+.. list-table:: Margin budget at 1e-12 by corner, ``blocks`` bench run by ``signoff sim`` on commit 094412e (model)
    :header-rows: 1
 
    * - Term
@@ -1132,11 +1234,35 @@ schematic).
      - 0.30
      - 0.12
      - at most 0.3
+   * - random jitter of the bench phases, stated (ps rms)
+     - 0.5
+     - 0.5
+     - 0.5
+     - 0.5
+     - 0.5, inside the first row
+   * - deterministic jitter of the bench phases, stated (ps peak to peak)
+     - 3
+     - 3
+     - 3
+     - 3
+     - 3, inside the first row
+   * - random jitter of the interpolator and ``clk_buf`` (ps rms)
+     - 0.34
+     - 0.48
+     - 0.53
+     - 0.30
+     - 
+   * - random jitter in the eye, both in root-sum-square (ps rms)
+     - 0.61
+     - 0.69
+     - 0.73
+     - 0.58
+     - 
    * - trained instant against the best phase (ps)
-     - +5.0
+     - +4.8
      - -2.5
-     - +7.9
-     - +7.8
+     - +7.0
+     - +7.6
      - within 8
    * - margin at the trained setting (mV)
      - +11.7
@@ -1145,16 +1271,16 @@ schematic).
      - +10.1
      - at least 10
    * - margin at the best phase (mV)
-     - +12.7
+     - +12.5
      - +7.6
-     - +14.2
-     - +12.1
+     - +13.3
+     - +11.8
      - 
    * - width with a positive margin (ps)
-     - 29.4
-     - 21.0
-     - 28.1
-     - 32.2
+     - 28.2
+     - 19.4
+     - 25.3
+     - 31.2
      - 
 
 The margin at the trained setting holds 10 mV at tt, ss_cold and ff_cold, and misses at
@@ -1167,7 +1293,59 @@ held near 0.51 to 0.54 V. The noise is highest at ss_hot, where the slow devices
 100 °C give the least gm for the most thermal noise. The model's own decisions carry the
 noise of the delay bench's estimate, not these figures. At the crossed corners the
 margin stays above zero but falls to 3.9 to 6.8 mV at four crossings at 100 °C (see
-Crossed corners).
+Crossed corners). Those crossings were run before the interpolator's jitter entered the
+eye.
+
+The interpolator's jitter costs little where the logic samples and more at the peak of
+each eye. The table gives the same ``blocks`` runs with the stated jitter alone (commit
+76697b1) and with the interpolator's jitter added (commit 094412e), both by ``signoff sim``
+outside CI. The trained code and setting are the same in both, because training on the
+model does not use the statistical eye.
+
+.. list-table:: Margin at 1e-12 without and with the interpolator's jitter, ``blocks`` runs by ``signoff sim`` (model)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - margin at the trained setting, stated jitter only (mV)
+     - 11.72
+     - 7.36
+     - 11.64
+     - 10.11
+   * - margin at the trained setting, interpolator's jitter added (mV)
+     - 11.71
+     - 7.36
+     - 11.59
+     - 10.10
+   * - margin at the best phase, stated jitter only (mV)
+     - 12.70
+     - 7.61
+     - 14.23
+     - 12.09
+   * - margin at the best phase, interpolator's jitter added (mV)
+     - 12.48
+     - 7.60
+     - 13.31
+     - 11.79
+   * - width with a positive margin, stated jitter only (ps)
+     - 29.4
+     - 21.0
+     - 28.1
+     - 32.2
+   * - width with a positive margin, interpolator's jitter added (ps)
+     - 28.2
+     - 19.4
+     - 25.3
+     - 31.2
+
+At the trained setting the margin falls by 0.01 to 0.05 mV, and the row keeps its state
+at every corner: met at tt, ss_cold and ff_cold, and missed at ss_hot. At the best phase
+it falls by 0.01 mV at ss_hot and by 0.92 mV at ss_cold, where the jitter is largest and
+the eye's peak is narrow. The widths fall by 1.0 to 2.8 ps. No circuit was changed to win
+this back.
 
 .. figure:: img/bathtub_ss_hot.png
 
@@ -1197,7 +1375,7 @@ and ``trained_phase_to_best`` (within 8 ps of that eye's best phase) judge it. T
 second is met at every corner, and the first misses at ss_hot and stands on
 ``signoff/pending``.
 
-.. list-table:: Eye search on the model and the margin where it samples, ``blocks`` bench of the CI sign-off run (model)
+.. list-table:: Eye search on the model and the margin where it samples, ``blocks`` bench run by ``signoff sim`` on commit 094412e (model)
    :header-rows: 1
 
    * - Figure
@@ -1225,16 +1403,16 @@ second is met at every corner, and the first misses at ss_hot and stands on
      - 39.1
      -
    * - trained instant after that code's best phase (ps)
-     - +5.0
+     - +4.8
      - -2.5
-     - +7.9
-     - +7.8
+     - +7.0
+     - +7.6
      - within 8
    * - margin at that code's best phase (mV)
-     - +12.7
+     - +12.5
      - +7.6
-     - +14.2
-     - +12.1
+     - +13.3
+     - +11.8
      -
    * - margin where the trained setting samples (mV)
      - +11.7
@@ -1254,7 +1432,7 @@ are 0 0 8 10 10 10 8 5 at tt, 0 0 7 7 7 5 3 0 at ss_hot, 0 0 9 10 9 8 4 2 at ss_
 0 0 0 8 9 10 10 9 at ff_cold. The search keeps the first code of the longest run, so at
 ss_hot, where codes 2 to 4 tie at 7 steps, it keeps code 2. The bathtub of code 2 peaks at
 7.6 mV, and the setting lands 2.5 ps from that peak, so the margin there is 7.4 mV. Code 3
-would give 10.3 mV at its best phase but holds 10 mV over only about 1.5 ps, less than
+would give 10.3 mV at its best phase (with the stated jitter only) but holds 10 mV over only about 1.5 ps, less than
 one 3.9 ps step of the interpolator. A run counted at 48 words measures the eye near
 1e-4, where codes 2 and 3 look alike at ss_hot. The design failures give the attempts
 (Margin at the trained code and phase).

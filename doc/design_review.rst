@@ -426,6 +426,26 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        planted faults, within 150. The flow took 2606 s on one thread, over its 2400 s,
        and the five faults 358 s against 300 s, both printed as unmet. On eight cores the
        run of commit 8f53702 took 1475 s of wall time.
+   * - T4
+     - The statistical eye took only the 0.5 ps rms and 3 ps peak to peak stated for ideal
+       bench phases, while each phase passes a slewed mixing node of 20 fF driven in
+       contention and then ``clk_buf``, whose device noise and supply sensitivity nothing
+       measured.
+     - major
+     - The ``interp`` bench takes the jitter of the sampling edge stage by stage, each
+       stage's ``.noise`` at its own threshold (input held by a noiseless servo, Sparse
+       solver) over its slope in the walk, in root-sum-square, at the worst setting of
+       quadrant 0, and times the pair at 10 mV above and below its supply. The quadrant
+       run of ``blocks`` and of the lane measures the same jitter at its own corner, and
+       the statistical eye adds it to the stated 0.5 ps in root-sum-square.
+     - ``interp``: ``interp_jitter_rms_ps`` 0.34, 0.48, 0.53 and 0.30 ps at tt, ss_hot,
+       ss_cold and ff_cold, ``interp_supply_ps_per_mv`` +0.030, +0.091, +0.035 and
+       +0.019 ps/mV (``signoff sim`` on commit 094412e, outside CI, schematic).
+       ``blocks``: ``margin_1e12_at_phase`` 11.71, 7.36, 11.59 and 10.10 mV against 11.72,
+       7.36, 11.64 and 10.11 mV with the stated jitter only (model), still missed at
+       ss_hot and on ``signoff/pending``. ``tests/test_interp.py`` and
+       ``tests/test_margin.py``: known slopes and noise give a known jitter at every
+       setting, a swapped edge, a missing node and a garbled noise log fail.
    * - T5
      - The duty after ``clk_buf`` was 51.9 % at ss_hot in the interp bench and 51.6 % at
        tt in the lane, so each window was 66 to 67 ps, and no row held it.

@@ -1259,6 +1259,35 @@ Margin at the trained code and phase
    row stays on the pending list. Ranking the codes by margin rather than by the run's
    length is the remaining fix.
 
+Interpolator jitter in the margin
+   The statistical eye took only the stated 0.5 ps rms and 3 ps peak to peak of the bench
+   phases, while each phase passes an interpolator and ``clk_buf`` of its own. Their
+   jitter from device noise is now measured in the quadrant run of every ``blocks`` and
+   lane run (0.30 ps rms at ff_cold to 0.53 ps at ss_cold) and added to the stated 0.5 ps
+   in root-sum-square. In ``blocks`` runs by ``signoff sim`` outside CI (model), the
+   margin at the trained setting went from 11.720 to 11.707 mV at tt, 7.364 to 7.358 mV
+   at ss_hot, 11.640 to 11.589 mV at ss_cold and 10.111 to 10.100 mV at ff_cold (commits
+   76697b1 and 094412e). The row ``margin_1e12_at_phase`` still misses at ss_hot for the
+   reasons above, and ff_cold keeps 0.10 mV over its 10 mV. No circuit was changed to win
+   the margin back.
+
+   Whole chain at one operating point. The first noise run tied the four pins to one DC
+   level that put the buffer's output at half the supply. The chain's gain then carried
+   the filters' noise to the output as 9.9 V rms at tt, and divided by the output's slope
+   it read as nanoseconds. Each stage now gets its own run with its input held by a
+   noiseless source, so its noise is its own, and a DC servo with a 0.2 µHz pole sets
+   that source.
+
+   Noise summary by device. ngspice prints each device's integrated contribution when a
+   noise line ends with a points-per-summary count, but these did not add up to the total
+   (0.079 V from one device of the mixer against 2.5 mV in all at tt), and with a
+   reference source that drives nothing they read up to 2.7e5 V. The bench takes only
+   ``onoise_total`` of each run.
+
+   Threshold by DC sweep. A sweep of the tied pins under ``gminsteps=0`` stopped at
+   0.339 V with a time step too small, at the chain's steepest point, so the levels of
+   the other stages were not found. The servo replaced the sweep.
+
 CPU of the sign-off runs
 ------------------------
 
