@@ -27,26 +27,26 @@ vhalf half 0 {vdd/2}
 * stage on a held middle node
 vpins pins 0 {vdd/2}
 xa pins pins pins pins q1 q0 w3 w2 w1 w0 vdd_pi vdd_clk pair
-rservo1 xa.pi slow1 1meg noisy=0
-cservo1 slow1 0 1
-bhold1 xa.xpi.mix 0 v = {vdd/2} + 100*(v(slow1) - v(half))
-rservo2 xa.ph slow2 1meg noisy=0
-cservo2 slow2 0 1
-bhold2 xa.xbuf.mid 0 v = {vdd/2} + 100*(v(slow2) - v(half))
+rservo1 xa.pi lowpass1 1meg noisy=0
+cservo1 lowpass1 0 1
+bhold1 xa.xpi.mix 0 v = {vdd/2} + 100*(v(lowpass1) - v(half))
+rservo2 xa.ph lowpass2 1meg noisy=0
+cservo2 lowpass2 0 1
+bhold2 xa.xbuf.mid 0 v = {vdd/2} + 100*(v(lowpass2) - v(half))
 
 * copy b: mixer on held filter nodes, buffer input stage on a held output
 xb pinb pinb pinb pinb q1 q0 w3 w2 w1 w0 vdd_pi vdd_clk pair
 vpinb pinb 0 {vdd/2}
-rservo3 xb.xpi.mix slow3 1meg noisy=0
-cservo3 slow3 0 1
-bhold3 filtered 0 v = {vdd/2} + 100*(v(slow3) - v(half))
+rservo3 xb.xpi.mix lowpass3 1meg noisy=0
+cservo3 lowpass3 0 1
+bhold3 filtered 0 v = {vdd/2} + 100*(v(lowpass3) - v(half))
 vhold_a xb.xpi.slow_a filtered 0
 vhold_b xb.xpi.slow_b filtered 0
 vhold_c xb.xpi.slow_c filtered 0
 vhold_d xb.xpi.slow_d filtered 0
-rservo4 xb.xbuf.mid slow4 1meg noisy=0
-cservo4 slow4 0 1
-bhold4 xb.pi 0 v = {vdd/2} + 100*(v(slow4) - v(half))
+rservo4 xb.xbuf.mid lowpass4 1meg noisy=0
+cservo4 lowpass4 0 1
+bhold4 xb.pi 0 v = {vdd/2} + 100*(v(lowpass4) - v(half))
 
 * noise input reference, noiseless and unconnected to the pairs
 vref ref 0 dc 0 ac 1

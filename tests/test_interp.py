@@ -474,3 +474,14 @@ def test_supply_sensitivity_sign_and_size(high_first):
              "v(ph_high)": clock(time[:2000], late), "v(ph_low)": clock(time[:2000], early)}
     with pytest.raises(ValueError):
         interp.supply_figures(short, VDD, step)
+
+
+def test_stage_noise_needs_the_sparse_solver(tmp_path, monkeypatch):
+    print("noise runs on Sparse 1.3 and on KLU")
+    sparse = "Using SPARSE 1.3 as Direct Linear Solver\n" + noise_log()
+    monkeypatch.setattr(interp.spice, "run_bench", lambda *args, **kwargs: sparse)
+    assert interp.stage_noise("header", "cells", tmp_path, VDD) == pytest.approx(NOISE)
+    monkeypatch.setattr(interp.spice, "run_bench",
+                        lambda *args, **kwargs: "Using KLU as Direct Linear Solver\n" + noise_log())
+    with pytest.raises(spice.SimulationError):
+        interp.stage_noise("header", "cells", tmp_path, VDD)
