@@ -185,7 +185,7 @@ def eye_terms(header, cells, folder, model_values, figures):
 
 
 def analyse_code(model, response, step, model_values, terms, code, **grid):
-    """Statistical eye of the model at one CTLE code with the noise, offset and kick of terms."""
+    """Statistical eye of the model at one CTLE code with the noise, jitter, offset and kick."""
     pulse = training.slicer_pulse(model, response, step, model_values, code)
     return stateye.analyse(pulse, step, 1e-12 * training.UI_PS, noise_rms=terms["noise"],
                            rj_rms=1e-12 * terms["rj_ps"], dj_pp=1e-12 * DJ_PP_PS,
