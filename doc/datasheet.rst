@@ -277,6 +277,12 @@ passes through that point in a few picoseconds can collect, so the figure is mea
 upper estimate. It was not checked against a transient with seeded noise. Noise below
 1 MHz is left out.
 
+The share of the blend is a linear model. In a check at tt outside CI, 1 µA drawn from
+one filter node (a 5.1 mV offset) delayed the output by 0.86 ps at weight 4 from the
+leading filter and by 0.36 ps from the trailing one, where the shares give 0.74 and
+0.25 ps, and by 0.14 and 0.94 ps at weight 12 against 0.25 and 0.74 ps. At weight 4, the
+worst setting at tt, those sensitivities would raise the jitter by about 2 %.
+
 The supply deck ``interp_supply.sp`` runs two interpolators with their buffers at weight 8
 of quadrant 0, one with both ``vdd_pi`` and ``vdd_clk`` 10 mV above the corner's supply
 and one 10 mV below, on the same bench phases. Each output rise is timed at half its own
