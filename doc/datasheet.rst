@@ -1358,17 +1358,21 @@ this back.
    Margin of each eye at 1e-12 against the sampling phase at ss_hot, the corner with the
    smallest margin, model, estimate, ``blocks`` bench of the CI sign-off run.
 
-The lane, on its own trained point, samples 16.5 ps before to 7.9 ps after the best
-phase over the corners and wire loads, and the model's margin at its measured instant is
-8.6 to 13.8 mV at wire 1 and 6.5 to 14.0 mV at wire 2 (``margin_1e12_lane_mv``). At that
-instant the lane's own slicer-input waveform opens 52.6 to 65.5 mV
+In the CI sign-off run, before the interpolator's jitter entered the eye, the lane on
+its own trained point sampled 16.5 ps before to 7.9 ps after the best phase over the
+corners and wire loads, and the model's margin at its measured instant was 8.6 to
+13.8 mV at wire 1 and 6.5 to 14.0 mV at wire 2 (``margin_1e12_lane_mv``). At that
+instant the lane's own slicer-input waveform opened 52.6 to 65.5 mV
 (``eye_sampled_height_mv``), against 54.3 to 69.3 mV for the waveform eye at its best
 phase, because the charge that each bank's input pairs draw as its window opens falls
 inside the eye. The same charge swings the common mode at the slicer inputs by 68 to
 102 mV peak to peak over the compared symbols (``lane_cm_pp_mv``), and by 72 to 101 mV
 under twelve clocked slicers with a constant input (``sample_cm_pp_mv``). The offset
 calibration runs under the same swing, on the same slicers, and the residual after it
-is measured on the transistors (see Slicer offset).
+is measured on the transistors (see Slicer offset). With the interpolator's jitter in the eye, a lane run at tt
+by ``signoff sim`` on commit b5543cc (outside CI) samples 5.0 ps after the best phase,
+where the model gives 11.68 mV, and decides every compared bit right. The lane was not
+run at the other corners.
 
 Margin at the trained code and setting
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
