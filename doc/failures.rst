@@ -1273,8 +1273,8 @@ Interpolator jitter in the margin
 
    Whole chain at one operating point. The first noise run tied the four pins to one DC
    level that put the buffer's output at half the supply. The chain's gain then carried
-   the filters' noise to the output as 9.9 V rms at tt, and divided by the output's slope
-   it read as nanoseconds. Each stage now gets its own run with its input held by a
+   the noise of the early stages to the output as 9.9 V rms at tt, which over the
+   output's slope of about 29 mV/ps reads as more than 300 ps. Each stage now gets its own run with its input held by a
    noiseless source, so its noise is its own, and a DC servo with a 0.2 µHz pole sets
    that source.
 
