@@ -1269,7 +1269,19 @@ Interpolator jitter in the margin
    at ss_hot, 11.640 to 11.589 mV at ss_cold and 10.111 to 10.100 mV at ff_cold (commits
    76697b1 and 094412e). The row ``margin_1e12_at_phase`` still misses at ss_hot for the
    reasons above, and ff_cold keeps 0.10 mV over its 10 mV. No circuit was changed to win
-   the margin back.
+   the margin back. The same pair of runs at ss_hot with doubled wire loads gave 6.466
+   and 6.446 mV (jitter 0.48 ps rms), and at the crossing of slow devices at 100 °C,
+   0.665 V and -15 % passives 3.867 and 3.861 mV (jitter 0.40 ps rms), so both stay on the
+   pending list.
+
+   The four ``blocks`` runs took 150.8 to 171.7 CPU seconds against 136.7 to 194.4 s
+   before, under the load of other runs, within their 200 s. The quadrant run and the
+   statistical eye together took 3 to 7 s more than before in each pair of runs. The
+   run at the crossing took 202.5 s against 197.4 s before, over 200 s, but the budget
+   holds the four locked corners only. The ``interp`` bench took 39.8 s at tt against
+   32.4 s, and 49.8 and 43.1 s at ff_cold against 37.8 and 37.6 s, in runs one after
+   the other, within its 60 s. Of that, the noise deck takes about 1.4 s and the supply
+   deck 3.5 to 5.2 s at ff_cold.
 
    Whole chain at one operating point. The first noise run tied the four pins to one DC
    level that put the buffer's output at half the supply. The chain's gain then carried
