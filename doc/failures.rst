@@ -1276,7 +1276,8 @@ Interpolator jitter in the margin
 
    The four ``blocks`` runs took 150.8 to 171.7 CPU seconds against 136.7 to 194.4 s
    before, under the load of other runs, within their 200 s. The quadrant run and the
-   statistical eye together took 3 to 7 s more than before in each pair of runs. The
+   statistical eye together took between 1 s less (tt) and 7 s more (ss_hot) than
+   before. The
    run at the crossing took 202.5 s against 197.4 s before, over 200 s, but the budget
    holds the four locked corners only. The ``interp`` bench took 39.8 s at tt against
    32.4 s, and 49.8 and 43.1 s at ff_cold against 37.8 and 37.6 s, in runs one after
