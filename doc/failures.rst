@@ -1326,6 +1326,48 @@ Margin at the trained code and phase
    row stays on the pending list. Ranking the codes by margin rather than by the run's
    length is the remaining fix.
 
+Interpolator jitter in the margin
+   The statistical eye took only the stated 0.5 ps rms and 3 ps peak to peak of the bench
+   phases, while each phase passes an interpolator and ``clk_buf`` of its own. Their
+   jitter from device noise is now measured in the quadrant run of every ``blocks`` and
+   lane run (0.30 ps rms at ff_cold to 0.53 ps at ss_cold) and added to the stated 0.5 ps
+   in root-sum-square. In ``blocks`` runs by ``signoff sim`` outside CI (model), the
+   margin at the trained setting went from 11.720 to 11.707 mV at tt, 7.364 to 7.358 mV
+   at ss_hot, 11.640 to 11.589 mV at ss_cold and 10.111 to 10.100 mV at ff_cold (commits
+   76697b1 and 094412e). The row ``margin_1e12_at_phase`` still misses at ss_hot for the
+   reasons above, and ff_cold keeps 0.10 mV over its 10 mV. No circuit was changed to win
+   the margin back. The same pair of runs at ss_hot with doubled wire loads gave 6.466
+   and 6.446 mV (jitter 0.48 ps rms), and at the crossing of slow devices at 100 °C,
+   0.665 V and -15 % passives 3.867 and 3.861 mV (jitter 0.40 ps rms), so both stay on the
+   pending list.
+
+   The four ``blocks`` runs took 150.8 to 171.7 CPU seconds against 136.7 to 194.4 s
+   before, under the load of other runs, within their 200 s. The quadrant run and the
+   statistical eye together took between 1 s less (tt) and 7 s more (ss_hot) than
+   before. The
+   run at the crossing took 202.5 s against 197.4 s before, over 200 s, but the budget
+   holds the four locked corners only. The ``interp`` bench took 39.8 s at tt against
+   32.4 s, and 49.8 and 43.1 s at ff_cold against 37.8 and 37.6 s, in runs one after
+   the other, within its 60 s. Of that, the noise deck takes about 1.4 s and the supply
+   deck 3.5 to 5.2 s at ff_cold.
+
+   Whole chain at one operating point. The first noise run tied the four pins to one DC
+   level that put the buffer's output at half the supply. The chain's gain then carried
+   the noise of the early stages to the output as 9.9 V rms at tt, which over the
+   output's slope of about 29 mV/ps reads as more than 300 ps. Each stage now gets its own run with its input held by a
+   noiseless source, so its noise is its own, and a DC servo with a 0.2 µHz pole sets
+   that source.
+
+   Noise summary by device. ngspice prints each device's integrated contribution when a
+   noise line ends with a points-per-summary count, but these did not add up to the total
+   (0.079 V from one device of the mixer against 2.5 mV in all at tt), and with a
+   reference source that drives nothing they read up to 2.7e5 V. The bench takes only
+   ``onoise_total`` of each run.
+
+   Threshold by DC sweep. A sweep of the tied pins under ``gminsteps=0`` stopped at
+   0.339 V with a time step too small, at the chain's steepest point, so the levels of
+   the other stages were not found. The servo replaced the sweep.
+
 CPU of the sign-off runs
 ------------------------
 
