@@ -182,15 +182,14 @@ def model_thresholds(parameters, channel, code, trims, depths=DEPTHS):
 
 # Expected counts
 
-def context_samples(pulse, step_s, instant_ps, levels):
-    """Linear slicer input in volts aimed at each symbol of a periodic pattern.
+def cursors(pulse, step_s, instant_ps):
+    """Cursor numbers, their pulse values and the main cursor at a sampling instant.
 
     pulse is the slicer-input response to a +1 symbol whose rise is half done at 0, its
     axis starting half an edge earlier, and instant_ps is bank 0's sampling instant after
-    that point. Each sample is taken against the cursor where the pulse is largest.
+    that point. The main cursor is where the pulse is largest.
     """
     pulse = np.asarray(pulse, dtype=float)
-    levels = np.asarray(levels, dtype=float)
     if pulse.ndim != 1 or pulse.size < 2 or not np.all(np.isfinite(pulse)):
         raise ValueError("pulse must be a finite vector")
     if not (math.isfinite(instant_ps) and step_s > 0):
@@ -198,14 +197,20 @@ def context_samples(pulse, step_s, instant_ps, levels):
     ui = 1e-12 * training.UI_PS
     time = step_s * np.arange(pulse.size) - 0.5e-12 * training.EDGE_PS
     instant = 1e-12 * instant_ps
-    cursors = np.arange(math.floor((time[0] - instant) / ui) - 1,
+    numbers = np.arange(math.floor((time[0] - instant) / ui) - 1,
                         math.ceil((time[-1] - instant) / ui) + 2)
-    taps = np.interp(instant + cursors * ui, time, pulse, left=0.0, right=0.0)
-    main = cursors[int(np.argmax(taps))]
+    taps = np.interp(instant + numbers * ui, time, pulse, left=0.0, right=0.0)
+    return numbers, taps, int(numbers[int(np.argmax(taps))])
+
+
+def context_samples(pulse, step_s, instant_ps, levels):
+    """Linear slicer input in volts aimed at each symbol of a periodic pattern."""
+    levels = np.asarray(levels, dtype=float)
+    numbers, taps, main = cursors(pulse, step_s, instant_ps)
 
     # Sample aimed at symbol j sums the cursors m of symbol j + main - m
     period = levels.size
-    index = (np.arange(period)[:, np.newaxis] + main - cursors[np.newaxis, :]) % period
+    index = (np.arange(period)[:, np.newaxis] + main - numbers[np.newaxis, :]) % period
     return (levels[index] * taps[np.newaxis, :]).sum(axis=1)
 
 

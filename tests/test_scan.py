@@ -1,6 +1,7 @@
 # Margin scan against the model
 
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +13,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import scan  # noqa: E402
 import training  # noqa: E402
-from swetra import ami, spice  # noqa: E402
+from swetra import ami, pda, prbs, spice  # noqa: E402
 
 CASE = ROOT / "tests/cases/scan_logic.log"
 STEP = 0.5e-12
@@ -347,3 +348,101 @@ def test_table_round_trips_and_refuses_garbled_rows(tmp_path):
         scan.read_table(tmp_path / "bad.csv")
     with pytest.raises(FileNotFoundError):
         scan.read_table(tmp_path / "missing.csv")
+
+
+# The model's own lane against the expectation
+
+@pytest.fixture(scope="module")
+def model():
+    print("\nbuilding the model with make model")
+    build = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
+    if build.returncode != 0:
+        pytest.fail("make model failed:\n" + build.stdout + build.stderr)
+    return ami.load()
+
+
+def lane_msb_errors(folder, values, impulse, trims, setting, pulse, cycles):
+    """Msb errors of the model's lane over whole PRBS7 rounds of the four banks, by hand."""
+    parameters = folder / "parameters.tree"
+    parameters.write_text(ami.parameter_string(values) + "\n")
+    channel = folder / "impulse.txt"
+    channel.write_text(f"# step_s {STEP:.12e}\n" + "".join(f"{value:.12g}\n" for value in impulse))
+    symbols = prbs.gray_symbols(prbs.prbs7(2 * 8 * cycles))
+    commands = (f"latency\nphase {setting}\ncontrols 0 {values['ctle_code']} "
+                + " ".join(str(trims[name]) for name in training.SLICERS) + "\n"
+                + "".join("cycle " + " ".join(map(str, symbols[8 * cycle:8 * cycle + 8])) + "\n"
+                          for cycle in range(cycles)))
+    result = subprocess.run([str(scan.LANE_CHECK), str(parameters), str(channel)], input=commands,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    latency = int(lines[0].split()[1])
+    words = [int(line.split()[1]) for line in lines[1:]][latency:]
+    msb = np.array([(word >> (2 * index)) & 1 for word in words for index in range(8)])
+
+    # Sample n is aimed at symbol n - main, counted over whole rounds from word 64 on
+    instant = 1e-12 * training.sample_instant_ps({**values, "pi_setting": setting})
+    time = STEP * np.arange(pulse.size) - 0.5e-12 * training.EDGE_PS
+    ui = 1e-12 * training.UI_PS
+    reach = np.arange(-40, 40)
+    main = int(reach[np.argmax(np.interp(instant + reach * ui, time, pulse, left=0, right=0))])
+    first = 8 * 64
+    rounds = (msb.size - first) // (4 * 127)
+    counted = np.arange(first, first + 4 * 127 * rounds)
+    wanted = (symbols[counted - main] > 0).astype(int)
+    return int(np.count_nonzero(msb[counted] != wanted)), len(counted), parameters, channel
+
+
+@pytest.mark.parametrize("side", ["raised", "lowered"])
+def test_expected_count_matches_the_model_lane(model, tmp_path, side):
+    print(f"centre thresholds {side} into the eye: the lane's msb errors match the expectation")
+    values = training.ami_defaults()
+    values.update(noise_mv=2.5, kick_mv=1.5, ck_phase_ps=40.0, seed=11)
+    impulse = np.exp(-np.arange(400) * STEP / 20e-12)
+    impulse *= 0.8 / impulse.sum()
+    code, setting = int(values["ctle_code"]), 21
+    pulse = training.slicer_pulse(model, impulse, STEP, values, code)
+    levels = scan.pattern_levels()
+    instant = training.sample_instant_ps({**values, "pi_setting": setting})
+    compress = pda.compressor(*training.limiter(values).values())
+    compared = 1e3 * values["sample_gain"] * compress(scan.context_samples(pulse, STEP, instant,
+                                                                           levels))
+
+    # Put every centre threshold 1 mV inside the nearest +1 or -1 context
+    target = (compared[levels == 1].min() + 1.0 if side == "raised"
+              else compared[levels == -1].max() - 1.0)
+    trims = {name: 128 for name in training.SLICERS}
+    trims.update({name: 128 + 60 for name in training.SLICERS if name.endswith("hi")})
+    trims.update({name: 60 for name in training.SLICERS if name.endswith("lo")})
+    zero = values["trim_mv_w128"]
+    values.update({f"offset_mv_b{bank}mid": target - zero + 0.3 * bank for bank in range(4)})
+
+    errors, decisions, parameters, channel = lane_msb_errors(tmp_path, values, impulse, trims,
+                                                             setting, pulse, 3000)
+    thresholds = scan.model_thresholds(parameters, channel, code, trims, depths=[0])[0]
+    rates = scan.error_rates(compared, levels, thresholds, values["noise_mv"], values["kick_mv"])
+    expected = decisions / 4 * rates.mean(axis=1).sum()
+    print(f"  {errors} msb errors in {decisions} decisions, {expected:.1f} expected")
+    assert expected > 100
+    assert abs(errors - expected) < 5 * math.sqrt(expected)
+    assert 0.85 < errors / expected < 1.15
+
+
+# Plot
+
+def test_plot_writes_a_small_png_and_refuses_other_files(tmp_path):
+    print("the scan plot writes a small PNG from a scan table and refuses anything else")
+    found = scan.parse(case_text())
+    expected = {key: 0.01 if step.passed else 1.2 * step.errors for key, step in found.steps.items()}
+    table = scan.write_table(tmp_path / "scan.csv", found, expected, "ss_hot")
+    output = tmp_path / "scan.png"
+    script = ROOT / "benches/plot_scan.py"
+    result = subprocess.run([sys.executable, str(script), str(table), str(output), "--run", "test"],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    assert output.read_bytes()[:4] == b"\x89PNG" and output.stat().st_size < 150_000
+    other = tmp_path / "other.csv"
+    other.write_text("phase_ps,margin_mv\n1,2\n")
+    result = subprocess.run([sys.executable, str(script), str(other), str(tmp_path / "x.png"),
+                             "--run", "test"], capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0 and not (tmp_path / "x.png").exists()
