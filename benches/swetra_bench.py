@@ -19,6 +19,7 @@ import frontend  # noqa: E402
 import interp  # noqa: E402
 import margin  # noqa: E402
 import offset  # noqa: E402
+import scan  # noqa: E402
 import slicer  # noqa: E402
 import training  # noqa: E402
 from swetra import ami  # noqa: E402
@@ -298,6 +299,11 @@ def blocks(header, cells, folder):
     values.update(trained_margin(header, cells, folder, model_run, point, values,
                                  noise_free=True)[1])
     stages.done("statistical eye at the trained code and setting")
+
+    # Margin scan by the logic round the trained point, against the model's expected counts
+    values.update(scan.run(point, folder / "training" / "train.params", channel_path, model_run,
+                           folder / "scan", margin.corner_name(header)))
+    stages.done("margin scan")
     return values
 
 
