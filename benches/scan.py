@@ -25,12 +25,15 @@ STEPS = tuple(range(16))
 CENTRES = [3 * bank + 1 for bank in range(4)]
 
 # Words a step of the blocks bench's scan
-SCAN_WORDS = 256
+SCAN_WORDS = 1024
 
 # Each bank's centre slicer decides 8 msb symbols a word, and a step passes only when
 # all four are error-free. -ln(0.05) = 3.0 errors bound the rate at 95 % confidence.
 DECISIONS_PER_WORD = 8
 CONFIDENCE_ERRORS = -math.log(0.05)
+
+# Cursors against which an expected count is taken, from the main one
+ALIGNMENTS = (-1, 0, 1)
 
 # Steps whose expected count lies between these are not judged
 LOW_COUNT = 0.1
@@ -203,10 +206,14 @@ def cursors(pulse, step_s, instant_ps):
     return numbers, taps, int(numbers[int(np.argmax(taps))])
 
 
-def context_samples(pulse, step_s, instant_ps, levels):
-    """Linear slicer input in volts aimed at each symbol of a periodic pattern."""
+def context_samples(pulse, step_s, instant_ps, levels, shift=0):
+    """Linear slicer input in volts aimed at each symbol of a periodic pattern.
+
+    Each sample is taken against the main cursor, or shift cursors after it.
+    """
     levels = np.asarray(levels, dtype=float)
     numbers, taps, main = cursors(pulse, step_s, instant_ps)
+    main += shift
 
     # Sample aimed at symbol j sums the cursors m of symbol j + main - m
     period = levels.size
@@ -263,12 +270,18 @@ def expected_counts(scan, point, pulse, step_s, thresholds):
     for step in STEPS:
         setting = (scan.setting + step) % len(training.SETTINGS)
         instant = training.sample_instant_ps({**point, "pi_setting": setting})
-        volts = context_samples(pulse, step_s, instant, levels)
-        compared = 1e3 * point["sample_gain"] * compress(volts)
+
+        # The logic bench counts at the alignment with the fewest errors, which near the
+        # edge of the eye can be the cursor beside the main one
+        aligned = [1e3 * point["sample_gain"]
+                   * compress(context_samples(pulse, step_s, instant, levels, shift))
+                   for shift in ALIGNMENTS]
         for depth, row in zip(DEPTHS, thresholds):
-            rates = error_rates(compared, levels, row, point["noise_mv"], point["kick_mv"])
+            rates = [error_rates(compared, levels, row, point["noise_mv"], point["kick_mv"])
+                     for compared in aligned]
             words = scan.steps[(depth, step)].words
-            counts[(depth, step)] = DECISIONS_PER_WORD * words * float(rates.mean(axis=1).sum())
+            counts[(depth, step)] = DECISIONS_PER_WORD * words * min(
+                float(rate.mean(axis=1).sum()) for rate in rates)
     return counts
 
 

@@ -217,6 +217,25 @@ def test_noise_free_context_below_threshold_gives_exactly_its_share():
     print(f"  share {share * 127:.0f} of 127 contexts, {counts[(0, 0)]:.2f} errors in {WORDS} words")
 
 
+def test_count_takes_the_alignment_with_fewer_errors():
+    print("where two cursors are nearly equal the count is that of the better alignment")
+    ui = training.UI_PS * 1e-12
+    time = STEP * np.arange(int(6 * ui / STEP)) - 0.5e-12 * training.EDGE_PS
+    pulse = np.where((time >= 0) & (time < ui), 0.100, 0.0)
+    pulse = np.where((time >= ui) & (time < 2 * ui), 0.101, pulse)
+    levels = scan.pattern_levels().tolist()
+
+    # Aimed at the larger cursor a +1 or -1 fails when the next symbol is three times it
+    # and opposite; aimed at the smaller one it also fails after an opposite +1 or -1
+    later = (count_contexts(levels, -3, 1) + count_contexts(levels, 3, -1)) / 127
+    earlier = (count_contexts(levels, 1, -3) + count_contexts(levels, -1, 3)
+               + count_contexts(levels, 1, -1) + count_contexts(levels, -1, 1)) / 127
+    assert 0 < later < earlier
+    table = np.tile([-1e3, 0.0, 1e3] * 4, (len(scan.DEPTHS), 1))
+    counts = scan.expected_counts(flat_scan(), point_values(), pulse, STEP, table)
+    assert counts[(0, 0)] == pytest.approx(4 * 8 * WORDS * later)
+
+
 def test_probe_signs_fail_the_opposite_symbols():
     print("a raised threshold fails +1 symbols, a lowered one -1 symbols, each its own share")
     levels = scan.pattern_levels()
