@@ -303,6 +303,7 @@ def compare(scan, expected):
         "scan_low_steps": len(low),
         "scan_low_failed": sum(not scan.steps[key].passed for key in low),
         "scan_low_errors_max": max((scan.steps[key].errors for key in low), default=0),
+        "scan_low_expected_errors": sum(expected[key] for key in low),
         "scan_high_steps": len(high),
         "scan_high_passed": sum(scan.steps[key].passed for key in high),
         "scan_high_ratio_min": min(ratios, default=math.nan),
@@ -465,7 +466,8 @@ def run(point, parameters, channel, model_run, folder, corner, words=SCAN_WORDS)
     figures.update(margins(scan, at_scan, thresholds, measured, "scan"))
     figures.update(margins(scan, at_scan, thresholds, predicted, "scan_model"))
     say(f"  expected count at most {LOW_COUNT:g}: {figures['scan_low_steps']} steps, "
-        f"{figures['scan_low_failed']} failed, largest count {figures['scan_low_errors_max']}")
+        f"{figures['scan_low_failed']} failed, largest count {figures['scan_low_errors_max']}, "
+        f"{figures['scan_low_expected_errors']:.3f} errors expected over them")
     say(f"  expected count at least {HIGH_COUNT:g}: {figures['scan_high_steps']} steps, "
         f"{figures['scan_high_passed']} passed, measured over expected "
         f"{figures['scan_high_ratio_min']:.3f} to {figures['scan_high_ratio_max']:.3f}")

@@ -288,6 +288,7 @@ def test_comparison_counts_each_regime():
     figures = scan.compare(found, expected)
     low = sum(1 for key, step in found.steps.items() if step.passed and key != (0, 0))
     assert figures["scan_low_steps"] == low and figures["scan_low_failed"] == 0
+    assert figures["scan_low_expected_errors"] == pytest.approx(0.01 * low)
     assert figures["scan_high_passed"] == 1
     assert figures["scan_high_ratio_max"] == pytest.approx(0.5)
     assert figures["scan_high_ratio_min"] == 0.0
