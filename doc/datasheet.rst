@@ -624,6 +624,140 @@ a failed training. A refused command sets refused and leaves done, the mask and 
 as they were. A depth that takes a centre code past either end of the trim holds that
 code at the end (0xFF or 0x7F) and sets clamped, and the code never wraps.
 
+Scan against the model
+~~~~~~~~~~~~~~~~~~~~~~
+
+A step passes only when none of the four centre slicers makes an msb error in its N
+words. Each centre slicer decides 8 msb symbols a word, so a pass bounds the error rate of
+the worst of them at 3/(8N) per decision with 95 % confidence, which is 3.7e-4 for the
+1024 words a step of the ``blocks`` bench. A scan shows the eye at that rate. It does not
+measure the margin at 1e-12, which comes from the statistical eye only (Voltage margin at
+1e-12).
+
+After the statistical eye, the ``blocks`` bench runs the logic bench in scan mode on the
+model of its corner. The logic trains cold with the eye search, exactly as for the training
+figures, the link is stopped, and a margin command runs at every depth from 8 trim words
+above the trained centre codes to 8 below, 1024 words a step. The bench counts the msb
+errors of each step's judged words against the PRBS7 stream that it sent, at the alignment
+with the fewest errors.
+
+The bench then computes the model's expected count of every step. PRBS7 repeats every 127
+symbols, and because 127 and 4 share no factor, each bank's centre slicer meets all 127
+symbol contexts equally often. For each context and bank, the expectation takes the slicer
+input that the model's pulse response gives at the bank's sampling instant at that
+setting, compressed and scaled by ``sample_gain`` as in the model, and adds the kick of the
+previous bank's expected decisions. It compares this input with the slicer's threshold,
+which is the model's trim transfer at the trained word moved by the depth, with the
+slicer's seeded offset. The model's noise (``noise_mv`` rms) enters as a Gaussian, so each
+context has an error probability. The expected count of a step is the mean probability
+over the contexts times 8 decisions a word times the words judged, summed over the four
+banks. Like the measured count, it is taken at the alignment (the main cursor or one
+beside it) that gives fewer errors.
+
+A step whose expected count is at most 0.1 must pass. A step whose expected count is at
+least 10 must fail, with a measured count within the spread of a Poisson count of that
+mean. Steps between the two are not judged. The timing margin is the run of passing steps
+each side of the trained step at depth 0, and in ps the interpolator's move over those
+steps. The voltage margin is the deepest probe each way at which the trained step passes
+at that depth and every smaller one, and in mV the smallest move of the four centre
+thresholds to that depth. A voltage margin of 8 words means that the deepest probe of the
+scan still passed, so the margin is at least that. The model's margins are read the same
+way from the steps whose expected count is below ln 2, where a pass is more likely than
+not.
+
+.. list-table:: Margin scan at the trained point against the model's expected counts, 1024 words a step, ``blocks`` bench run by ``signoff sim`` at each corner on commit c0c8ffd outside CI (model)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - CTLE code and setting scanned
+     - 3, 12
+     - 2, 8
+     - 3, 7
+     - 5, 0
+   * - steps expected at most 0.1 errors, and of them failed
+     - 182, 0
+     - 135, 0
+     - 175, 2
+     - 176, 0
+   * - errors expected over those steps
+     - 0.075
+     - 0.285
+     - 0.080
+     - 0.025
+   * - steps expected at least 10 errors, and of them passed
+     - 83, 0
+     - 126, 0
+     - 91, 0
+     - 88, 0
+   * - measured over expected count on those steps
+     - 0.80 to 1.70
+     - 0.75 to 1.39
+     - 0.89 to 1.11
+     - 0.71 to 1.20
+   * - largest deviation on those steps, in √expected
+     - +2.9
+     - +1.7
+     - -1.4
+     - -1.7
+   * - steps between, not judged
+     - 7
+     - 11
+     - 6
+     - 8
+   * - timing margin before and after the trained step (steps)
+     - 5, 6
+     - 5, 4
+     - 4, 6
+     - 5, 5
+   * - timing margin before and after (ps)
+     - 17.1, 24.2
+     - 19.8, 15.9
+     - 14.5, 22.0
+     - 16.9, 22.3
+   * - voltage margin above and below (words)
+     - 8, 8
+     - 8, 8
+     - 8, 8
+     - 8, 8
+   * - voltage margin above and below (mV)
+     - 12.6, 13.4
+     - 14.3, 15.1
+     - 13.1, 13.8
+     - 11.9, 12.3
+   * - model's timing and voltage margins (steps, words)
+     - 5, 6, 8, 8
+     - 5, 4, 8, 8
+     - 4, 6, 8, 8
+     - 5, 6, 8, 8
+
+The counts agree closely where many errors are expected. Every step with more than
+1000 expected errors is within 2 % of its expectation, and the ratio spreads only where
+the expected count is near 10. Two steps at ss_cold that should pass each saw one error,
+at 0.027 and 0.015 errors expected (depth +2 at step 6 and depth -2 at step 11, both at
+the edge of the eye). The steps that should pass expect 0.47 errors in all over the four
+corners, so two or more such failures have a chance of about 8 %, and they are not taken as
+a disagreement. At ff_cold, step 6 at depth 0 expected 0.25 errors and saw one, so the
+measured timing margin after the trained step is 5 steps where the model's is 6.
+
+The trained step passes at the deepest probe, 8 words, both ways at every corner, so each
+voltage margin in the table is a lower bound. At this rate the centre eye is more than
+12 mV open each way at the trained step.
+
+The figure shows the scan at ss_hot, the corner with the fewest passing steps, against
+the model's expectation.
+
+.. figure:: img/scan_ss_hot.png
+
+   Margin scan at ss_hot (code 2, setting 8), logic on the model, ``blocks`` bench run by
+   ``signoff sim`` on commit c0c8ffd outside CI. Left: steps that passed (green squares),
+   the measured msb errors of the others, and the model's expected counts of 0.1, ln 2
+   and 10 (lines), with step 16 - k drawn at -k, since the walk covers one UI. Right:
+   measured against expected count of every step.
+
 Layout of the logic
 -------------------
 

@@ -506,6 +506,27 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        toggles' rate, no clock is flagged. Case ``clock_lost`` reads all five bits with
        every clock stopped (the same run as V1). The bench models the toggles, and no
        bench yet drives the logic from the transistor toggles of ``rx_afe``.
+   * - V4
+     - The draft checked the margin scan against the statistical eye at the scan's rate
+       and gave the rate that N error-free words bound as 1/(64N). A pass needs all four
+       centre slicers error-free, and each decides 8 msb symbols a word, so the worst of
+       them is bounded at 3/(8N), 24 times higher. The bench plays PRBS7, whose 127
+       contexts are all that a step sees, while the statistical eye holds every sequence
+       of the pulse response, so with nothing wrong the model's scan opened 3 to 4 trim
+       words a side wider than that eye.
+     - major
+     - ``blocks`` compares every step of the scan with the model's expected msb error
+       count over the 127 PRBS7 contexts, at each centre slicer's seeded offset, probed
+       word and sampling instant, with the model's noise as a Gaussian. The rate is given
+       as 3/(8N) per decision of the worst centre slicer, and the statistical eye gives
+       the figure at 1e-12 only.
+     - ``blocks``: at 1024 words a step (3.7e-4), 668 steps over the four corners expected
+       at most 0.1 errors, of which 2 failed with one error each (0.47 errors expected over
+       them), and 388 expected at least 10, of which none passed, with measured counts
+       0.71 to 1.70 times the expected and within 2.9 √expected (``signoff sim`` at each
+       corner on commit c0c8ffd outside CI, model). ``tests/test_scan.py``: one context's
+       exact share, both probe signs, the alignment with fewer errors, agreement with the
+       model's own lane within 5 √expected, and garbled or missing scan lines.
    * - V5
      - The draft of revision 4 budgeted runs below what their own decks take, so the
        sum did not close (156 to 175 minutes against 150).
