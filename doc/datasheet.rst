@@ -654,8 +654,8 @@ over the contexts times 8 decisions a word times the words judged, summed over t
 banks. Like the measured count, it is taken at the alignment (the main cursor or one
 beside it) that gives fewer errors.
 
-A step whose expected count is at most 0.1 must pass. A step whose expected count is at
-least 10 must fail, with a measured count within the spread of a Poisson count of that
+A step whose expected count is at most 0.1 should pass. A step whose expected count is at
+least 10 should fail, with a measured count within the spread of a Poisson count of that
 mean. Steps between the two are not judged. The timing margin is the run of passing steps
 each side of the trained step at depth 0, and in ps the interpolator's move over those
 steps. The voltage margin is the deepest probe each way at which the trained step passes
@@ -735,8 +735,9 @@ not.
      - 5, 6, 8, 8
 
 The counts agree closely where many errors are expected. Every step with more than
-1000 expected errors is within 2 % of its expectation, and the ratio spreads only where
-the expected count is near 10. Two steps at ss_cold that should pass each saw one error,
+1000 expected errors is within 2 % of its expectation, and every ratio more than 15 % from
+1 belongs to a step with fewer than 80 expected errors, where a Poisson count spreads as
+much. Two steps at ss_cold that should pass each saw one error,
 at 0.027 and 0.015 errors expected (depth +2 at step 6 and depth -2 at step 11, both at
 the edge of the eye). The steps that should pass expect 0.47 errors in all over the four
 corners, so two or more such failures have a chance of about 8 %, and they are not taken as
@@ -744,8 +745,8 @@ a disagreement. At ff_cold, step 6 at depth 0 expected 0.25 errors and saw one, 
 measured timing margin after the trained step is 5 steps where the model's is 6.
 
 The trained step passes at the deepest probe, 8 words, both ways at every corner, so each
-voltage margin in the table is a lower bound. At this rate the centre eye is more than
-12 mV open each way at the trained step.
+voltage margin in the table is a lower bound. At this rate the centre eye is open by at
+least 11.9 mV each way at the trained step.
 
 The figure shows the scan at ss_hot, the corner with the fewest passing steps, against
 the model's expectation.
