@@ -1301,6 +1301,18 @@ Margin at the trained code and phase
    row stays on the pending list. Ranking the codes by margin rather than by the run's
    length is the remaining fix.
 
+Voltage margin past the scan's deepest probe
+   The margin scan of the ``blocks`` bench probes the centre slicers from 8 trim words
+   above their trained codes to 8 below, 1024 words a step. In the runs of commit c0c8ffd
+   (``signoff sim`` at each corner outside CI, model) the trained step passed at both
+   ends at every corner, so the voltage margin reads 8 words each way (11.9 to 15.1 mV),
+   a lower bound and not the edge of the eye. The model's expected count, taken on the
+   inputs of those runs with the depth carried on to 40 words outside the bench, passes
+   the trained step to 11 words each way at ss_hot and 12 to 15 words at the other
+   corners. The logic bench's scan mode fixes the depths at 8 each way, so the bench was
+   left as it is. A scan to 16 words each way would find the edge at every corner, at
+   about twice the scan's 9 to 14 s of CPU a corner.
+
 CPU of the sign-off runs
 ------------------------
 
