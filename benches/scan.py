@@ -17,6 +17,8 @@ from swetra import pda, prbs, spice  # noqa: E402
 import slicer  # noqa: E402
 import training  # noqa: E402
 
+# Thresholds come from the model's own transfer through its lane driver, built with the
+# model, so that no second copy of the transfer can drift from it
 LANE_CHECK = ROOT / "build/model/lane_check"
 
 # Probe depths in trim words, deepest raise first, and the steps of one UI
@@ -265,7 +267,7 @@ def expected_counts(scan, point, pulse, step_s, thresholds):
     thresholds of each depth in the order of DEPTHS.
     """
     levels = pattern_levels()
-    compress = pda.compressor(*training.limiter(point).values())
+    compress = pda.compressor(**training.limiter(point))
     counts = {}
     for step in STEPS:
         setting = (scan.setting + step) % len(training.SETTINGS)

@@ -424,7 +424,7 @@ def test_expected_count_matches_the_model_lane(model, tmp_path, side):
     pulse = training.slicer_pulse(model, impulse, STEP, values, code)
     levels = scan.pattern_levels()
     instant = training.sample_instant_ps({**values, "pi_setting": setting})
-    compress = pda.compressor(*training.limiter(values).values())
+    compress = pda.compressor(**training.limiter(values))
     compared = 1e3 * values["sample_gain"] * compress(scan.context_samples(pulse, STEP, instant,
                                                                            levels))
 
