@@ -41,7 +41,7 @@ def main():
 
     # Arrange the counts as depth by step, the trained step in the middle. The walk covers
     # one UI, so step 16 - k samples where k steps before the trained one would.
-    depths = sorted(scan.DEPTHS)
+    depths = sorted({depth for depth, _ in rows})
     half = len(scan.STEPS) // 2
     order = list(scan.STEPS[half:]) + list(scan.STEPS[:half])
     offsets = np.arange(-half, half)

@@ -21,13 +21,13 @@ import training  # noqa: E402
 # model, so that no second copy of the transfer can drift from it
 LANE_CHECK = ROOT / "build/model/lane_check"
 
-# Probe depths in trim words, deepest raise first, and the steps of one UI
-DEPTHS = tuple(range(8, -9, -1))
+# Steps of one UI, and the deepest probe of the blocks bench's scan in trim words
 STEPS = tuple(range(16))
+SCAN_DEPTH = 16
 CENTRES = [3 * bank + 1 for bank in range(4)]
 
 # Words a step of the blocks bench's scan
-SCAN_WORDS = 1024
+SCAN_WORDS = 512
 
 # Each bank's centre slicer decides 8 msb symbols a word, and a step passes only when
 # all four are error-free. -ln(0.05) = 3.0 errors bound the rate at 95 % confidence.
@@ -53,6 +53,13 @@ def say(text):
     print(text, flush=True)
 
 
+def depths_to(limit):
+    """Probe depths of a scan to limit words each way, deepest raise first."""
+    if isinstance(limit, bool) or not isinstance(limit, (int, np.integer)) or limit < 1:
+        raise ValueError(f"scan depth must be a positive whole number of words, got {limit!r}")
+    return tuple(range(limit, -limit - 1, -1))
+
+
 def rate_bound(words):
     """Error rate a decision of the worst centre slicer stays under when a step passes, 95 %."""
     if isinstance(words, bool) or not isinstance(words, (int, np.integer)) or words < 1:
@@ -71,6 +78,7 @@ class Step:
 @dataclass(frozen=True)
 class Scan:
     words: int
+    depths: tuple
     code: int
     setting: int
     trims: dict
@@ -103,7 +111,7 @@ def parse(text):
 
     # Trained point, as train mode prints it
     figures = spice.figures(text)
-    names = ["scan_words", "train_ctle_code", "train_phase",
+    names = ["scan_words", "scan_depth_max", "train_ctle_code", "train_phase",
              *[f"trim_{name}" for name in training.SLICERS]]
     missing = [name for name in names if name not in figures]
     if missing:
@@ -117,6 +125,7 @@ def parse(text):
     trims = {name: int(figures[f"trim_{name}"]) for name in training.SLICERS}
     if words < 1:
         raise ValueError(f"scan_words = {words} is not positive")
+    depths = depths_to(int(figures["scan_depth_max"]))
     if code not in training.CODES or setting not in training.SETTINGS:
         raise ValueError(f"trained point code {code}, setting {setting} is out of range")
     for name, word in trims.items():
@@ -124,7 +133,7 @@ def parse(text):
             raise ValueError(f"trim_{name} = {word} is not a trim word")
 
     # Every depth and step exactly once, each agreeing with its mask
-    for depth in DEPTHS:
+    for depth in depths:
         if depth not in masks:
             raise ValueError(f"no scan_mask line for depth {depth}")
         for step in STEPS:
@@ -140,10 +149,10 @@ def parse(text):
                 raise ValueError(f"depth {depth} step {step} passes with {found.errors} errors")
             if bool(masks[depth] >> step & 1) != found.passed:
                 raise ValueError(f"mask of depth {depth} disagrees with its step {step}")
-    extra = sorted(set(depth for depth, _ in steps) - set(DEPTHS))
-    if extra or set(masks) - set(DEPTHS):
-        raise ValueError(f"scan holds depths outside +8 to -8: {extra or sorted(masks)}")
-    return Scan(words, code, setting, trims, steps)
+    extra = sorted(set(depth for depth, _ in steps) - set(depths))
+    if extra or set(masks) - set(depths):
+        raise ValueError(f"scan holds depths beyond {depths[0]} words: {extra or sorted(masks)}")
+    return Scan(words, depths, code, setting, trims, steps)
 
 
 # Thresholds
@@ -162,7 +171,7 @@ def probed_trims(trims, depth):
     return words
 
 
-def model_thresholds(parameters, channel, code, trims, depths=DEPTHS):
+def model_thresholds(parameters, channel, code, trims, depths):
     """Thresholds in mV of the twelve slicers at each depth, from the model's own transfer.
 
     parameters is a parameter file with the slicers' offsets. Returns an array of shape
@@ -264,7 +273,7 @@ def expected_counts(scan, point, pulse, step_s, thresholds):
     """Expected msb errors of every step of the scan on the model, by (depth, step).
 
     point holds the model's parameters at the trained code; thresholds the twelve
-    thresholds of each depth in the order of DEPTHS.
+    thresholds of each depth in the order of scan.depths.
     """
     levels = pattern_levels()
     compress = pda.compressor(**training.limiter(point))
@@ -278,7 +287,7 @@ def expected_counts(scan, point, pulse, step_s, thresholds):
         aligned = [1e3 * point["sample_gain"]
                    * compress(context_samples(pulse, step_s, instant, levels, shift))
                    for shift in ALIGNMENTS]
-        for depth, row in zip(DEPTHS, thresholds):
+        for depth, row in zip(scan.depths, thresholds):
             rates = [error_rates(compared, levels, row, point["noise_mv"], point["kick_mv"])
                      for compared in aligned]
             words = scan.steps[(depth, step)].words
@@ -289,14 +298,14 @@ def expected_counts(scan, point, pulse, step_s, thresholds):
 
 # Comparison and margins
 
-def every_step():
-    return [(depth, step) for depth in DEPTHS for step in STEPS]
+def every_step(depths):
+    return [(depth, step) for depth in depths for step in STEPS]
 
 
 def compare(scan, expected):
     """Measured counts against expected ones, in the two regimes where the model decides."""
-    low = [key for key in every_step() if expected[key] <= LOW_COUNT]
-    high = [key for key in every_step() if expected[key] >= HIGH_COUNT]
+    low = [key for key in every_step(scan.depths) if expected[key] <= LOW_COUNT]
+    high = [key for key in every_step(scan.depths) if expected[key] >= HIGH_COUNT]
     ratios = [scan.steps[key].errors / expected[key] for key in high]
     deviations = [(scan.steps[key].errors - expected[key]) / math.sqrt(expected[key])
                   for key in high]
@@ -367,14 +376,14 @@ def margins(scan, point, thresholds, passed, prefix):
     A millivolt margin is the smallest move of the four centre thresholds to that depth.
     """
     before, after = timing_margin([passed[(0, step)] for step in STEPS])
-    up, down = voltage_margin({depth: passed[(depth, 0)] for depth in DEPTHS})
+    up, down = voltage_margin({depth: passed[(depth, 0)] for depth in scan.depths})
     centre = np.asarray(thresholds)[:, CENTRES]
-    trained = centre[DEPTHS.index(0)]
+    trained = centre[scan.depths.index(0)]
 
     def millivolts(depth):
         if depth == 0:
             return 0.0
-        return float(np.min(np.abs(centre[DEPTHS.index(depth)] - trained)))
+        return float(np.min(np.abs(centre[scan.depths.index(depth)] - trained)))
 
     def picoseconds(count, start):
         return walk_ps(point, start, count) if count > 0 else 0.0
@@ -398,7 +407,7 @@ def write_table(path, scan, expected, corner):
     lines = [f"# generated by benches/scan.py: margin scan of the logic on the model at {corner}, "
              "with the model's expected msb errors",
              "depth,step,setting,words,msb_errors,pass,expected_errors"]
-    for depth, step in every_step():
+    for depth, step in every_step(scan.depths):
         found = scan.steps[(depth, step)]
         lines.append(f"{depth},{step},{found.setting},{found.words},{found.errors},"
                      f"{int(found.passed)},{expected[(depth, step)]:.6g}")
@@ -424,12 +433,14 @@ def read_table(path):
         if not math.isfinite(expected) or expected < 0:
             raise ValueError(f"{path}: expected count {fields[6]} is not a count")
         rows[(depth, step)] = (setting, words, errors, passed == 1, expected)
-    if sorted(rows) != sorted(every_step()):
+    deepest = max((abs(depth) for depth, _ in rows), default=0)
+    if deepest < 1 or sorted(rows) != sorted(every_step(depths_to(deepest))):
         raise ValueError(f"{path} does not hold every depth and step of a scan exactly once")
     return rows
 
 
-def run(point, parameters, channel, model_run, folder, corner, words=SCAN_WORDS):
+def run(point, parameters, channel, model_run, folder, corner, words=SCAN_WORDS,
+        depth=SCAN_DEPTH):
     """Margin scan by the logic on the model, compared step by step with its expected counts.
 
     point holds the model's parameters at the trained code and setting, and parameters
@@ -438,15 +449,17 @@ def run(point, parameters, channel, model_run, folder, corner, words=SCAN_WORDS)
     model, response, step_s, _ = model_run
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    say(f"margin scan of the trained point on the model, depths +8 to -8 trim words, "
+    say(f"margin scan of the trained point on the model, depths +{depth} to -{depth} trim words, "
         f"{words} words a step, pass bounds the worst centre slicer at "
         f"{rate_bound(words):.2e} per decision (95 %)")
     arguments = ["--mode", "scan", "--params", str(parameters), "--channel", str(channel),
-                 "--words", str(words)]
+                 "--words", str(words), "--depth-max", str(depth)]
     text, _ = training.run_logic_bench(arguments, folder, "scan")
     scan = parse(text)
     if scan.words != words:
         raise spice.SimulationError(f"the scan judged {scan.words} words a step, not {words}")
+    if scan.depths != depths_to(depth):
+        raise spice.SimulationError(f"the scan went to {scan.depths[0]} words each way, not {depth}")
     same = scan.code == int(point["ctle_code"]) and scan.setting == int(point["pi_setting"])
     if not same:
         say(f"  the scan trained to code {scan.code} setting {scan.setting}, not the training "
@@ -456,7 +469,7 @@ def run(point, parameters, channel, model_run, folder, corner, words=SCAN_WORDS)
     # Model's expectation at the scan's own trained point
     at_scan = {**point, "ctle_code": scan.code, "pi_setting": scan.setting}
     pulse = training.slicer_pulse(model, response, step_s, at_scan, scan.code)
-    thresholds = model_thresholds(parameters, channel, scan.code, scan.trims)
+    thresholds = model_thresholds(parameters, channel, scan.code, scan.trims, scan.depths)
     expected = expected_counts(scan, at_scan, pulse, step_s, thresholds)
     table = write_table(folder / "scan.csv", scan, expected, corner)
 

@@ -16,6 +16,7 @@ import training  # noqa: E402
 from swetra import ami, pda, prbs, spice  # noqa: E402
 
 CASE = ROOT / "tests/cases/scan_logic.log"
+CASE_DEPTHS = tuple(range(8, -9, -1))
 STEP = 0.5e-12
 WORDS = 256
 
@@ -44,8 +45,8 @@ def count_contexts(levels, now, before):
 
 def flat_scan(words=WORDS):
     steps = {(depth, step): scan.Step(step, words, 0, True)
-             for depth in scan.DEPTHS for step in scan.STEPS}
-    return scan.Scan(words, 0, 0, {}, steps)
+             for depth in CASE_DEPTHS for step in scan.STEPS}
+    return scan.Scan(words, CASE_DEPTHS, 0, 0, {}, steps)
 
 
 def point_values(**changes):
@@ -101,6 +102,9 @@ GARBLED = {
     "trim missing": ("trim_b2lo = 75\n", ""),
     "phase missing": ("train_phase = 60\n", ""),
     "word count missing": ("scan_words = 256\n", ""),
+    "depth range missing": ("scan_depth_max = 8\n", ""),
+    "depth range wider than the lines": ("scan_depth_max = 8\n", "scan_depth_max = 9\n"),
+    "depth range narrower than the lines": ("scan_depth_max = 8\n", "scan_depth_max = 7\n"),
     "depth outside the scan": ("scan_mask depth=-8 mask=0x0000",
                                "scan_mask depth=-8 mask=0x0000\nscan_mask depth=-9 mask=0x0000"),
 }
@@ -112,6 +116,15 @@ def test_missing_or_garbled_scan_fails(name):
     text = replaced(case_text(), *GARBLED[name])
     with pytest.raises(ValueError):
         scan.parse(text)
+
+
+def test_depths_run_from_the_deepest_raise_to_the_deepest_cut():
+    print("the depths of a scan go from +limit to -limit, and a bad limit is refused")
+    assert scan.depths_to(2) == (2, 1, 0, -1, -2)
+    assert len(scan.depths_to(16)) == 33 and scan.depths_to(16)[0] == 16
+    for bad in (0, -3, 2.5, True, "8"):
+        with pytest.raises(ValueError):
+            scan.depths_to(bad)
 
 
 def test_repeated_step_and_empty_output_fail():
@@ -154,13 +167,13 @@ def test_model_thresholds_follow_the_depth_sign(tmp_path):
     channel = tmp_path / "impulse.txt"
     channel.write_text("# step_s 1e-12\n1.0\n")
     trims = {name: 128 for name in training.SLICERS}
-    table = scan.model_thresholds(parameters, channel, 3, trims)
+    table = scan.model_thresholds(parameters, channel, 3, trims, CASE_DEPTHS)
     centre = table[:, scan.CENTRES]
 
     # words 0 and 128 both carry no trim current, so that one move is flat
     moves = np.diff(centre, axis=0)
     assert np.all(moves <= 0) and np.count_nonzero(moves == 0) <= 4
-    trained = centre[scan.DEPTHS.index(0)]
+    trained = centre[CASE_DEPTHS.index(0)]
     assert np.all(centre[0] - trained > 8.0) and np.all(trained - centre[-1] > 8.0)
     outer = np.delete(table, scan.CENTRES, axis=1)
     assert np.all(outer == outer[0])
@@ -170,7 +183,7 @@ def test_model_thresholds_follow_the_depth_sign(tmp_path):
     # a garbled parameter file fails
     parameters.write_text("(swetra_rx (ui_ps sixty))\n")
     with pytest.raises(spice.SimulationError):
-        scan.model_thresholds(parameters, channel, 3, trims)
+        scan.model_thresholds(parameters, channel, 3, trims, CASE_DEPTHS)
 
 
 # Expected counts
@@ -211,7 +224,7 @@ def test_noise_free_context_below_threshold_gives_exactly_its_share():
     # through the whole step: four banks, eight decisions a word
     found = flat_scan()
     point = point_values()
-    table = np.tile(thresholds, (len(scan.DEPTHS), 1))
+    table = np.tile(thresholds, (len(CASE_DEPTHS), 1))
     counts = scan.expected_counts(found, point, two_cursor_pulse(), STEP, table)
     assert counts[(0, 0)] == pytest.approx(4 * 8 * WORDS * share)
     print(f"  share {share * 127:.0f} of 127 contexts, {counts[(0, 0)]:.2f} errors in {WORDS} words")
@@ -231,7 +244,7 @@ def test_count_takes_the_alignment_with_fewer_errors():
     earlier = (count_contexts(levels, 1, -3) + count_contexts(levels, -1, 3)
                + count_contexts(levels, 1, -1) + count_contexts(levels, -1, 1)) / 127
     assert 0 < later < earlier
-    table = np.tile([-1e3, 0.0, 1e3] * 4, (len(scan.DEPTHS), 1))
+    table = np.tile([-1e3, 0.0, 1e3] * 4, (len(CASE_DEPTHS), 1))
     counts = scan.expected_counts(flat_scan(), point_values(), pulse, STEP, table)
     assert counts[(0, 0)] == pytest.approx(4 * 8 * WORDS * later)
 
@@ -313,7 +326,7 @@ def test_timing_margin_counts_each_side_in_both_orders():
 
 def test_voltage_margin_counts_each_side_in_both_orders():
     print("the deepest passing probe above and below are counted apart")
-    passes = {depth: -5 <= depth <= 6 for depth in scan.DEPTHS}
+    passes = {depth: -5 <= depth <= 6 for depth in CASE_DEPTHS}
     assert scan.voltage_margin(passes) == (6, 5)
     assert scan.voltage_margin({-depth: passed for depth, passed in passes.items()}) == (5, 6)
 
@@ -327,8 +340,8 @@ def test_voltage_margin_counts_each_side_in_both_orders():
 def test_margins_take_the_smallest_centre_move_and_the_walked_ps():
     print("a margin in mV is the smallest move of the four centre thresholds")
     found = scan.parse(case_text())
-    thresholds = np.zeros((len(scan.DEPTHS), 12))
-    for row, depth in enumerate(scan.DEPTHS):
+    thresholds = np.zeros((len(CASE_DEPTHS), 12))
+    for row, depth in enumerate(CASE_DEPTHS):
         thresholds[row, scan.CENTRES] = depth * np.array([2.0, 2.5, 1.5, 2.2])
     thresholds[:, 0] = 99.0
     passed = {key: step.passed for key, step in found.steps.items()}

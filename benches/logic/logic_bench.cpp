@@ -170,6 +170,7 @@ struct Options {
     std::string trace;
     bool fixed_phase = false;
     long words = 0;
+    long depth_max = 8;
 };
 
 class Bench {
@@ -1775,9 +1776,9 @@ int train_mode(const Setup& setup, const std::string& trace, bool fixed_phase) {
     return 0;
 }
 
-// Cold training as in train mode, then a margin command at every depth from 8 trim
-// words above the trained centre codes to 8 below, words a step
-int scan_mode(const Setup& setup, long words) {
+// Cold training as in train mode, then a margin command at every depth from depth_max
+// trim words above the trained centre codes to as many below, words a step
+int scan_mode(const Setup& setup, long words, int depth_max) {
     if (std::string problem = check_msb_errors(); !problem.empty())
         throw std::runtime_error("msb error count: " + problem);
     std::printf("msb error count: known words counted right\n");
@@ -1796,7 +1797,7 @@ int scan_mode(const Setup& setup, long words) {
     bench.run_words(4);
     if (bench.top().step != kIdleStep) throw std::runtime_error("the link did not stop");
 
-    for (int depth = 8; depth >= -8; --depth) {
+    for (int depth = depth_max; depth >= -depth_max; --depth) {
         MarginRun run = run_margin(bench, depth, words);
         for (std::size_t n = 0; n < run.steps.size(); ++n) {
             const MarginStep& step = run.steps[n];
@@ -1820,6 +1821,7 @@ int scan_mode(const Setup& setup, long words) {
         throw std::runtime_error("the codes after the scan differ from the trained ones");
 
     figure("scan_words", words);
+    figure("scan_depth_max", depth_max);
     figure("train_word_clocks", cold.word_clocks);
     figure("train_ctle_code", outcome.ctle_code);
     figure("train_phase", outcome.setting);
@@ -1897,6 +1899,7 @@ Options parse(int argc, char** argv) {
         else if (key == "--mode") options.mode = value;
         else if (key == "--trace") options.trace = value;
         else if (key == "--words") options.words = whole_number(key, value);
+        else if (key == "--depth-max") options.depth_max = whole_number(key, value);
         else throw std::invalid_argument("unknown option " + key);
     }
     if (options.params.empty() || options.channel.empty())
@@ -1908,6 +1911,8 @@ Options parse(int argc, char** argv) {
     if (options.mode == "scan" && (options.words < kMarginWordUnit || options.words > 256 * kMarginWordUnit ||
                                    options.words % kMarginWordUnit != 0))
         throw std::invalid_argument("--words must be a multiple of 16 from 16 to 4096");
+    if (options.depth_max < 1 || options.depth_max > 127)
+        throw std::invalid_argument("--depth-max must be from 1 to 127 trim words");
     if (!options.trace.empty() && options.mode != "train")
         throw std::invalid_argument("--trace goes with --mode train");
     if (options.fixed_phase && options.mode != "train")
@@ -1931,7 +1936,7 @@ int main(int argc, char** argv) {
             return 0;
         }
         if (options.mode == "calibrate") return calibrate_mode(setup);
-        if (options.mode == "scan") return scan_mode(setup, options.words);
+        if (options.mode == "scan") return scan_mode(setup, options.words, int(options.depth_max));
         return train_mode(setup, options.trace, options.fixed_phase);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic_bench: %s\n", error.what());
