@@ -6,7 +6,8 @@ module rx_train #(
     parameter int DWELL_TURNS = 128,
     parameter int AVERAGE_TURNS = 64,
     parameter int VERIFY_WORDS = 256,
-    parameter int EYE_WORDS = 48,
+    parameter int EYE_WORDS = 32,
+    parameter int DEPTH_WORDS = 48,
     parameter int CAL_TIMEOUT = 8192,
     parameter int EYE_TIMEOUT = 18000,
     parameter int LOCK_TIMEOUT = 2048,
@@ -87,7 +88,8 @@ module rx_train #(
     localparam int STEP_BITS = $clog2(larger(larger(larger(CAL_TIMEOUT, EYE_TIMEOUT), larger(LOCK_TIMEOUT,
                                       ADAPT_TIMEOUT)), VERIFY_TIMEOUT) + 1);
     localparam int PHASE_BITS = $clog2(larger(larger(8 * DWELL_TURNS, VERIFY_WORDS),
-                                              larger(SETTLE_WORDS + VOTE_WORDS + 1, larger(5 + EYE_WORDS, 33))));
+                                              larger(SETTLE_WORDS + VOTE_WORDS + 1,
+                                                     larger(5 + larger(EYE_WORDS, DEPTH_WORDS), 33))));
 
     localparam logic [4:0] LAST_BINARY = 5'd9;
     localparam logic [4:0] LAST_SEARCH = 5'd17;
@@ -100,9 +102,12 @@ module rx_train #(
     // the next, so the first four words after a resync are not counted
     localparam logic [PHASE_BITS-1:0] FIRST_COUNTED = PHASE_BITS'(5);
     localparam logic [PHASE_BITS-1:0] LAST_COUNTED = PHASE_BITS'(5 + EYE_WORDS - 1);
+    localparam logic [PHASE_BITS-1:0] LAST_PROBED = PHASE_BITS'(5 + DEPTH_WORDS - 1);
+    localparam int FAIL_BITS = $clog2(DEPTH_WORDS + 1);
     localparam logic [PHASE_BITS-1:0] SCAN_WORDS = PHASE_BITS'(32);
     localparam logic [4:0]  WHOLE_UI = 5'd16;
     localparam logic [4:0]  NARROWEST_EYE = 5'd4;
+    localparam logic [4:0]  DEEPEST = 5'd31;
 
     // Adaptation steps the eight outer slicers in turn, one a word. It rests for
     // a word after each round, because eight words are two symbols more than two
@@ -177,6 +182,7 @@ module rx_train #(
     logic        waking;
     logic        searching;
     logic [3:0]  probe;
+    logic [4:0]  depth;
 
     // Turn of the shared path: a bank, and a pick among its slicers
     logic [1:0] bank;
@@ -198,10 +204,41 @@ module rx_train #(
     logic [4:0]  stretched;
     logic [4:0]  longest;
     logic [3:0]  longest_end;
-    logic [4:0]  best_run;
     logic [3:0]  best_centre;
     logic [3:0]  centre_offset;
     logic [5:0]  centre_setting;
+    logic [3:0]  last_weight;
+    logic        ranking;
+    logic        narrowing;
+    logic        found;
+
+    // Depth of the probe at each code's centre: the deepest that passes, and
+    // the words that fail one word deeper, which split codes of equal depth
+    logic [7:0][3:0]      centres;
+    logic                 fresh;
+    logic [2:0]           candidate;
+    logic                 here;
+    logic                 climbing;
+    logic                 climbed;
+    logic                 clean;
+    logic [FAIL_BITS-1:0] failures;
+    logic [FAIL_BITS-1:0] failed;
+    logic                 held;
+    logic [4:0]           best_depth;
+    logic [FAIL_BITS-1:0] best_failures;
+    logic [4:0]           reached;
+    logic                 deeper;
+    logic [4:0]           winner_run;
+    logic [3:0]           start_offset;
+    logic [5:0]           start_setting;
+
+    // First and last weights of the winner's run that pass at its depth
+    logic                 spanned;
+    logic [3:0]           span_first;
+    logic [3:0]           span_last;
+    logic                 next_spanned;
+    logic [3:0]           next_first;
+    logic [3:0]           next_last;
 
     // Slicer on the shared path this word
     logic [1:0]           chosen_bank;
@@ -422,8 +459,9 @@ module rx_train #(
     // round, so that a run across weight 15 and weight 0 is counted whole
     always_comb begin
         counting  = step == EYE && !scanning && !centring && phase_count >= FIRST_COUNTED;
-        retrying  = step == EYE && centring && best_run < NARROWEST_EYE && probe != 4'd0;
-        measured  = step == EYE && !scanning && !centring && phase_count == LAST_COUNTED;
+        retrying  = step == EYE && centring && !found && probe != 4'd0;
+        measured  = step == EYE && !scanning && !centring
+                    && phase_count == ((ranking || narrowing) ? LAST_PROBED : LAST_COUNTED);
         scanned   = step == EYE && scanning && phase_count == SCAN_WORDS;
         if (!mask[phase_count[3:0]]) stretched = 5'd0;
         else if (run == WHOLE_UI)    stretched = run;
@@ -434,30 +472,96 @@ module rx_train #(
         centre_setting = phase_target + {2'b00, centre_offset};
     end
 
-    // Keep the longest run of each code, and the widest eye so far. A later
-    // code must be strictly wider, so a tie keeps the lower code.
+    // Pick the next code, in code order, whose run is centred on this weight
+    always_comb begin
+        candidate = 3'd0;
+        here      = 1'b0;
+        for (int c = 7; c >= 0; c--) begin
+            if (eye_runs[5 * c +: 5] >= NARROWEST_EYE && centres[c] == phase_target[3:0]
+                    && (fresh || 3'(c) > ctle_code)) begin
+                candidate = 3'(c);
+                here      = 1'b1;
+            end
+        end
+
+        // Close a climb on a failing measurement or at the deepest probe. It
+        // beats the record when it passed deeper, or as deep with fewer
+        // failing words one word on, or as few and a lower code.
+        clean   = passing && msb_clean;
+        failed  = failures + FAIL_BITS'(!msb_clean);
+        reached = clean ? depth : depth - 5'd1;
+        deeper  = (clean || climbed) && (!held || reached > best_depth
+                  || (reached == best_depth && (failed < best_failures
+                  || (failed == best_failures && ctle_code < eye_code))));
+
+        // Walk the winner's run from its first weight
+        winner_run    = eye_runs[5 * eye_code +: 5];
+        start_offset  = centres[eye_code] - winner_run[4:1] + {3'd0, ~winner_run[0]} - phase_target[3:0];
+        start_setting = phase_target + {2'b00, start_offset};
+        last_weight   = narrowing ? 4'(winner_run - 5'd1) : 4'd15;
+
+        // Span the passing weights of the walk
+        next_spanned = clean || (spanned && search != 5'd0);
+        next_first   = (clean && !(spanned && search != 5'd0)) ? phase_target[3:0] : span_first;
+        next_last    = clean ? phase_target[3:0] : span_last;
+    end
+
+    // Keep the longest run of each code and its centre, the deepest probe
+    // that a centre passes, and the span of the winner's passing weights
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            mask        <= '0;
-            passing     <= 1'b0;
-            run         <= '0;
-            longest     <= '0;
-            longest_end <= '0;
-            best_run    <= '0;
-            best_centre <= '0;
-            eye_code    <= '0;
-            eye_runs    <= '0;
+            mask          <= '0;
+            passing       <= 1'b0;
+            failures      <= '0;
+            run           <= '0;
+            longest       <= '0;
+            longest_end   <= '0;
+            best_centre   <= '0;
+            eye_code      <= '0;
+            eye_runs      <= '0;
+            centres       <= '0;
+            held          <= 1'b0;
+            best_depth    <= '0;
+            best_failures <= '0;
+            spanned       <= 1'b0;
+            span_first    <= '0;
+            span_last     <= '0;
         end else if (training || retrying) begin
             run         <= '0;
             longest     <= '0;
-            best_run    <= '0;
             eye_code    <= '0;
             eye_runs    <= '0;
+            held        <= 1'b0;
         end else begin
-            // Fail a weight on any word with an msb error
-            if (phase_count == '0)          passing <= 1'b1;
-            else if (counting && !msb_clean) passing <= 1'b0;
-            if (measured) mask[phase_target[3:0]] <= passing && msb_clean;
+            // Fail a weight on any word with an msb error, and count such words
+            if (phase_count == '0) begin
+                passing  <= 1'b1;
+                failures <= '0;
+            end else if (counting && !msb_clean) begin
+                passing  <= 1'b0;
+                failures <= failed;
+            end
+            if (measured && !ranking && !narrowing) mask[phase_target[3:0]] <= clean;
+
+            // Hand the record to a code whose climb ends deeper
+            if (measured && ranking && (!clean || depth == DEEPEST) && deeper) begin
+                held          <= 1'b1;
+                eye_code      <= ctle_code;
+                best_depth    <= reached;
+                best_failures <= clean ? '0 : failed;
+            end
+
+            // Centre between the first and last weights that pass. A span
+            // across a failing weight still centres a two-humped eye, and a
+            // walk that noise left without a pass keeps the run's own centre.
+            if (measured && narrowing) begin
+                spanned    <= next_spanned;
+                span_first <= next_first;
+                span_last  <= next_last;
+                if (search[3:0] == last_weight)
+                    best_centre <= next_spanned ? next_first + ((next_last - next_first) >> 1)
+                                                : centres[eye_code];
+            end
 
             // Scan the mask
             if (scanning && !scanned) begin
@@ -471,11 +575,7 @@ module rx_train #(
             // Close the code
             if (scanned) begin
                 eye_runs[5 * ctle_code +: 5] <= longest;
-                if (longest > best_run) begin
-                    best_run    <= longest;
-                    eye_code    <= ctle_code;
-                    best_centre <= longest_end - longest[4:1];
-                end
+                centres[ctle_code]           <= longest_end - longest[4:1];
                 run     <= '0;
                 longest <= '0;
             end
@@ -495,7 +595,14 @@ module rx_train #(
             phase_target  <= 6'd0;
             eye_timeout   <= 1'b0;
             scanning      <= 1'b0;
+            ranking       <= 1'b0;
+            climbing      <= 1'b0;
+            climbed       <= 1'b0;
+            narrowing     <= 1'b0;
             centring      <= 1'b0;
+            found         <= 1'b0;
+            fresh         <= 1'b1;
+            depth         <= '0;
             outer         <= NOMINAL_OUTER;
             step_count    <= '0;
             phase_count   <= '0;
@@ -570,6 +677,8 @@ module rx_train #(
                     phase_count <= '0;
                     search      <= 5'd0;
                     ctle_code   <= 3'd0;
+                    depth       <= {1'b0, probe};
+                    found       <= 1'b0;
 
                 // Lock at the host's code and setting when the search is off
                 end else if (range_flags == 12'd0) begin
@@ -578,11 +687,11 @@ module rx_train #(
                     resync     <= 1'b1;
                 end
 
-                // Move to the widest eye. When no code has one wide enough
-                // under the probe, search once more without it, and then stay
-                // until the time-out.
+                // Move to the chosen code and centre. When no code has an eye
+                // wide enough under the probe, search once more without it, and
+                // then stay until the time-out.
                 EYE: if (centring) begin
-                    if (best_run >= NARROWEST_EYE) begin
+                    if (found) begin
                         if (phase_count == '0) begin
                             ctle_code    <= eye_code;
                             phase_target <= centre_setting;
@@ -594,10 +703,55 @@ module rx_train #(
                         end
                     end else if (probe != 4'd0) begin
                         probe       <= 4'd0;
+                        depth       <= '0;
                         centring    <= 1'b0;
                         ctle_code   <= 3'd0;
                         phase_count <= '0;
                         search      <= 5'd0;
+                    end
+
+                // Rank the codes round one UI. At each weight, probe every code
+                // centred there from the record's depth, one word deeper a pass.
+                end else if (ranking) begin
+                    if (phase_count != '0) begin
+                        phase_count <= phase_count + 1'b1;
+                        if (measured) begin
+                            phase_count <= '0;
+                            if (clean && depth != DEEPEST) begin
+                                depth   <= depth + 5'd1;
+                                climbed <= 1'b1;
+                            end else begin
+                                climbing <= 1'b0;
+                            end
+                        end
+                    end else if (phase_arrived) begin
+                        if (climbing) begin
+                            resync      <= 1'b1;
+                            phase_count <= PHASE_BITS'(1);
+                        end else if (here) begin
+                            fresh     <= 1'b0;
+                            ctle_code <= candidate;
+                            depth     <= held ? best_depth : {1'b0, probe};
+                            climbing  <= 1'b1;
+                            climbed   <= 1'b0;
+                        end else if (search != 5'd15) begin
+                            fresh        <= 1'b1;
+                            search       <= search + 5'd1;
+                            phase_target <= phase_target + 6'd1;
+
+                        // Walk the winner's run at its depth
+                        end else begin
+                            ranking <= 1'b0;
+                            if (held) begin
+                                narrowing    <= 1'b1;
+                                ctle_code    <= eye_code;
+                                depth        <= best_depth;
+                                search       <= 5'd0;
+                                phase_target <= start_setting;
+                            end else begin
+                                centring <= 1'b1;
+                            end
+                        end
                     end
 
                 // Step to the next weight, and to the next code after its scan
@@ -607,7 +761,8 @@ module rx_train #(
                         phase_count <= '0;
                         scanning    <= 1'b0;
                         if (ctle_code == 3'd7) begin
-                            centring <= 1'b1;
+                            ranking <= 1'b1;
+                            fresh   <= 1'b1;
                         end else begin
                             ctle_code    <= ctle_code + 3'd1;
                             phase_target <= phase_target + 6'd1;
@@ -625,9 +780,15 @@ module rx_train #(
                     if (measured) begin
                         phase_count <= '0;
                         search      <= search + 5'd1;
-                        if (search == 5'd15) begin
-                            search   <= 5'd0;
-                            scanning <= 1'b1;
+                        if (search[3:0] == last_weight) begin
+                            search <= 5'd0;
+                            if (narrowing) begin
+                                narrowing <= 1'b0;
+                                centring  <= 1'b1;
+                                found     <= 1'b1;
+                            end else begin
+                                scanning <= 1'b1;
+                            end
                         end else begin
                             phase_target <= phase_target + 6'd1;
                         end
@@ -705,6 +866,9 @@ module rx_train #(
                         searching     <= command_value[0];
                         probe         <= command_value[4:1];
                         scanning      <= 1'b0;
+                        ranking       <= 1'b0;
+                        climbing      <= 1'b0;
+                        narrowing     <= 1'b0;
                         centring      <= 1'b0;
                         bank          <= 2'd0;
                         pick          <= 2'd0;
@@ -751,7 +915,7 @@ module rx_train #(
         if (step == EYE && !centring)
             for (int b = 0; b < 4; b++)
                 trim[8 * (3 * b + 1) +: 8] = to_word(clamp(extend(to_position(code[3 * b + 1])) +
-                                             (b[0] ? -$signed({6'd0, probe}) : $signed({6'd0, probe}))));
+                                             (b[0] ? -$signed({5'd0, depth}) : $signed({5'd0, depth}))));
     end
 
 endmodule

@@ -75,9 +75,11 @@ constexpr int kWeights = swetra::kWeights;
 constexpr long kPhaseSettleCycles = 4 * 8;
 constexpr int kNarrowestEye = 4;
 
-// Depth of the eye search's probe after reset, in trim words, and its field in EYE
+// Depth of the eye search's probe after reset, in trim words, its field in EYE,
+// and the deepest probe of the ranking
 constexpr int kProbeWords = 8;
 constexpr int kProbeShift = 5;
+constexpr int kDeepestDepth = 31;
 
 // Independent scan of the model: cycles to settle and to count at each setting
 constexpr int kScanSettleCycles = 16;
@@ -549,53 +551,83 @@ int moved_word(int word, int positions) {
     return position >= 0 ? 0x80 | position : (-1 - position) & 0x7F;
 }
 
+// The model played with PRBS7 and its msb stream checked against the recursion
+class Scanner {
+public:
+    Scanner(const swetra::Parameters& parameters, const Setup& setup)
+        : lane_(parameters, setup.channel, setup.step_s) {}
+
+    // msb errors at one code and setting after a settle. A stream of zeros counts as an
+    // error. The setting is walked there one step forward a cycle, as the slice allows.
+    long errors(const swetra::Controls& controls) {
+        static const int gray[4] = {-3, -1, 3, 1};
+        long count = 0;
+        long ones = 0;
+        swetra::Controls walking = controls;
+        walking.phase = setting_;
+        for (int cycle = 0; cycle < kScanSettleCycles + kScanCycles; ++cycle) {
+            if (walking.phase != controls.phase) {
+                walking.phase = circular(walking.phase + 1, kSettings);
+                cycle = 0;
+            }
+            setting_ = walking.phase;
+            std::array<int, swetra::kSymbolsPerCycle> symbols{};
+            for (int j = 0; j < swetra::kSymbolsPerCycle; ++j) {
+                int msb = next_bit();
+                symbols[j] = gray[2 * msb + next_bit()];
+            }
+            std::uint16_t dout = lane_.cycle(symbols, walking);
+            for (int j = 0; j < swetra::kSymbolsPerCycle; ++j) {
+                int msb = (dout >> (2 * j)) & 1;
+                int predicted = ((history_ >> 6) ^ (history_ >> 5)) & 1;
+                history_ = ((history_ << 1) | msb) & 0x7F;
+                if (cycle < kScanSettleCycles) continue;
+                ones += msb;
+                if (msb != predicted) ++count;
+            }
+        }
+        return ones == 0 ? std::max(count, 1L) : count;
+    }
+
+private:
+    int next_bit() {
+        int bit = ((prbs_ >> 6) ^ (prbs_ >> 5)) & 1;
+        prbs_ = ((prbs_ << 1) | bit) & 0x7F;
+        return bit;
+    }
+
+    swetra::Lane lane_;
+    int prbs_ = 0x7F;
+    unsigned history_ = 0;
+    int setting_ = 0;
+};
+
+// Trims with the centre slicers probe words off, banks 0 and 2 above and banks 1 and 3 below
+std::array<int, swetra::kSlicers> probed(std::array<int, swetra::kSlicers> trims, int probe) {
+    for (int bank = 0; bank < 4; ++bank) {
+        int& centre = trims[3 * bank + 1];
+        centre = moved_word(centre, bank % 2 ? -probe : probe);
+    }
+    return trims;
+}
+
 // Walk the model through every setting of every code, one step a cycle as the slice
 // allows, with the given trims, and count msb errors against the PRBS7 recursion.
-// The centre slicers sit probe words off their trims as the logic's search puts them,
-// banks 0 and 2 above and banks 1 and 3 below.
+// The centre slicers sit probe words off their trims as the logic's search puts them.
 std::array<Eye, swetra::kCodes> scan_model(const swetra::Parameters& parameters, const Setup& setup,
                                            const std::array<int, swetra::kSlicers>& trims,
                                            int probe = kProbeWords) {
-    static const int gray[4] = {-3, -1, 3, 1};
-    swetra::Lane lane(parameters, setup.channel, setup.step_s);
+    Scanner scanner(parameters, setup);
     swetra::Controls controls;
-    controls.trim = trims;
-    for (int bank = 0; bank < 4; ++bank) {
-        int& centre = controls.trim[3 * bank + 1];
-        centre = moved_word(centre, bank % 2 ? -probe : probe);
-    }
-    int prbs = 0x7F;
-    auto next_bit = [&prbs] {
-        int bit = ((prbs >> 6) ^ (prbs >> 5)) & 1;
-        prbs = ((prbs << 1) | bit) & 0x7F;
-        return bit;
-    };
+    controls.trim = probed(trims, probe);
 
     std::array<Eye, swetra::kCodes> eyes{};
-    unsigned history = 0;
     for (int code = 0; code < swetra::kCodes; ++code) {
         std::array<long, kSettings> errors{};
         for (int setting = 0; setting < kSettings; ++setting) {
             controls.ctle_code = code;
             controls.phase = setting;
-            long ones = 0;
-            for (int cycle = 0; cycle < kScanSettleCycles + kScanCycles; ++cycle) {
-                std::array<int, swetra::kSymbolsPerCycle> symbols{};
-                for (int j = 0; j < swetra::kSymbolsPerCycle; ++j) {
-                    int msb = next_bit();
-                    symbols[j] = gray[2 * msb + next_bit()];
-                }
-                std::uint16_t dout = lane.cycle(symbols, controls);
-                for (int j = 0; j < swetra::kSymbolsPerCycle; ++j) {
-                    int msb = (dout >> (2 * j)) & 1;
-                    int predicted = ((history >> 6) ^ (history >> 5)) & 1;
-                    history = ((history << 1) | msb) & 0x7F;
-                    if (cycle < kScanSettleCycles) continue;
-                    ones += msb;
-                    if (msb != predicted) ++errors[setting];
-                }
-            }
-            if (ones == 0) errors[setting] = 1;
+            errors[setting] = scanner.errors(controls);
         }
 
         // A weight passes when it is error-free in all four quadrants. The logic tests
@@ -617,6 +649,27 @@ std::array<Eye, swetra::kCodes> scan_model(const swetra::Parameters& parameters,
     return eyes;
 }
 
+// Deepest probe, from the search's own, at which one weight of a code is error-free
+// in every quadrant, or one word less than the search's probe when it fails there
+int centre_depth(const swetra::Parameters& parameters, const Setup& setup,
+                 const std::array<int, swetra::kSlicers>& trims, int code, int weight, int probe) {
+    Scanner scanner(parameters, setup);
+    swetra::Controls controls;
+    controls.ctle_code = code;
+    int depth = probe - 1;
+    for (int trial = probe; trial <= kDeepestDepth; ++trial) {
+        controls.trim = probed(trims, trial);
+        bool clean = true;
+        for (int quadrant = 0; quadrant < 4 && clean; ++quadrant) {
+            controls.phase = quadrant * kWeights + weight;
+            clean = scanner.errors(controls) == 0;
+        }
+        if (!clean) break;
+        depth = trial;
+    }
+    return depth;
+}
+
 std::string mask_text(const Eye& eye) {
     std::string text;
     for (bool pass : eye.pass) text += pass ? '+' : '.';
@@ -635,9 +688,11 @@ std::string check_eye(const swetra::Parameters& parameters, const Setup& setup, 
     };
 
     // Scan again without the probe where the logic searched again
+    int searched = probe;
     if (widest_of(eyes) < kNarrowestEye) {
         std::printf("%s: no code passes under the probe in the scan, scanned again without it\n", name.c_str());
         eyes = scan_model(parameters, setup, outcome.trims, 0);
+        searched = 0;
     }
     int widest = widest_of(eyes);
     for (int code = 0; code < swetra::kCodes; ++code)
@@ -664,9 +719,26 @@ std::string check_eye(const swetra::Parameters& parameters, const Setup& setup, 
                    ", expected " + std::to_string(expected);
     }
     if (straddles && !chosen.wraps) return "the scan's eye of the chosen code does not straddle the walk's start";
-    if (chosen.run + 1 < widest)
+    if (chosen.run < kNarrowestEye)
         return "code " + std::to_string(outcome.ctle_code) + " has a scan run of " + std::to_string(chosen.run) +
-               ", the widest is " + std::to_string(widest);
+               ", under the narrowest eye";
+
+    // The chosen code passes within one word as deep at its centre as the deepest code.
+    // The search ranks by depth, not by the run, so a narrower run can rightly win.
+    int deepest = -1;
+    int chosen_depth = -1;
+    for (int code = 0; code < swetra::kCodes; ++code) {
+        if (eyes[code].run < kNarrowestEye) continue;
+        int depth = centre_depth(parameters, setup, outcome.trims, code, int(eyes[code].centre), searched);
+        std::printf("%s: code %d passes %d words deep at weight %d\n", name.c_str(), code, depth,
+                    int(eyes[code].centre));
+        deepest = std::max(deepest, depth);
+        if (code == outcome.ctle_code) chosen_depth = depth;
+    }
+    std::fflush(stdout);
+    if (chosen_depth + 1 < deepest)
+        return "code " + std::to_string(outcome.ctle_code) + " passes " + std::to_string(chosen_depth) +
+               " words deep, the deepest code " + std::to_string(deepest);
     // The logic's run of each code lies between the scan's run in every quadrant and its
     // loose run, within one weight for the logic's own noise
     for (int code = 0; code < swetra::kCodes; ++code)
