@@ -212,3 +212,50 @@ def estimate(eye, terms, instant_ps):
         **terms,
         "margin_width_1e12_ps": 1e12 * eye.width,
     }
+
+
+def terms_at_code(header, cells, folder, model_values, terms, code):
+    """Terms of eye_terms at another CTLE code, keeping the slicer's noise and window."""
+    say(f"  pad termination and CTLE .noise at code {code} with twelve slicers")
+    ctle = ctle_noise(header, cells, Path(folder), code, terms["window"])
+    noise = math.hypot(terms["slicer"], model_values["sample_gain"] * ctle)
+    return {**terms, "code": code, "ctle": ctle, "noise": noise}
+
+
+def spread_figures(points):
+    """Figures of the training at spread skews, with the worst margin and distance.
+
+    Each point holds skew_ps and done, and a finished one also its code, setting,
+    margin_mv, best_error_ps and word_clocks. The worst figures are left out unless
+    every skew trained, so that a row on them has no value.
+    """
+    if not points:
+        raise ValueError("no skews were trained")
+    figures = {"skews_count": len(points)}
+    finished = []
+    for index, point in enumerate(points):
+        skew = point["skew_ps"]
+        if not math.isfinite(skew):
+            raise ValueError(f"skew {index} is not finite")
+        figures[f"skew{index}_ps"] = skew
+        if not point["done"]:
+            continue
+        numbers = [point[name] for name in ("code", "setting", "margin_mv", "best_error_ps",
+                                            "word_clocks")]
+        if not all(math.isfinite(number) for number in numbers):
+            raise ValueError(f"skew {index} has a figure that is not finite")
+        if point["best_error_ps"] < 0:
+            raise ValueError(f"skew {index} has a negative distance from the best phase")
+        figures.update({
+            f"skew{index}_code": point["code"],
+            f"skew{index}_setting": point["setting"],
+            f"skew{index}_margin_mv": point["margin_mv"],
+            f"skew{index}_best_error_ps": point["best_error_ps"],
+        })
+        finished.append(point)
+    figures["skews_trained"] = len(finished)
+    if len(finished) == len(points):
+        figures["skews_margin_min_mv"] = min(point["margin_mv"] for point in finished)
+        figures["skews_best_error_max_ps"] = max(point["best_error_ps"] for point in finished)
+        figures["skews_train_word_clocks_max"] = max(point["word_clocks"] for point in finished)
+    return figures

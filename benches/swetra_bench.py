@@ -180,14 +180,15 @@ def model_of_corner(figures, transfer, folder):
     return values, checks, (model, response, step, channel_path)
 
 
-def trained_margin(header, cells, folder, model_run, point, figures, noise_free=False):
+def trained_margin(header, cells, folder, model_run, point, figures, noise_free=False, known=None):
     """Statistical eye at 1e-12 at the trained CTLE code, and its margin where the setting samples.
 
     point holds the model's parameters at the trained code and setting, with the forwarded
     clock's skew as ck_phase_ps. The margin is taken where bank 0 samples at that setting,
     beside the best phase of the same eye, and the peak-distortion eye of the code is
     printed with it. With noise_free set, the margin of the same eye without noise is
-    added. Returns the eye and its figures.
+    added. A dict passed as known gains the eye and its terms under the code. Returns the
+    eye and its figures.
     """
     model, response, step, _ = model_run
     code = int(point["ctle_code"])
@@ -195,6 +196,8 @@ def trained_margin(header, cells, folder, model_run, point, figures, noise_free=
     terms = margin.eye_terms(header, cells, folder, point, figures)
     eye, printed = margin.statistical_eye(model, response, step, point, terms, folder,
                                           margin.corner_name(header))
+    if known is not None:
+        known[code] = {"eye": eye, "terms": terms}
     instant = margin.nearest_instant(eye, training.sample_instant_ps(point))
     values = margin.estimate(eye, printed, instant)
     offset = instant - values["margin_phase_ps"]
@@ -234,6 +237,54 @@ def trained_codes(trained):
     say(f"  eye search: code {code}, setting {values['train_phase']}, passing run "
         f"{values['eye_run_steps']:.0f} steps ({values['eye_run_ps']:.1f} ps)")
     return values
+
+
+def spread_training(header, cells, folder, model_run, model_values, offsets, known):
+    """Cold training at the spread skews, each trained point judged on its code's statistical eye.
+
+    known maps a CTLE code to its statistical eye and terms, and gains every code that a
+    skew trains to, so each eye is computed once.
+    """
+    model, response, step, channel_path = model_run
+    skews = training.spread_skews_ps()
+    say(f"logic around the model at {len(skews)} skews spread over the period from seed "
+        f"{training.SPREAD_SEED}")
+    folder = Path(folder) / "spread"
+    points = []
+    for index, skew in enumerate(skews):
+        _, trained = training.train_at_skew(model_values, offsets, channel_path,
+                                            folder / f"skew{index}", skew=skew)
+        point = {"skew_ps": skew,
+                 "done": trained["train_done"] == 1 and trained["eye_timeout"] == 0}
+        points.append(point)
+        if not point["done"]:
+            say(f"  skew {skew:.1f} ps: training did not finish")
+            continue
+
+        # Statistical eye of a code not yet analysed, on the slicer noise already simulated
+        trained_values = training.trained_point(model_values, trained, skew)
+        code = trained_values["ctle_code"]
+        if code not in known:
+            template = next(iter(known.values()))["terms"]
+            terms = margin.terms_at_code(header, cells, folder / f"code{code}", trained_values,
+                                         template, code)
+            known[code] = {"eye": margin.analyse_code(model, response, step, trained_values,
+                                                      terms, code),
+                           "terms": terms}
+        eye = known[code]["eye"]
+
+        instant = margin.nearest_instant(eye, training.sample_instant_ps(trained_values))
+        point.update({
+            "code": code,
+            "setting": trained_values["pi_setting"],
+            "margin_mv": 1e3 * margin.margin_at(eye, instant),
+            "best_error_ps": abs(instant - margin.sample_ps(eye.phase)),
+            "word_clocks": trained["train_word_clocks"],
+        })
+        say(f"  skew {skew:.1f} ps: code {code}, setting {point['setting']}, margin "
+            f"{point['margin_mv']:.2f} mV, {instant - margin.sample_ps(eye.phase):+.1f} ps from "
+            f"the best phase, {point['word_clocks']:.0f} word clocks")
+    return margin.spread_figures(points)
 
 
 def blocks(header, cells, folder):
@@ -295,9 +346,14 @@ def blocks(header, cells, folder):
     point = training.trained_point(model_values, trained, skew)
     values.update({f"ami_{name}": point[name] for name in ("ctle_code", "pi_setting",
                                                            "ck_phase_ps")})
+    known = {}
     values.update(trained_margin(header, cells, folder, model_run, point, values,
-                                 noise_free=True)[1])
+                                 noise_free=True, known=known)[1])
     stages.done("statistical eye at the trained code and setting")
+
+    # Training at skews spread over the period, from a seed of their own
+    values.update(spread_training(header, cells, folder, model_run, model_values, offsets, known))
+    stages.done("training at spread skews")
     return values
 
 

@@ -35,6 +35,10 @@ NOISE_SEED = 7
 # nor the model's training is told it.
 SKEW_SEED = 20263
 
+# Skews of the spread training in blocks, one drawn in each eighth of the period
+SPREAD_SEED = 20267
+SPREAD_SKEWS = 8
+
 # Interpolator: 16 weights a quadrant, 64 settings a period
 WEIGHTS = range(16)
 SETTINGS = range(64)
@@ -57,6 +61,15 @@ def seeded_offsets(seed=MISMATCH_SEED, sigma_mv=OFFSET_SIGMA_MV):
 def seeded_skew_ps(seed=SKEW_SEED):
     """Rise of ck1 at the pins against the data, uniform over one period, ps."""
     return float(np.random.default_rng(seed).uniform(0.0, PERIOD_PS))
+
+
+def spread_skews_ps(seed=SPREAD_SEED, count=SPREAD_SKEWS):
+    """Skews of ck1 against the data, one uniform in each of count equal parts of a period, ps."""
+    if count < 1:
+        raise ValueError(f"need at least one skew, got {count}")
+    part = PERIOD_PS / count
+    draws = np.random.default_rng(seed).uniform(0.0, part, count)
+    return [float(index * part + draw) for index, draw in enumerate(draws)]
 
 
 def model_values(figures, transfer, frontend_folder):
@@ -189,14 +202,15 @@ def train(values, channel_path, folder, trace=None):
     return figures
 
 
-def train_at_skew(values, offsets, channel_path, folder, trace=None):
-    """Cold training with the eye search, forwarded clock at the seeded skew.
+def train_at_skew(values, offsets, channel_path, folder, trace=None, skew=None):
+    """Cold training with the eye search, forwarded clock at a skew, the seeded one by default.
 
     values holds the model's parameters of the corner and offsets the slicers' offsets
     by parameter name. The CTLE code and the setting are left to the logic. Returns the
     skew in ps and the bench's figures.
     """
-    skew = seeded_skew_ps()
+    if skew is None:
+        skew = seeded_skew_ps()
     searched = {name: value for name, value in values.items()
                 if name not in ("ctle_code", "pi_setting")}
     searched.update(offsets)
