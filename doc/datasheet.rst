@@ -444,18 +444,23 @@ setting itself, unless you turn the eye search off.
      - 8192
    * - eye search
      - ``cal`` is released and the centre slicers are probed: banks 0 and 2 sit the probe
-       depth above their calibrated codes and banks 1 and 3 as far below. For each
-       CTLE code from 0 to 7, the setting is walked forward through 16 steps, one UI. At
-       each step the logic waits for the setting to settle, lets the msb checker seed
-       itself again, and counts msb errors over 48 words, and a step with no error passes.
-       A step therefore passes only where the centre eye is open by the probe on both
-       sides, which brings the error-free run of 48 words near the eye at 1e-12.
+       depth above their calibrated codes and banks 1 and 3 as far below. For each CTLE
+       code from 0 to 7, the setting is walked forward through 16 steps, one UI. At each
+       step the logic waits for the setting to settle, lets the msb checker seed itself
+       again, and counts msb errors over 32 words, and a step with no error passes.
        Passes are kept by weight and scanned twice round, so a run of passing weights
-       across the walk's start is found whole. The code with the longest run is kept, the
-       lower code on a tie, and the setting is walked on to the centre of that run with
-       the centre slicers back at their calibrated codes. When no code has a run of four
-       steps under the probe, the search runs once more without it. The step is skipped
-       when bit 4 of EYE is clear.
+       across the walk's start is found whole, and each code keeps its longest run and
+       that run's centre. The setting is then walked once more round one UI. At each
+       weight, every code whose run of at least four steps is centred there is probed
+       deeper, one trim word at a time over 48 words, until its centre fails. The first
+       code starts at the host's probe and each later one at the deepest probe passed so
+       far. The code that passes the deepest probe
+       is kept. A tie goes to the code with fewer failing words one word deeper, and then
+       to the lower code. The winner's run is walked at that depth, and the setting is
+       walked on to the middle between the first and last weights that pass, with the
+       centre slicers back at their calibrated codes. When no code has a run of four steps
+       under the probe, the search runs once more without it. The step is skipped when bit
+       4 of EYE is clear.
      - 18,000
    * - lock
      - ``cal`` is released, each outer slicer starts at its calibrated code plus (upper)
@@ -482,6 +487,12 @@ least four passing steps, with the probe and without it, the eye search runs to 
 and its own flag in EYE, and training never reports done. The wake command keeps every
 code, the CTLE code and the setting, and repeats only lock and verify.
 
+The depth at a run's centre follows the height of the eye, which sets the margin at
+1e-12, more closely than the run's length, which at 32 words measures the eye near 1e-4.
+The search still sees only the 127 symbol contexts of PRBS7, so two codes whose eyes
+differ by less than a trim word on that pattern can swap (see Margin at the trained code
+and setting).
+
 When you know the channel, you can train only the offsets and thresholds. Write the CTLE
 code and the setting, clear bit 4 of EYE, and write the train command. Training then goes
 from calibration straight to lock, at the code and setting that you wrote, and changes
@@ -493,7 +504,8 @@ takes 3,762 word clocks (logic bench).
 The sign-off benches use both modes. The ``blocks`` bench trains with the eye search on
 the model of its corner, with the forwarded clock at a skew drawn from seed 20263 that the
 logic is not told, and prints the code, the setting, each code's run and the margin at
-1e-12 where the trained setting samples. The transistor lane trains the same way on
+1e-12 where the trained setting samples. It then trains again at eight skews spread over
+the period from seed 20267 and prints the same for each. The transistor lane trains the same way on
 its own slicers' raw offsets, at the same skew, and runs at the code, setting and trims
 that came out (see Results). The eye search's choice does not yet hold the margin of
 10 mV at 1e-12 at ss_hot (see Margin at the trained code and setting and Open items).
@@ -505,9 +517,11 @@ centre, wake and a host write alike. A forward step lengthens one period of ``cl
 quadrant over with a delayed select that is safe only upward. A walk therefore runs
 through 63 to 0 and takes up to 63 steps (504 word clocks). The eight word clocks flush the three words that the
 deserialiser and the checker hold from the old setting, with room for the interpolators
-and clk_buf to settle. On the model at its .ami defaults the eye search takes 8,170 word
-clocks and cold training 11,931 (logic bench at tt, outside CI), against a budget of
-15,000. The walk to the centre and the lock vary by a few tens of word clocks with the
+and clk_buf to settle. On the model at its .ami defaults the eye search takes 7,778 word
+clocks and cold training 11,538 (``logic`` bench run by ``signoff sim`` at tt on commit
+cfb65cf, outside CI), against budgets of 10,000 and 15,000. In the case that closes every
+code under a probe of 14 words, the search runs again without it in 14,379 word clocks,
+inside its time-out of 18,000. The walk to the centre and the lock vary by a few tens of word clocks with the
 placement of the eye, and the other steps run their full schedules.
 
 .. figure:: img/training_trace_tt.png
@@ -520,7 +534,9 @@ placement of the eye, and the other steps run their full schedules.
    widest run (code 3, setting 63), and the errors are the bit errors of each word and
    of the msb stream. Training is done at word clock 11,859, 11,826 after the command. After 1024 error-free words the far end stops sending for 2000 word clocks,
    which gives the single burst of errors as the line goes idle, and wake after it keeps
-   every code and is done 278 word clocks after its command.
+   every code and is done 278 word clocks after its command. The trace comes from the
+   search by run length, before the search walked one more UI to rank the codes and then
+   the winner's run.
 
 Layout of the logic
 -------------------
@@ -1194,10 +1210,10 @@ with the offsets of seed 20261 and ck1 at 27.8 ps after a symbol's mid-rise (see
 20263), and takes the statistical eye at the CTLE code that the search kept, where the
 trained setting samples. The project's rows ``margin_1e12_at_phase`` (at least 10 mV)
 and ``trained_phase_to_best`` (within 8 ps of that eye's best phase) judge it. The
-second is met at every corner, and the first misses at ss_hot and stands on
-``signoff/pending``.
+figures below come from ``blocks`` runs by ``signoff sim`` on commit 088d224 outside CI,
+one corner at a time, with the margins from the model.
 
-.. list-table:: Eye search on the model and the margin where it samples, ``blocks`` bench of the CI sign-off run (model)
+.. list-table:: Eye search on the model and the margin where it samples, seeded skew (model)
    :header-rows: 1
 
    * - Figure
@@ -1208,56 +1224,100 @@ second is met at every corner, and the first misses at ss_hot and stands on
      - Budget
    * - CTLE code kept by the eye search
      - 3
-     - 2
      - 3
-     - 5
+     - 2
+     - 4
      -
    * - setting after the search
-     - 12
-     - 8
-     - 7
-     - 0
+     - 44
+     - 38
+     - 40
+     - 49
      -
-   * - passing run of that code (ps)
+   * - passing run of that code at the probe of 8 words (ps)
      - 39.1
-     - 27.3
-     - 39.1
-     - 39.1
+     - 31.3
+     - 35.2
+     - 35.2
      -
    * - trained instant after that code's best phase (ps)
      - +5.0
-     - -2.5
-     - +7.9
-     - +7.8
+     - +3.3
+     - +2.2
+     - -13.7
      - within 8
    * - margin at that code's best phase (mV)
-     - +12.7
-     - +7.6
-     - +14.2
-     - +12.1
+     - 12.7
+     - 10.3
+     - 13.9
+     - 11.3
      -
    * - margin where the trained setting samples (mV)
-     - +11.7
-     - +7.4
-     - +11.6
-     - +10.1
+     - 11.7
+     - 9.3
+     - 13.9
+     - 10.3
      - at least 10
    * - cold training with the search (word clocks)
-     - 11931
-     - 11898
-     - 11891
-     - 11834
+     - 11538
+     - 11118
+     - 11506
+     - 11471
      - at most 15,000
 
-The passing runs of the eight codes (steps under the probe of 8 trim words, codes 0 to 7)
-are 0 0 8 10 10 10 8 5 at tt, 0 0 7 7 7 5 3 0 at ss_hot, 0 0 9 10 9 8 4 2 at ss_cold and
-0 0 0 8 9 10 10 9 at ff_cold. The search keeps the first code of the longest run, so at
-ss_hot, where codes 2 to 4 tie at 7 steps, it keeps code 2. The bathtub of code 2 peaks at
-7.6 mV, and the setting lands 2.5 ps from that peak, so the margin there is 7.4 mV. Code 3
-would give 10.3 mV at its best phase but holds 10 mV over only about 1.5 ps, less than
-one 3.9 ps step of the interpolator. A run counted at 48 words measures the eye near
-1e-4, where codes 2 and 3 look alike at ss_hot. The design failures give the attempts
-(Margin at the trained code and phase).
+Because one skew can land the search on a lucky or an unlucky point, the bench also
+trains at eight skews, one drawn in each eighth of the period from seed 20267, and judges
+each trained point on the statistical eye of its own code. The rows
+``trained_margin_spread`` (at least 10 mV), ``trained_phase_to_best_spread`` (within
+8 ps) and ``training_spread`` (at most 15,000 word clocks) take the worst of the eight.
+
+.. list-table:: Trained points at the eight skews of seed 20267 (model)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Budget
+   * - codes kept
+     - 3 at all
+     - 3 at seven, 2 at one
+     - 2 at all
+     - 4 at all
+     -
+   * - worst margin where the setting samples (mV)
+     - 11.46
+     - 7.04
+     - 13.85
+     - 10.31
+     - at least 10
+   * - worst distance from the best phase (ps)
+     - 9.6
+     - 6.3
+     - 4.8
+     - 15.6
+     - within 8
+   * - longest cold training (word clocks)
+     - 11568
+     - 11305
+     - 11497
+     - 11566
+     - at most 15,000
+
+The search ranks the codes by the depth of the probe that each run's centre passes,
+because that follows the margin at 1e-12 more closely than the run's length. At ss_hot
+it keeps code 3 at the seeded skew and at seven of the eight others. Code 3 gives
+10.3 mV at its best phase but holds 10 mV over only about 1.5 ps, less than one 3.9 ps
+step of the interpolator, so the margin at ss_hot stays under 10 mV (8.69 to 9.33 mV at
+code 3). At one skew it keeps code 2, whose bathtub peaks at 7.6 mV. On PRBS7 the
+centre eyes of codes 2 and 3 differ there by less than one trim word, and the search
+sees no other pattern. At ff_cold the bathtub of code 4 stays within 1 mV of 10.8 mV from
+110 to 130 ps and peaks at 129.8 ps, 2.5 ps before it falls. The search samples near the
+middle of that plateau, with 10.3 mV or more at every skew, but 9.9 to 15.6 ps from the
+peak. At tt the trained instant lies 4.2 to 9.6 ps after the best phase, where the
+margin is still 11.5 mV or more. The misses stand on ``signoff/pending``, and the design
+failures give the attempts (Margin at the trained code and phase).
 
 Energy
 ------
@@ -1452,17 +1512,28 @@ Open items
 These figures are not met, or not yet built. Each stands on ``signoff/pending``, except
 the CPU budgets, which the CI log prints as unmet.
 
-* The code and setting that the eye search finds leave a margin at 1e-12 of 7.4 mV at
+* The code and setting that the eye search finds leave a margin at 1e-12 of 9.3 mV at
   ss_hot against 10 mV (``margin_1e12_at_phase``, see Margin at the trained code and
-  setting), and 6.5 mV there with doubled wire loads. The lane samples at its trained
-  point all the same.
-* At four crossed corners at 100 °C the margin at the trained point is 3.9 to 6.8 mV,
-  though above zero at all eight (``margin_1e12_at_phase_crossed``, see Crossed corners).
-* The trained instant lands 8.2 to 11.5 ps from the statistical eye's best phase at four
-  fast crossings, 14.0 ps at ff_cold with doubled wire loads and 16.5 ps in the lane at
-  ff_cold, against 8 ps (``trained_phase_to_best_off_corners``).
-* Cold training with the eye search takes 19,996 word clocks at ss, 0.665 V, 100 °C,
-  passives 0.85, against the plan's 15,000 (``training_with_eye_search_crossed``).
+  setting), and 7.0 mV at the worst of the eight spread skews
+  (``trained_margin_spread``). With doubled wire loads the search by run length gave
+  6.5 mV there, and ``make wire2`` has not been run with the search by depth. The lane
+  samples at its trained point all the same.
+* At ff_cold the trained instant lands 13.7 ps from the statistical eye's best phase at
+  the seeded skew and up to 15.6 ps at the spread skews, and at tt up to 9.6 ps, against
+  8 ps (``trained_phase_to_best``, ``trained_phase_to_best_spread``). The margin there is
+  10.3 mV or more.
+* With the search by run length, the margin at the trained point was 3.9 to 6.8 mV at
+  four crossed corners at 100 °C, though above zero at all eight
+  (``margin_1e12_at_phase_crossed``, see Crossed corners).
+* With the search by run length, the trained instant landed 8.2 to 11.5 ps from the
+  statistical eye's best phase at four fast crossings, 14.0 ps at ff_cold with doubled
+  wire loads and 16.5 ps in the lane at ff_cold, against 8 ps
+  (``trained_phase_to_best_off_corners``). The crossings, the doubled wire loads and the
+  lane have not been run with the search by depth.
+* Cold training with the search by run length took 19,996 word clocks at ss, 0.665 V,
+  100 °C, passives 0.85, against the plan's 15,000
+  (``training_with_eye_search_crossed``), because the probe closed every code there and
+  the search ran twice.
 * A quadrant change at another point of the output cycle than the ``interp`` bench's
   leaves pulses of 105.7 to 114.0 ps after ``clk_buf`` against 115 ps
   (``interp_pulse_other_points``, see Phase interpolator).

@@ -11,8 +11,8 @@ The crossed corners (X1 to X5) were run once outside CI with ``make crossed``. R
 of the plan (margin at 1e-12 and a self-trained phase) was reviewed once, which added P1
 to P5, and the review of the signed-off slice added M1 to M7. The review of the
 self-trained slice added T1 to T7 and that of revision 4 V1 to V5, of which this table
-carries those that the lane on its own codes, the short benches and the byte-wise
-register read answer. The table
+carries those that the lane on its own codes, the short benches, the byte-wise
+register read and the eye search ranked by depth answer. The table
 gives the failing case, its severity, the fix and the bench figure or test that now
 covers it. A finding whose part is not
 built yet, or whose figure is still missed, names its row in ``signoff/pending``.
@@ -426,6 +426,26 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        planted faults, within 150. The flow took 2606 s on one thread, over its 2400 s,
        and the five faults 358 s against 300 s, both printed as unmet. On eight cores the
        run of commit 8f53702 took 1475 s of wall time.
+   * - T3
+     - The eye search kept the code with the longest run of error-free weights and
+       centred the phase on that run, which follows the eye near 1e-4. At ss_hot it kept
+       code 2 at three of five skews besides the seeded one (6.7 to 7.2 mV at 1e-12, where
+       code 3 gives more), and at ff_cold it landed 13.7 and 14.0 ps from the best phase at
+       two of three.
+     - major
+     - The search ranks the codes by the deepest probe, in trim words on both sides, at
+       which the centre of each code's run passes, with fewer failing words one word
+       deeper and then the lower code breaking a tie, and moves to the middle of the
+       winner's weights that pass at that depth. ``blocks`` also trains at eight skews
+       spread over the period from seed 20267 and judges the worst trained margin and the
+       worst distance from the best phase.
+     - ``logic``: the eye-search cases check the chosen code against an independent scan
+       of each code's depth, and all 19 cases pass. ``blocks`` (runs by ``signoff sim`` on
+       commit 088d224 outside CI, model): at the seeded skew code 3 at ss_hot with 9.33 mV
+       (7.36 mV before). Over the eight skews the worst margin is 7.04 mV at ss_hot (one
+       skew keeps code 2) and 10.31 to 13.85 mV elsewhere, and the worst distance 15.6 ps
+       at ff_cold and 9.6 ps at tt. Those two and the seeded distance at ff_cold (13.7 ps)
+       are on ``signoff/pending``.
    * - T5
      - The duty after ``clk_buf`` was 51.9 % at ss_hot in the interp bench and 51.6 % at
        tt in the lane, so each window was 66 to 67 ps, and no row held it.

@@ -1259,6 +1259,82 @@ Margin at the trained code and phase
    row stays on the pending list. Ranking the codes by margin rather than by the run's
    length is the remaining fix.
 
+   Ranking by the probe's depth (T3). The search was changed to rank the codes by the
+   deepest probe at which the centre of each code's run still passes, and to centre the
+   phase on the weights that pass at the winner's depth. The attempts below were replayed
+   with the logic bench in train mode on the training inputs that the blocks bench wrote
+   at each corner on commit 76697b1 (outside CI), at the seeded skew and at others
+   spread over the period.
+   Their margins come from the model's statistical eye with the noise of the seeded
+   code's run for every code, so they resolve codes to a few tenths of a millivolt only.
+
+   1. Ties in depth to the lower code, the middle of the run that passes at the
+      winner's depth, 48 words a measurement. Over nine skews at ss_hot the margin at the
+      trained point was 6.96 to 9.79 mV and the instant within 6.6 ps of the best phase,
+      against 5.03 to 9.09 mV and 8.9 ps for the search by run length. At three skews
+      codes 2 and 3 passed as deep as each other, and the tie went to code 2. At ff_cold the
+      margin was 8.34 to 10.93 mV, with instants up to 23.0 ps early, and the eye search
+      took up to 9,898 word clocks of its 10,000.
+   2. Ties to the code with the longer run. At ss_hot one skew still kept code 2
+      (7.22 mV), and another kept code 3 but landed 9.2 ps late (8.34 mV).
+   3. The walk at 32 words a weight instead of 48, which the ranking no longer needs,
+      and ties to the code with fewer failing words one word deeper. Three ways to
+      centre were tried over 18 skews at the corners named. The first run of weights with the
+      fewest failing words one word deeper (the top of the eye on PRBS7) kept the
+      instant within 5.5 ps at ss_hot and 5.1 ps at tt (10.7 ps at ss_cold), but at
+      ff_cold it landed near
+      106 ps, where the statistical eye of code 4 falls from 9.8 mV at 107.5 ps to 4.4 mV
+      at 105 ps, and gave 4.84 mV and 24.6 ps. The middle between the first and last
+      weights that pass at the winner's depth gave 7.27 mV and 9.1 ps at ss_hot, 11.46 mV
+      and 9.7 ps at tt, 13.74 mV and 7.0 ps at ss_cold and 8.64 mV and 22.9 ps at ff_cold
+      (over 36 skews, 6.41 mV and 11.6 ps at ss_hot and 10.28 mV and 17.0 ps at ff_cold).
+      The same one word shallower gave 6.09 mV and 11.3 ps at ss_hot, 11.44 mV and
+      12.6 ps at tt and 9.87 mV and 15.5 ps at ff_cold over 36 skews. The search by run
+      length gave 5.03 mV and 9.1 ps at ss_hot, 11.45 mV and 10.4 ps at tt, 11.29 mV and
+      12.0 ps at ss_cold and 9.88 mV and 16.9 ps at ff_cold over the same 18 skews.
+
+   The middle of the passing weights at the winner's depth is kept. Unlike the top of the
+   eye, it does not land on the cliff at ff_cold, and over 36 skews it gave a better
+   worst margin than the walk one word shallower at ss_hot, tt and ff_cold. In blocks runs outside CI on commit 088d224
+   (``signoff sim`` one corner at a time, margins from the model), it keeps code 3 at
+   setting 38 at ss_hot (9.33 mV, 3.3 ps after the best phase, against 7.36 mV at code 2
+   before), code 3 at setting 44 at tt (11.72 mV, +5.0 ps), code 2 at setting 40 at
+   ss_cold (13.86 mV, +2.2 ps) and code 4 at setting 49 at ff_cold (10.31 mV, 13.7 ps
+   before the best phase). Cold training takes 11,118 to 11,538 word clocks instead of
+   11,834 to 11,931. So ``margin_1e12_at_phase`` still misses at ss_hot, and
+   ``trained_phase_to_best``, which code 5 met at ff_cold with 7.8 ps, now misses there.
+
+   Cause. The logic sees only the 127 symbol contexts of PRBS7, while the eye at 1e-12
+   holds sequences that PRBS7 never sends. On the model's pulse at ss_hot, without noise,
+   the centre eye on PRBS7 is 33.1 mV high each side at best for code 3 (117.5 ps) and
+   32.0 mV for code 2 (132.5 ps), 1.2 mV apart and less than one trim word, where the
+   statistical eye gives 10.3 and 7.6 mV. At some phases the logic measures code 2 a word
+   deeper than code 3. At ff_cold the statistical eye of code 4 stays within 1 mV of
+   10.8 mV from 110 to 130 ps and peaks at 129.8 ps, 2.5 ps before it falls to 7.1 mV,
+   and its PRBS7 eye has two humps of 31.5 mV at 110 ps and 31.1 mV at 127.5 ps. A centre
+   on PRBS7 lies near 117 ps, 13 ps from the peak of a bathtub that is flat in between,
+   and the only rule that came near the peak also came near the cliff before it.
+
+Training at spread skews
+   ``blocks`` now also trains at eight skews, one drawn in each eighth of the period from
+   seed 20267, with rows on the worst trained margin (``trained_margin_spread``, 10 mV),
+   the worst distance from the best phase (``trained_phase_to_best_spread``, 8 ps) and
+   the longest training (``training_spread``, 15,000 word clocks). In the blocks runs of
+   commit 088d224 above, the worst margin is 11.46 mV at tt, 7.04 mV at ss_hot (code 2 at
+   one skew, 8.69 to 9.05 mV at code 3 at the seven others), 13.85 mV at ss_cold and
+   10.31 mV at ff_cold. The worst distance is 9.6 ps at tt (three skews over 8 ps), 6.3 ps
+   at ss_hot, 4.8 ps at ss_cold and 15.6 ps at ff_cold (every skew 9.9 to 15.6 ps early).
+   The longest training is 11,568 word clocks. The three attempts above are those for
+   these rows. The margin at ss_hot cannot reach 10 mV at every skew while code 3 holds
+   10 mV over only about 1.5 ps, and the distance at ff_cold follows the cause above, so
+   both rows and the distance at tt stand on the pending list.
+
+   The spread adds 4.7 to 11.3 s of CPU to a blocks run, 11.3 s at ss_hot where one skew
+   trains to a code whose front-end noise is simulated once more. The blocks runs took
+   170 to 194 s, against 141 to 186 s for the same bench on commit 76697b1 in the same
+   worktree, on a machine that the other sign-off work loaded, so most of the difference
+   is in the block decks and not in the training.
+
 CPU of the sign-off runs
 ------------------------
 
