@@ -1528,8 +1528,13 @@ the CPU budgets, which the CI log prints as unmet.
 * With the search by run length, the trained instant landed 8.2 to 11.5 ps from the
   statistical eye's best phase at four fast crossings, 14.0 ps at ff_cold with doubled
   wire loads and 16.5 ps in the lane at ff_cold, against 8 ps
-  (``trained_phase_to_best_off_corners``). The crossings, the doubled wire loads and the
-  lane have not been run with the search by depth.
+  (``trained_phase_to_best_off_corners``). The crossings and the doubled-wire blocks runs
+  have not been run with the search by depth. The lane at ff_cold, run with it by
+  ``signoff sim`` on commit 088d224 outside CI, keeps code 4 at setting 49 (48 with
+  doubled wire loads) and decides every bit right, 1.4 ps (1.7 ps) before its own eye
+  centre and 13.1 ps (13.4 ps) before the statistical eye's best phase, where the model
+  gives 10.31 mV (10.57 mV). The lane has not been run at the other corners with the
+  search by depth.
 * Cold training with the search by run length took 19,996 word clocks at ss, 0.665 V,
   100 °C, passives 0.85, against the plan's 15,000
   (``training_with_eye_search_crossed``), because the probe closed every code there and

@@ -1303,6 +1303,11 @@ Margin at the trained code and phase
    before the best phase). Cold training takes 11,118 to 11,538 word clocks instead of
    11,834 to 11,931. So ``margin_1e12_at_phase`` still misses at ss_hot, and
    ``trained_phase_to_best``, which code 5 met at ff_cold with 7.8 ps, now misses there.
+   The lane at ff_cold (``signoff sim`` on commit 088d224, schematic, margins from the
+   model) trains to code 4 at setting 49, decides every compared bit right and samples
+   1.4 ps before the centre of its own eye, 13.1 ps before the statistical eye's best
+   phase, with 10.31 mV there (code 4 at setting 48 and 0 errors with doubled wire
+   loads, 1.7 and 13.4 ps, 10.57 mV).
 
    Cause. The logic sees only the 127 symbol contexts of PRBS7, while the eye at 1e-12
    holds sequences that PRBS7 never sends. On the model's pulse at ss_hot, without noise,
