@@ -1293,6 +1293,12 @@ Margin at the trained code and phase
       length gave 5.03 mV and 9.1 ps at ss_hot, 11.45 mV and 10.4 ps at tt, 11.29 mV and
       12.0 ps at ss_cold and 9.88 mV and 16.9 ps at ff_cold over the same 18 skews.
 
+   4. A failing depth measured once more before a climb ends, so that one noisy word
+      does not cut a code short. At ss_hot code 2 was kept at 3 of 18 skews instead of 5,
+      but the deeper records left fewer weights passing at the winner's depth, and the
+      centre wandered: 6.88 mV and 11.3 ps at ss_hot, 12.74 mV at ss_cold and 5.44 mV and
+      24.3 ps at ff_cold. It was not kept.
+
    The middle of the passing weights at the winner's depth is kept. Unlike the top of the
    eye, it does not land on the cliff at ff_cold, and over 36 skews it gave a better
    worst margin than the walk one word shallower at ss_hot, tt and ff_cold. In blocks runs outside CI on commit 088d224
@@ -1319,6 +1325,19 @@ Margin at the trained code and phase
    and its PRBS7 eye has two humps of 31.5 mV at 110 ps and 31.1 mV at 127.5 ps. A centre
    on PRBS7 lies near 117 ps, 13 ps from the peak of a bathtub that is flat in between,
    and the only rule that came near the peak also came near the cliff before it.
+
+   The logic bench's cases pass at the tt defaults of the model, where CI runs them. Run
+   outside CI on the training inputs of the ss_hot and ff_cold blocks runs above, two
+   eye-search cases fail at ss_hot and one at ff_cold. At ss_hot, ``eye_default`` finds a
+   run of 2 steps for code 5 where the independent scan, at 48 words in every quadrant,
+   finds 4 to 6, and ``eye_centre_5`` keeps code 2, which the scan finds 10 words deep
+   against 12 for code 3. At ff_cold, ``eye_probe_fallback``, whose added noise closes
+   every code under the deepest probe, keeps code 5 after the search without the probe,
+   7 words deep in the scan against 11 for code 4. The search by run length failed two
+   cases at ss_hot on the same inputs and none at ff_cold. A single measurement of 48
+   words ends a climb, so the depth that the logic finds can lie a word or more under the
+   scan's, and the fourth attempt above shows that measuring a failure twice does not
+   mend the choice of the phase.
 
 Training at spread skews
    ``blocks`` now also trains at eight skews, one drawn in each eighth of the period from
