@@ -1353,11 +1353,15 @@ Training at spread skews
    10 mV over only about 1.5 ps, and the distance at ff_cold follows the cause above, so
    both rows and the distance at tt stand on the pending list.
 
-   The spread adds 4.7 to 11.3 s of CPU to a blocks run, 11.3 s at ss_hot where one skew
-   trains to a code whose front-end noise is simulated once more. The blocks runs took
-   170 to 194 s, against 141 to 186 s for the same bench on commit 76697b1 in the same
-   worktree, on a machine that the other sign-off work loaded, so most of the difference
-   is in the block decks and not in the training.
+   The spread adds 4.7 to 12.4 s of CPU to a blocks run, the most at ss_hot, where one
+   skew trains to a code whose front-end noise is simulated once more. The blocks runs
+   took 170 to 194 s, and a repeat of the four at the end gave the same figures in 179 to
+   226 s (over the 200 s budget at ss_cold and ff_cold), against 141 to 186 s for the same
+   bench on commit 76697b1 in the same worktree. The stages other than the spread, which
+   the change leaves alone, took up to 78 s more in the repeat than at commit 76697b1, so
+   the rest of the difference is the load of other work on the machine. In the CI
+   sign-off run of commit 3c426d1 blocks took 131 to 143 s, to which the spread adds its
+   5 to 12 s.
 
 CPU of the sign-off runs
 ------------------------
