@@ -46,7 +46,7 @@ module rx_logic (
     logic [11:0] range_flags, end_flags;
     logic        msb_clean;
     logic [5:0]  phase_target, trained_target;
-    logic [95:0] trained_trim;
+    logic [95:0] trained_trim, retained_trim;
     logic        phase_arrived;
     logic [2:0]  eye_code;
     logic [39:0] eye_runs;
@@ -76,7 +76,8 @@ module rx_logic (
         .word(word), .reference_msb(reference_msb), .reference_lsb(reference_lsb),
         .checked(checked), .word_errors(word_errors), .msb_clean(msb_clean),
         .phase_arrived(phase_arrived), .resync(trained_resync), .clear_counts(clear_counts), .cal(cal),
-        .ctle_code(ctle_code), .phase_target(trained_target), .trim(trained_trim), .outer(outer),
+        .ctle_code(ctle_code), .phase_target(trained_target), .trim(trained_trim),
+        .retained(retained_trim), .outer(outer),
         .step(step), .done(done), .timeout(timeout), .timeout_step(timeout_step),
         .range_flags(range_flags), .end_flags(end_flags), .eye_code(eye_code),
         .eye_runs(eye_runs), .eye_timeout(eye_timeout)
@@ -86,7 +87,7 @@ module rx_logic (
     rx_margin margin (
         .clk(clk_word), .rst_n(rst_word_n), .clock_lost(clock_lost), .command_valid(command_valid),
         .command_kind(command_kind), .command_index(command_index), .command_value(command_value),
-        .step(step), .trained_trim(trained_trim), .trained_target(trained_target),
+        .step(step), .trained_trim(trained_trim), .retained(retained_trim), .trained_target(trained_target),
         .trained_resync(trained_resync), .phase_arrived(phase_arrived), .msb_clean(msb_clean),
         .trim(trim), .phase_target(phase_target), .resync(resync), .running(margin_running),
         .done(margin_done), .refused(margin_refused), .clamped(margin_clamped), .mask(margin_mask)

@@ -12,6 +12,7 @@ module rx_margin (
 
     input  logic [2:0]  step,
     input  logic [95:0] trained_trim,
+    input  logic [95:0] retained,
     input  logic [5:0]  trained_target,
     input  logic        trained_resync,
     input  logic        phase_arrived,
@@ -92,14 +93,17 @@ module rx_margin (
     assign measured    = probing && count == last_judged;
     assign finishing   = measured && scan_step == 4'd15;
 
-    // Move every centre code by the depth, held at the trim ends
+    // Move every centre code by the depth, held at the trim ends. The probe
+    // starts from the retained codes rather than from trained_trim, which
+    // already carries the eye search's probe adder, so that the two adders do
+    // not sit in series on the path to the trim pins.
     always_comb begin
         trim   = trained_trim;
         beyond = 1'b0;
         moved  = '0;
         probed = '0;
         for (int b = 0; b < 4; b++) begin
-            moved  = extend(to_position(trained_trim[8 * (3 * b + 1) +: 8])) + extend(depth);
+            moved  = extend(to_position(retained[8 * (3 * b + 1) +: 8])) + extend(depth);
             probed = moved[7:0];
             if (moved > 10'sd127) begin
                 probed = TOP;

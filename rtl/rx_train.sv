@@ -35,6 +35,7 @@ module rx_train #(
     output logic [2:0]  ctle_code,
     output logic [5:0]  phase_target,
     output logic [95:0] trim,
+    output logic [95:0] retained,
     output logic [6:0]  outer,
     output logic [2:0]  step,
     output logic        done,
@@ -734,7 +735,8 @@ module rx_train #(
     end
 
     // Drive the slice
-    assign cal = (step == CAL);
+    assign cal      = (step == CAL);
+    assign retained = code;
 
     // Flag done and a time-out from the step and from the step that timed out.
     // Every time-out writes a running step there, and only train and wake clear
