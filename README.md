@@ -152,19 +152,21 @@ best phase at four fast crossings. These figures stand on `signoff/pending`.
 `rtl/` holds synthesisable SystemVerilog, one module a file. `rx_deser` assembles four
 `dout` transfers into a 64-bit word at 500 MHz, `rx_prbs` locks on the msb stream (itself
 PRBS7) and counts errors on the whole word, `rx_train` trains the slice, `rx_phase` walks
-the phase interpolator's setting `pi_setting`, `rx_regs` holds
-the registers on `clk_ref` with an activity detector on `clk2g` (`clock_lost`), and
+the phase interpolator's setting `pi_setting`, `rx_margin` runs the host's margin
+command round the trained point, `rx_regs` holds the registers on `clk_ref` with an
+activity detector on `clk2g` and on the ÷2 toggle of each phase (`clock_lost`), and
 `rx_logic` is the top. Verilator's lint with -Wall reports nothing, and Yosys maps it to
-6,882 generic cells with 1,059 flops (`make logic-lint`). A register read crosses one byte
-instead of two copies of the whole status, and the checker keeps the PRBS7 state instead
-of two words of history, which took the logic from 1,709 flops to 1,059. The pins and the
+7,678 generic cells with 1,154 flops (`make logic-lint`), of which the margin command
+and the phase monitors take 95. A register read crosses one byte instead of two copies of
+the whole status, and the checker keeps the PRBS7 state instead of two words of history,
+which took the logic from 1,709 flops to 1,059 before margining. The pins and the
 full register map are in `doc/datasheet.rst` (sections Logic and Bit order). The registers
 are:
 
 | Address | Name | Access | Contents |
 |---|---|---|---|
-| 0x00 | COMMAND | W | 0 train, 1 wake, 2 stop, 3 clear the error counts |
-| 0x01 | STATUS | R | step, done, locked, time-out, clock_lost, busy, cal, step that timed out, stale |
+| 0x00 | COMMAND | W | 0 train, 1 wake, 2 stop, 3 clear the error counts, 4 margin command |
+| 0x01 | STATUS | R | step, done, locked, time-out, clock_lost, busy, cal, step that timed out, stale, the stopped phases and clk2g (bits 16 to 20) |
 | 0x02 | RANGE_FLAGS | R | slicer out of trim range in calibration, bit 3·bank + level |
 | 0x03 | END_FLAGS | R | adaptation reached an end code |
 | 0x04 | ERRORS | R | whole-word bit errors while locked |
@@ -175,6 +177,10 @@ are:
 | 0x14 | PHASE | RW | interpolator setting, quadrant · 16 + weight; a write sets the target that the setting walks forward to |
 | 0x15 | EYE | R, bits 7:4 RW | CTLE code chosen by the eye search, eye-search time-out flag, eye search on (bit 4, set after reset), probe depth in pairs of trim words (bits 7:5, 4 after reset) |
 | 0x16, 0x17 | EYE_RUNS_LOW, EYE_RUNS_HIGH | R | passing run in steps of CTLE codes 0 to 3 and 4 to 7, a byte each |
+| 0x18 | MARGIN_DEPTH | RW | probe depth of the margin command in trim words, two's complement |
+| 0x19 | MARGIN_WORDS | RW | words judged at each step, in units of 16 |
+| 0x1A | MARGIN_STATUS | R | running, done, refused, clamped |
+| 0x1B | MARGIN_MASK | R | pass of each of the 16 steps of the last margin command |
 
 A read asks for one byte (`reg_addr`, `reg_byte`, a one-cycle `reg_read`) and is answered
 from `clk_word` with `reg_ready`. Byte 0 of a wider register captures the whole of it, so
@@ -192,6 +198,14 @@ word clocks, and ends in done or failed:
 | lock | `cal` released, outer slicers at their calibrated code ± OUTER, the checker locks; no code changes | 2048 |
 | adaptation | sign-sign loops move each outer threshold to the midpoint of the medians of the two data levels beside it; a code at either end is flagged | 8192 |
 | verify | 256 error-free words, then done | 8192 |
+
+With the link stopped after training, the margin command walks the setting through the
+16 steps of one UI from the trained point with the four centre slicers moved by
+MARGIN_DEPTH, judges each step on MARGIN_WORDS words and leaves MARGIN_MASK. A pass bounds
+the worst centre slicer at 3/(8N) per decision for N words. The probe is applied only while
+the command runs and never enters the codes, so wake finds the trained point. The
+datasheet's Margining section gives the sequence and the scan on the model against the
+counts that the model expects.
 
 The setting only ever moves one step forward, once every eight word clocks, and 63 is
 followed by 0. The logic's own clocks pass through the interpolator, and a forward step
