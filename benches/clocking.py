@@ -146,8 +146,8 @@ def clock_figures(data, vdd):
 
 
 def loaded_buffers(header, cells, folder, vdd):
-    """Clock buffer figures under the real slicer, trim and demux loads of the lane."""
-    say("clock buffers under the slicers, trims and demux of the lane")
+    """Clock buffer figures under the real slicer, trim, demux and toggle loads of the lane."""
+    say("clock buffers under the slicers, trims, demux and toggles of the lane")
     real_folder = Path(folder) / "buffer"
     spice.run_bench(ROOT / "benches" / "clocking_buffer.sp", real_folder, [header, cells])
     return clock_figures(spice.read_wrdata(real_folder / "clock_buffer.dat"), vdd)

@@ -69,6 +69,12 @@ xdemux 0 vdd vdd 0 0 0 vdd vdd load0 load1 load2 load3
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + clk2g vdd 0 demux2
 
+* phase toggles beside the demux
+xtog0 load0 tog0 vdd 0 clk_toggle
+xtog1 load1 tog1 vdd 0 clk_toggle
+xtog2 load2 tog2 vdd 0 clk_toggle
+xtog3 load3 tog3 vdd 0 clk_toggle
+
 * start the interpolators' input filters at their mean, since the run starts from zero
 .ic v(xpi0.slow_a)={vdd/2}
 .ic v(xpi0.slow_b)={vdd/2}

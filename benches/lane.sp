@@ -101,7 +101,7 @@ xafe padp padn ck0 ck1 ck2 ck3 ctle0 ctle1 ctle2 cal
 + b3midb0 b3midb1 b3midb2 b3midb3 b3midb4 b3midb5 b3midb6 b3midb7
 + b3hi0 b3hi1 b3hi2 b3hi3 b3hi4 b3hi5 b3hi6 b3hi7
 + b3hib0 b3hib1 b3hib2 b3hib3 b3hib4 b3hib5 b3hib6 b3hib7
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 clk2g
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 clk2g tog0 tog1 tog2 tog3
 + vdd_ctle vdd_bank vdd_latch vdd_demux vdd_clk vdd_pi 0 rx_afe
 + mismatch_b0lo={mismatch_b0lo} mismatch_b0mid={mismatch_b0mid} mismatch_b0hi={mismatch_b0hi} mismatch_b1lo={mismatch_b1lo} mismatch_b1mid={mismatch_b1mid} mismatch_b1hi={mismatch_b1hi}
 + mismatch_b2lo={mismatch_b2lo} mismatch_b2mid={mismatch_b2mid} mismatch_b2hi={mismatch_b2hi} mismatch_b3lo={mismatch_b3lo} mismatch_b3mid={mismatch_b3mid} mismatch_b3hi={mismatch_b3hi}
@@ -140,12 +140,14 @@ xafe padp padn ck0 ck1 ck2 ck3 ctle0 ctle1 ctle2 cal
 .control
 save v(padp) v(padn) v(ck1) v(xafe.cp) v(xafe.cn) v(xafe.ph0) v(xafe.ph1) v(xafe.ph2) v(xafe.ph3)
 + v(clk2g) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(tog0) v(tog1) v(tog2) v(tog3)
 + i(vctle) i(vbank) i(vlatch) i(vdemux) i(vclk) i(vpi)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata lane.dat v(padp) v(padn) v(ck1) v(xafe.cp) v(xafe.cn) v(xafe.ph0) v(xafe.ph1) v(xafe.ph2) v(xafe.ph3)
 + v(clk2g) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(tog0) v(tog1) v(tog2) v(tog3)
 + i(vctle) i(vbank) i(vlatch) i(vdemux) i(vclk) i(vpi)
 echo deck_finished
 .endc

@@ -25,7 +25,7 @@
 + b3midb0 b3midb1 b3midb2 b3midb3 b3midb4 b3midb5 b3midb6 b3midb7
 + b3hi0 b3hi1 b3hi2 b3hi3 b3hi4 b3hi5 b3hi6 b3hi7
 + b3hib0 b3hib1 b3hib2 b3hib3 b3hib4 b3hib5 b3hib6 b3hib7
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 clk2g
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 clk2g tog0 tog1 tog2 tog3
 + vdd_ctle vdd_bank vdd_latch vdd_demux vdd_clk vdd_pi vss
 + params: mismatch_b0lo=0 mismatch_b0mid=0 mismatch_b0hi=0 mismatch_b1lo=0 mismatch_b1mid=0 mismatch_b1hi=0 mismatch_b2lo=0 mismatch_b2mid=0 mismatch_b2hi=0 mismatch_b3lo=0 mismatch_b3mid=0 mismatch_b3hi=0
 
@@ -44,6 +44,12 @@ xck0 pi0 ph0 vdd_clk vss clk_buf
 xck1 pi1 ph1 vdd_clk vss clk_buf
 xck2 pi2 ph2 vdd_clk vss clk_buf
 xck3 pi3 ph3 vdd_clk vss clk_buf
+
+* phase monitors for clock_lost, on the demux supply
+xtog0 ph0 tog0 vdd_demux vss clk_toggle
+xtog1 ph1 tog1 vdd_demux vss clk_toggle
+xtog2 ph2 tog2 vdd_demux vss clk_toggle
+xtog3 ph3 tog3 vdd_demux vss clk_toggle
 
 * banks: bank k evaluates while phase k and phase k+1 are both high
 xbank0 cp cn ph0 ph1
