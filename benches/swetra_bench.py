@@ -45,6 +45,11 @@ FULL_POSITIVE = 255
 FULL_NEGATIVE = 127
 BANK_SUPPLIES = ["vctle", "vbank", "vlatch", "vdemux", "vclk", "vpi"]
 
+# Each phase toggle divides its phase by two. A rise more than 25 ps off 500 ps after the
+# one before, or a gap that long at either end of the run, counts the toggle as stopped.
+TOGGLE_PERIOD = 2 * PERIOD
+TOGGLE_TOLERANCE = 25e-12
+
 # The raw offsets of the lane's slicers lay within 0.13 mV of the skews' slope at tt and
 # ss_hot, so each is bisected from half a millivolt and a fiftieth of its prediction
 RAW_MARGIN_MV = 0.5
@@ -568,6 +573,33 @@ def model_eye(model, values, response, step, levels, start, stop):
     return measure.eye(time, wave, UI, levels, start, skip=SKIP)
 
 
+def toggle_figures(data, start, vdd):
+    """Rises, mean period and state of each phase toggle from start to the end of the run."""
+    time = data["time"]
+    figures = {}
+    stopped = 0
+    for number in range(4):
+        name = f"v(tog{number})"
+        if name not in data:
+            raise spice.SimulationError(f"the lane wrote no {name}")
+        rises = measure.crossing_times(time, data[name], vdd / 2, True, start)
+
+        # gaps between rises, and from the start and to the end of the run
+        gaps = np.diff(np.concatenate(([start], rises, [time[-1]])))
+        intervals = gaps[1:-1]
+        runs = (intervals.size > 0
+                and np.all(np.abs(intervals - TOGGLE_PERIOD) <= TOGGLE_TOLERANCE)
+                and max(gaps[0], gaps[-1]) <= TOGGLE_PERIOD + TOGGLE_TOLERANCE)
+        stopped += not runs
+
+        # a toggle with fewer than two rises gets the whole run as its period
+        period = intervals.mean() if intervals.size else time[-1] - start
+        figures[f"toggle{number}_rises"] = int(rises.size)
+        figures[f"toggle{number}_period_ps"] = 1e12 * float(period)
+    figures["toggles_stopped"] = stopped
+    return figures
+
+
 def waveform_figures(data, start, transmitted, aperture, vdd, rspread):
     """Bits, eyes, common mode and energy of a lane run, and bank 0's first sampling instant.
 
@@ -707,6 +739,13 @@ def lane(header, cells, folder):
     values.update(waveform)
     half = 0.5 * data["v(xafe.ph1)"].max()
     values["lane_ck1_skew_ps"] = 1e12 * ck1_skew(data["time"], data["v(ck1)"], start, half)
+
+    # Phase toggles for clock_lost
+    values.update(toggle_figures(data, start, vdd))
+    for number in range(4):
+        say(f"  toggle {number}: {values[f'toggle{number}_rises']} rises, period "
+            f"{values[f'toggle{number}_period_ps']:.1f} ps against {1e12 * TOGGLE_PERIOD:.0f} ps")
+    say(f"  {values['toggles_stopped']} of 4 toggles stopped")
 
     # Sampling instant against the statistical eye's best phase at the trained code
     best = 1e-12 * margins["margin_phase_ps"]

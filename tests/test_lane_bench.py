@@ -349,3 +349,82 @@ def test_raw_offsets_fail_when_a_search_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench.offset, "threshold_mv", missing)
     with pytest.raises(spice.SimulationError):
         bench.raw_offsets("h", "c", tmp_path, -1.0, 0.0)
+
+
+def toggle_waves(periods, delays=(0.0, 0.0, 0.0, 0.0), stops=(None,) * 4, stop=6e-9,
+                 step=1e-12):
+    """Square waves on tog0..tog3, each with its own period, first rise and last edge."""
+    time = np.arange(0, stop, step)
+    data = {"time": time}
+    for number, (period, delay, end) in enumerate(zip(periods, delays, stops)):
+        # 10 ps edges, the first rise starting at 100 ps plus the delay
+        rises = np.arange(100e-12 + delay, stop, period)
+        if end is not None:
+            rises = rises[rises + period / 2 + 10e-12 < end]
+        points = [(0.0, 0.0)]
+        for rise in rises:
+            points += [(rise, 0.0), (rise + 10e-12, VDD),
+                       (rise + period / 2, VDD), (rise + period / 2 + 10e-12, 0.0)]
+        points.append((stop, 0.0))
+        edges = np.array(points)
+        data[f"v(tog{number})"] = np.interp(time, edges[:, 0], edges[:, 1])
+    return data
+
+
+def test_toggles_running_at_500_ps():
+    print("four toggles at 500 ps, each at its own phase, all run")
+    data = toggle_waves([500e-12] * 4, delays=(0.0, 62.5e-12, 125e-12, 187.5e-12))
+    figures = bench.toggle_figures(data, 0.5e-9, VDD)
+    assert figures["toggles_stopped"] == 0
+    for number in range(4):
+        assert figures[f"toggle{number}_period_ps"] == pytest.approx(500.0, abs=0.01)
+        assert figures[f"toggle{number}_rises"] == 11
+        print(f"  toggle {number}: {figures[f'toggle{number}_period_ps']:.2f} ps")
+
+
+@pytest.mark.parametrize("period", [250e-12, 1000e-12, 530e-12])
+def test_toggle_off_its_period_is_stopped(period):
+    print(f"a toggle at {1e12 * period:.0f} ps counts as stopped, in either slot")
+    for slot in (0, 3):
+        periods = [500e-12] * 4
+        periods[slot] = period
+        figures = bench.toggle_figures(toggle_waves(periods), 0.5e-9, VDD)
+        assert figures["toggles_stopped"] == 1
+        assert figures[f"toggle{slot}_period_ps"] == pytest.approx(1e12 * period, rel=0.01)
+        assert figures[f"toggle{3 - slot}_period_ps"] == pytest.approx(500.0, abs=0.01)
+
+
+def test_toggle_that_stops_is_stopped():
+    print("a toggle that stops midway or never rises counts as stopped")
+    data = toggle_waves([500e-12] * 4, stops=(None, 3.0e-9, None, 0.2e-9))
+    figures = bench.toggle_figures(data, 0.5e-9, VDD)
+    assert figures["toggles_stopped"] == 2
+    assert figures["toggle1_period_ps"] == pytest.approx(500.0, abs=0.01)
+    assert figures["toggle1_rises"] == 5
+    assert figures["toggle3_rises"] == 0
+    assert figures["toggle3_period_ps"] == pytest.approx(1e12 * (data["time"][-1] - 0.5e-9))
+
+
+def test_toggle_figures_refuse_missing_or_garbled_waves():
+    print("a missing or garbled toggle wave fails")
+    data = toggle_waves([500e-12] * 4)
+    del data["v(tog2)"]
+    with pytest.raises(spice.SimulationError):
+        bench.toggle_figures(data, 0.5e-9, VDD)
+    data = toggle_waves([500e-12] * 4)
+    data["v(tog1)"][3000] = np.nan
+    with pytest.raises(ValueError):
+        bench.toggle_figures(data, 0.5e-9, VDD)
+
+
+def test_each_phase_drives_its_own_toggle_to_its_pin():
+    print("rx_afe hangs toggle k on phase k with pin tog k, and the lane writes the pins")
+    afe = (ROOT / "circuits/rx_afe.sp").read_text()
+    for number in range(4):
+        assert f"xtog{number} ph{number} tog{number} vdd_demux vss clk_toggle" in afe
+    header = afe.split("\n\n", 1)[0]
+    assert "clk2g tog0 tog1 tog2 tog3" in header
+    lane = (ROOT / "benches/lane.sp").read_text()
+    assert "clk2g tog0 tog1 tog2 tog3" in lane
+    written = lane.split("wrdata lane.dat", 1)[1].split("echo", 1)[0]
+    assert all(f"v(tog{number})" in written for number in range(4))
