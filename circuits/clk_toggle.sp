@@ -7,6 +7,10 @@
 * holds under a running clock, so from any start, the all-zero start of a uic
 * transient included, it toggles at every rise of its phase within two rises.
 
+* The held nodes and stack nodes have no DC path while their latch is shut, so
+* an operating point with the toggle can fail, and every bench that holds it starts
+* its transient with uic, as for demux2.
+
 * make the inverse clock
 Npckn ck_n ck vdd vdd pmos_lvt l=20n nfin=1    $ one fin: each phase sees two pmos and two nmos gates of one fin, equal on all four
 Nnckn ck_n ck vss vss nmos_lvt l=20n nfin=1    $ one fin, drives two latch gates only
