@@ -93,6 +93,11 @@ Pins
      - output
      - 0 to ``vdd_demux``
      - 2 GHz word clock, phase 0 divided by two
+   * - ``tog0`` to ``tog3``
+     - output
+     - 0 to ``vdd_demux``
+     - phase k after its clock buffer divided by two (2 GHz), for the logic's clock-loss
+       detector
    * - ``pi_q1``, ``pi_q0``, ``pi_w3`` to ``pi_w0``
      - input
      - 0 or the supply, one forward step at a time
@@ -253,6 +258,109 @@ in the design failures (Phase interpolator).
    Delay of phase 0's interpolator and clock buffer at each of 65 settings walked one step
    at a time while clocked, against a straight line of 3.91 ps a step, and each step, at
    every corner, from the ``interp`` bench of the CI sign-off run (schematic).
+
+Phase toggles
+-------------
+
+Each phase drives a ``clk_toggle`` after its clock buffer, beside ``demux2``. The toggle
+divides its phase by two, so ``tog0`` to ``tog3`` run at 2 GHz while their phases run,
+and the logic samples them on ``clk_ref`` to tell which phase has stopped. ``clk2g`` alone
+cannot show this, because phase 0 mixes only two of the four pins at any setting, and a
+stuck pin leaves ``clk2g`` running in 48 of the 64 settings.
+
+The toggle is the master-slave divider of ``demux2`` in one-fin LVT devices. An inverter
+makes the inverse clock from the phase itself, two clocked-inverter latches hold the
+state, and a third inverter closes the loop and drives the pin. It has 12 transistors and
+runs on ``vdd_demux``. Every phase carries the same load from it, two PMOS and two NMOS
+gates of one fin, and it takes no other clock, so a phase that stops high or low stops
+its own toggle only. The toggle has no reset and needs none, because the logic watches
+only its rate. A loop of three inversions has no state that holds while its phase runs,
+so from the all-zero start of a transient it toggles at every rise within two rises.
+
+.. list-table:: clk_toggle ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``ck``
+     - input
+     - phase k after its ``clk_buf``
+   * - ``tog``
+     - output
+     - phase divided by two, to ``tog<k>`` of ``rx_afe``
+   * - ``vdd``, ``vss``
+     - supply
+     - ``vdd_demux`` of ``rx_afe``
+
+The ``lane`` bench counts the rises of each toggle from the first symbol to the end of its
+transient and prints each toggle's mean period against 500 ps. A toggle counts as stopped
+when a rise comes more than 25 ps off 500 ps after the one before, or when the run opens
+or ends on a longer gap. The row ``toggles_stopped`` holds that count at 0 at every
+corner, and ``toggles_stopped_wire2`` with doubled wire loads.
+
+.. list-table:: Phase toggles in the transistor lane, ``signoff sim`` of the ``lane`` bench outside CI on the circuits of commit e640a21 (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - tt, wire 2
+   * - rises of each toggle from the first symbol
+     - 20
+     - 20
+     - 20
+     - 20
+     - 20
+   * - mean period of the four toggles (ps)
+     - 499.998 to 500.001
+     - 499.998 to 500.004
+     - 499.997 to 500.003
+     - 499.998 to 500.000
+     - 499.998 to 500.002
+   * - toggles stopped
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CPU of the transistor deck (s)
+     - 296.8
+     - 325.8
+     - 392.5
+     - 379.4
+     - 372.7
+   * - CPU of the bench (s)
+     - 446.0
+     - 456.8
+     - 565.1
+     - 526.5
+     - 498.8
+
+Every other lane row held in these runs except ``lane_cpu`` at ss_cold and ff_cold. The
+machine carried a load of 3 to 8 on its 8 cores, and the decks took 12 to 16 % more
+than in the CI sign-off run at those corners, of which the toggles account for about
+3 % (see the design failures, Lane CPU against its 500 s). At tt, against the same
+bench without toggles, the eye height moved from 68.32 to 68.43 mV, the model's
+agreement from 2.82 to 2.66 %, and the energy from 0.0669 to 0.0672 pJ/bit, of which the
+toggles draw 0.0002 from ``vdd_demux``.
+
+The toggles add 48 transistors to the lane's 1,756 and no time points. Run side by side
+with the same deck without toggles at tt, the transistor deck took 361.7 s against
+352.7 s (2.5 % more), with 21,797 Newton iterations against 21,762 and 5,285 time points
+in both (ngspice ``rusage all``, both decks run at once outside CI). At ff_cold the pair
+took 394.1 s against 382.9 s (2.9 % more), with 22,002 iterations against 22,000. The
+two lane benches at tt gave 296.8 s against 301.4 s for the same decks, and another
+pair of the decks 347.0 s against 328.2 s, which is the noise of the shared machine.
+
+In the ``blocks`` bench's buffer deck at tt the toggle adds 0.13 to 0.21 fF to a phase
+load of about 19.5 fF, depending on which way it toggles at the measured rise. The duty
+after ``clk_buf`` moves by less than 0.02 % and the insertion delay by 0.08 ps. The
+``interp`` bench's lumped bank load does not carry the toggle. A walk outside CI with a
+toggle added to that load gave a duty after ``clk_buf`` of 49.21 to 50.65 % over the
+four corners, within 0.015 % of the CI sign-off run.
 
 Logic
 -----
@@ -1481,6 +1589,10 @@ the CPU budgets, which the CI log prints as unmet.
   time, within the 100 minutes that revision 4 allows on two cores. The same benches took
   181 CPU minutes in the CI run of commit dbff2c2 on eight cores, with the lane over its
   500 s at five of eight runs, so the budgets hold with little to spare.
+* Outside CI, on a loaded machine, the lane with the phase toggles took 565.1 s at
+  ss_cold and 526.5 s at ff_cold against the 500 s of ``lane_cpu``. The toggles add about
+  3 % to the transistor deck, which would take the slowest lane of the CI sign-off run to
+  about 496 s (see Phase toggles). No CI run has checked the 500 s with the toggles yet.
 * The 16 Gb/s NRZ mode on the centre slicers, with the outer slicers and their trims
   gated off, is not built (``nrz_mode``). It would add its own transistor lane run to a
   sign-off that is already over its CPU budget.

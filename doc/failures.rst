@@ -245,6 +245,15 @@ Half-rate chain at wire=2
    retimer's two buffer inverters took longer than the 62.5 ps between phases. Each
    retimer now reads the held node of the flop before it.
 
+Operating point with the phase toggles
+   A walk outside CI added a ``clk_toggle`` to the ``interp`` bench's lumped bank load to
+   see its effect on the duty. The spacing deck, which starts from an operating point,
+   stopped at every corner with NaN on ``vdd_clk``, because the toggle's held and stack
+   nodes have no DC path while their latch is shut. The toggle stays out of that load,
+   whose duty it moves by less than 0.015 % (the walk deck, which did converge, gave 49.21
+   to 50.65 % over the corners), and the lane and the buffer deck that hold it start with
+   ``uic``.
+
 Phase interpolator
 ------------------
 
@@ -1440,6 +1449,22 @@ Lane CPU against its 500 s
    to the next on this machine (the flow took 3638 s against 4624 s), so the lane's
    500 s holds with about 20 % to spare at best. In the CI sign-off run of commit
    3c426d1, confined to two cores, the lane took 400 to 486 s.
+
+   The four phase toggles (48 transistors, 1804 in the lane) add no time point and 2 to 35
+   Newton iterations to the deck's 22,000. Decks of one trained point run side by side with
+   and without them outside CI took 361.7 s against 352.7 s at tt (2.5 % more) and 394.1 s
+   against 382.9 s at ff_cold (2.9 % more), almost all of it in loading the devices. With
+   the toggles, ``signoff sim`` of the lane outside CI, on a machine with a load of 3 to 8
+   on its 8 cores, took 446.0 s at tt, 456.8 s at ss_hot and 498.8 s at tt with doubled
+   wire loads, and 565.1 s at ss_cold and 526.5 s at ff_cold, which miss the 500 s. There
+   the decks took 392.5 s and 379.4 s against 349 s and 326 s in the CI run of 3c426d1. The
+   ff_cold deck without toggles took 382.9 s in the pair above, so under that load the lane
+   misses there with or without them, and the ss_cold deck ran 12 % over its CI figure,
+   four times the toggles' share. Against the CI run of 3c426d1 the toggles add about 8 to
+   11 s a corner, which would take its slowest lane (ss_cold, 486 s) to about 496 s. A true
+   single-phase toggle of nine transistors would save about a quarter of that, but its
+   output floats while the phase is low and would drift once the phase stops, so the static
+   master-slave form is kept. The 500 s must be checked again in a CI run.
 
 CPU and wall time of revision 3
    Revision 3 aims the CI sign-off at 150 CPU minutes, 30 minutes of wall time on eight

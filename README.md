@@ -17,7 +17,8 @@ in `circuits/`.
   100 Ω diff,   cal, code[2:0]  ├─► bank 1 (φ1·φ2)                                                        ├─► demux2 ─► dout[15:0], clk2g
   150 fF/side                   ├─► bank 2 (φ2·φ3)                                                        │    (2 GHz)
                                 └─► bank 3 (φ3·φ0)                                                        ┘
- ck0..ck3 (4 GHz, 50 %) ─► phase_interp ×4 (pi_setting[5:0]) ─► clk_buf ×4 ─► banks, demux2
+ ck0..ck3 (4 GHz, 50 %) ─► phase_interp ×4 (pi_setting[5:0]) ─► clk_buf ×4 ─┬─► banks, demux2
+                                                                            └─► clk_toggle ×4 ─► tog0..tog3 (2 GHz)
 
  dout, clk2g ─► rx_logic: rx_deser ─► word[63:0] (500 MHz) ─► rx_prbs, rx_train ─► cal, ctle_code, trim[95:0], trim_n[95:0]
                                                                    └► rx_phase ─► pi_setting[5:0]
@@ -289,7 +290,7 @@ of the run and `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one subcircuit a block: `pad_term`, `ctle`, `slicer`, `trim_dac`, `sr_latch`, `therm_dec`, `demux2`, `clk_buf`, `phase_interp`, and the upper levels `slicer_bank` and `rx_afe` |
+| `circuits/` | one subcircuit a block: `pad_term`, `ctle`, `slicer`, `trim_dac`, `sr_latch`, `therm_dec`, `demux2`, `clk_buf`, `phase_interp`, `clk_toggle`, and the upper levels `slicer_bank` and `rx_afe` |
 | `channel/` | generator of the coupled RLGC channel, the generated `channel.sp`, its pulse check and its impulse response for the model |
 | `benches/` | ngspice decks, `swetra_bench.py` (the sign-off commands `blocks`, `frontend`, `trim`, `lane`, `interp`, `offset` and `logic`), the interpolator, offset, margin and crossed-corner scripts, the training driver and the Verilator bench of the logic in `benches/logic/` |
 | `swetra/` | PRBS, eye, energy, return-loss and peaking measurements, the model fits, the peak-distortion analysis, the statistical eye, the AMI wrapper, the ngspice runner and the reader of the flow's reports |
