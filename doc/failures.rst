@@ -1491,6 +1491,13 @@ Training at spread skews
    10 mV over only about 1.5 ps, and the distance at ff_cold follows the cause above, so
    both rows and the distance at tt stand on the pending list.
 
+   With the search by run length, which rx_train keeps, the blocks runs of commit 75253d4
+   (``signoff sim`` one corner at a time outside CI, model) give a worst margin of
+   11.44 mV at tt, 5.31 mV at ss_hot (code 2 at five skews, 5.31 to 7.45 mV, and code 3 at
+   three, 8.71 to 8.97 mV), 11.96 mV at ss_cold and 9.88 mV at ff_cold (code 5 at one
+   skew), and a worst distance of 11.3, 8.3, 4.7 and 15.0 ps. The longest training is
+   11,931 word clocks. Both rows stay on the pending list with these figures.
+
    The spread adds 4.7 to 12.4 s of CPU to a blocks run, the most at ss_hot, where one
    skew trains to a code whose front-end noise is simulated once more. The blocks runs
    took 170 to 194 s, and a repeat of the four at the end gave the same figures in 179 to
