@@ -839,15 +839,15 @@ Scan against the model
 
 A step passes only when none of the four centre slicers makes an msb error in its N
 words. Each centre slicer decides 8 msb symbols a word, so a pass bounds the error rate of
-the worst of them at 3/(8N) per decision with 95 % confidence, which is 3.7e-4 for the
-1024 words a step of the ``blocks`` bench. A scan shows the eye at that rate. It does not
+the worst of them at 3/(8N) per decision with 95 % confidence, which is 7.3e-4 for the
+512 words a step of the ``blocks`` bench. A scan shows the eye at that rate. It does not
 measure the margin at 1e-12, which comes from the statistical eye only (Voltage margin at
 1e-12).
 
 After the statistical eye, the ``blocks`` bench runs the logic bench in scan mode on the
 model of its corner. The logic trains cold with the eye search, exactly as for the training
-figures, the link is stopped, and a margin command runs at every depth from 8 trim words
-above the trained centre codes to 8 below, 1024 words a step. The bench counts the msb
+figures, the link is stopped, and a margin command runs at every depth from 16 trim words
+above the trained centre codes to 16 below, 512 words a step. The bench counts the msb
 errors of each step's judged words against the PRBS7 stream that it sent, at the alignment
 with the fewest errors.
 
@@ -870,12 +870,11 @@ mean. Steps between the two are not judged. The timing margin is the run of pass
 each side of the trained step at depth 0, and in ps the interpolator's move over those
 steps. The voltage margin is the deepest probe each way at which the trained step passes
 at that depth and every smaller one, and in mV the smallest move of the four centre
-thresholds to that depth. A voltage margin of 8 words means that the deepest probe of the
-scan still passed, so the margin is at least that. The model's margins are read the same
+thresholds to that depth. The model's margins are read the same
 way from the steps whose expected count is below ln 2, where a pass is more likely than
 not.
 
-.. list-table:: Margin scan at the trained point against the model's expected counts, 1024 words a step, ``blocks`` bench run by ``signoff sim`` at each corner on commit c0c8ffd outside CI (model)
+.. list-table:: Margin scan at the trained point against the model's expected counts, 512 words a step, ``blocks`` bench run by ``signoff sim`` at each corner on commit 75253d4 outside CI (model)
    :header-rows: 1
 
    * - Figure
@@ -889,74 +888,66 @@ not.
      - 3, 7
      - 5, 0
    * - steps expected at most 0.1 errors, and of them failed
-     - 182, 0
-     - 135, 0
-     - 175, 2
-     - 176, 0
+     - 290, 2
+     - 159, 1
+     - 278, 3
+     - 276, 1
    * - errors expected over those steps
-     - 0.075
-     - 0.285
-     - 0.080
-     - 0.025
+     - 0.68
+     - 0.65
+     - 0.45
+     - 0.59
    * - steps expected at least 10 errors, and of them passed
-     - 83, 0
-     - 126, 0
-     - 91, 0
-     - 88, 0
+     - 204, 0
+     - 334, 0
+     - 215, 0
+     - 214, 0
    * - measured over expected count on those steps
-     - 0.80 to 1.70
-     - 0.75 to 1.39
-     - 0.89 to 1.11
-     - 0.71 to 1.20
-   * - largest deviation on those steps, in √expected
-     - +2.9
-     - +1.7
-     - -1.4
-     - -1.7
-   * - steps between, not judged
-     - 7
-     - 11
-     - 6
-     - 8
-   * - timing margin before and after the trained step (steps)
+     - 0.55 to 1.49
+     - 0.61 to 1.24
+     - 0.56 to 1.97
+     - 0.61 to 1.65
+   * - largest deviation on those steps, in units of the square root of the expected count
+     - 2.1
+     - 2.1
+     - 3.1
+     - 2.7
+   * - timing margin before and after (steps)
      - 5, 6
-     - 5, 4
-     - 4, 6
-     - 5, 5
+     - 5, 3
+     - 5, 6
+     - 5, 6
    * - timing margin before and after (ps)
      - 17.1, 24.2
-     - 19.8, 15.9
-     - 14.5, 22.0
-     - 16.9, 22.3
+     - 19.8, 11.3
+     - 18.7, 22.0
+     - 16.9, 27.5
    * - voltage margin above and below (words)
-     - 8, 8
-     - 8, 8
-     - 8, 8
-     - 8, 8
+     - 15, 15
+     - 11, 11
+     - 14, 14
+     - 15, 12
    * - voltage margin above and below (mV)
-     - 12.6, 13.4
-     - 14.3, 15.1
-     - 13.1, 13.8
-     - 11.9, 12.3
+     - 25.4, 26.9
+     - 20.3, 21.6
+     - 24.5, 25.7
+     - 23.7, 19.5
    * - model's timing and voltage margins (steps, words)
-     - 5, 6, 8, 8
-     - 5, 4, 8, 8
-     - 4, 6, 8, 8
-     - 5, 6, 8, 8
+     - 5, 6, 15, 15
+     - 5, 4, 11, 11
+     - 5, 6, 15, 14
+     - 5, 6, 15, 13
 
-The counts agree closely where many errors are expected. Every step with more than
-1000 expected errors is within 2 % of its expectation, and every ratio more than 15 % from
-1 belongs to a step with fewer than 80 expected errors, where a Poisson count spreads as
-much. Two steps at ss_cold that should pass each saw one error,
-at 0.027 and 0.015 errors expected (depth +2 at step 6 and depth -2 at step 11, both at
-the edge of the eye). The steps that should pass expect 0.47 errors in all over the four
-corners, so two or more such failures have a chance of about 8 %, and they are not taken as
-a disagreement. At ff_cold, step 6 at depth 0 expected 0.25 errors and saw one, so the
-measured timing margin after the trained step is 5 steps where the model's is 6.
-
-The trained step passes at the deepest probe, 8 words, both ways at every corner, so each
-voltage margin in the table is a lower bound. At this rate the centre eye is open by at
-least 11.9 mV each way at the trained step.
+The counts agree where many errors are expected, and the voltage margins agree with the
+model's to a word or two. The steps that should pass failed more often than the model
+expects: 7 of them, each with a single error, against 2.4 errors expected over all such
+steps of the four corners, which has a chance of about 1 %. Six of the seven lie at the
+edge of the eye, at a depth of 11 to 15 words or at the last steps of the walk, and one at
+depth 0, step 4 at ss_hot (0.09 errors expected), which makes the measured timing margin
+after the trained step 3 steps where the model's is 4. The model's expectation takes its
+noise as a Gaussian of ``noise_mv`` and so reads the edge of the eye a little optimistic
+at this rate. The statistical eye, which gives the margin at 1e-12, is not judged by this
+comparison.
 
 The figure shows the scan at ss_hot, the corner with the fewest passing steps, against
 the model's expectation.
@@ -964,7 +955,7 @@ the model's expectation.
 .. figure:: img/scan_ss_hot.png
 
    Margin scan at ss_hot (code 2, setting 8), logic on the model, ``blocks`` bench run by
-   ``signoff sim`` on commit c0c8ffd outside CI. Left: steps that passed (green squares),
+   ``signoff sim`` on commit 75253d4 outside CI. Left: steps that passed (green squares),
    the measured msb errors of the others, and the model's expected counts of 0.1, ln 2
    and 10 (lines), with step 16 - k drawn at -k, since the walk covers one UI. Right:
    measured against expected count of every step.
@@ -1845,6 +1836,56 @@ would give 10.3 mV at its best phase (with the stated jitter only) but holds 10 
 one 3.9 ps step of the interpolator. A run counted at 48 words measures the eye near
 1e-4, where codes 2 and 3 look alike at ss_hot. The design failures give the attempts
 (Margin at the trained code and phase).
+
+Because one skew can land the search on a lucky or an unlucky point, the ``blocks`` bench
+also trains at eight skews, one drawn in each eighth of the period from seed 20267, and
+judges each trained point on the statistical eye of its own code. The rows
+``trained_margin_spread`` (at least 10 mV), ``trained_phase_to_best_spread`` (within
+8 ps) and ``training_spread`` (at most 15,000 word clocks) take the worst of the eight.
+
+.. list-table:: Trained points at the eight skews of seed 20267, ``blocks`` bench run by ``signoff sim`` at each corner on commit 75253d4 outside CI (model)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Budget
+   * - codes kept
+     - 3 at all
+     - 2 at five, 3 at three
+     - 2 at seven, 3 at one
+     - 4 at six, 5 at two
+     -
+   * - worst margin where the setting samples (mV)
+     - 11.44
+     - 5.31
+     - 11.96
+     - 9.88
+     - at least 10
+   * - worst distance from the best phase (ps)
+     - 11.3
+     - 8.3
+     - 4.7
+     - 15.0
+     - within 8
+   * - longest cold training (word clocks)
+     - 11,922
+     - 11,946
+     - 11,946
+     - 11,946
+     - at most 15,000
+
+At ss_hot the search keeps code 2 at five of the eight skews (5.3 to 7.5 mV) and code 3
+at three (8.7 to 9.0 mV). At ff_cold the bathtub of code 4 stays within 1 mV of its peak
+over about 20 ps and falls just after the peak, so the search's centre lies 9 to 15 ps on
+its flat side, where the margin is still 10.3 mV or more. Both missed rows stand on
+``signoff/pending``. A search that ranked the codes by the deepest probe at each run's
+centre raised the worst margin at ss_hot to 7.0 mV and the seeded one to 9.3 mV, but it
+moved the seeded instant at ff_cold to 13.7 ps from the best phase, where
+``trained_phase_to_best`` is met, and was not kept (Margin at the trained code and phase,
+in the design failures).
 
 Energy
 ------

@@ -426,6 +426,26 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        planted faults, within 150. The flow took 2606 s on one thread, over its 2400 s,
        and the five faults 358 s against 300 s, both printed as unmet. On eight cores the
        run of commit 8f53702 took 1475 s of wall time.
+   * - T3
+     - The eye search's result depends on where the forwarded clock lands. At other skews
+       than the named seed's it keeps code 2 at ss_hot, where the margin at 1e-12 is
+       several millivolts lower than at code 3, and lands more than 8 ps from the best
+       phase at ff_cold, because a run counted at 48 words measures the eye near 1e-4.
+     - major
+     - ``blocks`` trains on the model at eight skews, one in each eighth of the period from
+       seed 20267, and judges each trained point on the statistical eye of its code, with
+       rows on the worst margin, the worst distance from the best phase and the longest
+       training. A search that ranked the codes by the deepest probe at each run's centre
+       and centred the phase on the weights passing at that depth was tried four times. It
+       raised the seeded margin at ss_hot from 7.36 to 9.33 mV but moved the trained
+       instant at ff_cold from 7.8 to 13.7 ps from the best phase, where the row is met, so
+       rx_train keeps the search by run length and the ranking by margin is still open.
+     - ``blocks``: ``trained_margin_spread`` 11.44, 5.31, 11.96 and 9.88 mV and
+       ``trained_phase_to_best_spread`` 11.3, 8.3, 4.7 and 15.0 ps at tt, ss_hot, ss_cold
+       and ff_cold, ``training_spread`` at most 11,946 word clocks (``signoff sim`` at
+       each corner on commit 75253d4 outside CI, model). Both missed rows stand on
+       ``signoff/pending``. ``tests/test_spread.py`` covers the skews and the worst
+       figures.
    * - T4
      - The statistical eye took only the 0.5 ps rms and 3 ps peak to peak stated for ideal
        bench phases, while each phase passes a slewed mixing node of 20 fF driven in
@@ -555,11 +575,13 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        word and sampling instant, with the model's noise as a Gaussian. The rate is given
        as 3/(8N) per decision of the worst centre slicer, and the statistical eye gives
        the figure at 1e-12 only.
-     - ``blocks``: at 1024 words a step (3.7e-4), 668 steps over the four corners expected
-       at most 0.1 errors, of which 2 failed with one error each (0.47 errors expected over
-       them), and 388 expected at least 10, of which none passed, with measured counts
-       0.71 to 1.70 times the expected and within 2.9 √expected (``signoff sim`` at each
-       corner on commit c0c8ffd outside CI, model). ``tests/test_scan.py``: one context's
+     - ``blocks``: at 512 words a step (7.3e-4), from 16 trim words above to 16 below,
+       1003 steps over the four corners expected at most 0.1 errors, of which 7 failed with
+       one error each (2.4 errors expected over them, a chance of about 1 %, six of them at
+       the edge of the eye), and 967 expected at least 10, of which none passed, with
+       measured counts 0.55 to 1.97 times the expected and within 3.1 √expected. The
+       voltage margins agree with the model's within two words (``signoff sim`` at each
+       corner on commit 75253d4 outside CI, model). ``tests/test_scan.py``: one context's
        exact share, both probe signs, the alignment with fewer errors, agreement with the
        model's own lane within 5 √expected, and garbled or missing scan lines.
    * - V5

@@ -1335,60 +1335,6 @@ Margin at the trained code and phase
    row stays on the pending list. Ranking the codes by margin rather than by the run's
    length is the remaining fix.
 
-Interpolator jitter in the margin
-   The statistical eye took only the stated 0.5 ps rms and 3 ps peak to peak of the bench
-   phases, while each phase passes an interpolator and ``clk_buf`` of its own. Their
-   jitter from device noise is now measured in the quadrant run of every ``blocks`` and
-   lane run (0.30 ps rms at ff_cold to 0.53 ps at ss_cold) and added to the stated 0.5 ps
-   in root-sum-square. In ``blocks`` runs by ``signoff sim`` outside CI (model), the
-   margin at the trained setting went from 11.720 to 11.707 mV at tt, 7.364 to 7.358 mV
-   at ss_hot, 11.640 to 11.589 mV at ss_cold and 10.111 to 10.100 mV at ff_cold (commits
-   76697b1 and 094412e). The row ``margin_1e12_at_phase`` still misses at ss_hot for the
-   reasons above, and ff_cold keeps 0.10 mV over its 10 mV. No circuit was changed to win
-   the margin back. The same pair of runs at ss_hot with doubled wire loads gave 6.466
-   and 6.446 mV (jitter 0.48 ps rms), and at the crossing of slow devices at 100 °C,
-   0.665 V and -15 % passives 3.867 and 3.861 mV (jitter 0.40 ps rms), so both stay on the
-   pending list.
-
-   The four ``blocks`` runs took 150.8 to 171.7 CPU seconds against 136.7 to 194.4 s
-   before, under the load of other runs, within their 200 s. The quadrant run and the
-   statistical eye together took between 1 s less (tt) and 7 s more (ss_hot) than
-   before. The
-   run at the crossing took 202.5 s against 197.4 s before, over 200 s, but the budget
-   holds the four locked corners only. The ``interp`` bench took 39.8 s at tt against
-   32.4 s, and 49.8 and 43.1 s at ff_cold against 37.8 and 37.6 s, in runs one after
-   the other, within its 60 s. Of that, the noise deck takes about 1.4 s and the supply
-   deck 3.5 to 5.2 s at ff_cold.
-
-   Whole chain at one operating point. The first noise run tied the four pins to one DC
-   level that put the buffer's output at half the supply. The chain's gain then carried
-   the noise of the early stages to the output as 9.9 V rms at tt, which over the
-   output's slope of about 29 mV/ps reads as more than 300 ps. Each stage now gets its own run with its input held by a
-   noiseless source, so its noise is its own, and a DC servo with a 0.2 µHz pole sets
-   that source.
-
-   Noise summary by device. ngspice prints each device's integrated contribution when a
-   noise line ends with a points-per-summary count, but these did not add up to the total
-   (0.079 V from one device of the mixer against 2.5 mV in all at tt), and with a
-   reference source that drives nothing they read up to 2.7e5 V. The bench takes only
-   ``onoise_total`` of each run.
-
-   Threshold by DC sweep. A sweep of the tied pins under ``gminsteps=0`` stopped at
-   0.339 V with a time step too small, at the chain's steepest point, so the levels of
-   the other stages were not found. The servo replaced the sweep.
-
-Voltage margin past the scan's deepest probe
-   The margin scan of the ``blocks`` bench probes the centre slicers from 8 trim words
-   above their trained codes to 8 below, 1024 words a step. In the runs of commit c0c8ffd
-   (``signoff sim`` at each corner outside CI, model) the trained step passed at both
-   ends at every corner, so the voltage margin reads 8 words each way (11.9 to 15.1 mV),
-   a lower bound and not the edge of the eye. The model's expected count, taken on the
-   inputs of those runs with the depth carried on to 40 words outside the bench, passes
-   the trained step to 11 words each way at ss_hot and 12 to 15 words at the other
-   corners. The logic bench's scan mode fixes the depths at 8 each way, so the bench was
-   left as it is. A scan to 16 words each way would find the edge at every corner, at
-   about twice the scan's 9 to 14 s of CPU a corner.
-
    Ranking by the probe's depth (T3). The search was changed to rank the codes by the
    deepest probe at which the centre of each code's run still passes, and to centre the
    phase on the weights that pass at the winner's depth. The attempts below were replayed
@@ -1477,6 +1423,62 @@ Voltage margin past the scan's deepest probe
    figure that sees the outer eyes too, because at ff_cold the worst of the three eyes,
    not the centre eye that the probe measures, shapes the bathtub's plateau.
 
+Interpolator jitter in the margin
+   The statistical eye took only the stated 0.5 ps rms and 3 ps peak to peak of the bench
+   phases, while each phase passes an interpolator and ``clk_buf`` of its own. Their
+   jitter from device noise is now measured in the quadrant run of every ``blocks`` and
+   lane run (0.30 ps rms at ff_cold to 0.53 ps at ss_cold) and added to the stated 0.5 ps
+   in root-sum-square. In ``blocks`` runs by ``signoff sim`` outside CI (model), the
+   margin at the trained setting went from 11.720 to 11.707 mV at tt, 7.364 to 7.358 mV
+   at ss_hot, 11.640 to 11.589 mV at ss_cold and 10.111 to 10.100 mV at ff_cold (commits
+   76697b1 and 094412e). The row ``margin_1e12_at_phase`` still misses at ss_hot for the
+   reasons above, and ff_cold keeps 0.10 mV over its 10 mV. No circuit was changed to win
+   the margin back. The same pair of runs at ss_hot with doubled wire loads gave 6.466
+   and 6.446 mV (jitter 0.48 ps rms), and at the crossing of slow devices at 100 °C,
+   0.665 V and -15 % passives 3.867 and 3.861 mV (jitter 0.40 ps rms), so both stay on the
+   pending list.
+
+   The four ``blocks`` runs took 150.8 to 171.7 CPU seconds against 136.7 to 194.4 s
+   before, under the load of other runs, within their 200 s. The quadrant run and the
+   statistical eye together took between 1 s less (tt) and 7 s more (ss_hot) than
+   before. The
+   run at the crossing took 202.5 s against 197.4 s before, over 200 s, but the budget
+   holds the four locked corners only. The ``interp`` bench took 39.8 s at tt against
+   32.4 s, and 49.8 and 43.1 s at ff_cold against 37.8 and 37.6 s, in runs one after
+   the other, within its 60 s. Of that, the noise deck takes about 1.4 s and the supply
+   deck 3.5 to 5.2 s at ff_cold.
+
+   Whole chain at one operating point. The first noise run tied the four pins to one DC
+   level that put the buffer's output at half the supply. The chain's gain then carried
+   the noise of the early stages to the output as 9.9 V rms at tt, which over the
+   output's slope of about 29 mV/ps reads as more than 300 ps. Each stage now gets its own run with its input held by a
+   noiseless source, so its noise is its own, and a DC servo with a 0.2 µHz pole sets
+   that source.
+
+   Noise summary by device. ngspice prints each device's integrated contribution when a
+   noise line ends with a points-per-summary count, but these did not add up to the total
+   (0.079 V from one device of the mixer against 2.5 mV in all at tt), and with a
+   reference source that drives nothing they read up to 2.7e5 V. The bench takes only
+   ``onoise_total`` of each run.
+
+   Threshold by DC sweep. A sweep of the tied pins under ``gminsteps=0`` stopped at
+   0.339 V with a time step too small, at the chain's steepest point, so the levels of
+   the other stages were not found. The servo replaced the sweep.
+
+Voltage margin past the scan's deepest probe
+   The margin scan of the ``blocks`` bench probes the centre slicers from 8 trim words
+   above their trained codes to 8 below, 1024 words a step. In the runs of commit c0c8ffd
+   (``signoff sim`` at each corner outside CI, model) the trained step passed at both
+   ends at every corner, so the voltage margin reads 8 words each way (11.9 to 15.1 mV),
+   a lower bound and not the edge of the eye. The model's expected count, taken on the
+   inputs of those runs with the depth carried on to 40 words outside the bench, passes
+   the trained step to 11 words each way at ss_hot and 12 to 15 words at the other
+   corners. The logic bench's scan mode took its depth range as an option, and the
+   ``blocks`` bench now scans to 16 words each way at 512 words a step, which keeps the
+   scan's CPU. In the runs of commit 75253d4 the trained step passes to 11 words each way
+   at ss_hot and 12 to 15 words at the other corners, within two words of the model's
+   expectation (Margining in the datasheet).
+
 Training at spread skews
    ``blocks`` now also trains at eight skews, one drawn in each eighth of the period from
    seed 20267, with rows on the worst trained margin (``trained_margin_spread``, 10 mV),
@@ -1496,7 +1498,7 @@ Training at spread skews
    11.44 mV at tt, 5.31 mV at ss_hot (code 2 at five skews, 5.31 to 7.45 mV, and code 3 at
    three, 8.71 to 8.97 mV), 11.96 mV at ss_cold and 9.88 mV at ff_cold (code 5 at one
    skew), and a worst distance of 11.3, 8.3, 4.7 and 15.0 ps. The longest training is
-   11,931 word clocks. Both rows stay on the pending list with these figures.
+   11,946 word clocks. Both rows stay on the pending list with these figures.
 
    The spread adds 4.7 to 12.4 s of CPU to a blocks run, the most at ss_hot, where one
    skew trains to a code whose front-end noise is simulated once more. The blocks runs
