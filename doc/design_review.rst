@@ -12,7 +12,8 @@ of the plan (margin at 1e-12 and a self-trained phase) was reviewed once, which 
 to P5, and the review of the signed-off slice added M1 to M7. The review of the
 self-trained slice added T1 to T7 and that of revision 4 V1 to V5, of which this table
 carries those that the lane on its own codes, the short benches, the byte-wise register
-read, the margin command and the phase monitors answer. The table
+read, the margin command and its scan on the model, the phase monitors, the training at
+spread skews, the interpolators' jitter and the timing of the slicer's two phases answer. The table
 gives the failing case, its severity, the fix and the bench figure or test that now
 covers it. A finding whose part is not
 built yet, or whose figure is still missed, names its row in ``signoff/pending``.
