@@ -50,6 +50,7 @@ LANE = [
     (f"lane_trim_b{bank}{level}", f"trim word, bank {bank} {name}", "{:.0f}")
     for bank in range(4) for level, name in (("lo", "lower"), ("mid", "centre"), ("hi", "upper"))
 ] + [
+    ("toggles_stopped", "phase toggles that stopped", "{:.0f}"),
     ("lane_cpu_s", "CPU of the lane deck (s)", "{:.0f}"),
     ("cpu_s", "CPU of the whole bench (s)", "{:.0f}"),
 ]
@@ -100,6 +101,12 @@ BLOCKS = [
     ("tsa_error_pct", "equation against simulation (%)", "{:+.0f}"),
     ("tsa_sim_50mv_ps", "sense delay to dV, simulated, 50 mV (ps)", "{:.1f}"),
     ("tsa_equation_50mv_ps", "sense delay, equation, 50 mV (ps)", "{:.1f}"),
+    ("tsa_integration_ps", "integration, window to the cut (ps)", "{:.1f}"),
+    ("tsa_int_dv_mv", "output difference at the cut, equation (mV)", "{:.1f}"),
+    ("tsa_cut_dv_mv", "output difference at the cut, simulated (mV)", "{:.1f}"),
+    ("tsa_regen_tau_ps", "regeneration time constant, equation (ps)", "{:.2f}"),
+    ("tsa_regen_fit_ps", "regeneration time constant, fitted (ps)", "{:.2f}"),
+    ("tsa_reference_error_pct", "reference's equation against simulation (%)", "{:+.0f}"),
     ("noise_estimate_mv", "input noise estimate (mV rms)", "{:.2f}"),
     ("latch_min_pulse_ps", "shortest held set pulse (ps)", "{:.1f}"),
     ("clk_insertion_ps", "clk_buf insertion delay (ps)", "{:.1f}"),
@@ -142,8 +149,25 @@ BLOCKS = [
     ("margin_offset_mv", "residual offset taken by the margin (mV)", "{:.2f}"),
     ("margin_phase_ps", "best phase of the statistical eye (ps)", "{:.1f}"),
     ("margin_width_1e12_ps", "width with a positive margin at 1e-12 (ps)", "{:.1f}"),
+    ("margin_rj_interp_ps", "jitter of the interpolator and clk_buf (ps rms)", "{:.2f}"),
+    ("margin_rj_ps", "random jitter of the statistical eye, in all (ps rms)", "{:.2f}"),
     ("train_word_clocks", "cold training to error-free (word clocks)", "{:.0f}"),
     ("wake_word_clocks", "wake with retained codes (word clocks)", "{:.0f}"),
+    ("skews_margin_min_mv", "worst margin at 1e-12 over eight spread skews, model (mV)",
+     "{:+.1f}"),
+    ("skews_best_error_max_ps", "worst distance from the best phase over the skews (ps)",
+     "{:.1f}"),
+    ("skews_train_word_clocks_max", "longest training over the skews (word clocks)", "{:.0f}"),
+    ("scan_words", "words a step of the margin scan", "{:.0f}"),
+    ("scan_timing_before_steps", "scan: timing margin before the trained step (steps)",
+     "{:.0f}"),
+    ("scan_timing_after_steps", "scan: timing margin after it (steps)", "{:.0f}"),
+    ("scan_voltage_above_mv", "scan: voltage margin above (mV)", "{:.1f}"),
+    ("scan_voltage_below_mv", "scan: voltage margin below (mV)", "{:.1f}"),
+    ("scan_low_failed", "scan: steps expected at most 0.1 errors that failed", "{:.0f}"),
+    ("scan_high_passed", "scan: steps expected at least 10 errors that passed", "{:.0f}"),
+    ("scan_high_sigma_max", "scan: largest deviation of those, in square roots of the count",
+     "{:+.1f}"),
     ("cpu_s", "CPU of the whole bench (s)", "{:.0f}"),
 ]
 
@@ -205,6 +229,9 @@ INTERP = [
     ("interp_duty_pct", "duty after clk_buf, furthest from 50 % (%)", "{:.2f}"),
     ("interp_pulse_min_ps", "shortest high or low pulse during the walk (ps)", "{:.1f}"),
     ("interp_energy_pj_per_bit", "energy of the four (pJ/bit)", "{:.4f}"),
+    ("interp_jitter_rms_ps", "jitter from device noise, worst setting of quadrant 0 (ps rms)",
+     "{:.3f}"),
+    ("interp_supply_ps_per_mv", "delay per mV of the pair's supply (ps/mV)", "{:+.3f}"),
     ("cpu_s", "CPU of the whole bench (s)", "{:.0f}"),
 ]
 
