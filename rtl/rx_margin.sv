@@ -80,6 +80,8 @@ module rx_margin (
 
     logic signed [9:0] moved;
     logic [7:0]        probed;
+    logic [3:0][7:0]   next_words;
+    logic [3:0][7:0]   probed_words;
 
     assign starting = command_valid && command_kind == SET_TRIM && command_index == MARGIN_START;
     assign stopping = command_valid && command_kind == STOP;
@@ -93,12 +95,8 @@ module rx_margin (
     assign measured    = probing && count == last_judged;
     assign finishing   = measured && scan_step == 4'd15;
 
-    // Move every centre code by the depth, held at the trim ends. The probe
-    // starts from the retained codes rather than from trained_trim, which
-    // already carries the eye search's probe adder, so that the two adders do
-    // not sit in series on the path to the trim pins.
+    // Move every centre code by the depth, held at the trim ends
     always_comb begin
-        trim   = trained_trim;
         beyond = 1'b0;
         moved  = '0;
         probed = '0;
@@ -112,8 +110,19 @@ module rx_margin (
                 probed = BOTTOM;
                 beyond = 1'b1;
             end
-            if (probing) trim[8 * (3 * b + 1) +: 8] = to_word(probed);
+            next_words[b] = to_word(probed);
         end
+    end
+
+    // Register the probed codes, so that the adder stays off the path to the trim
+    // pins. They are read only while probing, a word clock or more after the depth
+    // is loaded, so they need no reset.
+    always_ff @(posedge clk) probed_words <= next_words;
+
+    always_comb begin
+        trim = trained_trim;
+        if (probing)
+            for (int b = 0; b < 4; b++) trim[8 * (3 * b + 1) +: 8] = probed_words[b];
     end
 
     // Walk forward from the trained setting, and reseed the checker once it has settled
