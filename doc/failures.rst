@@ -1045,6 +1045,19 @@ Flow of the smaller logic against its 2,400 s
    violations, global route 138 s), 8.6 % over its 2,400 s. The budget stays printed as
    unmet in the CI log after the three attempts above.
 
+Setup slack of the margin probe at the trim pins
+   The first flow run with the margin command (``signoff sim signoff/swetra.toml flow``
+   outside CI, 1,154 flops) met hold and the fast corner but gave -375 ps of setup slack
+   at the slow corner, from a centre code's flop through the eye search's probe adder in
+   ``rx_train`` and then the margin probe's adder and clamp in ``rx_margin`` to a ``trim``
+   pin, whose output delay leaves 1,000 ps of the 2,000 ps word clock. Starting the margin
+   probe from the retained codes took one adder off the path and left -13.5 ps, still
+   fourteen cells deep. ``rx_margin`` now registers the four probed centre codes (32 flops),
+   which it may because the depth is loaded at the command and the first judged word comes
+   four words after the first reseed. The path to the pins is then a flop and a
+   multiplexer. The two runs took 4,428 and 3,721 CPU seconds on four threads beside
+   other benches on the machine.
+
 Crossed corners
 ---------------
 
