@@ -104,6 +104,7 @@ module rx_train #(
     localparam logic [PHASE_BITS-1:0] SCAN_WORDS = PHASE_BITS'(32);
     localparam logic [4:0]  WHOLE_UI = 5'd16;
     localparam logic [4:0]  NARROWEST_EYE = 5'd4;
+    localparam logic [4:0]  DEEPEST = 5'd31;
 
     // Adaptation steps the eight outer slicers in turn, one a word. It rests for
     // a word after each round, because eight words are two symbols more than two
@@ -200,9 +201,19 @@ module rx_train #(
     logic [4:0]  longest;
     logic [3:0]  longest_end;
     logic [4:0]  best_run;
-    logic [3:0]  best_centre;
+    logic [7:0][3:0] centres;
     logic [3:0]  centre_offset;
     logic [5:0]  centre_setting;
+
+    // Depth of the probe at the centre of each code tied for the longest run
+    logic        ranked;
+    logic        ranking;
+    logic        entering;
+    logic        rival;
+    logic [2:0]  next_tied;
+    logic [4:0]  depth;
+    logic [4:0]  probed;
+    logic        clean;
 
     // Slicer on the shared path this word
     logic [1:0]           chosen_bank;
@@ -430,13 +441,29 @@ module rx_train #(
         else if (run == WHOLE_UI)    stretched = run;
         else                         stretched = run + 5'd1;
 
-        // Find the next setting forward with the centre's weight
-        centre_offset  = best_centre - phase_target[3:0];
+        // Find the next tied code above the record, or above the code under test
+        ranking = step == EYE && ranked && !centring;
+        rival   = 1'b0;
+        next_tied = 3'd0;
+        for (int c = 7; c >= 0; c--) begin
+            if (eye_runs[5 * c +: 5] == best_run && 3'(c) > (ranking ? ctle_code : eye_code)) begin
+                rival     = 1'b1;
+                next_tied = 3'(c);
+            end
+        end
+        entering = step == EYE && centring && !ranked && best_run >= NARROWEST_EYE && probe != 4'd0
+                   && phase_count == '0 && rival;
+        clean    = passing && msb_clean;
+        probed   = ranking ? depth : {1'b0, probe};
+
+        // Find the next setting forward with the weight of the centre to visit
+        centre_offset  = centres[(ranking && measured) ? next_tied : eye_code] - phase_target[3:0];
         centre_setting = phase_target + {2'b00, centre_offset};
     end
 
-    // Keep the longest run of each code, and the widest eye so far. A later
-    // code must be strictly wider, so a tie keeps the lower code.
+    // Keep the longest run of each code and its centre, and the widest eye so
+    // far. A later code must be strictly wider, so a tie keeps the lower code
+    // until the ranking finds another code deeper at its centre.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             mask        <= '0;
@@ -445,7 +472,7 @@ module rx_train #(
             longest     <= '0;
             longest_end <= '0;
             best_run    <= '0;
-            best_centre <= '0;
+            centres     <= '0;
             eye_code    <= '0;
             eye_runs    <= '0;
         end else if (training || retrying) begin
@@ -472,14 +499,18 @@ module rx_train #(
             // Close the code
             if (scanned) begin
                 eye_runs[5 * ctle_code +: 5] <= longest;
+                centres[ctle_code] <= longest_end - longest[4:1];
                 if (longest > best_run) begin
-                    best_run    <= longest;
-                    eye_code    <= ctle_code;
-                    best_centre <= longest_end - longest[4:1];
+                    best_run <= longest;
+                    eye_code <= ctle_code;
                 end
                 run     <= '0;
                 longest <= '0;
             end
+
+            // Hand the record to a tied code that passes deeper. Each climb
+            // starts one word below the record, so every pass is deeper.
+            if (ranking && measured && clean) eye_code <= ctle_code;
         end
     end
 
@@ -497,6 +528,8 @@ module rx_train #(
             eye_timeout   <= 1'b0;
             scanning      <= 1'b0;
             centring      <= 1'b0;
+            ranked        <= 1'b0;
+            depth         <= '0;
             outer         <= NOMINAL_OUTER;
             step_count    <= '0;
             phase_count   <= '0;
@@ -583,7 +616,13 @@ module rx_train #(
                 // under the probe, search once more without it, and then stay
                 // until the time-out.
                 EYE: if (centring) begin
-                    if (best_run >= NARROWEST_EYE) begin
+                    if (entering) begin
+                        ranked       <= 1'b1;
+                        centring     <= 1'b0;
+                        ctle_code    <= eye_code;
+                        phase_target <= centre_setting;
+                        depth        <= {1'b0, probe} + 5'd1;
+                    end else if (best_run >= NARROWEST_EYE) begin
                         if (phase_count == '0) begin
                             ctle_code    <= eye_code;
                             phase_target <= centre_setting;
@@ -599,6 +638,32 @@ module rx_train #(
                         ctle_code   <= 3'd0;
                         phase_count <= '0;
                         search      <= 5'd0;
+                    end
+
+                // Climb the probe at each tied code's centre, lowest code first,
+                // one word a pass. The depth carries over to the next code,
+                // which must pass there to beat the record. The search without
+                // the probe is not ranked, because its two passes already take
+                // most of the step's time-out.
+                end else if (ranking) begin
+                    if (phase_count == '0) begin
+                        if (phase_arrived) begin
+                            resync      <= 1'b1;
+                            phase_count <= PHASE_BITS'(1);
+                        end
+                    end else begin
+                        phase_count <= phase_count + 1'b1;
+                        if (measured) begin
+                            phase_count <= '0;
+                            if (clean && depth != DEEPEST) begin
+                                depth <= depth + 5'd1;
+                            end else if (!clean && rival) begin
+                                ctle_code    <= next_tied;
+                                phase_target <= centre_setting;
+                            end else begin
+                                centring <= 1'b1;
+                            end
+                        end
                     end
 
                 // Step to the next weight, and to the next code after its scan
@@ -707,6 +772,7 @@ module rx_train #(
                         probe         <= command_value[4:1];
                         scanning      <= 1'b0;
                         centring      <= 1'b0;
+                        ranked        <= 1'b0;
                         bank          <= 2'd0;
                         pick          <= 2'd0;
                         timeout_step  <= IDLE;
@@ -753,7 +819,7 @@ module rx_train #(
         if (step == EYE && !centring)
             for (int b = 0; b < 4; b++)
                 trim[8 * (3 * b + 1) +: 8] = to_word(clamp(extend(to_position(code[3 * b + 1])) +
-                                             (b[0] ? -$signed({6'd0, probe}) : $signed({6'd0, probe}))));
+                                             (b[0] ? -$signed({5'd0, probed}) : $signed({5'd0, probed}))));
     end
 
 endmodule
