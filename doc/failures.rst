@@ -1423,6 +1423,59 @@ Margin at the trained code and phase
    figure that sees the outer eyes too, because at ff_cold the worst of the three eyes,
    not the centre eye that the probe measures, shapes the bathtub's plateau.
 
+   Ties in run length ranked by the probe's depth (T3). The search by run length stays,
+   and only the codes tied for the longest run are ranked. After the last code's scan the
+   setting walks forward to the centre of each tied code's run, lowest code first, and the
+   probe on the centre slicers rises one trim word a measurement of 48 words until the
+   centre fails. The depth carries over from one code to the next, so a later code takes
+   the record only where it passes at least one word deeper. The setting is then centred
+   on the winner's run as before, and the search without the probe is not ranked. The
+   attempts were run as ``blocks`` at each corner by ``signoff sim`` outside CI (model),
+   beside the same bench on commit 7ec3314 in the same worktree, two runs at a time.
+   Those baseline runs differ from the runs of commit 75253d4 in the worst distance over
+   the skews at tt (9.7 ps against 11.3 ps) and at ss_cold (8.6 ps against 4.7 ps, code 3
+   at the skew of 64.9 ps), so ``trained_phase_to_best_spread`` already missed at ss_cold
+   before this change.
+
+   1. Ties in depth to the lower code (commit 7cb5918). Codes and settings change at
+      ss_hot only. At the seeded skew the search keeps code 3 at setting 23 instead of
+      code 2 at setting 8, and the margin there is 8.55 mV against 7.38 mV, 6.6 ps after
+      the best phase instead of 2.4 ps before it. Over the eight skews the worst margin
+      rises from 5.37 to 6.77 mV, with code 2 kept at three skews instead of five, but the
+      worst distance grows from 8.2 to 11.1 ps. At the skew of 64.9 ps code 3 is kept at
+      setting 14, 11.1 ps after its best phase (8.08 mV), where code 2 sampled 1.8 ps
+      before its own (7.47 mV). Codes also tie at tt and ff_cold (codes 3 to 5 at tt and
+      5 to 7 at ff_cold with the seeded skew), but there the lowest tied code is deepest,
+      so every figure at tt, ss_cold and ff_cold stays as before: 11.70, 11.58 and
+      10.09 mV and 4.9, 7.1 and 7.6 ps at the seeded skew, and 11.46, 11.41 and 9.88 mV
+      and 9.7, 8.6 and 14.9 ps over the skews. Cold training at the seeded skew takes
+      12,514, 12,443, 11,891 and 12,312 word clocks at tt, ss_hot, ss_cold and ff_cold
+      (11,931, 11,898, 11,891 and 11,834 before), and at most 12,634 over the skews. The
+      logic bench passes its 26 cases. rx_train grows from 407 to 441 flops (Yosys on
+      rx_train alone), and rx_logic from 1,154 to 1,188 (``make logic-lint``). The blocks
+      runs took 182.9, 185.0, 190.7 and 201.1 CPU seconds against 178.0, 191.9, 187.4 and
+      192.3 s for the runs beside them, so ff_cold went over its 200 s under the load of
+      other work. The training stage took 0.9 to 1.1 s against 0.6 to 0.9 s.
+   2. Ties in depth to the higher code, so that a later code takes the record where it
+      passes as deep as the record. Replayed with the logic bench in train mode on the
+      inputs of the runs above, this changes the choice at two skews of ss_hot and two of
+      ss_cold only, so ``blocks`` was run at those two corners. At ss_hot the seeded point
+      stays (8.55 mV, +6.6 ps), code 3 is kept at seven skews, and the worst margin over
+      the skews rises to 7.06 mV (code 2 at the skew of 242.7 ps), with the worst
+      distance still 11.1 ps. At ss_cold code 3 replaces code 2 at the skews of 10.0 and
+      170.7 ps, where it samples 6.9 and 10.6 ps after its best phase with 11.60 and
+      11.29 mV, so the worst distance grows from 8.6 to 10.6 ps and the worst margin
+      falls from 11.41 to 11.29 mV. It gains 0.29 mV at ss_hot for 2.0 ps at ss_cold and
+      was not kept. The runs took 208.7 and 216.1 CPU seconds, under the load of other
+      work.
+
+   The first attempt is kept. It raises the margin at ss_hot at the seeded skew and over
+   the skews and leaves every row that was met at tt, ss_cold and ff_cold as it was, but
+   ``margin_1e12_at_phase`` still misses at ss_hot, where the bathtub of code 3 peaks at
+   10.00 mV, and the worst distance over the skews at ss_hot grows from 8.2 to 11.1 ps,
+   still under the 14.9 ps of ff_cold. Code 3 is centred on its run at 48 words, which
+   lies late against its best phase at 1e-12, as the cause above describes.
+
 Interpolator jitter in the margin
    The statistical eye took only the stated 0.5 ps rms and 3 ps peak to peak of the bench
    phases, while each phase passes an interpolator and ``clk_buf`` of its own. Their
