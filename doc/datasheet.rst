@@ -703,11 +703,14 @@ setting itself, unless you turn the eye search off.
        A step therefore passes only where the centre eye is open by the probe on both
        sides, which brings the error-free run of 48 words near the eye at 1e-12.
        Passes are kept by weight and scanned twice round, so a run of passing weights
-       across the walk's start is found whole. The code with the longest run is kept, the
-       lower code on a tie, and the setting is walked on to the centre of that run with
-       the centre slicers back at their calibrated codes. When no code has a run of four
-       steps under the probe, the search runs once more without it. The step is skipped
-       when bit 4 of EYE is clear.
+       across the walk's start is found whole. The code with the longest run is kept.
+       When codes tie, the setting is walked to the centre of each tied code's run, lowest
+       code first, and the probe is raised one trim word a measurement of 48 words until
+       that centre fails. The code that passes deepest is kept, the lower code on a tie.
+       The setting is then walked on to the centre of the kept code's run with the centre
+       slicers back at their calibrated codes. When no code has a run of four steps under
+       the probe, the search runs once more without it, and that search does not rank
+       ties. The step is skipped when bit 4 of EYE is clear.
      - 18,000
    * - lock
      - ``cal`` is released, each outer slicer starts at its calibrated code plus (upper)
@@ -1775,7 +1778,7 @@ and ``trained_phase_to_best`` (within 8 ps of that eye's best phase) judge it. T
 second is met at every corner, and the first misses at ss_hot and stands on
 ``signoff/pending``.
 
-.. list-table:: Eye search on the model and the margin where it samples, ``blocks`` bench run by ``signoff sim`` on commit 094412e (model)
+.. list-table:: Eye search on the model and the margin where it samples, ``blocks`` bench run by ``signoff sim`` at each corner on commit 7cb5918 outside CI (model)
    :header-rows: 1
 
    * - Figure
@@ -1786,13 +1789,13 @@ second is met at every corner, and the first misses at ss_hot and stands on
      - Budget
    * - CTLE code kept by the eye search
      - 3
-     - 2
+     - 3
      - 3
      - 5
      -
    * - setting after the search
      - 12
-     - 8
+     - 23
      - 7
      - 0
      -
@@ -1803,39 +1806,40 @@ second is met at every corner, and the first misses at ss_hot and stands on
      - 39.1
      -
    * - trained instant after that code's best phase (ps)
-     - +4.8
-     - -2.5
-     - +7.0
+     - +4.9
+     - +6.6
+     - +7.1
      - +7.6
      - within 8
    * - margin at that code's best phase (mV)
      - +12.5
-     - +7.6
+     - +10.0
      - +13.3
      - +11.8
      -
    * - margin where the trained setting samples (mV)
      - +11.7
-     - +7.4
+     - +8.6
      - +11.6
      - +10.1
      - at least 10
    * - cold training with the search (word clocks)
-     - 11931
-     - 11898
-     - 11891
-     - 11834
+     - 12,514
+     - 12,443
+     - 11,891
+     - 12,312
      - at most 15,000
 
 The passing runs of the eight codes (steps under the probe of 8 trim words, codes 0 to 7)
-are 0 0 8 10 10 10 8 5 at tt, 0 0 7 7 7 5 3 0 at ss_hot, 0 0 9 10 9 8 4 2 at ss_cold and
-0 0 0 8 9 10 10 9 at ff_cold. The search keeps the first code of the longest run, so at
-ss_hot, where codes 2 to 4 tie at 7 steps, it keeps code 2. The bathtub of code 2 peaks at
-7.6 mV, and the setting lands 2.5 ps from that peak, so the margin there is 7.4 mV. Code 3
-would give 10.3 mV at its best phase (with the stated jitter only) but holds 10 mV over only about 1.5 ps, less than
-one 3.9 ps step of the interpolator. A run counted at 48 words measures the eye near
-1e-4, where codes 2 and 3 look alike at ss_hot. The design failures give the attempts
-(Margin at the trained code and phase).
+are 0 0 8 10 10 10 8 5 at tt, 0 0 7 7 7 5 4 0 at ss_hot, 0 0 9 10 9 8 4 2 at ss_cold and
+0 0 0 8 9 10 10 10 at ff_cold. Where codes tie, the search keeps the one whose run centre
+passes the deepest probe. At ss_hot codes 2 to 4 tie at 7 steps and code 3 is kept, but its
+bathtub peaks at 10.0 mV and the centre of its run lands 6.6 ps after that peak, so the
+margin there is 8.6 mV. Code 3 holds 10 mV over only about 1.5 ps, less than one 3.9 ps step
+of the interpolator. A run counted at 48 words measures the eye near 1e-4, and its centre
+leans to the slow side of the bathtub. At tt and ff_cold the lowest tied code passes
+deepest, so the choice is that of the longest run alone. The design failures give the
+attempts (Margin at the trained code and phase).
 
 Because one skew can land the search on a lucky or an unlucky point, the ``blocks`` bench
 also trains at eight skews, one drawn in each eighth of the period from seed 20267, and
@@ -1843,7 +1847,7 @@ judges each trained point on the statistical eye of its own code. The rows
 ``trained_margin_spread`` (at least 10 mV), ``trained_phase_to_best_spread`` (within
 8 ps) and ``training_spread`` (at most 15,000 word clocks) take the worst of the eight.
 
-.. list-table:: Trained points at the eight skews of seed 20267, ``blocks`` bench run by ``signoff sim`` at each corner on commit 75253d4 outside CI (model)
+.. list-table:: Trained points at the eight skews of seed 20267, ``blocks`` bench run by ``signoff sim`` at each corner on commit 7cb5918 outside CI (model)
    :header-rows: 1
 
    * - Figure
@@ -1854,38 +1858,39 @@ judges each trained point on the statistical eye of its own code. The rows
      - Budget
    * - codes kept
      - 3 at all
-     - 2 at five, 3 at three
+     - 3 at five, 2 at three
      - 2 at seven, 3 at one
      - 4 at six, 5 at two
      -
    * - worst margin where the setting samples (mV)
-     - 11.44
-     - 5.31
-     - 11.96
+     - 11.46
+     - 6.77
+     - 11.41
      - 9.88
      - at least 10
    * - worst distance from the best phase (ps)
-     - 11.3
-     - 8.3
-     - 4.7
-     - 15.0
+     - 9.7
+     - 11.1
+     - 8.6
+     - 14.9
      - within 8
    * - longest cold training (word clocks)
-     - 11,922
-     - 11,946
-     - 11,946
-     - 11,946
+     - 12,446
+     - 12,370
+     - 12,634
+     - 12,605
      - at most 15,000
 
-At ss_hot the search keeps code 2 at five of the eight skews (5.3 to 7.5 mV) and code 3
-at three (8.7 to 9.0 mV). At ff_cold the bathtub of code 4 stays within 1 mV of its peak
+At ss_hot the search keeps code 3 at five of the eight skews (8.1 to 9.0 mV) and code 2
+at three, where code 2 passes as deep as code 3 or deeper at its run's centre (6.8 to
+7.1 mV). Code 3 at the skew of 64.9 ps samples 11.1 ps after its best phase. At ss_cold
+code 3 at the same skew samples 8.6 ps after its best phase. At ff_cold the bathtub of code 4 stays within 1 mV of its peak
 over about 20 ps and falls just after the peak, so the search's centre lies 9 to 15 ps on
-its flat side, where the margin is still 10.3 mV or more. Both missed rows stand on
-``signoff/pending``. A search that ranked the codes by the deepest probe at each run's
-centre raised the worst margin at ss_hot to 7.0 mV and the seeded one to 9.3 mV, but it
-moved the seeded instant at ff_cold to 13.7 ps from the best phase, where
-``trained_phase_to_best`` is met, and was not kept (Margin at the trained code and phase,
-in the design failures).
+its flat side, where the margin is 9.9 mV or more. Both missed rows stand on
+``signoff/pending``. A search that ranked every code by the deepest probe at its run's
+centre raised the seeded margin at ss_hot to 9.3 mV, but it moved the seeded instant at
+ff_cold to 13.7 ps from the best phase, where ``trained_phase_to_best`` is met, and was
+not kept (Margin at the trained code and phase, in the design failures).
 
 Energy
 ------

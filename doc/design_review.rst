@@ -440,11 +440,15 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        and centred the phase on the weights passing at that depth was tried four times. It
        raised the seeded margin at ss_hot from 7.36 to 9.33 mV but moved the trained
        instant at ff_cold from 7.8 to 13.7 ps from the best phase, where the row is met, so
-       rx_train keeps the search by run length and the ranking by margin is still open.
-     - ``blocks``: ``trained_margin_spread`` 11.44, 5.31, 11.96 and 9.88 mV and
-       ``trained_phase_to_best_spread`` 11.3, 8.3, 4.7 and 15.0 ps at tt, ss_hot, ss_cold
-       and ff_cold, ``training_spread`` at most 11,946 word clocks (``signoff sim`` at
-       each corner on commit 75253d4 outside CI, model). Both missed rows stand on
+       rx_train keeps the search by run length. Codes tied in run length are now ranked by
+       the deepest probe that passes at their run's centre, which keeps code 3 at ss_hot
+       and leaves the other corners' choices as they were. The ranking of every code by a
+       figure that follows the margin at 1e-12 is still open.
+     - ``blocks``: ``margin_1e12_at_phase`` 8.55 mV at ss_hot (7.38 mV before), and
+       ``trained_margin_spread`` 11.46, 6.77, 11.41 and 9.88 mV and
+       ``trained_phase_to_best_spread`` 9.7, 11.1, 8.6 and 14.9 ps at tt, ss_hot, ss_cold
+       and ff_cold, ``training_spread`` at most 12,634 word clocks (``signoff sim`` at
+       each corner on commit 7cb5918 outside CI, model). The missed rows stand on
        ``signoff/pending``. ``tests/test_spread.py`` covers the skews and the worst
        figures.
    * - T4

@@ -195,7 +195,7 @@ word clocks, and ends in done or failed:
 | Step | What it does | Time-out |
 |---|---|---|
 | calibration | `cal` shorts the CTLE outputs; every slicer is voted at both end codes (equal votes flag it out of range), then searched to its crossing | 8192 |
-| eye search | centre slicers probed 8 trim words above (banks 0 and 2) and below (banks 1 and 3) their calibrated codes; for each CTLE code the setting is walked through the 16 weights of one UI and a weight passes with no msb error in 48 words; the code with the longest circular run of passing weights is kept and the setting is walked to the run's centre; searched once more without the probe when no code has a run of four; skipped when EYE bit 4 is clear | 18000 |
+| eye search | centre slicers probed 8 trim words above (banks 0 and 2) and below (banks 1 and 3) their calibrated codes; for each CTLE code the setting is walked through the 16 weights of one UI and a weight passes with no msb error in 48 words; the code with the longest circular run of passing weights is kept, codes tied in run length are ranked by the deepest probe that passes at their run's centre (the lower code on a further tie), and the setting is walked to the kept run's centre; searched once more without the probe when no code has a run of four; skipped when EYE bit 4 is clear | 18000 |
 | lock | `cal` released, outer slicers at their calibrated code ± OUTER, the checker locks; no code changes | 2048 |
 | adaptation | sign-sign loops move each outer threshold to the midpoint of the medians of the two data levels beside it; a code at either end is flagged | 8192 |
 | verify | 256 error-free words, then done | 8192 |
