@@ -784,6 +784,12 @@ std::string check_eye(const swetra::Parameters& parameters, const Setup& setup, 
                    ", expected " + std::to_string(expected);
     }
     if (straddles && !chosen.wraps) return "the scan's eye of the chosen code does not straddle the walk's start";
+
+    // Keep a code of the logic's own longest run, whichever tied code the depth picks
+    int logic_longest = *std::max_element(outcome.runs.begin(), outcome.runs.end());
+    if (outcome.runs[outcome.ctle_code] != logic_longest)
+        return "code " + std::to_string(outcome.ctle_code) + " kept with a run of " +
+               std::to_string(outcome.runs[outcome.ctle_code]) + ", the longest is " + std::to_string(logic_longest);
     if (chosen.run + 1 < widest)
         return "code " + std::to_string(outcome.ctle_code) + " has a scan run of " + std::to_string(chosen.run) +
                ", the widest is " + std::to_string(widest);
