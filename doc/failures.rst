@@ -1468,6 +1468,16 @@ Margin at the trained code and phase
       falls from 11.41 to 11.29 mV. It gains 0.29 mV at ss_hot for 2.0 ps at ss_cold and
       was not kept. The runs took 208.7 and 216.1 CPU seconds, under the load of other
       work.
+   3. Codes within one step of the longest run counted as tied, because a run of
+      48-word measurements can lose a weight to noise, with the ranking starting from the
+      lowest such code. Replayed in train mode, it changed the seeded choice at ss_cold
+      and ff_cold, so ``blocks`` was run at ff_cold and ss_hot. At ff_cold code 4 (run of
+      9) passed deeper than code 5 (run of 10) and was kept at setting 17, 13.6 ps before
+      its best phase with 10.31 mV, so ``trained_phase_to_best`` (7.6 ps before) would be
+      lost. Over the skews ff_cold gave 10.30 mV and 15.5 ps. At ss_hot code 4 was kept at
+      the skew of 33.0 ps (4.75 mV) and code 2 at that of 99.6 ps (6.86 mV), so the worst
+      margin over the skews fell to 4.75 mV. It was not kept. The runs took 215.6 and
+      222.8 CPU seconds, under the load of other work.
 
    The first attempt is kept. It raises the margin at ss_hot at the seeded skew and over
    the skews and leaves every row that was met at tt, ss_cold and ff_cold as it was, but
