@@ -1471,7 +1471,8 @@ Margin at the trained code and phase
    3. Codes within one step of the longest run counted as tied, because a run of
       48-word measurements can lose a weight to noise, with the ranking starting from the
       lowest such code. Replayed in train mode, it changed the seeded choice at ss_cold
-      and ff_cold, so ``blocks`` was run at ff_cold and ss_hot. At ff_cold code 4 (run of
+      (code 2 at setting 24) and ff_cold, so ``blocks`` was run at ff_cold and ss_hot.
+      ss_cold was not run, because ff_cold already ruled the attempt out. At ff_cold code 4 (run of
       9) passed deeper than code 5 (run of 10) and was kept at setting 17, 13.6 ps before
       its best phase with 10.31 mV, so ``trained_phase_to_best`` (7.6 ps before) would be
       lost. Over the skews ff_cold gave 10.30 mV and 15.5 ps. At ss_hot code 4 was kept at
