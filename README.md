@@ -157,8 +157,8 @@ the phase interpolator's setting `pi_setting`, `rx_margin` runs the host's margi
 command round the trained point, `rx_regs` holds the registers on `clk_ref` with an
 activity detector on `clk2g` and on the ÷2 toggle of each phase (`clock_lost`), and
 `rx_logic` is the top. Verilator's lint with -Wall reports nothing, and Yosys maps it to
-7,678 generic cells with 1,154 flops (`make logic-lint`), of which the margin command
-and the phase monitors take 95. A register read crosses one byte instead of two copies of
+7,967 generic cells with 1,220 flops (`make logic-lint`), of which the margin command
+and the phase monitors take 127 and the eye search's ranking of tied codes 34. A register read crosses one byte instead of two copies of
 the whole status, and the checker keeps the PRBS7 state instead of two words of history,
 which took the logic from 1,709 flops to 1,059 before margining. The pins and the
 full register map are in `doc/datasheet.rst` (sections Logic and Bit order). The registers
