@@ -454,7 +454,6 @@ module rx_train #(
         entering = step == EYE && centring && !ranked && best_run >= NARROWEST_EYE && probe != 4'd0
                    && phase_count == '0 && rival;
         clean    = passing && msb_clean;
-        probed   = ranking ? depth : {1'b0, probe};
 
         // Find the next setting forward with the weight of the centre to visit
         centre_offset  = centres[(ranking && measured) ? next_tied : eye_code] - phase_target[3:0];
@@ -809,6 +808,11 @@ module rx_train #(
     // it, so neither flag needs a flop of its own.
     assign done    = (step == DONE);
     assign timeout = (timeout_step != IDLE);
+
+    // Register the probe's depth, so that its select stays off the path from the
+    // codes to the trim pins. A new depth is read only after the reseed that follows
+    // it, so the word clock of delay costs nothing.
+    always_ff @(posedge clk) probed <= ranking ? depth : {1'b0, probe};
 
     // Probe the centre eye while the search walks. The centre slicers of banks
     // 0 and 2 sit probe words above their calibrated words and those of banks 1
