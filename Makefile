@@ -70,6 +70,7 @@ results: setup
 	$(PYTHON) benches/plot_interp.py $(RUN) doc/img/interp_transfer.png
 	$(PYTHON) benches/plot_training.py $(RUN)/blocks/tt/training/trace.csv doc/img/training_trace_tt.png --title "Cold training and wake at tt, logic around the model, offsets from seed 20261, CI sign-off run"
 	$(PYTHON) benches/plot_bathtub.py $(RUN)/blocks/ss_hot/margin/bathtub.csv doc/img/bathtub_ss_hot.png --run "CI sign-off run"
+	$(PYTHON) benches/plot_scan.py $(RUN)/blocks/ss_hot/scan/scan.csv doc/img/scan_ss_hot.png --run "CI sign-off run"
 	$(PYTHON) benches/plot_offset.py $(RUN)/offset/ss_hot/command.log doc/img/offset_ss_hot.png --title "Slicer offsets at ss_hot, fixed-seed mismatch, transistors (schematic), CI sign-off run"
 	$(PYTHON) flow/plot_routed.py $(RUN)/flow/tt/orfs/reports/asap7/rx_logic/base/final_routing.webp.png doc/img/rx_logic_routed.png --title "rx_logic routed by OpenROAD-flow-scripts on asap7, CI sign-off run"
 	$(PYTHON) model/make_ami.py --log $(RUN)/blocks/tt/command.log
