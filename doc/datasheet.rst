@@ -10,9 +10,9 @@ with the logic around it. Every table names the bench that made its figures and 
 which of the two it is. No analog block is drawn, so no figure of the slice comes from an
 extracted layout. The logic's timing comes from its routed layout with the parasitics
 that the flow extracted. The CI sign-off run named in the tables and figures is
-``.ci/run`` on a clean clone of commit 3c426d1 on 2026-12-22, confined to two cores of
+``.ci/run`` on a clean clone of commit 75eb98e on 2026-12-22, confined to two cores of
 an 8-core AMD EPYC (two sign-off runs at a time, the flow on one thread). Its last line was
-``SIGNOFF OPEN``: 40 of the 41 items of the sign-off passed, the one that failed stands
+``SIGNOFF OPEN``: 43 of the 46 items of the sign-off passed, the three that failed stand
 on ``signoff/pending``, and the five planted faults were caught.
 
 Operation
@@ -760,9 +760,9 @@ centre, wake and a host write alike. A forward step lengthens one period of ``cl
 quadrant over with a delayed select that is safe only upward. A walk therefore runs
 through 63 to 0 and takes up to 63 steps (504 word clocks). The eight word clocks flush the three words that the
 deserialiser and the checker hold from the old setting, with room for the interpolators
-and clk_buf to settle. On the model at its .ami defaults the eye search takes 8,170 word
-clocks and cold training 11,931 (logic bench at tt, outside CI), against a budget of
-15,000. The walk to the centre and the lock vary by a few tens of word clocks with the
+and clk_buf to settle. On the model at its .ami defaults the eye search takes 8,754 word
+clocks with the ranking of its tied codes and cold training 12,514 (logic bench at tt on
+commit 7cb5918, outside CI), against a budget of 15,000. The walk to the centre and the lock vary by a few tens of word clocks with the
 placement of the eye, and the other steps run their full schedules.
 
 .. figure:: img/training_trace_tt.png
@@ -1683,8 +1683,9 @@ moved only by the interpolator's jitter.
      - 
 
 The margin at the trained setting holds 10 mV at tt, ss_cold and ff_cold, and misses at
-ss_hot with 7.4 mV, where the search kept code 2, whose eye peaks at 7.6 mV (see Margin
-at the trained code and setting). At ss_hot the slicer's noise is 1.70 mV rms against
+ss_hot with 7.4 mV in these runs, where the search kept code 2, whose eye peaks at 7.6 mV.
+With the ranking of tied codes the search keeps code 3 there, and the CI sign-off run of
+commit 75eb98e gives 8.6 mV (see Margin at the trained code and setting). At ss_hot the slicer's noise is 1.70 mV rms against
 its 1.5 mV budget and the kick 0.40 mV against 0.3 mV. The slicer's noise rises with its
 input common mode, because the cascode's source sits a gate-source voltage below the
 supply and the input pair's drain runs out of room, so the CTLE's output common mode is
@@ -1778,7 +1779,7 @@ and ``trained_phase_to_best`` (within 8 ps of that eye's best phase) judge it. T
 second is met at every corner, and the first misses at ss_hot and stands on
 ``signoff/pending``.
 
-.. list-table:: Eye search on the model and the margin where it samples, ``blocks`` bench run by ``signoff sim`` at each corner on commit 7cb5918 outside CI (model)
+.. list-table:: Eye search on the model and the margin where it samples, ``blocks`` bench of the CI sign-off run of commit 75eb98e (model)
    :header-rows: 1
 
    * - Figure
@@ -1847,7 +1848,7 @@ judges each trained point on the statistical eye of its own code. The rows
 ``trained_margin_spread`` (at least 10 mV), ``trained_phase_to_best_spread`` (within
 8 ps) and ``training_spread`` (at most 15,000 word clocks) take the worst of the eight.
 
-.. list-table:: Trained points at the eight skews of seed 20267, ``blocks`` bench run by ``signoff sim`` at each corner on commit 7cb5918 outside CI (model)
+.. list-table:: Trained points at the eight skews of seed 20267, ``blocks`` bench of the CI sign-off run of commit 75eb98e (model)
    :header-rows: 1
 
    * - Figure
@@ -2085,10 +2086,16 @@ Open items
 These figures are not met, or not yet built. Each stands on ``signoff/pending``, except
 the CPU budgets, which the CI log prints as unmet.
 
-* The code and setting that the eye search finds leave a margin at 1e-12 of 7.4 mV at
+* The code and setting that the eye search finds leave a margin at 1e-12 of 8.6 mV at
   ss_hot against 10 mV (``margin_1e12_at_phase``, see Margin at the trained code and
-  setting), and 6.5 mV there with doubled wire loads. The lane samples at its trained
-  point all the same.
+  setting), and 6.5 mV there with doubled wire loads before the ranking of tied codes.
+  The lane samples at its trained point all the same.
+* Over eight skews spread over the period, the worst trained margin is 6.8 mV at ss_hot
+  and 9.9 mV at ff_cold against 10 mV (``trained_margin_spread``), and the worst distance
+  from the best phase 8.6 to 14.9 ps against 8 ps (``trained_phase_to_best_spread``).
+  The eye search's ranking by a figure that follows the margin at 1e-12 is built only for
+  codes tied in run length. The search by probe depth for every code was not kept
+  (Margin at the trained code and setting).
 * At four crossed corners at 100 °C the margin at the trained point is 3.9 to 6.8 mV,
   though above zero at all eight (``margin_1e12_at_phase_crossed``, see Crossed corners).
 * The trained instant lands 8.2 to 11.5 ps from the statistical eye's best phase at four
@@ -2107,17 +2114,12 @@ the CPU budgets, which the CI log prints as unmet.
 * The CTLE compresses the outer level by 7.4 % at ss_hot, about 10 mV against the 8 mV of
   the eye budget (``ctle_compression_eye_budget``). The lane's eye includes it, and the
   model carries it as the soft limiter.
-* In the CI sign-off run, confined to two cores, the flow took 2606 CPU seconds against
-  the 2400 s of revision 4, and the five planted faults' bench runs 358 s against 300 s.
-  Every other run met its budget, and the sign-off's runs, planted faults included, used
-  130 CPU minutes, within their 150, and the whole of ``.ci/run`` 68 minutes of wall
-  time, within the 100 minutes that revision 4 allows on two cores. The same benches took
-  181 CPU minutes in the CI run of commit dbff2c2 on eight cores, with the lane over its
-  500 s at five of eight runs, so the budgets hold with little to spare.
-* Outside CI, on a loaded machine, the lane with the phase toggles took 565.1 s at
-  ss_cold and 526.5 s at ff_cold against the 500 s of ``lane_cpu``. The toggles add about
-  3 % to the transistor deck, which would take the slowest lane of the CI sign-off run to
-  about 496 s (see Phase toggles). No CI run has checked the 500 s with the toggles yet.
+* In the CI sign-off run, confined to two cores, the flow took 3253 CPU seconds against
+  the 2400 s of revision 4, and the five planted faults' bench runs 479 s against 300 s.
+  Every other run met its budget (the lanes 422 to 491 s against 500 s, with the phase
+  toggles), and the sign-off's runs, planted faults included, used 149 CPU minutes,
+  within their 150 with one minute to spare, and the whole of ``.ci/run`` 78 minutes of
+  wall time, within the 100 minutes that revision 4 allows on two cores.
 * The 16 Gb/s NRZ mode on the centre slicers, with the outer slicers and their trims
   gated off, is not built (``nrz_mode``). It would add its own transistor lane run to a
   sign-off that is already over its CPU budget.

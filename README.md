@@ -38,7 +38,7 @@ reverse a small decision and kicked the next bank by 12 to 16 mV (see the datash
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 3c426d1 on
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 75eb98e on
 2026-12-22, confined to two cores of an 8-core AMD EPYC (`taskset -c 0,1`, two sign-off
 runs at a time, the flow on one thread), which ran `signoff run signoff/swetra.toml`
 with the benches `flow`, `lane`, `blocks`,
@@ -65,19 +65,23 @@ phase of its own.
 | Row | Limit | Result over the corners | Bench |
 |---|---|---|---|
 | PRBS7 Gray PAM4 through the channel, bit errors, on the code, setting and trims that the logic trained on the model | 0, at tt and every corner | 0 errors in 272 bits (136 symbols) at every corner, and with doubled wire loads | lane |
-| Worst eye height at the slicer input | ≥ 30 mV at the slow corners | 67.4 mV at ss_hot, 63.0 mV at ss_cold (63.0 to 68.3 mV over all) | lane |
+| Worst eye height at the slicer input | ≥ 30 mV at the slow corners | 67.5 mV at ss_hot, 62.9 mV at ss_cold (62.9 to 68.4 mV over all) | lane |
 | Worst eye width at the slicer input | ≥ 18.75 ps at the slow corners | 43.5 ps at ss_hot, 43.7 ps at ss_cold | lane |
 | Residual slicer offset after trim, worst of twelve, fixed-seed mismatch | ≤ 10 mV | 1.75 to 2.29 mV (1.63 to 2.39 mV with doubled wire loads) | offset |
 | Raw slicer offset before trim, worst of twelve (stretch row) | reported | 20.3 to 20.4 mV | offset |
 | Energy (termination to clock buffers and interpolators) | ≤ 0.6 pJ/bit at tt | 0.067 pJ/bit at tt (0.052 to 0.078 over the corners) | lane |
-| Model against the transistor lane, worst-eye height over the lane's symbols | ≤ 20 % | 0.9 to 12.2 % (1.5 to 18.3 % with doubled wire loads) | lane |
-| Cold training to error-free, with the eye search (model) | ≤ 50,000 word clocks | 11,834 to 11,931 | blocks |
-| Cold training with the eye search (model, design-review budget) | ≤ 15,000 word clocks | 11,834 to 11,931 | blocks |
-| Wake with retained codes and setting (model, stretch row) | ≤ 2000 word clocks | 278 | blocks |
-| Voltage margin at 1e-12 at the trained code and setting (model, estimate, stretch row) | ≥ 0 mV | 7.4 mV at ss_hot to 11.7 mV at tt | blocks |
-| Voltage margin at 1e-12 at the trained code and setting (model, estimate, design-review budget) | ≥ 10 mV | 7.4 mV at ss_hot, not met; 10.1 to 11.7 mV elsewhere | blocks |
-| Trained sampling instant from the statistical eye's best phase (model, design-review budget) | within 8 ps | 2.5 to 7.9 ps | blocks |
-| Logic bench around the model: failed cases, cases | 0 failures, ≥ 4 cases | 0 of 19 | logic |
+| Model against the transistor lane, worst-eye height over the lane's symbols | ≤ 20 % | 0.8 to 12.3 % (1.5 to 8.8 % with doubled wire loads) | lane |
+| Phase toggles after clk_buf that stop (design-review budget) | 0 | 0 at every corner and wire load | lane |
+| Cold training to error-free, with the eye search (model) | ≤ 50,000 word clocks | 11,891 to 12,514 | blocks |
+| Cold training with the eye search (model, design-review budget) | ≤ 15,000 word clocks | 11,891 to 12,514 | blocks |
+| Wake with retained codes and setting (model, stretch row) | ≤ 2000 word clocks | 277 to 278 | blocks |
+| Voltage margin at 1e-12 at the trained code and setting (model, estimate, stretch row) | ≥ 0 mV | 8.6 mV at ss_hot to 11.7 mV at tt | blocks |
+| Voltage margin at 1e-12 at the trained code and setting (model, estimate, design-review budget) | ≥ 10 mV | 8.6 mV at ss_hot, not met; 10.1 to 11.7 mV elsewhere | blocks |
+| Trained sampling instant from the statistical eye's best phase (model, design-review budget) | within 8 ps | 4.9 to 7.6 ps | blocks |
+| Worst margin at 1e-12 over eight spread skews (model, design-review budget) | ≥ 10 mV | 6.8 mV at ss_hot and 9.9 mV at ff_cold, not met; 11.4 and 11.5 mV at ss_cold and tt | blocks |
+| Worst distance from the best phase over the same skews (model, design-review budget) | within 8 ps | 8.6 to 14.9 ps, not met | blocks |
+| Longest cold training over the same skews (model, design-review budget) | ≤ 15,000 word clocks | 12,370 to 12,634 | blocks |
+| Logic bench around the model: failed cases, cases | 0 failures, ≥ 4 cases | 0 of 26 | logic |
 | Unknown outputs after reset (Icarus) | 0 | 0 | logic |
 | Differential return loss, DC to 8 GHz | ≥ 10 dB | 12.3 to 15.3 dB | frontend |
 | CTLE peaking at 8 GHz, code 7 | ≥ 5.5 dB at the slow corners | 7.1 dB at ss_hot, 8.0 dB at ss_cold | frontend |
@@ -87,7 +91,7 @@ phase of its own.
 | Trim span, smaller side | ≥ 120 mV | 203 to 275 mV | trim |
 | Largest trim step | ≤ 4 mV | 1.9 to 3.1 mV | trim |
 | Trim step and code-7 peaking at the crossings once mended (design-review budget) | ≤ 4 mV, ≥ 5.5 dB | 3.38 and 3.53 mV, 5.66 dB | trim, frontend |
-| Sense-amplifier equation against simulation (stretch row, no limit) | printed | -43 to -41 % | blocks |
+| Sense-amplifier equation with its integration term against simulation (stretch row, no limit) | printed | -8.1 to -0.4 % | blocks |
 | Bank-to-dout mapping, forced levels (design-review budget) | 0 bits off | 0 at every corner | lane |
 | Window race to a held latch, 58 ps window (design-review budget) | ≤ 45 ps at ss_hot | 35.6 ps | blocks |
 | Kick on the next bank (design-review budget) | ≤ 3 mV | 0.01 to 0.40 mV | blocks |
@@ -97,43 +101,46 @@ phase of its own.
 | Interpolator, deviation from a straight line (design-review budget) | ≤ 5 ps | 1.7 to 3.4 ps | interp |
 | Interpolator, shortest pulse after clk_buf during the walk (design-review budget) | ≥ 115 ps | 119.4 to 121.7 ps | interp |
 | Duty after clk_buf over the walk (design-review budget) | 49 to 51 % | 49.2 to 50.7 % | interp |
-| Routed logic, worst setup slack at the slow and fast corners, 5 % derate | ≥ 0 ps | 77.6 ps (slow), 107.1 ps (fast) | flow |
-| Routed logic, worst hold slack at the slow and fast corners, 5 % derate | ≥ 0 ps | 34.7 ps (slow), 17.0 ps (fast) | flow |
+| Routed logic, worst setup slack at the slow and fast corners, 5 % derate | ≥ 0 ps | 57.4 ps (slow), 107.5 ps (fast) | flow |
+| Routed logic, worst hold slack at the slow and fast corners, 5 % derate | ≥ 0 ps | 32.8 ps (slow), 15.6 ps (fast) | flow |
 | On-chip variation derate of the flow's timing, early and late | ≥ 5 % | 5 % | flow |
 | Detailed-routing violations | 0 | 0 | flow |
-| Lane CPU at one corner (budget, stretch row) | ≤ 500 s | 439 to 486 s, met (400 to 411 s with doubled wire loads) | lane |
+| Lane CPU at one corner (budget, stretch row) | ≤ 500 s | 431 to 491 s, met (422 to 488 s with doubled wire loads) | lane |
 
 The last line of that run was `SIGNOFF OPEN`, and `.ci/run` exited 0. The sign-off
-passed 40 of its 41 items, and the one that failed is on `signoff/pending`: the margin
-at 1e-12 where the lane samples at ss_hot, 7.4 mV against the 10 mV of the design-review
-budget. There the eye search keeps code 2 at setting 8, 2.5 ps from that code's best
-phase, and the bathtub of code 2 peaks at only 7.6 mV. Code 3 peaks at 10.3 mV but holds
-10 mV over about 1.5 ps, less than one interpolator step. The lane, which trains on its
-own raw offsets, keeps code 3 at setting 7 at ss_hot and samples where the model gives
-8.6 mV. The datasheet gives the analysis (Margin at the trained code and setting). Every
-row that was met before is still met, on the bench that now carries it. The five planted
-faults (trim sign lines swapped, CTLE capacitor unit a decade low, the sign-sign step of
-the adaptation reversed, the flow's derates left out, and the interpolator's weight bits
+passed 43 of its 46 items, and the three that failed are on `signoff/pending`. The margin
+at 1e-12 where the lane samples at ss_hot is 8.6 mV against the 10 mV of the design-review
+budget. The eye search now breaks a tie in run length by the depth of the probe at each
+tied code's centre, and at ss_hot it keeps code 3 at setting 23 instead of code 2. Code 3
+peaks at 10.3 mV but holds 10 mV over about 1.5 ps, less than one interpolator step. Over
+eight skews spread over the period, the worst trained margin is 6.8 mV at ss_hot and
+9.9 mV at ff_cold, and the worst distance from the best phase 8.6 to 14.9 ps, against
+10 mV and 8 ps. At ff_cold the bathtub of the kept code is flat within 1 mV over about
+20 ps, so the search lands on its flat side, 10 mV or more from the edge. A search that
+ranked every code by its probe depth was tried four times and raised the margins at
+ss_hot, but it broke the seeded distance at ff_cold, which is met, so it was not kept.
+The datasheet gives the analysis (Margin at the trained code and setting). Every row that
+was met before is still met, on the bench that now carries it. The five planted faults
+(trim sign lines swapped, CTLE capacitor unit a decade low, the sign-sign step of the
+adaptation reversed, the flow's derates left out, and the interpolator's weight bits
 reversed) were each caught by their row (5 of 5).
 
-On its two cores the run took 4061 s of wall time (68 minutes), within the 100 minutes
+On its two cores the run took 4673 s of wall time (78 minutes), within the 100 minutes
 that revision 4 allows a 2-core machine and CI's 120. Its sign-off runs, planted faults,
-their builds and `signoff` itself included, used 7809 CPU seconds (130 minutes), within
-the 150-minute budget. Against the budget table of revision 4, the flow took 2606 s in
-its one run against 2400 s, and the five planted faults' bench runs 358 s against 300 s,
-and both stay printed as unmet in the CI log with their attempts in `doc/failures.rst`.
-Every other run was within its budget: the eight lanes took 400 to 486 s (3474 s in
-all), the four blocks runs 131 to 143 s, the nine frontend runs 9 to 11 s, the six trim
-runs 26 to 32 s, the eight offset runs 43 to 51 s, the four interpolator runs 29 to 33 s
-and the logic 13 s. On all eight cores (five sign-off runs at a time beside the flow's
-four threads) the CI run of commit 8f53702, with the larger logic, took 1475 s of wall
-time and 8588 CPU seconds, and that of commit dbff2c2 10,891. A run's CPU on this
-machine moves by up to a quarter from one CI run to the next (`doc/failures.rst`, CPU of
-the sign-off runs).
+their builds and `signoff` itself included, used 8990 CPU seconds (149 minutes), within
+the 150-minute budget with one minute to spare. Against the budget table of revision 4,
+the flow took 3253 s in its one run against 2400 s (1,220 flops, against 2606 s for
+1,059 in the run of commit 3c426d1), and the five planted faults' bench runs 479 s
+against 300 s, and both stay printed as unmet in the CI log with their attempts in
+`doc/failures.rst`. Every other run was within its budget: the eight lanes took 422 to
+491 s (3641 s in all), the four blocks runs 154 to 170 s, the nine frontend runs 9 to
+14 s, the six trim runs 25 to 42 s, the eight offset runs 45 to 54 s, the four
+interpolator runs 42 to 52 s and the logic 18 s. A run's CPU on this machine moves by up
+to a quarter from one CI run to the next (`doc/failures.rst`, CPU of the sign-off runs).
 
-Two make targets run the `blocks` bench outside CI, last on commit 8bc6e96, whose
-circuits are those of the run above, with the logic before the byte-wise read and the
-leaner checker. `make wire2` runs it at the
+Two make targets run the `blocks` bench outside CI, last on commit 8bc6e96, before the
+byte-wise read, the phase toggles, the interpolators' jitter in the statistical eye and
+the eye search's ranking of tied codes, so their figures are of that earlier design. `make wire2` runs it at the
 four corners with doubled wire loads, and its kick, race, hold, training and margin are
 in `doc/wire_table.rst`. The race rises to 38.8 ps at ss_hot, no decision flips, the
 kick stays under 0.7 mV, and the margin at 1e-12 at the trained point falls to 6.5 mV at
@@ -212,10 +219,11 @@ The setting only ever moves one step forward, once every eight word clocks, and 
 followed by 0. The logic's own clocks pass through the interpolator, and a forward step
 lengthens one of their periods where a backward step would shorten one, so a target one
 step back takes 63 steps. On the model at its .ami defaults, cold
-training takes 11,931 word clocks, of which the eye search takes 8,170, and wake, which keeps
-every code and the setting and repeats lock and verify, takes 278 (logic bench at tt,
-outside CI). In the CI run of 3c426d1 cold training took 11,834 to 11,931 word clocks on the
-model of each corner (`blocks`).
+training takes 12,514 word clocks, of which the eye search takes 8,754 with the ranking of
+its tied codes, and wake, which keeps every code and the setting and repeats lock and
+verify, takes 278 (logic bench at tt on commit 7cb5918, outside CI). In the CI run of
+75eb98e cold training took 11,891 to 12,514 word clocks on the model of each corner
+(`blocks`).
 If you clear EYE bit 4 before the train command, training skips the eye search and trains
 the offsets and thresholds at the CTLE code and setting that you wrote, in 3,762 word
 clocks on the model.
