@@ -1045,6 +1045,13 @@ Flow of the smaller logic against its 2,400 s
    violations, global route 138 s), 8.6 % over its 2,400 s. The budget stays printed as
    unmet in the CI log after the three attempts above.
 
+   Margining, the phase monitors and the ranking of tied codes took the logic to 1,220
+   flops, and in the CI sign-off run of commit 75eb98e, confined to two cores, the flow
+   took 3,253 s on one thread, 36 % over its 2,400 s, with 57.4 ps of setup slack at the
+   slow corner. The five planted faults' bench runs took 479 s against 300 s, mostly in
+   the two interpolator and trim faults, whose benches now carry the jitter decks. Both
+   stay printed as unmet, and the sign-off's runs used 149 of their 150 CPU minutes.
+
 Setup slack of the margin probe at the trim pins
    The first flow run with the margin command (``signoff sim signoff/swetra.toml flow``
    outside CI, 1,154 flops) met hold and the fast corner but gave -375 ps of setup slack
