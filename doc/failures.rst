@@ -1048,8 +1048,9 @@ Flow of the smaller logic against its 2,400 s
    Margining, the phase monitors and the ranking of tied codes took the logic to 1,220
    flops, and in the CI sign-off run of commit 75eb98e, confined to two cores, the flow
    took 3,253 s on one thread, 36 % over its 2,400 s, with 57.4 ps of setup slack at the
-   slow corner. The five planted faults' bench runs took 479 s against 300 s, mostly in
-   the two interpolator and trim faults, whose benches now carry the jitter decks. Both
+   slow corner. The five planted faults' bench runs took 479 s against 300 s, of which
+   the trim fault took 168 s and the interpolator fault 150 s, whose bench now carries
+   the jitter and supply decks. Both
    stay printed as unmet, and the sign-off's runs used 149 of their 150 CPU minutes.
 
 Setup slack of the margin probe at the trim pins
