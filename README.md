@@ -20,9 +20,9 @@ in `circuits/`.
  ck0..ck3 (4 GHz, 50 %) ─► phase_interp ×4 (pi_setting[5:0]) ─► clk_buf ×4 ─┬─► banks, demux2
                                                                             └─► clk_toggle ×4 ─► tog0..tog3 (2 GHz)
 
- dout, clk2g ─► rx_logic: rx_deser ─► word[63:0] (500 MHz) ─► rx_prbs, rx_train ─► cal, ctle_code, trim[95:0], trim_n[95:0]
+ dout, clk2g ─► rx_logic: rx_deser ─► word[63:0] (500 MHz) ─► rx_prbs, rx_train ─► rx_margin ─► cal, ctle_code, trim[95:0], trim_n[95:0]
                                                                    └► rx_phase ─► pi_setting[5:0]
-                clk_ref ─► rx_regs (registers, clock_lost)
+     clk_ref, tog0..tog3 ─► rx_regs (registers, clock_lost and the stopped phase)
 ```
 
 The slicer is the demultiplexing voltage-mode sense amplifier of "Transceiver for
