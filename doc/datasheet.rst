@@ -1970,9 +1970,8 @@ the devices (slow with -15 %, fast with +15 %), eight crossings in all, the last
 fast devices at 100 °C with the low supply and +15 % passives. The whole table is
 generated into ``doc/crossed_corners.rst``, with each figure and the status of its row as
 that run's own sign-off table gives it (schematic, with the CTLE code, setting, training,
-wake and the margins from the model). It was last run outside CI on commit 8bc6e96,
-whose circuits are those of the CI sign-off run, with the logic before the byte-wise read
-and the leaner checker.
+wake and the margins from the model). It was last run outside CI on commit 72469db,
+whose circuits and logic are those of the CI sign-off run.
 
 The crossings missed the rows below at some time. The trim step and the peaking were
 mended in the design, and the mended cases are kept as rows of ``signoff/swetra.toml``
@@ -2056,9 +2055,8 @@ Doubled wire loads
 Every local net carries 0.15 fF of estimated wire load, and the wire 2 runs double it.
 The sign-off runs the ``lane``, ``offset`` and ``frontend`` benches at wire 2 at every
 corner. The ``blocks`` bench runs at wire 1 only in the sign-off, and ``make wire2``
-runs it at wire 2 at the four corners outside CI (commit 8bc6e96, whose circuits are
-those of the CI sign-off run, with the logic before the byte-wise read and the leaner
-checker). The table below is generated
+runs it at wire 2 at the four corners outside CI (commit 72469db, whose circuits and
+logic are those of the CI sign-off run). The table below is generated
 from both, and its header names the source of each figure. It gives each margin at wire
 1 and wire 2 at each corner, from the schematic and from the model of the same corner
 where the model carries the figure. The model has no energy, race or hold, so those rows
@@ -2066,19 +2064,19 @@ have a schematic figure only, and the model agreement compares the two.
 
 .. include:: wire_table.rst
 
-The lane trains its own codes at wire 2 too, and at ss_hot it keeps code 2 at setting 6
-where it kept code 3 at setting 7 at wire 1. Its worst eye falls from 67.4 to 54.3 mV
-there, and the model's from 68.8 to 64.2 mV, so the model reads 18.3 % above the lane,
-within the 20 % of the row. At the other corners the eyes move by up to 2.3 mV. The
-window race moves most of the blocks figures, by 1.5 to 3.2 ps (35.6 to 38.8 ps at
-ss_hot against its 45 ps budget). The lowest held q at ss_hot falls from 0.97 to 0.91 of
-the supply, the energy rises by about 4 %, and the residual offset moves by up to 0.4 mV
-either way, about the trim step's resolution. The return loss and the peaking move by
-0.01 dB. The blocks bench's training keeps code 2 at ss_hot and code 4 at tt and ff_cold
-at wire 2, and the margin at 1e-12 at the trained point is 10.3, 6.5, 14.0 and 10.6 mV at
-tt, ss_hot, ss_cold and ff_cold. At ff_cold the trained instant lands 14.0 ps from the
-best phase, outside the 8 ps of the design-review budget. Both misses stand on
-``signoff/pending``, and every wire-2 row of the sign-off is met.
+The lane trains its own codes at wire 2 too, and at ss_hot it keeps code 3 at setting 6
+where it keeps code 3 at setting 7 at wire 1. Its worst eye is 67.6 mV there against
+67.5 mV at wire 1, and the model reads 2.1 % above it. At the other corners the eyes move
+by up to 2.2 mV, and the model's largest difference falls from 12.3 % at ss_cold to 8.8 %.
+The window race moves most of the blocks figures, by 1.5 to 3.2 ps (35.6 to 38.8 ps at
+ss_hot against its 45 ps budget). The energy rises by about 4 %, and the residual offset
+moves by up to 0.4 mV either way, about the trim step's resolution. The return loss and
+the peaking move by 0.01 dB. The blocks bench's training keeps code 4 at tt and ff_cold,
+code 3 at ss_hot and code 2 at ss_cold at wire 2, and the margin at 1e-12 at the trained
+point is 10.2, 8.7, 14.0 and 10.6 mV at tt, ss_hot, ss_cold and ff_cold (``make wire2`` on
+commit 72469db, model). At ff_cold the trained instant lands 14.0 ps from the best phase,
+outside the 8 ps of the design-review budget. Both misses stand on ``signoff/pending``,
+and every wire-2 row of the sign-off is met.
 
 Open items
 ----------
@@ -2088,7 +2086,7 @@ the CPU budgets, which the CI log prints as unmet.
 
 * The code and setting that the eye search finds leave a margin at 1e-12 of 8.6 mV at
   ss_hot against 10 mV (``margin_1e12_at_phase``, see Margin at the trained code and
-  setting), and 6.5 mV there with doubled wire loads before the ranking of tied codes.
+  setting), and 8.7 mV there with doubled wire loads (``make wire2`` on commit 72469db).
   The lane samples at its trained point all the same.
 * Over eight skews spread over the period, the worst trained margin is 6.8 mV at ss_hot
   and 9.9 mV at ff_cold against 10 mV (``trained_margin_spread``), and the worst distance
@@ -2098,17 +2096,17 @@ the CPU budgets, which the CI log prints as unmet.
   (Margin at the trained code and setting).
 * At four crossed corners at 100 °C the margin at the trained point is 3.9 to 6.8 mV,
   though above zero at all eight (``margin_1e12_at_phase_crossed``, see Crossed corners).
-* The trained instant lands 8.2 to 11.5 ps from the statistical eye's best phase at four
-  fast crossings, 14.0 ps at ff_cold with doubled wire loads and 16.5 ps in the lane at
+* The trained instant lands 8.1 to 11.4 ps from the statistical eye's best phase at four
+  fast crossings, 14.0 ps at ff_cold with doubled wire loads and 16.4 ps in the lane at
   ff_cold, against 8 ps (``trained_phase_to_best_off_corners``).
 * Cold training with the eye search takes 19,996 word clocks at ss, 0.665 V, 100 °C,
   passives 0.85, against the plan's 15,000 (``training_with_eye_search_crossed``).
 * A quadrant change at another point of the output cycle than the ``interp`` bench's
   leaves pulses of 105.7 to 114.0 ps after ``clk_buf`` against 115 ps
   (``interp_pulse_other_points``, see Phase interpolator).
-* The duty after ``clk_buf`` in the blocks bench's clocking deck is 51.0 % at ss_hot,
-  up to 51.2 % with doubled wire loads and up to 51.8 % at the crossings with the high
-  supply, against 50 ± 1 % (``clk_duty_clocking_deck``).
+* The duty after ``clk_buf`` in the blocks bench's clocking deck is 50.6 to 51.0 % at the
+  locked corners, but up to 51.2 % with doubled wire loads and up to 51.8 % at the
+  crossings with the high supply, against 50 ± 1 % (``clk_duty_clocking_deck``).
 * The interpolators take 0.024 pJ/bit at tt and 0.030 pJ/bit at ff_cold against the
   plan's 0.02 (``interp_energy``).
 * The CTLE compresses the outer level by 7.4 % at ss_hot, about 10 mV against the 8 mV of

@@ -138,20 +138,20 @@ against 300 s, and both stay printed as unmet in the CI log with their attempts 
 interpolator runs 42 to 52 s and the logic 18 s. A run's CPU on this machine moves by up
 to a quarter from one CI run to the next (`doc/failures.rst`, CPU of the sign-off runs).
 
-Two make targets run the `blocks` bench outside CI, last on commit 8bc6e96, before the
-byte-wise read, the phase toggles, the interpolators' jitter in the statistical eye and
-the eye search's ranking of tied codes, so their figures are of that earlier design. `make wire2` runs it at the
-four corners with doubled wire loads, and its kick, race, hold, training and margin are
-in `doc/wire_table.rst`. The race rises to 38.8 ps at ss_hot, no decision flips, the
-kick stays under 0.7 mV, and the margin at 1e-12 at the trained point falls to 6.5 mV at
-ss_hot. At ff_cold the trained instant lands 14.0 ps from the best phase, outside the
-8 ps of the design-review budget, with 10.6 mV of margin. `make crossed` runs `blocks`,
-`frontend` and `trim` at the eight crossed corners that the specification's ranges allow
-(`doc/crossed_corners.rst`). The cal residual, the trim step, the code-7 peaking and the
-model's compression fit hold at every crossing, and training completes at every one. At
-the trained point the margin at 1e-12 holds 10.6 to 14.8 mV at four crossings, but
-3.9 to 6.8 mV at four at 100 °C, and the trained instant lands 8.2 to 11.5 ps from the
-best phase at four fast crossings. These figures stand on `signoff/pending`.
+Two make targets run the `blocks` bench outside CI, last on commit 72469db, whose
+circuits and logic are those of the run above. `make wire2` runs it at the four corners
+with doubled wire loads, and its kick, race, hold, training and margin are in
+`doc/wire_table.rst`. The race rises to 38.8 ps at ss_hot, no decision flips, the kick
+stays under 0.7 mV, and the margin at 1e-12 at the trained point is 8.7 mV at ss_hot and
+10.2 to 14.0 mV elsewhere. At ff_cold the trained instant lands 14.0 ps from the best
+phase, outside the 8 ps of the design-review budget, with 10.6 mV of margin. `make
+crossed` runs `blocks`, `frontend` and `trim` at the eight crossed corners that the
+specification's ranges allow (`doc/crossed_corners.rst`). The cal residual, the trim
+step, the code-7 peaking and the model's compression fit hold at every crossing, and
+training completes at every one. At the trained point the margin at 1e-12 holds 10.5 to
+14.7 mV at four crossings, but 3.9 to 6.8 mV at four at 100 °C, and the trained instant
+lands 8.1 to 11.4 ps from the best phase at four fast crossings. These figures stand on
+`signoff/pending`.
 
 ![Slicer-input eye of the transistor lane at ss_cold, the corner with the smallest eye](doc/img/lane_eye_ss_cold.png)
 
