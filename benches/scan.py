@@ -1,7 +1,6 @@
 # Margin scan against the model
 import math
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from swetra import pda, prbs, spice  # noqa: E402
+from swetra import ami, pda, prbs, spice  # noqa: E402
 import slicer  # noqa: E402
 import training  # noqa: E402
 
@@ -179,14 +178,11 @@ def model_thresholds(parameters, channel, code, trims, depths):
     """
     if not LANE_CHECK.is_file():
         raise spice.SimulationError(f"{LANE_CHECK} is missing; build it with 'make model'")
-    commands = "".join(f"controls 0 {code} " + " ".join(map(str, probed_trims(trims, depth)))
-                       + "\nthresholds\n" for depth in depths)
-    result = subprocess.run([str(LANE_CHECK), str(parameters), str(channel)], input=commands,
-                            capture_output=True, text=True, timeout=120)
-    if result.returncode != 0:
-        raise spice.SimulationError(f"model thresholds failed: {result.stderr.strip()}")
-    rows = [line.split()[1:] for line in result.stdout.splitlines()
-            if line.startswith("thresholds")]
+    controls = [(code, probed_trims(trims, depth)) for depth in depths]
+    try:
+        rows = ami.lane_thresholds(LANE_CHECK, parameters, channel, controls, timeout=120)
+    except RuntimeError as error:
+        raise spice.SimulationError(f"model thresholds failed: {error}") from error
     table = np.array(rows, dtype=float)
     if table.shape != (len(depths), len(training.SLICERS)) or not np.all(np.isfinite(table)):
         raise spice.SimulationError(f"model thresholds came back as {table.shape}, not "

@@ -1,6 +1,5 @@
 # Trim model survey
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
@@ -52,14 +51,11 @@ def model_transfer(measured, folder):
     channel = Path(folder) / "impulse.txt"
     channel.write_text("# step_s 1e-12\n1\n")
     words = list(range(256)) + [128] * 8
-    commands = "".join("controls 0 0 " + " ".join(map(str, words[start:start + 12]))
-                       + "\nthresholds\n" for start in range(0, len(words), 12))
-    result = subprocess.run([str(LANE_CHECK), str(parameters), str(channel)], input=commands,
-                            capture_output=True, text=True, timeout=60)
-    if result.returncode != 0:
-        raise spice.SimulationError(f"lane_check: {result.stderr.strip()}")
-    rows = [line.split()[1:] for line in result.stdout.splitlines()
-            if line.startswith("thresholds")]
+    controls = [(0, words[start:start + 12]) for start in range(0, len(words), 12)]
+    try:
+        rows = ami.lane_thresholds(LANE_CHECK, parameters, channel, controls, timeout=60)
+    except RuntimeError as error:
+        raise spice.SimulationError(f"lane_check: {error}") from error
     thresholds = [float(value) for row in rows for value in row]
     return dict(zip(words, thresholds))
 

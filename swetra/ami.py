@@ -2,6 +2,7 @@
 
 import math
 import re
+import subprocess
 from ctypes import byref, c_double, c_long
 from pathlib import Path
 
@@ -159,3 +160,20 @@ def defaults(path):
     if not values:
         raise ValueError(f"{path} gives no input parameter")
     return _values(values)
+
+
+def lane_thresholds(lane_check, parameters, channel, controls, timeout):
+    """Thresholds of the twelve slicers from the model's lane driver, one row a setting.
+
+    controls holds (CTLE code, twelve trim words) pairs. Each row is the slicers' thresholds
+    in mV after that setting, as lane_check prints them. A run that fails raises
+    RuntimeError with lane_check's own message.
+    """
+    commands = "".join(f"controls 0 {code} " + " ".join(map(str, words)) + "\nthresholds\n"
+                       for code, words in controls)
+    result = subprocess.run([str(lane_check), str(parameters), str(channel)], input=commands,
+                            capture_output=True, text=True, timeout=timeout)
+    if result.returncode != 0:
+        raise RuntimeError(result.stderr.strip())
+    return [line.split()[1:] for line in result.stdout.splitlines()
+            if line.startswith("thresholds")]
