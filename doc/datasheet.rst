@@ -755,9 +755,10 @@ that came out (see Results). The eye search's choice does not yet hold the margi
 
 The logic's own clocks pass through the interpolator, so every change of the setting is a
 walk of single forward steps, eight word clocks apart: the eye search, the move to the
-centre, wake and a host write alike. A forward step lengthens one period of ``clk2g`` and
-``clk_word``, where a backward step would shorten one, and the interpolator hands a
-quadrant over with a delayed select that is safe only upward. A walk therefore runs
+centre, wake and a host write alike. The interpolator hands a quadrant over with a
+delayed select that is safe only upward. A step can still shorten one period of ``clk2g``
+and ``clk_word``, by an amount that depends on where in their cycle the change lands, so
+logic clocked by ``clk_word`` must allow for one short period at each step. A walk runs
 through 63 to 0 and takes up to 63 steps (504 word clocks). The eight word clocks flush the three words that the
 deserialiser and the checker hold from the old setting, with room for the interpolators
 and clk_buf to settle. On the model at its .ami defaults the eye search takes 8,754 word

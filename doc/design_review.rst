@@ -10,7 +10,7 @@ code in both polarities was read against the lane's CPU budget (D1).
 The crossed corners (X1 to X5) were run once outside CI with ``make crossed``. Revision 3
 of the plan (margin at 1e-12 and a self-trained phase) was reviewed once, which added P1
 to P5, and the review of the signed-off slice added M1 to M7. The review of the
-self-trained slice added T1 to T7 and that of revision 4 V1 to V5, of which this table
+self-trained slice added T1 to T7 and that of revision 4 V1 to V6, of which this table
 carries those that the lane on its own codes, the short benches, the byte-wise register
 read, the margin command and its scan on the model, the phase monitors, the training at
 spread skews, the interpolators' jitter and the timing of the slicer's two phases answer. The table
@@ -605,3 +605,9 @@ built yet, or whose figure is still missed, names its row in ``signoff/pending``
        within its line. The flow (2606 s against 2400 s, a run of the reduced logic) and
        the faults (358 s against 300 s) are over and printed as unmet. In the run of
        commit dbff2c2 five lanes and one blocks run were over their lines as well.
+   * - V6
+     - A forward step of the setting shortened one period of ``clk2g`` at tt and ss_hot
+       where the change landed at some points of the cycle.
+     - minor
+     - Logic clocked by ``clk_word`` must allow one short period at each step.
+     - No bench measures these periods.

@@ -583,6 +583,16 @@ Pulses at other points of the output cycle
    through the interpolator itself, so the change lands at one point of the output cycle
    that the logic's clock path sets and that no bench measures. This is not mended.
 
+Periods of the logic's clocks at a step
+   The documents said that a forward step of the setting lengthens one period of
+   ``clk2g`` and ``clk_word``. A run outside the benches, of the four interpolators with
+   clk_buf, the phase toggles and demux2 wired as in rx_afe and the setting stepping from
+   63 to 0 at other points of the ck0 period, showed one ``clk2g`` period shortened at tt
+   and at ss_hot. Each interpolator meets the quadrant change at another point of its own
+   cycle and ``clk2g`` is retimed to phase 3, while the interp bench lands every change at
+   one point of its period. The claim was withdrawn from the datasheet, the README and
+   rx_phase; the circuit and the logic are unchanged, and no bench measures these periods.
+
 Benches
 -------
 

@@ -29,8 +29,7 @@ module rx_phase #(
     //
     // Step forward only, through 63 to 0, even when the target lies one step
     // back. The interpolator hands a quadrant over with a delayed select that
-    // is safe only upward, and a forward step lengthens one period of clk2g and
-    // clk_word where a backward step would shorten it.
+    // is safe only upward.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             setting      <= 6'd0;

@@ -216,9 +216,9 @@ datasheet's Margining section gives the sequence and the scan on the model again
 counts that the model expects.
 
 The setting only ever moves one step forward, once every eight word clocks, and 63 is
-followed by 0. The logic's own clocks pass through the interpolator, and a forward step
-lengthens one of their periods where a backward step would shorten one, so a target one
-step back takes 63 steps. On the model at its .ami defaults, cold
+followed by 0. The interpolator hands a quadrant over safely only upward, so a target one
+step back takes 63 steps. A step can shorten one period of the logic's own clocks,
+depending on where in their cycle it lands. On the model at its .ami defaults, cold
 training takes 12,514 word clocks, of which the eye search takes 8,754 with the ranking of
 its tied codes, and wake, which keeps every code and the setting and repeats lock and
 verify, takes 278 (logic bench at tt on commit 7cb5918, outside CI). In the CI run of
